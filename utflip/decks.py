@@ -1,0 +1,104 @@
+"""Rendering SPICE decks from the templates in the package's decks/ folder."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+from importlib import resources
+from string import Template
+
+from .kit import Kit
+from .model import TAU_F_S, TAU_R_S, Plan
+from .netlist import Cell
+from .roles import PinRoles
+from .stimulus import pin_levels_pwl
+from .storage import Latch
+
+LOAD_F = 2e-15  # capacitive load on every output pin (about two inverter inputs), F
+TSTEP_S = 1e-12  # tran print step; a step as large as tmax made ngspice abort at tstop
+# ngspice 45 aborted ('timestep too small' at tstop) on runs whose tstop was a whole multiple of
+# tmax; the stop time is padded by a fraction of tmax that keeps it off such multiples.
+TSTOP_PAD = 0.371
+BODY_TIES = {"VPB": "VPWR", "VNB": "VGND"}
+
+
+def template(name: str) -> Template:
+    return Template(resources.files("utflip").joinpath(f"decks/{name}").read_text())
+
+
+def _num(x: float) -> str:
+    return f"{x:.6g}"
+
+
+@dataclass(frozen=True)
+class Deck:
+    """A rendered deck: full text (the cache key's content), its circuit part and control part."""
+
+    text: str
+    circuit_lines: tuple[str, ...]
+    control_lines: tuple[str, ...]
+    vectors: tuple[str, ...]
+
+
+def strike_sources(latches: list[Latch]) -> list[tuple[str, str, str]]:
+    """(source name, net, direction) for every struck net and direction of the cell, stable order."""
+    out = []
+    for latch in latches:
+        for sp in latch.struck_points:
+            for d in sp.directions:
+                if not any(n == sp.net and dd == d for _, n, dd in out):
+                    out.append((f"IS{len(out)}", sp.net, d))
+    return out
+
+
+def observed_nets(cell: Cell, roles: PinRoles, latches: list[Latch]) -> list[str]:
+    nets: dict[str, None] = {}
+    for o in roles.outputs:
+        nets[o] = None
+    for latch in latches:
+        for n in latch.storage_nodes:
+            nets[n] = None
+        for sp in latch.struck_points:
+            nets[sp.net] = None
+    return list(nets)
+
+
+def render_strike(kit: Kit, cell: Cell, roles: PinRoles, latches: list[Latch], plan: Plan,
+                  postprocess: str = "") -> Deck:
+    """The strike deck for one transient of the plan (probe if plan.strike is None)."""
+    dev_lines = []
+    for d in cell.devices:
+        b = BODY_TIES.get(d.body, d.body)
+        dev_lines.append(f"{d.name} {d.drain} {d.gate} {d.source} {b} {d.model} "
+                         f"w={_num(d.w_um)} l={_num(d.l_um)}")
+    pins = pin_levels_pwl(roles, dict(plan.hold), plan.bit, plan.corner.vdd_v, plan.t_phase_s)
+    pin_src = [f"V{p} {p} 0 PWL(0 0 1 0)" for p in pins]
+    pin_alt = ["alter @V{}[pwl] = [ {} ]".format(
+        p, " ".join(f"{_num(t)} {_num(v)}" for t, v in pts)) for p, pts in pins.items()]
+    loads = [f"CL{o} {o} 0 {_num(LOAD_F)}" for o in roles.outputs]
+    sources = strike_sources(latches)
+    s_src, s_alt = [], []
+    for name, net, direction in sources:
+        a, b = (net, "0") if direction == "1to0" else ("0", net)
+        s_src.append(f"{name} {a} {b} EXP(0 0 1 {_num(TAU_R_S)} 1 {_num(TAU_F_S)})")
+        amp, t0 = 0.0, 1e-9
+        st = plan.strike
+        if st is not None and st.net == net and st.direction == direction and st.q_fc > 0:
+            amp = st.q_fc * 1e-15 / (TAU_F_S - TAU_R_S)
+            t0 = st.t_s
+        s_alt.append(f"alter @{name}[exp] = [ 0 {_num(amp)} {_num(t0)} {_num(TAU_R_S)} "
+                     f"{_num(t0)} {_num(TAU_F_S)} ]")
+    vectors = observed_nets(cell, roles, latches)
+    text = template("strike.sp").substitute(
+        cell=cell.name, subckt=cell.subckt, corner=plan.corner.process, model_lib=kit.model_lib,
+        tau_r=_num(TAU_R_S), tau_f=_num(TAU_F_S), devices="\n".join(dev_lines),
+        pin_sources="\n".join(pin_src), loads="\n".join(loads), strike_sources="\n".join(s_src),
+        temp_c=_num(plan.corner.temp_c), vdd_v=_num(plan.corner.vdd_v),
+        pin_alters="\n".join(pin_alt), strike_alters="\n".join(s_alt),
+        vectors=" ".join(v.lower() for v in vectors),
+        tstep=_num(TSTEP_S), tstop=_num(plan.t_stop_s + TSTOP_PAD * plan.tmax_s), tmax=_num(plan.tmax_s),
+        postprocess=postprocess)
+    lines = text.splitlines()
+    i, j = lines.index(".control"), lines.index(".endc")
+    circuit = tuple(lines[:i]) + (".end",)
+    control = tuple(ln for ln in lines[i + 1:j] if ln.strip() and ln.strip() not in postprocess.splitlines())
+    return Deck(text, circuit, control, tuple(vectors))

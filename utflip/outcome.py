@@ -1,0 +1,140 @@
+"""Outcome rules: measured settling before the strike, and no effect / glitch / upset after it.
+
+- Settled: every storage node of the struck latch within RAIL_BAND of a rail, the two storage
+  nodes on opposite rails, and every observed node moving slower than SLOPE_LIMIT.
+- No effect: the output moves less than GLITCH_FRACTION of the swing; glitch: it moves more but
+  the stored value recovers; upset: the latch holds the wrong value once settled again.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, replace
+
+from .errors import UtflipError
+from .model import Corner, Plan, RunResult, Strike
+from .runner import CellModel, Engine
+from .storage import Latch
+
+RAIL_BAND = 0.03          # fraction of the supply ("within a few % of a rail")
+SLOPE_LIMIT = 1e-3 / 1e-9  # fraction of the supply per second (0.1 % of the supply per ns)
+GLITCH_FRACTION = 0.20
+T_PHASE_START_S = 5e-9
+T_PHASE_MAX_S = 5.12e-6
+POST_TRIES = 3
+PROBE_POINTS_PER_PHASE = 400
+
+
+class PointFailed(UtflipError):
+    """The point cannot be measured (did not settle, or ngspice failed): reported, never a number."""
+
+
+@dataclass(frozen=True)
+class Timing:
+    """Measured timing of a written state: write-phase length, wait after the hold edge (s)."""
+
+    t_phase_s: float
+    t_wait_s: float
+    settle_s: float  # measured settling time after the last hold edge
+
+
+@dataclass(frozen=True)
+class State:
+    """A settled written state: corner, bit, timing and each observed node's settled level (V)."""
+
+    corner: Corner
+    bit: int
+    timing: Timing
+    levels: dict[str, float]
+
+
+def _rail(v: float, vdd: float) -> int | None:
+    if abs(v) <= RAIL_BAND * vdd:
+        return 0
+    if abs(v - vdd) <= RAIL_BAND * vdd:
+        return 1
+    return None
+
+
+def _latched(latch: Latch, levels: dict[str, float], vdd: float) -> tuple[int, ...] | None:
+    """Rails of the latch's storage nodes if each is on a rail and they differ, else None."""
+    rails = tuple(_rail(levels[n.lower()], vdd) for n in latch.storage_nodes)
+    if None in rails or len(set(rails)) < 2:
+        return None
+    return rails  # type: ignore[return-value]
+
+
+def probe_plan(corner: Corner, latch: Latch, bit: int, t_phase_s: float) -> Plan:
+    return Plan(corner, latch.hold, bit, t_phase_s, 5 * t_phase_s, None,
+                t_phase_s / PROBE_POINTS_PER_PHASE)
+
+
+def settle(engine: Engine, model: CellModel, latch: Latch, corner: Corner, bit: int) -> State:
+    """Write bit, hold, and measure when the latch has settled; lengthen the phases until it does."""
+    vdd = corner.vdd_v
+    t_phase = T_PHASE_START_S
+    while t_phase <= T_PHASE_MAX_S:
+        plan = probe_plan(corner, latch, bit, t_phase)
+        r = engine.run(model, plan)
+        levels = {k: tr.v_end for k, tr in r.traces.items()}
+        phases_ok = all(tr.slope_phase_ends_v_per_s <= SLOPE_LIMIT * vdd for tr in r.traces.values())
+        still = all(tr.slope_end_v_per_s <= SLOPE_LIMIT * vdd for tr in r.traces.values())
+        if phases_ok and still and _latched(latch, levels, vdd):
+            t_set = max(max(r.traces[n.lower()].t_last_outside_s for n in latch.storage_nodes)
+                        - plan.t_hold_s, 0.0)
+            if t_set <= 0.75 * t_phase:
+                wait = min(max(2 * t_set, 1e-9), 2 * t_phase)
+                return State(corner, bit, Timing(t_phase, wait, t_set), levels)
+        t_phase *= 2
+    raise PointFailed(f"latch {'/'.join(latch.storage_nodes)} did not settle with bit {bit} "
+                      f"at {corner.vdd_v} V, {corner.temp_c} C within {T_PHASE_MAX_S*1e6:.2f} us phases")
+
+
+@dataclass(frozen=True)
+class Outcome:
+    """Outcome of one strike: 'none', 'glitch' or 'upset', with the output excursion (fraction)."""
+
+    kind: str
+    excursion: float
+    metastable: bool = False  # decided by the sign of the storage-node difference (see strike())
+
+
+def strike_plan(state: State, latch: Latch, net: str, direction: str, q_fc: float,
+                tmax_s: float, post_factor: int = 1) -> Plan:
+    tm = state.timing
+    t_s = 3 * tm.t_phase_s + tm.t_wait_s
+    strike = Strike(net, direction, q_fc, t_s)
+    return Plan(state.corner, latch.hold, state.bit, tm.t_phase_s,
+                t_s + post_factor * tm.t_phase_s, strike, tmax_s)
+
+
+def strike(engine: Engine, model: CellModel, latch: Latch, state: State, net: str, direction: str,
+           q_fc: float, tmax_s: float) -> Outcome:
+    """Run one strike of q_fc and classify it; lengthen the post-strike window until settled."""
+    vdd = state.corner.vdd_v
+    before = _latched(latch, state.levels, vdd)
+    out = model.roles.outputs[0].lower()
+    for k in range(POST_TRIES):
+        plan = strike_plan(state, latch, net, direction, q_fc, tmax_s, 2 ** k)
+        r = engine.run(model, plan)
+        pre = {n: tr.v_at_strike for n, tr in r.traces.items()}
+        if _latched(latch, pre, vdd) != before:
+            raise PointFailed(f"stored state at the strike differs from the settled probe ({net})")
+        end = {n: tr.v_end for n, tr in r.traces.items()}
+        still = all(tr.slope_end_v_per_s <= SLOPE_LIMIT * vdd for tr in r.traces.values())
+        after = _latched(latch, end, vdd)
+        o = r.traces[out]
+        exc = max(o.v_max_after - o.v_at_strike, o.v_at_strike - o.v_min_after) / vdd
+        if after is not None and still:
+            if after != before:
+                return Outcome("upset", exc)
+            return Outcome("glitch" if exc >= GLITCH_FRACTION else "none", exc)
+    # Still metastable after 2**(POST_TRIES-1) post-strike windows: the charge is within a hair of
+    # Qcrit (the hang time grows as log 1/|Q - Qcrit|). The loop resolves the way its storage-node
+    # difference already leans; that sign decides, and the outcome is marked metastable.
+    a, b = (end[n.lower()] for n in latch.storage_nodes)
+    a0, b0 = (pre[n.lower()] for n in latch.storage_nodes)
+    if abs(a - b) < 0.01 * vdd:
+        raise PointFailed(f"{net} {direction} {q_fc:.4g} fC: cell still metastable, undecided, "
+                          f"after {2 ** (POST_TRIES - 1)} post-strike windows")
+    flipped = (a - b) * (a0 - b0) < 0
+    return Outcome("upset" if flipped else ("glitch" if exc >= GLITCH_FRACTION else "none"), exc, True)

@@ -1,0 +1,74 @@
+"""Running a plan's deck in ngspice through the deck-keyed cache.
+
+One Engine per worker process: it owns the process's ngspice Session (models loaded once per cell
+and corner) and a connection to the cache.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .cache import RunCache, deck_key
+from .decks import Deck, render_strike
+from .kit import Kit, models_digest
+from .measure import MEASURE_VERSION, measure
+from .model import Plan, RunResult
+from .netlist import Cell
+from .ngspice import Session, ngspice_version
+from .roles import PinRoles
+from .storage import Latch
+
+_SESSION_SETUP = ("set ngbehavior=hsa", "set ng_nomodcheck")
+
+
+@dataclass
+class CellModel:
+    """A cell with its pin roles and latches: everything a deck is rendered from."""
+
+    cell: Cell
+    roles: PinRoles
+    latches: list[Latch]
+
+
+@dataclass
+class Engine:
+    """Runs plans of one process; counts simulated and cached transients."""
+
+    kit: Kit
+    cache_path: Path
+    simulated: int = 0
+    cached: int = 0
+    _session: Session | None = field(default=None, repr=False)
+    _cache: RunCache | None = field(default=None, repr=False)
+
+    def deck(self, model: CellModel, plan: Plan) -> Deck:
+        return render_strike(self.kit, model.cell, model.roles, model.latches, plan)
+
+    def key(self, deck: Deck) -> str:
+        return deck_key(deck.text, ngspice_version(), models_digest(self.kit.model_lib), MEASURE_VERSION)
+
+    def run(self, model: CellModel, plan: Plan) -> RunResult:
+        """Measurements of the plan's transient, from the cache or from ngspice (then cached).
+
+        Raises NgspiceRunError when ngspice aborts or ends early (never cached).
+        """
+        if self._cache is None:
+            self._cache = RunCache(self.cache_path)
+        deck = self.deck(model, plan)
+        key = self.key(deck)
+        hit = self._cache.get(key)
+        if hit is not None:
+            self.cached += 1
+            return hit
+        if self._session is None:
+            self._session = Session()
+            for c in _SESSION_SETUP:
+                self._session.command(c)
+        self._session.load("\n".join(deck.circuit_lines), list(deck.circuit_lines))
+        tr = self._session.transient(list(deck.control_lines), plan.t_stop_s,
+                                     [v.lower() for v in deck.vectors])
+        result = measure(plan, tr.time_s, tr.v)
+        self.simulated += 1
+        self._cache.put(key, result)
+        return result
