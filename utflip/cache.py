@@ -49,7 +49,8 @@ class RunCache:
             raise UtflipError(f"cache file {self.path} is not writable (use --cache to move it)")
         try:
             self._db = sqlite3.connect(self.path, timeout=60)
-            self._db.execute("PRAGMA journal_mode=WAL")
+            # rollback journal: WAL mode came out "malformed" under 8 concurrent writers on this host
+            self._db.execute("PRAGMA journal_mode=DELETE")
             tables = {r[0] for r in self._db.execute("SELECT name FROM sqlite_master WHERE type='table'")}
             if not tables:
                 with self._db:

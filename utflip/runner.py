@@ -19,7 +19,7 @@ from .ngspice import Session, ngspice_version
 from .roles import PinRoles
 from .storage import Latch
 
-_SESSION_SETUP = ("set ngbehavior=hsa", "set ng_nomodcheck")
+_SESSION_SETUP = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
 
 
 @dataclass

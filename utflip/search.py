@@ -17,6 +17,7 @@ from .storage import Latch
 
 Q_START_FC = 2.0
 Q_MIN_FC = 0.01
+MIN_LEVEL_DIFFERENCE = 0.1  # fraction of the supply between the net's levels for the two bits
 CONFIRM_FACTOR = 1.5  # an extra strike above Qcrit checks that upsets stay upsets
 
 
@@ -40,7 +41,7 @@ class QcritResult:
     qcrit_fc: float | None = None
     resolution_fc: float | None = None
     bit: int | None = None
-    stored_before: int | None = None  # logic level of the struck net before the strike
+    stored_before: int | None = None  # the stored (written) bit before the strike
     n_transients: int = 0
     message: str = ""
     metastable_runs: int = 0
@@ -61,11 +62,12 @@ def search_qcrit(engine: Engine, model: CellModel, latch: Latch, net: str, direc
     try:
         states = [settle(engine, model, latch, corner, b) for b in (0, 1)]
         st = _choose_state(states, net, direction)
-        res.bit = st.bit
-        v = st.levels[net.lower()]
-        res.stored_before = int(v > corner.vdd_v / 2)
-        if (direction == "1to0") != bool(res.stored_before):
-            res.message = f"net never {'high' if direction == '1to0' else 'low'} (at most {v:.3f} V)"
+        other = states[1 - st.bit]
+        res.bit = res.stored_before = st.bit
+        v, v_other = st.levels[net.lower()], other.levels[net.lower()]
+        if abs(v - v_other) < MIN_LEVEL_DIFFERENCE * corner.vdd_v:
+            res.message = (f"net at the same level ({v:.3f} V, {v_other:.3f} V) for both stored bits: "
+                           f"no {'high' if direction == '1to0' else 'low'} state to strike")
             return res
 
         def hit(q: float) -> bool:

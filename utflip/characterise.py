@@ -1,0 +1,124 @@
+"""Characterisation: every struck net and direction of every cell over a grid, in a process pool.
+
+Job control stays thin: one task per (cell, corner, net, direction) search, a process pool, one
+Engine (ngspice session + cache connection) per worker process, progress on stderr.
+"""
+
+from __future__ import annotations
+
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+from .cellmodel import latch_of, load_cell_model
+from .extract import area_on_net_um2, extract_drain_areas
+from .kit import Kit
+from .model import Corner
+from .runner import Engine
+from .search import QcritResult, SearchSettings, search_qcrit
+from .tables import Row, table_path, write_rows
+
+
+@dataclass(frozen=True)
+class Task:
+    """One Qcrit search."""
+
+    cell: str
+    corner: Corner
+    net: str
+    direction: str
+
+
+def tasks_for(kit: Kit, cells: list[str], corners: list[Corner]) -> list[Task]:
+    out = []
+    for cell in cells:
+        model = load_cell_model(kit, cell)
+        for corner in corners:
+            for latch in model.latches:
+                for sp in latch.struck_points:
+                    for d in sp.directions:
+                        out.append(Task(cell, corner, sp.net, d))
+    return out
+
+
+class _Worker:
+    """Per-process state of a pool worker: its Engine (one ngspice session per process)."""
+
+    engine: Engine | None = None
+
+
+def _init_worker(kit: Kit, cache_path: Path) -> None:
+    os.environ["OMP_NUM_THREADS"] = "1"
+    _Worker.engine = Engine(kit, cache_path)
+
+
+def _run_task(task: Task, settings: SearchSettings) -> QcritResult:
+    engine = _Worker.engine
+    assert engine is not None
+    model = load_cell_model(engine.kit, task.cell)
+    return search_qcrit(engine, model, latch_of(model, task.net), task.net, task.direction,
+                        task.corner, settings)
+
+
+def run_searches(kit: Kit, tasks: list[Task], settings: SearchSettings, cache_path: Path,
+                 jobs: int, progress: bool = True) -> list[QcritResult]:
+    """Run the searches in a pool of jobs worker processes; results in task order."""
+    results: list[QcritResult | None] = [None] * len(tasks)
+    t0 = time.time()
+    with ProcessPoolExecutor(max_workers=max(1, jobs), initializer=_init_worker,
+                             initargs=(kit, cache_path)) as pool:
+        futs = {pool.submit(_run_task, t, settings): i for i, t in enumerate(tasks)}
+        for done, fut in enumerate(as_completed(futs), 1):
+            i = futs[fut]
+            r = fut.result()
+            results[i] = r
+            if progress:
+                _progress(done, len(tasks), t0, r)
+    return [r for r in results if r is not None]
+
+
+def _progress(done: int, total: int, t0: float, r: QcritResult) -> None:
+    el = time.time() - t0
+    eta = el / done * (total - done)
+    width = 24
+    bar = "#" * int(width * done / total) + "." * (width - int(width * done / total))
+    q = f"{r.qcrit_fc:.4g} fC" if r.qcrit_fc is not None else r.status
+    print(f"[{bar}] {done}/{total} {el:5.0f}s eta {eta:5.0f}s  {r.cell} {r.net} {r.direction} "
+          f"{r.corner.vdd_v:g}V {r.corner.temp_c:g}C: {q}", file=sys.stderr, flush=True)
+
+
+def rows_for(kit: Kit, result: QcritResult, cache_dir: Path, tmax_s: float) -> list[Row]:
+    """One row per latch device with a diffusion of the result's type on its net."""
+    model = load_cell_model(kit, result.cell)
+    latch = latch_of(model, result.net)
+    sp = latch.point(result.net)
+    areas = extract_drain_areas(kit, model.cell, cache_dir)
+    kind = "nfet" if result.direction == "1to0" else "pfet"
+    devs = sp.nfets if kind == "nfet" else sp.pfets
+    rows = []
+    for name in devs:
+        dev = model.cell.device(name)
+        rows.append(Row(
+            cell=result.cell, corner=result.corner.process, vdd_V=result.corner.vdd_v,
+            temp_C=result.corner.temp_c, hold_condition=result.hold, node=result.net,
+            stored_before=result.stored_before, direction=result.direction, drain_device=name,
+            drain_type=kind, drain_area_um2=area_on_net_um2(areas, dev, result.net),
+            qcrit_fC=result.qcrit_fc, resolution_fC=result.resolution_fc, status=result.status,
+            source="ngspice", n_transients=result.n_transients,
+            extrapolated=result.corner.extrapolated, tmax_ps=tmax_s * 1e12, message=result.message))
+    return rows
+
+
+def write_tables(kit: Kit, results: list[QcritResult], out_dir: Path, cache_dir: Path,
+                 tmax_s: float) -> list[Path]:
+    by_file: dict[Path, list[Row]] = {}
+    for r in results:
+        by_file.setdefault(table_path(out_dir, r.cell, r.corner.process), []).extend(
+            rows_for(kit, r, cache_dir, tmax_s))
+    for path, rows in by_file.items():
+        rows.sort(key=lambda x: (x.vdd_V, x.temp_C, x.node, x.direction, x.drain_device))
+        write_rows(path, rows)
+    return sorted(by_file)

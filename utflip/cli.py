@@ -1,0 +1,219 @@
+"""The utflip command line: nodes, qcrit, characterise, playback."""
+
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from .cache import RunCache, default_cache_path
+from .cellmodel import latch_of, load_cell_model
+from .errors import UtflipError
+from .kit import find_kit
+from .model import DIRECTIONS, Corner
+from .roles import known_cells
+
+VDD_RANGE_V = (0.5, 2.0)
+DEFAULT_VDD = "0.7:1.5:0.1"
+DEFAULT_TEMPS = "-50,0,27,125,200"
+ENGINES = ("ngspice", "solver", "surrogate")
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message: str) -> None:  # one line, no usage block
+        raise UtflipError(f"{message} (see '{self.prog} --help')")
+
+
+def parse_vdd_grid(text: str) -> list[float]:
+    """'0.7:1.5:0.1' or '0.7,1.0' -> volts, each within VDD_RANGE_V."""
+    try:
+        if ":" in text:
+            a, b, s = (float(x) for x in text.split(":"))
+            if s <= 0 or b < a:
+                raise ValueError
+            n = int(round((b - a) / s))
+            vals = [round(a + k * s, 6) for k in range(n + 1)]
+        else:
+            vals = [float(x) for x in text.split(",")]
+    except ValueError:
+        raise UtflipError(f"bad voltage grid {text!r}: use START:STOP:STEP or V1,V2,... in volts") from None
+    bad = [v for v in vals if not VDD_RANGE_V[0] <= v <= VDD_RANGE_V[1]]
+    if bad:
+        raise UtflipError(f"supply {bad[0]:g} V is outside {VDD_RANGE_V[0]}-{VDD_RANGE_V[1]} V")
+    return vals
+
+
+def parse_temps(text: str) -> list[float]:
+    try:
+        vals = [float(x) for x in text.split(",")]
+    except ValueError:
+        raise UtflipError(f"bad temperature list {text!r}: use T1,T2,... in C") from None
+    bad = [t for t in vals if not -60 <= t <= 225]
+    if bad:
+        raise UtflipError(f"temperature {bad[0]:g} C is outside -60..225 C")
+    return vals
+
+
+def _check_engine(name: str) -> None:
+    if name != "ngspice":
+        raise UtflipError(f"engine {name!r} is not available in this release: use --engine ngspice")
+
+
+def _cache(args: argparse.Namespace) -> Path:
+    path = Path(args.cache) if args.cache else default_cache_path()
+    RunCache(path)  # a clear error now for a read-only, corrupt or foreign cache
+    return path
+
+
+def _settings(args: argparse.Namespace):
+    from .search import SearchSettings
+    if not 0 < args.resolution < 0.5:
+        raise UtflipError("--resolution is relative and must be between 0 and 0.5 (e.g. 0.01)")
+    if args.qmax <= 0:
+        raise UtflipError("--qmax must be positive (fC)")
+    return SearchSettings(resolution=args.resolution, q_max_fc=args.qmax, tmax_s=args.tmax_ps * 1e-12)
+
+
+def cmd_nodes(args: argparse.Namespace) -> int:
+    model = load_cell_model(find_kit(), args.cell)
+    print(f"{model.cell.name}: {len(model.latches)} latch(es)")
+    for latch in model.latches:
+        print(f"latch {'/'.join(latch.storage_nodes)}  holds while {latch.hold_text}")
+        for sp in latch.struck_points:
+            kind = "storage" if sp.net in latch.storage_nodes else "stack"
+            print(f"  {sp.net:14s} {kind:8s} nfet drains: {','.join(sp.nfets) or '-':12s} "
+                  f"pfet drains: {','.join(sp.pfets) or '-':12s} directions: {' '.join(sp.directions)}")
+    return 0
+
+
+def cmd_qcrit(args: argparse.Namespace) -> int:
+    from .runner import Engine
+    from .search import search_qcrit
+    kit = find_kit()
+    _check_engine(args.engine)
+    model = load_cell_model(kit, args.cell)
+    latch = latch_of(model, args.node)
+    if args.dir not in latch.point(args.node).directions:
+        raise UtflipError(f"{args.node} has no {'NMOS' if args.dir == '1to0' else 'PMOS'} drain in its latch: "
+                          f"directions are {' '.join(latch.point(args.node).directions)}")
+    vdd = parse_vdd_grid(str(args.vdd))[0]
+    temp = parse_temps(str(args.temp))[0]
+    settings = _settings(args)
+    engine = Engine(kit, _cache(args))
+    r = search_qcrit(engine, model, latch, args.node, args.dir, Corner(args.corner, vdd, temp), settings)
+    print(f"cell={r.cell} node={r.net} dir={r.direction} hold={r.hold.replace(' ', ',')} "
+          f"vdd_V={vdd:g} temp_C={temp:g} corner={args.corner} bit={r.bit} "
+          f"resolution_fC={'' if r.resolution_fc is None else f'{r.resolution_fc:.4g}'} "
+          f"extrapolated={'true' if r.corner.extrapolated else 'false'} "
+          f"simulated={engine.simulated} cached={engine.cached}" + (f" note={r.message!r}" if r.message else ""))
+    q = "" if r.qcrit_fc is None else f"{r.qcrit_fc:.6g}"
+    print(f"qcrit_fC={q} status={r.status} n_transients={r.n_transients}")
+    return 0 if r.status in ("ok", "censored") else 1
+
+
+def cmd_characterise(args: argparse.Namespace) -> int:
+    from .characterise import run_searches, tasks_for, write_tables
+    kit = find_kit()
+    _check_engine(args.engine)
+    cells = args.cells or known_cells()
+    for c in cells:
+        load_cell_model(kit, c)
+    vdds = parse_vdd_grid(args.vdd)
+    temps = parse_temps(args.temp)
+    settings = _settings(args)
+    cache = _cache(args)
+    corners = [Corner(args.corner, v, t) for v in vdds for t in temps]
+    tasks = tasks_for(kit, cells, corners)
+    print(f"utflip: {len(tasks)} searches ({len(cells)} cells, {len(corners)} corners) on {args.jobs} "
+          f"workers, resolution {settings.resolution:.2%}, cache {cache}", file=sys.stderr)
+    if any(c.extrapolated for c in corners):
+        print("utflip: note: temperatures below -40 C or above 125 C extrapolate the sky130 models",
+              file=sys.stderr)
+    results = run_searches(kit, tasks, settings, cache, args.jobs)
+    paths = write_tables(kit, results, Path(args.out), cache.parent, settings.tmax_s)
+    counts: dict[str, int] = {}
+    for r in results:
+        counts[r.status] = counts.get(r.status, 0) + 1
+    for p in paths:
+        print(f"wrote {p}")
+    print("searches " + " ".join(f"{k}={v}" for k, v in sorted(counts.items())))
+    return 0 if counts.get("failed", 0) == 0 else 1
+
+
+def cmd_playback(args: argparse.Namespace) -> int:
+    from .playback import playback
+    from .tables import read_rows
+    kit = find_kit()
+    rows = [r for p in args.csv for r in read_rows(Path(p))]
+    replays = playback(kit, rows, _cache(args), args.jobs)
+    n_rows = sum(r.rows for r in replays)
+    failed = 0
+    for r in replays:
+        if not r.passed:
+            failed += r.rows
+            print(f"FAIL {r.cell} {r.node} {r.direction} {r.corner.vdd_v:g}V {r.corner.temp_c:g}C "
+                  f"qcrit={r.qcrit_fc:.4g} fC: 0.95x -> {r.low_kind}, 1.05x -> {r.high_kind}")
+    print(f"playback rows={n_rows} failed={failed}")
+    return 1 if failed else 0
+
+
+def build_parser() -> argparse.ArgumentParser:
+    p = _Parser(prog="utflip", description=__doc__)
+    sub = p.add_subparsers(dest="command", required=True, parser_class=_Parser)
+
+    def common(sp: argparse.ArgumentParser) -> None:
+        sp.add_argument("--cache", help="run cache file (default: ~/.cache/utflip/runs.sqlite)")
+        sp.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="worker processes")
+
+    def search_opts(sp: argparse.ArgumentParser) -> None:
+        sp.add_argument("--corner", default="tt", help="process corner of sky130.lib.spice (tt)")
+        sp.add_argument("--engine", default="ngspice", choices=ENGINES)
+        sp.add_argument("--resolution", type=float, default=0.01, help="relative bisection resolution")
+        sp.add_argument("--qmax", type=float, default=100.0, help="largest charge tried, fC")
+        sp.add_argument("--tmax-ps", type=float, default=10.0, help="maximum timestep, ps")
+
+    sp = sub.add_parser("nodes", help="storage nodes and struck points of a cell")
+    sp.add_argument("cell")
+    sp.set_defaults(func=cmd_nodes)
+
+    sp = sub.add_parser("qcrit", help="Qcrit of one node and direction at one point")
+    sp.add_argument("cell")
+    sp.add_argument("node")
+    sp.add_argument("--dir", required=True, choices=DIRECTIONS)
+    sp.add_argument("--vdd", required=True, help="supply, V")
+    sp.add_argument("--temp", required=True, help="temperature, C")
+    search_opts(sp)
+    common(sp)
+    sp.set_defaults(func=cmd_qcrit)
+
+    sp = sub.add_parser("characterise", help="Qcrit tables over a grid")
+    sp.add_argument("cells", nargs="*", help=f"cells (default: all of {', '.join(known_cells())})")
+    sp.add_argument("--vdd", default=DEFAULT_VDD, help="supply grid, V (START:STOP:STEP or list)")
+    sp.add_argument("--temp", default=DEFAULT_TEMPS, help="temperatures, C")
+    sp.add_argument("--out", required=True, help="output folder for the CSV tables")
+    search_opts(sp)
+    common(sp)
+    sp.set_defaults(func=cmd_characterise)
+
+    sp = sub.add_parser("playback", help="replay tables in ngspice at 0.95 and 1.05 Qcrit")
+    sp.add_argument("csv", nargs="+")
+    common(sp)
+    sp.set_defaults(func=cmd_playback)
+    return p
+
+
+def main(argv: list[str] | None = None) -> int:
+    try:
+        args = build_parser().parse_args(argv)
+        return args.func(args)
+    except UtflipError as e:
+        print(f"utflip: error: {e}", file=sys.stderr)
+        return 2
+    except KeyboardInterrupt:
+        print("utflip: interrupted (completed runs are in the cache)", file=sys.stderr)
+        return 130
+
+
+if __name__ == "__main__":
+    sys.exit(main())

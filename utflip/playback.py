@@ -1,0 +1,74 @@
+"""Playback: every ok row of a table replayed in ngspice at 0.95 and 1.05 Qcrit.
+
+0.95 Qcrit must not upset the cell, 1.05 Qcrit must. Rows of one search (same net, direction and
+point, differing drain device) share their two replays.
+"""
+
+from __future__ import annotations
+
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from .cellmodel import latch_of, load_cell_model
+from .characterise import _init_worker, _Worker
+from .errors import UtflipError
+from .kit import Kit
+from .model import Corner
+from .ngspice import NgspiceRunError
+from .outcome import PointFailed, settle, strike
+from .tables import Row
+
+LOW, HIGH = 0.95, 1.05
+
+
+@dataclass(frozen=True)
+class Replay:
+    """One search replayed: the two outcomes, and whether they are as the table claims."""
+
+    cell: str
+    corner: Corner
+    node: str
+    direction: str
+    qcrit_fc: float
+    low_kind: str
+    high_kind: str
+    rows: int
+
+    @property
+    def passed(self) -> bool:
+        return self.low_kind != "upset" and self.high_kind == "upset"
+
+
+def _replay(key: tuple, row: Row, n_rows: int) -> Replay:
+    engine = _Worker.engine
+    assert engine is not None
+    corner = Corner(row.corner, row.vdd_V, row.temp_C)
+    model = load_cell_model(engine.kit, row.cell)
+    latch = latch_of(model, row.node)
+    if latch.hold_text != row.hold_condition:
+        raise UtflipError(f"{row.cell} {row.node}: table's hold condition {row.hold_condition!r} "
+                          f"differs from the netlist's {latch.hold_text!r}")
+    kinds = []
+    try:
+        st = settle(engine, model, latch, corner, row.stored_before)
+        for f in (LOW, HIGH):
+            o = strike(engine, model, latch, st, row.node, row.direction, f * row.qcrit_fC,
+                       row.tmax_ps * 1e-12)
+            kinds.append(o.kind)
+    except (PointFailed, NgspiceRunError) as e:
+        kinds = [f"failed: {e}"] * 2
+    return Replay(row.cell, corner, row.node, row.direction, row.qcrit_fC, kinds[0], kinds[1], n_rows)
+
+
+def playback(kit: Kit, rows: list[Row], cache_path: Path, jobs: int) -> list[Replay]:
+    """Replay every ok row (grouped by search); returns one Replay per search."""
+    groups: dict[tuple, list[Row]] = {}
+    for r in rows:
+        if r.status == "ok":
+            groups.setdefault((r.cell, r.corner, r.vdd_V, r.temp_C, r.node, r.direction,
+                               r.qcrit_fC, r.tmax_ps), []).append(r)
+    with ProcessPoolExecutor(max_workers=max(1, jobs), initializer=_init_worker,
+                             initargs=(kit, cache_path)) as pool:
+        futs = [pool.submit(_replay, k, g[0], len(g)) for k, g in groups.items()]
+        return [f.result() for f in futs]
