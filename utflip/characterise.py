@@ -9,6 +9,7 @@ from __future__ import annotations
 import os
 import sys
 import time
+from multiprocessing import get_context
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
@@ -68,7 +69,8 @@ def run_searches(kit: Kit, tasks: list[Task], settings: SearchSettings, cache_pa
     """Run the searches in a pool of jobs worker processes; results in task order."""
     results: list[QcritResult | None] = [None] * len(tasks)
     t0 = time.time()
-    with ProcessPoolExecutor(max_workers=max(1, jobs), initializer=_init_worker,
+    with ProcessPoolExecutor(max_workers=max(1, jobs), mp_context=get_context("spawn"),
+                             initializer=_init_worker,
                              initargs=(kit, cache_path)) as pool:
         futs = {pool.submit(_run_task, t, settings): i for i, t in enumerate(tasks)}
         for done, fut in enumerate(as_completed(futs), 1):

@@ -80,14 +80,21 @@ class TranResult:
     log: str
 
 
-class Session:
-    """One libngspice instance with one circuit loaded. Use one per process."""
+def process_session() -> "Session":
+    """This process's ngspice Session (libngspice is a process-wide library: one per process)."""
+    if Session.current is None or Session.current_pid != os.getpid():
+        Session.current = Session()
+        Session.current_pid = os.getpid()
+    return Session.current
 
-    _instance_pid: int | None = None
+
+class Session:
+    """One libngspice instance with one circuit loaded; get it through process_session()."""
+
+    current: "Session | None" = None
+    current_pid: int | None = None
 
     def __init__(self) -> None:
-        if Session._instance_pid == os.getpid():
-            raise UtflipError("internal: a second ngspice Session in one process")
         os.environ.setdefault("OMP_NUM_THREADS", "1")
         self._lib = ctypes.CDLL(_find_library())
         self._lines: list[str] = []
@@ -102,7 +109,6 @@ class Session:
         self._lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self._lib.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
         self._circuit_key: str | None = None
-        Session._instance_pid = os.getpid()
 
     # -- callbacks -------------------------------------------------------------------------
     def _on_char(self, text: bytes, _id: int, _user: object) -> int:

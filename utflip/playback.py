@@ -6,6 +6,7 @@ point, differing drain device) share their two replays.
 
 from __future__ import annotations
 
+from multiprocessing import get_context
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -68,7 +69,8 @@ def playback(kit: Kit, rows: list[Row], cache_path: Path, jobs: int) -> list[Rep
         if r.status == "ok":
             groups.setdefault((r.cell, r.corner, r.vdd_V, r.temp_C, r.node, r.direction,
                                r.qcrit_fC, r.tmax_ps), []).append(r)
-    with ProcessPoolExecutor(max_workers=max(1, jobs), initializer=_init_worker,
+    with ProcessPoolExecutor(max_workers=max(1, jobs), mp_context=get_context("spawn"),
+                             initializer=_init_worker,
                              initargs=(kit, cache_path)) as pool:
         futs = [pool.submit(_replay, k, g[0], len(g)) for k, g in groups.items()]
         return [f.result() for f in futs]

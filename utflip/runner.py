@@ -15,7 +15,7 @@ from .kit import Kit, models_digest
 from .measure import MEASURE_VERSION, measure
 from .model import Plan, RunResult
 from .netlist import Cell
-from .ngspice import Session, ngspice_version
+from .ngspice import Session, ngspice_version, process_session
 from .roles import PinRoles
 from .storage import Latch
 
@@ -62,7 +62,7 @@ class Engine:
             self.cached += 1
             return hit
         if self._session is None:
-            self._session = Session()
+            self._session = process_session()
             for c in _SESSION_SETUP:
                 self._session.command(c)
         self._session.load("\n".join(deck.circuit_lines), list(deck.circuit_lines))

@@ -1,0 +1,108 @@
+"""Bad input as a new user would type it: one-line error, non-zero exit, no traceback."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+
+def run(args, env=None, cwd=None):
+    return subprocess.run([sys.executable, "-m", "utflip.cli", *args], capture_output=True, text=True,
+                          env=env, cwd=cwd, timeout=120)
+
+
+def assert_one_line_error(p, *words):
+    assert p.returncode != 0
+    assert "Traceback" not in p.stderr
+    lines = [ln for ln in p.stderr.splitlines() if ln.strip()]
+    assert len(lines) == 1, p.stderr
+    assert lines[0].startswith("utflip: error:")
+    for w in words:
+        assert w in lines[0]
+
+
+def test_unknown_cell():
+    assert_one_line_error(run(["nodes", "dfxtp_9"]), "unknown cell", "dfxtp_1")
+
+
+def test_unknown_node(tmp_path):
+    p = run(["qcrit", "dfxtp_1", "a_1_1#", "--dir", "1to0", "--vdd", "1", "--temp", "27",
+             "--cache", str(tmp_path / "c.sqlite")])
+    assert_one_line_error(p, "unknown node", "a_891_413#")
+
+
+def test_missing_pdk_root():
+    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    assert_one_line_error(run(["nodes", "dfxtp_1"], env=env), "$PDK_ROOT")
+
+
+def test_pdk_root_without_kit(tmp_path):
+    env = dict(os.environ, PDK_ROOT=str(tmp_path))
+    assert_one_line_error(run(["nodes", "dfxtp_1"], env=env), "PDK_ROOT")
+
+
+@pytest.mark.parametrize("grid", ["0.3:1.0:0.1", "1.0,2.5", "0.7:1.5:-0.1", "abc"])
+def test_voltage_grid_outside_range(grid, tmp_path):
+    p = run(["characterise", "dfxtp_1", "--vdd", grid, "--temp", "27", "--out", str(tmp_path)])
+    assert_one_line_error(p)
+
+
+def test_wrong_direction_for_stack_node(tmp_path):
+    p = run(["qcrit", "dfxtp_1", "a_975_413#", "--dir", "1to0", "--vdd", "1", "--temp", "27",
+             "--cache", str(tmp_path / "c.sqlite")])
+    assert_one_line_error(p, "NMOS")
+
+
+def test_cache_folder_cannot_be_created():
+    p = run(["qcrit", "dfxtp_1", "a_891_413#", "--dir", "1to0", "--vdd", "1", "--temp", "27",
+             "--cache", "/proc/utflip-no/runs.sqlite"])
+    assert_one_line_error(p, "cache folder")
+
+
+def test_read_only_cache_folder(tmp_path):
+    ro = tmp_path / "ro"
+    ro.mkdir()
+    mounted = subprocess.run(["mount", "-t", "tmpfs", "-o", "ro,size=1m", "tmpfs", str(ro)],
+                             capture_output=True).returncode == 0
+    if not mounted:
+        os.chmod(ro, 0o555)
+        if os.access(ro, os.W_OK):
+            pytest.skip("cannot make a read-only folder here (root without mount)")
+    try:
+        p = run(["qcrit", "dfxtp_1", "a_891_413#", "--dir", "1to0", "--vdd", "1", "--temp", "27",
+                 "--cache", str(ro / "runs.sqlite")])
+        assert_one_line_error(p, "not writable")
+    finally:
+        if mounted:
+            subprocess.run(["umount", str(ro)])
+
+
+def test_foreign_cache(tmp_path):
+    import sqlite3
+    f = tmp_path / "other.sqlite"
+    sqlite3.connect(f).execute("CREATE TABLE t (x)")
+    p = run(["qcrit", "dfxtp_1", "a_891_413#", "--dir", "1to0", "--vdd", "1", "--temp", "27",
+             "--cache", str(f)])
+    assert_one_line_error(p, "not a Utflip run cache")
+
+
+def test_corrupt_cache(tmp_path):
+    f = tmp_path / "bad.sqlite"
+    f.write_bytes(b"this is not sqlite at all" * 100)
+    p = run(["qcrit", "dfxtp_1", "a_891_413#", "--dir", "1to0", "--vdd", "1", "--temp", "27",
+             "--cache", str(f)])
+    assert_one_line_error(p, "corrupt")
+
+
+def test_bad_table_for_playback(tmp_path):
+    f = tmp_path / "x.csv"
+    f.write_text("a,b\n1,2\n")
+    assert_one_line_error(run(["playback", str(f)]), "not a Utflip Qcrit table")
+
+
+def test_unavailable_engine(tmp_path):
+    p = run(["characterise", "dfxtp_1", "--vdd", "1", "--temp", "27", "--engine", "surrogate",
+             "--out", str(tmp_path)])
+    assert_one_line_error(p, "surrogate")

@@ -1,0 +1,85 @@
+"""Qcrit searches in ngspice: a value given in the issue, failed runs never read as 'no flip',
+censored searches carry no number, and the command's last line."""
+
+import subprocess
+import sys
+
+import pytest
+
+from utflip.cellmodel import latch_of, load_cell_model
+from utflip.model import Corner
+from utflip.ngspice import NgspiceRunError
+from utflip.runner import Engine
+from utflip.search import SearchSettings, search_qcrit
+
+
+def _search(engine, kit, net, direction, vdd, temp, **kw):
+    model = load_cell_model(kit, "dfxtp_1")
+    return search_qcrit(engine, model, latch_of(model, net), net, direction,
+                        Corner("tt", vdd, temp), SearchSettings(**kw))
+
+
+def test_settled_slave_strike_at_0v7_matches_issue(engine, kit):
+    """Issue 2: settled, a_891_413# struck at 0.7 V, 27 C flips at 1.4 fC."""
+    r = _search(engine, kit, "a_891_413#", "1to0", 0.7, 27.0)
+    assert r.status == "ok"
+    assert r.qcrit_fc == pytest.approx(1.4, abs=0.05)
+    assert r.resolution_fc <= 0.01 * r.qcrit_fc
+
+
+def test_censored_has_no_number(engine, kit):
+    r = _search(engine, kit, "a_891_413#", "1to0", 1.0, 27.0, q_max_fc=1.0)
+    assert r.status == "censored" and r.qcrit_fc is None and "1 fC" in r.message
+
+
+def test_planted_abort_is_failed_not_a_number(kit, cache_path, monkeypatch):
+    """A run that ngspice aborts, in the middle of the bisection, makes the point failed."""
+    engine = Engine(kit, cache_path.with_name("abort.sqlite"))
+    real = Engine.run
+    calls = {"n": 0}
+
+    def flaky(self, model, plan):
+        if plan.strike is not None and plan.strike.q_fc > 0:
+            calls["n"] += 1
+            if calls["n"] == 3:
+                raise NgspiceRunError("ngspice: doAnalyses: TRAN:  Timestep too small (planted)")
+        return real(self, model, plan)
+
+    monkeypatch.setattr(Engine, "run", flaky)
+    r = _search(engine, kit, "a_891_413#", "1to0", 1.0, 27.0)
+    assert r.status == "failed" and r.qcrit_fc is None and "Timestep too small" in r.message
+
+
+def test_planted_early_end_is_failed(kit, cache_path, monkeypatch):
+    """A real ngspice run stopped early (a 'stop when' planted in the deck) is an error, never an outcome."""
+    from utflip import decks
+    engine = Engine(kit, cache_path.with_name("early.sqlite"))
+    real = decks.render_strike
+
+    def planted(kit_, cell, roles, latches, plan, postprocess=""):
+        d = real(kit_, cell, roles, latches, plan, postprocess)
+        if plan.strike is None or plan.strike.q_fc == 0:
+            return d
+        stop = f"stop when time > {plan.strike.t_s + 1e-9:.6g}"
+        control = tuple(c if not c.startswith("tran ") else c for c in d.control_lines)
+        i = next(k for k, c in enumerate(control) if c.startswith("tran "))
+        control = control[:i] + (stop,) + control[i:]
+        return decks.Deck(d.text.replace("\ntran ", f"\n{stop}\ntran "), d.circuit_lines, control, d.vectors)
+
+    monkeypatch.setattr("utflip.runner.render_strike", planted)
+    r = _search(engine, kit, "a_891_413#", "1to0", 1.0, 27.0)
+    assert r.status == "failed" and r.qcrit_fc is None
+    assert "ended early" in r.message or "interrupted" in r.message
+
+
+def test_qcrit_command_last_line(cache_path):
+    p = subprocess.run([sys.executable, "-m", "utflip.cli", "qcrit", "dfxtp_1", "a_891_413#",
+                        "--dir", "1to0", "--vdd", "1.0", "--temp", "27", "--cache", str(cache_path)],
+                       capture_output=True, text=True, timeout=600)
+    assert p.returncode == 0, p.stderr
+    last = p.stdout.strip().splitlines()[-1]
+    fields = dict(kv.split("=") for kv in last.split())
+    assert set(fields) == {"qcrit_fC", "status", "n_transients"}
+    assert fields["status"] == "ok"
+    assert 1.5 < float(fields["qcrit_fC"]) < 5.0
+    assert "resolution_fC=" in p.stdout
