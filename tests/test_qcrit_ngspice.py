@@ -72,10 +72,14 @@ def test_planted_early_end_is_failed(kit, cache_path, monkeypatch):
     assert "ended early" in r.message or "interrupted" in r.message
 
 
-def test_qcrit_command_last_line(cache_path):
-    p = subprocess.run([sys.executable, "-m", "utflip.cli", "qcrit", "dfxtp_1", "a_891_413#",
-                        "--dir", "1to0", "--vdd", "1.0", "--temp", "27", "--cache", str(cache_path)],
-                       capture_output=True, text=True, timeout=600)
+def _qcrit_cli(cache):
+    return subprocess.run([sys.executable, "-m", "utflip.cli", "qcrit", "dfxtp_1", "a_891_413#",
+                           "--dir", "1to0", "--vdd", "1.0", "--temp", "27", "--cache", str(cache)],
+                          capture_output=True, text=True, timeout=600)
+
+
+def test_qcrit_command_last_line_and_cache(tmp_path):
+    p = _qcrit_cli(tmp_path / "c.sqlite")
     assert p.returncode == 0, p.stderr
     last = p.stdout.strip().splitlines()[-1]
     fields = dict(kv.split("=") for kv in last.split())
@@ -83,3 +87,8 @@ def test_qcrit_command_last_line(cache_path):
     assert fields["status"] == "ok"
     assert 1.5 < float(fields["qcrit_fC"]) < 5.0
     assert "resolution_fC=" in p.stdout
+    assert "simulated=0" not in p.stdout
+    # a second run (as after a kill and restart) simulates nothing: every run comes from the cache
+    again = _qcrit_cli(tmp_path / "c.sqlite")
+    assert "simulated=0 " in again.stdout
+    assert again.stdout.strip().splitlines()[-1] == last

@@ -1,0 +1,87 @@
+# Utflip
+
+Critical charge (Qcrit) of single-event upsets in the registers of `sky130_fd_sc_hd`, measured in
+ngspice: for every storage node of a cell, the smallest injected charge that flips the stored
+bit, over supply, temperature and process corner, written as CSV tables.
+
+## Two commands
+
+On a fresh machine of this project's kind (ngspice with libngspice, Magic, and the sky130A kit
+under `$PDK_ROOT`):
+
+```sh
+# the main job, with its defaults (all seven cells, 0.7-1.5 V by 0.1 V, -50/0/27/125/200 C, tt)
+pip install -e . && utflip characterise --out results
+
+# the tests
+pip install -e '.[test]' && python3 -m pytest -q
+```
+
+`.ci/run` installs what is missing, runs the test command above, then writes a fixed ngspice
+sample afresh (dfxtp_1, every node and direction, 1.0 V, 27 C) and plays it back.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `utflip nodes CELL` | latches found in the kit netlist: storage nodes, hold condition, struck nets and their NMOS/PMOS drains |
+| `utflip qcrit CELL NODE --dir 1to0\|0to1 --vdd V --temp C [--corner tt]` | one Qcrit search; last line `qcrit_fC=<v> status=<s> n_transients=<n>` |
+| `utflip characterise [CELL...] [--vdd 0.7:1.5:0.1] [--temp -50,0,27,125,200] [--corner tt] --out DIR` | tables `DIR/qcrit_<cell>_<corner>.csv`, progress on stderr |
+| `utflip playback CSV...` | replays every ok row at 0.95 and 1.05 Qcrit; last line `playback rows=<n> failed=<k>` |
+
+Common flags: `--jobs N` (worker processes, one ngspice each), `--cache FILE` (SQLite run cache,
+default `~/.cache/utflip/runs.sqlite`), `--resolution 0.01` (relative bisection resolution),
+`--qmax 100` (fC; above it a row is `censored` with no number), `--tmax-ps 10` (maximum
+timestep of strike transients).
+
+## How a Qcrit is measured
+
+- **Netlist**: the cell's subcircuit in `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice`, flattened
+  into the deck (bodies on the rails). Drain areas come from Magic's extraction of the kit's
+  `.mag` layout (run into the cache folder), matched to the netlist by model, W, L and nets.
+- **Storage nodes** are found from the netlist (`utflip/storage.py`): switch-level constant
+  propagation for each clock/gate level, gate-to-channel-connected-component graph, its
+  strongly connected components are the feedback loops. Struck points are the non-rail
+  diffusions of the transistors on paths from a storage node to a rail (stack nodes included).
+  `tests/cases/storage_nodes.json` holds hand-checked sets for all seven cells.
+- **Stimulus** from pin roles (`utflip/data/pin_roles.json`): data pins carry the bit; the
+  clock/gate goes through four phases ending in the struck latch's hold level. The phase length
+  is doubled until every node has stopped moving (< 0.1 % of the supply per ns) at the end of each
+  phase and the latch sits within 3 % of the rails; the strike waits twice the measured settling
+  time. At 0.7 V the hvt PMOS devices are slow: phases of 80-160 ns at 27 C.
+- **Strike**: ngspice `EXP` current source at the struck net, tau_r = 50 ps, tau_f = 164 ps,
+  amplitude Q/(tau_f - tau_r) (pulse area Q). 1to0 pulls charge out of a high net (NMOS drain),
+  0to1 pushes charge into a low net (PMOS drain).
+- **Outcome**: no effect (output excursion < 20 % of the supply), glitch, or upset (the latch
+  holds the other value once settled again). A run ngspice aborts or ends early makes the point
+  `failed`, never "no flip". A latch still metastable after four post-strike windows is decided
+  by the sign of its storage-node difference, and counted.
+- **Search**: bracket by doubling from 2 fC, bisect to the resolution, then one strike at 1.5x
+  Qcrit (an upset there too, else `non_monotonic`). The reported Qcrit is the smallest charge
+  seen to upset; `resolution_fC` is the bracket width.
+- **ngspice**: libngspice through ctypes, one instance per worker process, the circuit (and the
+  sky130 models) loaded once per cell and corner; each transient sets supply, temperature,
+  stimulus and strike by `alter`/`option` commands. A test checks that the same deck run
+  standalone by `ngspice -b` (with `.temp` in the netlist) gives the same waveforms.
+- **Cache**: key = sha256(full deck text + ngspice version + digest of the model files +
+  measurement version); only finished runs are stored, so a killed run loses nothing.
+
+Temperatures below -40 C or above 125 C (the grid's -50 C and 200 C) extrapolate the sky130
+models; such rows carry `extrapolated=true`.
+
+## Table columns
+
+`cell, corner, vdd_V, temp_C, hold_condition, node, stored_before, direction, drain_device,
+drain_type, drain_area_um2, qcrit_fC, resolution_fC, status, source, n_transients, extrapolated,
+tmax_ps, message`. One row per (vdd, temp, node, direction, drain device); the rows of one net
+and direction share one search. `stored_before` is the stored bit (the data written).
+`drain_area_um2` is Magic's area of the diffusion region on that net (a region shared by two
+devices is reported in full for both).
+
+## Layout
+
+`utflip/` — `kit.py` (finding the kit), `netlist.py`, `extract.py` (Magic drain areas), `roles.py`
+and `data/pin_roles.json`, `storage.py` (storage-node discovery), `stimulus.py`, `decks.py` and
+`decks/*.sp` (templates), `ngspice.py` (libngspice), `cache.py`, `measure.py`, `runner.py`,
+`outcome.py` (settling and outcome rules), `search.py`, `characterise.py` (process pool),
+`tables.py`, `playback.py`, `cli.py`. Sample output: `docs/sample/`.
