@@ -158,6 +158,28 @@ def cmd_playback(args: argparse.Namespace) -> int:
     return 1 if failed else 0
 
 
+def cmd_check(args: argparse.Namespace) -> int:
+    from .faults import FAULTS, plant
+    from .runner import Engine
+    from .search import SearchSettings
+    from .tables import read_rows
+    kit = find_kit()
+    rows = read_rows(Path(args.table))
+    faults = FAULTS if args.plant == "all" else (args.plant,)
+    tmax = {r.tmax_ps for r in rows}
+    if len(tmax) != 1:
+        raise UtflipError(f"{args.table}: rows with different tmax_ps; check one setting at a time")
+    settings = SearchSettings(resolution=args.resolution, tmax_s=tmax.pop() * 1e-12)
+    engine = Engine(kit, _cache(args))
+    caught = 0
+    for f in faults:
+        r = plant(f, engine, rows, settings)
+        caught += r.caught
+        print(r.line(), flush=True)
+    print(f"faults planted={len(faults)} caught={caught}")
+    return 0 if caught == len(faults) else 1
+
+
 def build_parser() -> argparse.ArgumentParser:
     p = _Parser(prog="utflip", description=__doc__)
     sub = p.add_subparsers(dest="command", required=True, parser_class=_Parser)
@@ -195,6 +217,14 @@ def build_parser() -> argparse.ArgumentParser:
     search_opts(sp)
     common(sp)
     sp.set_defaults(func=cmd_characterise)
+
+    sp = sub.add_parser("check", help="plant a fault into a sample table and prove the validation catches it")
+    sp.add_argument("--plant", required=True, choices=("all", "swap_directions", "unit_aC",
+                                                        "strike_polarity", "keeper_length"))
+    sp.add_argument("--table", required=True, help="clean sample table (CSV) to plant into")
+    sp.add_argument("--resolution", type=float, default=0.01, help="relative resolution of fresh searches")
+    common(sp)
+    sp.set_defaults(func=cmd_check)
 
     sp = sub.add_parser("playback", help="replay tables in ngspice at 0.95 and 1.05 Qcrit")
     sp.add_argument("csv", nargs="+")

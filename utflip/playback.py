@@ -18,6 +18,7 @@ from .kit import Kit
 from .model import Corner
 from .ngspice import NgspiceRunError
 from .outcome import PointFailed, settle, strike
+from .runner import CellModel, Engine
 from .tables import Row
 
 LOW, HIGH = 0.95, 1.05
@@ -41,11 +42,9 @@ class Replay:
         return self.low_kind != "upset" and self.high_kind == "upset"
 
 
-def _replay(key: tuple, row: Row, n_rows: int) -> Replay:
-    engine = _Worker.engine
-    assert engine is not None
+def replay_row(engine: Engine, model: CellModel, row: Row, n_rows: int = 1) -> Replay:
+    """Strike the row's net at 0.95 and 1.05 of its Qcrit, from its stored bit, with engine."""
     corner = Corner(row.corner, row.vdd_V, row.temp_C)
-    model = load_cell_model(engine.kit, row.cell)
     latch = latch_of(model, row.node)
     if latch.hold_text != row.hold_condition:
         raise UtflipError(f"{row.cell} {row.node}: table's hold condition {row.hold_condition!r} "
@@ -62,6 +61,12 @@ def _replay(key: tuple, row: Row, n_rows: int) -> Replay:
     return Replay(row.cell, corner, row.node, row.direction, row.qcrit_fC, kinds[0], kinds[1], n_rows)
 
 
+def _replay(row: Row, n_rows: int) -> Replay:
+    engine = _Worker.engine
+    assert engine is not None
+    return replay_row(engine, load_cell_model(engine.kit, row.cell), row, n_rows)
+
+
 def playback(kit: Kit, rows: list[Row], cache_path: Path, jobs: int) -> list[Replay]:
     """Replay every ok row (grouped by search); returns one Replay per search."""
     groups: dict[tuple, list[Row]] = {}
@@ -72,5 +77,5 @@ def playback(kit: Kit, rows: list[Row], cache_path: Path, jobs: int) -> list[Rep
     with ProcessPoolExecutor(max_workers=max(1, jobs), mp_context=get_context("spawn"),
                              initializer=_init_worker,
                              initargs=(kit, cache_path)) as pool:
-        futs = [pool.submit(_replay, k, g[0], len(g)) for k, g in groups.items()]
+        futs = [pool.submit(_replay, g[0], len(g)) for g in groups.values()]
         return [f.result() for f in futs]

@@ -6,6 +6,7 @@ and corner) and a connection to the cache.
 
 from __future__ import annotations
 
+from collections.abc import Callable
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -39,11 +40,13 @@ class Engine:
     cache_path: Path
     simulated: int = 0
     cached: int = 0
+    deck_filter: Callable[[Deck], Deck] | None = None  # planted deck faults (utflip check) only
     _session: Session | None = field(default=None, repr=False)
     _cache: RunCache | None = field(default=None, repr=False)
 
     def deck(self, model: CellModel, plan: Plan) -> Deck:
-        return render_strike(self.kit, model.cell, model.roles, model.latches, plan)
+        deck = render_strike(self.kit, model.cell, model.roles, model.latches, plan)
+        return self.deck_filter(deck) if self.deck_filter else deck
 
     def key(self, deck: Deck) -> str:
         return deck_key(deck.text, ngspice_version(), models_digest(self.kit.model_lib), MEASURE_VERSION)

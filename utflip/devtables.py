@@ -1,0 +1,227 @@
+"""MOSFET tables from ngspice DC sweeps of the kit's devices, and their C1 interpolation.
+
+For every device type (model, W um, L um) and corner (process, temperature C) one deck
+(decks/dcsweep.sp) sweeps the three terminal voltages relative to the body over a cubic grid
+u in [U_LO, U_HI] V by U_STEP V, where u = sign * (V - Vbody), sign = +1 NMOS, -1 PMOS. A table holds
+
+- ``ia[g, d, s]``: asinh(I_d / I_REF), I_d the current into the drain terminal (A); the
+  asinh scale keeps subthreshold currents (pA..nA) accurate under cubic interpolation;
+- ``qg``, ``qd``: BSIM4 gate and drain charges (C), intrinsic + overlap, junctions excluded;
+- ``capj[k]``: drain-body junction capacitance (F) at u_d = grid[k] (gate, source and body at 0);
+- ``capov[k]``: gate-drain overlap capacitance (F) at u_g - u_d = ov_grid()[k] (BSIM4's qg/qd
+  exclude the overlap charges; cgdo depends on Vgd only, and the source overlap is the same).
+
+The device is symmetric: source quantities are the drain ones with d and s swapped.
+Tables are cached as ``<cache dir>/devtables/<key>.npz``, key = sha256(deck text + ngspice version).
+"""
+
+from __future__ import annotations
+
+import hashlib
+import os
+import subprocess
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .decks import _num, template
+from .errors import UtflipError
+from .kit import Kit
+from .ngspice import ngspice_version
+
+U_LO, U_HI, U_STEP = -1.0, 2.9, 0.05   # V: covers -1 V .. (1.8 V supply + 1.1 V)
+N_U = int(round((U_HI - U_LO) / U_STEP)) + 1
+I_REF = 1e-12                          # A, asinh scale of the current table
+TABLE_VERSION = "2"
+OV_LO = -U_HI                          # V, overlap grid (u_g - u_d) from -U_HI to U_HI by U_STEP
+N_OV = 2 * int(round(U_HI / U_STEP)) + 1
+OUT_NAME = "sweep.txt"
+
+
+@dataclass(frozen=True)
+class DeviceType:
+    """A MOSFET type as the cells instantiate it: model name, W and L in um."""
+
+    model: str
+    w_um: float
+    l_um: float
+
+    @property
+    def sign(self) -> int:
+        return -1 if "pfet" in self.model else 1
+
+
+def grid() -> np.ndarray:
+    """The bias grid u (V)."""
+    return U_LO + U_STEP * np.arange(N_U)
+
+
+def ov_grid() -> np.ndarray:
+    """The overlap-capacitance grid x = u_g - u_d (V)."""
+    return OV_LO + U_STEP * np.arange(N_OV)
+
+
+def render_sweep(kit: Kit, dev: DeviceType, process: str, temp_c: float) -> str:
+    """The sweep deck text (writes OUT_NAME in its working folder)."""
+    s = dev.sign
+    return template("dcsweep.sp").substitute(
+        model=dev.model, w_um=_num(dev.w_um), l_um=_num(dev.l_um), corner=process,
+        temp_c=_num(temp_c), model_lib=kit.model_lib, sign=str(s), u_lo=_num(U_LO),
+        u_hi=_num(U_HI), u_step=_num(U_STEP), n_u=str(N_U),
+        v_start=_num(s * U_LO), v_stop=_num(s * (U_HI + 0.25 * U_STEP)), v_step=_num(s * U_STEP),
+        out=OUT_NAME)
+
+
+def table_key(deck_text: str) -> str:
+    h = hashlib.sha256()
+    for part in (deck_text, ngspice_version(), TABLE_VERSION):
+        h.update(part.encode())
+        h.update(b"\0")
+    return h.hexdigest()
+
+
+def _parse(path: Path) -> np.ndarray:
+    """Numbers of a wrdata file with repeated headers -> (N_U, N_U, N_U, columns) array."""
+    lines = path.read_text().splitlines()
+    head = [ln for ln in lines if ln.strip() and ln.lstrip()[0].isalpha()]
+    ncol = len(head[0].split())
+    body = " ".join(ln for ln in lines if ln.strip() and not ln.lstrip()[0].isalpha())
+    a = np.array(body.split(), dtype=np.float64)
+    if a.size != N_U ** 3 * ncol:
+        raise UtflipError(f"device sweep gave {a.size // ncol} points, expected {N_U ** 3}")
+    return a.reshape(N_U, N_U, N_U, ncol)  # [g, s, d, column]
+
+
+def run_sweep(deck_text: str) -> dict[str, np.ndarray]:
+    """Run one sweep deck with `ngspice -b` and return the table arrays."""
+    with tempfile.TemporaryDirectory(prefix="utflip-sweep-") as tmp:
+        deck = Path(tmp) / "sweep.sp"
+        deck.write_text(deck_text)
+        env = dict(os.environ, OMP_NUM_THREADS="1")
+        p = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp, capture_output=True, text=True,
+                           env=env, timeout=1800)
+        out = Path(tmp) / OUT_NAME
+        if p.returncode != 0 or not out.exists():
+            raise UtflipError(f"device sweep failed: {(p.stdout + p.stderr).strip()[-300:]}")
+        a = _parse(out)
+    # columns: 0 vd (sweep scale), 1 i(vd), 2 i(vs), 3 qg, 4 qd, 5 capbd, 6 cgdo
+    a = a.transpose(0, 2, 1, 3)  # -> [g, d, s, column]
+    i0 = int(round(-U_LO / U_STEP))  # grid index of 0 V
+    i_d = -a[..., 1]  # into the drain terminal
+    # overlap capacitance vs x = u_g - u_d: gate swept at u_d = 0 for x >= U_LO, drain swept at
+    # u_g = 0 (x = -u_d) below
+    x = ov_grid()
+    cg = a[:, i0, i0, 6]          # x = grid()
+    cd = a[i0, :, i0, 6]          # x = -grid()
+    capov = np.where(x >= U_LO - 1e-9, np.interp(x, grid(), cg), np.interp(-x, grid(), cd))
+    return {
+        "ia": np.arcsinh(i_d / I_REF).astype(np.float32),
+        "qg": a[..., 3].astype(np.float32),
+        "qd": a[..., 4].astype(np.float32),
+        "capj": a[i0, :, i0, 5].astype(np.float64),
+        "capov": capov.astype(np.float64),
+    }
+
+
+def table_path(cache_dir: Path, key: str) -> Path:
+    return Path(cache_dir) / "devtables" / f"{key}.npz"
+
+
+def load_tables(kit: Kit, devs: list[DeviceType], process: str, temp_c: float, cache_dir: Path,
+                jobs: int | None = None) -> dict[DeviceType, tuple[str, dict[str, np.ndarray]]]:
+    """(key, arrays) per device type; missing tables are swept (in parallel) and cached."""
+    out: dict[DeviceType, tuple[str, dict[str, np.ndarray]]] = {}
+    todo = []
+    for dev in devs:
+        text = render_sweep(kit, dev, process, temp_c)
+        key = table_key(text)
+        path = table_path(cache_dir, key)
+        if path.exists():
+            with np.load(path) as z:
+                out[dev] = (key, {k: z[k] for k in z.files})
+        else:
+            todo.append((dev, text, key, path))
+    if todo:
+        n = jobs or min(len(todo), os.cpu_count() or 1)
+        with ThreadPoolExecutor(n) as ex:
+            results = list(ex.map(lambda t: run_sweep(t[1]), todo))
+        for (dev, _, key, path), arr in zip(todo, results):
+            path.parent.mkdir(parents=True, exist_ok=True)
+            tmp = path.with_suffix(f".{os.getpid()}.tmp.npz")
+            np.savez(tmp, **arr)
+            os.replace(tmp, path)
+            out[dev] = (key, arr)
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# C1 interpolation: tricubic Catmull-Rom on the grid, linear extension outside it.
+
+def _cr_weights(t: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """Catmull-Rom weights (P, 4) and their derivatives d/dt for fractions t (P,)."""
+    t2, t3 = t * t, t * t * t
+    w = np.stack([-0.5 * t3 + t2 - 0.5 * t, 1.5 * t3 - 2.5 * t2 + 1.0,
+                  -1.5 * t3 + 2.0 * t2 + 0.5 * t, 0.5 * t3 - 0.5 * t2], axis=-1)
+    dw = np.stack([-1.5 * t2 + 2.0 * t - 0.5, 4.5 * t2 - 5.0 * t,
+                   -4.5 * t2 + 4.0 * t + 0.5, 1.5 * t2 - t], axis=-1)
+    return w, dw
+
+
+def _axis(u: np.ndarray) -> tuple[np.ndarray, np.ndarray, np.ndarray, np.ndarray]:
+    """Indices (P, 4), weights, derivative weights (1/V) and out-of-range excess (V) on one axis."""
+    uc = np.clip(u, U_LO, U_HI)
+    x = (uc - U_LO) / U_STEP
+    i = np.minimum(np.floor(x).astype(np.int64), N_U - 2)
+    t = x - i
+    idx = np.clip(i[:, None] + np.arange(-1, 3)[None, :], 0, N_U - 1)
+    w, dw = _cr_weights(t)
+    return idx, w, dw / U_STEP, u - uc
+
+
+def interp3(stack: np.ndarray, tix: np.ndarray, ug: np.ndarray, ud: np.ndarray, us: np.ndarray
+            ) -> tuple[np.ndarray, np.ndarray]:
+    """Values (P, Q) and gradients (P, Q, 3) [d/dug, d/dud, d/dus] of stacked tables.
+
+    stack: (T, N_U, N_U, N_U, Q) tables; tix: (P,) table index of each point; u*: (P,) biases (V).
+    """
+    ig, wg, dg, eg = _axis(ug)
+    idd, wd, dd, ed = _axis(ud)
+    is_, ws, ds, es = _axis(us)
+    f = stack[tix[:, None, None, None], ig[:, :, None, None], idd[:, None, :, None],
+              is_[:, None, None, :]]  # (P, 4, 4, 4, Q)
+    fs = np.einsum("pk,pijkq->pijq", ws, f)
+    fsd = np.einsum("pk,pijkq->pijq", ds, f)
+    fds = np.einsum("pj,pijq->piq", wd, fs)
+    val = np.einsum("pi,piq->pq", wg, fds)
+    g_g = np.einsum("pi,piq->pq", dg, fds)
+    g_d = np.einsum("pi,pj,pijq->pq", wg, dd, fs)
+    g_s = np.einsum("pi,pj,pijq->pq", wg, wd, fsd)
+    val = val + g_g * eg[:, None] + g_d * ed[:, None] + g_s * es[:, None]
+    return val, np.stack([g_g, g_d, g_s], axis=-1)
+
+
+def cap_charge_table(cap: np.ndarray) -> np.ndarray:
+    """Cumulative integral (C) of a linear-interpolated capacitance on a U_STEP grid (offset free)."""
+    return np.concatenate([[0.0], np.cumsum(0.5 * (cap[1:] + cap[:-1]) * U_STEP)])
+
+
+def interp_cap(cap: np.ndarray, q: np.ndarray, lo: float, x: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """Integral Q(x) (C) of a capacitance table and its derivative C(x) (F), C1 in x.
+
+    cap, q: (P, n) rows (one per point) on the grid lo + U_STEP*k; x: (P,) V. Linear extension
+    outside the grid.
+    """
+    n = cap.shape[1]
+    hi = lo + U_STEP * (n - 1)
+    xc = np.clip(x, lo, hi - 1e-12)
+    f = (xc - lo) / U_STEP
+    i = np.floor(f).astype(np.int64)
+    t = f - i
+    rows = np.arange(len(x))
+    c0, c1 = cap[rows, i], cap[rows, i + 1]
+    c = c0 + (c1 - c0) * t
+    qv = q[rows, i] + U_STEP * (c0 * t + 0.5 * (c1 - c0) * t * t)
+    return qv + c * (x - xc), c

@@ -1,0 +1,291 @@
+"""Transient solver of a flattened cell on device tables: nodal analysis, trapezoidal integration.
+
+Units: V, A, s, F, C. Unknowns are the voltages of the free nets; rails and input pins are ideal
+voltage sources (fixed nets, PWL in time). Each MOSFET contributes the table currents into its
+drain and source and the table charges on its gate, drain and source (BSIM4 intrinsic + overlap),
+plus its drain/source junction charges (integrated junction capacitance); the body sits on a rail.
+Output pins carry a load capacitance to ground; the strike is the EXP current of the ngspice deck.
+
+Each step solves Q(v1) - Q(v0) + h/2 [I(v1) + I(v0) - Iext(t1) - Iext(t0)] = 0 by Newton
+(backward Euler on the first step after a breakpoint); the step adapts to a local-error estimate
+(difference between the solution and a quadratic predictor) and lands on every breakpoint.
+All device evaluations are one vectorised table lookup (devtables.interp3).
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+from .devtables import I_REF, OV_LO, U_LO, interp3, interp_cap
+from .ngspice import NgspiceRunError
+
+SOLVER_VERSION = "1"
+GMIN_S = 1e-12          # S from every free net to ground (as ngspice's gmin)
+NEWTON_MAX = 25
+NEWTON_VTOL = 1e-6      # V, Newton converged when every update is below this
+DV_LIMIT = 0.3          # V, largest Newton update per iteration (damping)
+LTE_TOL_V = 1e-3        # V, accepted predictor-corrector difference per step
+H_MIN_S = 1e-16
+PSEUDO_RAMP_S = 1e-9    # s, supply ramp of the power-up pseudo-transient
+PSEUDO_HOLD_S = 20e-9   # s, settling after the ramp
+
+
+class SolverRunError(NgspiceRunError):
+    """The solver could not converge (Newton failed at the minimum step): the point is failed.
+
+    A subclass of NgspiceRunError (a UtflipError) so that search_qcrit reports status=failed."""
+
+
+@dataclass
+class Tables:
+    """Stacked device tables: (T, N, N, N, 3) [asinh(Id/I_REF), qg, qd]; junction and overlap
+    capacitances (F) and their integrals (C), (T, N) and (T, N_OV)."""
+
+    stack: np.ndarray
+    capj: np.ndarray
+    qj: np.ndarray
+    capov: np.ndarray
+    qov: np.ndarray
+
+
+@dataclass
+class Circuit:
+    """A flattened cell ready to simulate. Net index order: free nets first, then fixed nets."""
+
+    nets: list[str]
+    n_free: int
+    tix: np.ndarray        # (D,) table index per device
+    term: np.ndarray       # (D, 3) net index of gate, drain, source
+    sign: np.ndarray       # (D,) +1 NMOS, -1 PMOS
+    body_net: np.ndarray   # (D,) net index of the body (a fixed net)
+    c_load: np.ndarray     # (n_free,) F to ground
+    pwl: list[tuple[np.ndarray, np.ndarray]]  # per fixed net: times (s), volts (V)
+    breakpoints: np.ndarray  # s
+    strike_net: int = -1   # free-net index, -1 for none
+    strike_amp_a: float = 0.0  # signed: positive pushes current into the net
+    strike_t_s: float = 0.0
+    tau_r_s: float = 50e-12
+    tau_f_s: float = 164e-12
+    _flat: np.ndarray = field(default=None, repr=False)
+
+    def fixed_v(self, t: float) -> np.ndarray:
+        return np.array([np.interp(t, ts, vs) for ts, vs in self.pwl])
+
+    def i_ext(self, t: float) -> np.ndarray:
+        """External current into each free net at t (A)."""
+        out = np.zeros(self.n_free)
+        if self.strike_net >= 0 and t > self.strike_t_s:
+            x = t - self.strike_t_s
+            out[self.strike_net] = self.strike_amp_a * (np.exp(-x / self.tau_f_s) - np.exp(-x / self.tau_r_s))
+        return out
+
+
+def evaluate(c: Circuit, tb: Tables, v: np.ndarray) -> tuple[np.ndarray, np.ndarray, np.ndarray, np.ndarray]:
+    """Net currents I (A, leaving each net into the devices), charges Q (C) and their Jacobians.
+
+    v: (n_nets,) all net voltages. Returns I, Q (n_nets,) and dI/dv, dQ/dv (n_nets, n_nets).
+    """
+    n = len(c.nets)
+    d = len(c.tix)
+    s = c.sign
+    vb = v[c.body_net]
+    u = s[:, None] * (v[c.term] - vb[:, None])            # (D, 3): g, d, s
+    ug = np.concatenate([u[:, 0], u[:, 0]])
+    ud = np.concatenate([u[:, 1], u[:, 2]])
+    us = np.concatenate([u[:, 2], u[:, 1]])
+    val, grad = interp3(tb.stack, np.concatenate([c.tix, c.tix]), ug, ud, us)
+    grad_sw = grad[d:][:, :, [0, 2, 1]]                    # swapped half back to (g, d, s) order
+    gr = grad[:d]
+    ia_d, ia_s = val[:d, 0], val[d:, 0]
+    i_t = np.zeros((d, 3))
+    i_t[:, 1] = I_REF * np.sinh(ia_d)
+    i_t[:, 2] = I_REF * np.sinh(ia_s)
+    di = np.zeros((d, 3, 3))
+    di[:, 1, :] = (I_REF * np.cosh(ia_d))[:, None] * gr[:, 0, :]
+    di[:, 2, :] = (I_REF * np.cosh(ia_s))[:, None] * grad_sw[:, 0, :]
+    q_t = np.stack([val[:d, 1], val[:d, 2], val[d:, 2]], axis=1)
+    dq = np.stack([gr[:, 1, :], gr[:, 2, :], grad_sw[:, 2, :]], axis=1)
+    # junctions (drain, source): q = s * Qj(u), dq/dv = C(u)
+    uj = np.concatenate([u[:, 1], u[:, 2]])
+    tj = np.concatenate([c.tix, c.tix])
+    qj, cj = interp_cap(tb.capj[tj], tb.qj[tj], U_LO, uj)
+    # overlaps gate-drain, gate-source: x = u_g - u_{d,s}, q_gate += s * Qov(x), q_{d,s} -= it
+    qo, co = interp_cap(tb.capov[tj], tb.qov[tj], OV_LO, np.concatenate([u[:, 0] - u[:, 1], u[:, 0] - u[:, 2]]))
+    di = di * s[:, None, None]  # d/dv = s d/du
+    dq = dq * s[:, None, None]
+    q_t[:, 1] += s * qj[:d]
+    q_t[:, 2] += s * qj[d:]
+    dq[:, 1, 1] += cj[:d]
+    dq[:, 2, 2] += cj[d:]
+    qod, qos, cod, cos_ = s * qo[:d], s * qo[d:], co[:d], co[d:]
+    q_t[:, 0] += qod + qos
+    q_t[:, 1] -= qod
+    q_t[:, 2] -= qos
+    dq[:, 0, 0] += cod + cos_
+    dq[:, 0, 1] -= cod
+    dq[:, 0, 2] -= cos_
+    dq[:, 1, 0] -= cod
+    dq[:, 1, 1] += cod
+    dq[:, 2, 0] -= cos_
+    dq[:, 2, 2] += cos_
+    rows = c.term.ravel()
+    I = np.bincount(rows, i_t.ravel(), n)
+    Q = np.bincount(rows, q_t.ravel(), n)
+    if c._flat is None:
+        c._flat = (c.term[:, :, None] * n + c.term[:, None, :]).ravel()
+    dI = np.bincount(c._flat, di.ravel(), n * n).reshape(n, n)
+    dQ = np.bincount(c._flat, dq.ravel(), n * n).reshape(n, n)
+    return I, Q, dI, dQ
+
+
+@dataclass
+class State:
+    """The solver's state at a time point: time (s), all net voltages (V), last step (s)."""
+
+    t: float
+    v: np.ndarray
+    h: float
+
+
+def _newton(c: Circuit, tb: Tables, v_guess: np.ndarray, fixed: np.ndarray, rhs_const: np.ndarray,
+            a_q: float, a_i: float, i_ext: np.ndarray, limit: float = DV_LIMIT) -> np.ndarray | None:
+    """Solve a_q*Q_f(v) + a_i*(I_f(v) + gmin v - i_ext) + rhs_const = 0 for the free nets."""
+    nf = c.n_free
+    v = v_guess.copy()
+    v[nf:] = fixed
+    for _ in range(NEWTON_MAX):
+        I, Q, dI, dQ = evaluate(c, tb, v)
+        vf = v[:nf]
+        r = a_q * (Q[:nf] + c.c_load * vf) + a_i * (I[:nf] + GMIN_S * vf - i_ext) + rhs_const
+        J = a_q * (dQ[:nf, :nf] + np.diag(c.c_load)) + a_i * (dI[:nf, :nf] + GMIN_S * np.eye(nf))
+        try:
+            dv = -np.linalg.solve(J, r)
+        except np.linalg.LinAlgError:
+            return None
+        m = np.max(np.abs(dv))
+        if m > limit:
+            dv *= limit / m
+        v[:nf] += dv
+        if not np.all(np.isfinite(v)):
+            return None
+        if m < NEWTON_VTOL:
+            return v
+    return None
+
+
+def dc_op(c: Circuit, tb: Tables, t: float = 0.0) -> np.ndarray:
+    """DC operating point at t: a power-up pseudo-transient, then Newton on the DC equations.
+
+    Every fixed net ramps from 0 V to its value at t over PSEUDO_RAMP_S and the circuit runs
+    PSEUDO_HOLD_S more; the state reached (the latch is bistable: power-up picks one) is then
+    polished by Newton without the capacitances. Table currents near 0 V bias sit in ngspice's
+    noise floor (~1e-13 A), which is why plain source stepping from 0 V does not converge.
+    """
+    target = c.fixed_v(t)
+    ramp = [(np.array([0.0, PSEUDO_RAMP_S, 1.0]), np.array([0.0, x, x])) for x in target]
+    pc = replace(c, pwl=ramp, breakpoints=np.array([PSEUDO_RAMP_S]), strike_net=-1, _flat=None)
+    v0 = np.zeros(len(c.nets))
+    _, _, st = transient(pc, tb, PSEUDO_RAMP_S + PSEUDO_HOLD_S, PSEUDO_RAMP_S / 20,
+                         start=State(0.0, v0, 1e-12))
+    w = _newton(c, tb, st.v, target, np.zeros(c.n_free), 0.0, 1.0, c.i_ext(t), limit=0.05)
+    return st.v if w is None else w
+
+
+def _charges(c: Circuit, tb: Tables, v: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    I, Q, _, _ = evaluate(c, tb, v)
+    nf = c.n_free
+    return Q[:nf] + c.c_load * v[:nf], I[:nf] + GMIN_S * v[:nf]
+
+
+def transient(c: Circuit, tb: Tables, t_stop: float, hmax: float, start: State | None = None,
+              h_after_break: float = 2e-12, hmax_at=None, lte_tol: float = LTE_TOL_V,
+              record: np.ndarray | None = None) -> tuple[np.ndarray, np.ndarray, State]:
+    """Integrate from start (or the DC point at 0) to t_stop.
+
+    hmax: largest step (s), or hmax_at(t) -> largest step at t. record: net indices to keep.
+    Returns times (s), voltages (len, len(record)) (V), and the final State.
+    """
+    if start is None:
+        v = dc_op(c, tb, 0.0)
+        t, h = 0.0, h_after_break
+    else:
+        t, v, h = start.t, start.v.copy(), start.h
+    rec = np.arange(len(c.nets)) if record is None else np.asarray(record)
+    nf = c.n_free
+    bps = [b for b in np.unique(np.append(c.breakpoints, t_stop)) if t + 1e-18 < b <= t_stop]
+    ts, vs = [t], [v[rec].copy()]
+    hist: list[tuple[float, np.ndarray]] = [(t, v[:nf].copy())]  # since the last breakpoint
+    q0, i0 = _charges(c, tb, v)
+    e0 = c.i_ext(t)
+    first = True
+    h = min(h, h_after_break)
+    bi = 0
+    while t < t_stop * (1 - 1e-12):
+        while bi < len(bps) and bps[bi] <= t * (1 + 1e-12) + 1e-18:
+            bi += 1
+        nb = bps[bi] if bi < len(bps) else t_stop
+        hm = hmax_at(t) if hmax_at is not None else hmax
+        h = min(h, hm, nb - t)
+        if nb - t - h < 0.05 * h:
+            h = nb - t
+        t1 = t + h
+        fixed = c.fixed_v(t1)
+        e1 = c.i_ext(t1)
+        if first:
+            rhs = -q0
+            aq, ai = 1.0, h
+            e_use = e1
+        else:
+            rhs = -q0 + 0.5 * h * (i0 - e0)
+            aq, ai = 1.0, 0.5 * h
+            e_use = e1
+        # predictor: linear / quadratic extrapolation of the free nets
+        if len(hist) >= 2:
+            (ta, va), (tb_, vb_) = hist[-2], hist[-1]
+            pred = vb_ + (vb_ - va) * (t1 - tb_) / (tb_ - ta)
+            if len(hist) >= 3:
+                tc, vc = hist[-3]
+                # quadratic Lagrange through the last three points
+                l0 = (t1 - ta) * (t1 - tb_) / ((tc - ta) * (tc - tb_))
+                l1 = (t1 - tc) * (t1 - tb_) / ((ta - tc) * (ta - tb_))
+                l2 = (t1 - tc) * (t1 - ta) / ((tb_ - tc) * (tb_ - ta))
+                pred = l0 * vc + l1 * va + l2 * vb_
+            guess = v.copy()
+            guess[:nf] = pred
+        else:
+            pred = None
+            guess = v
+        w = _newton(c, tb, guess, fixed, rhs, aq, ai, e_use)
+        if w is None and pred is not None:
+            w = _newton(c, tb, v, fixed, rhs, aq, ai, e_use)
+        if w is None:
+            if h < 1e-15:
+                raise SolverRunError(f"Newton did not converge at t={t:.4e} s with step {h:.2e} s")
+            h *= 0.25
+            continue
+        if pred is not None:
+            err = float(np.max(np.abs(w[:nf] - pred)))
+            if err > lte_tol and h > 1e-14:
+                h *= max(0.25, 0.9 * (lte_tol / err) ** (1 / 3))
+                continue
+            grow = min(2.0, 0.9 * (lte_tol / max(err, 1e-12)) ** (1 / 3))
+        else:
+            grow = 1.5
+        t, v = t1, w
+        q0, i0 = _charges(c, tb, v)
+        e0 = e1
+        first = False
+        hist.append((t, v[:nf].copy()))
+        if len(hist) > 3:
+            hist.pop(0)
+        ts.append(t)
+        vs.append(v[rec].copy())
+        if bi < len(bps) and abs(t - bps[bi]) <= 1e-18 + 1e-12 * t:
+            first = True
+            hist = [(t, v[:nf].copy())]
+            h = h_after_break
+        else:
+            h = h * grow
+    return np.array(ts), np.array(vs), State(t, v, h)
