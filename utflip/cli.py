@@ -1,4 +1,4 @@
-"""The utflip command line: nodes, qcrit, characterise, playback."""
+"""The utflip command line: nodes, qcrit, characterise, playback, check, report."""
 
 from __future__ import annotations
 
@@ -180,6 +180,18 @@ def cmd_check(args: argparse.Namespace) -> int:
     return 0 if caught == len(faults) else 1
 
 
+def cmd_report(args: argparse.Namespace) -> int:
+    from .report import write_report
+    given = [args.qs_ref_nfet, args.qs_ref_pfet, args.qs_ref_l_um]
+    if any(v is not None for v in given) and any(v is None for v in given):
+        raise UtflipError("the reference Qs needs --qs-ref-nfet, --qs-ref-pfet (fC) and --qs-ref-l-um (um) together")
+    qs = None if args.qs_ref_nfet is None else {"nfet": args.qs_ref_nfet, "pfet": args.qs_ref_pfet}
+    out = write_report(Path(args.dir), Path(args.out) if args.out else None, qs_ref_fc=qs,
+                       qs_ref_l_um=args.qs_ref_l_um, l_um=args.l_um)
+    print(f"wrote {out}")
+    return 0
+
+
 def build_parser() -> argparse.ArgumentParser:
     p = _Parser(prog="utflip", description=__doc__)
     sub = p.add_subparsers(dest="command", required=True, parser_class=_Parser)
@@ -230,6 +242,14 @@ def build_parser() -> argparse.ArgumentParser:
     sp.add_argument("csv", nargs="+")
     common(sp)
     sp.set_defaults(func=cmd_playback)
+    sp = sub.add_parser("report", help="markdown report with plots from the tables in DIR")
+    sp.add_argument("dir", help="folder with qcrit_*.csv tables")
+    sp.add_argument("--out", help="report file (default DIR/report.md); plots and CSVs go beside it")
+    sp.add_argument("--qs-ref-nfet", type=float, help="reference Qs of NMOS drains, fC (an input; no default)")
+    sp.add_argument("--qs-ref-pfet", type=float, help="reference Qs of PMOS drains, fC (an input; no default)")
+    sp.add_argument("--qs-ref-l-um", type=float, help="gate length at which the reference Qs holds, um")
+    sp.add_argument("--l-um", type=float, default=0.15, help="the cells' gate length, um (sky130: 0.15)")
+    sp.set_defaults(func=cmd_report)
     return p
 
 

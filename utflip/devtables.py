@@ -6,7 +6,9 @@ u in [U_LO, U_HI] V by U_STEP V, where u = sign * (V - Vbody), sign = +1 NMOS, -
 
 - ``ia[g, d, s]``: asinh(I_d / I_REF), I_d the current into the drain terminal (A); the
   asinh scale keeps subthreshold currents (pA..nA) accurate under cubic interpolation;
-- ``qg``, ``qd``: BSIM4 gate and drain charges (C), intrinsic + overlap, junctions excluded;
+- ``qg``, ``qd``: BSIM4 intrinsic gate and drain charges (C), overlaps and junctions excluded;
+  BSIM4 reports qd/qs in its internal frame (drain = the higher of the two in u), so the drain
+  charge is qd where u_d >= u_s and qs elsewhere;
 - ``capj[k]``: drain-body junction capacitance (F) at u_d = grid[k] (gate, source and body at 0);
 - ``capov[k]``: gate-drain overlap capacitance (F) at u_g - u_d = ov_grid()[k] (BSIM4's qg/qd
   exclude the overlap charges; cgdo depends on Vgd only, and the source overlap is the same).
@@ -35,7 +37,7 @@ from .ngspice import ngspice_version
 U_LO, U_HI, U_STEP = -1.0, 2.9, 0.05   # V: covers -1 V .. (1.8 V supply + 1.1 V)
 N_U = int(round((U_HI - U_LO) / U_STEP)) + 1
 I_REF = 1e-12                          # A, asinh scale of the current table
-TABLE_VERSION = "2"
+TABLE_VERSION = "3"
 OV_LO = -U_HI                          # V, overlap grid (u_g - u_d) from -U_HI to U_HI by U_STEP
 N_OV = 2 * int(round(U_HI / U_STEP)) + 1
 OUT_NAME = "sweep.txt"
@@ -107,21 +109,23 @@ def run_sweep(deck_text: str) -> dict[str, np.ndarray]:
         if p.returncode != 0 or not out.exists():
             raise UtflipError(f"device sweep failed: {(p.stdout + p.stderr).strip()[-300:]}")
         a = _parse(out)
-    # columns: 0 vd (sweep scale), 1 i(vd), 2 i(vs), 3 qg, 4 qd, 5 capbd, 6 cgdo
+    # columns: 0 vd (sweep scale), 1 i(vd), 2 i(vs), 3 qg, 4 qd, 5 qs, 6 capbd, 7 cgdo
     a = a.transpose(0, 2, 1, 3)  # -> [g, d, s, column]
     i0 = int(round(-U_LO / U_STEP))  # grid index of 0 V
     i_d = -a[..., 1]  # into the drain terminal
     # overlap capacitance vs x = u_g - u_d: gate swept at u_d = 0 for x >= U_LO, drain swept at
     # u_g = 0 (x = -u_d) below
     x = ov_grid()
-    cg = a[:, i0, i0, 6]          # x = grid()
-    cd = a[i0, :, i0, 6]          # x = -grid()
+    cg = a[:, i0, i0, 7]          # x = grid()
+    cd = a[i0, :, i0, 7]          # x = -grid()
     capov = np.where(x >= U_LO - 1e-9, np.interp(x, grid(), cg), np.interp(-x, grid(), cd))
+    upper = np.arange(N_U)[:, None] >= np.arange(N_U)[None, :]  # [d, s]: u_d >= u_s
+    qd_phys = np.where(upper[None, :, :], a[..., 4], a[..., 5])
     return {
         "ia": np.arcsinh(i_d / I_REF).astype(np.float32),
         "qg": a[..., 3].astype(np.float32),
-        "qd": a[..., 4].astype(np.float32),
-        "capj": a[i0, :, i0, 5].astype(np.float64),
+        "qd": qd_phys.astype(np.float32),
+        "capj": a[i0, :, i0, 6].astype(np.float64),
         "capov": capov.astype(np.float64),
     }
 
@@ -225,3 +229,25 @@ def interp_cap(cap: np.ndarray, q: np.ndarray, lo: float, x: np.ndarray) -> tupl
     c = c0 + (c1 - c0) * t
     qv = q[rows, i] + U_STEP * (c0 * t + 0.5 * (c1 - c0) * t * t)
     return qv + c * (x - xc), c
+
+
+def forward_frame(qd: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """Charges of the higher and lower of drain/source, qh[g, hi, lo] and ql[g, hi, lo] (C).
+
+    BSIM4's charge partition has a kink at Vds = 0 (it swaps its frame there), which a cubic
+    across the diagonal would turn into spurious negative capacitances. Both functions are valid
+    for hi >= lo; below the diagonal they are extended linearly along hi from the diagonal (ghost
+    values), so that the interpolation near the diagonal only sees one side of the kink.
+    qd: the physical drain-charge table [g, d, s].
+    """
+    n = qd.shape[1]
+    qh = qd.astype(np.float64).copy()
+    ql = np.swapaxes(qd, 1, 2).astype(np.float64).copy()
+    for q in (qh, ql):
+        for s in range(n):
+            k = np.arange(1, s + 1)  # rows hi = s - k below the diagonal
+            if not len(k):
+                continue
+            slope = q[:, s + 1, s] - q[:, s, s] if s + 1 < n else np.zeros(q.shape[0])
+            q[:, s - k, s] = q[:, s, s][:, None] - k[None, :] * slope[:, None]
+    return qh, ql

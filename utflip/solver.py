@@ -28,6 +28,7 @@ NEWTON_VTOL = 1e-6      # V, Newton converged when every update is below this
 DV_LIMIT = 0.3          # V, largest Newton update per iteration (damping)
 LTE_TOL_V = 1e-3        # V, accepted predictor-corrector difference per step
 H_MIN_S = 1e-16
+PARTITION_BLEND_V = 0.02  # V, drain/source charge roles blend over |Vds| below this
 PSEUDO_RAMP_S = 1e-9    # s, supply ramp of the power-up pseudo-transient
 PSEUDO_HOLD_S = 20e-9   # s, settling after the ramp
 
@@ -92,21 +93,36 @@ def evaluate(c: Circuit, tb: Tables, v: np.ndarray) -> tuple[np.ndarray, np.ndar
     s = c.sign
     vb = v[c.body_net]
     u = s[:, None] * (v[c.term] - vb[:, None])            # (D, 3): g, d, s
-    ug = np.concatenate([u[:, 0], u[:, 0]])
-    ud = np.concatenate([u[:, 1], u[:, 2]])
-    us = np.concatenate([u[:, 2], u[:, 1]])
-    val, grad = interp3(tb.stack, np.concatenate([c.tix, c.tix]), ug, ud, us)
-    grad_sw = grad[d:][:, :, [0, 2, 1]]                    # swapped half back to (g, d, s) order
+    fwd = u[:, 1] >= u[:, 2]
+    hi = np.where(fwd, u[:, 1], u[:, 2])
+    lo = np.where(fwd, u[:, 2], u[:, 1])
+    ug = np.concatenate([u[:, 0], u[:, 0], u[:, 0]])
+    ud = np.concatenate([u[:, 1], u[:, 2], hi])
+    us = np.concatenate([u[:, 2], u[:, 1], lo])
+    val, grad = interp3(tb.stack, np.concatenate([c.tix, c.tix, c.tix]), ug, ud, us)
     gr = grad[:d]
-    ia_d, ia_s = val[:d, 0], val[d:, 0]
+    grad_sw = grad[d:2 * d][:, :, [0, 2, 1]]               # swapped lookup back to (g, d, s)
+    gf = grad[2 * d:]
+    gf = np.where(fwd[:, None, None], gf, gf[:, :, [0, 2, 1]])  # (hi, lo) back to (d, s)
+    ia_d, ia_s = val[:d, 0], val[d:2 * d, 0]
     i_t = np.zeros((d, 3))
     i_t[:, 1] = I_REF * np.sinh(ia_d)
     i_t[:, 2] = I_REF * np.sinh(ia_s)
     di = np.zeros((d, 3, 3))
     di[:, 1, :] = (I_REF * np.cosh(ia_d))[:, None] * gr[:, 0, :]
     di[:, 2, :] = (I_REF * np.cosh(ia_s))[:, None] * grad_sw[:, 0, :]
-    q_t = np.stack([val[:d, 1], val[:d, 2], val[d:, 2]], axis=1)
-    dq = np.stack([gr[:, 1, :], gr[:, 2, :], grad_sw[:, 2, :]], axis=1)
+    # charges of the higher/lower terminal, blended over |u_d - u_s| < PARTITION_BLEND_V (C1)
+    qh, ql = val[2 * d:, 2], val[2 * d:, 3]
+    dqh, dql = gf[:, 2, :], gf[:, 3, :]
+    x = np.clip((u[:, 1] - u[:, 2]) / PARTITION_BLEND_V, -1.0, 1.0)
+    w = 0.5 + 0.75 * x - 0.25 * x ** 3
+    dw = np.where(np.abs(x) < 1.0, (0.75 - 0.75 * x * x) / PARTITION_BLEND_V, 0.0)
+    dwv = np.stack([np.zeros(d), dw, -dw], axis=1)          # d w / d(u_g, u_d, u_s)
+    wq = w[:, None]
+    q_t = np.stack([val[:d, 1], w * qh + (1 - w) * ql, (1 - w) * qh + w * ql], axis=1)
+    dq = np.stack([gr[:, 1, :],
+                   wq * dqh + (1 - wq) * dql + (qh - ql)[:, None] * dwv,
+                   (1 - wq) * dqh + wq * dql - (qh - ql)[:, None] * dwv], axis=1)
     # junctions (drain, source): q = s * Qj(u), dq/dv = C(u)
     uj = np.concatenate([u[:, 1], u[:, 2]])
     tj = np.concatenate([c.tix, c.tix])

@@ -4,7 +4,8 @@
 * (sign -1 for PMOS, so that u = sign*(V - Vbody) is the "NMOS-like" bias of either type).
 * Outer loop over the gate (alter), inner nested dc sweep of drain (inner) and source (outer).
 * Saved: source currents i(vd), i(vs) (A, positive into the source's + node, i.e. out of the
-* device terminal), BSIM4 terminal charges qg, qd (C; intrinsic + overlap, junctions excluded),
+* device terminal), BSIM4 terminal charges qg, qd, qs (C; intrinsic only: BSIM4 reports qd/qs in its
+* internal frame, i.e. qd is the charge of the higher (NMOS-like) of drain and source),
 * the drain junction capacitance capbd (F) and the gate-drain overlap capacitance cgdo (F; BSIM4
 * keeps overlap charges out of qg/qd, and cgdo depends on Vgd only).
 .lib "${model_lib}" ${corner}
@@ -19,13 +20,13 @@ option temp=${temp_c}
 set wr_singlescale
 set wr_vecnames
 set appendwrite
-save i(vd) i(vs) @m.x1.m${model}[qg] @m.x1.m${model}[qd] @m.x1.m${model}[capbd] @m.x1.m${model}[cgdo]
+save i(vd) i(vs) @m.x1.m${model}[qg] @m.x1.m${model}[qd] @m.x1.m${model}[qs] @m.x1.m${model}[capbd] @m.x1.m${model}[cgdo]
 let k = 0
 while k < ${n_u}
 let vgv = ${sign} * (${u_lo} + k * ${u_step})
 alter vg dc = $$&vgv
 dc vd ${v_start} ${v_stop} ${v_step} vs ${v_start} ${v_stop} ${v_step}
-wrdata ${out} i(vd) i(vs) @m.x1.m${model}[qg] @m.x1.m${model}[qd] @m.x1.m${model}[capbd] @m.x1.m${model}[cgdo]
+wrdata ${out} i(vd) i(vs) @m.x1.m${model}[qg] @m.x1.m${model}[qd] @m.x1.m${model}[qs] @m.x1.m${model}[capbd] @m.x1.m${model}[cgdo]
 destroy all
 let k = k + 1
 end
