@@ -31,3 +31,13 @@ def test_dfxtp_1_master_and_slave_hold_conditions():
     assert holds[("a_1059_315#", "a_891_413#")] == {"CLK": 0}
     slave = next(l for l in latches if "a_891_413#" in l.storage_nodes)
     assert "a_975_413#" in {p.net for p in slave.struck_points}
+
+
+def test_stack_nodes_held_by_reset_have_no_strike_direction():
+    """dfrtp_2: a_805_47# and a_1462_47# sit on VGND through the RESET_B nfets (on at RESET_B=1):
+    never high, so no 1to0 strike applies to them."""
+    latches = find_latches(read_cell(find_kit().cell_spice, "dfrtp_2"), pin_roles("dfrtp_2"))
+    points = {p.net: p for l in latches for p in l.struck_points}
+    for net in ("a_805_47#", "a_1462_47#"):
+        assert points[net].tied_to == "VGND" and points[net].directions == ()
+    assert points["a_639_47#"].directions == ("1to0",)

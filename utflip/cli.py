@@ -83,7 +83,8 @@ def cmd_nodes(args: argparse.Namespace) -> int:
         for sp in latch.struck_points:
             kind = "storage" if sp.net in latch.storage_nodes else "stack"
             print(f"  {sp.net:14s} {kind:8s} nfet drains: {','.join(sp.nfets) or '-':12s} "
-                  f"pfet drains: {','.join(sp.pfets) or '-':12s} directions: {' '.join(sp.directions)}")
+                  f"pfet drains: {','.join(sp.pfets) or '-':12s} directions: {' '.join(sp.directions) or '-'}"
+                  + (f"  (held at {sp.tied_to} in functional mode)" if sp.tied_to else ""))
     return 0
 
 

@@ -6,7 +6,8 @@ u in [U_LO, U_HI] V by U_STEP V, where u = sign * (V - Vbody), sign = +1 NMOS, -
 
 - ``ia[g, d, s]``: asinh(I_d / I_REF), I_d the current into the drain terminal (A); the
   asinh scale keeps subthreshold currents (pA..nA) accurate under cubic interpolation;
-- ``qg``, ``qd``: BSIM4 intrinsic gate and drain charges (C), overlaps and junctions excluded;
+- ``qg``, ``qd``: BSIM4 intrinsic gate and drain charges (C), overlaps and junctions excluded,
+  as ngspice reports them: in the NMOS-like frame (a PMOS's physical charge is -1 times these);
   BSIM4 reports qd/qs in its internal frame (drain = the higher of the two in u), so the drain
   charge is qd where u_d >= u_s and qs elsewhere;
 - ``capj[k]``: drain-body junction capacitance (F) at u_d = grid[k] (gate, source and body at 0);
@@ -251,3 +252,42 @@ def forward_frame(qd: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
             slope = q[:, s + 1, s] - q[:, s, s] if s + 1 < n else np.zeros(q.shape[0])
             q[:, s - k, s] = q[:, s, s][:, None] - k[None, :] * slope[:, None]
     return qh, ql
+
+
+G_FLOOR_S = 1e-18  # S, floor of the channel conductance before its log is taken
+
+
+def channel_tables(ia: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """Split the drain current into junction and channel parts.
+
+    ia: asinh(I_d / I_REF) [g, d, s]. At u_d = u_s the channel carries no current, so
+    I_j(u) = I_d(g, u, u) is the drain junction current (A, with ngspice's gmin). The channel
+    current is I_ch = G * (u_d - u_s) with G(g, d, s) symmetric in d, s and smooth across Vds = 0
+    (a log-interpolated current would be wrong in the linear region near Vds = 0).
+    Returns lg = log(max(G, G_FLOOR_S)) [g, d, s] and ija = asinh(I_j / I_REF) [k].
+    """
+    i_d = I_REF * np.sinh(ia.astype(np.float64))
+    n = i_d.shape[1]
+    k = np.arange(n)
+    ij = i_d[0, k, k]
+    u = grid()
+    du = u[None, :, None] - u[None, None, :]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        g = (i_d - ij[None, :, None]) / du
+    lg = np.log(np.maximum(np.nan_to_num(g, nan=G_FLOOR_S), G_FLOOR_S))
+    # diagonal: G is even in (u_d - u_s), a + b x^2 through the two nearest off-diagonal points
+    for s in range(n):
+        if s + 2 < n:
+            lg[:, s, s] = (4 * lg[:, s + 1, s] - lg[:, s + 2, s]) / 3
+        else:
+            lg[:, s, s] = (4 * lg[:, s - 1, s] - lg[:, s - 2, s]) / 3
+    return lg, np.arcsinh(ij / I_REF)
+
+
+def interp1(tab: np.ndarray, x: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """Catmull-Rom value and derivative (per V) of rows tab (P, N_U) on grid() at x (P,)."""
+    idx, w, dw, ex = _axis(x)
+    f = np.take_along_axis(tab, idx, axis=1)
+    val = np.sum(w * f, axis=1)
+    der = np.sum(dw * f, axis=1)
+    return val + der * ex, der

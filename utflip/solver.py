@@ -18,7 +18,7 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from .devtables import I_REF, OV_LO, U_LO, interp3, interp_cap
+from .devtables import I_REF, OV_LO, U_LO, interp1, interp3, interp_cap
 from .ngspice import NgspiceRunError
 
 SOLVER_VERSION = "1"
@@ -41,14 +41,16 @@ class SolverRunError(NgspiceRunError):
 
 @dataclass
 class Tables:
-    """Stacked device tables: (T, N, N, N, 3) [asinh(Id/I_REF), qg, qd]; junction and overlap
-    capacitances (F) and their integrals (C), (T, N) and (T, N_OV)."""
+    """Stacked device tables (T, N, N, N, 4): [log channel conductance G (S), qg, qh, ql (C)];
+    junction and overlap capacitances (F) and their integrals (C), (T, N) and (T, N_OV);
+    junction current asinh(I_j / I_REF) (T, N)."""
 
     stack: np.ndarray
     capj: np.ndarray
     qj: np.ndarray
     capov: np.ndarray
     qov: np.ndarray
+    ija: np.ndarray
 
 
 @dataclass
@@ -96,23 +98,31 @@ def evaluate(c: Circuit, tb: Tables, v: np.ndarray) -> tuple[np.ndarray, np.ndar
     fwd = u[:, 1] >= u[:, 2]
     hi = np.where(fwd, u[:, 1], u[:, 2])
     lo = np.where(fwd, u[:, 2], u[:, 1])
-    ug = np.concatenate([u[:, 0], u[:, 0], u[:, 0]])
-    ud = np.concatenate([u[:, 1], u[:, 2], hi])
-    us = np.concatenate([u[:, 2], u[:, 1], lo])
-    val, grad = interp3(tb.stack, np.concatenate([c.tix, c.tix, c.tix]), ug, ud, us)
+    ug = np.concatenate([u[:, 0], u[:, 0]])
+    ud = np.concatenate([u[:, 1], hi])
+    us = np.concatenate([u[:, 2], lo])
+    val, grad = interp3(tb.stack, np.concatenate([c.tix, c.tix]), ug, ud, us)
     gr = grad[:d]
-    grad_sw = grad[d:2 * d][:, :, [0, 2, 1]]               # swapped lookup back to (g, d, s)
-    gf = grad[2 * d:]
+    gf = grad[d:]
     gf = np.where(fwd[:, None, None], gf, gf[:, :, [0, 2, 1]])  # (hi, lo) back to (d, s)
-    ia_d, ia_s = val[:d, 0], val[d:2 * d, 0]
+    # channel: I = G (u_d - u_s) into the drain, out of the source; junctions: I_j(u) each
+    gch = np.exp(val[:d, 0])
+    vds = u[:, 1] - u[:, 2]
+    ich = gch * vds
+    dich = gch[:, None] * (gr[:, 0, :] * vds[:, None] + np.array([0.0, 1.0, -1.0])[None, :])
+    ja, jd = interp1(tb.ija[np.concatenate([c.tix, c.tix])], np.concatenate([u[:, 1], u[:, 2]]))
+    ij = I_REF * np.sinh(ja)
+    dij = I_REF * np.cosh(ja) * jd
     i_t = np.zeros((d, 3))
-    i_t[:, 1] = I_REF * np.sinh(ia_d)
-    i_t[:, 2] = I_REF * np.sinh(ia_s)
+    i_t[:, 1] = ich + ij[:d]
+    i_t[:, 2] = -ich + ij[d:]
     di = np.zeros((d, 3, 3))
-    di[:, 1, :] = (I_REF * np.cosh(ia_d))[:, None] * gr[:, 0, :]
-    di[:, 2, :] = (I_REF * np.cosh(ia_s))[:, None] * grad_sw[:, 0, :]
+    di[:, 1, :] = dich
+    di[:, 2, :] = -dich
+    di[:, 1, 1] += dij[:d]
+    di[:, 2, 2] += dij[d:]
     # charges of the higher/lower terminal, blended over |u_d - u_s| < PARTITION_BLEND_V (C1)
-    qh, ql = val[2 * d:, 2], val[2 * d:, 3]
+    qh, ql = val[d:, 2], val[d:, 3]
     dqh, dql = gf[:, 2, :], gf[:, 3, :]
     x = np.clip((u[:, 1] - u[:, 2]) / PARTITION_BLEND_V, -1.0, 1.0)
     w = 0.5 + 0.75 * x - 0.25 * x ** 3
@@ -129,8 +139,11 @@ def evaluate(c: Circuit, tb: Tables, v: np.ndarray) -> tuple[np.ndarray, np.ndar
     qj, cj = interp_cap(tb.capj[tj], tb.qj[tj], U_LO, uj)
     # overlaps gate-drain, gate-source: x = u_g - u_{d,s}, q_gate += s * Qov(x), q_{d,s} -= it
     qo, co = interp_cap(tb.capov[tj], tb.qov[tj], OV_LO, np.concatenate([u[:, 0] - u[:, 1], u[:, 0] - u[:, 2]]))
-    di = di * s[:, None, None]  # d/dv = s d/du
-    dq = dq * s[:, None, None]
+    # currents are physical (source branch currents): d/dv = s d/du. BSIM4 reports charges in its
+    # NMOS-like internal frame (a PMOS inverted channel shows as positive gate charge): the
+    # physical charge is s * table, so d(charge)/dv = s * s * d(table)/du = d(table)/du.
+    di = di * s[:, None, None]
+    q_t = q_t * s[:, None]
     q_t[:, 1] += s * qj[:d]
     q_t[:, 2] += s * qj[d:]
     dq[:, 1, 1] += cj[:d]
@@ -166,12 +179,13 @@ class State:
 
 
 def _newton(c: Circuit, tb: Tables, v_guess: np.ndarray, fixed: np.ndarray, rhs_const: np.ndarray,
-            a_q: float, a_i: float, i_ext: np.ndarray, limit: float = DV_LIMIT) -> np.ndarray | None:
+            a_q: float, a_i: float, i_ext: np.ndarray, limit: float = DV_LIMIT,
+            max_iter: int = NEWTON_MAX) -> np.ndarray | None:
     """Solve a_q*Q_f(v) + a_i*(I_f(v) + gmin v - i_ext) + rhs_const = 0 for the free nets."""
     nf = c.n_free
     v = v_guess.copy()
     v[nf:] = fixed
-    for _ in range(NEWTON_MAX):
+    for _ in range(max_iter):
         I, Q, dI, dQ = evaluate(c, tb, v)
         vf = v[:nf]
         r = a_q * (Q[:nf] + c.c_load * vf) + a_i * (I[:nf] + GMIN_S * vf - i_ext) + rhs_const
@@ -205,8 +219,28 @@ def dc_op(c: Circuit, tb: Tables, t: float = 0.0) -> np.ndarray:
     v0 = np.zeros(len(c.nets))
     _, _, st = transient(pc, tb, PSEUDO_RAMP_S + PSEUDO_HOLD_S, PSEUDO_RAMP_S / 20,
                          start=State(0.0, v0, 1e-12))
-    w = _newton(c, tb, st.v, target, np.zeros(c.n_free), 0.0, 1.0, c.i_ext(t), limit=0.05)
-    return st.v if w is None else w
+    v = st.v
+    nf = c.n_free
+    for _ in range(6):
+        w = _newton(c, tb, v, target, np.zeros(nf), 0.0, 1.0, c.i_ext(t), limit=0.05, max_iter=400)
+        if w is None:
+            return v
+        # a latch left near its metastable point converges to that (unstable) equilibrium:
+        # push it along its unstable mode and let it fall to a stable state
+        _, _, dI, dQ = evaluate(c, tb, w)
+        cm = dQ[:nf, :nf] + np.diag(c.c_load)
+        gm = dI[:nf, :nf] + GMIN_S * np.eye(nf)
+        lam, vec = np.linalg.eig(np.linalg.solve(cm, -gm))
+        k = int(np.argmax(lam.real))
+        if lam[k].real <= 1e3:
+            return w
+        mode = vec[:, k].real
+        w = w.copy()
+        w[:nf] += 0.2 * mode / np.max(np.abs(mode))
+        t0 = PSEUDO_RAMP_S + PSEUDO_HOLD_S
+        _, _, st = transient(pc, tb, t0 + PSEUDO_HOLD_S, PSEUDO_RAMP_S / 20, start=State(t0, w, 1e-12))
+        v = st.v
+    return v
 
 
 def _charges(c: Circuit, tb: Tables, v: np.ndarray) -> tuple[np.ndarray, np.ndarray]:

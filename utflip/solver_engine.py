@@ -18,7 +18,7 @@ import numpy as np
 
 from .cache import RunCache
 from .decks import LOAD_F, BODY_TIES, observed_nets
-from .devtables import DeviceType, cap_charge_table, forward_frame, load_tables
+from .devtables import DeviceType, cap_charge_table, channel_tables, forward_frame, load_tables
 from .kit import Kit
 from .measure import MEASURE_VERSION, measure
 from .model import TAU_F_S, TAU_R_S, Plan, RunResult
@@ -58,13 +58,15 @@ class SolverEngine:
         if k not in self._tables:
             devs = sorted({_devtype(d) for d in model.cell.devices}, key=lambda x: (x.model, x.w_um, x.l_um))
             got = load_tables(self.kit, devs, process, temp_c, Path(self.cache_path).parent)
-            stack = np.stack([np.stack([got[d][1]["ia"].astype(np.float64), got[d][1]["qg"].astype(np.float64),
-                                        *forward_frame(got[d][1]["qd"])], axis=-1) for d in devs])
+            parts = [channel_tables(got[d][1]["ia"]) for d in devs]
+            stack = np.stack([np.stack([lg, got[d][1]["qg"].astype(np.float64), *forward_frame(got[d][1]["qd"])],
+                                       axis=-1) for d, (lg, _) in zip(devs, parts)])
+            ija = np.stack([x for _, x in parts])
             capj = np.stack([got[d][1]["capj"] for d in devs])
             qj = np.stack([cap_charge_table(x) for x in capj])
             capov = np.stack([got[d][1]["capov"] for d in devs])
             qov = np.stack([cap_charge_table(x) for x in capov])
-            self._tables[k] = (Tables(stack, capj, qj, capov, qov), {d: i for i, d in enumerate(devs)},
+            self._tables[k] = (Tables(stack, capj, qj, capov, qov, ija), {d: i for i, d in enumerate(devs)},
                                [got[d][0] for d in devs])
         return self._tables[k]
 

@@ -31,11 +31,18 @@ class StruckPoint:
     net: str
     nfets: tuple[str, ...]
     pfets: tuple[str, ...]
+    tied_to: str | None = None  # rail the net is held at by a device the fixed controls keep on
 
     @property
     def directions(self) -> tuple[str, ...]:
-        """'1to0' if an NMOS drain is on the net, '0to1' if a PMOS drain is."""
-        return tuple(d for d, devs in (("1to0", self.nfets), ("0to1", self.pfets)) if devs)
+        """'1to0' if an NMOS drain is on the net, '0to1' if a PMOS drain is; a net held at VGND
+        is never high (no 1to0), one held at VPWR never low (no 0to1)."""
+        out = []
+        if self.nfets and self.tied_to != "VGND":
+            out.append("1to0")
+        if self.pfets and self.tied_to != "VPWR":
+            out.append("0to1")
+        return tuple(out)
 
 
 @dataclass(frozen=True)
@@ -208,6 +215,16 @@ def _latch_devices(cell: Cell, storage: set[str], clock_values: dict[str, int]) 
     return [d for d in live if d.name in picked]
 
 
+def _tied_rail(cell: Cell, net: str, values: dict[str, int]) -> str | None:
+    """The rail a net is connected to through a device whose gate is held at its on-level."""
+    for d in cell.devices:
+        if net in (d.drain, d.source) and _device_state(d, values) is True:
+            other = d.source if d.drain == net else d.drain
+            if other in RAILS:
+                return other
+    return None
+
+
 def find_latches(cell: Cell, roles: PinRoles) -> list[Latch]:
     """Every latch of the cell with its hold condition, storage nodes and struck points."""
     latches: dict[tuple[str, ...], Latch] = {}
@@ -226,7 +243,8 @@ def find_latches(cell: Cell, roles: PinRoles) -> list[Latch]:
                     if term in RAILS:
                         continue
                     nets.setdefault(term, {"nfet": set(), "pfet": set()})[d.kind].add(d.name)
-            points = tuple(StruckPoint(n, tuple(sorted(v["nfet"])), tuple(sorted(v["pfet"])))
+            points = tuple(StruckPoint(n, tuple(sorted(v["nfet"])), tuple(sorted(v["pfet"])),
+                                       _tied_rail(cell, n, values))
                            for n, v in sorted(nets.items()))
             latches[key] = Latch(tuple(sorted(clock.items())), key, points)
     return sorted(latches.values(), key=lambda l: (-l.hold[0][1] if l.hold else 0, l.storage_nodes))
