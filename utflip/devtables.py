@@ -257,12 +257,12 @@ def forward_frame(qd: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
 G_FLOOR_S = 1e-18  # S, floor of the channel conductance before its log is taken
 
 
-def channel_tables(ia: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+def channel_tables(ia: np.ndarray, sign: int) -> tuple[np.ndarray, np.ndarray]:
     """Split the drain current into junction and channel parts.
 
     ia: asinh(I_d / I_REF) [g, d, s]. At u_d = u_s the channel carries no current, so
     I_j(u) = I_d(g, u, u) is the drain junction current (A, with ngspice's gmin). The channel
-    current is I_ch = G * (u_d - u_s) with G(g, d, s) symmetric in d, s and smooth across Vds = 0
+    current is I_ch = sign * G * (u_d - u_s) (sign -1 for PMOS: currents are physical) with G(g, d, s) symmetric in d, s and smooth across Vds = 0
     (a log-interpolated current would be wrong in the linear region near Vds = 0).
     Returns lg = log(max(G, G_FLOOR_S)) [g, d, s] and ija = asinh(I_j / I_REF) [k].
     """
@@ -273,7 +273,7 @@ def channel_tables(ia: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
     u = grid()
     du = u[None, :, None] - u[None, None, :]
     with np.errstate(divide="ignore", invalid="ignore"):
-        g = (i_d - ij[None, :, None]) / du
+        g = sign * (i_d - ij[None, :, None]) / du
     lg = np.log(np.maximum(np.nan_to_num(g, nan=G_FLOOR_S), G_FLOOR_S))
     # diagonal: G is even in (u_d - u_s), a + b x^2 through the two nearest off-diagonal points
     for s in range(n):

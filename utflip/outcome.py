@@ -1,7 +1,9 @@
 """Outcome rules: measured settling before the strike, and no effect / glitch / upset after it.
 
-- Settled: every storage node of the struck latch within RAIL_BAND of a rail, the two storage
-  nodes on opposite rails, and every observed node moving slower than SLOPE_LIMIT.
+- Settled: the output shows the written bit (the cells' first outputs follow the held value
+  in every hold condition), every storage node of the struck latch within RAIL_BAND of a rail,
+  the two storage nodes on opposite rails, and every observed node moving slower than
+  SLOPE_LIMIT at the end of each write phase and of the hold.
 - No effect: the output moves less than GLITCH_FRACTION of the swing; glitch: it moves more but
   the stored value recovers; upset: the latch holds the wrong value once settled again.
 """
@@ -78,7 +80,9 @@ def settle(engine: Engine, model: CellModel, latch: Latch, corner: Corner, bit: 
         levels = {k: tr.v_end for k, tr in r.traces.items()}
         phases_ok = all(tr.slope_phase_ends_v_per_s <= SLOPE_LIMIT * vdd for tr in r.traces.values())
         still = all(tr.slope_end_v_per_s <= SLOPE_LIMIT * vdd for tr in r.traces.values())
-        if phases_ok and still and _latched(latch, levels, vdd):
+        out = model.roles.outputs[0].lower()
+        written = _rail(levels[out], vdd) == bit  # the output shows the written bit in every hold
+        if phases_ok and still and written and _latched(latch, levels, vdd):
             t_set = max(max(r.traces[n.lower()].t_last_outside_s for n in latch.storage_nodes)
                         - plan.t_hold_s, 0.0)
             if t_set <= 0.75 * t_phase:

@@ -105,11 +105,11 @@ def evaluate(c: Circuit, tb: Tables, v: np.ndarray) -> tuple[np.ndarray, np.ndar
     gr = grad[:d]
     gf = grad[d:]
     gf = np.where(fwd[:, None, None], gf, gf[:, :, [0, 2, 1]])  # (hi, lo) back to (d, s)
-    # channel: I = G (u_d - u_s) into the drain, out of the source; junctions: I_j(u) each
+    # channel: I = s G (u_d - u_s) into the drain, out of the source; junctions: I_j(u) each
     gch = np.exp(val[:d, 0])
     vds = u[:, 1] - u[:, 2]
-    ich = gch * vds
-    dich = gch[:, None] * (gr[:, 0, :] * vds[:, None] + np.array([0.0, 1.0, -1.0])[None, :])
+    ich = s * gch * vds
+    dich = (s * gch)[:, None] * (gr[:, 0, :] * vds[:, None] + np.array([0.0, 1.0, -1.0])[None, :])
     ja, jd = interp1(tb.ija[np.concatenate([c.tix, c.tix])], np.concatenate([u[:, 1], u[:, 2]]))
     ij = I_REF * np.sinh(ja)
     dij = I_REF * np.cosh(ja) * jd
@@ -223,8 +223,9 @@ def dc_op(c: Circuit, tb: Tables, t: float = 0.0) -> np.ndarray:
     nf = c.n_free
     for _ in range(6):
         w = _newton(c, tb, v, target, np.zeros(nf), 0.0, 1.0, c.i_ext(t), limit=0.05, max_iter=400)
+        converged = w is not None
         if w is None:
-            return v
+            w = v
         # a latch left near its metastable point converges to that (unstable) equilibrium:
         # push it along its unstable mode and let it fall to a stable state
         _, _, dI, dQ = evaluate(c, tb, w)
@@ -233,8 +234,13 @@ def dc_op(c: Circuit, tb: Tables, t: float = 0.0) -> np.ndarray:
         lam, vec = np.linalg.eig(np.linalg.solve(cm, -gm))
         k = int(np.argmax(lam.real))
         if lam[k].real <= 1e3:
+            if converged:
+                return w
+            mode = np.zeros(nf)
+        else:
+            mode = vec[:, k].real
+        if not np.any(mode):
             return w
-        mode = vec[:, k].real
         w = w.copy()
         w[:nf] += 0.2 * mode / np.max(np.abs(mode))
         t0 = PSEUDO_RAMP_S + PSEUDO_HOLD_S

@@ -58,7 +58,7 @@ class SolverEngine:
         if k not in self._tables:
             devs = sorted({_devtype(d) for d in model.cell.devices}, key=lambda x: (x.model, x.w_um, x.l_um))
             got = load_tables(self.kit, devs, process, temp_c, Path(self.cache_path).parent)
-            parts = [channel_tables(got[d][1]["ia"]) for d in devs]
+            parts = [channel_tables(got[d][1]["ia"], d.sign) for d in devs]
             stack = np.stack([np.stack([lg, got[d][1]["qg"].astype(np.float64), *forward_frame(got[d][1]["qd"])],
                                        axis=-1) for d, (lg, _) in zip(devs, parts)])
             ija = np.stack([x for _, x in parts])
@@ -126,10 +126,11 @@ class SolverEngine:
         return hashlib.sha256(json.dumps(desc, sort_keys=True, default=str).encode()).hexdigest()
 
     # -- running ---------------------------------------------------------------------------
-    def waveforms(self, model: CellModel, plan: Plan) -> tuple[np.ndarray, dict[str, np.ndarray]]:
-        """Simulate the plan: time (s) and observed-net voltages (V) by lower-case name."""
+    def waveforms(self, model: CellModel, plan: Plan, extra: list[str] = ()
+                  ) -> tuple[np.ndarray, dict[str, np.ndarray]]:
+        """Simulate the plan: time (s) and observed-net (plus extra) voltages (V) by lower-case name."""
         tb, index, _ = self.tables(model, plan.corner.process, plan.corner.temp_c)
-        obs = observed_nets(model.cell, model.roles, model.latches)
+        obs = observed_nets(model.cell, model.roles, model.latches) + list(extra)
         c = self.circuit(model, plan, index)
         rec = np.array([c.nets.index(n) for n in obs])
         h_quiet = plan.t_phase_s / PHASE_STEPS * self.hmax_scale

@@ -1,0 +1,88 @@
+"""Qcrit by ngspice (Engine) and by the table solver (SolverEngine) on the same points.
+
+Prints CPU seconds per Qcrit point for each engine, their ratio and the relative errors; the last
+line is `speedup=<x> median_err_pct=<m> worst_err_pct=<w> points=<n>`. Each engine runs on a fresh
+run cache (no hits); device tables are built first and their time is reported separately.
+Usage: python benchmarks/solver_vs_ngspice.py [--quick]
+"""
+
+from __future__ import annotations
+
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+import numpy as np
+
+from utflip.cache import default_cache_path
+from utflip.cellmodel import latch_of, load_cell_model
+from utflip.kit import find_kit
+from utflip.model import Corner
+from utflip.runner import Engine
+from utflip.search import SearchSettings, search_qcrit
+from utflip.solver_engine import SolverEngine
+
+POINTS = [  # cell, net, direction, vdd V, temp C
+    ("dfxtp_1", "a_891_413#", "1to0", 1.0, 27.0),
+    ("dfxtp_1", "a_466_413#", "1to0", 1.0, 27.0),
+    ("dfxtp_1", "a_634_159#", "0to1", 1.0, 27.0),
+    ("dfxtp_1", "a_1059_315#", "0to1", 0.7, 27.0),
+    ("dfxtp_1", "a_891_413#", "1to0", 1.5, 125.0),
+    ("dfxtp_1", "a_466_413#", "1to0", 0.8, -50.0),
+    ("dlxbn_1", None, "1to0", 1.0, 27.0),
+    ("dfrtp_2", None, "0to1", 1.2, 0.0),
+]
+QUICK = POINTS[:1]
+
+
+def _net(model, net, direction):
+    if net is not None:
+        return net
+    return next(sp.net for l in model.latches for sp in l.struck_points if direction in sp.directions)
+
+
+def main() -> None:
+    kit = find_kit()
+    points = QUICK if "--quick" in sys.argv else POINTS
+    table_dir = default_cache_path().parent  # device tables are shared, in the user's cache folder
+    tmp = Path(tempfile.mkdtemp(prefix="utflip-bench-"))
+    solver = SolverEngine(kit, tmp / "solver.sqlite")
+    solver_tables = SolverEngine(kit, table_dir / "runs.sqlite")
+    t0 = time.time()
+    for cell, _, _, _, temp in points:
+        solver_tables.tables(load_cell_model(kit, cell), "tt", temp)
+    print(f"device tables ready in {time.time() - t0:.1f} s wall (cached after the first run)")
+    solver._tables = solver_tables._tables
+    ngspice = Engine(kit, tmp / "ngspice.sqlite")
+    errs, cpu_ng, cpu_so = [], 0.0, 0.0
+    for cell, net, direction, vdd, temp in points:
+        model = load_cell_model(kit, cell)
+        net = _net(model, net, direction)
+        latch = latch_of(model, net)
+        corner = Corner("tt", vdd, temp)
+        c0 = time.process_time()
+        rn = search_qcrit(ngspice, model, latch, net, direction, corner, SearchSettings())
+        c1 = time.process_time()
+        rs = search_qcrit(solver, model, latch, net, direction, corner, SearchSettings())
+        c2 = time.process_time()
+        cpu_ng += c1 - c0
+        cpu_so += c2 - c1
+        line = (f"{cell} {net} {direction} {vdd:g} V {temp:g} C: ngspice {rn.status} {rn.qcrit_fc} fC "
+                f"({c1 - c0:.1f} s cpu), solver {rs.status} {rs.qcrit_fc} fC ({c2 - c1:.1f} s cpu)")
+        if rn.status == rs.status == "ok":
+            e = 100 * abs(rs.qcrit_fc - rn.qcrit_fc) / rn.qcrit_fc
+            errs.append(e)
+            line += f" err {e:.2f} %"
+        else:
+            line += f" (not compared: {rn.message or rs.message})"
+        print(line, flush=True)
+    n = len(points)
+    print(f"cpu per point: ngspice {cpu_ng / n:.2f} s, solver {cpu_so / n:.2f} s")
+    med = float(np.median(errs)) if errs else float("nan")
+    worst = float(np.max(errs)) if errs else float("nan")
+    print(f"speedup={cpu_ng / cpu_so:.3g} median_err_pct={med:.3g} worst_err_pct={worst:.3g} points={len(errs)}")
+
+
+if __name__ == "__main__":
+    main()

@@ -17,8 +17,13 @@ pip install -e . && utflip characterise --out results
 pip install -e '.[test]' && python3 -m pytest -q
 ```
 
-`.ci/run` installs what is missing, runs the test command above, then writes a fixed ngspice
-sample afresh (dfxtp_1, every node and direction, 1.0 V, 27 C) and plays it back.
+`.ci/run` installs what is missing, writes a fixed ngspice sample afresh (dfxtp_1, every node
+and direction, 1.0 V, 27 C), plays it back, runs the test command above, and plants the four
+faults of `utflip check` into the fresh sample.
+
+The probability columns need a reference Qs per drain type at a reference gate length; Utflip
+has no default for it. Example only (the numbers are placeholders, not a recommendation):
+`utflip report results --qs-ref-nfet 4.0 --qs-ref-pfet 3.0 --qs-ref-l-um 0.18`.
 
 ## Commands
 
@@ -28,6 +33,8 @@ sample afresh (dfxtp_1, every node and direction, 1.0 V, 27 C) and plays it back
 | `utflip qcrit CELL NODE --dir 1to0\|0to1 --vdd V --temp C [--corner tt]` | one Qcrit search; last line `qcrit_fC=<v> status=<s> n_transients=<n>` |
 | `utflip characterise [CELL...] [--vdd 0.7:1.5:0.1] [--temp -50,0,27,125,200] [--corner tt] --out DIR` | tables `DIR/qcrit_<cell>_<corner>.csv`, progress on stderr |
 | `utflip playback CSV...` | replays every ok row at 0.95 and 1.05 Qcrit; last line `playback rows=<n> failed=<k>` |
+| `utflip check --plant FAULT\|all --table CSV` | plants a fault (swapped directions, fC written as aC, reversed strike polarity, doubled keeper length) and shows the validation catches it; last line `faults planted=<n> caught=<k>` |
+| `utflip report DIR [--qs-ref-nfet FC --qs-ref-pfet FC --qs-ref-l-um UM]` | `DIR/report.md` with plots, trends against the seed paper and, with a reference Qs, upset probabilities |
 
 Common flags: `--jobs N` (worker processes, one ngspice each), `--cache FILE` (SQLite run cache,
 default `~/.cache/utflip/runs.sqlite`), `--resolution 0.01` (relative bisection resolution),
