@@ -37,15 +37,6 @@ class Kit:
     def magicrc(self) -> Path:
         return self.root / "libs.tech" / "magic" / "sky130A.magicrc"
 
-    @property
-    def liberty_dir(self) -> Path:
-        return self.root / "libs.ref" / LIBRARY / "lib"
-
-    def model_files(self) -> list[Path]:
-        """Every file under the combined model folder (what a tt/ss/... .lib include may read)."""
-        base = self.model_lib.parent
-        return sorted(p for p in base.rglob("*") if p.is_file())
-
 
 def find_kit(environ: dict[str, str] | None = None) -> Kit:
     """Return the sky130A kit found through $PDK_ROOT, or raise a one-line error naming the variable."""
