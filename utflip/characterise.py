@@ -18,7 +18,7 @@ from .cellmodel import latch_of, load_cell_model
 from .extract import area_on_net_um2, extract_drain_areas
 from .kit import Kit
 from .model import Corner
-from .runner import Engine
+from .engines import make_engine
 from .search import QcritResult, SearchSettings, search_qcrit
 from .tables import Row, table_path, write_rows
 
@@ -46,32 +46,37 @@ def tasks_for(kit: Kit, cells: list[str], corners: list[Corner]) -> list[Task]:
 
 
 class _Worker:
-    """Per-process state of a pool worker: its Engine (one ngspice session per process)."""
+    """Per-process state of a pool worker: its engine (one ngspice session per process)."""
 
-    engine: Engine | None = None
+    engine = None
+    name = "ngspice"
 
 
-def _init_worker(kit: Kit, cache_path: Path) -> None:
+def _init_worker(kit: Kit, cache_path: Path, engine: str = "ngspice") -> None:
     os.environ["OMP_NUM_THREADS"] = "1"
-    _Worker.engine = Engine(kit, cache_path)
+    _Worker.engine = make_engine(engine, kit, cache_path)
+    _Worker.name = engine
 
 
 def _run_task(task: Task, settings: SearchSettings) -> QcritResult:
     engine = _Worker.engine
     assert engine is not None
     model = load_cell_model(engine.kit, task.cell)
-    return search_qcrit(engine, model, latch_of(model, task.net), task.net, task.direction,
-                        task.corner, settings)
+    r = search_qcrit(engine, model, latch_of(model, task.net), task.net, task.direction,
+                     task.corner, settings)
+    r.source = _Worker.name
+    return r
 
 
 def run_searches(kit: Kit, tasks: list[Task], settings: SearchSettings, cache_path: Path,
-                 jobs: int, progress: bool = True) -> list[QcritResult]:
-    """Run the searches in a pool of jobs worker processes; results in task order."""
+                 jobs: int, progress: bool = True, engine: str = "ngspice") -> list[QcritResult]:
+    """Run the searches in a pool of jobs worker processes (engine 'ngspice' or 'solver');
+    results in task order."""
     results: list[QcritResult | None] = [None] * len(tasks)
     t0 = time.time()
     with ProcessPoolExecutor(max_workers=max(1, jobs), mp_context=get_context("spawn"),
                              initializer=_init_worker,
-                             initargs=(kit, cache_path)) as pool:
+                             initargs=(kit, cache_path, engine)) as pool:
         futs = {pool.submit(_run_task, t, settings): i for i, t in enumerate(tasks)}
         for done, fut in enumerate(as_completed(futs), 1):
             i = futs[fut]
@@ -109,7 +114,7 @@ def rows_for(kit: Kit, result: QcritResult, cache_dir: Path, tmax_s: float) -> l
             stored_before=result.stored_before, direction=result.direction, drain_device=name,
             drain_type=kind, drain_area_um2=area_on_net_um2(areas, dev, result.net),
             qcrit_fC=result.qcrit_fc, resolution_fC=result.resolution_fc, status=result.status,
-            source="ngspice", n_transients=result.n_transients,
+            source=result.source, n_transients=result.n_transients,
             extrapolated=result.corner.extrapolated, tmax_ps=tmax_s * 1e12, message=result.message))
     return rows
 

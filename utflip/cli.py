@@ -56,8 +56,10 @@ def parse_temps(text: str) -> list[float]:
 
 
 def _check_engine(name: str) -> None:
-    if name != "ngspice":
-        raise UtflipError(f"engine {name!r} is not available in this release: use --engine ngspice")
+    from .engines import AVAILABLE
+    if name not in AVAILABLE:
+        raise UtflipError(f"engine {name!r} is not available in this release: use --engine "
+                          f"{' or '.join(AVAILABLE)}")
 
 
 def _cache(args: argparse.Namespace) -> Path:
@@ -89,7 +91,7 @@ def cmd_nodes(args: argparse.Namespace) -> int:
 
 
 def cmd_qcrit(args: argparse.Namespace) -> int:
-    from .runner import Engine
+    from .engines import make_engine
     from .search import search_qcrit
     kit = find_kit()
     _check_engine(args.engine)
@@ -101,13 +103,13 @@ def cmd_qcrit(args: argparse.Namespace) -> int:
     vdd = parse_vdd_grid(str(args.vdd))[0]
     temp = parse_temps(str(args.temp))[0]
     settings = _settings(args)
-    engine = Engine(kit, _cache(args))
+    engine = make_engine(args.engine, kit, _cache(args))
     r = search_qcrit(engine, model, latch, args.node, args.dir, Corner(args.corner, vdd, temp), settings)
     print(f"cell={r.cell} node={r.net} dir={r.direction} hold={r.hold.replace(' ', ',')} "
           f"vdd_V={vdd:g} temp_C={temp:g} corner={args.corner} bit={r.bit} "
           f"resolution_fC={'' if r.resolution_fc is None else f'{r.resolution_fc:.4g}'} "
           f"extrapolated={'true' if r.corner.extrapolated else 'false'} "
-          f"simulated={engine.simulated} cached={engine.cached}" + (f" note={r.message!r}" if r.message else ""))
+          f"engine={args.engine} simulated={engine.simulated} cached={engine.cached}" + (f" note={r.message!r}" if r.message else ""))
     q = "" if r.qcrit_fc is None else f"{r.qcrit_fc:.6g}"
     print(f"qcrit_fC={q} status={r.status} n_transients={r.n_transients}")
     return 0 if r.status in ("ok", "censored") else 1
@@ -131,7 +133,7 @@ def cmd_characterise(args: argparse.Namespace) -> int:
     if any(c.extrapolated for c in corners):
         print("utflip: note: temperatures below -40 C or above 125 C extrapolate the sky130 models",
               file=sys.stderr)
-    results = run_searches(kit, tasks, settings, cache, args.jobs)
+    results = run_searches(kit, tasks, settings, cache, args.jobs, engine=args.engine)
     paths = write_tables(kit, results, Path(args.out), cache.parent, settings.tmax_s)
     counts: dict[str, int] = {}
     for r in results:

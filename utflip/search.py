@@ -45,6 +45,7 @@ class QcritResult:
     n_transients: int = 0
     message: str = ""
     metastable_runs: int = 0
+    source: str = "ngspice"           # engine that produced the value (ngspice or solver)
     tested: list[tuple[float, str]] = field(default_factory=list)
 
 
