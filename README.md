@@ -39,7 +39,9 @@ has no default for it. Example only (the numbers are placeholders, not a recomme
 Common flags: `--jobs N` (worker processes, one ngspice each), `--cache FILE` (SQLite run cache,
 default `~/.cache/utflip/runs.sqlite`), `--resolution 0.01` (relative bisection resolution),
 `--qmax 100` (fC; above it a row is `censored` with no number), `--tmax-ps 10` (maximum
-timestep of strike transients).
+timestep of strike transients), `--engine ngspice|solver` (ngspice is the reference; the
+project's own table solver is work in progress: it matches ngspice on the dfxtp_1 points checked
+so far but is not yet faster; rows say which engine produced them in `source`).
 
 ## How a Qcrit is measured
 
@@ -91,4 +93,13 @@ devices is reported in full for both).
 and `data/pin_roles.json`, `storage.py` (storage-node discovery), `stimulus.py`, `decks.py` and
 `decks/*.sp` (templates), `ngspice.py` (libngspice), `cache.py`, `measure.py`, `runner.py`,
 `outcome.py` (settling and outcome rules), `search.py`, `characterise.py` (process pool),
-`tables.py`, `playback.py`, `cli.py`. Sample output: `docs/sample/`.
+`tables.py`, `playback.py`, `faults.py` (`utflip check`), `probability.py` (the seed paper's Qs
+length fits), `report.py`, `engines.py`, and the solver: `devtables.py` (DC sweeps,
+`decks/dcsweep.sp`), `solver.py`, `solver_engine.py`.
+
+Sample output (ngspice, tt), each with its report: `docs/sample/all_cells_1v0_27C/` (all seven
+cells at 1.0 V, 27 C), `docs/sample/dfxtp_1_27C_0v7-1v5/` (dfxtp_1 over the supply grid at
+27 C), and the CI sample `docs/sample/qcrit_dfxtp_1_tt_1v0_27C.csv`. At 0.7-0.8 V several
+0to1 strikes and the 1to0 strikes of a_1059_315#/a_634_159# are `censored` (no upset up to
+100 fC: the hvt PMOS keepers lose every race), and two searches stay metastable too long to be
+decided (`failed`, with the reason).
