@@ -56,6 +56,7 @@ def main() -> None:
     solver._tables = solver_tables._tables
     ngspice = Engine(kit, tmp / "ngspice.sqlite")
     errs, cpu_ng, cpu_so = [], 0.0, 0.0
+    cmp_ng, cmp_so = 0.0, 0.0  # over the compared points (both engines ok) only
     for cell, net, direction, vdd, temp in points:
         model = load_cell_model(kit, cell)
         net = _net(model, net, direction)
@@ -73,6 +74,8 @@ def main() -> None:
         if rn.status == rs.status == "ok":
             e = 100 * abs(rs.qcrit_fc - rn.qcrit_fc) / rn.qcrit_fc
             errs.append(e)
+            cmp_ng += c1 - c0
+            cmp_so += c2 - c1
             line += f" err {e:.2f} %"
         else:
             line += f" (not compared: {rn.message or rs.message})"
@@ -81,7 +84,10 @@ def main() -> None:
     print(f"cpu per point: ngspice {cpu_ng / n:.2f} s, solver {cpu_so / n:.2f} s")
     med = float(np.median(errs)) if errs else float("nan")
     worst = float(np.max(errs)) if errs else float("nan")
-    print(f"speedup={cpu_ng / cpu_so:.3g} median_err_pct={med:.3g} worst_err_pct={worst:.3g} points={len(errs)}")
+    print(f"speedup over all points {cpu_ng / cpu_so:.3g}; the last line's speedup is over the "
+          f"{len(errs)} compared points only (a point where one engine fails can take far longer)")
+    speedup = cmp_ng / cmp_so if cmp_so > 0 else float("nan")
+    print(f"speedup={speedup:.3g} median_err_pct={med:.3g} worst_err_pct={worst:.3g} points={len(errs)}")
 
 
 if __name__ == "__main__":

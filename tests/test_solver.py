@@ -21,11 +21,11 @@ from utflip.ngspice import process_session
 from utflip.outcome import probe_plan
 from utflip.runner import Engine
 from utflip.search import SearchSettings, search_qcrit
+from utflip import solver as solver_mod
 from utflip.solver import Circuit, evaluate
 from utflip.solver_engine import SolverEngine
 
-# Issue 3 is open: these searches have not yet been run to completion here (the solver is about
-# 3x slower than ngspice so far); they run on request, not in CI, until they are validated.
+# Issue 3 is open: these searches run on request, not in CI, until they are validated.
 _SOLVER_SEARCHES = pytest.mark.skipif(not os.environ.get("UTFLIP_SOLVER_TESTS"),
                                       reason="issue 3 open: set UTFLIP_SOLVER_TESTS=1 to run")
 
@@ -80,6 +80,23 @@ def test_table_matches_ngspice_op(kit, solver_engine):
         assert dq[0, 0] > cgg_ng  # overlap on top of the intrinsic cgg
     # hand check at the grid point: ngspice op gives Id = 5.7535e-06 A there
     assert i_ng > 0
+
+
+def test_compiled_kernel_matches_numpy(kit, solver_engine):
+    """The C kernel's device evaluation equals solver.evaluate (numpy) to rounding, on random biases
+    over and beyond the rails (a dfxtp_1 circuit, every device)."""
+    model = load_cell_model(kit, "dfxtp_1")
+    tb, index, _ = solver_engine.tables(model, "tt", 27.0)
+    latch = latch_of(model, "a_891_413#")
+    c = solver_engine.circuit(model, probe_plan(Corner("tt", 1.0, 27.0), latch, 1, 5e-9), index)
+    k = solver_mod.kernel(c, tb)
+    if k is None:
+        pytest.skip("no C compiler: the solver runs on numpy")
+    rng = np.random.default_rng(3)
+    for _ in range(50):
+        v = rng.uniform(-0.9, 2.0, len(c.nets))
+        for a, b in zip(evaluate(c, tb, v), k.evaluate(v)):
+            assert np.max(np.abs(a - b)) <= 1e-12 * np.max(np.abs(a)) + 1e-30
 
 
 def _qcrit_pair(kit, cache_path, solver_engine, net, direction, vdd=1.0, temp=27.0):

@@ -10,24 +10,42 @@ Each step solves Q(v1) - Q(v0) + h/2 [I(v1) + I(v0) - Iext(t1) - Iext(t0)] = 0 b
 (backward Euler on the first step after a breakpoint); the step adapts to a local-error estimate
 (difference between the solution and a quadratic predictor) and lands on every breakpoint.
 All device evaluations are one vectorised table lookup (devtables.interp3).
+
+Speed: where a C compiler is present, the same evaluation, the Newton solve of a step and the
+whole step loop of transient() run in a small C kernel (source below, built once into the cache
+folder, loaded by ctypes); it also bypasses a device whose terminals moved less than BYPASS_V
+since its last table evaluation (linearised there, as SPICE's bypass). The numpy code stays the
+reference and the fallback (UTFLIP_SOLVER_NUMPY=1 forces it).
 """
 
 from __future__ import annotations
 
+import ctypes
+import hashlib
+import os
+import subprocess
+import sys
+from importlib import resources
+import tempfile
 from dataclasses import dataclass, field, replace
+from pathlib import Path
 
 import numpy as np
 
-from .devtables import I_REF, OV_LO, U_LO, interp1, interp3, interp_cap
+from .devtables import I_REF, OV_LO, U_LO, U_STEP, interp1, interp3, interp_cap
 from .ngspice import NgspiceRunError
 
-SOLVER_VERSION = "1"
+SOLVER_VERSION = "2"
 GMIN_S = 1e-12          # S from every free net to ground (as ngspice's gmin)
 NEWTON_MAX = 25
 NEWTON_VTOL = 1e-6      # V, Newton converged when every update is below this
 DV_LIMIT = 0.3          # V, largest Newton update per iteration (damping)
 LTE_TOL_V = 1e-3        # V, accepted predictor-corrector difference per step
 H_MIN_S = 1e-16
+DEFAULT_H_AFTER_BREAK = 2e-12  # s, first step after a breakpoint
+BYPASS_V = float(os.environ.get("UTFLIP_SOLVER_BYPASS_V", "1e-4"))  # V (C kernel): a device whose
+# terminals moved less than this since its last table evaluation is linearised at that evaluation
+# (the error is second order: ~(1e-4 V / 35 mV)^2 / 2 = 4e-6 relative on a subthreshold current)
 PARTITION_BLEND_V = 0.02  # V, drain/source charge roles blend over |Vds| below this
 PSEUDO_RAMP_S = 1e-9    # s, supply ramp of the power-up pseudo-transient
 PSEUDO_HOLD_S = 20e-9   # s, settling after the ramp
@@ -72,6 +90,7 @@ class Circuit:
     tau_r_s: float = 50e-12
     tau_f_s: float = 164e-12
     _flat: np.ndarray = field(default=None, repr=False)
+    _kern: tuple | None = field(default=None, repr=False)
 
     def fixed_v(self, t: float) -> np.ndarray:
         return np.array([np.interp(t, ts, vs) for ts, vs in self.pwl])
@@ -169,6 +188,18 @@ def evaluate(c: Circuit, tb: Tables, v: np.ndarray) -> tuple[np.ndarray, np.ndar
     return I, Q, dI, dQ
 
 
+@dataclass(frozen=True)
+class StepLimit:
+    """Largest step (s) as a function of time: h_strike before t_end (s), h_quiet from then on."""
+
+    h_strike: float
+    t_end: float
+    h_quiet: float
+
+    def __call__(self, t: float) -> float:
+        return self.h_strike if t < self.t_end else self.h_quiet
+
+
 @dataclass
 class State:
     """The solver's state at a time point: time (s), all net voltages (V), last step (s)."""
@@ -215,20 +246,20 @@ def dc_op(c: Circuit, tb: Tables, t: float = 0.0) -> np.ndarray:
     """
     target = c.fixed_v(t)
     ramp = [(np.array([0.0, PSEUDO_RAMP_S, 1.0]), np.array([0.0, x, x])) for x in target]
-    pc = replace(c, pwl=ramp, breakpoints=np.array([PSEUDO_RAMP_S]), strike_net=-1, _flat=None)
+    pc = replace(c, pwl=ramp, breakpoints=np.array([PSEUDO_RAMP_S]), strike_net=-1, _flat=None, _kern=None)
     v0 = np.zeros(len(c.nets))
     _, _, st = transient(pc, tb, PSEUDO_RAMP_S + PSEUDO_HOLD_S, PSEUDO_RAMP_S / 20,
                          start=State(0.0, v0, 1e-12))
     v = st.v
     nf = c.n_free
     for _ in range(6):
-        w = _newton(c, tb, v, target, np.zeros(nf), 0.0, 1.0, c.i_ext(t), limit=0.05, max_iter=400)
+        w = _newton_any(c, tb, v, target, np.zeros(nf), 0.0, 1.0, c.i_ext(t), limit=0.05, max_iter=400)
         converged = w is not None
         if w is None:
             w = v
         # a latch left near its metastable point converges to that (unstable) equilibrium:
         # push it along its unstable mode and let it fall to a stable state
-        _, _, dI, dQ = evaluate(c, tb, w)
+        _, _, dI, dQ = _evaluate(c, tb, w)
         cm = dQ[:nf, :nf] + np.diag(c.c_load)
         gm = dI[:nf, :nf] + GMIN_S * np.eye(nf)
         lam, vec = np.linalg.eig(np.linalg.solve(cm, -gm))
@@ -249,14 +280,28 @@ def dc_op(c: Circuit, tb: Tables, t: float = 0.0) -> np.ndarray:
     return v
 
 
+def _evaluate(c: Circuit, tb: Tables, v: np.ndarray):
+    """evaluate() by the compiled kernel where there is one."""
+    k = kernel(c, tb)
+    return k.evaluate(v) if k is not None else evaluate(c, tb, v)
+
+
+def _newton_any(c: Circuit, tb: Tables, *args, **kw) -> np.ndarray | None:
+    k = kernel(c, tb)
+    if k is None:
+        return _newton(c, tb, *args, **kw)
+    got = k.newton(*args, **kw)
+    return None if got is None else got[0]
+
+
 def _charges(c: Circuit, tb: Tables, v: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
-    I, Q, _, _ = evaluate(c, tb, v)
+    I, Q, _, _ = _evaluate(c, tb, v)
     nf = c.n_free
     return Q[:nf] + c.c_load * v[:nf], I[:nf] + GMIN_S * v[:nf]
 
 
 def transient(c: Circuit, tb: Tables, t_stop: float, hmax: float, start: State | None = None,
-              h_after_break: float = 2e-12, hmax_at=None, lte_tol: float = LTE_TOL_V,
+              h_after_break: float = DEFAULT_H_AFTER_BREAK, hmax_at=None, lte_tol: float = LTE_TOL_V,
               record: np.ndarray | None = None) -> tuple[np.ndarray, np.ndarray, State]:
     """Integrate from start (or the DC point at 0) to t_stop.
 
@@ -271,6 +316,11 @@ def transient(c: Circuit, tb: Tables, t_stop: float, hmax: float, start: State |
     rec = np.arange(len(c.nets)) if record is None else np.asarray(record)
     nf = c.n_free
     bps = [b for b in np.unique(np.append(c.breakpoints, t_stop)) if t + 1e-18 < b <= t_stop]
+    kern = kernel(c, tb)
+    if kern is not None and (hmax_at is None or isinstance(hmax_at, StepLimit)):
+        hs, tw = (hmax_at.h_strike, hmax_at.t_end) if hmax_at is not None else (hmax, -np.inf)
+        hq = hmax_at.h_quiet if hmax_at is not None else hmax
+        return kern.transient(c, t, v, h, t_stop, bps, hq, hs, tw, h_after_break, lte_tol, rec)
     ts, vs = [t], [v[rec].copy()]
     hist: list[tuple[float, np.ndarray]] = [(t, v[:nf].copy())]  # since the last breakpoint
     q0, i0 = _charges(c, tb, v)
@@ -313,9 +363,15 @@ def transient(c: Circuit, tb: Tables, t_stop: float, hmax: float, start: State |
         else:
             pred = None
             guess = v
-        w = _newton(c, tb, guess, fixed, rhs, aq, ai, e_use)
-        if w is None and pred is not None:
-            w = _newton(c, tb, v, fixed, rhs, aq, ai, e_use)
+        if kern is not None:
+            got = kern.newton(guess, fixed, rhs, aq, ai, e_use)
+            if got is None and pred is not None:
+                got = kern.newton(v, fixed, rhs, aq, ai, e_use)
+            w = None if got is None else got[0]
+        else:
+            w = _newton(c, tb, guess, fixed, rhs, aq, ai, e_use)
+            if w is None and pred is not None:
+                w = _newton(c, tb, v, fixed, rhs, aq, ai, e_use)
         if w is None:
             if h < 1e-15:
                 raise SolverRunError(f"Newton did not converge at t={t:.4e} s with step {h:.2e} s")
@@ -330,7 +386,7 @@ def transient(c: Circuit, tb: Tables, t_stop: float, hmax: float, start: State |
         else:
             grow = 1.5
         t, v = t1, w
-        q0, i0 = _charges(c, tb, v)
+        q0, i0 = (got[1], got[2]) if kern is not None else _charges(c, tb, v)
         e0 = e1
         first = False
         hist.append((t, v[:nf].copy()))
@@ -345,3 +401,173 @@ def transient(c: Circuit, tb: Tables, t_stop: float, hmax: float, start: State |
         else:
             h = h * grow
     return np.array(ts), np.array(vs), State(t, v, h)
+
+
+# ---------------------------------------------------------------------------------------------
+# Compiled kernel (utflip/solver_kernel.c): the same evaluation (and the Newton solve of one step) in C, built once per
+# machine with the system C compiler into the cache folder and loaded by ctypes. Without a C
+# compiler (or with UTFLIP_SOLVER_NUMPY=1) the numpy code above is used; both give the same
+# numbers to rounding (tests/test_solver.py compares them).
+
+_C_SRC = resources.files("utflip").joinpath("solver_kernel.c").read_text()
+
+
+class _Ctx(ctypes.Structure):
+    _fields_ = ([(k, ctypes.c_int) for k in ("n", "nf", "D", "N", "NJ", "NOV")]
+                + [(k, ctypes.c_void_p) for k in ("tix", "term", "body", "sign", "stack", "capj", "qj",
+                                                  "capov", "qov", "ija", "c_load")]
+                + [(k, ctypes.c_double) for k in ("u_lo", "u_step", "ov_lo", "i_ref", "pblend", "gmin")]
+                + [(k, ctypes.c_void_p) for k in ("I", "Q", "dI", "dQ", "J", "r", "dv")]
+                + [("bypass_v", ctypes.c_double), ("ref", ctypes.c_void_p)])
+
+
+_LIB: list = []
+_CFLAGS = ("-O2", "-fPIC", "-shared")  # portable: never -march=native
+
+
+def _lib():
+    """The compiled kernel (ctypes library), or None where it cannot be built or is disabled."""
+    if _LIB:
+        return _LIB[0]
+    lib = None
+    if not os.environ.get("UTFLIP_SOLVER_NUMPY"):
+        try:
+            src = (f"#define DV_LIMIT_C {DV_LIMIT!r}\n#define NEWTON_MAX_C {NEWTON_MAX!r}\n"
+                   f"#define NEWTON_VTOL_C {NEWTON_VTOL!r}\n" + _C_SRC)
+            digest = hashlib.sha256((" ".join(_CFLAGS) + "\n" + src).encode()).hexdigest()[:16]
+            base = os.environ.get("XDG_CACHE_HOME") or os.path.join(os.path.expanduser("~"), ".cache")
+            d = Path(base) / "utflip" / "solverlib"
+            so = d / f"kernel-{digest}.so"
+            if not so.exists():
+                d.mkdir(parents=True, exist_ok=True)
+                with tempfile.TemporaryDirectory(dir=d) as tmp:
+                    c_file = Path(tmp) / "kernel.c"
+                    c_file.write_text(src)
+                    out = Path(tmp) / "kernel.so"
+                    subprocess.run([os.environ.get("CC", "cc"), *_CFLAGS, "-o", str(out),
+                                    str(c_file), "-lm"], check=True, capture_output=True, timeout=120)
+                    os.replace(out, so)
+            lib = ctypes.CDLL(str(so))
+            P = ctypes.c_void_p
+            lib.newton_py.restype = ctypes.c_int
+            lib.newton_py.argtypes = [P, P, P, ctypes.c_double, ctypes.c_double, P, ctypes.c_double,
+                                   ctypes.c_int, ctypes.c_double, P, P]
+            lib.run_transient.restype = ctypes.c_int
+            lib.run_transient.argtypes = [P, P, P, P]
+            lib.evaluate_out.restype = None
+            lib.evaluate_out.argtypes = [P, P, P, P, P, P]
+        except (OSError, subprocess.SubprocessError) as e:
+            print(f"utflip: warning: solver kernel not built ({e}); using the numpy solver, "
+                  "about 100x slower", file=sys.stderr)
+            lib = None
+    _LIB.append(lib)
+    return lib
+
+
+class _Run(ctypes.Structure):
+    _fields_ = [("n_fixed", ctypes.c_int), ("pwl_off", ctypes.c_void_p), ("pwl_t", ctypes.c_void_p),
+                ("pwl_v", ctypes.c_void_p), ("strike_net", ctypes.c_int)] \
+        + [(k, ctypes.c_double) for k in ("strike_amp", "strike_t", "tau_r", "tau_f")] \
+        + [("bps", ctypes.c_void_p), ("nbps", ctypes.c_int)] \
+        + [(k, ctypes.c_double) for k in ("t_stop", "hmax", "h_strike", "t_end_win", "h_after_break", "lte_tol")] \
+        + [("nrec", ctypes.c_int), ("rec", ctypes.c_void_p), ("cap", ctypes.c_int)] \
+        + [(k, ctypes.c_void_p) for k in ("out_t", "out_v", "q0", "i0", "e0", "e1", "rhs", "guess", "w", "pred",
+                                         "hist", "qn", "in")]
+
+
+def _ptr(a: np.ndarray) -> int:
+    return a.ctypes.data
+
+
+class _Kernel:
+    """The C context of one circuit on one set of tables (keeps its arrays alive)."""
+
+    def __init__(self, lib, c: "Circuit", tb: "Tables"):
+        self.lib = lib
+        n, nf = len(c.nets), c.n_free
+        keep = dict(
+            tix=np.ascontiguousarray(c.tix, dtype=np.int32),
+            term=np.ascontiguousarray(c.term, dtype=np.int32),
+            body=np.ascontiguousarray(c.body_net, dtype=np.int32),
+            sign=np.ascontiguousarray(c.sign, dtype=np.float64),
+            stack=np.ascontiguousarray(tb.stack, dtype=np.float64),
+            capj=np.ascontiguousarray(tb.capj, dtype=np.float64), qj=np.ascontiguousarray(tb.qj, dtype=np.float64),
+            capov=np.ascontiguousarray(tb.capov, dtype=np.float64),
+            qov=np.ascontiguousarray(tb.qov, dtype=np.float64),
+            ija=np.ascontiguousarray(tb.ija, dtype=np.float64),
+            c_load=np.ascontiguousarray(c.c_load, dtype=np.float64),
+            I=np.zeros(n), Q=np.zeros(n), dI=np.zeros(n * n), dQ=np.zeros(n * n), J=np.zeros(nf * nf),
+            r=np.zeros(nf), dv=np.zeros(nf), ref=np.zeros((len(c.tix), 29)))
+        self.keep = keep
+        self.ctx = _Ctx(n=n, nf=nf, D=len(c.tix), N=tb.stack.shape[1], NJ=tb.capj.shape[1],
+                        NOV=tb.capov.shape[1], u_lo=U_LO, u_step=U_STEP, ov_lo=OV_LO, i_ref=I_REF,
+                        pblend=PARTITION_BLEND_V, gmin=GMIN_S, bypass_v=BYPASS_V, **{k: _ptr(a) for k, a in keep.items()})
+        self.pctx = ctypes.byref(self.ctx)
+        self.n, self.nf = n, nf
+
+    def evaluate(self, v: np.ndarray):
+        v = np.ascontiguousarray(v, dtype=np.float64)
+        n = self.n
+        I, Q, dI, dQ = np.zeros(n), np.zeros(n), np.zeros((n, n)), np.zeros((n, n))
+        self.lib.evaluate_out(self.pctx, _ptr(v), _ptr(I), _ptr(Q), _ptr(dI), _ptr(dQ))
+        return I, Q, dI, dQ
+
+    def newton(self, v_guess, fixed, rhs_const, a_q, a_i, i_ext, limit=DV_LIMIT, max_iter=NEWTON_MAX):
+        """Like _newton, also returning the charges and currents at the solution (or None)."""
+        v = np.array(v_guess, dtype=np.float64)
+        v[self.nf:] = fixed
+        rhs = np.ascontiguousarray(rhs_const, dtype=np.float64)
+        ie = np.ascontiguousarray(i_ext, dtype=np.float64)
+        q, i = np.empty(self.nf), np.empty(self.nf)
+        k = self.lib.newton_py(self.pctx, _ptr(v), _ptr(rhs), a_q, a_i, _ptr(ie), limit, max_iter,
+                            NEWTON_VTOL, _ptr(q), _ptr(i))
+        if k < 0:
+            return None
+        return v, q, i
+
+
+    def transient(self, c: "Circuit", t: float, v: np.ndarray, h: float, t_stop: float, bps: list[float],
+                  hmax: float, h_strike: float, t_end_win: float, h_after_break: float, lte_tol: float,
+                  rec: np.ndarray):
+        """The loop of transient() in C: times, recorded voltages and the final (t, v, h)."""
+        nf, n = self.nf, self.n
+        off = np.zeros(len(c.pwl) + 1, dtype=np.int32)
+        off[1:] = np.cumsum([len(ts) for ts, _ in c.pwl])
+        pt = np.ascontiguousarray(np.concatenate([ts for ts, _ in c.pwl]) if c.pwl else np.zeros(1), dtype=np.float64)
+        pv = np.ascontiguousarray(np.concatenate([vs for _, vs in c.pwl]) if c.pwl else np.zeros(1), dtype=np.float64)
+        bp = np.ascontiguousarray(bps if len(bps) else [0.0], dtype=np.float64)
+        rec32 = np.ascontiguousarray(rec, dtype=np.int32)
+        work = {k: np.zeros(3 * nf if k == "hist" else nf) for k in
+                ("q0", "i0", "e0", "e1", "rhs", "guess", "pred", "hist", "qn", "in")}
+        w = np.zeros(n)
+        hmin = min(hmax, h_strike) if t < t_end_win else hmax
+        cap = int(2 * (t_stop - t) / hmin) + 4096
+        while True:
+            out_t = np.zeros(cap)
+            out_v = np.zeros((cap, len(rec32)))
+            run = _Run(n_fixed=len(c.pwl), pwl_off=_ptr(off), pwl_t=_ptr(pt), pwl_v=_ptr(pv),
+                       strike_net=c.strike_net, strike_amp=c.strike_amp_a, strike_t=c.strike_t_s,
+                       tau_r=c.tau_r_s, tau_f=c.tau_f_s, bps=_ptr(bp), nbps=len(bps), t_stop=t_stop,
+                       hmax=hmax, h_strike=h_strike, t_end_win=t_end_win, h_after_break=h_after_break,
+                       lte_tol=lte_tol, nrec=len(rec32), rec=_ptr(rec32), cap=cap, out_t=_ptr(out_t),
+                       out_v=_ptr(out_v), w=_ptr(w), **{k: _ptr(a) for k, a in work.items()})
+            state = np.array([t, h])
+            vv = np.array(v, dtype=np.float64)
+            k = self.lib.run_transient(self.pctx, ctypes.byref(run), _ptr(state), _ptr(vv))
+            if k == -1:
+                cap *= 4
+                continue
+            if k == -2:
+                raise SolverRunError(f"Newton did not converge at t={state[0]:.4e} s with step {state[1]:.2e} s")
+            return out_t[:k].copy(), out_v[:k].copy(), State(float(state[0]), vv, float(state[1]))
+
+
+def kernel(c: "Circuit", tb: "Tables") -> "_Kernel | None":
+    """The compiled kernel of c on tb (cached on the circuit), or None for the numpy path."""
+    lib = _lib()
+    if lib is None:
+        return None
+    k = c._kern
+    if k is None or k[0] is not tb:
+        c._kern = (tb, _Kernel(lib, c, tb))
+    return c._kern[1]

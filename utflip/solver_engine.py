@@ -23,7 +23,8 @@ from .kit import Kit
 from .measure import MEASURE_VERSION, measure
 from .model import TAU_F_S, TAU_R_S, Plan, RunResult
 from .runner import CellModel
-from .solver import SOLVER_VERSION, LTE_TOL_V, Circuit, State, Tables, transient
+from .solver import (DEFAULT_H_AFTER_BREAK, LTE_TOL_V, SOLVER_VERSION, Circuit, State, StepLimit, Tables,
+                     dc_op, transient)
 from .stimulus import pin_levels_pwl
 
 STRIKE_WINDOW_TAUF = 20   # the strike's max step applies from t_s to t_s + this many tau_f
@@ -50,6 +51,7 @@ class SolverEngine:
     _cache: RunCache | None = field(default=None, repr=False)
     _tables: dict = field(default_factory=dict, repr=False)
     _prefix: dict = field(default_factory=dict, repr=False)
+    _dc: dict = field(default_factory=dict, repr=False)
 
     # -- tables ----------------------------------------------------------------------------
     def tables(self, model: CellModel, process: str, temp_c: float) -> tuple[Tables, dict, list[str]]:
@@ -136,26 +138,35 @@ class SolverEngine:
         h_quiet = plan.t_phase_s / PHASE_STEPS * self.hmax_scale
         st = plan.strike
         if st is None or st.q_fc <= 0:
-            t, v, _ = transient(c, tb, plan.t_stop_s, h_quiet, record=rec, lte_tol=self.lte_tol_v)
+            t, v, _ = transient(c, tb, plan.t_stop_s, h_quiet, start=self._dc_start(model, plan, c, tb),
+                                record=rec, lte_tol=self.lte_tol_v)
         else:
             pkey = (model.cell.name, replace(plan, strike=None, t_stop_s=st.t_s))
             if pkey not in self._prefix:
                 c0 = self.circuit(model, replace(plan, strike=None), index)
                 c0.breakpoints = np.array(sorted(set(c0.breakpoints) | {st.t_s}))
-                self._prefix[pkey] = transient(c0, tb, st.t_s, h_quiet, record=rec, lte_tol=self.lte_tol_v)
+                self._prefix[pkey] = transient(c0, tb, st.t_s, h_quiet, start=self._dc_start(model, plan, c0, tb),
+                                               record=rec, lte_tol=self.lte_tol_v)
             t0, v0, s0 = self._prefix[pkey]
             h_strike = plan.tmax_s * self.hmax_scale
             t_end_win = st.t_s + STRIKE_WINDOW_TAUF * TAU_F_S
 
-            def hmax_at(t: float) -> float:
-                return h_strike if t < t_end_win else h_quiet
-
+            hmax_at = StepLimit(h_strike, t_end_win, h_quiet)
             start = State(s0.t, s0.v, s0.h)
             t1, v1, _ = transient(c, tb, plan.t_stop_s, h_quiet, start=start, hmax_at=hmax_at,
                                   record=rec, lte_tol=self.lte_tol_v)
             t = np.concatenate([t0, t1[1:]])
             v = np.concatenate([v0, v1[1:]])
         return t, {n.lower(): v[:, i] for i, n in enumerate(obs)}
+
+    def _dc_start(self, model: CellModel, plan: Plan, c: Circuit, tb: Tables) -> State:
+        """The start of a transient at t = 0: the DC point (as transient(start=None) computes it),
+        computed once per cell, corner and t = 0 input levels (the probes of one written bit at
+        every phase length, and the strike prefix, share it)."""
+        k = (model.cell.name, plan.corner, tuple(c.nets), tuple(np.round(c.fixed_v(0.0), 12)))
+        if k not in self._dc:
+            self._dc[k] = dc_op(c, tb, 0.0)
+        return State(0.0, self._dc[k].copy(), DEFAULT_H_AFTER_BREAK)
 
     def run(self, model: CellModel, plan: Plan) -> RunResult:
         """Measurements of the plan's transient, from the cache or from the solver (then cached).
