@@ -422,7 +422,7 @@ class _Ctx(ctypes.Structure):
 
 
 _LIB: list = []
-_CFLAGS = ("-O2", "-fPIC", "-shared")  # portable: never -march=native
+_CFLAGS = ("-O2", "-fPIC", "-shared")  # portable flags only: no host-specific tuning (gcc 12 miscompiles with it on some hosts)
 
 
 def _lib():
