@@ -10,6 +10,7 @@ from pathlib import Path
 from .cache import RunCache, default_cache_path
 from .cellmodel import latch_of, load_cell_model
 from .errors import UtflipError
+from .faults import FAULTS
 from .kit import find_kit
 from .model import DIRECTIONS, Corner
 from .roles import known_cells
@@ -162,7 +163,7 @@ def cmd_playback(args: argparse.Namespace) -> int:
 
 
 def cmd_check(args: argparse.Namespace) -> int:
-    from .faults import FAULTS, plant
+    from .faults import plant
     from .runner import Engine
     from .search import SearchSettings
     from .tables import read_rows
@@ -234,8 +235,7 @@ def build_parser() -> argparse.ArgumentParser:
     sp.set_defaults(func=cmd_characterise)
 
     sp = sub.add_parser("check", help="plant a fault into a sample table and prove the validation catches it")
-    sp.add_argument("--plant", required=True, choices=("all", "swap_directions", "unit_aC",
-                                                        "strike_polarity", "keeper_length"))
+    sp.add_argument("--plant", required=True, choices=("all", *FAULTS))
     sp.add_argument("--table", required=True, help="clean sample table (CSV) to plant into")
     sp.add_argument("--resolution", type=float, default=0.01, help="relative resolution of fresh searches")
     common(sp)

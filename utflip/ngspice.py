@@ -23,6 +23,7 @@ from .errors import UtflipError
 _ERROR_PAT = re.compile(
     r"(timestep too small|no convergence|singular matrix|error|aborted|simulation interrupted)", re.I)
 _IGNORED_ERRORS = ("warning",)
+_STREAM_PREFIX = re.compile(r"^\s*(stdout|stderr)\s*")  # libngspice tags each printed line
 
 
 class NgspiceRunError(UtflipError):
@@ -171,7 +172,7 @@ class Session:
             self.command(c)
         log_lines = self._lines[start:]
         bad = [ln for ln in log_lines if _ERROR_PAT.search(ln)
-               and not ln.lower().lstrip("stdout ").lstrip("stderr ").startswith(_IGNORED_ERRORS)]
+               and not _STREAM_PREFIX.sub("", ln).lower().startswith(_IGNORED_ERRORS)]
         t = self.vector("time")
         if bad:
             raise NgspiceRunError("ngspice: " + bad[-1].strip())
