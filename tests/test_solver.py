@@ -43,7 +43,7 @@ def _ngspice_op(kit, model, w, l, vg, vd, vs):
     inst = f"@m.x1.m{model}"
     deck = f"""* op
 .lib "{kit.model_lib}" tt
-.option scale=1e-6
+.option scale=1e-6 num_threads=1
 X1 d g s 0 {model} w={w} l={l}
 Vd d 0 {vd}
 Vg g 0 {vg}

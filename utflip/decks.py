@@ -2,12 +2,13 @@
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 from importlib import resources
 from string import Template
 
 from .kit import Kit
-from .model import TAU_F_S, TAU_R_S, Plan
+from .model import STRIKE_WINDOW_S, TAU_F_S, TAU_R_S, Plan
 from .netlist import Cell
 from .roles import PinRoles
 from .stimulus import pin_levels_pwl
@@ -19,6 +20,23 @@ TSTEP_S = 1e-12  # tran print step; a step as large as tmax made ngspice abort a
 # tmax; the stop time is padded by a fraction of tmax that keeps it off such multiples.
 TSTOP_PAD = 0.371
 BODY_TIES = {"VPB": "VPWR", "VNB": "VGND"}
+
+
+def window_pulse(plan: Plan) -> str:
+    """PULSE parameters of the step-window source: an edge every tmax_s over the strike window.
+
+    ngspice has one maximum step per transient, but its steps also stop at every source
+    breakpoint. VWIN's triangle pulses (rise, width and fall of tmax_s each, NP of them) put a
+    breakpoint every tmax_s from the strike's start to the end of the strike window, so that the
+    steps there are at most tmax_s while the tran's maximum (plan.step_outside_window_s) applies
+    elsewhere. Outside a strike the pulse starts at 1 s, after every run's end.
+    """
+    st = plan.strike
+    h = plan.tmax_s
+    if st is None or plan.step_outside_window_s <= h:
+        return f"0 0 1 {_num(h)} {_num(h)} {_num(h)} {_num(3 * h)} 1"
+    n = int(math.ceil(STRIKE_WINDOW_S / (3 * h)))
+    return f"0 1 {st.t_s:.9g} {_num(h)} {_num(h)} {_num(h)} {_num(3 * h)} {n}"
 
 
 def template(name: str) -> Template:
@@ -95,7 +113,9 @@ def render_strike(kit: Kit, cell: Cell, roles: PinRoles, latches: list[Latch], p
         temp_c=_num(plan.corner.temp_c), vdd_v=_num(plan.corner.vdd_v),
         pin_alters="\n".join(pin_alt), strike_alters="\n".join(s_alt),
         vectors=" ".join(v.lower() for v in vectors),
-        tstep=_num(TSTEP_S), tstop=_num(plan.t_stop_s + TSTOP_PAD * plan.tmax_s), tmax=_num(plan.tmax_s),
+        window_pulse=window_pulse(plan), tstep=_num(TSTEP_S),
+        tstop=_num(plan.t_stop_s + TSTOP_PAD * plan.step_outside_window_s),
+        tmax=_num(plan.step_outside_window_s),
         postprocess=postprocess)
     lines = text.splitlines()
     i, j = lines.index(".control"), lines.index(".endc")

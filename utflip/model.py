@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 TAU_R_S = 50e-12
 TAU_F_S = 164e-12
 DIRECTIONS = ("1to0", "0to1")
+STRIKE_WINDOW_S = 20 * TAU_F_S  # after the strike's start, steps are at most the plan's tmax_s
 
 
 @dataclass(frozen=True)
@@ -43,7 +44,13 @@ class Plan:
     t_phase_s: float
     t_stop_s: float
     strike: Strike | None
-    tmax_s: float
+    tmax_s: float                       # maximum step (s): in the strike window, or everywhere
+    quiet_tmax_s: float | None = None   # maximum step (s) outside [t_s, t_s + STRIKE_WINDOW_S]
+
+    @property
+    def step_outside_window_s(self) -> float:
+        """Maximum step (s) outside the strike window (tmax_s where no quiet step is set)."""
+        return self.quiet_tmax_s if self.quiet_tmax_s is not None else self.tmax_s
 
     @property
     def t_hold_s(self) -> float:

@@ -24,6 +24,11 @@ T_PHASE_START_S = 5e-9
 T_PHASE_MAX_S = 5.12e-6
 POST_TRIES = 3
 PROBE_POINTS_PER_PHASE = 400
+# Strike transients: steps of at most tmax_s inside the strike window (model.STRIKE_WINDOW_S from
+# the strike's start); elsewhere at most t_phase / QUIET_STEPS_PER_PHASE, scaled by tmax_s /
+# QUIET_REF_TMAX_S so that halving tmax_s halves every maximum step of the run.
+QUIET_STEPS_PER_PHASE = 400
+QUIET_REF_TMAX_S = 10e-12
 
 
 class PointFailed(UtflipError):
@@ -107,8 +112,9 @@ def strike_plan(state: State, latch: Latch, net: str, direction: str, q_fc: floa
     tm = state.timing
     t_s = 3 * tm.t_phase_s + tm.t_wait_s
     strike = Strike(net, direction, q_fc, t_s)
+    quiet = max(tm.t_phase_s / QUIET_STEPS_PER_PHASE * tmax_s / QUIET_REF_TMAX_S, tmax_s)
     return Plan(state.corner, latch.hold, state.bit, tm.t_phase_s,
-                t_s + post_factor * tm.t_phase_s, strike, tmax_s)
+                t_s + post_factor * tm.t_phase_s, strike, tmax_s, quiet)
 
 
 def strike(engine: Engine, model: CellModel, latch: Latch, state: State, net: str, direction: str,

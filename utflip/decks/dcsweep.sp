@@ -8,8 +8,10 @@
 * internal frame, i.e. qd is the charge of the higher (NMOS-like) of drain and source),
 * the drain junction capacitance capbd (F) and the gate-drain overlap capacitance cgdo (F; BSIM4
 * keeps overlap charges out of qg/qd, and cgdo depends on Vgd only).
+* num_threads=1: ngspice's BSIM4 OpenMP threads spin at barriers; with more sweeps than cores
+* running (CI on 2 cores) a sweep slowed from 20 s to over 30 minutes.
 .lib "${model_lib}" ${corner}
-.option scale=1e-6
+.option scale=1e-6 num_threads=1
 X1 d g s b ${model} w=${w_um} l=${l_um}
 Vd d 0 0
 Vg g 0 0

@@ -5,11 +5,14 @@
 * Strike: ngspice EXP current source at the struck drain net, amplitude Q/(tau_f - tau_r),
 * tau_r = ${tau_r}, tau_f = ${tau_f}; 1to0 pulls charge out of the net (NMOS drain, net high),
 * 0to1 pushes charge into it (PMOS drain, net low).
+* Step window: VWIN drives nothing; its pulse edges (set per run) fall every tmax over the strike
+* window, so ngspice's steps there are at most that tmax, while the tran's maximum applies elsewhere.
 .lib "${model_lib}" ${corner}
-.option scale=1e-6
+.option scale=1e-6 num_threads=1
 ${devices}
 VVPWR VPWR 0 DC 0
 VVGND VGND 0 DC 0
+VWIN utflip_win 0 PULSE(0 0 1 1e-11 1e-11 1e-11 3e-11 1)
 ${pin_sources}
 ${loads}
 ${strike_sources}
@@ -18,6 +21,7 @@ option temp=${temp_c}
 alter VVPWR dc=${vdd_v}
 ${pin_alters}
 ${strike_alters}
+alter @VWIN[pulse] = [ ${window_pulse} ]
 save time ${vectors}
 tran ${tstep} ${tstop} 0 ${tmax}
 ${postprocess}
