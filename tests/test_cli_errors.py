@@ -102,7 +102,14 @@ def test_bad_table_for_playback(tmp_path):
     assert_one_line_error(run(["playback", str(f)]), "not a Utflip Qcrit table")
 
 
-def test_unavailable_engine(tmp_path):
+def test_surrogate_needs_a_grid(tmp_path):
+    """One grid point leaves no holdout: refused before any run, in one line."""
     p = run(["characterise", "dfxtp_1", "--vdd", "1", "--temp", "27", "--engine", "surrogate",
              "--out", str(tmp_path)])
+    assert_one_line_error(p, "holdout")
+
+
+def test_surrogate_is_not_a_point_engine():
+    p = run(["qcrit", "dfxtp_1", "a_891_413#", "--dir", "1to0", "--vdd", "1", "--temp", "27",
+             "--engine", "surrogate"])
     assert_one_line_error(p, "surrogate")

@@ -19,7 +19,7 @@ from .extract import area_on_net_um2, extract_drain_areas
 from .kit import Kit
 from .model import Corner
 from .engines import make_engine
-from .search import QcritResult, SearchSettings, search_qcrit
+from .search import Hint, QcritResult, SearchSettings, search_qcrit
 from .tables import Row, table_path, write_rows
 
 
@@ -31,6 +31,7 @@ class Task:
     corner: Corner
     net: str
     direction: str
+    hint: Hint | None = None  # another engine's result for the point: where the search starts
 
 
 def tasks_for(kit: Kit, cells: list[str], corners: list[Corner]) -> list[Task]:
@@ -58,32 +59,49 @@ def _init_worker(kit: Kit, cache_path: Path, engine: str = "ngspice") -> None:
     _Worker.name = engine
 
 
-def _run_task(task: Task, settings: SearchSettings) -> QcritResult:
+def _run_group(tasks: list[Task], settings: SearchSettings) -> list[QcritResult]:
+    """The searches of one cell and corner, in one worker (one circuit load, shared settling)."""
     engine = _Worker.engine
     assert engine is not None
-    model = load_cell_model(engine.kit, task.cell)
-    r = search_qcrit(engine, model, latch_of(model, task.net), task.net, task.direction,
-                     task.corner, settings)
-    r.source = _Worker.name
-    return r
+    out = []
+    for task in tasks:
+        model = load_cell_model(engine.kit, task.cell)
+        r = search_qcrit(engine, model, latch_of(model, task.net), task.net, task.direction,
+                         task.corner, settings, task.hint)
+        r.source = _Worker.name
+        out.append(r)
+    return out
 
 
 def run_searches(kit: Kit, tasks: list[Task], settings: SearchSettings, cache_path: Path,
                  jobs: int, progress: bool = True, engine: str = "ngspice") -> list[QcritResult]:
     """Run the searches in a pool of jobs worker processes (engine 'ngspice' or 'solver');
-    results in task order."""
+    results in task order. Searches of one cell and corner go to one worker, in task order."""
     results: list[QcritResult | None] = [None] * len(tasks)
+    groups: dict[tuple, list[int]] = {}
+    for i, t in enumerate(tasks):
+        groups.setdefault((t.cell, t.corner), []).append(i)
+    # fewer groups than workers (one corner, say): split each group into contiguous chunks
+    per = max(1, -(-2 * jobs // max(1, len(groups))))
+    chunks = [list(part) for idx in groups.values()
+              for part in (idx[k * len(idx) // per:(k + 1) * len(idx) // per] for k in range(per)) if part]
+    if engine == "solver":  # device tables swept once, here, before the workers read them
+        from .solver_engine import build_tables
+        build_tables(kit, cache_path, sorted({(t.cell, t.corner.process, t.corner.temp_c) for t in tasks}),
+                     jobs, progress)
     t0 = time.time()
+    done = 0
     with ProcessPoolExecutor(max_workers=max(1, jobs), mp_context=get_context("spawn"),
                              initializer=_init_worker,
                              initargs=(kit, cache_path, engine)) as pool:
-        futs = {pool.submit(_run_task, t, settings): i for i, t in enumerate(tasks)}
-        for done, fut in enumerate(as_completed(futs), 1):
-            i = futs[fut]
-            r = fut.result()
-            results[i] = r
-            if progress:
-                _progress(done, len(tasks), t0, r)
+        futs = {pool.submit(_run_group, [tasks[i] for i in idx], settings): idx
+                for idx in chunks}
+        for fut in as_completed(futs):
+            for i, r in zip(futs[fut], fut.result()):
+                results[i] = r
+                done += 1
+                if progress:
+                    _progress(done, len(tasks), t0, r)
     return [r for r in results if r is not None]
 
 

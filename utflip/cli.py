@@ -119,7 +119,8 @@ def cmd_qcrit(args: argparse.Namespace) -> int:
 def cmd_characterise(args: argparse.Namespace) -> int:
     from .characterise import run_searches, tasks_for, write_tables
     kit = find_kit()
-    _check_engine(args.engine)
+    if args.engine != "surrogate":
+        _check_engine(args.engine)
     cells = args.cells or known_cells()
     for c in cells:
         load_cell_model(kit, c)
@@ -128,14 +129,35 @@ def cmd_characterise(args: argparse.Namespace) -> int:
     settings = _settings(args)
     cache = _cache(args)
     corners = [Corner(args.corner, v, t) for v in vdds for t in temps]
+    if args.engine == "surrogate":
+        from .surrogate import holdout_points
+        for c in cells:  # a grid without room for holdout points: refused before anything runs
+            holdout_points(vdds, temps, c)
     tasks = tasks_for(kit, cells, corners)
-    print(f"utflip: {len(tasks)} searches ({len(cells)} cells, {len(corners)} corners) on {args.jobs} "
-          f"workers, resolution {settings.resolution:.2%}, cache {cache}", file=sys.stderr)
+    print(f"utflip: {len(tasks)} searches ({len(cells)} cells, {len(corners)} corners) by {args.engine} on "
+          f"{args.jobs} workers, resolution {settings.resolution:.2%}, cache {cache}", file=sys.stderr)
     if any(c.extrapolated for c in corners):
         print("utflip: note: temperatures below -40 C or above 125 C extrapolate the sky130 models",
               file=sys.stderr)
-    results = run_searches(kit, tasks, settings, cache, args.jobs, engine=args.engine)
-    paths = write_tables(kit, results, Path(args.out), cache.parent, settings.tmax_s)
+    out = Path(args.out)
+    if args.engine == "surrogate":
+        from .surrogate_tables import (characterise_surrogate, summary_path, validation_path,
+                                       write_summary, write_validation)
+        run = characterise_surrogate(kit, cells, args.corner, vdds, temps, settings, cache, args.jobs)
+        results = run.results
+        write_validation(validation_path(out, args.corner), run.checks)
+        write_summary(summary_path(out, args.corner), run)
+        print(f"wrote {validation_path(out, args.corner)}")
+        print(f"wrote {summary_path(out, args.corner)}")
+        hold = [abs(c.surrogate_err_pct) for c in run.checks
+                if c.role == "holdout" and c.surrogate_err_pct is not None]
+        if hold:
+            print(f"holdout points={len(hold)} worst_err_pct={max(hold):.3g}")
+        print(f"ngspice_transients={run.ngspice_transients} brute_force_transients={run.brute_force_transients} "
+              f"wall_s={run.wall_s:.0f}")
+    else:
+        results = run_searches(kit, tasks, settings, cache, args.jobs, engine=args.engine)
+    paths = write_tables(kit, results, out, cache.parent, settings.tmax_s)
     counts: dict[str, int] = {}
     for r in results:
         counts[r.status] = counts.get(r.status, 0) + 1
@@ -184,14 +206,45 @@ def cmd_check(args: argparse.Namespace) -> int:
     return 0 if caught == len(faults) else 1
 
 
+def cmd_validate(args: argparse.Namespace) -> int:
+    from .surrogate_tables import error_stats, read_validation, validation_path
+    path = validation_path(Path(args.dir), args.corner)
+    if not path.exists():
+        raise UtflipError(f"{path} not found: run 'utflip characterise --engine surrogate --out {args.dir}' first")
+    rows = read_validation(path)
+    bad = 0
+    checks = (("surrogate holdout", "surrogate_err_pct", ("holdout",), args.max_holdout_err_pct, None),
+              ("solver vs ngspice", "solver_err_pct", ("design", "holdout", "direct"),
+               args.max_solver_err_pct, args.max_solver_median_pct))
+    for name, col, roles, worst_bound, median_bound in checks:
+        stats = error_stats(rows, col, roles)
+        if not stats:
+            print(f"{name}: no points with both values")
+            bad += 1
+        for s in stats:
+            ok = s.worst_pct <= worst_bound and (median_bound is None or s.median_pct <= median_bound)
+            bad += not ok
+            print(f"{name} cell={s.cell} points={s.points} median_err_pct={s.median_pct:.3g} "
+                  f"worst_err_pct={s.worst_pct:.3g} at {s.worst_at} bound={worst_bound:g}"
+                  + (f"/median {median_bound:g}" if median_bound is not None else "")
+                  + f" {'pass' if ok else 'FAIL'}")
+    hold = error_stats(rows, "surrogate_err_pct", ("holdout",))
+    print(f"validate holdout_points={sum(s.points for s in hold)} "
+          f"worst_holdout_err_pct={max((s.worst_pct for s in hold), default=float('nan')):.3g} failed={bad}")
+    return 1 if bad else 0
+
+
 def cmd_report(args: argparse.Namespace) -> int:
     from .report import write_report
+    from .validation_report import validation_sections
     given = [args.qs_ref_nfet, args.qs_ref_pfet, args.qs_ref_l_um]
     if any(v is not None for v in given) and any(v is None for v in given):
         raise UtflipError("the reference Qs needs --qs-ref-nfet, --qs-ref-pfet (fC) and --qs-ref-l-um (um) together")
     qs = None if args.qs_ref_nfet is None else {"nfet": args.qs_ref_nfet, "pfet": args.qs_ref_pfet}
-    out = write_report(Path(args.dir), Path(args.out) if args.out else None, qs_ref_fc=qs,
-                       qs_ref_l_um=args.qs_ref_l_um, l_um=args.l_um)
+    out_path = Path(args.out) if args.out else Path(args.dir) / "report.md"
+    out = write_report(Path(args.dir), out_path, qs_ref_fc=qs,
+                       qs_ref_l_um=args.qs_ref_l_um, l_um=args.l_um,
+                       extra_sections=validation_sections(Path(args.dir), out_path.parent))
     print(f"wrote {out}")
     return 0
 
@@ -204,9 +257,10 @@ def build_parser() -> argparse.ArgumentParser:
         sp.add_argument("--cache", help="run cache file (default: ~/.cache/utflip/runs.sqlite)")
         sp.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="worker processes")
 
-    def search_opts(sp: argparse.ArgumentParser) -> None:
+    def search_opts(sp: argparse.ArgumentParser, engines=("ngspice", "solver"), default="ngspice") -> None:
         sp.add_argument("--corner", default="tt", help="process corner of sky130.lib.spice (tt)")
-        sp.add_argument("--engine", default="ngspice", choices=ENGINES)
+        sp.add_argument("--engine", default=default, choices=engines,
+                        help=f"ngspice (reference), solver (ours) or, for tables, surrogate (default {default})")
         sp.add_argument("--resolution", type=float, default=0.01, help="relative bisection resolution")
         sp.add_argument("--qmax", type=float, default=100.0, help="largest charge tried, fC")
         sp.add_argument("--tmax-ps", type=float, default=10.0, help="maximum timestep, ps")
@@ -230,7 +284,7 @@ def build_parser() -> argparse.ArgumentParser:
     sp.add_argument("--vdd", default=DEFAULT_VDD, help="supply grid, V (START:STOP:STEP or list)")
     sp.add_argument("--temp", default=DEFAULT_TEMPS, help="temperatures, C")
     sp.add_argument("--out", required=True, help="output folder for the CSV tables")
-    search_opts(sp)
+    search_opts(sp, ENGINES, "surrogate")
     common(sp)
     sp.set_defaults(func=cmd_characterise)
 
@@ -240,6 +294,17 @@ def build_parser() -> argparse.ArgumentParser:
     sp.add_argument("--resolution", type=float, default=0.01, help="relative resolution of fresh searches")
     common(sp)
     sp.set_defaults(func=cmd_check)
+
+    sp = sub.add_parser("validate", help="holdout and solver errors of a surrogate run against bounds")
+    sp.add_argument("dir", help="output folder of 'utflip characterise --engine surrogate'")
+    sp.add_argument("--corner", default="tt", help="process corner of the run (tt)")
+    sp.add_argument("--max-holdout-err-pct", type=float, default=5.0,
+                    help="worst surrogate holdout error allowed per cell, %% (issue 4: 5)")
+    sp.add_argument("--max-solver-err-pct", type=float, default=5.0,
+                    help="worst solver error against ngspice allowed per cell, %% (issue 3 target: 5)")
+    sp.add_argument("--max-solver-median-pct", type=float, default=2.0,
+                    help="median solver error allowed per cell, %% (issue 3 target: 2)")
+    sp.set_defaults(func=cmd_validate)
 
     sp = sub.add_parser("playback", help="replay tables in ngspice at 0.95 and 1.05 Qcrit")
     sp.add_argument("csv", nargs="+")

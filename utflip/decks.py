@@ -36,7 +36,7 @@ def window_pulse(plan: Plan) -> str:
     if st is None or plan.step_outside_window_s <= h:
         return f"0 0 1 {_num(h)} {_num(h)} {_num(h)} {_num(3 * h)} 1"
     n = int(math.ceil(STRIKE_WINDOW_S / (3 * h)))
-    return f"0 1 {st.t_s:.9g} {_num(h)} {_num(h)} {_num(h)} {_num(3 * h)} {n}"
+    return f"0 1 {_time(st.t_s)} {_num(h)} {_num(h)} {_num(h)} {_num(3 * h)} {n}"
 
 
 def template(name: str) -> Template:
@@ -45,6 +45,12 @@ def template(name: str) -> Template:
 
 def _num(x: float) -> str:
     return f"{x:.6g}"
+
+
+def _time(t_s: float) -> str:
+    """A time (s) for a deck, exact to 1e-12 relative: a microsecond-scale strike time rounded to
+    six digits moved the strike by picoseconds against its measurement window."""
+    return f"{t_s:.12g}"
 
 
 @dataclass(frozen=True)
@@ -91,7 +97,7 @@ def render_strike(kit: Kit, cell: Cell, roles: PinRoles, latches: list[Latch], p
     pins = pin_levels_pwl(roles, dict(plan.hold), plan.bit, plan.corner.vdd_v, plan.t_phase_s)
     pin_src = [f"V{p} {p} 0 PWL(0 0 1 0)" for p in pins]
     pin_alt = ["alter @V{}[pwl] = [ {} ]".format(
-        p, " ".join(f"{_num(t)} {_num(v)}" for t, v in pts)) for p, pts in pins.items()]
+        p, " ".join(f"{_time(t)} {_num(v)}" for t, v in pts)) for p, pts in pins.items()]
     loads = [f"CL{o} {o} 0 {_num(LOAD_F)}" for o in roles.outputs]
     sources = strike_sources(latches)
     s_src, s_alt = [], []
@@ -103,8 +109,8 @@ def render_strike(kit: Kit, cell: Cell, roles: PinRoles, latches: list[Latch], p
         if st is not None and st.net == net and st.direction == direction and st.q_fc > 0:
             amp = st.q_fc * 1e-15 / (TAU_F_S - TAU_R_S)
             t0 = st.t_s
-        s_alt.append(f"alter @{name}[exp] = [ 0 {_num(amp)} {_num(t0)} {_num(TAU_R_S)} "
-                     f"{_num(t0)} {_num(TAU_F_S)} ]")
+        s_alt.append(f"alter @{name}[exp] = [ 0 {_num(amp)} {_time(t0)} {_num(TAU_R_S)} "
+                     f"{_time(t0)} {_num(TAU_F_S)} ]")
     vectors = observed_nets(cell, roles, latches)
     text = template("strike.sp").substitute(
         cell=cell.name, subckt=cell.subckt, corner=plan.corner.process, model_lib=kit.model_lib,

@@ -5,7 +5,8 @@
   the two storage nodes on opposite rails, and every observed node moving slower than
   SLOPE_LIMIT at the end of each write phase and of the hold.
 - No effect: the output moves less than GLITCH_FRACTION of the swing; glitch: it moves more but
-  the stored value recovers; upset: the latch holds the wrong value once settled again.
+  the stored value recovers; upset: the latch holds the wrong value once settled again (every
+  storage node and output on a rail and still; floating stack nodes may still be relaxing).
 """
 
 from __future__ import annotations
@@ -13,7 +14,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from .errors import UtflipError
-from .model import Corner, Plan, RunResult, Strike
+from .model import Corner, Plan, Strike
 from .runner import CellModel, Engine
 from .storage import Latch
 
@@ -22,7 +23,7 @@ SLOPE_LIMIT = 1e-3 / 1e-9  # fraction of the supply per second (0.1 % of the sup
 GLITCH_FRACTION = 0.20
 T_PHASE_START_S = 5e-9
 T_PHASE_MAX_S = 5.12e-6
-POST_TRIES = 3
+POST_WINDOWS = (1, 2, 4)  # post-strike windows tried in turn (write phases); the last decides
 PROBE_POINTS_PER_PHASE = 400
 # Strike transients: steps of at most tmax_s inside the strike window (model.STRIKE_WINDOW_S from
 # the strike's start); elsewhere at most t_phase / QUIET_STEPS_PER_PHASE, scaled by tmax_s /
@@ -33,6 +34,16 @@ QUIET_REF_TMAX_S = 10e-12
 
 class PointFailed(UtflipError):
     """The point cannot be measured (did not settle, or ngspice failed): reported, never a number."""
+
+
+class Undecided(PointFailed):
+    """A strike left the latch metastable and undecided: its charge is within a hair of Qcrit.
+
+    The search may step around it (q_fc, fC); anything else reports the point failed."""
+
+    def __init__(self, message: str, q_fc: float) -> None:
+        super().__init__(message)
+        self.q_fc = q_fc
 
 
 @dataclass(frozen=True)
@@ -75,10 +86,16 @@ def probe_plan(corner: Corner, latch: Latch, bit: int, t_phase_s: float) -> Plan
                 t_phase_s / PROBE_POINTS_PER_PHASE)
 
 
-def settle(engine: Engine, model: CellModel, latch: Latch, corner: Corner, bit: int) -> State:
-    """Write bit, hold, and measure when the latch has settled; lengthen the phases until it does."""
+def settle(engine: Engine, model: CellModel, latch: Latch, corner: Corner, bit: int,
+           start_phase_s: float = T_PHASE_START_S) -> State:
+    """Write bit, hold, and measure when the latch has settled; lengthen the phases until it does.
+
+    Phases double from start_phase_s (s; T_PHASE_START_S times a power of two), so a search that
+    knows roughly where settling starts (another engine's timing) skips the shorter probes."""
     vdd = corner.vdd_v
     t_phase = T_PHASE_START_S
+    while t_phase * 1.5 < start_phase_s:
+        t_phase *= 2
     while t_phase <= T_PHASE_MAX_S:
         plan = probe_plan(corner, latch, bit, t_phase)
         r = engine.run(model, plan)
@@ -110,7 +127,7 @@ class Outcome:
 def strike_plan(state: State, latch: Latch, net: str, direction: str, q_fc: float,
                 tmax_s: float, post_factor: int = 1) -> Plan:
     tm = state.timing
-    t_s = 3 * tm.t_phase_s + tm.t_wait_s
+    t_s = round(3 * tm.t_phase_s + tm.t_wait_s, 15)  # on a 1 fs grid: the deck's time is exact
     strike = Strike(net, direction, q_fc, t_s)
     quiet = max(tm.t_phase_s / QUIET_STEPS_PER_PHASE * tmax_s / QUIET_REF_TMAX_S, tmax_s)
     return Plan(state.corner, latch.hold, state.bit, tm.t_phase_s,
@@ -118,19 +135,26 @@ def strike_plan(state: State, latch: Latch, net: str, direction: str, q_fc: floa
 
 
 def strike(engine: Engine, model: CellModel, latch: Latch, state: State, net: str, direction: str,
-           q_fc: float, tmax_s: float) -> Outcome:
-    """Run one strike of q_fc and classify it; lengthen the post-strike window until settled."""
+           q_fc: float, tmax_s: float, windows: tuple[int, ...] = POST_WINDOWS) -> Outcome:
+    """Run one strike of q_fc and classify it; lengthen the post-strike window until settled.
+
+    windows: post-strike windows (in write phases) tried in turn. A strike expected within a few %
+    of Qcrit may hang metastable for hundreds of ns at 0.7 V: (POST_WINDOWS[-1],) runs it once
+    with the longest window instead of up to three times."""
     vdd = state.corner.vdd_v
     before = _latched(latch, state.levels, vdd)
     out = model.roles.outputs[0].lower()
-    for k in range(POST_TRIES):
-        plan = strike_plan(state, latch, net, direction, q_fc, tmax_s, 2 ** k)
+    # the nodes whose settling decides the outcome: every latch's storage nodes and the outputs
+    # (a floating stack node relaxes through leakage for far longer and stores nothing)
+    decisive = {n.lower() for l in model.latches for n in l.storage_nodes} | {o.lower() for o in model.roles.outputs}
+    for k in windows:
+        plan = strike_plan(state, latch, net, direction, q_fc, tmax_s, k)
         r = engine.run(model, plan)
         pre = {n: tr.v_at_strike for n, tr in r.traces.items()}
         if _latched(latch, pre, vdd) != before:
             raise PointFailed(f"stored state at the strike differs from the settled probe ({net})")
         end = {n: tr.v_end for n, tr in r.traces.items()}
-        still = all(tr.slope_end_v_per_s <= SLOPE_LIMIT * vdd for tr in r.traces.values())
+        still = all(r.traces[n].slope_end_v_per_s <= SLOPE_LIMIT * vdd for n in decisive)
         after = _latched(latch, end, vdd)
         o = r.traces[out]
         exc = max(o.v_max_after - o.v_at_strike, o.v_at_strike - o.v_min_after) / vdd
@@ -138,13 +162,13 @@ def strike(engine: Engine, model: CellModel, latch: Latch, state: State, net: st
             if after != before:
                 return Outcome("upset", exc)
             return Outcome("glitch" if exc >= GLITCH_FRACTION else "none", exc)
-    # Still metastable after 2**(POST_TRIES-1) post-strike windows: the charge is within a hair of
+    # Still metastable after the last post-strike window: the charge is within a hair of
     # Qcrit (the hang time grows as log 1/|Q - Qcrit|). The loop resolves the way its storage-node
     # difference already leans; that sign decides, and the outcome is marked metastable.
     a, b = (end[n.lower()] for n in latch.storage_nodes)
     a0, b0 = (pre[n.lower()] for n in latch.storage_nodes)
     if abs(a - b) < 0.01 * vdd:
-        raise PointFailed(f"{net} {direction} {q_fc:.4g} fC: cell still metastable, undecided, "
-                          f"after {2 ** (POST_TRIES - 1)} post-strike windows")
+        raise Undecided(f"{net} {direction} {q_fc:.4g} fC: cell still metastable, undecided, "
+                        f"after {windows[-1]} post-strike windows", q_fc)
     flipped = (a - b) * (a0 - b0) < 0
     return Outcome("upset" if flipped else ("glitch" if exc >= GLITCH_FRACTION else "none"), exc, True)

@@ -3,6 +3,16 @@
 The search never caps silently: with no upset up to q_max_fc the result is 'censored' and carries
 no number; an upset at some charge but none at a larger one is 'non_monotonic'; a point whose
 runs fail (ngspice abort, no settling) is 'failed' with the reason.
+
+A Hint (another engine's result for the same point, e.g. the table solver's) only chooses where
+the search starts: its first strikes sit just above and below the hinted Qcrit, its settling
+starts at the hinted phase length (any phase that this engine's probe finds settled is valid).
+The result is still a bracket verified by this engine's own runs (an upset at the upper end, none
+at the lower end), to the same resolution. A hinted search skips the confirming strike at
+CONFIRM_FACTOR x Qcrit: the hint's own search made it, and `utflip playback` strikes every table
+row again at 0.95 and 1.05 Qcrit in ngspice.
+A strike that leaves the latch metastable and undecided lies within a hair of Qcrit: the search
+steps to q(1 +- resolution/3) around it instead of failing the point.
 """
 
 from __future__ import annotations
@@ -11,7 +21,7 @@ from dataclasses import dataclass, field
 
 from .model import Corner
 from .ngspice import NgspiceRunError
-from .outcome import Outcome, PointFailed, State, settle, strike
+from .outcome import POST_WINDOWS, T_PHASE_START_S, Outcome, PointFailed, State, Undecided, settle, strike
 from .runner import CellModel, Engine
 from .storage import Latch
 
@@ -19,6 +29,7 @@ Q_START_FC = 2.0
 Q_MIN_FC = 0.01
 MIN_LEVEL_DIFFERENCE = 0.1  # fraction of the supply between the net's levels for the two bits
 CONFIRM_FACTOR = 1.5  # an extra strike above Qcrit checks that upsets stay upsets
+NEAR_HINT = 0.1       # strikes within this fraction of a hinted Qcrit run the longest window at once
 
 
 @dataclass(frozen=True)
@@ -42,11 +53,26 @@ class QcritResult:
     resolution_fc: float | None = None
     bit: int | None = None
     stored_before: int | None = None  # the stored (written) bit before the strike
-    n_transients: int = 0
+    n_transients: int = 0             # transients the search used (simulated + from the cache)
+    n_simulated: int = 0              # of which simulated afresh
     message: str = ""
     metastable_runs: int = 0
     source: str = "ngspice"           # engine that produced the value (ngspice or solver)
+    t_phase_s: float | None = None    # write-phase length (s) of the settled state struck
     tested: list[tuple[float, str]] = field(default_factory=list)
+
+
+@dataclass(frozen=True)
+class Hint:
+    """Where to start a search: another engine's status, Qcrit (fC) and phase length (s)."""
+
+    status: str
+    qcrit_fc: float | None = None
+    t_phase_s: float | None = None
+
+    @staticmethod
+    def of(r: "QcritResult") -> "Hint":
+        return Hint(r.status, r.qcrit_fc, r.t_phase_s)
 
 
 def _choose_state(states: list[State], net: str, direction: str) -> State:
@@ -56,66 +82,116 @@ def _choose_state(states: list[State], net: str, direction: str) -> State:
     return pick(states, key=lambda s: s.levels[key])
 
 
+class _Bracket:
+    """lo: largest charge (fC) without upset (0: none yet); hi: smallest with an upset (None: none)."""
+
+    def __init__(self, classify, res: QcritResult, resolution: float) -> None:
+        self.classify, self.res, self.r = classify, res, resolution
+        self.lo, self.hi = 0.0, None
+
+    def _one(self, q: float) -> None:
+        o: Outcome = self.classify(q)
+        self.res.tested.append((q, o.kind))
+        self.res.metastable_runs += o.metastable
+        if o.kind == "upset":
+            self.hi = q if self.hi is None else min(self.hi, q)
+        else:
+            self.lo = max(self.lo, q)
+
+    def test(self, q: float) -> None:
+        """Strike q fC; an undecided (metastable) run is replaced by strikes at q(1 +- r/3)."""
+        try:
+            self._one(q)
+        except Undecided:
+            self.res.tested.append((q, "undecided"))
+            self.res.metastable_runs += 1
+            for q2 in (q * (1 + self.r / 3), q * (1 - self.r / 3)):
+                self._one(q2)  # undecided again: the point fails
+
+
 def search_qcrit(engine: Engine, model: CellModel, latch: Latch, net: str, direction: str,
-                 corner: Corner, settings: SearchSettings = SearchSettings()) -> QcritResult:
+                 corner: Corner, settings: SearchSettings = SearchSettings(),
+                 hint: Hint | None = None) -> QcritResult:
     res = QcritResult(model.cell.name, corner, latch.hold_text, net, direction, "failed")
-    start = engine.simulated + engine.cached
+    start, start_sim = engine.simulated + engine.cached, engine.simulated
     try:
-        states = [settle(engine, model, latch, corner, b) for b in (0, 1)]
+        t0 = T_PHASE_START_S
+        if hint is not None and hint.t_phase_s:
+            t0 = max(T_PHASE_START_S, hint.t_phase_s)
+        states = [settle(engine, model, latch, corner, b, t0) for b in (0, 1)]
         st = _choose_state(states, net, direction)
         other = states[1 - st.bit]
         res.bit = res.stored_before = st.bit
+        res.t_phase_s = st.timing.t_phase_s
         v, v_other = st.levels[net.lower()], other.levels[net.lower()]
         if abs(v - v_other) < MIN_LEVEL_DIFFERENCE * corner.vdd_v:
             res.message = (f"net at the same level ({v:.3f} V, {v_other:.3f} V) for both stored bits: "
                            f"no {'high' if direction == '1to0' else 'low'} state to strike")
             return res
 
-        def hit(q: float) -> bool:
-            o: Outcome = strike(engine, model, latch, st, net, direction, q, settings.tmax_s)
-            res.tested.append((q, o.kind))
-            res.metastable_runs += o.metastable
-            return o.kind == "upset"
+        def classify(q: float) -> Outcome:
+            near = (hint is not None and hint.status == "ok"
+                    and abs(q - hint.qcrit_fc) <= NEAR_HINT * hint.qcrit_fc)
+            return strike(engine, model, latch, st, net, direction, q, settings.tmax_s,
+                          POST_WINDOWS[-1:] if near else POST_WINDOWS)
 
-        lo, hi = 0.0, None
-        q = Q_START_FC
-        if hit(q):
-            hi = q
-            while True:
-                q /= 2
-                if q < Q_MIN_FC:
-                    res.message = f"upset even at {q * 2:.3g} fC"
-                    return res
-                if hit(q):
-                    hi = q
-                else:
-                    lo = q
-                    break
-        else:
-            lo = q
-            while hi is None:
-                q = min(q * 2, settings.q_max_fc)
-                if hit(q):
-                    hi = q
-                elif q >= settings.q_max_fc:
+        b = _Bracket(classify, res, settings.resolution)
+        q_max = settings.q_max_fc
+        hinted = hint is not None and hint.status in ("ok", "censored")
+        if hinted and hint.status == "censored":
+            b.test(q_max)
+            if b.hi is None:
+                res.status = "censored"
+                res.message = (f"no upset at {q_max:g} fC (the hint's engine saw none up to {q_max:g} fC)")
+                return res
+            hinted = False  # the hint was wrong: search from scratch below the upset
+        if hinted and hint.status == "ok":
+            w = settings.resolution / 2
+            q_up = min(hint.qcrit_fc * (1 + w), q_max)
+            b.test(q_up)
+            if b.hi is not None:
+                b.test(hint.qcrit_fc * (1 - w))
+            step = 4 * w
+            while b.hi is None:  # the hint was low: step up, growing the step
+                if b.lo >= q_max:
                     res.status = "censored"
-                    res.message = f"no upset up to {settings.q_max_fc:g} fC"
+                    res.message = f"no upset up to {q_max:g} fC"
                     return res
-                else:
-                    lo = q
-        while hi - lo > settings.resolution * hi:
-            mid = 0.5 * (lo + hi)
-            if hit(mid):
-                hi = mid
-            else:
-                lo = mid
-        confirm = min(CONFIRM_FACTOR * hi, settings.q_max_fc)
-        if confirm > hi and not hit(confirm):
-            res.status = "non_monotonic"
-            res.message = f"upset at {hi:.4g} fC but none at {confirm:.4g} fC"
-            return res
+                b.test(min(b.lo * (1 + step), q_max))
+                step *= 2
+            while b.lo == 0.0:  # the hint was high: step down
+                q = b.hi / (1 + step)
+                if q < Q_MIN_FC:
+                    res.message = f"upset even at {b.hi:.3g} fC"
+                    return res
+                b.test(q)
+                step *= 2
+        elif not hinted:
+            b.test(Q_START_FC)
+            while b.lo == 0.0 and b.hi is not None:
+                q = b.hi / 2
+                if q < Q_MIN_FC:
+                    res.message = f"upset even at {b.hi:.3g} fC"
+                    return res
+                b.test(q)
+            while b.hi is None:
+                if b.lo >= q_max:
+                    res.status = "censored"
+                    res.message = f"no upset up to {q_max:g} fC"
+                    return res
+                b.test(min(b.lo * 2, q_max))
+        while b.hi - b.lo > settings.resolution * b.hi:
+            b.test(0.5 * (b.lo + b.hi))
+        hi, lo = b.hi, b.lo
+        confirm = min(CONFIRM_FACTOR * hi, q_max)
+        if confirm > hi and not hinted:
+            b.test(confirm)
+            if res.tested[-1][1] != "upset":
+                res.status = "non_monotonic"
+                res.message = f"upset at {hi:.4g} fC but none at {confirm:.4g} fC"
+                return res
         ups = [q for q, k in res.tested if k == "upset"]
-        downs = [q for q, k in res.tested if k != "upset"]
+        downs = [q for q, k in res.tested if k not in ("upset", "undecided")]
         if ups and downs and max(downs) > min(ups):
             res.status = "non_monotonic"
             res.message = f"upset at {min(ups):.4g} fC but none at {max(downs):.4g} fC"
@@ -128,3 +204,4 @@ def search_qcrit(engine: Engine, model: CellModel, latch: Latch, net: str, direc
         return res
     finally:
         res.n_transients = engine.simulated + engine.cached - start
+        res.n_simulated = engine.simulated - start_sim

@@ -11,6 +11,7 @@ from __future__ import annotations
 
 import hashlib
 import json
+import sys
 from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
@@ -33,6 +34,28 @@ PHASE_STEPS = 200         # elsewhere the step is at most t_phase / PHASE_STEPS 
 
 def _devtype(d) -> DeviceType:
     return DeviceType(d.model, round(d.w_um, 6), round(d.l_um, 6))
+
+
+def cell_device_types(model: CellModel) -> list[DeviceType]:
+    """The cell's MOSFET types (model, W, L), sorted."""
+    return sorted({_devtype(d) for d in model.cell.devices}, key=lambda x: (x.model, x.w_um, x.l_um))
+
+
+def build_tables(kit: Kit, cache_path: Path, points: list[tuple[str, str, float]], jobs: int,
+                 progress: bool = True) -> None:
+    """Sweep (in jobs parallel ngspice runs) every device table that the (cell, process, temp C)
+    points need and that the cache folder lacks."""
+    from .cellmodel import load_cell_model
+    by_corner: dict[tuple[str, float], set[DeviceType]] = {}
+    for cell, process, temp_c in points:
+        by_corner.setdefault((process, float(temp_c)), set()).update(
+            cell_device_types(load_cell_model(kit, cell)))
+    for (process, temp_c), devs in sorted(by_corner.items()):
+        if progress:
+            print(f"utflip: device tables {process} {temp_c:g} C ({len(devs)} types)",
+                  file=sys.stderr, flush=True)
+        load_tables(kit, sorted(devs, key=lambda x: (x.model, x.w_um, x.l_um)), process, temp_c,
+                    Path(cache_path).parent, jobs)
 
 
 @dataclass
@@ -58,7 +81,7 @@ class SolverEngine:
         """Stacked tables of the cell's device types, the type index, and the table keys."""
         k = (model.cell.name, process, float(temp_c))
         if k not in self._tables:
-            devs = sorted({_devtype(d) for d in model.cell.devices}, key=lambda x: (x.model, x.w_um, x.l_um))
+            devs = cell_device_types(model)
             got = load_tables(self.kit, devs, process, temp_c, Path(self.cache_path).parent)
             parts = [channel_tables(got[d][1]["ia"], d.sign) for d in devs]
             stack = np.stack([np.stack([lg, got[d][1]["qg"].astype(np.float64), *forward_frame(got[d][1]["qd"])],

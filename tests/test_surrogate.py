@@ -1,0 +1,114 @@
+"""Surrogate fit and point choice (hand-derived values), and the hinted search on a model latch."""
+
+import math
+
+import pytest
+
+from utflip import search as search_mod
+from utflip.errors import UtflipError
+from utflip.model import Corner
+from utflip.outcome import Outcome, State, Timing, Undecided
+from utflip.search import Hint, SearchSettings, search_qcrit
+from utflip.surrogate import design_points, fit_correction, holdout_points
+
+VDDS = [round(0.7 + 0.1 * k, 1) for k in range(9)]
+TEMPS = [-50.0, 0.0, 27.0, 125.0, 200.0]
+
+
+def test_design_points_are_corners_and_centre():
+    assert design_points(VDDS, TEMPS) == [(0.7, -50.0), (0.7, 200.0), (1.5, -50.0), (1.5, 200.0), (1.1, 27.0)]
+
+
+def test_holdout_points_interior_unseen_and_fixed():
+    design = set(design_points(VDDS, TEMPS))
+    for cell in ("dfxtp_1", "dlxbn_1", "edfxtp_1"):
+        h = holdout_points(VDDS, TEMPS, cell)
+        assert len(h) == 3 and not set(h) & design
+        assert sorted(t for _, t in h) == [0.0, 27.0, 125.0]      # one per interior temperature
+        assert len({v for v, _ in h}) == 3 and all(0.8 <= v <= 1.4 for v, _ in h)
+        assert h == holdout_points(VDDS, TEMPS, cell)             # a fixed function of the cell
+    with pytest.raises(UtflipError, match="holdout"):
+        holdout_points([1.0], [27.0], "dfxtp_1")
+
+
+def test_fit_recovers_a_plane_in_log_ratio():
+    """q_ng = q_so exp(0.02 + 0.01 x - 0.03 y), x = (V - 1.1)/0.4, y = (T - 75)/125."""
+    def truth(v, t):
+        return math.exp(0.02 + 0.01 * (v - 1.1) / 0.4 - 0.03 * (t - 75.0) / 125.0)
+    pts = [(v, t, 5.0 * truth(v, t), 5.0) for v, t in design_points(VDDS, TEMPS)]
+    c = fit_correction(pts, VDDS, TEMPS)
+    assert (c.a, c.b, c.c) == pytest.approx((0.02, 0.01, -0.03), abs=1e-12)
+    assert c.factor(0.9, 125.0) == pytest.approx(truth(0.9, 125.0), rel=1e-12)
+    # fewer than three points: the mean log ratio; none: no correction
+    two = fit_correction(pts[:2], VDDS, TEMPS)
+    assert (two.b, two.c) == (0.0, 0.0)
+    assert two.a == pytest.approx(0.5 * (math.log(truth(*pts[0][:2])) + math.log(truth(*pts[1][:2]))))
+    assert fit_correction([], VDDS, TEMPS) is None
+
+
+class _Latch:
+    hold_text = "CLK=0"
+
+
+class _Model:
+    class cell:
+        name = "model"
+
+
+class _Engine:
+    simulated = 0
+    cached = 0
+
+
+def _model_search(monkeypatch, qcrit, hint=None, undecided_at=(), settings=SearchSettings()):
+    """search_qcrit on a latch that flips for q >= qcrit (fC); counts strikes."""
+    calls = []
+
+    def fake_settle(engine, model, latch, corner, bit, start=None):
+        return State(corner, bit, Timing(5e-9, 1e-9, 0.5e-9), {"n": 1.0 if bit else 0.0})
+
+    def fake_strike(engine, model, latch, st, net, direction, q, tmax_s, windows=None):
+        calls.append(q)
+        _Engine.simulated += 1
+        if any(abs(q - u) < 1e-12 for u in undecided_at):
+            raise Undecided("metastable", q)
+        return Outcome("upset" if q >= qcrit else "none", 0.0)
+
+    monkeypatch.setattr(search_mod, "settle", fake_settle)
+    monkeypatch.setattr(search_mod, "strike", fake_strike)
+    r = search_qcrit(_Engine(), _Model(), _Latch(), "n", "1to0", Corner("tt", 1.0, 27.0), settings, hint)
+    return r, calls
+
+
+def test_hinted_search_brackets_in_two_strikes(monkeypatch):
+    r, calls = _model_search(monkeypatch, 3.3, Hint("ok", 3.31, 5e-9))
+    assert r.status == "ok" and len(calls) == 2
+    assert r.qcrit_fc - r.resolution_fc < 3.3 <= r.qcrit_fc
+    assert r.resolution_fc <= 0.01 * r.qcrit_fc
+
+
+@pytest.mark.parametrize("hint_q", [2.5, 4.4, 3.0])
+def test_wrong_hint_still_brackets_the_model_qcrit(monkeypatch, hint_q):
+    r, calls = _model_search(monkeypatch, 3.3, Hint("ok", hint_q, 5e-9))
+    direct, dcalls = _model_search(monkeypatch, 3.3)
+    assert r.status == direct.status == "ok"
+    assert r.qcrit_fc - r.resolution_fc < 3.3 <= r.qcrit_fc
+    assert r.resolution_fc <= 0.01 * r.qcrit_fc
+    if abs(hint_q - 3.3) <= 0.1 * 3.3:  # a hint within 10 % saves strikes; a far one may not
+        assert len(calls) < len(dcalls)
+
+
+def test_censored_hint_costs_one_strike_and_a_wrong_one_is_searched(monkeypatch):
+    r, calls = _model_search(monkeypatch, 1e9, Hint("censored", None, 5e-9))
+    assert r.status == "censored" and calls == [100.0] and r.qcrit_fc is None
+    r, calls = _model_search(monkeypatch, 7.0, Hint("censored", None, 5e-9))
+    assert r.status == "ok" and r.qcrit_fc - r.resolution_fc < 7.0 <= r.qcrit_fc
+
+
+def test_undecided_strike_is_stepped_around(monkeypatch):
+    """Direct search of qcrit 2.75: its bisection tries 2.75 exactly; made undecided there, the
+    search strikes 2.75 (1 +- 0.01/3) and still brackets."""
+    r, calls = _model_search(monkeypatch, 2.7501, undecided_at=(2.75,))
+    assert r.status == "ok" and 2.75 in calls
+    assert r.qcrit_fc - r.resolution_fc < 2.7501 <= r.qcrit_fc
+    assert r.metastable_runs >= 1
