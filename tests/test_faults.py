@@ -1,5 +1,6 @@
 """The fault harness: each planted fault is caught by a value outside tolerance, the clean run passes."""
 
+import os
 import re
 import subprocess
 import sys
@@ -7,7 +8,9 @@ from pathlib import Path
 
 import pytest
 
-SAMPLE = Path(__file__).parents[1] / "docs" / "sample" / "qcrit_dfxtp_1_tt_1v0_27C.csv"
+# CI passes its freshly written sample (its runs are then in the shared cache); else the committed one
+SAMPLE = Path(os.environ.get("UTFLIP_TEST_TABLE")
+              or Path(__file__).parents[1] / "docs" / "sample" / "qcrit_dfxtp_1_tt_1v0_27C.csv")
 
 
 @pytest.mark.slow

@@ -8,16 +8,13 @@ import os
 import re
 import subprocess
 import tempfile
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from utflip.cellmodel import latch_of, load_cell_model
-from utflip.decks import render_strike
-from utflip.model import Corner, Plan
-from utflip.ngspice import process_session
+from utflip.model import Corner
 from utflip.outcome import probe_plan
 from utflip.runner import Engine
 from utflip.search import SearchSettings, search_qcrit
@@ -30,7 +27,6 @@ _SOLVER_SEARCHES = pytest.mark.skipif(not os.environ.get("UTFLIP_SOLVER_TESTS"),
                                       reason="issue 3 open: set UTFLIP_SOLVER_TESTS=1 to run")
 
 QCRIT_BOUND = 0.03     # solver vs ngspice Qcrit, relative (measured 0.5 % on a_891_413# 1to0)
-CLK_Q_BOUND = 0.05
 
 
 @pytest.fixture(scope="module")
@@ -137,39 +133,4 @@ def test_solver_timestep_halving(kit, cache_path):
     assert change < 0.01
 
 
-def _clk_to_q(t, clk, q, vdd, t_edge):
-    """Delay (s) from CLK crossing vdd/2 after t_edge to Q's next vdd/2 crossing."""
-    def cross(v, t0):
-        i = np.nonzero((t > t0) & (np.diff(np.sign(v - vdd / 2), prepend=np.sign(v[0] - vdd / 2)) != 0))[0]
-        k = i[0]
-        return t[k - 1] + (vdd / 2 - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1])
-    tc = cross(clk, t_edge - 1e-12)
-    return cross(q, tc) - tc
-
-
-@pytest.mark.slow
-@pytest.mark.skip(reason="not done: ngspice's DC point already holds Q = D, so the probe plan's first "
-                         "edge captures nothing; needs a dedicated capture plan with a D transition")
-@pytest.mark.parametrize("vdd", [1.0, 1.8])
-def test_clk_to_q(kit, solver_engine, vdd):
-    """Capture on the first rising CLK edge (t_phase) of the bit that Q does not already hold."""
-    model = load_cell_model(kit, "dfxtp_1")
-    latch = next(l for l in model.latches if dict(l.hold)["CLK"] == 1)
-    s = process_session()
-    for cmd in ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"):
-        s.command(cmd)
-    for bit in (1, 0):
-        plan = replace(probe_plan(Corner("tt", vdd, 27.0), latch, bit, 10e-9), tmax_s=1e-12)
-        deck = render_strike(kit, model.cell, model.roles, model.latches, plan)
-        s.load("\n".join(deck.circuit_lines), list(deck.circuit_lines))
-        ctl = [ln.replace("save time ", "save time clk ") for ln in deck.control_lines]
-        tr = s.transient(ctl, plan.t_stop_s, ["q", "clk"])
-        if abs(tr.v["q"][0] - bit * vdd) > vdd / 2:
-            break
-    else:
-        pytest.fail("ngspice's Q never changes at the first rising edge")
-    d_ng = _clk_to_q(tr.time_s, tr.v["clk"], tr.v["q"], vdd, plan.t_phase_s)
-    t, v = solver_engine.waveforms(model, plan, extra=["CLK"])
-    d_so = _clk_to_q(t, v["clk"], v["q"], vdd, plan.t_phase_s)
-    print(f"{vdd} V: CLK-to-Q ngspice {d_ng * 1e12:.1f} ps, solver {d_so * 1e12:.1f} ps")
-    assert abs(d_so - d_ng) / d_ng < CLK_Q_BOUND
+# CLK-to-Q (solver vs ngspice, on a capture stimulus with a D transition): tests/test_capture.py

@@ -81,6 +81,11 @@ class SolverEngine:
         """Stacked tables of the cell's device types, the type index, and the table keys."""
         k = (model.cell.name, process, float(temp_c))
         if k not in self._tables:
+            # one cell and corner at a time: a worker that kept every (cell, temperature) it met
+            # held ~2 GB of tables, prefixes and DC points after a few hundred searches
+            self._tables.clear()
+            self._prefix.clear()
+            self._dc.clear()
             devs = cell_device_types(model)
             got = load_tables(self.kit, devs, process, temp_c, Path(self.cache_path).parent)
             parts = [channel_tables(got[d][1]["ia"], d.sign) for d in devs]

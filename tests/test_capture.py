@@ -1,0 +1,99 @@
+"""CLK-to-Q delay (utflip/capture.py): the table solver against ngspice, and a hand check of ngspice.
+
+dfxtp_1, tt, 27 C, at 1.0 V and 1.8 V, both output edges, default conditions (20-80 % input
+transition capture.DEFAULT_SLEW_S, load decks.LOAD_F). Device tables for the solver are swept on
+first use (two ngspice processes at a time) into the folder of the test run cache.
+"""
+
+import tempfile
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from utflip.capture import (CaptureConditions, capture_stimulus, ngspice_capture, prebuild_tables,
+                            solver_capture)
+from utflip.cellmodel import load_cell_model
+from utflip.liberty import Liberty, parse
+from utflip.model import Corner
+from utflip.solver_engine import SolverEngine
+
+CLK_Q_BOUND = 0.05  # solver vs ngspice, relative (measured 0.2-0.5 %)
+
+
+@pytest.fixture(scope="module")
+def solver_engine(kit, cache_path):
+    return SolverEngine(kit, cache_path)
+
+
+@pytest.fixture(scope="module")
+def dfxtp(kit):
+    return load_cell_model(kit, "dfxtp_1")
+
+
+def test_stimulus_captures_the_opposite_value(dfxtp):
+    """D holds 1 - bit through the first CLK pulse, changes, then CLK rises at the measured edge."""
+    cond = CaptureConditions(Corner("tt", 1.8, 27.0))
+    p, r = cond.t_phase_s, cond.ramp_s
+    for bit in (0, 1):
+        s = capture_stimulus(dfxtp.roles, bit, cond)
+        t_clk, v_clk = np.array(s.pins["CLK"]).T
+        t_d, v_d = np.array(s.pins["D"]).T
+        assert s.arc.related_edge == "rise" and s.arc.output_edge == ("rise" if bit else "fall")
+        assert np.interp(1.5 * p, t_clk, v_clk) == 1.8 and np.interp(1.5 * p, t_d, v_d) == (1 - bit) * 1.8
+        assert np.interp(s.arc.t_edge_s - 0.1 * p, t_d, v_d) == bit * 1.8
+        assert np.interp(s.arc.t_edge_s, t_clk, v_clk) == 0 and np.interp(s.arc.t_edge_s + r, t_clk, v_clk) == 1.8
+        assert np.isclose(r * 0.6, cond.slew_s)  # 20-80 % of a linear ramp
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("vdd", [1.0, 1.8])
+def test_clk_to_q_solver_vs_ngspice(kit, cache_path, solver_engine, dfxtp, vdd):
+    cond = CaptureConditions(Corner("tt", vdd, 27.0))
+    prebuild_tables(kit, dfxtp, cond.corner, cache_path.parent, jobs=2)
+    for bit in (1, 0):
+        ng = ngspice_capture(kit, dfxtp, bit, cond)
+        so = solver_capture(solver_engine, dfxtp, bit, cond)
+        # hand check: a real capture (Q moves from 1 - bit to bit after the edge), positive delay
+        assert ng.delay_s > 0
+        assert abs(ng.output_before_v - (1 - bit) * vdd) < 0.05 * vdd
+        assert abs(ng.output_end_v - bit * vdd) < 0.05 * vdd
+        assert ng.delay_s < cond.t_phase_s / 2
+        print(f"{vdd} V Q {ng.arc.output_edge}: ngspice {ng.delay_s * 1e12:.1f} ps, "
+              f"solver {so.delay_s * 1e12:.1f} ps")
+        assert abs(so.delay_s - ng.delay_s) / ng.delay_s < CLK_Q_BOUND
+
+
+def test_liberty_reader_on_a_snippet():
+    """Units, templates and both table orders, on a made-up library (not the kit's numbers)."""
+    text = """library ("x") {
+  time_unit : "1ns"; capacitive_load_unit(1.0, "pf");
+  input_threshold_pct_rise : 50; output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_rise : 20; slew_upper_threshold_pct_rise : 80;
+  lu_table_template ("t1") { variable_1 : "input_net_transition"; variable_2 : "total_output_net_capacitance"; }
+  lu_table_template ("t2") { variable_1 : "total_output_net_capacitance"; variable_2 : "input_net_transition"; }
+  /* a comment */
+  cell ("c") {
+    pin ("Q") { direction : "output";
+      timing () { related_pin : "CLK"; timing_type : "rising_edge";
+        cell_rise ("t1") { index_1("0.1, 0.2"); index_2("0.001, 0.002, 0.003");
+          values("1, 2, 3", \\
+                 "4, 5, 6"); }
+        cell_fall ("t2") { index_1("0.001, 0.002, 0.003"); index_2("0.1, 0.2");
+          values("1, 4", "2, 5", "3, 6"); } }
+      timing () { related_pin : "RESET_B"; timing_type : "clear";
+        cell_fall ("t1") { index_1("0.1"); index_2("0.001"); values("9"); } } } }
+}
+"""
+    with tempfile.TemporaryDirectory() as tmp:
+        p = Path(tmp) / "x.lib"
+        p.write_text(text)
+        lib = Liberty(p)
+        a = lib.arc("c", "Q", "CLK")
+    assert lib.thresholds.slew_lower_pct == 20 and lib.thresholds.slew_upper_pct == 80
+    assert a.timing_type == "rising_edge"
+    assert a.cell_rise.transitions_s == pytest.approx((1e-10, 2e-10))
+    assert a.cell_rise.loads_f == pytest.approx((1e-15, 2e-15, 3e-15))
+    assert a.cell_rise.at(1, 2) == pytest.approx(6e-9)
+    assert a.cell_fall.values_s == a.cell_rise.values_s  # transposed template read the same way
+    assert len(parse(text).groups) == 1
