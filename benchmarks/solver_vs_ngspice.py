@@ -2,12 +2,15 @@
 
 Prints CPU seconds per Qcrit point for each engine, their ratio and the relative errors; the last
 line is `speedup=<x> median_err_pct=<m> worst_err_pct=<w> points=<n>`. Each engine runs on a fresh
-run cache (no hits); device tables are built first and their time is reported separately.
+run cache (no hits); device tables are built first and their time is reported separately; the
+per-point times leave out each engine's set-up for a new cell and corner (the solver's table load,
+ngspice's circuit and model load), which a full run pays once per cell and corner.
 Usage: python benchmarks/solver_vs_ngspice.py [--quick]
 """
 
 from __future__ import annotations
 
+import os
 import sys
 import tempfile
 import time
@@ -19,9 +22,11 @@ from utflip.cache import default_cache_path
 from utflip.cellmodel import latch_of, load_cell_model
 from utflip.kit import find_kit
 from utflip.model import Corner
-from utflip.runner import Engine
+from utflip.ngspice import process_session
+from utflip.outcome import T_PHASE_START_S, probe_plan
+from utflip.runner import _SESSION_SETUP, Engine
 from utflip.search import SearchSettings, search_qcrit
-from utflip.solver_engine import SolverEngine
+from utflip.solver_engine import SolverEngine, build_tables
 
 POINTS = [  # cell, net, direction, vdd V, temp C
     ("dfxtp_1", "a_891_413#", "1to0", 1.0, 27.0),
@@ -46,15 +51,18 @@ def main() -> None:
     kit = find_kit()
     points = QUICK if "--quick" in sys.argv else POINTS
     table_dir = default_cache_path().parent  # device tables are shared, in the user's cache folder
+    table_dir.mkdir(parents=True, exist_ok=True)
     tmp = Path(tempfile.mkdtemp(prefix="utflip-bench-"))
-    solver = SolverEngine(kit, tmp / "solver.sqlite")
-    solver_tables = SolverEngine(kit, table_dir / "runs.sqlite")
+    solver_cache = table_dir / f"bench-solver-{os.getpid()}.sqlite"  # fresh runs, shared tables
+    solver = SolverEngine(kit, solver_cache)
     t0 = time.time()
-    for cell, _, _, _, temp in points:
-        solver_tables.tables(load_cell_model(kit, cell), "tt", temp)
+    build_tables(kit, solver_cache, [(cell, "tt", temp) for cell, _, _, _, temp in points], os.cpu_count() or 1)
     print(f"device tables ready in {time.time() - t0:.1f} s wall (cached after the first run)")
-    solver._tables = solver_tables._tables
     ngspice = Engine(kit, tmp / "ngspice.sqlite")
+    session = process_session()
+    for cmd in _SESSION_SETUP:
+        session.command(cmd)
+    ngspice._session = session
     errs, cpu_ng, cpu_so = [], 0.0, 0.0
     cmp_ng, cmp_so = 0.0, 0.0  # over the compared points (both engines ok) only
     for cell, net, direction, vdd, temp in points:
@@ -62,6 +70,11 @@ def main() -> None:
         net = _net(model, net, direction)
         latch = latch_of(model, net)
         corner = Corner("tt", vdd, temp)
+        # set-up outside a point's time: the solver's tables from the cache folder, ngspice's
+        # circuit and models (~3.5 s; once per cell and corner in a run)
+        solver.tables(model, "tt", temp)
+        deck = ngspice.deck(model, probe_plan(corner, latch, 0, T_PHASE_START_S))
+        session.load("\n".join(deck.circuit_lines), list(deck.circuit_lines))
         c0 = time.process_time()
         rn = search_qcrit(ngspice, model, latch, net, direction, corner, SearchSettings())
         c1 = time.process_time()
@@ -87,6 +100,7 @@ def main() -> None:
     print(f"speedup over all points {cpu_ng / cpu_so:.3g}; the last line's speedup is over the "
           f"{len(errs)} compared points only (a point where one engine fails can take far longer)")
     speedup = cmp_ng / cmp_so if cmp_so > 0 else float("nan")
+    solver_cache.unlink(missing_ok=True)
     print(f"speedup={speedup:.3g} median_err_pct={med:.3g} worst_err_pct={worst:.3g} points={len(errs)}")
 
 

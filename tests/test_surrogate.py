@@ -9,7 +9,7 @@ from utflip.errors import UtflipError
 from utflip.model import Corner
 from utflip.outcome import Outcome, State, Timing, Undecided
 from utflip.search import Hint, SearchSettings, search_qcrit
-from utflip.surrogate import design_points, fit_correction, holdout_points
+from utflip.surrogate import design_points, fit_correction, holdout_points, neighbours
 
 VDDS = [round(0.7 + 0.1 * k, 1) for k in range(9)]
 TEMPS = [-50.0, 0.0, 27.0, 125.0, 200.0]
@@ -19,31 +19,61 @@ def test_design_points_are_corners_and_centre():
     assert design_points(VDDS, TEMPS) == [(0.7, -50.0), (0.7, 200.0), (1.5, -50.0), (1.5, 200.0), (1.1, 27.0)]
 
 
-def test_holdout_points_interior_unseen_and_fixed():
+def test_holdout_points_spread_unseen_and_fixed():
     design = set(design_points(VDDS, TEMPS))
     for cell in ("dfxtp_1", "dlxbn_1", "edfxtp_1"):
         h = holdout_points(VDDS, TEMPS, cell)
         assert len(h) == 3 and not set(h) & design
-        assert sorted(t for _, t in h) == [0.0, 27.0, 125.0]      # one per interior temperature
-        assert len({v for v, _ in h}) == 3 and all(0.8 <= v <= 1.4 for v, _ in h)
+        ts = sorted(t for _, t in h)  # one low, one middle, one high temperature
+        assert ts[0] in (-50.0, 0.0) and ts[1] == 27.0 and ts[2] in (125.0, 200.0)
+        assert len({v for v, _ in h}) == 3
         assert h == holdout_points(VDDS, TEMPS, cell)             # a fixed function of the cell
     with pytest.raises(UtflipError, match="holdout"):
         holdout_points([1.0], [27.0], "dfxtp_1")
 
 
+def test_holdout_moves_out_of_a_refined_region():
+    base = holdout_points(VDDS, TEMPS, "dfxtp_1")
+    region = set(neighbours(base[0], VDDS, TEMPS)) | {base[0]}
+    moved = holdout_points(VDDS, TEMPS, "dfxtp_1", exclude=region)
+    assert moved[1:] == [p for p in base[1:]] or set(moved[1:]) == set(base[1:]) - region
+    assert moved[0] not in region and moved[0] not in design_points(VDDS, TEMPS)
+    # the nearest free point: two grid steps from the excluded one at most
+    iv = VDDS.index(base[0][0]) - VDDS.index(moved[0][0])
+    it = TEMPS.index(base[0][1]) - TEMPS.index(moved[0][1])
+    assert max(abs(iv), abs(it)) == 2
+
+
+def test_neighbours_on_grid():
+    assert sorted(neighbours((0.7, -50.0), VDDS, TEMPS)) == [(0.7, 0.0), (0.8, -50.0), (0.8, 0.0)]
+    assert len(neighbours((1.1, 27.0), VDDS, TEMPS)) == 8
+
+
 def test_fit_recovers_a_plane_in_log_ratio():
-    """q_ng = q_so exp(0.02 + 0.01 x - 0.03 y), x = (V - 1.1)/0.4, y = (T - 75)/125."""
+    """q_ng = q_so exp(0.01 + 0.005 x - 0.01 y), x = (V - 1.1)/0.4, y = (T - 75)/125."""
     def truth(v, t):
-        return math.exp(0.02 + 0.01 * (v - 1.1) / 0.4 - 0.03 * (t - 75.0) / 125.0)
+        return math.exp(0.01 + 0.005 * (v - 1.1) / 0.4 - 0.01 * (t - 75.0) / 125.0)
     pts = [(v, t, 5.0 * truth(v, t), 5.0) for v, t in design_points(VDDS, TEMPS)]
     c = fit_correction(pts, VDDS, TEMPS)
-    assert (c.a, c.b, c.c) == pytest.approx((0.02, 0.01, -0.03), abs=1e-12)
+    assert (c.a, c.b, c.c) == pytest.approx((0.01, 0.005, -0.01), abs=1e-12)
+    assert c.outliers == ()
     assert c.factor(0.9, 125.0) == pytest.approx(truth(0.9, 125.0), rel=1e-12)
-    # fewer than three points: the mean log ratio; none: no correction
+    # fewer than three points: the median log ratio; none: no correction
     two = fit_correction(pts[:2], VDDS, TEMPS)
     assert (two.b, two.c) == (0.0, 0.0)
     assert two.a == pytest.approx(0.5 * (math.log(truth(*pts[0][:2])) + math.log(truth(*pts[1][:2]))))
     assert fit_correction([], VDDS, TEMPS) is None
+
+
+def test_fit_leaves_out_an_outlier():
+    """A design corner where the solver is 46 % low (dfxtp_1 a_592_47# at 0.7 V, -50 C) is an
+    outlier: the other four fix the plane, which then predicts them exactly."""
+    pts = [(v, t, 5.0 * 1.01, 5.0) for v, t in design_points(VDDS, TEMPS)]
+    pts[0] = (0.7, -50.0, 2.476, 1.325)
+    c = fit_correction(pts, VDDS, TEMPS)
+    assert c.outliers == ((0.7, -50.0),) and c.n_points == 4
+    assert c.factor(1.1, 27.0) == pytest.approx(1.01, rel=1e-12)
+    assert c.factor(0.8, 0.0) == pytest.approx(1.01, rel=1e-12)
 
 
 class _Latch:

@@ -261,7 +261,11 @@ def channel_tables(ia: np.ndarray, sign: int) -> tuple[np.ndarray, np.ndarray]:
     """Split the drain current into junction and channel parts.
 
     ia: asinh(I_d / I_REF) [g, d, s]. At u_d = u_s the channel carries no current, so
-    I_j(u) = I_d(g, u, u) is the drain junction current (A, with ngspice's gmin). The channel
+    I_j(u) = I_d(0, u, u) is the drain junction current (A, with ngspice's gmin), taken with the
+    gate on the body (u_g = 0, a gate bias the cells reach): at u_g = -1 V, the sweep's first
+    gate point, the gate-induced drain leakage of the hvt PMOS at u_d = 1.5 V is ten times the
+    junction current (17 pA against 1.7 pA), and that leak moved floating stack nodes by tenths of
+    a volt within one write phase. The channel
     current is I_ch = sign * G * (u_d - u_s) (sign -1 for PMOS: currents are physical) with G(g, d, s) symmetric in d, s and smooth across Vds = 0
     (a log-interpolated current would be wrong in the linear region near Vds = 0).
     Returns lg = log(max(G, G_FLOOR_S)) [g, d, s] and ija = asinh(I_j / I_REF) [k].
@@ -269,7 +273,7 @@ def channel_tables(ia: np.ndarray, sign: int) -> tuple[np.ndarray, np.ndarray]:
     i_d = I_REF * np.sinh(ia.astype(np.float64))
     n = i_d.shape[1]
     k = np.arange(n)
-    ij = i_d[0, k, k]
+    ij = i_d[int(round(-U_LO / U_STEP)), k, k]
     u = grid()
     du = u[None, :, None] - u[None, None, :]
     with np.errstate(divide="ignore", invalid="ignore"):

@@ -35,7 +35,7 @@ import numpy as np
 from .devtables import I_REF, OV_LO, U_LO, U_STEP, interp1, interp3, interp_cap
 from .ngspice import NgspiceRunError
 
-SOLVER_VERSION = "2"
+SOLVER_VERSION = "3"
 GMIN_S = 1e-12          # S from every free net to ground (as ngspice's gmin)
 NEWTON_MAX = 25
 NEWTON_VTOL = 1e-6      # V, Newton converged when every update is below this

@@ -4,14 +4,15 @@ Steps, for the cells and grid of one `utflip characterise --engine surrogate` ru
 
 1. the table solver searches every grid point (its results give the shape and each search's
    bracket and phase length);
-2. ngspice searches, started from the solver's results (surrogate.Hint), at the design points
-   (surrogate.design_points, the same for every net of a cell) and at three holdout points per
-   cell (surrogate.holdout_points); every grid point where the solver found no Qcrit
-   (failed, non_monotonic) is searched directly in ngspice instead;
-3. per cell, net and direction, surrogate.fit_correction on the design points where both engines
-   found a Qcrit; the table's other grid points get q_solver * correction (source 'surrogate').
-   Where no design point has both values, the solver's value stays, labelled 'solver'. A point
-   that the solver finds censored stays censored with source 'solver' unless ngspice measured it;
+2. ngspice searches, started from the solver's results (search.Hint), at the design points
+   (surrogate.design_points, the same for every net of a cell); per cell, net and direction,
+   surrogate.fit_correction on those where both engines found a Qcrit (robust: outliers left out);
+3. ngspice at three holdout points per net and direction (surrogate.holdout_points), at the grid
+   neighbours of outlier design points ('refine', grown while the solver stays off there) and
+   wherever the solver found no Qcrit ('direct'). The table's other grid points get
+   q_solver * correction (source 'surrogate'); where no design point has both values the
+   solver's value stays, labelled 'solver'; a point the solver finds censored stays censored,
+   with source 'solver', unless ngspice measured it;
 4. the holdout points compare the correction's prediction with ngspice's own search.
 
 Measured points (design, holdout, direct) keep ngspice's value in the table (source 'ngspice').
@@ -32,7 +33,8 @@ from .characterise import run_searches, tasks_for
 from .kit import Kit
 from .model import Corner
 from .search import Hint, QcritResult, SearchSettings
-from .surrogate import Correction, design_points, fit_correction, holdout_points
+from .surrogate import (OUTLIER_LOG, Correction, design_points, fit_correction, holdout_points,
+                        neighbours)
 
 BRUTE_FORCE_STEPS = 16  # transients of a direct 16-step bisection per grid point (issue 4's yardstick)
 VALIDATION_COLUMNS = ("cell", "corner", "vdd_V", "temp_C", "node", "direction", "role",
@@ -95,85 +97,169 @@ def _key(t) -> tuple:
     return (t.cell, t.corner, t.net, t.direction)
 
 
+MAX_REFINE_ROUNDS = 3  # rounds of direct measurement around points where the solver is off
+
+
+def _fk(k: tuple) -> tuple:
+    """Fit key (cell, process, net, direction) of a point key (cell, corner, net, direction)."""
+    return (k[0], k[1].process, k[2], k[3])
+
+
+def _vt(k: tuple) -> tuple[float, float]:
+    return (k[1].vdd_v, k[1].temp_c)
+
+
 def characterise_surrogate(kit: Kit, cells: list[str], process: str, vdds_v: list[float],
                            temps_c: list[float], settings: SearchSettings, cache_path: Path,
                            jobs: int, progress: bool = True) -> SurrogateRun:
-    """Surrogate tables over the grid vdds_v x temps_c (V, C) of one process corner."""
+    """Surrogate tables over the grid vdds_v x temps_c (V, C) of one process corner.
+
+    Stages: (1) the solver at every grid point; (2) ngspice at the design points, started from
+    the solver's results; fits; (3) ngspice at the holdout points (started from the surrogate's
+    prediction), at the grid neighbours of design points that the fit marked outliers ('refine':
+    the solver is off there, so the table takes ngspice's value) and where the solver found no
+    Qcrit ('direct'); then, up to MAX_REFINE_ROUNDS times, at the unmeasured neighbours of refine
+    points where the solver is still off by more than surrogate.OUTLIER_LOG.
+    """
     t0 = time.time()
     for cell in cells:  # a grid too small for a holdout is refused before any run
         holdout_points(vdds_v, temps_c, cell)
     corners = [Corner(process, v, t) for v in vdds_v for t in temps_c]
     tasks = tasks_for(kit, cells, corners)
+    task_of = {_key(t): t for t in tasks}
 
     def say(msg: str) -> None:
         if progress:
             print(f"utflip: {msg}", file=sys.stderr, flush=True)
 
-    say(f"surrogate step 1/3: solver over {len(tasks)} grid searches")
+    say(f"surrogate stage 1: solver over {len(tasks)} grid searches")
     solver = run_searches(kit, tasks, settings, cache_path, jobs, progress, engine="solver")
     by_key = {_key(t): r for t, r in zip(tasks, solver)}
+    keys_of: dict[tuple, list[tuple]] = {}
+    for k in by_key:
+        keys_of.setdefault(_fk(k), []).append(k)
+    at = {(_fk(k), _vt(k)): k for k in by_key}
+
+    role: dict[tuple, str] = {}
+    ng_by_key: dict[tuple, QcritResult] = {}
+
+    def measure(keys: list[tuple], hints: dict[tuple, Hint | None], what: str) -> None:
+        say(f"{what}: ngspice at {len(keys)} points ("
+            + ", ".join(f"{sum(role[k] == r for k in keys)} {r}" for r in ("design", "holdout", "refine", "direct")
+                        if any(role[k] == r for k in keys)) + ")")
+        ng_tasks = [replace(task_of[k], hint=hints.get(k)) for k in keys]
+        for k, r in zip(keys, run_searches(kit, ng_tasks, settings, cache_path, jobs, progress, engine="ngspice")):
+            ng_by_key[k] = r
+
+    def solver_hint(k: tuple) -> Hint | None:
+        s = by_key[k]
+        return Hint.of(s) if s.status in ("ok", "censored") else None
 
     design = set(design_points(vdds_v, temps_c))
-    role: dict[tuple, str] = {}
-    for t, r in zip(tasks, solver):
-        vt = (t.corner.vdd_v, t.corner.temp_c)
-        if vt in design:
-            role[_key(t)] = "design"
-        elif vt in holdout_points(vdds_v, temps_c, t.cell):
-            role[_key(t)] = "holdout"
-        elif r.status in ("failed", "non_monotonic"):
-            role[_key(t)] = "direct"
-    ng_tasks = []
-    for t in tasks:
-        k = _key(t)
-        if k in role:
-            s = by_key[k]
-            hint = Hint.of(s) if s.status in ("ok", "censored") and role[k] != "direct" else None
-            ng_tasks.append(replace(t, hint=hint))
-    say(f"surrogate step 2/3: ngspice at {len(ng_tasks)} points "
-        f"({sum(v == 'design' for v in role.values())} design, "
-        f"{sum(v == 'holdout' for v in role.values())} holdout, "
-        f"{sum(v == 'direct' for v in role.values())} where the solver found no Qcrit)")
-    ngspice = run_searches(kit, ng_tasks, settings, cache_path, jobs, progress, engine="ngspice")
-    ng_by_key = {_key(t): r for t, r in zip(ng_tasks, ngspice)}
+    stage2 = [k for k in by_key if _vt(k) in design]
+    for k in stage2:
+        role[k] = "design"
+    measure(stage2, {k: solver_hint(k) for k in stage2}, "surrogate stage 2 (design)")
 
-    say("surrogate step 3/3: fits and tables")
     corrections: dict[tuple, Correction | None] = {}
-    fit_pts: dict[tuple, list] = {}
-    for k, rl in role.items():
-        if rl != "design":
-            continue
-        n, s = ng_by_key[k], by_key[k]
-        fk = (k[0], k[1].process, k[2], k[3])
-        fit_pts.setdefault(fk, [])
-        if n.status == s.status == "ok":
-            fit_pts[fk].append((k[1].vdd_v, k[1].temp_c, n.qcrit_fc, s.qcrit_fc))
-    for t in tasks:
-        fk = (t.cell, t.corner.process, t.net, t.direction)
-        if fk not in corrections:
-            corrections[fk] = fit_correction(fit_pts.get(fk, []), vdds_v, temps_c)
+    for fk, ks in keys_of.items():
+        pts = [(*_vt(k), ng_by_key[k].qcrit_fc, by_key[k].qcrit_fc) for k in ks
+               if role.get(k) == "design" and ng_by_key[k].status == by_key[k].status == "ok"]
+        corrections[fk] = fit_correction(pts, vdds_v, temps_c)
 
+    def predicted(k: tuple) -> float | None:
+        corr, s = corrections[_fk(k)], by_key[k]
+        if corr is None or s.status != "ok":
+            return None
+        return s.qcrit_fc * corr.factor(*_vt(k))
+
+    def local_hint(k: tuple) -> Hint | None:
+        """The solver's value times ngspice/solver at the nearest measured point (a refine point
+        lies where the fit's correction is known to be off)."""
+        s = by_key[k]
+        if s.status != "ok":
+            return solver_hint(k)
+        iv, it = vdds_v.index(k[1].vdd_v), temps_c.index(k[1].temp_c)
+        best = None
+        for m in keys_of[_fk(k)]:
+            n, sm = ng_by_key.get(m), by_key[m]
+            if n is None or n.status != "ok" or sm.status != "ok":
+                continue
+            d = max(abs(vdds_v.index(m[1].vdd_v) - iv), abs(temps_c.index(m[1].temp_c) - it))
+            if best is None or d < best[0]:
+                best = (d, n.qcrit_fc / sm.qcrit_fc)
+        q = s.qcrit_fc * (best[1] if best else 1.0)
+        return Hint("ok", q, s.t_phase_s)
+
+    # stage 3: holdouts, neighbourhoods of outlier design points, points the solver could not do
+    stage3: list[tuple] = []
+    hints: dict[tuple, Hint | None] = {}
+    for fk, ks in keys_of.items():
+        corr = corrections[fk]
+        refine = set()
+        for p in (corr.outliers if corr else ()):
+            refine |= {q for q in neighbours(p, vdds_v, temps_c) if q not in design}
+        for p in holdout_points(vdds_v, temps_c, fk[0], exclude=refine):
+            k = at[(fk, p)]
+            role[k] = "holdout"
+            p_q = predicted(k)
+            hints[k] = Hint("ok", p_q, by_key[k].t_phase_s) if p_q is not None else solver_hint(k)
+            stage3.append(k)
+        for p in sorted(refine):
+            k = at[(fk, p)]
+            if k not in role:
+                role[k] = "refine"
+                hints[k] = local_hint(k)
+                stage3.append(k)
+        for k in ks:
+            if k not in role and by_key[k].status in ("failed", "non_monotonic"):
+                role[k] = "direct"
+                hints[k] = None
+                stage3.append(k)
+    measure(stage3, hints, "surrogate stage 3 (holdout, refine, direct)")
+
+    for rnd in range(MAX_REFINE_ROUNDS):  # grow the refine regions where the solver is still off
+        grow: list[tuple] = []
+        hints = {}
+        for k, rl in list(role.items()):
+            if rl != "refine" or k not in ng_by_key:
+                continue
+            n, s, corr = ng_by_key[k], by_key[k], corrections[_fk(k)]
+            if corr is None or n.status != "ok" or s.status != "ok":
+                continue
+            if abs(np.log(n.qcrit_fc / predicted(k))) <= OUTLIER_LOG:
+                continue
+            for p in neighbours(_vt(k), vdds_v, temps_c):
+                m = at[(_fk(k), p)]
+                if m not in role:
+                    role[m] = "refine"
+                    grow.append(m)
+        if not grow:
+            break
+        hints = {m: local_hint(m) for m in grow}
+        measure(grow, hints, f"surrogate stage 3, refine round {rnd + 2}")
+
+    say("surrogate: tables")
     results, checks = [], []
     for t in tasks:
         k = _key(t)
         s = by_key[k]
-        corr = corrections[(t.cell, t.corner.process, t.net, t.direction)]
-        pred = None
-        if corr is not None and s.status == "ok":
-            pred = s.qcrit_fc * corr.factor(t.corner.vdd_v, t.corner.temp_c)
+        corr = corrections[_fk(k)]
+        pred = predicted(k)
         if k in ng_by_key:
             n = ng_by_key[k]
             checks.append(Check(role[k], n, s, pred, corr.describe() if corr else "none"))
             results.append(n)
             continue
         if pred is not None:
-            f = corr.factor(t.corner.vdd_v, t.corner.temp_c)
+            f = corr.factor(*_vt(k))
             results.append(replace(s, qcrit_fc=pred, resolution_fc=s.resolution_fc * f, source="surrogate",
                                    n_transients=0, n_simulated=0,
                                    message=f"solver {s.qcrit_fc:.4g} fC x {f:.4f} ({corr.describe()})"))
         else:
             why = "no design point with a Qcrit from both engines" if s.status == "ok" else s.message
             results.append(replace(s, source="solver", message=f"solver: {why}"))
+    ngspice = list(ng_by_key.values())
     return SurrogateRun(results, checks, corrections, time.time() - t0,
                         sum(r.n_simulated for r in ngspice), sum(r.n_transients - r.n_simulated for r in ngspice),
                         sum(r.n_simulated for r in solver), BRUTE_FORCE_STEPS * len(tasks))
