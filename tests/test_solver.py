@@ -4,7 +4,6 @@ Device tables are built on first use (one ngspice sweep per device type and corn
 and cached beside the test run cache.
 """
 
-import os
 import re
 import subprocess
 import tempfile
@@ -22,9 +21,6 @@ from utflip import solver as solver_mod
 from utflip.solver import Circuit, evaluate
 from utflip.solver_engine import SolverEngine
 
-# Issue 3 is open: these searches run on request, not in CI, until they are validated.
-_SOLVER_SEARCHES = pytest.mark.skipif(not os.environ.get("UTFLIP_SOLVER_TESTS"),
-                                      reason="issue 3 open: set UTFLIP_SOLVER_TESTS=1 to run")
 
 QCRIT_BOUND = 0.03     # solver vs ngspice Qcrit, relative (measured 0.5 % on a_891_413# 1to0)
 
@@ -105,7 +101,6 @@ def _qcrit_pair(kit, cache_path, solver_engine, net, direction, vdd=1.0, temp=27
 
 
 @pytest.mark.slow
-@_SOLVER_SEARCHES
 @pytest.mark.parametrize("net,direction", [("a_891_413#", "1to0"), ("a_466_413#", "1to0"),
                                            ("a_634_159#", "0to1")])
 def test_qcrit_solver_vs_ngspice(kit, cache_path, solver_engine, net, direction):
@@ -117,7 +112,6 @@ def test_qcrit_solver_vs_ngspice(kit, cache_path, solver_engine, net, direction)
 
 
 @pytest.mark.slow
-@_SOLVER_SEARCHES
 def test_solver_timestep_halving(kit, cache_path):
     model = load_cell_model(kit, "dfxtp_1")
     net, direction = "a_891_413#", "1to0"

@@ -85,6 +85,9 @@ def run_searches(kit: Kit, tasks: list[Task], settings: SearchSettings, cache_pa
     per = max(1, -(-2 * jobs // max(1, len(groups))))
     chunks = [list(part) for idx in groups.values()
               for part in (idx[k * len(idx) // per:(k + 1) * len(idx) // per] for k in range(per)) if part]
+    # the slowest corners first (low supply and temperature: microsecond write phases, long
+    # metastable windows), so that they do not trail at the end of the run
+    chunks.sort(key=lambda c: (tasks[c[0]].corner.vdd_v, tasks[c[0]].corner.temp_c))
     if engine == "solver":  # device tables swept once, here, before the workers read them
         from .solver_engine import build_tables
         build_tables(kit, cache_path, sorted({(t.cell, t.corner.process, t.corner.temp_c) for t in tasks}),

@@ -7,13 +7,15 @@ Steps, for the cells and grid of one `utflip characterise --engine surrogate` ru
 2. ngspice searches, started from the solver's results (search.Hint), at the design points
    (surrogate.design_points, the same for every net of a cell); per cell, net and direction,
    surrogate.fit_correction on those where both engines found a Qcrit (robust: outliers left out);
-3. ngspice at three holdout points per net and direction (surrogate.holdout_points), at the grid
-   neighbours of outlier design points ('refine', grown while the solver stays off there) and
-   wherever the solver found no Qcrit ('direct'). The table's other grid points get
+3. ngspice where the solver is not to be trusted ('refine': the grid neighbours of design points
+   where it is off, its Qcrit points next to points where it found none; grown while it stays
+   off) and wherever it found no Qcrit ('direct'). The table's other grid points get
    q_solver * correction (source 'surrogate'); where no design point has both values the
    solver's value stays, labelled 'solver'; a point the solver finds censored stays censored,
    with source 'solver', unless ngspice measured it;
-4. the holdout points compare the correction's prediction with ngspice's own search.
+4. ngspice at three holdout points per net and direction (surrogate.holdout_points) outside the
+   measured points: the correction's prediction against ngspice's own search, where the table
+   uses the surrogate.
 
 Measured points (design, holdout, direct) keep ngspice's value in the table (source 'ngspice').
 """
@@ -97,7 +99,7 @@ def _key(t) -> tuple:
     return (t.cell, t.corner, t.net, t.direction)
 
 
-MAX_REFINE_ROUNDS = 3  # rounds of direct measurement around points where the solver is off
+MAX_REFINE_ROUNDS = 4  # rounds of growing the measured region around points where the solver is off
 
 
 def _fk(k: tuple) -> tuple:
@@ -115,11 +117,13 @@ def characterise_surrogate(kit: Kit, cells: list[str], process: str, vdds_v: lis
     """Surrogate tables over the grid vdds_v x temps_c (V, C) of one process corner.
 
     Stages: (1) the solver at every grid point; (2) ngspice at the design points, started from
-    the solver's results; fits; (3) ngspice at the holdout points (started from the surrogate's
-    prediction), at the grid neighbours of design points that the fit marked outliers ('refine':
-    the solver is off there, so the table takes ngspice's value) and where the solver found no
-    Qcrit ('direct'); then, up to MAX_REFINE_ROUNDS times, at the unmeasured neighbours of refine
-    points where the solver is still off by more than surrogate.OUTLIER_LOG.
+    the solver's results; fits; (3) ngspice where the solver is not to be trusted ('refine': the
+    neighbours of design points where it is off, its Qcrit points next to points where it found
+    none; grown up to MAX_REFINE_ROUNDS times from refine points where it is still off by more
+    than surrogate.OUTLIER_LOG) and where it found no Qcrit ('direct'): the table takes ngspice's
+    values there; (4) ngspice at three holdout points per net and direction outside every
+    measured point, started from the surrogate's prediction, to measure the surrogate where the
+    table uses it.
     """
     t0 = time.time()
     for cell in cells:  # a grid too small for a holdout is refused before any run
@@ -191,53 +195,73 @@ def characterise_surrogate(kit: Kit, cells: list[str], process: str, vdds_v: lis
         q = s.qcrit_fc * (best[1] if best else 1.0)
         return Hint("ok", q, s.t_phase_s)
 
-    # stage 3: holdouts, neighbourhoods of outlier design points, points the solver could not do
-    stage3: list[tuple] = []
+    def off(k: tuple) -> bool:
+        """A measured point where the solver is not to be trusted: the engines' statuses differ,
+        or ngspice's Qcrit is more than OUTLIER_LOG from the fitted prediction."""
+        n, s = ng_by_key[k], by_key[k]
+        if n.status != s.status:
+            return True
+        if n.status != "ok":
+            return False
+        pred = predicted(k)
+        return pred is None or abs(float(np.log(n.qcrit_fc / pred))) > OUTLIER_LOG
+
+    # stage 3: ngspice where the solver is not to be trusted ('refine'): the grid neighbours of
+    # design points where it is off, and its Qcrit points next to points where it found none
+    # (the edge of a censored region moves with small model errors); 'direct': where it found no
+    # Qcrit for another reason. Grown, round by round, from refine points where it is still off.
+    grow: list[tuple] = []
     hints: dict[tuple, Hint | None] = {}
     for fk, ks in keys_of.items():
-        corr = corrections[fk]
-        refine = set()
-        for p in (corr.outliers if corr else ()):
-            refine |= {q for q in neighbours(p, vdds_v, temps_c) if q not in design}
-        for p in holdout_points(vdds_v, temps_c, fk[0], exclude=refine):
-            k = at[(fk, p)]
-            role[k] = "holdout"
-            p_q = predicted(k)
-            hints[k] = Hint("ok", p_q, by_key[k].t_phase_s) if p_q is not None else solver_hint(k)
-            stage3.append(k)
-        for p in sorted(refine):
+        region: set = set()
+        for k in ks:
+            if role.get(k) == "design" and off(k):
+                region |= set(neighbours(_vt(k), vdds_v, temps_c))
+            elif by_key[k].status == "ok" and any(by_key[at[(fk, p)]].status != "ok"
+                                                  for p in neighbours(_vt(k), vdds_v, temps_c)):
+                region.add(_vt(k))
+        for p in sorted(region):
             k = at[(fk, p)]
             if k not in role:
                 role[k] = "refine"
                 hints[k] = local_hint(k)
-                stage3.append(k)
+                grow.append(k)
         for k in ks:
             if k not in role and by_key[k].status in ("failed", "non_monotonic"):
                 role[k] = "direct"
                 hints[k] = None
-                stage3.append(k)
-    measure(stage3, hints, "surrogate stage 3 (holdout, refine, direct)")
-
-    for rnd in range(MAX_REFINE_ROUNDS):  # grow the refine regions where the solver is still off
-        grow: list[tuple] = []
-        hints = {}
-        for k, rl in list(role.items()):
-            if rl != "refine" or k not in ng_by_key:
-                continue
-            n, s, corr = ng_by_key[k], by_key[k], corrections[_fk(k)]
-            if corr is None or n.status != "ok" or s.status != "ok":
-                continue
-            if abs(np.log(n.qcrit_fc / predicted(k))) <= OUTLIER_LOG:
-                continue
-            for p in neighbours(_vt(k), vdds_v, temps_c):
-                m = at[(_fk(k), p)]
-                if m not in role:
-                    role[m] = "refine"
-                    grow.append(m)
+                grow.append(k)
+    for rnd in range(MAX_REFINE_ROUNDS + 1):
         if not grow:
             break
-        hints = {m: local_hint(m) for m in grow}
-        measure(grow, hints, f"surrogate stage 3, refine round {rnd + 2}")
+        measure(grow, hints, f"surrogate stage 3, round {rnd + 1} (refine, direct)")
+        new: list[tuple] = []
+        for k in grow:
+            if role[k] == "refine" and off(k):
+                for p in neighbours(_vt(k), vdds_v, temps_c):
+                    m = at[(_fk(k), p)]
+                    if m not in role:
+                        role[m] = "refine"
+                        new.append(m)
+        grow, hints = new, {m: local_hint(m) for m in new}
+    if grow:
+        say(f"surrogate: {len(grow)} points next to refine points where the solver is still off "
+            f"after {MAX_REFINE_ROUNDS + 1} rounds are left to the surrogate")
+        for k in grow:
+            del role[k]
+
+    # stage 4: holdouts, where the table uses the surrogate (outside the measured points)
+    stage4: list[tuple] = []
+    hints = {}
+    for fk, ks in keys_of.items():
+        measured = {_vt(k) for k in ks if k in role}
+        for p in holdout_points(vdds_v, temps_c, fk[0], exclude=measured):
+            k = at[(fk, p)]
+            role[k] = "holdout"
+            p_q = predicted(k)
+            hints[k] = Hint("ok", p_q, by_key[k].t_phase_s) if p_q is not None else solver_hint(k)
+            stage4.append(k)
+    measure(stage4, hints, "surrogate stage 4 (holdout)")
 
     say("surrogate: tables")
     results, checks = [], []

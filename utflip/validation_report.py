@@ -51,7 +51,7 @@ class VRow:
     temp_C: float
     node: str
     direction: str
-    role: str                       # design / holdout / direct
+    role: str                       # design / holdout / refine / direct
     ngspice_status: str
     ngspice_qcrit_fC: float | None
     ngspice_resolution_fC: float | None
@@ -241,8 +241,8 @@ def solver_section(rows: Sequence[VRow], files: str, out_dir: Path, dpi: int = 8
            if r.ngspice_status == "ok" and r.ngspice_resolution_fC and r.ngspice_qcrit_fC]
     L: list[str] = []
     add = L.append
-    add(f"From {files}: every row where both engines found a Qcrit (roles design, holdout and "
-        "direct). The **solver is this project's own engine; ngspice is the reference**. "
+    add(f"From {files}: every row where both engines found a Qcrit (roles design, refine, "
+        "holdout and direct). The **solver is this project's own engine; ngspice is the reference**. "
         "err = (solver - ngspice) / ngspice x 100, signed. Issue targets (unchanged): "
         f"median |err| <= {SOLVER_MEDIAN_TARGET_PCT:g} %, worst |err| <= "
         f"{SOLVER_WORST_TARGET_PCT:g} %.")
@@ -338,9 +338,12 @@ def surrogate_section(rows: Sequence[VRow], files: str) -> tuple[str, str]:
         add("")
         L.extend(_disagreement_table(dis, names, "surrogate"))
     nd = sum(1 for r in rows if r.role == "direct")
+    nr = sum(1 for r in rows if r.role == "refine")
     add("")
-    add(f"Direct points (the solver found no Qcrit; ngspice searched them and its value is in "
-        f"the tables): {nd}.")
+    add(f"Refine points (the solver is not to be trusted there: next to design points where it is "
+        f"off, or next to points where it found no Qcrit; ngspice searched them and its value is "
+        f"in the tables): {nr}. Direct points (the solver found no Qcrit): {nd}. Holdouts lie "
+        "outside these, where the tables use the surrogate.")
     return ("Surrogate holdout", "\n".join(L))
 
 

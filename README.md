@@ -1,8 +1,11 @@
 # Utflip
 
-Critical charge (Qcrit) of single-event upsets in the registers of `sky130_fd_sc_hd`, measured in
-ngspice: for every storage node of a cell, the smallest injected charge that flips the stored
-bit, over supply, temperature and process corner, written as CSV tables.
+Critical charge (Qcrit) of single-event upsets in the registers of `sky130_fd_sc_hd`: for every
+storage node of a cell, the smallest injected charge that flips the stored bit, over supply,
+temperature and process corner, written as CSV tables. ngspice is the reference; the project's
+own table solver gives the shape of each table, and a surrogate (the solver times a correction
+fitted to a few ngspice searches per node) fills it, with every row saying where its number
+came from and holdout points measuring the surrogate's error against ngspice.
 
 ## Two commands
 
@@ -17,9 +20,17 @@ pip install -e . && utflip characterise --out results
 pip install -e '.[test]' && python3 -m pytest -q
 ```
 
+The main job writes `results/qcrit_<cell>_tt.csv`, `results/validation_tt.csv` (every point
+ngspice measured, with the solver's and the surrogate's values and errors) and
+`results/run_summary_tt.json`; then `utflip validate results` checks the holdout and solver
+errors against the issues' bounds, `utflip playback results/qcrit_*.csv` replays every row in
+ngspice and `utflip report results` writes the report with its plots.
+
 `.ci/run` installs what is missing, writes a fixed ngspice sample afresh (dfxtp_1, every node
-and direction, 1.0 V, 27 C), plays it back, runs the test command above, and plants the four
-faults of `utflip check` into the fresh sample.
+and direction, 1.0 V, 27 C), plays it back, runs the test command above, runs the surrogate's
+holdout subset (dfxtp_1, 0.7-1.5 V at 27 and 125 C) through `utflip validate`, and plants the
+four faults of `utflip check` into the fresh sample. It prints the elapsed time of each step;
+on 2 cores it took about 20 minutes.
 
 The probability columns need a reference Qs per drain type at a reference gate length; Utflip
 has no default for it. Example only (the numbers are placeholders, not a recommendation):
@@ -31,7 +42,8 @@ has no default for it. Example only (the numbers are placeholders, not a recomme
 |---|---|
 | `utflip nodes CELL` | latches found in the kit netlist: storage nodes, hold condition, struck nets and their NMOS/PMOS drains |
 | `utflip qcrit CELL NODE --dir 1to0\|0to1 --vdd V --temp C [--corner tt]` | one Qcrit search; last line `qcrit_fC=<v> status=<s> n_transients=<n>` |
-| `utflip characterise [CELL...] [--vdd 0.7:1.5:0.1] [--temp -50,0,27,125,200] [--corner tt] --out DIR` | tables `DIR/qcrit_<cell>_<corner>.csv`, progress on stderr |
+| `utflip characterise [CELL...] [--vdd 0.7:1.5:0.1] [--temp -50,0,27,125,200] [--corner tt] [--engine surrogate\|ngspice\|solver] --out DIR` | tables `DIR/qcrit_<cell>_<corner>.csv`, progress on stderr; with the surrogate (default) also `DIR/validation_<corner>.csv` and `DIR/run_summary_<corner>.json` |
+| `utflip validate DIR [--max-holdout-err-pct 5] [--max-solver-err-pct 5] [--max-solver-median-pct 2]` | per cell: surrogate holdout and solver errors against ngspice, median, worst and where; non-zero exit when a bound is exceeded |
 | `utflip playback CSV...` | replays every ok row at 0.95 and 1.05 Qcrit; last line `playback rows=<n> failed=<k>` |
 | `utflip check --plant FAULT\|all --table CSV` | plants a fault (swapped directions, fC written as aC, reversed strike polarity, doubled keeper length) and shows the validation catches it; last line `faults planted=<n> caught=<k>` |
 | `utflip report DIR [--qs-ref-nfet FC --qs-ref-pfet FC --qs-ref-l-um UM]` | `DIR/report.md` with plots, trends against the seed paper and, with a reference Qs, upset probabilities |
@@ -39,9 +51,11 @@ has no default for it. Example only (the numbers are placeholders, not a recomme
 Common flags: `--jobs N` (worker processes, one ngspice each), `--cache FILE` (SQLite run cache,
 default `~/.cache/utflip/runs.sqlite`), `--resolution 0.01` (relative bisection resolution),
 `--qmax 100` (fC; above it a row is `censored` with no number), `--tmax-ps 10` (maximum
-timestep of strike transients), `--engine ngspice|solver` (ngspice is the reference; the
-project's own table solver is work in progress: it matches ngspice on the dfxtp_1 points checked
-so far but is not yet faster; rows say which engine produced them in `source`).
+timestep of strike transients, inside the strike window), `--engine` (for `qcrit`:
+`ngspice`, the reference, or `solver`, the project's own; for `characterise` also `surrogate`, the
+default). Rows say which engine produced them in `source`: `ngspice` (measured), `surrogate`
+(solver times the fitted correction) or `solver` (no correction possible, or censored by the
+solver).
 
 ## How a Qcrit is measured
 
@@ -61,13 +75,23 @@ so far but is not yet faster; rows say which engine produced them in `source`).
 - **Strike**: ngspice `EXP` current source at the struck net, tau_r = 50 ps, tau_f = 164 ps,
   amplitude Q/(tau_f - tau_r) (pulse area Q). 1to0 pulls charge out of a high net (NMOS drain),
   0to1 pushes charge into a low net (PMOS drain).
+- **Timestep**: steps of at most `--tmax-ps` (10 ps) from the strike's start over 20 tau_f
+  (3.3 ns), enforced by the edges of a pulse source that drives nothing (`VWIN` in
+  `decks/strike.sp`); elsewhere at most a 400th of a write phase (scaled with `--tmax-ps`, so
+  halving it halves every step). Halving moves every dfxtp_1 Qcrit at 1.0 V, 27 C by at most
+  0.08 % (`tests/test_timestep.py`, 0.1 % resolution). Before this window a transient at
+  0.7 V, -50 C took minutes; a search there now takes about 20 s.
 - **Outcome**: no effect (output excursion < 20 % of the supply), glitch, or upset (the latch
-  holds the other value once settled again). A run ngspice aborts or ends early makes the point
-  `failed`, never "no flip". A latch still metastable after four post-strike windows is decided
-  by the sign of its storage-node difference, and counted.
+  holds the other value once its storage nodes and outputs are on rails and still; floating
+  stack nodes may still be relaxing). A run ngspice aborts or ends early makes the point
+  `failed`, never "no flip". A latch still metastable after the last post-strike window (four
+  write phases) is decided by the sign of its storage-node difference, and counted.
 - **Search**: bracket by doubling from 2 fC, bisect to the resolution, then one strike at 1.5x
   Qcrit (an upset there too, else `non_monotonic`). The reported Qcrit is the smallest charge
-  seen to upset; `resolution_fC` is the bracket width.
+  seen to upset; `resolution_fC` is the bracket width. A strike left undecided (metastable) is
+  replaced by strikes at q(1 +- resolution/3). A search given a hint (another engine's result)
+  starts with strikes just above and below it, and from its phase length; the result is still a
+  bracket verified by ngspice's own runs.
 - **ngspice**: libngspice through ctypes, one instance per worker process, the circuit (and the
   sky130 models) loaded once per cell and corner; each transient sets supply, temperature,
   stimulus and strike by `alter`/`option` commands. A test checks that the same deck run
@@ -77,6 +101,21 @@ so far but is not yet faster; rows say which engine produced them in `source`).
 
 Temperatures below -40 C or above 125 C (the grid's -50 C and 200 C) extrapolate the sky130
 models; such rows carry `extrapolated=true`.
+
+## How a table is filled (the surrogate)
+
+1. The table solver (`solver.py`, nodal analysis on MOSFET tables from ngspice DC sweeps,
+   `devtables.py`, `decks/dcsweep.sp`) searches every grid point.
+2. ngspice searches, started from the solver's results, at five design points per cell (the
+   grid's corners and centre, shared by all its nodes). Per node and direction the correction
+   log(q_ngspice/q_solver) = a + b V' + c T' is fitted robustly: design points more than 3 %
+   from the median are outliers, left out of the fit (`surrogate.py`).
+3. ngspice at three holdout points per node and direction (one low, one middle, one high
+   temperature), at the grid neighbours of outlier design points (`refine`: the solver is off
+   there, so the table takes ngspice's value; grown while it stays off), and wherever the solver
+   found no Qcrit (`direct`). Every other point: solver x correction.
+4. `validation_<corner>.csv` lists every ngspice point with both engines and the surrogate;
+   `utflip validate` and the report give the errors per cell.
 
 ## Table columns
 
@@ -94,8 +133,16 @@ and `data/pin_roles.json`, `storage.py` (storage-node discovery), `stimulus.py`,
 `decks/*.sp` (templates), `ngspice.py` (libngspice), `cache.py`, `measure.py`, `runner.py`,
 `outcome.py` (settling and outcome rules), `search.py`, `characterise.py` (process pool),
 `tables.py`, `playback.py`, `faults.py` (`utflip check`), `probability.py` (the seed paper's Qs
-length fits), `report.py`, `engines.py`, and the solver: `devtables.py` (DC sweeps,
-`decks/dcsweep.sp`), `solver.py`, `solver_engine.py`.
+length fits), `report.py`, `validation_report.py` (solver and holdout errors in the report),
+`engines.py`; the solver: `devtables.py` (DC sweeps, `decks/dcsweep.sp`), `solver.py` (with its C
+step kernel `solver_kernel.c`, built with `cc -O2`), `solver_engine.py`; the surrogate:
+`surrogate.py` (design and holdout points, fit), `surrogate_tables.py` (the staged run); CLK-to-Q:
+`capture.py`, `decks/capture.sp`, `liberty.py`.
+
+Benchmarks (`benchmarks/`): `solver_vs_ngspice.py` (CPU per Qcrit point of both engines on the
+same points, their errors), `full_table.py` (the default run from a fresh run cache: wall time,
+ngspice transients against a 16-step bisection of every point, peak memory),
+`clk_to_q_vs_liberty.py` (CLK-to-Q of both engines against the kit's Liberty, read in place).
 
 Sample output (ngspice, tt), each with its report: `docs/sample/all_cells_1v0_27C/` (all seven
 cells at 1.0 V, 27 C), `docs/sample/dfxtp_1_27C_0v7-1v5/` (dfxtp_1 over the supply grid at
