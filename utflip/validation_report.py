@@ -390,6 +390,9 @@ def cost_section(summaries: dict[str, dict]) -> tuple[str, str]:
     return ("Run cost", "\n".join(L))
 
 
+CLK_TO_Q_FILE = "clk_to_q_vs_liberty.md"  # benchmarks/clk_to_q_vs_liberty.py --out DIR/<this>
+
+
 def validation_sections(table_dir: Path, out_dir: Path, dpi: int = 80) -> list[tuple[str, str]]:
     """Sections from table_dir's validation_*.csv and run_summary_*.json; PNGs go into out_dir.
 
@@ -406,4 +409,13 @@ def validation_sections(table_dir: Path, out_dir: Path, dpi: int = 80) -> list[t
     spaths = sorted(table_dir.glob("run_summary_*.json"))
     if spaths:
         out.append(cost_section({f"`{p.name}`": json.loads(p.read_text()) for p in spaths}))
+    clk = table_dir / CLK_TO_Q_FILE
+    if clk.exists():
+        out.append(("CLK-to-Q against the kit's Liberty (a sanity check of decks and models)",
+                    f"From `{clk.name}`, written by `benchmarks/clk_to_q_vs_liberty.py --out` "
+                    "(ngspice and the solver at 1.8 V, 25 C, tt against the kit's "
+                    "sky130_fd_sc_hd__tt_025C_1v80 Liberty, read in place; issue 3's target: "
+                    "median error <= 25 %). The kit's cell netlists carry no layout parasitics "
+                    "(no junction areas, no wiring), so both engines run faster than the Liberty.\n\n"
+                    + clk.read_text()))
     return out
