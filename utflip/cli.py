@@ -228,6 +228,10 @@ def cmd_validate(args: argparse.Namespace) -> int:
                   f"worst_err_pct={s.worst_pct:.3g} at {s.worst_at} bound={worst_bound:g}"
                   + (f"/median {median_bound:g}" if median_bound is not None else "")
                   + f" {'pass' if ok else 'FAIL'}")
+    refine = error_stats(rows, "solver_err_pct", ("refine",))
+    for s in refine:
+        print(f"solver at refine points (reported, not bounded) cell={s.cell} points={s.points} "
+              f"median_err_pct={s.median_pct:.3g} worst_err_pct={s.worst_pct:.3g} at {s.worst_at}")
     hold = error_stats(rows, "surrogate_err_pct", ("holdout",))
     print(f"validate holdout_points={sum(s.points for s in hold)} "
           f"worst_holdout_err_pct={max((s.worst_pct for s in hold), default=float('nan')):.3g} failed={bad}")
@@ -301,7 +305,9 @@ def build_parser() -> argparse.ArgumentParser:
     sp.add_argument("--max-holdout-err-pct", type=float, default=5.0,
                     help="worst surrogate holdout error allowed per cell, %% (issue 4: 5)")
     sp.add_argument("--max-solver-err-pct", type=float, default=5.0,
-                    help="worst solver error against ngspice allowed per cell, %% (issue 3 target: 5)")
+                    help="worst solver error against ngspice allowed per cell, %% (issue 3 target: 5), over "
+                         "design, holdout and direct points (refine points are chosen where the solver "
+                         "is off, so they are reported, not bounded)")
     sp.add_argument("--max-solver-median-pct", type=float, default=2.0,
                     help="median solver error allowed per cell, %% (issue 3 target: 2)")
     sp.set_defaults(func=cmd_validate)

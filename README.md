@@ -144,9 +144,39 @@ same points, their errors), `full_table.py` (the default run from a fresh run ca
 ngspice transients against a 16-step bisection of every point, peak memory),
 `clk_to_q_vs_liberty.py` (CLK-to-Q of both engines against the kit's Liberty, read in place).
 
-Sample output (ngspice, tt), each with its report: `docs/sample/all_cells_1v0_27C/` (all seven
-cells at 1.0 V, 27 C), `docs/sample/dfxtp_1_27C_0v7-1v5/` (dfxtp_1 over the supply grid at
-27 C), and the CI sample `docs/sample/qcrit_dfxtp_1_tt_1v0_27C.csv`. At 0.7-0.8 V several
-0to1 strikes and the 1to0 strikes of a_1059_315#/a_634_159# are `censored` (no upset up to
-100 fC: the hvt PMOS keepers lose every race), and two searches stay metastable too long to be
-decided (`failed`, with the reason).
+## Measured so far (tt; every number from this project's runs)
+
+- **Sample** `docs/sample/dfxtp_1_tt_27C_125C/` (the CI subset: dfxtp_1, 0.7-1.5 V at 27 and
+  125 C, surrogate engine, with its report): 216 searches, 156 rows measured by ngspice
+  (60 design, 22 refine, 36 holdout searches), the rest surrogate. Holdout error median 0.50 %,
+  worst 4.52 % (a_1059_315# 1to0, 1.0 V, 27 C); solver against ngspice at design, holdout and
+  direct points median 0.50 %, worst 4.0 %; at refine points (chosen where the solver is off)
+  worst 21 % (a_634_159# 0to1, 0.8 V, 27 C, next to a censored region). 428 ngspice transients
+  in CI, against 3456 for a 16-step bisection of every point (8x; the issue asks 20x on the full
+  grid). `docs/sample/qcrit_dfxtp_1_tt_1v0_27C.csv` is the CI's ngspice sample.
+- **Solver against ngspice**, `benchmarks/solver_vs_ngspice.py` (8 points, dfxtp_1, dlxbn_1,
+  dfrtp_2, 0.7-1.5 V, -50-125 C): median error 0 %, worst 0.67 %; CPU per point 0.49 s against
+  7.3 s for ngspice, speedup 15 (the issue's target is 100; ngspice got about five times faster
+  when its step limit moved into the strike window).
+- **Where the solver is off**: on the full grid (a run of all seven cells before the refine
+  regions were added), the solver's median error at the 579 ngspice points was 0.5 % for every
+  cell, but 26 points were off by more than 5 %: floating NMOS stack nodes (`*_47#`) struck 1to0
+  at 0.7-0.9 V, -50 C (up to 47 % low; up to 88 % for dlclkp_1 a_651_47#) and PMOS stack nodes
+  (`*_413#`) struck 0to1 at 1.5 V, -50 C (16-20 % high). Those nodes float during a hold, their
+  voltage at the strike comes from charge injection and leakage over microsecond phases, and at
+  0.7 V, -50 C the latch takes microseconds to resolve; -50 C lies outside the models' range.
+  The surrogate therefore measures such neighbourhoods in ngspice (refine) instead of filling them.
+- **CLK-to-Q** (`tests/test_capture.py`): dfxtp_1 at 1.0 and 1.8 V, 27 C, solver within 0.4 % of
+  ngspice. Against the kit's tt_025C_1v80 Liberty (`benchmarks/clk_to_q_vs_liberty.py`, 1.8 V,
+  25 C): both engines 27-47 % faster, median 35 % (target 25 %): the kit's cell netlists carry
+  no junction areas and no wiring, which the Liberty's extracted characterisation does;
+  Magic's diffusion areas alone close a fifth to two fifths of the gap.
+- **Timestep**: halving moves dfxtp_1's Qcrit at 1.0 V, 27 C by at most 0.08 % in ngspice and
+  0.07 % in the solver.
+- **CI** (`.ci/run`, 2 cores): 1340 s in all: sample and playback 74 s, tests 830 s, surrogate
+  subset 435 s, faults (cached runs) 1 s.
+
+At 0.7-0.8 V several 0to1 strikes and the 1to0 strikes of a_1059_315#/a_634_159# are
+`censored` (no upset up to 100 fC: the hvt PMOS keepers lose every race), and a few searches at
+-50 C stay metastable too long to be decided, or find a floating stack node at the same level for
+both stored bits (`failed`, with the reason).
