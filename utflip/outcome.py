@@ -108,8 +108,11 @@ def settle(engine: Engine, model: CellModel, latch: Latch, corner: Corner, bit: 
             t_set = max(max(r.traces[n.lower()].t_last_outside_s for n in latch.storage_nodes)
                         - plan.t_hold_s, 0.0)
             if t_set <= 0.75 * t_phase:
-                wait = min(max(2 * t_set, 1e-9), 2 * t_phase)
-                return State(corner, bit, Timing(t_phase, wait, t_set), levels)
+                # strike one whole phase after the hold edge, not at a multiple of the measured
+                # settling time: floating stack nodes drift for microseconds at -50 C, and a
+                # strike time that followed each engine's own settling measurement made the
+                # solver and ngspice strike those nodes at different voltages
+                return State(corner, bit, Timing(t_phase, t_phase, t_set), levels)
         t_phase *= 2
     raise PointFailed(f"latch {'/'.join(latch.storage_nodes)} did not settle with bit {bit} "
                       f"at {corner.vdd_v} V, {corner.temp_c} C within {T_PHASE_MAX_S*1e6:.2f} us phases")

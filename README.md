@@ -70,8 +70,10 @@ solver).
 - **Stimulus** from pin roles (`utflip/data/pin_roles.json`): data pins carry the bit; the
   clock/gate goes through four phases ending in the struck latch's hold level. The phase length
   is doubled until every node has stopped moving (< 0.1 % of the supply per ns) at the end of each
-  phase and the latch sits within 3 % of the rails; the strike waits twice the measured settling
-  time. At 0.7 V the hvt PMOS devices are slow: phases of 80-160 ns at 27 C.
+  phase and the latch sits within 3 % of the rails (settled within 3/4 of the hold phase); the
+  strike comes one whole phase after the hold edge (a fixed time, so that floating stack nodes,
+  which drift for microseconds at -50 C, are struck at the same voltage by both engines).
+  At 0.7 V the hvt PMOS devices are slow: phases of 80-160 ns at 27 C, microseconds at -50 C.
 - **Strike**: ngspice `EXP` current source at the struck net, tau_r = 50 ps, tau_f = 164 ps,
   amplitude Q/(tau_f - tau_r) (pulse area Q). 1to0 pulls charge out of a high net (NMOS drain),
   0to1 pushes charge into a low net (PMOS drain).
