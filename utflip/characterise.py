@@ -23,6 +23,9 @@ from .search import Hint, QcritResult, SearchSettings, search_qcrit
 from .tables import Row, table_path, write_rows
 
 
+NGSPICE_CHUNK = 4  # most ngspice searches of one cell and corner given to one worker at a time
+
+
 @dataclass(frozen=True)
 class Task:
     """One Qcrit search."""
@@ -81,10 +84,14 @@ def run_searches(kit: Kit, tasks: list[Task], settings: SearchSettings, cache_pa
     groups: dict[tuple, list[int]] = {}
     for i, t in enumerate(tasks):
         groups.setdefault((t.cell, t.corner), []).append(i)
-    # fewer groups than workers (one corner, say): split each group into contiguous chunks
+    # fewer groups than workers (one corner, say): split each group into contiguous chunks; an
+    # ngspice group holds at most NGSPICE_CHUNK searches (at 0.7 V, -50 C a search takes minutes,
+    # and whole groups there left a few workers running long after the others had finished)
     per = max(1, -(-2 * jobs // max(1, len(groups))))
-    chunks = [list(part) for idx in groups.values()
-              for part in (idx[k * len(idx) // per:(k + 1) * len(idx) // per] for k in range(per)) if part]
+    chunks = []
+    for idx in groups.values():
+        n = max(per, -(-len(idx) // NGSPICE_CHUNK) if engine == "ngspice" else 1)
+        chunks += [part for part in (idx[k * len(idx) // n:(k + 1) * len(idx) // n] for k in range(n)) if part]
     # the slowest corners first (low supply and temperature: microsecond write phases, long
     # metastable windows), so that they do not trail at the end of the run
     chunks.sort(key=lambda c: (tasks[c[0]].corner.vdd_v, tasks[c[0]].corner.temp_c))

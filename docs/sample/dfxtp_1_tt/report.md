@@ -1,17 +1,17 @@
 # Utflip Qcrit report
 
-Tables: qcrit_dfxtp_1_tt.csv (in `docs/sample/dfxtp_1_tt_27C_125C`). Every number below is computed from these tables (this project's runs); rows whose source is `solver` or `surrogate` are model values, labelled as such.
+Tables: qcrit_dfxtp_1_tt.csv (in `docs/sample/dfxtp_1_tt`). Every number below is computed from these tables (this project's runs); rows whose source is `solver` or `surrogate` are model values, labelled as such.
 
 - cells (1): dfxtp_1
 - corners: tt
 - supply grid (V): 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5
-- temperature grid (C): 27, 125
-- rows: 288; searches (cell, corner, V, T, node, direction): 216
-- rows by status: censored 9, ok 279
-- rows by source: ngspice 156, surrogate 132
-- resolution (bracket width) of ok searches: 0.01266 to 0.879 fC, 0.51 % to 1.00 % of Qcrit
+- temperature grid (C): -50, 0, 27, 125, 200
+- rows: 720; searches (cell, corner, V, T, node, direction): 540
+- rows by status: censored 12, ok 708
+- rows by source: ngspice 178, solver 5, surrogate 537
+- resolution (bracket width) of ok searches: 0.007856 to 0.6963 fC, 0.51 % to 1.00 % of Qcrit
 
-**Model range note.** Temperatures below -40 C or above 125 C (the grid's -50 C and 200 C) extrapolate the sky130 device models, which are stated for -40..125 C. Extrapolated rows in these tables: 0 of 288.
+**Model range note.** Temperatures below -40 C or above 125 C (the grid's -50 C and 200 C) extrapolate the sky130 device models, which are stated for -40..125 C. Extrapolated rows in these tables: 288 of 720 (at -50, 200 C).
 
 ## Qcrit against supply and temperature
 
@@ -21,17 +21,22 @@ Only ok searches are plotted (filled markers: ngspice; hollow: solver/surrogate)
 
 ![dfxtp_1 Qcrit vs temperature](qcrit_vs_temp_dfxtp_1.png)
 
-### Searches without a Qcrit (7)
+### Searches without a Qcrit (12)
 
 | cell | corner | V | C | node | dir | status | source | message |
 |---|---|---|---|---|---|---|---|---|
+| dfxtp_1 | tt | 0.7 | -50 | a_1059_315# | 1to0 | censored | ngspice | no upset at 100 fC (the hint's engine saw none up to 100 fC) |
+| dfxtp_1 | tt | 0.7 | -50 | a_634_159# | 1to0 | censored | ngspice | no upset at 100 fC (the hint's engine saw none up to 100 fC) |
+| dfxtp_1 | tt | 0.7 | 0 | a_1059_315# | 1to0 | censored | ngspice | no upset at 100 fC (the hint's engine saw none up to 100 fC) |
+| dfxtp_1 | tt | 0.7 | 0 | a_634_159# | 1to0 | censored | ngspice | no upset at 100 fC (the hint's engine saw none up to 100 fC) |
 | dfxtp_1 | tt | 0.7 | 27 | a_1059_315# | 1to0 | censored | ngspice | no upset at 100 fC (the hint's engine saw none up to 100 fC) |
-| dfxtp_1 | tt | 0.7 | 27 | a_634_159# | 0to1 | censored | ngspice | no upset at 100 fC (the hint's engine saw none up to 100 fC) |
-| dfxtp_1 | tt | 0.7 | 27 | a_634_159# | 1to0 | censored | ngspice | no upset at 100 fC (the hint's engine saw none up to 100 fC) |
-| dfxtp_1 | tt | 0.7 | 27 | a_975_413# | 0to1 | censored | ngspice | no upset at 100 fC (the hint's engine saw none up to 100 fC) |
-| dfxtp_1 | tt | 0.8 | 27 | a_1059_315# | 1to0 | censored | ngspice | no upset at 100 fC (the hint's engine saw none up to 100 fC) |
-| dfxtp_1 | tt | 0.8 | 27 | a_891_413# | 0to1 | censored | ngspice | no upset at 100 fC (the hint's engine saw none up to 100 fC) |
-| dfxtp_1 | tt | 0.8 | 27 | a_975_413# | 0to1 | censored | ngspice | no upset at 100 fC (the hint's engine saw none up to 100 fC) |
+| dfxtp_1 | tt | 0.7 | 27 | a_634_159# | 1to0 | censored | solver | solver: no upset up to 100 fC |
+| dfxtp_1 | tt | 0.8 | -50 | a_1059_315# | 1to0 | censored | ngspice | no upset at 100 fC (the hint's engine saw none up to 100 fC) |
+| dfxtp_1 | tt | 0.8 | -50 | a_634_159# | 1to0 | censored | solver | solver: no upset up to 100 fC |
+| dfxtp_1 | tt | 0.8 | 0 | a_1059_315# | 1to0 | censored | ngspice | no upset at 100 fC (the hint's engine saw none up to 100 fC) |
+| dfxtp_1 | tt | 0.8 | 0 | a_634_159# | 1to0 | censored | solver | solver: no upset up to 100 fC |
+| dfxtp_1 | tt | 0.9 | -50 | a_1059_315# | 1to0 | censored | solver | solver: no upset up to 100 fC |
+| dfxtp_1 | tt | 0.9 | -50 | a_634_159# | 1to0 | censored | solver | solver: no upset up to 100 fC |
 
 ## ngspice transients
 
@@ -39,8 +44,8 @@ Sum of n_transients per cell, one row per search (the rows of one search share i
 
 | cell | searches | transients (all) | by source |
 |---|---|---|---|
-| dfxtp_1 | 216 | 619 | ngspice 619, surrogate 0 |
-| **total** | 216 | 619 | |
+| dfxtp_1 | 540 | 823 | ngspice 721, solver 102, surrogate 0 |
+| **total** | 540 | 823 | |
 
 ## Solver against ngspice
 
@@ -50,7 +55,7 @@ For scale: ngspice's own bracket width (resolution / Qcrit) on these rows is 0.9
 
 | cell | points (both ok) | median abs err | worst abs err | worst at (node dir, V, C) | worst signed | median target | worst target |
 |---|---|---|---|---|---|---|---|
-| dfxtp_1 | 111 | 0.50 % | 21.44 % | a_634_159# 0to1, 0.8 V, 27 C (refine) | -21.44 % | **met** | **not met** |
+| dfxtp_1 | 123 | 0.50 % | 17.16 % | a_975_413# 0to1, 1.5 V, -50 C (design) | +17.16 % | **met** | **not met** |
 
 ![solver error histograms](solver_error_hist.png)
 
@@ -58,23 +63,27 @@ Histogram bins (err in %, lower edge included):
 
 | bin (%) | dfxtp_1 |
 |---|---|
-| < -10 | 1 |
+| < -10 | 0 |
 | -10..-5 | 0 |
-| -5..-2 | 3 |
-| -2..-1 | 2 |
-| -1..+0 | 52 |
-| +0..+1 | 44 |
-| +1..+2 | 4 |
-| +2..+5 | 4 |
-| +5..+10 | 1 |
-| >= +10 | 0 |
+| -5..-2 | 0 |
+| -2..-1 | 7 |
+| -1..+0 | 53 |
+| +0..+1 | 48 |
+| +1..+2 | 6 |
+| +2..+5 | 3 |
+| +5..+10 | 3 |
+| >= +10 | 3 |
 
 Points beyond 5 %:
 
 | cell | role | node dir, V, C | ngspice (fC) | solver (fC) | err |
 |---|---|---|---|---|---|
-| dfxtp_1 | refine | a_634_159# 0to1, 0.8 V, 27 C | 23.07 | 18.12 | -21.44 % |
-| dfxtp_1 | refine | a_975_413# 0to1, 0.9 V, 27 C | 89.65 | 96.06 | +7.15 % |
+| dfxtp_1 | design | a_975_413# 0to1, 1.5 V, -50 C | 41.82 | 49 | +17.16 % |
+| dfxtp_1 | design | a_561_413# 0to1, 1.5 V, -50 C | 36.81 | 42.75 | +16.14 % |
+| dfxtp_1 | refine | a_975_413# 0to1, 1.4 V, -50 C | 28.61 | 31.75 | +10.96 % |
+| dfxtp_1 | refine | a_561_413# 0to1, 1.4 V, -50 C | 25.5 | 27.5 | +7.86 % |
+| dfxtp_1 | refine | a_975_413# 0to1, 1.3 V, -50 C | 20.14 | 21.38 | +6.12 % |
+| dfxtp_1 | refine | a_1059_315# 1to0, 0.8 V, 27 C | 18.92 | 20.07 | +6.09 % |
 
 Status disagreements (one engine found a Qcrit, or a different non-ok status, where the other did not):
 
@@ -90,17 +99,17 @@ From `validation_tt.csv`. The surrogate is the solver's Qcrit times a correction
 
 | cell | points | median abs err | worst abs err | worst at (node dir, V, C) | worst signed | pass (<= 5 %) |
 |---|---|---|---|---|---|---|
-| dfxtp_1 | 36 | 0.50 % | 4.52 % | a_1059_315# 1to0, 1 V, 27 C | +4.52 % | **pass** |
+| dfxtp_1 | 34 | 0.50 % | 0.50 % | a_466_413# 0to1, 1.3 V, 125 C | +0.50 % | **pass** |
 
 **Design points: in-sample residuals of the fit, not a test**
 
 | cell | points | median abs err | worst abs err | worst at (node dir, V, C) | worst signed |
 |---|---|---|---|---|---|
-| dfxtp_1 | 56 | 0.25 % | 0.67 % | a_1059_315# 0to1, 1.5 V, 125 C | +0.67 % |
+| dfxtp_1 | 58 | 0.27 % | 16.80 % | a_561_413# 0to1, 1.5 V, -50 C | +16.80 % |
 
 Holdout status disagreements (0): ngspice has no Qcrit where the surrogate gives one, or the reverse.
 
-Refine points (the solver is not to be trusted there: next to design points where it is off, or next to points where it found no Qcrit; ngspice searched them and its value is in the tables): 22. Direct points (the solver found no Qcrit): 0. Holdouts lie outside these, where the tables use the surrogate.
+Refine points (the solver is not to be trusted there: next to design points where it is off, or next to points where it found no Qcrit; ngspice searched them and its value is in the tables): 34. Direct points (the solver found no Qcrit): 0. Holdouts lie outside these, where the tables use the surrogate.
 
 ## Run cost
 
@@ -108,13 +117,19 @@ From `run_summary_tt.json`. ngspice transients: simulated afresh in the run (the
 
 | file | wall (s) | grid searches | ngspice transients (afresh) | ngspice cached | solver transients | brute-force transients | brute / ngspice afresh | brute / ngspice afresh+cached | target |
 |---|---|---|---|---|---|---|---|---|---|
-| `run_summary_tt.json` | 56.5 | 216 | 150 | 469 | 0 | 3456 | 23.0x | 5.6x | **met** |
+| `run_summary_tt.json` | 3674.0 | 3240 | 4048 | 1194 | 44046 | 51840 | 12.8x | 9.9x | **not met** |
 
 Per cell (ngspice searches at design, holdout and direct points; transients simulated afresh):
 
 | file | cell | ngspice searches | ngspice transients | transients / search |
 |---|---|---|---|---|
-| `run_summary_tt.json` | dfxtp_1 | 118 | 150 | 1.3 |
+| `run_summary_tt.json` | dfrtp_2 | 132 | 599 | 4.5 |
+| `run_summary_tt.json` | dfxtp_1 | 130 | 556 | 4.3 |
+| `run_summary_tt.json` | dfxtp_4 | 122 | 559 | 4.6 |
+| `run_summary_tt.json` | dlclkp_1 | 77 | 435 | 5.6 |
+| `run_summary_tt.json` | dlxbn_1 | 74 | 400 | 5.4 |
+| `run_summary_tt.json` | edfxtp_1 | 146 | 790 | 5.4 |
+| `run_summary_tt.json` | sdfxtp_1 | 143 | 709 | 5.0 |
 
 ## The seed paper's trends, compared (not required)
 
@@ -124,17 +139,13 @@ Seed: 000_59ccf4f2a90706e5.txt. These are comparisons of this project's tables w
 
 Paper (seed:205-210): "as voltage increases, the current driving increases, and therefore the threshold will increase"; +124 % to +207 % from 0.7 to 1.5 V.
 
-Series (cell, node, direction, temperature) over the supply grid, ok points only: **19 of 24 rise strictly at every step**, 5 do not.
+Series (cell, node, direction, temperature) over the supply grid, ok points only: **59 of 60 rise strictly at every step**, 1 do not.
 
-Of the 5 counter-examples, 0 have their worst drop within the two points' resolution (bracket widths summed).
+Of the 1 counter-examples, 0 have their worst drop within the two points' resolution (bracket widths summed).
 
 | cell | node | dir | C | step | Qcrit (fC) | change | within resolution |
 |---|---|---|---|---|---|---|---|
-| dfxtp_1 | a_975_413# | 0to1 | 125 | 0.7 -> 0.8 V | 57.55 -> 3.412 | -94.1 % | no |
-| dfxtp_1 | a_975_413# | 0to1 | 27 | 0.9 -> 1 V | 89.65 -> 6.713 | -92.5 % | no |
-| dfxtp_1 | a_634_159# | 0to1 | 27 | 0.8 -> 0.9 V | 23.07 -> 15.26 | -33.9 % | no |
-| dfxtp_1 | a_891_413# | 0to1 | 27 | 0.9 -> 1 V | 7.906 -> 6.595 | -16.6 % | no |
-| dfxtp_1 | a_891_413# | 0to1 | 125 | 0.7 -> 0.8 V | 3.514 -> 3.316 | -5.6 % | no |
+| dfxtp_1 | a_1059_315# | 1to0 | 27 | 0.8 -> 0.9 V | 18.92 -> 8.353 | -55.8 % | no |
 
 ### (b) a weaker fall with temperature
 
@@ -144,36 +155,41 @@ Relative change of Qcrit over the temperature range (lowest to highest ok temper
 
 | cell | T range (C) | median dQ/Q over T | min..max over T | series rising with T | V range (V) | median dQ/Q over V | min..max over V |
 |---|---|---|---|---|---|---|---|
-| dfxtp_1 | 27..125 | +7.1 % | -94.2 %..+97.5 % | 66 of 101 | 0.7..1.5 | +427.5 % | -75.5 %..+1236.0 % |
+| dfxtp_1 | -50..200 | +23.9 % | -55.1 %..+125.4 % | 77 of 108 | 0.7..1.5 | +532.6 % | +55.6 %..+2361.9 % |
 
-Median |change| over temperature smaller than over supply in 1 of 1 cells; dfxtp_1: 10.9 % vs 427.5 %.
+Median |change| over temperature smaller than over supply in 1 of 1 cells; dfxtp_1: 31.0 % vs 532.6 %.
 
-Where Qcrit rises with temperature instead (66 series; largest first, at most 10):
+Where Qcrit rises with temperature instead (77 series; largest first, at most 10):
 
 | cell | node | dir | V | change over T |
 |---|---|---|---|---|
-| dfxtp_1 | a_1059_315# | 1to0 | 0.9 | +97.5 % |
-| dfxtp_1 | a_1059_315# | 1to0 | 1 | +38.0 % |
-| dfxtp_1 | a_1059_315# | 1to0 | 1.1 | +32.1 % |
-| dfxtp_1 | a_466_413# | 1to0 | 0.8 | +26.6 % |
-| dfxtp_1 | a_466_413# | 0to1 | 0.7 | +24.8 % |
-| dfxtp_1 | a_466_413# | 1to0 | 0.9 | +24.4 % |
-| dfxtp_1 | a_466_413# | 1to0 | 0.7 | +23.5 % |
-| dfxtp_1 | a_592_47# | 1to0 | 1 | +22.7 % |
-| dfxtp_1 | a_592_47# | 1to0 | 0.9 | +22.2 % |
-| dfxtp_1 | a_466_413# | 1to0 | 1 | +21.9 % |
+| dfxtp_1 | a_634_159# | 0to1 | 0.7 | +125.4 % |
+| dfxtp_1 | a_891_413# | 0to1 | 0.7 | +97.6 % |
+| dfxtp_1 | a_1059_315# | 1to0 | 1.1 | +93.1 % |
+| dfxtp_1 | a_891_413# | 0to1 | 0.8 | +88.6 % |
+| dfxtp_1 | a_1059_315# | 1to0 | 1 | +86.3 % |
+| dfxtp_1 | a_466_413# | 0to1 | 0.7 | +83.5 % |
+| dfxtp_1 | a_1059_315# | 1to0 | 1.2 | +69.8 % |
+| dfxtp_1 | a_975_413# | 0to1 | 0.8 | +69.3 % |
+| dfxtp_1 | a_592_47# | 1to0 | 0.9 | +67.3 % |
+| dfxtp_1 | a_592_47# | 1to0 | 1 | +65.1 % |
 
 ### (c) NMOS drains more sensitive than PMOS drains
 
 Paper (seed:10-12, 266, 471-472): the NMOS drain is more sensitive to voltage and temperature variation than the PMOS drain (note: seed:404-405 says the PMOS drain's *probability* is higher). Compared here as: Qcrit of 1to0 (charge pulled out of a high net: NMOS drain) below Qcrit of 0to1 (PMOS drain) on the same node and point.
 
-1to0 < 0to1 in **65 of 68 pairs (95.6 %)**; exceptions: 3.
+1to0 < 0to1 in **160 of 168 pairs (95.2 %)**; exceptions: 8.
 
 | cell | V | C | node | 1to0 (fC) | 0to1 (fC) | ratio |
 |---|---|---|---|---|---|---|
-| dfxtp_1 | 0.7 | 125 | a_1059_315# | 8.333 | 5.685 | 1.47 |
-| dfxtp_1 | 0.7 | 125 | a_634_159# | 6.47 | 5.465 | 1.18 |
-| dfxtp_1 | 0.8 | 125 | a_1059_315# | 9.586 | 9.578 [surrogate] | 1 |
+| dfxtp_1 | 0.8 | 27 | a_1059_315# | 18.92 | 8.502 [surrogate] | 2.22 |
+| dfxtp_1 | 0.7 | 125 | a_1059_315# | 7.92 | 5.795 [surrogate] | 1.37 |
+| dfxtp_1 | 0.7 | 200 | a_1059_315# | 8.706 | 6.532 | 1.33 |
+| dfxtp_1 | 0.7 | 125 | a_634_159# | 6.5 | 5.433 [surrogate] | 1.2 |
+| dfxtp_1 | 0.7 | 200 | a_634_159# | 7.475 | 6.405 | 1.17 |
+| dfxtp_1 | 0.7 | -50 | a_891_413# | 1.38 | 1.335 | 1.03 |
+| dfxtp_1 | 0.8 | 27 | a_634_159# | 8.169 | 8.015 [surrogate] | 1.02 |
+| dfxtp_1 | 0.8 | 200 | a_1059_315# | 10.66 [surrogate] | 10.47 [surrogate] | 1.02 |
 
 ## Relative upset probability
 
