@@ -6,8 +6,10 @@ point, differing drain device) share their two replays.
 
 from __future__ import annotations
 
+import sys
+import time
 from multiprocessing import get_context
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -67,8 +69,9 @@ def _replay(row: Row, n_rows: int) -> Replay:
     return replay_row(engine, load_cell_model(engine.kit, row.cell), row, n_rows)
 
 
-def playback(kit: Kit, rows: list[Row], cache_path: Path, jobs: int) -> list[Replay]:
-    """Replay every ok row (grouped by search); returns one Replay per search."""
+def playback(kit: Kit, rows: list[Row], cache_path: Path, jobs: int, progress: bool = True) -> list[Replay]:
+    """Replay every ok row (grouped by search); returns one Replay per search, in table order.
+    Progress (replays done, failures so far, elapsed s) goes to stderr."""
     groups: dict[tuple, list[Row]] = {}
     for r in rows:
         if r.status == "ok":
@@ -78,4 +81,10 @@ def playback(kit: Kit, rows: list[Row], cache_path: Path, jobs: int) -> list[Rep
                              initializer=_init_worker,
                              initargs=(kit, cache_path)) as pool:
         futs = [pool.submit(_replay, g[0], len(g)) for g in groups.values()]
+        t0, failed = time.time(), 0
+        for done, f in enumerate(as_completed(futs), 1):
+            failed += not f.result().passed
+            if progress and (done % 50 == 0 or done == len(futs)):
+                print(f"playback {done}/{len(futs)} searches replayed, {failed} failed, "
+                      f"{time.time() - t0:.0f} s", file=sys.stderr, flush=True)
         return [f.result() for f in futs]

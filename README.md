@@ -148,26 +148,32 @@ ngspice transients against a 16-step bisection of every point, peak memory),
 
 ## Measured so far (tt; every number from this project's runs)
 
-- **Sample** `docs/sample/dfxtp_1_tt_27C_125C/` (the CI subset: dfxtp_1, 0.7-1.5 V at 27 and
-  125 C, surrogate engine, with its report): 216 searches, 156 rows measured by ngspice
-  (60 design, 22 refine, 36 holdout searches), the rest surrogate. Holdout error median 0.50 %,
-  worst 4.52 % (a_1059_315# 1to0, 1.0 V, 27 C); solver against ngspice at design, holdout and
-  direct points median 0.50 %, worst 4.0 %; at refine points (chosen where the solver is off)
-  worst 21 % (a_634_159# 0to1, 0.8 V, 27 C, next to a censored region). 428 ngspice transients
-  in CI, against 3456 for a 16-step bisection of every point (8x; the issue asks 20x on the full
-  grid). `docs/sample/qcrit_dfxtp_1_tt_1v0_27C.csv` is the CI's ngspice sample.
+- **Full grid, all seven cells** (`utflip characterise --out DIR`, 8 workers, fresh run cache,
+  device tables already swept): 3240 grid searches; ngspice searched 824 points (360 design, 245
+  refine, 216 holdout, 3 direct), the rest is surrogate (solver x correction) or, where the solver
+  found no upset up to 100 fC, `censored` by the solver. **Holdout error** (207 points with a
+  Qcrit from both): median 0.50 % in every cell, worst per cell 0.50-3.51 % (worst: dlxbn_1
+  a_674_413# 0to1, 0.8 V, -50 C): within the issue's 5 %. **Cost**: 4048 ngspice transients
+  against 51840 for a 16-step bisection of every point (12.8x; the issue asks 20x) and 61 min
+  wall (the issue asks 30; the slow corners' searches trailed the rest, which the four-searches
+  chunks now split). 10 points `failed` (metastable beyond four write phases, or a floating stack
+  node at the same level for both bits, at 0.7 V, -50 C), 64 `censored`.
+  `docs/sample/dfxtp_1_tt/` holds dfxtp_1's table from this run with its validation rows, the
+  run summary and the report; `docs/sample/qcrit_dfxtp_1_tt_1v0_27C.csv` is the CI's ngspice
+  sample.
+- **Solver against ngspice** on the same run's ngspice points: median 0.50 % in every cell (the
+  hinted ngspice bracket's quantisation); worst 17-24 % per cell, all at -50 C: mostly PMOS
+  stack nodes (`*_413#`) struck 0to1 at 1.5 V, where ngspice needs a longer write phase than the
+  solver (160 against 40 ns) and so strikes the floating node later. Those points and their neighbourhoods are
+  measured by ngspice (refine), not filled.
 - **Solver against ngspice**, `benchmarks/solver_vs_ngspice.py` (8 points, dfxtp_1, dlxbn_1,
   dfrtp_2, 0.7-1.5 V, -50-125 C): median error 0 %, worst 0.67 %; CPU per point 0.49 s against
   7.3 s for ngspice, speedup 15 (the issue's target is 100; ngspice got about five times faster
   when its step limit moved into the strike window).
-- **Where the solver is off**: on the full grid (a run of all seven cells before the refine
-  regions were added), the solver's median error at the 579 ngspice points was 0.5 % for every
-  cell, but 26 points were off by more than 5 %: floating NMOS stack nodes (`*_47#`) struck 1to0
-  at 0.7-0.9 V, -50 C (up to 47 % low; up to 88 % for dlclkp_1 a_651_47#) and PMOS stack nodes
-  (`*_413#`) struck 0to1 at 1.5 V, -50 C (16-20 % high). Those nodes float during a hold, their
-  voltage at the strike comes from charge injection and leakage over microsecond phases, and at
-  0.7 V, -50 C the latch takes microseconds to resolve; -50 C lies outside the models' range.
-  The surrogate therefore measures such neighbourhoods in ngspice (refine) instead of filling them.
+- **Strike timing matters at -50 C**: floating stack nodes drift for microseconds after the hold
+  edge. When the strike came twice each engine's measured settling time after the edge, the two
+  engines struck such nodes at different voltages and disagreed by up to 88 % (dlclkp_1
+  a_651_47# 1to0, 0.7 V, -50 C); struck one whole phase after the edge they agree within 1.5 % on the points rechecked.
 - **CLK-to-Q** (`tests/test_capture.py`): dfxtp_1 at 1.0 and 1.8 V, 27 C, solver within 0.4 % of
   ngspice. Against the kit's tt_025C_1v80 Liberty (`benchmarks/clk_to_q_vs_liberty.py`, 1.8 V,
   25 C): both engines 27-47 % faster, median 35 % (target 25 %): the kit's cell netlists carry
@@ -175,8 +181,8 @@ ngspice transients against a 16-step bisection of every point, peak memory),
   Magic's diffusion areas alone close a fifth to two fifths of the gap.
 - **Timestep**: halving moves dfxtp_1's Qcrit at 1.0 V, 27 C by at most 0.08 % in ngspice and
   0.07 % in the solver.
-- **CI** (`.ci/run`, 2 cores): 1340 s in all: sample and playback 74 s, tests 830 s, surrogate
-  subset 435 s, faults (cached runs) 1 s.
+- **CI** (`.ci/run`, 2 cores): about 22 minutes (sample and playback 1-2 min, tests 14 min,
+  surrogate subset 7 min, faults on cached runs seconds).
 
 At 0.7-0.8 V several 0to1 strikes and the 1to0 strikes of a_1059_315#/a_634_159# are
 `censored` (no upset up to 100 fC: the hvt PMOS keepers lose every race), and a few searches at
