@@ -143,7 +143,8 @@ def rows_for(kit: Kit, result: QcritResult, cache_dir: Path, tmax_s: float) -> l
             drain_type=kind, drain_area_um2=area_on_net_um2(areas, dev, result.net),
             qcrit_fC=result.qcrit_fc, resolution_fC=result.resolution_fc, status=result.status,
             source=result.source, n_transients=result.n_transients,
-            extrapolated=result.corner.extrapolated, tmax_ps=tmax_s * 1e12, message=result.message))
+            extrapolated=result.corner.extrapolated, tmax_ps=tmax_s * 1e12, message=result.message,
+            t_phase_ns=None if result.t_phase_s is None else result.t_phase_s * 1e9))
     return rows
 
 

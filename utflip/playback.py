@@ -19,7 +19,7 @@ from .errors import UtflipError
 from .kit import Kit
 from .model import Corner
 from .ngspice import NgspiceRunError
-from .outcome import PointFailed, settle, strike
+from .outcome import T_PHASE_START_S, PointFailed, settle, strike
 from .runner import CellModel, Engine
 from .tables import Row
 
@@ -53,7 +53,10 @@ def replay_row(engine: Engine, model: CellModel, row: Row, n_rows: int = 1) -> R
                           f"differs from the netlist's {latch.hold_text!r}")
     kinds = []
     try:
-        st = settle(engine, model, latch, corner, row.stored_before)
+        # the table's write phase (when it has one): a longer phase strikes later, and floating
+        # stack nodes at -50 C drift for microseconds after the hold edge
+        start = T_PHASE_START_S if row.t_phase_ns is None else row.t_phase_ns * 1e-9
+        st = settle(engine, model, latch, corner, row.stored_before, start)
         for f in (LOW, HIGH):
             o = strike(engine, model, latch, st, row.node, row.direction, f * row.qcrit_fC,
                        row.tmax_ps * 1e-12)

@@ -10,7 +10,8 @@ from .errors import UtflipError
 
 COLUMNS = ("cell", "corner", "vdd_V", "temp_C", "hold_condition", "node", "stored_before",
            "direction", "drain_device", "drain_type", "drain_area_um2", "qcrit_fC", "resolution_fC",
-           "status", "source", "n_transients", "extrapolated", "tmax_ps", "message")
+           "status", "source", "n_transients", "extrapolated", "tmax_ps", "message", "t_phase_ns")
+OPTIONAL = ("t_phase_ns",)  # tables written before this column read with it empty
 STATUSES = ("ok", "censored", "failed", "non_monotonic")
 
 
@@ -35,6 +36,7 @@ class Row:
     extrapolated: bool
     tmax_ps: float
     message: str = ""
+    t_phase_ns: float | None = None  # write-phase length of the settled state struck (playback replays it)
 
 
 def _fmt(v: object) -> str:
@@ -63,7 +65,7 @@ def write_rows(path: Path, rows: list[Row]) -> None:
 def _parse(name: str, text: str) -> object:
     if text == "":
         return None if name not in ("message",) else ""
-    if name in ("vdd_V", "temp_C", "drain_area_um2", "qcrit_fC", "resolution_fC", "tmax_ps"):
+    if name in ("vdd_V", "temp_C", "drain_area_um2", "qcrit_fC", "resolution_fC", "tmax_ps", "t_phase_ns"):
         return float(text)
     if name in ("n_transients", "stored_before"):
         return int(text)
@@ -77,9 +79,10 @@ def read_rows(path: Path) -> list[Row]:
     try:
         with open(path, newline="") as f:
             reader = csv.DictReader(f)
-            if tuple(reader.fieldnames or ()) != COLUMNS:
+            have = tuple(reader.fieldnames or ())
+            if have != COLUMNS and have != tuple(c for c in COLUMNS if c not in OPTIONAL):
                 raise UtflipError(f"{path}: not a Utflip Qcrit table (columns differ)")
-            rows = [Row(**{c: _parse(c, rec[c]) for c in COLUMNS}) for rec in reader]
+            rows = [Row(**{c: _parse(c, rec.get(c) or "") for c in COLUMNS}) for rec in reader]
     except OSError as e:
         raise UtflipError(f"cannot read {path}: {e.strerror}") from None
     except (ValueError, TypeError) as e:
