@@ -157,7 +157,9 @@ ngspice transients against a 16-step bisection of every point, peak memory),
   against 51840 for a 16-step bisection of every point (12.8x; the issue asks 20x) and 61 min
   wall (the issue asks 30; the slow corners' searches trailed the rest, which the four-searches
   chunks now split). 10 points `failed` (metastable beyond four write phases, or a floating stack
-  node at the same level for both bits, at 0.7 V, -50 C), 64 `censored`.
+  node at the same level for both bits, at 0.7 V, -50 C), 64 `censored`. **Playback** of the
+  seven tables in ngspice, each row at its own write phase: `playback rows=4332 failed=0`
+  (0.95 Qcrit never upsets, 1.05 Qcrit always does, surrogate rows included).
   `docs/sample/dfxtp_1_tt/` holds dfxtp_1's table from this run with its validation rows, the
   run summary and the report; `docs/sample/qcrit_dfxtp_1_tt_1v0_27C.csv` is the CI's ngspice
   sample.
@@ -181,7 +183,7 @@ ngspice transients against a 16-step bisection of every point, peak memory),
   Magic's diffusion areas alone close a fifth to two fifths of the gap.
 - **Timestep**: halving moves dfxtp_1's Qcrit at 1.0 V, 27 C by at most 0.08 % in ngspice and
   0.07 % in the solver.
-- **CI** (`.ci/run`, 2 cores): about 22 minutes (sample and playback 1-2 min, tests 14 min,
+- **CI** (`.ci/run`, 2 cores): 22-26 minutes (sample and playback 1-2 min, tests 14 min,
   surrogate subset 7 min, faults on cached runs seconds).
 
 At 0.7-0.8 V several 0to1 strikes and the 1to0 strikes of a_1059_315#/a_634_159# are
