@@ -24,7 +24,7 @@ from utflip.kit import find_kit
 from utflip.model import Corner
 from utflip.ngspice import process_session
 from utflip.outcome import T_PHASE_START_S, probe_plan
-from utflip.runner import _SESSION_SETUP, Engine
+from utflip.runner import SESSION_SETUP, Engine
 from utflip.search import SearchSettings, search_qcrit
 from utflip.solver_engine import SolverEngine, build_tables
 
@@ -60,7 +60,7 @@ def main() -> None:
     print(f"device tables ready in {time.time() - t0:.1f} s wall (cached after the first run)")
     ngspice = Engine(kit, tmp / "ngspice.sqlite")
     session = process_session()
-    for cmd in _SESSION_SETUP:
+    for cmd in SESSION_SETUP:
         session.command(cmd)
     ngspice._session = session
     errs, cpu_ng, cpu_so = [], 0.0, 0.0

@@ -44,16 +44,16 @@ from pathlib import Path
 
 import numpy as np
 
-from .decks import BODY_TIES, LOAD_F, TSTEP_S, TSTOP_PAD, Deck, template
-from .devtables import DeviceType, load_tables
+from .decks import LOAD_F, TSTEP_S, TSTOP_PAD, Deck, _num, _time, device_lines, template
+from .devtables import load_tables
 from .errors import UtflipError
 from .kit import Kit
 from .model import Corner, Plan
 from .ngspice import Session, process_session
 from .roles import PinRoles
-from .runner import CellModel
+from .runner import SESSION_SETUP, CellModel
 from .solver import Circuit, transient
-from .solver_engine import SolverEngine
+from .solver_engine import SolverEngine, cell_device_types
 
 SLEW_FRACTION = 0.6          # the 20-80 % part of a linear 0-100 % ramp
 DEFAULT_SLEW_S = 23.0506e-12  # 20-80 % input transition: a point of the sky130 Liberty's index_1
@@ -61,7 +61,6 @@ T_PHASE_S = 4e-9             # phase length: CLK-to-Q is < 1.5 ns down to 1.0 V 
 TMAX_S = 2e-12               # largest time step of both engines
 SETTLED_FRACTION = 0.1       # output within this fraction of the supply from a rail = settled
 N_PHASES = 5
-SESSION_SETUP = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
 
 
 class CaptureError(UtflipError):
@@ -223,23 +222,11 @@ def measure_delay(stim: CaptureStimulus, cond: CaptureConditions, engine: str, t
 # ---------------------------------------------------------------------------------------------
 # ngspice
 
-def _num(x: float) -> str:
-    return f"{x:.6g}"
-
-
-def _time(t_s: float) -> str:
-    return f"{t_s:.12g}"
-
-
 def render_capture(kit: Kit, model: CellModel, stim: CaptureStimulus, cond: CaptureConditions) -> Deck:
     """The capture deck (utflip/decks/capture.sp): circuit part per cell, corner and load; control
     part per stimulus. Devices are flattened exactly as decks.render_strike does."""
     cell, roles = model.cell, model.roles
-    dev_lines = []
-    for d in cell.devices:
-        b = BODY_TIES.get(d.body, d.body)
-        dev_lines.append(f"{d.name} {d.drain} {d.gate} {d.source} {b} {d.model} "
-                         f"w={_num(d.w_um)} l={_num(d.l_um)}")
+    dev_lines = device_lines(cell)
     pin_src = [f"V{p} {p} 0 PWL(0 0 1 0)" for p in stim.pins]
     pin_alt = ["alter @V{}[pwl] = [ {} ]".format(
         p, " ".join(f"{_time(t)} {_num(v)}" for t, v in pts + [(1.0, pts[-1][1])]))
@@ -280,15 +267,10 @@ def ngspice_capture(kit: Kit, model: CellModel, bit: int, cond: CaptureCondition
 # ---------------------------------------------------------------------------------------------
 # Table solver
 
-def _devtype(d) -> DeviceType:
-    return DeviceType(d.model, round(d.w_um, 6), round(d.l_um, 6))  # as solver_engine does
-
-
 def prebuild_tables(kit: Kit, model: CellModel, corner: Corner, cache_dir: Path, jobs: int = 2) -> None:
     """Sweep the cell's missing device tables with at most jobs ngspice processes at once
     (SolverEngine.tables would start one per missing table, up to the number of cores)."""
-    devs = sorted({_devtype(d) for d in model.cell.devices}, key=lambda x: (x.model, x.w_um, x.l_um))
-    load_tables(kit, devs, corner.process, corner.temp_c, Path(cache_dir), jobs)
+    load_tables(kit, cell_device_types(model), corner.process, corner.temp_c, Path(cache_dir), jobs)
 
 
 def solver_circuit(engine: SolverEngine, model: CellModel, stim: CaptureStimulus,

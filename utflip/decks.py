@@ -86,14 +86,17 @@ def observed_nets(cell: Cell, roles: PinRoles, latches: list[Latch]) -> list[str
     return list(nets)
 
 
+def device_lines(cell: Cell) -> list[str]:
+    """The cell's devices as deck lines, flattened: bodies on the rails (BODY_TIES), W and L in um
+    (the decks set .option scale=1e-6)."""
+    return [f"{d.name} {d.drain} {d.gate} {d.source} {BODY_TIES.get(d.body, d.body)} {d.model} "
+            f"w={_num(d.w_um)} l={_num(d.l_um)}" for d in cell.devices]
+
+
 def render_strike(kit: Kit, cell: Cell, roles: PinRoles, latches: list[Latch], plan: Plan,
                   postprocess: str = "") -> Deck:
     """The strike deck for one transient of the plan (probe if plan.strike is None)."""
-    dev_lines = []
-    for d in cell.devices:
-        b = BODY_TIES.get(d.body, d.body)
-        dev_lines.append(f"{d.name} {d.drain} {d.gate} {d.source} {b} {d.model} "
-                         f"w={_num(d.w_um)} l={_num(d.l_um)}")
+    dev_lines = device_lines(cell)
     pins = pin_levels_pwl(roles, dict(plan.hold), plan.bit, plan.corner.vdd_v, plan.t_phase_s)
     pin_src = [f"V{p} {p} 0 PWL(0 0 1 0)" for p in pins]
     pin_alt = ["alter @V{}[pwl] = [ {} ]".format(

@@ -195,8 +195,8 @@ class Liberty:
         tpl = self.templates.get(g.args[0]) if g.args else None
         v1 = tpl.attr("variable_1") if tpl else None
         v2 = tpl.attr("variable_2") if tpl else None
-        i1 = [x for x in _numbers(g.attrs["index_1"][0])]
-        i2 = [x for x in _numbers(g.attrs["index_2"][0])]
+        i1 = _numbers(g.attrs["index_1"][0])
+        i2 = _numbers(g.attrs["index_2"][0])
         rows = [_numbers([r]) for r in g.attrs["values"][0]]
         if v1 in TRANSITION_VARS and v2 in LOAD_VARS:
             pass

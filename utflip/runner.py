@@ -20,7 +20,8 @@ from .ngspice import Session, ngspice_version, process_session
 from .roles import PinRoles
 from .storage import Latch
 
-_SESSION_SETUP = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
+SESSION_SETUP = (  # every ngspice session: HSPICE-compatible parsing, one BSIM4 thread
+    "set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
 
 
 @dataclass
@@ -66,7 +67,7 @@ class Engine:
             return hit
         if self._session is None:
             self._session = process_session()
-            for c in _SESSION_SETUP:
+            for c in SESSION_SETUP:
                 self._session.command(c)
         self._session.load("\n".join(deck.circuit_lines), list(deck.circuit_lines))
         tr = self._session.transient(list(deck.control_lines), plan.t_stop_s,
