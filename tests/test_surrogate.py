@@ -93,8 +93,10 @@ class _Engine:
 def _model_search(monkeypatch, qcrit, hint=None, undecided_at=(), settings=SearchSettings()):
     """search_qcrit on a latch that flips for q >= qcrit (fC); counts strikes."""
     calls = []
+    starts = {}
 
     def fake_settle(engine, model, latch, corner, bit, start=None):
+        starts[bit] = start
         return State(corner, bit, Timing(5e-9, 1e-9, 0.5e-9), {"n": 1.0 if bit else 0.0})
 
     def fake_strike(engine, model, latch, st, net, direction, q, tmax_s, windows=None):
@@ -107,6 +109,7 @@ def _model_search(monkeypatch, qcrit, hint=None, undecided_at=(), settings=Searc
     monkeypatch.setattr(search_mod, "settle", fake_settle)
     monkeypatch.setattr(search_mod, "strike", fake_strike)
     r = search_qcrit(_Engine(), _Model(), _Latch(), "n", "1to0", Corner("tt", 1.0, 27.0), settings, hint)
+    _model_search.starts = starts
     return r, calls
 
 
@@ -115,6 +118,23 @@ def test_hinted_search_brackets_in_two_strikes(monkeypatch):
     assert r.status == "ok" and len(calls) == 2
     assert r.qcrit_fc - r.resolution_fc < 3.3 <= r.qcrit_fc
     assert r.resolution_fc <= 0.01 * r.qcrit_fc
+
+
+@pytest.mark.parametrize("hint_q, strikes", [(3.3 / 1.008, 2), (3.3 / 0.992, 3)])
+def test_hint_off_by_under_one_resolution_needs_no_bisection(monkeypatch, hint_q, strikes):
+    """Hint 0.8 % low (none at q+, upset one resolution above) or high (upset at q+ and q-, none
+    one resolution below): the first step is one resolution wide, so no bisection follows."""
+    r, calls = _model_search(monkeypatch, 3.3, Hint("ok", hint_q, 5e-9))
+    assert r.status == "ok" and len(calls) == strikes
+    assert r.qcrit_fc - r.resolution_fc < 3.3 <= r.qcrit_fc
+    assert r.resolution_fc <= 0.01 * r.qcrit_fc
+
+
+def test_each_bit_settles_from_its_own_hinted_phase(monkeypatch):
+    _model_search(monkeypatch, 3.3, Hint("ok", 3.31, 40e-9, (20e-9, 40e-9)))
+    assert _model_search.starts == {0: 20e-9, 1: 40e-9}
+    _model_search(monkeypatch, 3.3, Hint("ok", 3.31, 40e-9))  # older hints: the struck state's phase
+    assert _model_search.starts == {0: 40e-9, 1: 40e-9}
 
 
 @pytest.mark.parametrize("hint_q", [2.5, 4.4, 3.0])

@@ -26,6 +26,15 @@ from .tables import Row, table_path, write_rows
 NGSPICE_CHUNK = 4  # most ngspice searches of one cell and corner given to one worker at a time
 
 
+def fresh_worker_per_task(engine: str) -> dict:
+    """Pool options: an ngspice worker process runs one task (one cell's circuit) and exits.
+
+    In one process every further ngspice circuit load takes longer than the one before (measured:
+    four cells loaded in turn took 11, 26, 53 and 84 s; the first load of a fresh process takes
+    3.5 s): a worker that met many cells spent most of its time loading them."""
+    return {"max_tasks_per_child": 1} if engine == "ngspice" else {}
+
+
 @dataclass(frozen=True)
 class Task:
     """One Qcrit search."""
@@ -102,8 +111,8 @@ def run_searches(kit: Kit, tasks: list[Task], settings: SearchSettings, cache_pa
     t0 = time.time()
     done = 0
     with ProcessPoolExecutor(max_workers=max(1, jobs), mp_context=get_context("spawn"),
-                             initializer=_init_worker,
-                             initargs=(kit, cache_path, engine)) as pool:
+                             initializer=_init_worker, initargs=(kit, cache_path, engine),
+                             **fresh_worker_per_task(engine)) as pool:
         futs = {pool.submit(_run_group, [tasks[i] for i in idx], settings): idx
                 for idx in chunks}
         for fut in as_completed(futs):

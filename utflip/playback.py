@@ -14,7 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .cellmodel import latch_of, load_cell_model
-from .characterise import _init_worker, _Worker
+from .characterise import _init_worker, _Worker, fresh_worker_per_task
 from .errors import UtflipError
 from .kit import Kit
 from .model import Corner
@@ -66,28 +66,43 @@ def replay_row(engine: Engine, model: CellModel, row: Row, n_rows: int = 1) -> R
     return Replay(row.cell, corner, row.node, row.direction, row.qcrit_fC, kinds[0], kinds[1], n_rows)
 
 
-def _replay(row: Row, n_rows: int) -> Replay:
+PLAYBACK_BATCH = 16  # most searches of one cell replayed by one worker process
+
+
+def _replay_batch(batch: list[tuple[Row, int]]) -> list[Replay]:
     engine = _Worker.engine
     assert engine is not None
-    return replay_row(engine, load_cell_model(engine.kit, row.cell), row, n_rows)
+    return [replay_row(engine, load_cell_model(engine.kit, row.cell), row, n) for row, n in batch]
 
 
 def playback(kit: Kit, rows: list[Row], cache_path: Path, jobs: int, progress: bool = True) -> list[Replay]:
     """Replay every ok row (grouped by search); returns one Replay per search, in table order.
-    Progress (replays done, failures so far, elapsed s) goes to stderr."""
+    Searches of one cell go to a worker in batches (one fresh process per batch, see
+    characterise.fresh_worker_per_task). Progress (replays done, failures so far, elapsed s)
+    goes to stderr."""
     groups: dict[tuple, list[Row]] = {}
     for r in rows:
         if r.status == "ok":
             groups.setdefault((r.cell, r.corner, r.vdd_V, r.temp_C, r.node, r.direction,
                                r.qcrit_fC, r.tmax_ps), []).append(r)
+    order = list(groups.values())
+    by_cell: dict[str, list[int]] = {}
+    for i, g in enumerate(order):
+        by_cell.setdefault(g[0].cell, []).append(i)
+    size = max(1, min(PLAYBACK_BATCH, -(-len(order) // max(1, jobs))))  # a small table still uses every worker
+    batches = [idx[k:k + size] for idx in by_cell.values() for k in range(0, len(idx), size)]
+    out: list[Replay | None] = [None] * len(order)
     with ProcessPoolExecutor(max_workers=max(1, jobs), mp_context=get_context("spawn"),
-                             initializer=_init_worker,
-                             initargs=(kit, cache_path)) as pool:
-        futs = [pool.submit(_replay, g[0], len(g)) for g in groups.values()]
-        t0, failed = time.time(), 0
-        for done, f in enumerate(as_completed(futs), 1):
-            failed += not f.result().passed
-            if progress and (done % 50 == 0 or done == len(futs)):
-                print(f"playback {done}/{len(futs)} searches replayed, {failed} failed, "
+                             initializer=_init_worker, initargs=(kit, cache_path),
+                             **fresh_worker_per_task("ngspice")) as pool:
+        futs = {pool.submit(_replay_batch, [(order[i][0], len(order[i])) for i in b]): b for b in batches}
+        t0, failed, done = time.time(), 0, 0
+        for f in as_completed(futs):
+            for i, rep in zip(futs[f], f.result()):
+                out[i] = rep
+                failed += not rep.passed
+            done += len(futs[f])
+            if progress:
+                print(f"playback {done}/{len(order)} searches replayed, {failed} failed, "
                       f"{time.time() - t0:.0f} s", file=sys.stderr, flush=True)
-        return [f.result() for f in futs]
+        return [r for r in out if r is not None]

@@ -59,20 +59,29 @@ class QcritResult:
     metastable_runs: int = 0
     source: str = "ngspice"           # engine that produced the value (ngspice or solver)
     t_phase_s: float | None = None    # write-phase length (s) of the settled state struck
+    t_phases_s: tuple[float, float] | None = None  # write-phase lengths (s) of the settled bits 0 and 1
     tested: list[tuple[float, str]] = field(default_factory=list)
 
 
 @dataclass(frozen=True)
 class Hint:
-    """Where to start a search: another engine's status, Qcrit (fC) and phase length (s)."""
+    """Where to start a search: another engine's status, Qcrit (fC) and phase lengths (s): of the
+    state struck, and of the settled bits 0 and 1 (each bit's settling starts at its own, so that
+    the searches of every net of a latch probe the same phases and share their runs)."""
 
     status: str
     qcrit_fc: float | None = None
     t_phase_s: float | None = None
+    t_phases_s: tuple[float, float] | None = None
 
     @staticmethod
     def of(r: "QcritResult") -> "Hint":
-        return Hint(r.status, r.qcrit_fc, r.t_phase_s)
+        return Hint(r.status, r.qcrit_fc, r.t_phase_s, r.t_phases_s)
+
+    def start_phase_s(self, bit: int) -> float:
+        """Where bit's settling starts (s): its own phase, else the struck state's."""
+        t = self.t_phases_s[bit] if self.t_phases_s else self.t_phase_s
+        return max(T_PHASE_START_S, t or 0.0)
 
 
 def _choose_state(states: list[State], net: str, direction: str) -> State:
@@ -115,14 +124,13 @@ def search_qcrit(engine: Engine, model: CellModel, latch: Latch, net: str, direc
     res = QcritResult(model.cell.name, corner, latch.hold_text, net, direction, "failed")
     start, start_sim = engine.simulated + engine.cached, engine.simulated
     try:
-        t0 = T_PHASE_START_S
-        if hint is not None and hint.t_phase_s:
-            t0 = max(T_PHASE_START_S, hint.t_phase_s)
-        states = [settle(engine, model, latch, corner, b, t0) for b in (0, 1)]
+        states = [settle(engine, model, latch, corner, b,
+                         hint.start_phase_s(b) if hint is not None else T_PHASE_START_S) for b in (0, 1)]
         st = _choose_state(states, net, direction)
         other = states[1 - st.bit]
         res.bit = res.stored_before = st.bit
         res.t_phase_s = st.timing.t_phase_s
+        res.t_phases_s = (states[0].timing.t_phase_s, states[1].timing.t_phase_s)
         v, v_other = st.levels[net.lower()], other.levels[net.lower()]
         if abs(v - v_other) < MIN_LEVEL_DIFFERENCE * corner.vdd_v:
             res.message = (f"net at the same level ({v:.3f} V, {v_other:.3f} V) for both stored bits: "
@@ -151,7 +159,7 @@ def search_qcrit(engine: Engine, model: CellModel, latch: Latch, net: str, direc
             b.test(q_up)
             if b.hi is not None:
                 b.test(hint.qcrit_fc * (1 - w))
-            step = 4 * w
+            step = 2 * w  # a hit on the first step leaves a bracket of exactly the resolution
             while b.hi is None:  # the hint was low: step up, growing the step
                 if b.lo >= q_max:
                     res.status = "censored"

@@ -193,7 +193,7 @@ def characterise_surrogate(kit: Kit, cells: list[str], process: str, vdds_v: lis
             if best is None or d < best[0]:
                 best = (d, n.qcrit_fc / sm.qcrit_fc)
         q = s.qcrit_fc * (best[1] if best else 1.0)
-        return Hint("ok", q, s.t_phase_s)
+        return Hint("ok", q, s.t_phase_s, s.t_phases_s)
 
     def off(k: tuple) -> bool:
         """A measured point where the solver is not to be trusted: the engines' statuses differ,
@@ -259,7 +259,7 @@ def characterise_surrogate(kit: Kit, cells: list[str], process: str, vdds_v: lis
             k = at[(fk, p)]
             role[k] = "holdout"
             p_q = predicted(k)
-            hints[k] = Hint("ok", p_q, by_key[k].t_phase_s) if p_q is not None else solver_hint(k)
+            hints[k] = Hint("ok", p_q, by_key[k].t_phase_s, by_key[k].t_phases_s) if p_q is not None else solver_hint(k)
             stage4.append(k)
     measure(stage4, hints, "surrogate stage 4 (holdout)")
 
