@@ -51,20 +51,24 @@ class RunCache:
             self._db = sqlite3.connect(self.path, timeout=60)
             # rollback journal: WAL mode came out "malformed" under 8 concurrent writers on this host
             self._db.execute("PRAGMA journal_mode=DELETE")
-            tables = {r[0] for r in self._db.execute("SELECT name FROM sqlite_master WHERE type='table'")}
-            if not tables:
-                with self._db:
+            # one writer at a time from here: workers opening a fresh file together create it once
+            self._db.execute("BEGIN IMMEDIATE")
+            try:
+                tables = {r[0] for r in self._db.execute("SELECT name FROM sqlite_master WHERE type='table'")}
+                if not tables:
                     self._db.execute("CREATE TABLE meta (k TEXT PRIMARY KEY, v TEXT)")
                     self._db.execute("CREATE TABLE runs (key TEXT PRIMARY KEY, result TEXT NOT NULL)")
                     self._db.execute("INSERT INTO meta VALUES ('schema', ?), ('version', ?)",
                                      (SCHEMA, SCHEMA_VERSION))
-            else:
+                    tables = {"meta", "runs"}
                 meta = dict(self._db.execute("SELECT k, v FROM meta")) if "meta" in tables else {}
-                if meta.get("schema") != SCHEMA:
-                    raise UtflipError(f"{self.path} is not a Utflip run cache (use --cache to choose another file)")
-                if meta.get("version") != SCHEMA_VERSION:
-                    raise UtflipError(f"{self.path} is a Utflip cache of version {meta.get('version')}, "
-                                      f"this Utflip needs {SCHEMA_VERSION}: move or delete it")
+            finally:
+                self._db.commit()
+            if meta.get("schema") != SCHEMA:
+                raise UtflipError(f"{self.path} is not a Utflip run cache (use --cache to choose another file)")
+            if meta.get("version") != SCHEMA_VERSION:
+                raise UtflipError(f"{self.path} is a Utflip cache of version {meta.get('version')}, "
+                                  f"this Utflip needs {SCHEMA_VERSION}: move or delete it")
         except sqlite3.DatabaseError as e:
             raise UtflipError(f"cache {self.path} is corrupt or not SQLite ({e}): move or delete it") from None
 

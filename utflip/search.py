@@ -75,8 +75,15 @@ class Hint:
     t_phases_s: tuple[float, float] | None = None
 
     @staticmethod
-    def of(r: "QcritResult") -> "Hint":
-        return Hint(r.status, r.qcrit_fc, r.t_phase_s, r.t_phases_s)
+    def of(r: "QcritResult", factor: float = 1.0) -> "Hint":
+        """r's result as a hint: the middle of its bracket (times factor: a correction to this
+        engine). A table's Qcrit is the bracket's upper end, on average half a resolution above
+        the threshold; a search centred there would strike its lower end at the threshold itself
+        and need a third strike about every other time."""
+        q = None
+        if r.status == "ok" and r.qcrit_fc is not None:
+            q = (r.qcrit_fc - 0.5 * (r.resolution_fc or 0.0)) * factor
+        return Hint(r.status, q, r.t_phase_s, r.t_phases_s)
 
     def start_phase_s(self, bit: int) -> float:
         """Where bit's settling starts (s): its own phase, else the struck state's."""

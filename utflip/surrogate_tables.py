@@ -99,6 +99,7 @@ def _key(t) -> tuple:
     return (t.cell, t.corner, t.net, t.direction)
 
 
+SOLVER_RESOLUTION_DIVISOR = 4  # stage 1's solver resolution: the table's resolution / this
 MAX_REFINE_ROUNDS = 4  # rounds of growing the measured region around points where the solver is off
 
 
@@ -137,7 +138,10 @@ def characterise_surrogate(kit: Kit, cells: list[str], process: str, vdds_v: lis
             print(f"utflip: {msg}", file=sys.stderr, flush=True)
 
     say(f"surrogate stage 1: solver over {len(tasks)} grid searches")
-    solver = run_searches(kit, tasks, settings, cache_path, jobs, progress, engine="solver")
+    # the solver searches to a finer resolution than the table's: its values start ngspice's
+    # searches, whose first two strikes bracket the hint by +- half the table's resolution
+    solver = run_searches(kit, tasks, replace(settings, resolution=settings.resolution / SOLVER_RESOLUTION_DIVISOR),
+                          cache_path, jobs, progress, engine="solver")
     by_key = {_key(t): r for t, r in zip(tasks, solver)}
     keys_of: dict[tuple, list[tuple]] = {}
     for k in by_key:
@@ -192,8 +196,7 @@ def characterise_surrogate(kit: Kit, cells: list[str], process: str, vdds_v: lis
             d = max(abs(vdds_v.index(m[1].vdd_v) - iv), abs(temps_c.index(m[1].temp_c) - it))
             if best is None or d < best[0]:
                 best = (d, n.qcrit_fc / sm.qcrit_fc)
-        q = s.qcrit_fc * (best[1] if best else 1.0)
-        return Hint("ok", q, s.t_phase_s, s.t_phases_s)
+        return Hint.of(s, best[1] if best else 1.0)
 
     def off(k: tuple) -> bool:
         """A measured point where the solver is not to be trusted: the engines' statuses differ,
@@ -258,8 +261,9 @@ def characterise_surrogate(kit: Kit, cells: list[str], process: str, vdds_v: lis
         for p in holdout_points(vdds_v, temps_c, fk[0], exclude=measured):
             k = at[(fk, p)]
             role[k] = "holdout"
-            p_q = predicted(k)
-            hints[k] = Hint("ok", p_q, by_key[k].t_phase_s, by_key[k].t_phases_s) if p_q is not None else solver_hint(k)
+            corr = corrections[_fk(k)]
+            hints[k] = (Hint.of(by_key[k], corr.factor(*_vt(k))) if predicted(k) is not None
+                        else solver_hint(k))
             stage4.append(k)
     measure(stage4, hints, "surrogate stage 4 (holdout)")
 
