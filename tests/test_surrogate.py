@@ -90,7 +90,7 @@ class _Engine:
     cached = 0
 
 
-def _model_search(monkeypatch, qcrit, hint=None, undecided_at=(), settings=SearchSettings()):
+def _model_search(monkeypatch, qcrit, hint=None, undecided_at=(), settings=SearchSettings(), band=None):
     """search_qcrit on a latch that flips for q >= qcrit (fC); counts strikes."""
     calls = []
     starts = {}
@@ -102,7 +102,7 @@ def _model_search(monkeypatch, qcrit, hint=None, undecided_at=(), settings=Searc
     def fake_strike(engine, model, latch, st, net, direction, q, tmax_s, windows=None):
         calls.append(q)
         _Engine.simulated += 1
-        if any(abs(q - u) < 1e-12 for u in undecided_at):
+        if any(abs(q - u) < 1e-12 for u in undecided_at) or (band and band[0] < q < band[1]):
             raise Undecided("metastable", q)
         return Outcome("upset" if q >= qcrit else "none", 0.0)
 
@@ -153,6 +153,18 @@ def test_censored_hint_costs_one_strike_and_a_wrong_one_is_searched(monkeypatch)
     assert r.status == "censored" and calls == [100.0] and r.qcrit_fc is None
     r, calls = _model_search(monkeypatch, 7.0, Hint("censored", None, 5e-9))
     assert r.status == "ok" and r.qcrit_fc - r.resolution_fc < 7.0 <= r.qcrit_fc
+
+
+def test_metastable_band_wider_than_a_fine_resolution_ends_the_search(monkeypatch):
+    """Undecided within 0.2 % of 2.75 fC, resolution 0.25 %: the strikes at 2.75(1 +- 1/300) decide,
+    the search stops there with that bracket (wider than asked, and says so), not failed."""
+    r, calls = _model_search(monkeypatch, 2.7501, undecided_at=(),
+                             settings=SearchSettings(resolution=0.0025),
+                             band=(2.75 * 0.998, 2.75 * 1.002))
+    assert r.status == "ok" and r.metastable_runs >= 1
+    assert r.qcrit_fc - r.resolution_fc < 2.7501 <= r.qcrit_fc
+    assert r.resolution_fc <= 2 / 300 * r.qcrit_fc * 1.001 and "not the 0.25% asked" in r.message
+    assert len(calls) < 30
 
 
 def test_undecided_strike_is_stepped_around(monkeypatch):

@@ -12,7 +12,9 @@ at the lower end), to the same resolution. A hinted search skips the confirming 
 CONFIRM_FACTOR x Qcrit: the hint's own search made it, and `utflip playback` strikes every table
 row again at 0.95 and 1.05 Qcrit in ngspice.
 A strike that leaves the latch metastable and undecided lies within a hair of Qcrit: the search
-steps to q(1 +- resolution/3) around it instead of failing the point.
+steps to q(1 +- d), d = max(resolution/3, UNDECIDED_STEP), around it instead of failing the point;
+where that band is wider than the resolution asked (a fine solver search), the result keeps the
+band's bracket and says so in its message.
 """
 
 from __future__ import annotations
@@ -29,6 +31,7 @@ Q_START_FC = 2.0
 Q_MIN_FC = 0.01
 MIN_LEVEL_DIFFERENCE = 0.1  # fraction of the supply between the net's levels for the two bits
 CONFIRM_FACTOR = 1.5  # an extra strike above Qcrit checks that upsets stay upsets
+UNDECIDED_STEP = 1 / 300  # smallest relative step around an undecided (metastable) strike
 NEAR_HINT = 0.1       # strikes within this fraction of a hinted Qcrit run the longest window at once
 
 
@@ -104,6 +107,7 @@ class _Bracket:
     def __init__(self, classify, res: QcritResult, resolution: float) -> None:
         self.classify, self.res, self.r = classify, res, resolution
         self.lo, self.hi = 0.0, None
+        self.band: tuple[float, float] | None = None  # the strikes around the last undecided one
 
     def _one(self, q: float) -> None:
         o: Outcome = self.classify(q)
@@ -115,14 +119,23 @@ class _Bracket:
             self.lo = max(self.lo, q)
 
     def test(self, q: float) -> None:
-        """Strike q fC; an undecided (metastable) run is replaced by strikes at q(1 +- r/3)."""
+        """Strike q fC; an undecided (metastable) run is replaced by strikes at q(1 +- d),
+        d = max(r/3, UNDECIDED_STEP)."""
         try:
             self._one(q)
         except Undecided:
             self.res.tested.append((q, "undecided"))
             self.res.metastable_runs += 1
-            for q2 in (q * (1 + self.r / 3), q * (1 - self.r / 3)):
+            d = max(self.r / 3, UNDECIDED_STEP)
+            for q2 in (q * (1 + d), q * (1 - d)):
                 self._one(q2)  # undecided again: the point fails
+            self.band = (q * (1 - d), q * (1 + d))
+
+    def inside_band(self) -> bool:
+        """The bracket lies within the strikes around an undecided one: a finer bisection would
+        strike inside the metastable band again."""
+        return (self.band is not None and self.hi is not None
+                and self.lo >= self.band[0] * (1 - 1e-12) and self.hi <= self.band[1] * (1 + 1e-12))
 
 
 def search_qcrit(engine: Engine, model: CellModel, latch: Latch, net: str, direction: str,
@@ -195,8 +208,11 @@ def search_qcrit(engine: Engine, model: CellModel, latch: Latch, net: str, direc
                     res.message = f"no upset up to {q_max:g} fC"
                     return res
                 b.test(min(b.lo * 2, q_max))
-        while b.hi - b.lo > settings.resolution * b.hi:
+        while b.hi - b.lo > settings.resolution * b.hi and not b.inside_band():
             b.test(0.5 * (b.lo + b.hi))
+        if b.hi - b.lo > settings.resolution * b.hi:
+            res.message = (f"metastable within {b.band[0]:.4g}-{b.band[1]:.4g} fC: resolution "
+                           f"{(b.hi - b.lo) / b.hi:.2%}, not the {settings.resolution:.2%} asked")
         hi, lo = b.hi, b.lo
         confirm = min(CONFIRM_FACTOR * hi, q_max)
         if confirm > hi and not hinted:
