@@ -281,7 +281,9 @@ def characterise_surrogate(kit: Kit, cells: list[str], process: str, vdds_v: lis
             continue
         if pred is not None:
             f = corr.factor(*_vt(k))
-            results.append(replace(s, qcrit_fc=pred, resolution_fc=s.resolution_fc * f, source="surrogate",
+            # the stated resolution is the table's (the solver's own bracket is finer, see stage 1)
+            results.append(replace(s, qcrit_fc=pred, resolution_fc=max(s.resolution_fc * f, pred * settings.resolution),
+                                   source="surrogate",
                                    n_transients=0, n_simulated=0,
                                    message=f"solver {s.qcrit_fc:.4g} fC x {f:.4f} ({corr.describe()})"))
         else:

@@ -148,23 +148,32 @@ ngspice transients against a 16-step bisection of every point, peak memory),
 
 ## Measured so far (tt; every number from this project's runs)
 
-- **Full grid, all seven cells** (`utflip characterise --out DIR`, 8 workers, fresh run cache,
-  device tables already swept): 3240 grid searches; ngspice searched 824 points (360 design, 245
-  refine, 216 holdout, 3 direct), the rest is surrogate (solver x correction) or, where the solver
-  found no upset up to 100 fC, `censored` by the solver. **Holdout error** (207 points with a
-  Qcrit from both): median 0.50 % in every cell, worst per cell 0.50-3.51 % (worst: dlxbn_1
-  a_674_413# 0to1, 0.8 V, -50 C): within the issue's 5 %. **Cost**: 4048 ngspice transients
-  against 51840 for a 16-step bisection of every point (12.8x; the issue asks 20x) and 61 min
-  wall (the issue asks 30; the slow corners' searches trailed the rest, which the four-searches
-  chunks now split). 10 points `failed` (metastable beyond four write phases, or a floating stack
-  node at the same level for both bits, at 0.7 V, -50 C), 64 `censored`. **Playback** of the
-  seven tables in ngspice, each row at its own write phase: `playback rows=4332 failed=0`
-  (0.95 Qcrit never upsets, 1.05 Qcrit always does, surrogate rows included).
+- **Full grid, all seven cells** (`python benchmarks/full_table.py`, the default run, 8 workers,
+  fresh run cache, device tables already swept): 3240 grid searches; ngspice searched 832 points
+  (360 design, 253 refine, 216 holdout, 3 direct), the rest is surrogate (solver x correction)
+  or, where the solver found no upset up to 100 fC, `censored` by the solver. **Holdout error**
+  (207 points with a Qcrit from both): median 0.43 %, median per cell 0.39-0.58 %, worst per cell
+  0.61-2.60 % (worst: edfxtp_1 a_1077_413# 0to1, 0.8 V, -50 C): within the issue's 5 %.
+  **Cost**: 17 min wall (`wall_s=1010`; the issue asks 30 min) and 3683 ngspice transients
+  against 51840 for a 16-step bisection of every point (14.1x; the issue asks 20x). Half of the
+  transients go to the refine points where the solver is off (-50 C stack nodes, the edges of
+  censored regions), a fifth to settling probes. 10 points `failed` (metastable beyond four write
+  phases, or a floating stack node at the same level for both bits, at 0.7 V, -50 C), 64
+  `censored`. **Playback** of the seven tables in ngspice, each row at its own write phase:
+  `playback rows=4332 failed=0` (0.95 Qcrit never upsets, 1.05 Qcrit always does, surrogate rows
+  included; run on the previous full run's tables, see the issue notes for this one's).
   `docs/sample/dfxtp_1_tt/` holds dfxtp_1's table from this run with its validation rows, the
   run summary and the report; `docs/sample/qcrit_dfxtp_1_tt_1v0_27C.csv` is the CI's ngspice
   sample.
-- **Solver against ngspice** on the same run's ngspice points: median 0.50 % in every cell (the
-  hinted ngspice bracket's quantisation); worst 17-24 % per cell, all at -50 C: mostly PMOS
+- **Why the run got faster (61 to 17 min):** in one process every further ngspice circuit load
+  took longer than the one before (four cells loaded in turn: 11, 26, 53, 84 s; a fresh
+  process's first load takes 3.5 s idle), and loads had taken 90 % of the workers' time. ngspice
+  workers now run one task (one cell, up to four searches) each and exit. Hinted searches start
+  at the middle of the hint's bracket (a table's Qcrit is its upper end), the stage-1 solver
+  searches to a quarter of the table's resolution, and each written bit settles from its own
+  phase, so the searches of one latch share their probes.
+- **Solver against ngspice** on the same run's ngspice points: median 0.40-0.43 % per cell (about
+  the ngspice bracket's quantisation); worst 16-24 % per cell, all at -50 C: mostly PMOS
   stack nodes (`*_413#`) struck 0to1 at 1.5 V, where ngspice needs a longer write phase than the
   solver (160 against 40 ns) and so strikes the floating node later. Those points and their neighbourhoods are
   measured by ngspice (refine), not filled.

@@ -9,7 +9,7 @@ Tables: qcrit_dfxtp_1_tt.csv (in `docs/sample/dfxtp_1_tt`). Every number below i
 - rows: 720; searches (cell, corner, V, T, node, direction): 540
 - rows by status: censored 12, ok 708
 - rows by source: ngspice 178, solver 5, surrogate 537
-- resolution (bracket width) of ok searches: 0.007856 to 0.6963 fC, 0.51 % to 1.00 % of Qcrit
+- resolution (bracket width) of ok searches: 0.0126 to 0.7082 fC, 0.66 % to 1.00 % of Qcrit
 
 **Model range note.** Temperatures below -40 C or above 125 C (the grid's -50 C and 200 C) extrapolate the sky130 device models, which are stated for -40..125 C. Extrapolated rows in these tables: 288 of 720 (at -50, 200 C).
 
@@ -44,18 +44,18 @@ Sum of n_transients per cell, one row per search (the rows of one search share i
 
 | cell | searches | transients (all) | by source |
 |---|---|---|---|
-| dfxtp_1 | 540 | 823 | ngspice 721, solver 102, surrogate 0 |
-| **total** | 540 | 823 | |
+| dfxtp_1 | 540 | 756 | ngspice 654, solver 102, surrogate 0 |
+| **total** | 540 | 756 | |
 
 ## Solver against ngspice
 
 From `validation_tt.csv`: every row where both engines found a Qcrit (roles design, refine, holdout and direct). The **solver is this project's own engine; ngspice is the reference**. err = (solver - ngspice) / ngspice x 100, signed. Issue targets (unchanged): median |err| <= 2 %, worst |err| <= 5 %.
 
-For scale: ngspice's own bracket width (resolution / Qcrit) on these rows is 0.99 % median, 1.00 % at most; both engines' values are bisection results within such brackets.
+For scale: ngspice's own bracket width (resolution / Qcrit) on these rows is 1.00 % median, 1.00 % at most; both engines' values are bisection results within such brackets.
 
 | cell | points (both ok) | median abs err | worst abs err | worst at (node dir, V, C) | worst signed | median target | worst target |
 |---|---|---|---|---|---|---|---|
-| dfxtp_1 | 123 | 0.50 % | 17.16 % | a_975_413# 0to1, 1.5 V, -50 C (design) | +17.16 % | **met** | **not met** |
+| dfxtp_1 | 123 | 0.42 % | 17.38 % | a_975_413# 0to1, 1.5 V, -50 C (design) | +17.38 % | **met** | **not met** |
 
 ![solver error histograms](solver_error_hist.png)
 
@@ -65,12 +65,12 @@ Histogram bins (err in %, lower edge included):
 |---|---|
 | < -10 | 0 |
 | -10..-5 | 0 |
-| -5..-2 | 0 |
-| -2..-1 | 7 |
-| -1..+0 | 53 |
-| +0..+1 | 48 |
-| +1..+2 | 6 |
-| +2..+5 | 3 |
+| -5..-2 | 1 |
+| -2..-1 | 8 |
+| -1..+0 | 79 |
+| +0..+1 | 20 |
+| +1..+2 | 5 |
+| +2..+5 | 4 |
 | +5..+10 | 3 |
 | >= +10 | 3 |
 
@@ -78,12 +78,12 @@ Points beyond 5 %:
 
 | cell | role | node dir, V, C | ngspice (fC) | solver (fC) | err |
 |---|---|---|---|---|---|
-| dfxtp_1 | design | a_975_413# 0to1, 1.5 V, -50 C | 41.82 | 49 | +17.16 % |
-| dfxtp_1 | design | a_561_413# 0to1, 1.5 V, -50 C | 36.81 | 42.75 | +16.14 % |
-| dfxtp_1 | refine | a_975_413# 0to1, 1.4 V, -50 C | 28.61 | 31.75 | +10.96 % |
-| dfxtp_1 | refine | a_561_413# 0to1, 1.4 V, -50 C | 25.5 | 27.5 | +7.86 % |
-| dfxtp_1 | refine | a_975_413# 0to1, 1.3 V, -50 C | 20.14 | 21.38 | +6.12 % |
-| dfxtp_1 | refine | a_1059_315# 1to0, 0.8 V, 27 C | 18.92 | 20.07 | +6.09 % |
+| dfxtp_1 | design | a_975_413# 0to1, 1.5 V, -50 C | 41.64 | 48.88 | +17.38 % |
+| dfxtp_1 | design | a_561_413# 0to1, 1.5 V, -50 C | 36.94 | 42.56 | +15.23 % |
+| dfxtp_1 | refine | a_975_413# 0to1, 1.4 V, -50 C | 28.65 | 31.56 | +10.18 % |
+| dfxtp_1 | refine | a_561_413# 0to1, 1.4 V, -50 C | 25.42 | 27.5 | +8.17 % |
+| dfxtp_1 | refine | a_975_413# 0to1, 1.3 V, -50 C | 20.04 | 21.34 | +6.50 % |
+| dfxtp_1 | refine | a_1059_315# 1to0, 0.8 V, 27 C | 18.9 | 20.07 | +6.18 % |
 
 Status disagreements (one engine found a Qcrit, or a different non-ok status, where the other did not):
 
@@ -99,13 +99,13 @@ From `validation_tt.csv`. The surrogate is the solver's Qcrit times a correction
 
 | cell | points | median abs err | worst abs err | worst at (node dir, V, C) | worst signed | pass (<= 5 %) |
 |---|---|---|---|---|---|---|
-| dfxtp_1 | 34 | 0.50 % | 0.50 % | a_466_413# 0to1, 1.3 V, 125 C | +0.50 % | **pass** |
+| dfxtp_1 | 34 | 0.43 % | 1.41 % | a_1017_47# 1to0, 0.7 V, 0 C | -1.41 % | **pass** |
 
 **Design points: in-sample residuals of the fit, not a test**
 
 | cell | points | median abs err | worst abs err | worst at (node dir, V, C) | worst signed |
 |---|---|---|---|---|---|
-| dfxtp_1 | 58 | 0.27 % | 16.80 % | a_561_413# 0to1, 1.5 V, -50 C | +16.80 % |
+| dfxtp_1 | 58 | 0.15 % | 17.85 % | a_975_413# 0to1, 1.5 V, -50 C | +17.85 % |
 
 Holdout status disagreements (0): ngspice has no Qcrit where the surrogate gives one, or the reverse.
 
@@ -117,19 +117,19 @@ From `run_summary_tt.json`. ngspice transients: simulated afresh in the run (the
 
 | file | wall (s) | grid searches | ngspice transients (afresh) | ngspice cached | solver transients | brute-force transients | brute / ngspice afresh | brute / ngspice afresh+cached | target |
 |---|---|---|---|---|---|---|---|---|---|
-| `run_summary_tt.json` | 3674.0 | 3240 | 4048 | 1194 | 44046 | 51840 | 12.8x | 9.9x | **not met** |
+| `run_summary_tt.json` | 1007.3 | 3240 | 3683 | 1162 | 52532 | 51840 | 14.1x | 10.7x | **not met** |
 
 Per cell (ngspice searches at design, holdout and direct points; transients simulated afresh):
 
 | file | cell | ngspice searches | ngspice transients | transients / search |
 |---|---|---|---|---|
-| `run_summary_tt.json` | dfrtp_2 | 132 | 599 | 4.5 |
-| `run_summary_tt.json` | dfxtp_1 | 130 | 556 | 4.3 |
-| `run_summary_tt.json` | dfxtp_4 | 122 | 559 | 4.6 |
-| `run_summary_tt.json` | dlclkp_1 | 77 | 435 | 5.6 |
-| `run_summary_tt.json` | dlxbn_1 | 74 | 400 | 5.4 |
-| `run_summary_tt.json` | edfxtp_1 | 146 | 790 | 5.4 |
-| `run_summary_tt.json` | sdfxtp_1 | 143 | 709 | 5.0 |
+| `run_summary_tt.json` | dfrtp_2 | 134 | 549 | 4.1 |
+| `run_summary_tt.json` | dfxtp_1 | 130 | 495 | 3.8 |
+| `run_summary_tt.json` | dfxtp_4 | 130 | 550 | 4.2 |
+| `run_summary_tt.json` | dlclkp_1 | 73 | 383 | 5.2 |
+| `run_summary_tt.json` | dlxbn_1 | 72 | 341 | 4.7 |
+| `run_summary_tt.json` | edfxtp_1 | 146 | 718 | 4.9 |
+| `run_summary_tt.json` | sdfxtp_1 | 147 | 647 | 4.4 |
 
 ## The seed paper's trends, compared (not required)
 
@@ -145,7 +145,7 @@ Of the 1 counter-examples, 0 have their worst drop within the two points' resolu
 
 | cell | node | dir | C | step | Qcrit (fC) | change | within resolution |
 |---|---|---|---|---|---|---|---|
-| dfxtp_1 | a_1059_315# | 1to0 | 27 | 0.8 -> 0.9 V | 18.92 -> 8.353 | -55.8 % | no |
+| dfxtp_1 | a_1059_315# | 1to0 | 27 | 0.8 -> 0.9 V | 18.9 -> 8.308 | -56.0 % | no |
 
 ### (b) a weaker fall with temperature
 
@@ -155,24 +155,24 @@ Relative change of Qcrit over the temperature range (lowest to highest ok temper
 
 | cell | T range (C) | median dQ/Q over T | min..max over T | series rising with T | V range (V) | median dQ/Q over V | min..max over V |
 |---|---|---|---|---|---|---|---|
-| dfxtp_1 | -50..200 | +23.9 % | -55.1 %..+125.4 % | 77 of 108 | 0.7..1.5 | +532.6 % | +55.6 %..+2361.9 % |
+| dfxtp_1 | -50..200 | +23.4 % | -54.7 %..+126.2 % | 76 of 108 | 0.7..1.5 | +533.8 % | +54.4 %..+2354.5 % |
 
-Median |change| over temperature smaller than over supply in 1 of 1 cells; dfxtp_1: 31.0 % vs 532.6 %.
+Median |change| over temperature smaller than over supply in 1 of 1 cells; dfxtp_1: 31.3 % vs 533.8 %.
 
-Where Qcrit rises with temperature instead (77 series; largest first, at most 10):
+Where Qcrit rises with temperature instead (76 series; largest first, at most 10):
 
 | cell | node | dir | V | change over T |
 |---|---|---|---|---|
-| dfxtp_1 | a_634_159# | 0to1 | 0.7 | +125.4 % |
+| dfxtp_1 | a_634_159# | 0to1 | 0.7 | +126.2 % |
 | dfxtp_1 | a_891_413# | 0to1 | 0.7 | +97.6 % |
-| dfxtp_1 | a_1059_315# | 1to0 | 1.1 | +93.1 % |
-| dfxtp_1 | a_891_413# | 0to1 | 0.8 | +88.6 % |
-| dfxtp_1 | a_1059_315# | 1to0 | 1 | +86.3 % |
-| dfxtp_1 | a_466_413# | 0to1 | 0.7 | +83.5 % |
-| dfxtp_1 | a_1059_315# | 1to0 | 1.2 | +69.8 % |
-| dfxtp_1 | a_975_413# | 0to1 | 0.8 | +69.3 % |
-| dfxtp_1 | a_592_47# | 1to0 | 0.9 | +67.3 % |
-| dfxtp_1 | a_592_47# | 1to0 | 1 | +65.1 % |
+| dfxtp_1 | a_1059_315# | 1to0 | 1.1 | +94.6 % |
+| dfxtp_1 | a_891_413# | 0to1 | 0.8 | +89.6 % |
+| dfxtp_1 | a_1059_315# | 1to0 | 1 | +87.5 % |
+| dfxtp_1 | a_466_413# | 0to1 | 0.7 | +82.2 % |
+| dfxtp_1 | a_1059_315# | 1to0 | 1.2 | +71.2 % |
+| dfxtp_1 | a_975_413# | 0to1 | 0.8 | +69.2 % |
+| dfxtp_1 | a_592_47# | 1to0 | 0.9 | +67.5 % |
+| dfxtp_1 | a_466_413# | 1to0 | 0.9 | +66.2 % |
 
 ### (c) NMOS drains more sensitive than PMOS drains
 
@@ -182,14 +182,14 @@ Paper (seed:10-12, 266, 471-472): the NMOS drain is more sensitive to voltage an
 
 | cell | V | C | node | 1to0 (fC) | 0to1 (fC) | ratio |
 |---|---|---|---|---|---|---|
-| dfxtp_1 | 0.8 | 27 | a_1059_315# | 18.92 | 8.502 [surrogate] | 2.22 |
-| dfxtp_1 | 0.7 | 125 | a_1059_315# | 7.92 | 5.795 [surrogate] | 1.37 |
-| dfxtp_1 | 0.7 | 200 | a_1059_315# | 8.706 | 6.532 | 1.33 |
-| dfxtp_1 | 0.7 | 125 | a_634_159# | 6.5 | 5.433 [surrogate] | 1.2 |
-| dfxtp_1 | 0.7 | 200 | a_634_159# | 7.475 | 6.405 | 1.17 |
-| dfxtp_1 | 0.7 | -50 | a_891_413# | 1.38 | 1.335 | 1.03 |
-| dfxtp_1 | 0.8 | 27 | a_634_159# | 8.169 | 8.015 [surrogate] | 1.02 |
-| dfxtp_1 | 0.8 | 200 | a_1059_315# | 10.66 [surrogate] | 10.47 [surrogate] | 1.02 |
+| dfxtp_1 | 0.8 | 27 | a_1059_315# | 18.9 | 8.463 [surrogate] | 2.23 |
+| dfxtp_1 | 0.7 | 125 | a_1059_315# | 7.89 | 5.768 [surrogate] | 1.37 |
+| dfxtp_1 | 0.7 | 200 | a_1059_315# | 8.739 | 6.509 | 1.34 |
+| dfxtp_1 | 0.7 | 125 | a_634_159# | 6.503 | 5.444 [surrogate] | 1.19 |
+| dfxtp_1 | 0.7 | 200 | a_634_159# | 7.451 | 6.415 | 1.16 |
+| dfxtp_1 | 0.7 | -50 | a_891_413# | 1.379 | 1.332 | 1.04 |
+| dfxtp_1 | 0.8 | 200 | a_1059_315# | 10.68 [surrogate] | 10.42 [surrogate] | 1.03 |
+| dfxtp_1 | 0.8 | 27 | a_634_159# | 8.186 | 8.017 [surrogate] | 1.02 |
 
 ## Relative upset probability
 
