@@ -174,9 +174,13 @@ ngspice transients against a 16-step bisection of every point, peak memory),
   phase, so the searches of one latch share their probes.
 - **Solver against ngspice** on the same run's ngspice points: median 0.40-0.43 % per cell (about
   the ngspice bracket's quantisation); worst 16-24 % per cell, all at -50 C: mostly PMOS
-  stack nodes (`*_413#`) struck 0to1 at 1.5 V, where ngspice needs a longer write phase than the
-  solver (160 against 40 ns) and so strikes the floating node later. Those points and their neighbourhoods are
-  measured by ngspice (refine), not filled.
+  stack nodes (`*_413#`) struck 0to1 at 1.5 V, the solver's Qcrit too high (dfxtp_1 a_975_413#:
+  48.9 fC against 41.6). Not the strike time: the solver gives 48.9 fC at 40, 80, 160 and 320 ns
+  write phases, and before the strike the node sits at the same voltage in both engines (0.675
+  against 0.676 V). During the strike the node rises to about 2.07 V, 0.57 V above the supply
+  (in the solver; within its tables' range); how the two engines carry that excursion at -50 C
+  (outside the models' range) is still open. Those points and their neighbourhoods are measured by ngspice
+  (refine), not filled.
 - **Solver against ngspice**, `benchmarks/solver_vs_ngspice.py` (8 points, dfxtp_1, dlxbn_1,
   dfrtp_2, 0.7-1.5 V, -50-125 C): median error 0 %, worst 0.67 %; CPU per point 0.49 s against
   7.3 s for ngspice, speedup 15 (the issue's target is 100; ngspice got about five times faster
