@@ -31,7 +31,10 @@ def fresh_worker_per_task(engine: str) -> dict:
 
     In one process every further ngspice circuit load takes longer than the one before (measured:
     four cells loaded in turn took 11, 26, 53 and 84 s; the first load of a fresh process takes
-    3.5 s): a worker that met many cells spent most of its time loading them."""
+    3.5 s): a worker that met many cells spent most of its time loading them.
+    Exactly 1: CPython's pools deadlock with 1 < max_tasks_per_child (cpython gh-115634, 3.11 to
+    3.15b3: a completion token outlives a worker that exits at its limit); with 1, every task is
+    its worker's last and no such token is left."""
     return {"max_tasks_per_child": 1} if engine == "ngspice" else {}
 
 
