@@ -196,8 +196,8 @@ ngspice transients against a 16-step bisection of every point, peak memory),
   Magic's diffusion areas alone close a fifth to two fifths of the gap.
 - **Timestep**: halving moves dfxtp_1's Qcrit at 1.0 V, 27 C by at most 0.08 % in ngspice and
   0.07 % in the solver.
-- **CI** (`.ci/run`, 2 cores): 21-26 minutes (sample and playback 1-2 min, tests 14 min,
-  surrogate subset 7 min, faults on cached runs seconds).
+- **CI** (`.ci/run`, 2 cores, empty cache folder): 19 minutes (sample and playback 80 s, tests
+  10 min, surrogate subset with its device tables 7 min, faults on cached runs seconds).
 
 At 0.7-0.8 V several 0to1 strikes and the 1to0 strikes of a_1059_315#/a_634_159# are
 `censored` (no upset up to 100 fC: the hvt PMOS keepers lose every race), and a few searches at
