@@ -178,8 +178,11 @@ ngspice transients against a 16-step bisection of every point, peak memory),
   48.9 fC against 41.6). Not the strike time: the solver gives 48.9 fC at 40, 80, 160 and 320 ns
   write phases, and before the strike the node sits at the same voltage in both engines (0.675
   against 0.676 V). During the strike the node rises to about 2.07 V, 0.57 V above the supply
-  (in the solver; within its tables' range); how the two engines carry that excursion at -50 C
-  (outside the models' range) is still open. Those points and their neighbourhoods are measured by ngspice
+  (in the solver; within its tables' range); the waveforms of the two engines agree to 100 ps
+  after a 45 fC strike, but the solver's node peaks 26 mV lower (2.068 against 2.094 V) and the
+  storage node a_891_413# rises slower (0.62 against 0.66 V at 100 ps), so ngspice flips and the
+  solver does not: the lead is the clamp of a node driven 0.6 V above the supply at -50 C (the
+  forward drain-to-well junction, or the PMOS conducting backwards), outside the models' range. Those points and their neighbourhoods are measured by ngspice
   (refine), not filled.
 - **Solver against ngspice**, `benchmarks/solver_vs_ngspice.py` (8 points, dfxtp_1, dlxbn_1,
   dfrtp_2, 0.7-1.5 V, -50-125 C): median error 0 %, worst 0.67 %; CPU per point 0.49 s against
