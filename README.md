@@ -178,7 +178,7 @@ ngspice transients against a 16-step bisection of every point, peak memory),
   48.9 fC against 41.6). Not the strike time: the solver gives 48.9 fC at 40, 80, 160 and 320 ns
   write phases, and before the strike the node sits at the same voltage in both engines (0.675
   against 0.676 V). During the strike the node rises to about 2.07 V, 0.57 V above the supply
-  (in the solver; within its tables' range); the waveforms of the two engines agree to 100 ps
+  (in the solver; within its tables' range); the two engines' waveforms stay close for 100 ps
   after a 45 fC strike, but the solver's node peaks 26 mV lower (2.068 against 2.094 V) and the
   storage node a_891_413# rises slower (0.62 against 0.66 V at 100 ps), so ngspice flips and the
   solver does not: the lead is the clamp of a node driven 0.6 V above the supply at -50 C (the
