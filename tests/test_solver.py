@@ -74,6 +74,50 @@ def test_table_matches_ngspice_op(kit, solver_engine):
     assert i_ng > 0
 
 
+def _ngspice_terminal_currents(kit, model, w, l, vg, vd, vs, vb, temp):
+    """ngspice op of one device: currents (A) into its drain and source terminals."""
+    deck = f"""* op
+.lib "{kit.model_lib}" tt
+.option scale=1e-6 num_threads=1
+.temp {temp}
+X1 d g s b {model} w={w} l={l}
+Vd d 0 {vd}
+Vg g 0 {vg}
+Vs s 0 {vs}
+Vb b 0 {vb}
+.control
+op
+print i(vd) i(vs)
+.endc
+.end
+"""
+    with tempfile.TemporaryDirectory() as tmp:
+        p = Path(tmp) / "op.sp"
+        p.write_text(deck)
+        out = subprocess.run(["ngspice", "-b", str(p)], capture_output=True, text=True, timeout=300).stdout
+    return [-float(x) for x in re.findall(r"^i\(v[ds]\)\s*=\s*([-+0-9.eE]+)", out, re.M)]
+
+
+def test_source_junction_with_the_channel_on(kit, solver_engine):
+    """Both terminal currents of the hvt PMOS with its source 0.6 V above the well and the channel
+    on (dfxtp_1's X0 when a 0to1 strike lifts a_975_413# above the supply, -50 C): ngspice gives the
+    source junction 1.6e-5 A here against 5.8e-5 A with the channel off (rbodymod = 1). The solver
+    took the junction current from its own junction voltage alone and sank 4e-5 A too much from the
+    struck node, which made its Qcrit 18 % high (48.9 fC against 41.6)."""
+    model = load_cell_model(kit, "dfxtp_1")
+    tb, index, _ = solver_engine.tables(model, "tt", -50.0)
+    dev = next(d for d in index if d.model == "sky130_fd_pr__pfet_01v8_hvt" and abs(d.w_um - 0.42) < 1e-9
+               and abs(d.l_um - 0.15) < 1e-9)
+    c = Circuit(["g", "d", "s", "b"], 3, tix=np.array([index[dev]]), term=np.array([[0, 1, 2]]),
+                sign=np.array([-1.0]), body_net=np.array([3]), c_load=np.zeros(3), pwl=[],
+                breakpoints=np.array([]))
+    for vg, vd, vs in ((0.0, 0.4, 2.1), (0.0, 0.4, 2.09), (1.5, 0.4, 2.09), (1.57, 2.08, 1.5)):
+        current, *_ = evaluate(c, tb, np.array([vg, vd, vs, 1.5]))
+        i_d, i_s = _ngspice_terminal_currents(kit, dev.model, 0.42, 0.15, vg, vd, vs, 1.5, -50)
+        assert current[1] == pytest.approx(i_d, rel=0.02), (vg, vd, vs)
+        assert current[2] == pytest.approx(i_s, rel=0.02), (vg, vd, vs)
+
+
 def test_compiled_kernel_matches_numpy(kit, solver_engine):
     """The C kernel's device evaluation equals solver.evaluate (numpy) to rounding, on random biases
     over and beyond the rails (a dfxtp_1 circuit, every device)."""

@@ -4,8 +4,15 @@ For every device type (model, W um, L um) and corner (process, temperature C) on
 (decks/dcsweep.sp) sweeps the three terminal voltages relative to the body over a cubic grid
 u in [U_LO, U_HI] V by U_STEP V, where u = sign * (V - Vbody), sign = +1 NMOS, -1 PMOS. A table holds
 
-- ``ia[g, d, s]``: asinh(I_d / I_REF), I_d the current into the drain terminal (A); the
-  asinh scale keeps subthreshold currents (pA..nA) accurate under cubic interpolation;
+- ``ia[g, d, s]``: asinh(I_d / I_REF), I_d the current into the drain terminal (A);
+- ``iba[g, d, s]``: asinh(I_b / I_REF), I_b = I_d + I_s (I_s into the source terminal) the current
+  that leaves through the body
+  (junctions, GIDL, impact ionisation). Both terminal currents are tabulated because the
+  junction current is not a function of its own junction voltage alone: with a forward-biased
+  source junction and the channel on (rbodymod = 1 in the kit's models), ngspice gives the hvt
+  PMOS source 1.6e-5 A where the same junction carries 5.8e-5 A with the channel off (-50 C,
+  0.59 V forward); the asinh scale keeps subthreshold currents (pA..nA) accurate under cubic
+  interpolation;
 - ``qg``, ``qd``: BSIM4 intrinsic gate and drain charges (C), overlaps and junctions excluded,
   as ngspice reports them: in the NMOS-like frame (a PMOS's physical charge is -1 times these);
   BSIM4 reports qd/qs in its internal frame (drain = the higher of the two in u), so the drain
@@ -38,7 +45,7 @@ from .ngspice import ngspice_version
 U_LO, U_HI, U_STEP = -1.0, 2.9, 0.05   # V: covers -1 V .. (1.8 V supply + 1.1 V)
 N_U = int(round((U_HI - U_LO) / U_STEP)) + 1
 I_REF = 1e-12                          # A, asinh scale of the current table
-TABLE_VERSION = "3"
+TABLE_VERSION = "4"
 OV_LO = -U_HI                          # V, overlap grid (u_g - u_d) from -U_HI to U_HI by U_STEP
 N_OV = 2 * int(round(U_HI / U_STEP)) + 1
 OUT_NAME = "sweep.txt"
@@ -114,6 +121,7 @@ def run_sweep(deck_text: str) -> dict[str, np.ndarray]:
     a = a.transpose(0, 2, 1, 3)  # -> [g, d, s, column]
     i0 = int(round(-U_LO / U_STEP))  # grid index of 0 V
     i_d = -a[..., 1]  # into the drain terminal
+    i_s = -a[..., 2]  # into the source terminal
     # overlap capacitance vs x = u_g - u_d: gate swept at u_d = 0 for x >= U_LO, drain swept at
     # u_g = 0 (x = -u_d) below
     x = ov_grid()
@@ -123,7 +131,10 @@ def run_sweep(deck_text: str) -> dict[str, np.ndarray]:
     upper = np.arange(N_U)[:, None] >= np.arange(N_U)[None, :]  # [d, s]: u_d >= u_s
     qd_phys = np.where(upper[None, :, :], a[..., 4], a[..., 5])
     return {
-        "ia": np.arcsinh(i_d / I_REF).astype(np.float32),
+        # float64: the channel conductance is the difference I_d - w I_b, and with a forward
+        # junction both are 1e5 times the channel current (float32 left 1e-10 A of noise there)
+        "ia": np.arcsinh(i_d / I_REF),
+        "iba": np.arcsinh((i_d + i_s) / I_REF),
         "qg": a[..., 3].astype(np.float32),
         "qd": qd_phys.astype(np.float32),
         "capj": a[i0, :, i0, 6].astype(np.float64),
@@ -257,27 +268,58 @@ def forward_frame(qd: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
 G_FLOOR_S = 1e-18  # S, floor of the channel conductance before its log is taken
 
 
-def channel_tables(ia: np.ndarray, sign: int) -> tuple[np.ndarray, np.ndarray]:
-    """Split the drain current into junction and channel parts.
+def body_split(ud: np.ndarray, us: np.ndarray, width_v: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """Share w of the body current I_b put into the drain (1 - w into the source), and dw/du_d.
 
-    ia: asinh(I_d / I_REF) [g, d, s]. At u_d = u_s the channel carries no current, so
-    I_j(u) = I_d(0, u, u) is the drain junction current (A, with ngspice's gmin), taken with the
-    gate on the body (u_g = 0, a gate bias the cells reach): at u_g = -1 V, the sweep's first
-    gate point, the gate-induced drain leakage of the hvt PMOS at u_d = 1.5 V is ten times the
-    junction current (17 pA against 1.7 pA), and that leak moved floating stack nodes by tenths of
-    a volt within one write phase. The channel
-    current is I_ch = sign * G * (u_d - u_s) (sign -1 for PMOS: currents are physical) with G(g, d, s) symmetric in d, s and smooth across Vds = 0
-    (a log-interpolated current would be wrong in the linear region near Vds = 0).
-    Returns lg = log(max(G, G_FLOOR_S)) [g, d, s] and ija = asinh(I_j / I_REF) [k].
+    w = 1 / (1 + exp((u_d - u_s) / width_v)), width_v (V) the junctions' n kT/q (junction_width):
+    the split of two forward-biased diodes, so that the body current goes to the more
+    forward-biased (lower u) terminal as the junctions carry it, and the small current of the
+    other terminal is not the difference of two large interpolated ones (any w gives exact
+    terminal currents on the grid). dw/du_s = -dw/du_d.
     """
+    x = np.clip((np.asarray(ud) - np.asarray(us)) / width_v, -500.0, 500.0)
+    w = 1.0 / (1.0 + np.exp(x))
+    return w, -w * (1.0 - w) / width_v
+
+
+def junction_width(i_b: np.ndarray) -> float:
+    """n kT/q (V) of the device's junctions: the smallest local slope du / d ln|I_j| of the forward
+    junction current I_j(u) = I_b(0, u, u) / 2 over u = -0.5..-0.2 V (above that, series
+    resistance flattens it; measured 24-25 mV at -50 C and 32-34 mV at 27 C)."""
+    k = int(round(-U_LO / U_STEP))
+    u = grid()
+    j = np.abs(i_b[k, np.arange(len(u)), np.arange(len(u))])
+    sel = np.nonzero((u >= -0.5 - 1e-9) & (u <= -0.2 + 1e-9))[0]
+    slopes = [U_STEP / np.log(j[a] / j[a + 1]) for a in sel[:-1] if j[a] > j[a + 1] > 0]
+    if not slopes:
+        raise UtflipError("device table: no forward junction current to take its slope from")
+    return float(min(slopes))
+
+
+def channel_tables(ia: np.ndarray, iba: np.ndarray, sign: int) -> tuple[np.ndarray, np.ndarray, float]:
+    """Channel conductance and body current tables of a device.
+
+    ia, iba: asinh(I_d / I_REF), asinh(I_b / I_REF) [g, d, s] (see the module docstring). The
+    solver puts I_d = I_ch + w I_b into the drain and I_s = -I_ch + (1 - w) I_b into the source
+    (w from body_split), with I_ch = sign * G * (u_d - u_s) (sign -1 for PMOS: currents are
+    physical) and G = sign * (I_d - w I_b) / (u_d - u_s), smooth across Vds = 0 (a
+    log-interpolated current would be wrong in the linear region near Vds = 0). Both terminal
+    currents are then exact at every grid point (where G is above its floor).
+    Returns lg = log(max(G, G_FLOOR_S)) and asinh(I_b / I_REF) [g, d, s], and the split width
+    (V, junction_width).
+    """
+    # I_b as swept, not symmetrised in d, s: the sweep's currents carry ngspice's convergence
+    # tolerance (about 1e-4 relative), and with a forward junction a symmetrised I_b moved the
+    # channel current by that much of the junction current, 1e-8 A against 1e-9 A
+    i_b = I_REF * np.sinh(iba.astype(np.float64))
     i_d = I_REF * np.sinh(ia.astype(np.float64))
     n = i_d.shape[1]
-    k = np.arange(n)
-    ij = i_d[int(round(-U_LO / U_STEP)), k, k]
     u = grid()
+    width = junction_width(i_b)
+    w, _ = body_split(u[:, None], u[None, :], width)
     du = u[None, :, None] - u[None, None, :]
     with np.errstate(divide="ignore", invalid="ignore"):
-        g = sign * (i_d - ij[None, :, None]) / du
+        g = sign * (i_d - w[None] * i_b) / du
     lg = np.log(np.maximum(np.nan_to_num(g, nan=G_FLOOR_S), G_FLOOR_S))
     # diagonal: G is even in (u_d - u_s), a + b x^2 through the two nearest off-diagonal points
     for s in range(n):
@@ -285,7 +327,7 @@ def channel_tables(ia: np.ndarray, sign: int) -> tuple[np.ndarray, np.ndarray]:
             lg[:, s, s] = (4 * lg[:, s + 1, s] - lg[:, s + 2, s]) / 3
         else:
             lg[:, s, s] = (4 * lg[:, s - 1, s] - lg[:, s - 2, s]) / 3
-    return lg, np.arcsinh(ij / I_REF)
+    return lg, np.arcsinh(i_b / I_REF), width
 
 
 def interp1(tab: np.ndarray, x: np.ndarray) -> tuple[np.ndarray, np.ndarray]:

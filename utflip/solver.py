@@ -32,10 +32,10 @@ from pathlib import Path
 
 import numpy as np
 
-from .devtables import I_REF, OV_LO, U_LO, U_STEP, interp1, interp3, interp_cap
+from .devtables import I_REF, OV_LO, U_LO, U_STEP, body_split, interp3, interp_cap
 from .ngspice import NgspiceRunError
 
-SOLVER_VERSION = "3"
+SOLVER_VERSION = "4"
 GMIN_S = 1e-12          # S from every free net to ground (as ngspice's gmin)
 NEWTON_MAX = 25
 NEWTON_VTOL = 1e-6      # V, Newton converged when every update is below this
@@ -59,16 +59,16 @@ class SolverRunError(NgspiceRunError):
 
 @dataclass
 class Tables:
-    """Stacked device tables (T, N, N, N, 4): [log channel conductance G (S), qg, qh, ql (C)];
-    junction and overlap capacitances (F) and their integrals (C), (T, N) and (T, N_OV);
-    junction current asinh(I_j / I_REF) (T, N)."""
+    """Stacked device tables (T, N, N, N, 5): [log channel conductance G (S), body current
+    asinh(I_b / I_REF), qg, qh, ql (C)]; junction and overlap capacitances (F) and their integrals
+    (C), (T, N) and (T, N_OV); the body-current split width (V) per table (devtables.body_split)."""
 
     stack: np.ndarray
     capj: np.ndarray
     qj: np.ndarray
     capov: np.ndarray
     qov: np.ndarray
-    ija: np.ndarray
+    bsplit: np.ndarray
 
 
 @dataclass
@@ -124,32 +124,33 @@ def evaluate(c: Circuit, tb: Tables, v: np.ndarray) -> tuple[np.ndarray, np.ndar
     gr = grad[:d]
     gf = grad[d:]
     gf = np.where(fwd[:, None, None], gf, gf[:, :, [0, 2, 1]])  # (hi, lo) back to (d, s)
-    # channel: I = s G (u_d - u_s) into the drain, out of the source; junctions: I_j(u) each
+    # channel: I = s G (u_d - u_s) into the drain, out of the source; body current I_b: w of it
+    # into the drain, 1 - w into the source (devtables.channel_tables, body_split)
     gch = np.exp(val[:d, 0])
     vds = u[:, 1] - u[:, 2]
+    e_ds = np.array([0.0, 1.0, -1.0])[None, :]
     ich = s * gch * vds
-    dich = (s * gch)[:, None] * (gr[:, 0, :] * vds[:, None] + np.array([0.0, 1.0, -1.0])[None, :])
-    ja, jd = interp1(tb.ija[np.concatenate([c.tix, c.tix])], np.concatenate([u[:, 1], u[:, 2]]))
-    ij = I_REF * np.sinh(ja)
-    dij = I_REF * np.cosh(ja) * jd
+    dich = (s * gch)[:, None] * (gr[:, 0, :] * vds[:, None] + e_ds)
+    ib = I_REF * np.sinh(val[:d, 1])
+    dib = (I_REF * np.cosh(val[:d, 1]))[:, None] * gr[:, 1, :]
+    wb, dwb_d = body_split(u[:, 1], u[:, 2], tb.bsplit[c.tix])
+    dwb = dwb_d[:, None] * e_ds
     i_t = np.zeros((d, 3))
-    i_t[:, 1] = ich + ij[:d]
-    i_t[:, 2] = -ich + ij[d:]
+    i_t[:, 1] = ich + wb * ib
+    i_t[:, 2] = -ich + (1 - wb) * ib
     di = np.zeros((d, 3, 3))
-    di[:, 1, :] = dich
-    di[:, 2, :] = -dich
-    di[:, 1, 1] += dij[:d]
-    di[:, 2, 2] += dij[d:]
+    di[:, 1, :] = dich + wb[:, None] * dib + ib[:, None] * dwb
+    di[:, 2, :] = -dich + (1 - wb)[:, None] * dib - ib[:, None] * dwb
     # charges of the higher/lower terminal, blended over |u_d - u_s| < PARTITION_BLEND_V (C1)
-    qh, ql = val[d:, 2], val[d:, 3]
-    dqh, dql = gf[:, 2, :], gf[:, 3, :]
+    qh, ql = val[d:, 3], val[d:, 4]
+    dqh, dql = gf[:, 3, :], gf[:, 4, :]
     x = np.clip((u[:, 1] - u[:, 2]) / PARTITION_BLEND_V, -1.0, 1.0)
     w = 0.5 + 0.75 * x - 0.25 * x ** 3
     dw = np.where(np.abs(x) < 1.0, (0.75 - 0.75 * x * x) / PARTITION_BLEND_V, 0.0)
     dwv = np.stack([np.zeros(d), dw, -dw], axis=1)          # d w / d(u_g, u_d, u_s)
     wq = w[:, None]
-    q_t = np.stack([val[:d, 1], w * qh + (1 - w) * ql, (1 - w) * qh + w * ql], axis=1)
-    dq = np.stack([gr[:, 1, :],
+    q_t = np.stack([val[:d, 2], w * qh + (1 - w) * ql, (1 - w) * qh + w * ql], axis=1)
+    dq = np.stack([gr[:, 2, :],
                    wq * dqh + (1 - wq) * dql + (qh - ql)[:, None] * dwv,
                    (1 - wq) * dqh + wq * dql - (qh - ql)[:, None] * dwv], axis=1)
     # junctions (drain, source): q = s * Qj(u), dq/dv = C(u)
@@ -415,7 +416,7 @@ _C_SRC = resources.files("utflip").joinpath("solver_kernel.c").read_text()
 class _Ctx(ctypes.Structure):
     _fields_ = ([(k, ctypes.c_int) for k in ("n", "nf", "D", "N", "NJ", "NOV")]
                 + [(k, ctypes.c_void_p) for k in ("tix", "term", "body", "sign", "stack", "capj", "qj",
-                                                  "capov", "qov", "ija", "c_load")]
+                                                  "capov", "qov", "bsplit", "c_load")]
                 + [(k, ctypes.c_double) for k in ("u_lo", "u_step", "ov_lo", "i_ref", "pblend", "gmin")]
                 + [(k, ctypes.c_void_p) for k in ("I", "Q", "dI", "dQ", "J", "r", "dv")]
                 + [("bypass_v", ctypes.c_double), ("ref", ctypes.c_void_p)])
@@ -494,7 +495,7 @@ class _Kernel:
             capj=np.ascontiguousarray(tb.capj, dtype=np.float64), qj=np.ascontiguousarray(tb.qj, dtype=np.float64),
             capov=np.ascontiguousarray(tb.capov, dtype=np.float64),
             qov=np.ascontiguousarray(tb.qov, dtype=np.float64),
-            ija=np.ascontiguousarray(tb.ija, dtype=np.float64),
+            bsplit=np.ascontiguousarray(tb.bsplit, dtype=np.float64),
             c_load=np.ascontiguousarray(c.c_load, dtype=np.float64),
             I=np.zeros(n), Q=np.zeros(n), dI=np.zeros(n * n), dQ=np.zeros(n * n), J=np.zeros(nf * nf),
             r=np.zeros(nf), dv=np.zeros(nf), ref=np.zeros((len(c.tix), 29)))

@@ -88,15 +88,15 @@ class SolverEngine:
             self._dc.clear()
             devs = cell_device_types(model)
             got = load_tables(self.kit, devs, process, temp_c, Path(self.cache_path).parent)
-            parts = [channel_tables(got[d][1]["ia"], d.sign) for d in devs]
-            stack = np.stack([np.stack([lg, got[d][1]["qg"].astype(np.float64), *forward_frame(got[d][1]["qd"])],
-                                       axis=-1) for d, (lg, _) in zip(devs, parts)])
-            ija = np.stack([x for _, x in parts])
+            parts = [channel_tables(got[d][1]["ia"], got[d][1]["iba"], d.sign) for d in devs]
+            stack = np.stack([np.stack([lg, iba, got[d][1]["qg"].astype(np.float64), *forward_frame(got[d][1]["qd"])],
+                                       axis=-1) for d, (lg, iba, _) in zip(devs, parts)])
+            bsplit = np.array([w for _, _, w in parts])
             capj = np.stack([got[d][1]["capj"] for d in devs])
             qj = np.stack([cap_charge_table(x) for x in capj])
             capov = np.stack([got[d][1]["capov"] for d in devs])
             qov = np.stack([cap_charge_table(x) for x in capov])
-            self._tables[k] = (Tables(stack, capj, qj, capov, qov, ija), {d: i for i, d in enumerate(devs)},
+            self._tables[k] = (Tables(stack, capj, qj, capov, qov, bsplit), {d: i for i, d in enumerate(devs)},
                                [got[d][0] for d in devs])
         return self._tables[k]
 

@@ -6,8 +6,8 @@ typedef struct {
     int n, nf, D, N, NJ, NOV;
     const int *tix, *term, *body;
     const double *sign;
-    const double *stack;              /* (T, N, N, N, 4): [lg, qg, qh, ql] */
-    const double *capj, *qj, *capov, *qov, *ija;
+    const double *stack;              /* (T, N, N, N, NQ): [lg, ib, qg, qh, ql] */
+    const double *capj, *qj, *capov, *qov, *bsplit;   /* bsplit: (T,) V */
     const double *c_load;
     double u_lo, u_step, ov_lo, i_ref, pblend, gmin;
     double *I, *Q, *dI, *dQ, *J, *r, *dv;   /* work: n, n, n*n, n*n, nf*nf, nf, nf */
@@ -17,6 +17,7 @@ typedef struct {
 } Ctx;
 
 #define REF_SIZE 29
+#define NQ 5                          /* quantities per table point */
 
 static void cr(double t, double *w, double *dw) {
     double t2 = t * t, t3 = t2 * t;
@@ -46,25 +47,25 @@ static void axis(const Ctx *c, double u, int *idx, double *w, double *dw, double
     *ex = u - uc;
 }
 
-/* quantities q0..q0+nq-1 of the (T, N, N, N, 4) stack at (ug, ud, us): val[q], grad[q][3] */
+/* quantities q0..q0+nq-1 of the (T, N, N, N, NQ) stack at (ug, ud, us): val[q], grad[q][3] */
 static void interp3(const Ctx *c, int q0, int nq, int tix, double ug, double ud, double us,
-                    double *val, double grad[4][3]) {
+                    double *val, double grad[NQ][3]) {
     int ig[4], id[4], is[4];
     double wg[4], dg[4], wd[4], dd[4], ws[4], ds[4], eg, ed, es;
     axis(c, ug, ig, wg, dg, &eg);
     axis(c, ud, id, wd, dd, &ed);
     axis(c, us, is, ws, ds, &es);
     long N = c->N;
-    const double *base = c->stack + (long)tix * N * N * N * 4 + q0;
-    double v[4] = {0, 0, 0, 0}, gg[4] = {0, 0, 0, 0}, gd[4] = {0, 0, 0, 0}, gs[4] = {0, 0, 0, 0};
+    const double *base = c->stack + (long)tix * N * N * N * NQ + q0;
+    double v[NQ] = {0}, gg[NQ] = {0}, gd[NQ] = {0}, gs[NQ] = {0};
     for (int a = 0; a < 4; a++) {
-        const double *pa = base + ig[a] * N * N * 4;
-        double fd0[4] = {0, 0, 0, 0}, fdd[4] = {0, 0, 0, 0}, fds[4] = {0, 0, 0, 0};
+        const double *pa = base + ig[a] * N * N * NQ;
+        double fd0[NQ] = {0}, fdd[NQ] = {0}, fds[NQ] = {0};
         for (int b = 0; b < 4; b++) {
-            const double *pb = pa + id[b] * N * 4;
-            double f0[4] = {0, 0, 0, 0}, fsd[4] = {0, 0, 0, 0};
+            const double *pb = pa + id[b] * N * NQ;
+            double f0[NQ] = {0}, fsd[NQ] = {0};
             for (int k = 0; k < 4; k++) {
-                const double *p = pb + is[k] * 4;
+                const double *p = pb + is[k] * NQ;
                 for (int q = 0; q < nq; q++) { f0[q] += ws[k] * p[q]; fsd[q] += ds[k] * p[q]; }
             }
             for (int q = 0; q < nq; q++) {
@@ -84,14 +85,6 @@ static void interp3(const Ctx *c, int q0, int nq, int tix, double ug, double ud,
         val[q] = v[q] + gg[q] * eg + gd[q] * ed + gs[q] * es;
         grad[q][0] = gg[q]; grad[q][1] = gd[q]; grad[q][2] = gs[q];
     }
-}
-
-static void interp1(const Ctx *c, const double *tab, double x, double *val, double *der) {
-    int idx[4]; double w[4], dw[4], ex;
-    axis(c, x, idx, w, dw, &ex);
-    double v = 0, d = 0;
-    for (int k = 0; k < 4; k++) { v += w[k] * tab[idx[k]]; d += dw[k] * tab[idx[k]]; }
-    *val = v + d * ex; *der = d;
 }
 
 static void interp_cap(const Ctx *c, const double *cap, const double *q, int n, double lo, double x,
@@ -163,17 +156,18 @@ static void device(const Ctx *c, int k, const double *v, double it[3], double qt
         double ug = s * (v[tm[0]] - vb), ud = s * (v[tm[1]] - vb), us = s * (v[tm[2]] - vb);
         int fwd = ud >= us;
         double hi = fwd ? ud : us, lo = fwd ? us : ud;
-        double va[4], ga[4][3], vbq[2], gb[2][3];
-        if (fwd) {   /* (hi, lo) = (d, s): one lookup of all four quantities */
-            interp3(c, 0, 4, tx, ug, ud, us, va, ga);
+        /* stack: [lg, ib] looked up at (d, s); [qg] too; [qh, ql] at (hi, lo) */
+        double va[NQ], ga[NQ][3], vbq[2], gb[2][3];   /* vbq: qh, ql in the (d, s) frame */
+        if (fwd) {   /* (hi, lo) = (d, s): one lookup of all quantities */
+            interp3(c, 0, NQ, tx, ug, ud, us, va, ga);
             for (int q = 0; q < 2; q++) {
-                vbq[q] = va[2 + q];
-                for (int j = 0; j < 3; j++) gb[q][j] = ga[2 + q][j];
+                vbq[q] = va[3 + q];
+                for (int j = 0; j < 3; j++) gb[q][j] = ga[3 + q][j];
             }
         } else {
-            double vt[4], gt[4][3];
-            interp3(c, 0, 2, tx, ug, ud, us, va, ga);
-            interp3(c, 2, 2, tx, ug, hi, lo, vt, gt);
+            double vt[NQ], gt[NQ][3];
+            interp3(c, 0, 3, tx, ug, ud, us, va, ga);
+            interp3(c, 3, 2, tx, ug, hi, lo, vt, gt);
             for (int q = 0; q < 2; q++) {
                 vbq[q] = vt[q];
                 gb[q][0] = gt[q][0]; gb[q][1] = gt[q][2]; gb[q][2] = gt[q][1];
@@ -183,15 +177,19 @@ static void device(const Ctx *c, int k, const double *v, double it[3], double qt
         static const double e[3] = {0.0, 1.0, -1.0};
         double dich[3];
         for (int j = 0; j < 3; j++) dich[j] = s * gch * (ga[0][j] * vds + e[j]);
-        const double *ja_tab = c->ija + (long)tx * c->N;
-        double jad, jdd, jas, jds;
-        interp1(c, ja_tab, ud, &jad, &jdd);
-        interp1(c, ja_tab, us, &jas, &jds);
-        double ijd = c->i_ref * sinh(jad), ijs = c->i_ref * sinh(jas);
-        double dijd = c->i_ref * cosh(jad) * jdd, dijs = c->i_ref * cosh(jas) * jds;
-        it[0] = 0.0; it[1] = ich + ijd; it[2] = -ich + ijs;
-        for (int j = 0; j < 3; j++) { di[0][j] = 0.0; di[1][j] = dich[j]; di[2][j] = -dich[j]; }
-        di[1][1] += dijd; di[2][2] += dijs;
+        /* body current I_b: w of it into the drain, 1 - w into the source, w = 1 / (1 + exp(vds / bsplit[tx])) (devtables.body_split) */
+        double ib = c->i_ref * sinh(va[1]), cb = c->i_ref * cosh(va[1]);
+        double bw = c->bsplit[tx], xs = vds / bw;
+        if (xs > 500.0) xs = 500.0;
+        if (xs < -500.0) xs = -500.0;
+        double wb = 1.0 / (1.0 + exp(xs)), dwd = -wb * (1.0 - wb) / bw;
+        it[0] = 0.0; it[1] = ich + wb * ib; it[2] = -ich + (1.0 - wb) * ib;
+        for (int j = 0; j < 3; j++) {
+            double dwj = dwd * e[j];
+            di[0][j] = 0.0;
+            di[1][j] = dich[j] + wb * cb * ga[1][j] + ib * dwj;
+            di[2][j] = -dich[j] + (1.0 - wb) * cb * ga[1][j] - ib * dwj;
+        }
         double qh = vbq[0], ql = vbq[1];
         double x = vds / c->pblend;
         if (x < -1.0) x = -1.0;
@@ -199,9 +197,9 @@ static void device(const Ctx *c, int k, const double *v, double it[3], double qt
         double w = 0.5 + 0.75 * x - 0.25 * x * x * x;
         double dw = fabs(x) < 1.0 ? (0.75 - 0.75 * x * x) / c->pblend : 0.0;
         double dwv[3] = {0.0, dw, -dw};
-        qt[0] = va[1]; qt[1] = w * qh + (1 - w) * ql; qt[2] = (1 - w) * qh + w * ql;
+        qt[0] = va[2]; qt[1] = w * qh + (1 - w) * ql; qt[2] = (1 - w) * qh + w * ql;
         for (int j = 0; j < 3; j++) {
-            dq[0][j] = ga[1][j];
+            dq[0][j] = ga[2][j];
             dq[1][j] = w * gb[0][j] + (1 - w) * gb[1][j] + (qh - ql) * dwv[j];
             dq[2][j] = (1 - w) * gb[0][j] + w * gb[1][j] - (qh - ql) * dwv[j];
         }
