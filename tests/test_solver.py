@@ -118,6 +118,24 @@ def test_source_junction_with_the_channel_on(kit, solver_engine):
         assert current[2] == pytest.approx(i_s, rel=0.02), (vg, vd, vs)
 
 
+@pytest.mark.parametrize("vg,vd,vs", [(1.0, 0.21, 0.2), (1.0, 0.2, 0.2125), (0.35, 0.11, 0.1),
+                                      (1.5, 0.03, 0.0), (0.3, 0.6, 0.58)])
+def test_small_vds_at_minus_50(kit, solver_engine, vg, vd, vs):
+    """Drain current of an nfet at Vds within one grid step (50 mV) of zero, -50 C, strong inversion
+    and subthreshold: the table's conductance on its diagonal is BSIM4's gds, not an extrapolation
+    (which was 40 % low for the on device at Vg = 1.0 V)."""
+    model = load_cell_model(kit, "dfxtp_1")
+    tb, index, _ = solver_engine.tables(model, "tt", -50.0)
+    dev = next(d for d in index if d.model == "sky130_fd_pr__nfet_01v8" and abs(d.w_um - 0.42) < 1e-9)
+    c = Circuit(["g", "d", "s", "b"], 3, tix=np.array([index[dev]]), term=np.array([[0, 1, 2]]),
+                sign=np.array([1.0]), body_net=np.array([3]), c_load=np.zeros(3), pwl=[],
+                breakpoints=np.array([]))
+    current, *_ = evaluate(c, tb, np.array([vg, vd, vs, 0.0]))
+    i_d, i_s = _ngspice_terminal_currents(kit, dev.model, dev.w_um, dev.l_um, vg, vd, vs, 0.0, -50)
+    assert current[1] == pytest.approx(i_d, rel=0.03)
+    assert current[2] == pytest.approx(i_s, rel=0.03)
+
+
 def test_compiled_kernel_matches_numpy(kit, solver_engine):
     """The C kernel's device evaluation equals solver.evaluate (numpy) to rounding, on random biases
     over and beyond the rails (a dfxtp_1 circuit, every device)."""

@@ -5,14 +5,16 @@ For every device type (model, W um, L um) and corner (process, temperature C) on
 u in [U_LO, U_HI] V by U_STEP V, where u = sign * (V - Vbody), sign = +1 NMOS, -1 PMOS. A table holds
 
 - ``ia[g, d, s]``: asinh(I_d / I_REF), I_d the current into the drain terminal (A);
-- ``iba[g, d, s]``: asinh(I_b / I_REF), I_b = I_d + I_s (I_s into the source terminal) the current
-  that leaves through the body
-  (junctions, GIDL, impact ionisation). Both terminal currents are tabulated because the
+- ``iba[g, d, s]``: asinh(I_b / I_REF), I_b = I_d + I_s (I_s into the source terminal), the
+  current that leaves through the body (junctions, GIDL, impact ionisation). Both terminal currents are tabulated because the
   junction current is not a function of its own junction voltage alone: with a forward-biased
   source junction and the channel on (rbodymod = 1 in the kit's models), ngspice gives the hvt
   PMOS source 1.6e-5 A where the same junction carries 5.8e-5 A with the channel off (-50 C,
   0.59 V forward); the asinh scale keeps subthreshold currents (pA..nA) accurate under cubic
   interpolation;
+- ``diag_id[j, g, u]``, ``diag_is[j, g, u]``: currents (A) into drain and source with the drain
+  DIAG_DELTA_V above (j = 0) and below (j = 1) the source at u (decks/dcdiag.sp): the channel
+  conductance where u_d = u_s, which the grid's currents cannot give;
 - ``qg``, ``qd``: BSIM4 intrinsic gate and drain charges (C), overlaps and junctions excluded,
   as ngspice reports them: in the NMOS-like frame (a PMOS's physical charge is -1 times these);
   BSIM4 reports qd/qs in its internal frame (drain = the higher of the two in u), so the drain
@@ -22,13 +24,15 @@ u in [U_LO, U_HI] V by U_STEP V, where u = sign * (V - Vbody), sign = +1 NMOS, -
   exclude the overlap charges; cgdo depends on Vgd only, and the source overlap is the same).
 
 The device is symmetric: source quantities are the drain ones with d and s swapped.
-Tables are cached as ``<cache dir>/devtables/<key>.npz``, key = sha256(deck text + ngspice version).
+Tables are cached as ``<cache dir>/devtables/<key>.npz``, key = sha256(both deck texts + ngspice
+version).
 """
 
 from __future__ import annotations
 
 import hashlib
 import os
+import shutil
 import subprocess
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -45,7 +49,7 @@ from .ngspice import ngspice_version
 U_LO, U_HI, U_STEP = -1.0, 2.9, 0.05   # V: covers -1 V .. (1.8 V supply + 1.1 V)
 N_U = int(round((U_HI - U_LO) / U_STEP)) + 1
 I_REF = 1e-12                          # A, asinh scale of the current table
-TABLE_VERSION = "4"
+TABLE_VERSION = "5"
 OV_LO = -U_HI                          # V, overlap grid (u_g - u_d) from -U_HI to U_HI by U_STEP
 N_OV = 2 * int(round(U_HI / U_STEP)) + 1
 OUT_NAME = "sweep.txt"
@@ -85,6 +89,22 @@ def render_sweep(kit: Kit, dev: DeviceType, process: str, temp_c: float) -> str:
         out=OUT_NAME)
 
 
+DIAG_DELTA_V = 1e-3  # V, drain above and below the source in the diagonal deck
+DIAG_OUT_NAME = "diag.txt"
+
+
+def render_diag(kit: Kit, dev: DeviceType, process: str, temp_c: float) -> str:
+    """The diagonal deck text (decks/dcdiag.sp; writes DIAG_OUT_NAME in its working folder)."""
+    s = dev.sign
+    return template("dcdiag.sp").substitute(
+        model=dev.model, w_um=_num(dev.w_um), l_um=_num(dev.l_um), corner=process,
+        temp_c=_num(temp_c), model_lib=kit.model_lib, sign=str(s), u_lo=_num(U_LO),
+        u_hi=_num(U_HI), u_step=_num(U_STEP), n_u=str(N_U), delta_v=_num(DIAG_DELTA_V),
+        d_plus=_num(s * DIAG_DELTA_V), d_minus=_num(-s * DIAG_DELTA_V),
+        v_start=_num(s * U_LO), v_stop=_num(s * (U_HI + 0.25 * U_STEP)), v_step=_num(s * U_STEP),
+        out=DIAG_OUT_NAME)
+
+
 def table_key(deck_text: str) -> str:
     h = hashlib.sha256()
     for part in (deck_text, ngspice_version(), TABLE_VERSION):
@@ -105,18 +125,43 @@ def _parse(path: Path) -> np.ndarray:
     return a.reshape(N_U, N_U, N_U, ncol)  # [g, s, d, column]
 
 
-def run_sweep(deck_text: str) -> dict[str, np.ndarray]:
-    """Run one sweep deck with `ngspice -b` and return the table arrays."""
-    with tempfile.TemporaryDirectory(prefix="utflip-sweep-") as tmp:
-        deck = Path(tmp) / "sweep.sp"
-        deck.write_text(deck_text)
-        env = dict(os.environ, OMP_NUM_THREADS="1")
-        p = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp, capture_output=True, text=True,
-                           env=env, timeout=1800)
-        out = Path(tmp) / OUT_NAME
-        if p.returncode != 0 or not out.exists():
-            raise UtflipError(f"device sweep failed: {(p.stdout + p.stderr).strip()[-300:]}")
+def _run_deck(deck_text: str, out_name: str) -> Path:
+    """Run a deck with `ngspice -b` in a fresh folder; the path of its output file (A, V)."""
+    tmp = tempfile.mkdtemp(prefix="utflip-sweep-")
+    deck = Path(tmp) / "sweep.sp"
+    deck.write_text(deck_text)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    p = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp, capture_output=True, text=True,
+                       env=env, timeout=1800)
+    out = Path(tmp) / out_name
+    if p.returncode != 0 or not out.exists():
+        raise UtflipError(f"device sweep failed: {(p.stdout + p.stderr).strip()[-300:]}")
+    return out
+
+
+def _parse_diag(path: Path) -> tuple[np.ndarray, np.ndarray]:
+    """Currents into drain and source (A), [2 (drain above, below the source), g, u]."""
+    lines = path.read_text().splitlines()
+    body = " ".join(ln for ln in lines if ln.strip() and not ln.lstrip()[0].isalpha())
+    a = np.array(body.split(), dtype=np.float64)
+    if a.size != 2 * N_U * N_U * 3:
+        raise UtflipError(f"device diagonal sweep gave {a.size // 3} points, expected {2 * N_U * N_U}")
+    a = a.reshape(N_U, 2, N_U, 3).transpose(1, 0, 2, 3)  # [+-, g, u, (vs, i(vdel), i(vs))]
+    return -a[..., 1], a[..., 1] - a[..., 2]
+
+
+def run_sweep(deck_text: str, diag_text: str) -> dict[str, np.ndarray]:
+    """Run one sweep deck and its diagonal deck with `ngspice -b`; the table arrays."""
+    out = _run_deck(deck_text, OUT_NAME)
+    try:
         a = _parse(out)
+    finally:
+        shutil.rmtree(out.parent, ignore_errors=True)
+    out = _run_deck(diag_text, DIAG_OUT_NAME)
+    try:
+        diag_id, diag_is = _parse_diag(out)
+    finally:
+        shutil.rmtree(out.parent, ignore_errors=True)
     # columns: 0 vd (sweep scale), 1 i(vd), 2 i(vs), 3 qg, 4 qd, 5 qs, 6 capbd, 7 cgdo
     a = a.transpose(0, 2, 1, 3)  # -> [g, d, s, column]
     i0 = int(round(-U_LO / U_STEP))  # grid index of 0 V
@@ -135,6 +180,10 @@ def run_sweep(deck_text: str) -> dict[str, np.ndarray]:
         # junction both are 1e5 times the channel current (float32 left 1e-10 A of noise there)
         "ia": np.arcsinh(i_d / I_REF),
         "iba": np.arcsinh((i_d + i_s) / I_REF),
+        # beside the diagonal [+-, g, u]: currents into drain and source (A) with the drain
+        # DIAG_DELTA_V above (+) and below (-) the source at u
+        "diag_id": diag_id,
+        "diag_is": diag_is,
         "qg": a[..., 3].astype(np.float32),
         "qd": qd_phys.astype(np.float32),
         "capj": a[i0, :, i0, 6].astype(np.float64),
@@ -153,17 +202,18 @@ def load_tables(kit: Kit, devs: list[DeviceType], process: str, temp_c: float, c
     todo = []
     for dev in devs:
         text = render_sweep(kit, dev, process, temp_c)
-        key = table_key(text)
+        diag = render_diag(kit, dev, process, temp_c)
+        key = table_key(text + diag)
         path = table_path(cache_dir, key)
         if path.exists():
             with np.load(path) as z:
                 out[dev] = (key, {k: z[k] for k in z.files})
         else:
-            todo.append((dev, text, key, path))
+            todo.append((dev, (text, diag), key, path))
     if todo:
         n = jobs or min(len(todo), os.cpu_count() or 1)
         with ThreadPoolExecutor(n) as ex:
-            results = list(ex.map(lambda t: run_sweep(t[1]), todo))
+            results = list(ex.map(lambda t: run_sweep(*t[1]), todo))
         for (dev, _, key, path), arr in zip(todo, results):
             path.parent.mkdir(parents=True, exist_ok=True)
             tmp = path.with_suffix(f".{os.getpid()}.tmp.npz")
@@ -296,10 +346,12 @@ def junction_width(i_b: np.ndarray) -> float:
     return float(min(slopes))
 
 
-def channel_tables(ia: np.ndarray, iba: np.ndarray, sign: int) -> tuple[np.ndarray, np.ndarray, float]:
+def channel_tables(ia: np.ndarray, iba: np.ndarray, diag_id: np.ndarray, diag_is: np.ndarray, sign: int
+                   ) -> tuple[np.ndarray, np.ndarray, float]:
     """Channel conductance and body current tables of a device.
 
-    ia, iba: asinh(I_d / I_REF), asinh(I_b / I_REF) [g, d, s] (see the module docstring). The
+    ia, iba: asinh(I_d / I_REF), asinh(I_b / I_REF) [g, d, s]; diag_id, diag_is: currents (A) into
+    drain and source beside the diagonal [+-, g, u] (see the module docstring). The
     solver puts I_d = I_ch + w I_b into the drain and I_s = -I_ch + (1 - w) I_b into the source
     (w from body_split), with I_ch = sign * G * (u_d - u_s) (sign -1 for PMOS: currents are
     physical) and G = sign * (I_d - w I_b) / (u_d - u_s), smooth across Vds = 0 (a
@@ -321,12 +373,18 @@ def channel_tables(ia: np.ndarray, iba: np.ndarray, sign: int) -> tuple[np.ndarr
     with np.errstate(divide="ignore", invalid="ignore"):
         g = sign * (i_d - w[None] * i_b) / du
     lg = np.log(np.maximum(np.nan_to_num(g, nan=G_FLOOR_S), G_FLOOR_S))
-    # diagonal: G is even in (u_d - u_s), a + b x^2 through the two nearest off-diagonal points
-    for s in range(n):
-        if s + 2 < n:
-            lg[:, s, s] = (4 * lg[:, s + 1, s] - lg[:, s + 2, s]) / 3
-        else:
-            lg[:, s, s] = (4 * lg[:, s - 1, s] - lg[:, s - 2, s]) / 3
+    # diagonal (u_d = u_s, where I_d - w I_b vanishes): G from its own definition with the drain
+    # DIAG_DELTA_V above and below the source (the mean of the two; decks/dcdiag.sp). An
+    # extrapolation from the off-diagonal points (a + b x^2 through the two nearest) was 4 % off
+    # at the median for on devices and 40-50 % at the 95th percentile (-50 and 27 C): G changes
+    # over one grid step by up to exp(-50 mV / n kT/q) in subthreshold. BSIM4's reported gds is
+    # no substitute: it was 25 % above the terminal conductance of an on nfet at -50 C.
+    g0 = np.zeros(diag_id.shape[1:])
+    for j, x in enumerate((DIAG_DELTA_V, -DIAG_DELTA_V)):
+        w_x, _ = body_split(x, 0.0, width)
+        g0 += 0.5 * sign * (diag_id[j] - w_x * (diag_id[j] + diag_is[j])) / x
+    k = np.arange(n)
+    lg[:, k, k] = np.log(np.maximum(g0, G_FLOOR_S))
     return lg, np.arcsinh(i_b / I_REF), width
 
 

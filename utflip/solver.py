@@ -36,7 +36,7 @@ from .devtables import I_REF, OV_LO, U_LO, U_STEP, body_split, interp3, interp_c
 from .ngspice import NgspiceRunError
 
 SOLVER_VERSION = "4"
-GMIN_S = 1e-12          # S from every free net to ground (as ngspice's gmin)
+GMIN_S = 0.0
 NEWTON_MAX = 25
 NEWTON_VTOL = 1e-6      # V, Newton converged when every update is below this
 DV_LIMIT = 0.3          # V, largest Newton update per iteration (damping)

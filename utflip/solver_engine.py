@@ -88,7 +88,7 @@ class SolverEngine:
             self._dc.clear()
             devs = cell_device_types(model)
             got = load_tables(self.kit, devs, process, temp_c, Path(self.cache_path).parent)
-            parts = [channel_tables(got[d][1]["ia"], got[d][1]["iba"], d.sign) for d in devs]
+            parts = [channel_tables(got[d][1]["ia"], got[d][1]["iba"], got[d][1]["diag_id"], got[d][1]["diag_is"], d.sign) for d in devs]
             stack = np.stack([np.stack([lg, iba, got[d][1]["qg"].astype(np.float64), *forward_frame(got[d][1]["qd"])],
                                        axis=-1) for d, (lg, iba, _) in zip(devs, parts)])
             bsplit = np.array([w for _, _, w in parts])
