@@ -49,7 +49,7 @@ from .ngspice import ngspice_version
 U_LO, U_HI, U_STEP = -1.0, 2.9, 0.05   # V: covers -1 V .. (1.8 V supply + 1.1 V)
 N_U = int(round((U_HI - U_LO) / U_STEP)) + 1
 I_REF = 1e-12                          # A, asinh scale of the current table
-TABLE_VERSION = "5"
+TABLE_VERSION = "6"
 OV_LO = -U_HI                          # V, overlap grid (u_g - u_d) from -U_HI to U_HI by U_STEP
 N_OV = 2 * int(round(U_HI / U_STEP)) + 1
 OUT_NAME = "sweep.txt"

@@ -36,7 +36,9 @@ from .devtables import I_REF, OV_LO, U_LO, U_STEP, body_split, interp3, interp_c
 from .ngspice import NgspiceRunError
 
 SOLVER_VERSION = "4"
-GMIN_S = 0.0
+GMIN_DC_S = 1e-12       # S from every free net to ground while the DC point is sought (floating
+# stack nodes leave Newton singular without it); transients have none, as ngspice's (a 1 pA source
+# into 1e-18 F there ramps to 20 V in 20 us)
 NEWTON_MAX = 25
 NEWTON_VTOL = 1e-6      # V, Newton converged when every update is below this
 DV_LIMIT = 0.3          # V, largest Newton update per iteration (damping)
@@ -49,6 +51,9 @@ BYPASS_V = float(os.environ.get("UTFLIP_SOLVER_BYPASS_V", "1e-4"))  # V (C kerne
 PARTITION_BLEND_V = 0.02  # V, drain/source charge roles blend over |Vds| below this
 PSEUDO_RAMP_S = 1e-9    # s, supply ramp of the power-up pseudo-transient
 PSEUDO_HOLD_S = 20e-9   # s, settling after the ramp
+PTC_START_S, PTC_END_S = 1e-8, 1e3  # s, first and last step of the pseudo-transient continuation
+PSEUDO_UP_V = 1.5       # V, the supply the pseudo-transient powers up at before coming down
+PSEUDO_MAX_ROUNDS = 10  # pseudo-transient extensions (doubling: up to 20 us of power-up)
 
 
 class SolverRunError(NgspiceRunError):
@@ -89,6 +94,7 @@ class Circuit:
     strike_t_s: float = 0.0
     tau_r_s: float = 50e-12
     tau_f_s: float = 164e-12
+    gmin_s: float = 0.0    # S from every free net to ground (GMIN_DC_S while a DC point is sought)
     _flat: np.ndarray = field(default=None, repr=False)
     _kern: tuple | None = field(default=None, repr=False)
 
@@ -220,8 +226,8 @@ def _newton(c: Circuit, tb: Tables, v_guess: np.ndarray, fixed: np.ndarray, rhs_
     for _ in range(max_iter):
         I, Q, dI, dQ = evaluate(c, tb, v)
         vf = v[:nf]
-        r = a_q * (Q[:nf] + c.c_load * vf) + a_i * (I[:nf] + GMIN_S * vf - i_ext) + rhs_const
-        J = a_q * (dQ[:nf, :nf] + np.diag(c.c_load)) + a_i * (dI[:nf, :nf] + GMIN_S * np.eye(nf))
+        r = a_q * (Q[:nf] + c.c_load * vf) + a_i * (I[:nf] + c.gmin_s * vf - i_ext) + rhs_const
+        J = a_q * (dQ[:nf, :nf] + np.diag(c.c_load)) + a_i * (dI[:nf, :nf] + c.gmin_s * np.eye(nf))
         try:
             dv = -np.linalg.solve(J, r)
         except np.linalg.LinAlgError:
@@ -240,45 +246,109 @@ def _newton(c: Circuit, tb: Tables, v_guess: np.ndarray, fixed: np.ndarray, rhs_
 def dc_op(c: Circuit, tb: Tables, t: float = 0.0) -> np.ndarray:
     """DC operating point at t: a power-up pseudo-transient, then Newton on the DC equations.
 
-    Every fixed net ramps from 0 V to its value at t over PSEUDO_RAMP_S and the circuit runs
-    PSEUDO_HOLD_S more; the state reached (the latch is bistable: power-up picks one) is then
-    polished by Newton without the capacitances. Table currents near 0 V bias sit in ngspice's
-    noise floor (~1e-13 A), which is why plain source stepping from 0 V does not converge.
+    Every fixed net ramps from 0 V to its value at t scaled up to a PSEUDO_UP_V supply, holds
+    PSEUDO_HOLD_S, and ramps down to its value (each ramp PSEUDO_RAMP_S); the state reached (a
+    latch is bistable: power-up picks one) is then polished by Newton without the capacitances,
+    or, where Newton cycles on a floating node, by backward Euler steps growing to PTC_END_S.
+    A latch found at its metastable point is pushed along its unstable mode and powered up on.
+    Table currents near 0 V bias sit in ngspice's noise floor (~1e-13 A), which is why plain
+    source stepping from 0 V does not converge. All of this runs with GMIN_DC_S from every net to
+    ground (floating stack nodes leave Newton singular without it); the point found is polished
+    once more without gmin, as ngspice ends its gmin stepping. Raises SolverRunError when no DC
+    point is found within PSEUDO_MAX_ROUNDS extensions, or none without gmin.
     """
     target = c.fixed_v(t)
-    ramp = [(np.array([0.0, PSEUDO_RAMP_S, 1.0]), np.array([0.0, x, x])) for x in target]
-    pc = replace(c, pwl=ramp, breakpoints=np.array([PSEUDO_RAMP_S]), strike_net=-1, _flat=None, _kern=None)
-    v0 = np.zeros(len(c.nets))
-    _, _, st = transient(pc, tb, PSEUDO_RAMP_S + PSEUDO_HOLD_S, PSEUDO_RAMP_S / 20,
-                         start=State(0.0, v0, 1e-12))
-    v = st.v
+    # power up to PSEUDO_UP_V (every fixed net scaled alike) and come down to the target: at
+    # 0.7 V, -50 C a latch powered up at its own supply sits near its metastable point for
+    # ~100 us, at 1.5 V it falls to a rail within nanoseconds and keeps its side coming down
+    k = max(1.0, PSEUDO_UP_V / max(float(np.max(np.abs(target))), 1e-3))
+    t1, t2 = PSEUDO_RAMP_S, PSEUDO_RAMP_S + PSEUDO_HOLD_S
+    ramp = [(np.array([0.0, t1, t2, t2 + t1, 1.0]), np.array([0.0, k * x, k * x, x, x])) for x in target]
+    pc = replace(c, pwl=ramp, breakpoints=np.array([t1, t2, t2 + t1]), strike_net=-1, _flat=None,
+                 _kern=None, gmin_s=GMIN_DC_S)
+    cg = replace(c, _flat=None, _kern=None, gmin_s=GMIN_DC_S)
     nf = c.n_free
-    for _ in range(6):
-        w = _newton_any(c, tb, v, target, np.zeros(nf), 0.0, 1.0, c.i_ext(t), limit=0.05, max_iter=400)
-        converged = w is not None
+    t_run = 2 * (PSEUDO_RAMP_S + PSEUDO_HOLD_S)
+    _, _, st = transient(pc, tb, t_run, PSEUDO_RAMP_S / 20, start=State(0.0, np.zeros(len(c.nets)), 1e-12))
+    v = st.v
+    hold = PSEUDO_HOLD_S
+    for _ in range(PSEUDO_MAX_ROUNDS):
+        w = _newton_any(cg, tb, v, target, np.zeros(nf), 0.0, 1.0, c.i_ext(t), limit=0.05, max_iter=400)
         if w is None:
-            w = v
-        # a latch left near its metastable point converges to that (unstable) equilibrium:
-        # push it along its unstable mode and let it fall to a stable state
-        _, _, dI, dQ = _evaluate(c, tb, w)
-        cm = dQ[:nf, :nf] + np.diag(c.c_load)
-        gm = dI[:nf, :nf] + GMIN_S * np.eye(nf)
-        lam, vec = np.linalg.eig(np.linalg.solve(cm, -gm))
-        k = int(np.argmax(lam.real))
-        if lam[k].real <= 1e3:
-            if converged:
+            # a floating stack node whose table currents sit in the sweep's noise floor
+            # (~1e-13 A) makes Newton cycle (0.7 V, -50 C): continue in time instead, by backward
+            # Euler steps growing to PTC_END_S, where what is left of C dv/dt is nil
+            w = _pseudo_transient_continuation(cg, tb, v, target, c.i_ext(t))
+        # a latch left near its metastable point (Newton converges to that unstable equilibrium,
+        # or, at 0.7 V, -50 C, powers up there and takes 100 us to leave): push it along its
+        # unstable mode and let it fall to a stable state
+        x = v if w is None else w
+        lam, mode = _unstable_mode(cg, tb, x)
+        if w is not None and mode is None:
+            if c.gmin_s == cg.gmin_s:
                 return w
-            mode = np.zeros(nf)
-        else:
-            mode = vec[:, k].real
-        if not np.any(mode):
-            return w
-        w = w.copy()
-        w[:nf] += 0.2 * mode / np.max(np.abs(mode))
-        t0 = PSEUDO_RAMP_S + PSEUDO_HOLD_S
-        _, _, st = transient(pc, tb, t0 + PSEUDO_HOLD_S, PSEUDO_RAMP_S / 20, start=State(t0, w, 1e-12))
+            # without gmin: floating stack nodes move to their own leakage balance (gmin had
+            # pulled them towards 0 V: dfrtp_2 a_1270_413# at 0.47 V where ngspice has 0.70 V)
+            polished = _newton_any(c, tb, w, target, np.zeros(nf), 0.0, 1.0, c.i_ext(t), limit=0.05,
+                                   max_iter=400)
+            if polished is None:
+                polished = _pseudo_transient_continuation(c, tb, w, target, c.i_ext(t))
+            if polished is None:
+                raise SolverRunError("no DC operating point without gmin (floating nodes)")
+            return polished
+        x = x.copy()
+        if mode is not None and w is not None:
+            x[:nf] += 0.2 * mode
+        # power up for longer (the pseudo-transient's own step limit grows with it)
+        _, _, st = transient(pc, tb, t_run + hold, hold / 20, start=State(t_run, x, 1e-12))
+        t_run += hold
+        hold *= 2
         v = st.v
-    return v
+    raise SolverRunError(f"no DC operating point: Newton did not converge after {t_run * 1e9:.0f} ns "
+                         "of power-up")
+
+
+def _pseudo_transient_continuation(c: Circuit, tb: Tables, v: np.ndarray, fixed: np.ndarray,
+                                   i_ext: np.ndarray) -> np.ndarray | None:
+    """From state v, backward Euler steps of growing length h (PTC_START_S x10 each to PTC_END_S,
+    a third on a failed step): the DC point once h reaches PTC_END_S, None if the steps fail."""
+    nf = c.n_free
+    h = PTC_START_S
+    v = v.copy()
+    for _ in range(200):
+        q0, _ = _charges(c, tb, v)
+        k = kernel(c, tb)
+        if k is not None:
+            got = k.newton(v, fixed, -q0 / h, 1.0 / h, 1.0, i_ext)
+            w = None if got is None else got[0]
+        else:
+            w = _newton(c, tb, v, fixed, -q0 / h, 1.0 / h, 1.0, i_ext)
+        if w is None:
+            h /= 3.0
+            if h < 1e-12:
+                return None
+            continue
+        v = w
+        if h >= PTC_END_S:
+            return v
+        h *= 10.0
+    return None
+
+
+def _unstable_mode(c: Circuit, tb: Tables, v: np.ndarray) -> tuple[float, np.ndarray | None]:
+    """Growth rate (1/s) and fastest-growing mode (free nets, largest entry 1) of the circuit
+    linearised at v; the mode is None where none grows faster than 1e3 / s."""
+    nf = c.n_free
+    _, _, dI, dQ = _evaluate(c, tb, v)
+    cm = dQ[:nf, :nf] + np.diag(c.c_load)
+    gm = dI[:nf, :nf] + c.gmin_s * np.eye(nf)
+    lam, vec = np.linalg.eig(np.linalg.solve(cm, -gm))
+    k = int(np.argmax(lam.real))
+    if lam[k].real <= 1e3:
+        return float(lam[k].real), None
+    mode = vec[:, k].real
+    m = np.max(np.abs(mode))
+    return float(lam[k].real), (mode / m if m > 0 else None)
 
 
 def _evaluate(c: Circuit, tb: Tables, v: np.ndarray):
@@ -298,7 +368,7 @@ def _newton_any(c: Circuit, tb: Tables, *args, **kw) -> np.ndarray | None:
 def _charges(c: Circuit, tb: Tables, v: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
     I, Q, _, _ = _evaluate(c, tb, v)
     nf = c.n_free
-    return Q[:nf] + c.c_load * v[:nf], I[:nf] + GMIN_S * v[:nf]
+    return Q[:nf] + c.c_load * v[:nf], I[:nf] + c.gmin_s * v[:nf]
 
 
 def transient(c: Circuit, tb: Tables, t_stop: float, hmax: float, start: State | None = None,
@@ -502,7 +572,7 @@ class _Kernel:
         self.keep = keep
         self.ctx = _Ctx(n=n, nf=nf, D=len(c.tix), N=tb.stack.shape[1], NJ=tb.capj.shape[1],
                         NOV=tb.capov.shape[1], u_lo=U_LO, u_step=U_STEP, ov_lo=OV_LO, i_ref=I_REF,
-                        pblend=PARTITION_BLEND_V, gmin=GMIN_S, bypass_v=BYPASS_V, **{k: _ptr(a) for k, a in keep.items()})
+                        pblend=PARTITION_BLEND_V, gmin=c.gmin_s, bypass_v=BYPASS_V, **{k: _ptr(a) for k, a in keep.items()})
         self.pctx = ctypes.byref(self.ctx)
         self.n, self.nf = n, nf
 

@@ -6,7 +6,7 @@
 * into the drain (-i(vdel)) and the source (i(vdel) - i(vs)) follow.
 * num_threads=1: as decks/dcsweep.sp.
 .lib "${model_lib}" ${corner}
-.option scale=1e-6 num_threads=1
+.option scale=1e-6 num_threads=1 abstol=1e-18 reltol=1e-6
 X1 d g s b ${model} w=${w_um} l=${l_um}
 Vs s 0 0
 Vdel d s DC 0

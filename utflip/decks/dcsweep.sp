@@ -8,10 +8,14 @@
 * internal frame, i.e. qd is the charge of the higher (NMOS-like) of drain and source),
 * the drain junction capacitance capbd (F) and the gate-drain overlap capacitance cgdo (F; BSIM4
 * keeps overlap charges out of qg/qd, and cgdo depends on Vgd only).
+* abstol=1e-18 reltol=1e-6: with the defaults (1e-12 A, 1e-3) the sweep's currents stopped
+* converging at the pA level (the kit's models have internal body nodes, rbodymod = 1): -6.3e-13 A
+* where an op gives 1.19e-13 A (hvt PMOS drain 50 mV above its well, -50 C), and floating stack
+* nodes of the solver settled above the supply on such currents.
 * num_threads=1: ngspice's BSIM4 OpenMP threads spin at barriers; with more sweeps than cores
 * running (CI on 2 cores) a sweep slowed from 20 s to over 30 minutes.
 .lib "${model_lib}" ${corner}
-.option scale=1e-6 num_threads=1
+.option scale=1e-6 num_threads=1 abstol=1e-18 reltol=1e-6
 X1 d g s b ${model} w=${w_um} l=${l_um}
 Vd d 0 0
 Vg g 0 0
