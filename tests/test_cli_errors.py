@@ -33,6 +33,14 @@ def test_unknown_node(tmp_path):
     assert_one_line_error(p, "unknown node", "a_891_413#")
 
 
+@pytest.mark.parametrize("cmd", [["qcrit", "dfxtp_1", "a_891_413#", "--dir", "1to0", "--vdd", "1", "--temp", "27"],
+                                 ["characterise", "dfxtp_1", "--vdd", "1", "--temp", "27", "--out", "x"]])
+def test_unknown_process_corner(cmd, tmp_path):
+    p = run([*cmd, "--corner", "typ", "--cache", str(tmp_path / "c.sqlite")], cwd=tmp_path)
+    assert_one_line_error(p, "process corner 'typ'", "tt, sf, ff, ss, fs")
+    assert not (tmp_path / "x").exists()
+
+
 def test_missing_pdk_root():
     env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
     assert_one_line_error(run(["nodes", "dfxtp_1"], env=env), "$PDK_ROOT")

@@ -96,6 +96,7 @@ def cmd_qcrit(args: argparse.Namespace) -> int:
     from .search import search_qcrit
     kit = find_kit()
     _check_engine(args.engine)
+    kit.check_corner(args.corner)
     model = load_cell_model(kit, args.cell)
     latch = latch_of(model, args.node)
     if args.dir not in latch.point(args.node).directions:
@@ -121,6 +122,7 @@ def cmd_characterise(args: argparse.Namespace) -> int:
     kit = find_kit()
     if args.engine != "surrogate":
         _check_engine(args.engine)
+    kit.check_corner(args.corner)
     cells = args.cells or known_cells()
     for c in cells:
         load_cell_model(kit, c)

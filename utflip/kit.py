@@ -37,6 +37,18 @@ class Kit:
     def magicrc(self) -> Path:
         return self.root / "libs.tech" / "magic" / "sky130A.magicrc"
 
+    def process_corners(self) -> list[str]:
+        """The process corners (the .lib section names) of the combined model library."""
+        return _lib_sections(self.model_lib)
+
+    def check_corner(self, corner: str) -> str:
+        """corner, or a one-line error listing the kit's corners when the library has no such section."""
+        names = self.process_corners()
+        if corner not in names:
+            raise UtflipError(f"process corner {corner!r} is not a section of {self.model_lib.name}: "
+                              f"use one of {', '.join(names)}")
+        return corner
+
 
 def find_kit(environ: dict[str, str] | None = None) -> Kit:
     """Return the sky130A kit found through $PDK_ROOT, or raise a one-line error naming the variable."""
@@ -49,6 +61,16 @@ def find_kit(environ: dict[str, str] | None = None) -> Kit:
         if not needed.is_file():
             raise UtflipError(f"$PDK_ROOT={root}: {needed} not found (is sky130A installed there?)")
     return kit
+
+
+@lru_cache(maxsize=8)
+def _lib_sections(model_lib: Path) -> list[str]:
+    out = []
+    for line in model_lib.read_text(errors="replace").splitlines():
+        f = line.split()
+        if len(f) == 2 and f[0].lower() == ".lib":
+            out.append(f[1])
+    return out
 
 
 @lru_cache(maxsize=8)
