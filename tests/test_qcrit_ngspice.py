@@ -67,7 +67,13 @@ def test_planted_early_end_is_failed(kit, cache_path, monkeypatch):
         return decks.Deck(d.text.replace("\ntran ", f"\n{stop}\ntran "), d.circuit_lines, control, d.vectors)
 
     monkeypatch.setattr("utflip.runner.render_strike", planted)
-    r = _search(engine, kit, "a_891_413#", "1to0", 1.0, 27.0)
+    try:
+        r = _search(engine, kit, "a_891_413#", "1to0", 1.0, 27.0)
+    finally:
+        # the planted breakpoint stays in the process's ngspice session: later tests' transients
+        # (a fresh run cache) were interrupted at its time
+        if engine._session is not None:
+            engine._session.command("delete all")
     assert r.status == "failed" and r.qcrit_fc is None
     assert "ended early" in r.message or "interrupted" in r.message
 

@@ -1,7 +1,8 @@
 """Outcome rules: measured settling before the strike, and no effect / glitch / upset after it.
 
 - Settled: the output shows the written bit (the cells' first outputs follow the held value
-  in every hold condition), every storage node of the struck latch within RAIL_BAND of a rail,
+  in every hold condition), every storage node of the struck latch within RAIL_BAND of a rail (or
+  beyond it),
   the two storage nodes on opposite rails, and every observed node moving slower than
   SLOPE_LIMIT at the end of each write phase and of the hold.
 - No effect: the output moves less than GLITCH_FRACTION of the swing; glitch: it moves more but
@@ -24,6 +25,10 @@ GLITCH_FRACTION = 0.20
 T_PHASE_START_S = 5e-9
 T_PHASE_MAX_S = 5.12e-6
 POST_WINDOWS = (1, 2, 4)  # post-strike windows tried in turn (write phases); the last decides
+LONG_WINDOWS = (16, 64)   # write phases, tried in turn only while the latch stays undecided: at
+# 0.7 V, -50 C a latch written in a 10 ns phase hung balanced for more than 4 phases after strikes
+# within 1 % of Qcrit (search failed in both engines), where the recovery runs on the hvt keepers
+UNDECIDED_FRACTION = 0.01  # of the supply: storage nodes closer than this after the last window
 PROBE_POINTS_PER_PHASE = 400
 # Strike transients: steps of at most tmax_s inside the strike window (model.STRIKE_WINDOW_S from
 # the strike's start); elsewhere at most t_phase / QUIET_STEPS_PER_PHASE, scaled by tmax_s /
@@ -66,9 +71,14 @@ class State:
 
 
 def _rail(v: float, vdd: float) -> int | None:
-    if abs(v) <= RAIL_BAND * vdd:
+    """0 or 1 for a node within RAIL_BAND of a rail or beyond it (V), None in between.
+
+    Beyond counts: at 0.7 V, -50 C a storage node pushed below ground by a clock edge relaxes back
+    through junction leakage for microseconds (dlxbn_1 a_560_47# at -25 mV, 24 mV beyond the band's
+    edge, at the strike, -15 mV a phase later); it stores a 0 all the while."""
+    if v <= RAIL_BAND * vdd:
         return 0
-    if abs(v - vdd) <= RAIL_BAND * vdd:
+    if v >= (1 - RAIL_BAND) * vdd:
         return 1
     return None
 
@@ -79,6 +89,16 @@ def _latched(latch: Latch, levels: dict[str, float], vdd: float) -> tuple[int, .
     if None in rails or len(set(rails)) < 2:
         return None
     return rails  # type: ignore[return-value]
+
+
+def _logic(latch: Latch, levels: dict[str, float], vdd: float) -> tuple[bool, ...]:
+    """The stored value as logic levels: each storage node above half the supply or not.
+
+    The strike checks the stored value with this, not with the rail band: the settle probe already
+    measured the band, and at 0.7 V, -50 C a weak node that the probe saw inside it (0.6845 V at
+    its end) sat 2 mV outside it at the strike in the strike transient (0.6766 V against the edge
+    at 0.679 V; ngspice integrates the leakage-driven drift with other steps there)."""
+    return tuple(levels[n.lower()] > 0.5 * vdd for n in latch.storage_nodes)
 
 
 def probe_plan(corner: Corner, latch: Latch, bit: int, t_phase_s: float) -> Plan:
@@ -143,18 +163,23 @@ def strike(engine: Engine, model: CellModel, latch: Latch, state: State, net: st
 
     windows: post-strike windows (in write phases) tried in turn. A strike expected within a few %
     of Qcrit may hang metastable for hundreds of ns at 0.7 V: (POST_WINDOWS[-1],) runs it once
-    with the longest window instead of up to three times."""
+    with the longest window instead of up to three times. A latch still undecided (storage nodes
+    within UNDECIDED_FRACTION of each other) after the last window gets the LONG_WINDOWS in turn
+    before the strike is reported Undecided."""
     vdd = state.corner.vdd_v
     before = _latched(latch, state.levels, vdd)
     out = model.roles.outputs[0].lower()
     # the nodes whose settling decides the outcome: every latch's storage nodes and the outputs
     # (a floating stack node relaxes through leakage for far longer and stores nothing)
     decisive = {n.lower() for l in model.latches for n in l.storage_nodes} | {o.lower() for o in model.roles.outputs}
-    for k in windows:
+    tried = list(windows)
+    k_i = 0
+    while True:
+        k = tried[k_i]
         plan = strike_plan(state, latch, net, direction, q_fc, tmax_s, k)
         r = engine.run(model, plan)
         pre = {n: tr.v_at_strike for n, tr in r.traces.items()}
-        if _latched(latch, pre, vdd) != before:
+        if _logic(latch, pre, vdd) != _logic(latch, state.levels, vdd):
             raise PointFailed(f"stored state at the strike differs from the settled probe ({net})")
         end = {n: tr.v_end for n, tr in r.traces.items()}
         still = all(r.traces[n].slope_end_v_per_s <= SLOPE_LIMIT * vdd for n in decisive)
@@ -165,13 +190,21 @@ def strike(engine: Engine, model: CellModel, latch: Latch, state: State, net: st
             if after != before:
                 return Outcome("upset", exc)
             return Outcome("glitch" if exc >= GLITCH_FRACTION else "none", exc)
-    # Still metastable after the last post-strike window: the charge is within a hair of
-    # Qcrit (the hang time grows as log 1/|Q - Qcrit|). The loop resolves the way its storage-node
-    # difference already leans; that sign decides, and the outcome is marked metastable.
-    a, b = (end[n.lower()] for n in latch.storage_nodes)
-    a0, b0 = (pre[n.lower()] for n in latch.storage_nodes)
-    if abs(a - b) < 0.01 * vdd:
-        raise Undecided(f"{net} {direction} {q_fc:.4g} fC: cell still metastable, undecided, "
-                        f"after {windows[-1]} post-strike windows", q_fc)
-    flipped = (a - b) * (a0 - b0) < 0
-    return Outcome("upset" if flipped else ("glitch" if exc >= GLITCH_FRACTION else "none"), exc, True)
+        k_i += 1
+        if k_i < len(tried):
+            continue
+        # Still metastable after the last post-strike window: the charge is within a hair of
+        # Qcrit (the hang time grows as log 1/|Q - Qcrit|). The loop resolves the way its
+        # storage-node difference already leans; that sign decides, and the outcome is marked
+        # metastable. Only a latch balanced within UNDECIDED_FRACTION runs the long windows.
+        a, b = (end[n.lower()] for n in latch.storage_nodes)
+        a0, b0 = (pre[n.lower()] for n in latch.storage_nodes)
+        if abs(a - b) < UNDECIDED_FRACTION * vdd:
+            longer = [w for w in LONG_WINDOWS if w > tried[-1]]
+            if longer:
+                tried.append(longer[0])
+                continue
+            raise Undecided(f"{net} {direction} {q_fc:.4g} fC: cell still metastable, undecided, "
+                            f"after {tried[-1]} post-strike windows", q_fc)
+        flipped = (a - b) * (a0 - b0) < 0
+        return Outcome("upset" if flipped else ("glitch" if exc >= GLITCH_FRACTION else "none"), exc, True)
