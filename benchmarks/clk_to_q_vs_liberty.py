@@ -1,18 +1,25 @@
 """CLK-to-Q of seven registers, ngspice and the table solver against the kit's Liberty (a sanity check).
 
 For each cell and output edge: the delay (50 % related pin to 50 % output) from ngspice and from
-the solver on utflip.capture's stimulus, and the value of the shipped Liberty
+the solver on utflip.capture's stimulus (both on the kit's plain netlist), from ngspice on the
+extracted layout (column ngspice_ext), and the value of the shipped Liberty
 ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib, read in place)
 at one grid point of its cell_rise/cell_fall table: input transition index_1[--slew-index] (20-80 %)
 and load index_2[--load-index] (F); nothing is interpolated. Corner: tt, 1.8 V, 25 C.
 Arcs: CLK rising -> Q for the flip-flops, GATE_N falling -> Q for dlxbn_1 (its falling_edge arc,
 not D -> Q), CLK -> GCLK for dlclkp_1 (cell_rise from CLK rising, cell_fall from CLK falling).
 
-Prints one line per cell and edge (ngspice ps, solver ps, liberty ps, errors % against Liberty)
-and, last, `median_err_pct_ngspice=<x> median_err_pct_solver=<y> cells=<n>` (medians of |error|
-over all cell edges). --out FILE also writes the lines as a markdown table.
+Prints one line per cell and edge (ngspice, solver, ngspice_ext and liberty in ps, errors % against
+Liberty) and, last, `median_err_pct_ngspice=<x> median_err_pct_solver=<y>
+median_err_pct_ngspice_ext=<z> cells=<n>` (medians of |error| over all cell edges). --out FILE also
+writes the lines as a markdown table.
 The kit's cell netlists carry no layout parasitics (no wiring capacitance, no junction areas);
-the Liberty was characterised on extracted layout, so the simulated delays run short of it.
+the Liberty was characterised on extracted layout, so the plain-netlist delays (ngspice, solver)
+run short of it. Column ngspice_ext is ngspice on the extracted layout instead
+(utflip.extract.extract_layout: Magic's extraction of the kit's .mag, read in place): the same
+deck with each device's AD/AS/PD/PS and Magic's parasitic wiring capacitors (area, fringe and
+coupling; no resistance) between the plain netlist's nets and the rails. Magic's sky130A
+extraction rules, not the foundry's, so it approximates the layout the Liberty was made from.
 Usage: python benchmarks/clk_to_q_vs_liberty.py [--out FILE] [--slew-index 1] [--load-index 1] [--jobs 2]
 """
 
@@ -28,6 +35,7 @@ from utflip.cache import default_cache_path
 from utflip.capture import CaptureConditions, capture_stimulus, ngspice_capture, prebuild_tables, solver_capture
 from utflip.cellmodel import load_cell_model
 from utflip.errors import UtflipError
+from utflip.extract import extract_layout
 from utflip.kit import LIBRARY, find_kit
 from utflip.liberty import Liberty
 from utflip.model import Corner
@@ -61,10 +69,16 @@ def main() -> None:
           f"transition {th.slew_lower_pct:g}-{th.slew_upper_pct:g} %; tt 1.8 V 25 C", flush=True)
     cache = default_cache_path()
     solver = SolverEngine(kit, cache)
-    rows, errs_ng, errs_so, n_cells = [], [], [], 0
+    rows, n_cells = [], 0
+    errs: dict[str, list[float]] = {"ngspice": [], "solver": [], "ngspice_ext": []}
     for cell in args.cells.split(","):
         model = load_cell_model(kit, cell)
         prebuild_tables(kit, model, CORNER, cache.parent, args.jobs)
+        try:
+            layout = extract_layout(kit, model.cell, cache.parent)
+        except UtflipError as e:
+            print(f"{cell} ngspice_ext: {e}", file=sys.stderr)
+            layout = None
         probe = capture_stimulus(model.roles, 1, CaptureConditions(CORNER)).arc
         arc = lib.arc(f"{LIBRARY}__{cell}", probe.output, probe.related_pin)
         tab = arc.cell_rise
@@ -75,41 +89,52 @@ def main() -> None:
             if table.transitions_s[args.slew_index] != slew or table.loads_f[args.load_index] != load:
                 print(f"{cell}: cell_{edge} grid differs from cell_rise's", file=sys.stderr)
             ref = table.at(args.slew_index, args.load_index)
-            got = {}
-            for name, run in (("ngspice", lambda: ngspice_capture(kit, model, bit, cond)),
-                              ("solver", lambda: solver_capture(solver, model, bit, cond))):
+            runs = {"ngspice": lambda: ngspice_capture(kit, model, bit, cond),
+                    "solver": lambda: solver_capture(solver, model, bit, cond),
+                    "ngspice_ext": lambda: ngspice_capture(kit, model, bit, cond, layout)}
+            got: dict[str, float | None] = {}
+            for name, run in runs.items():
+                if name == "ngspice_ext" and layout is None:
+                    got[name] = None
+                    continue
                 try:
-                    got[name] = run().delay_s
+                    got[name] = run().delay_s * 1e12
                 except UtflipError as e:
                     print(f"{cell} {edge} {name}: {e}", file=sys.stderr)
                     got[name] = None
-            e_ng, e_so = _err(got["ngspice"], ref), _err(got["solver"], ref)
-            if e_ng is not None:
-                errs_ng.append(abs(e_ng))
-            if e_so is not None:
-                errs_so.append(abs(e_so))
+            err = {name: _err(ps, ref * 1e12) for name, ps in got.items()}
+            for name, e in err.items():
+                if e is not None:
+                    errs[name].append(abs(e))
             a = capture_stimulus(model.roles, bit, cond).arc
             rel = f"{a.related_pin} {a.related_edge}"
             row = (cell, f"{rel} -> {arc.pin} {edge}", slew * 1e12, load * 1e15,
-                   None if got["ngspice"] is None else got["ngspice"] * 1e12,
-                   None if got["solver"] is None else got["solver"] * 1e12, ref * 1e12, e_ng, e_so)
+                   got["ngspice"], got["solver"], got["ngspice_ext"], ref * 1e12,
+                   err["ngspice"], err["solver"], err["ngspice_ext"])
             rows.append(row)
             print(f"{cell:9s} {row[1]:22s} slew={slew * 1e12:.2f}ps load={load * 1e15:.3f}fF "
-                  f"ngspice={_fmt(row[4], '.1f')}ps solver={_fmt(row[5], '.1f')}ps liberty={ref * 1e12:.1f}ps "
-                  f"err_ngspice={_fmt(e_ng, '+.1f')}% err_solver={_fmt(e_so, '+.1f')}%", flush=True)
-    med_ng = statistics.median(errs_ng) if errs_ng else float("nan")
-    med_so = statistics.median(errs_so) if errs_so else float("nan")
+                  f"ngspice={_fmt(row[4], '.1f')}ps solver={_fmt(row[5], '.1f')}ps "
+                  f"ngspice_ext={_fmt(row[6], '.1f')}ps liberty={ref * 1e12:.1f}ps "
+                  f"err_ngspice={_fmt(row[8], '+.1f')}% err_solver={_fmt(row[9], '+.1f')}% "
+                  f"err_ngspice_ext={_fmt(row[10], '+.1f')}%", flush=True)
+    med = {name: statistics.median(v) if v else float("nan") for name, v in errs.items()}
     if args.out:
         lines = [f"CLK-to-Q vs {LIB_NAME} (tt, 1.8 V, 25 C; delay 50 %/50 %, transition 20-80 %; "
-                 f"Liberty at index_1[{args.slew_index}], index_2[{args.load_index}], not interpolated)", "",
-                 "| cell | arc | slew (ps) | load (fF) | ngspice (ps) | solver (ps) | Liberty (ps) | "
-                 "ngspice err % | solver err % |", "|---|---|---|---|---|---|---|---|---|"]
+                 f"Liberty at index_1[{args.slew_index}], index_2[{args.load_index}], not interpolated). "
+                 "ngspice and solver: the kit's plain netlist; ngspice_ext: ngspice on Magic's extraction "
+                 "of the layout (AD/AS/PD/PS and parasitic wiring capacitors).", "",
+                 "| cell | arc | slew (ps) | load (fF) | ngspice (ps) | solver (ps) | ngspice_ext (ps) | "
+                 "Liberty (ps) | ngspice err % | solver err % | ngspice_ext err % |",
+                 "|---|---|---|---|---|---|---|---|---|---|---|"]
         for r in rows:
             lines.append(f"| {r[0]} | {r[1]} | {r[2]:.2f} | {r[3]:.3f} | {_fmt(r[4], '.1f')} | "
-                         f"{_fmt(r[5], '.1f')} | {r[6]:.1f} | {_fmt(r[7], '+.1f')} | {_fmt(r[8], '+.1f')} |")
-        lines += ["", f"median |error|: ngspice {med_ng:.1f} %, solver {med_so:.1f} % over {n_cells} cells"]
+                         f"{_fmt(r[5], '.1f')} | {_fmt(r[6], '.1f')} | {r[7]:.1f} | {_fmt(r[8], '+.1f')} | "
+                         f"{_fmt(r[9], '+.1f')} | {_fmt(r[10], '+.1f')} |")
+        lines += ["", f"median |error|: ngspice {med['ngspice']:.1f} %, solver {med['solver']:.1f} %, "
+                      f"ngspice_ext {med['ngspice_ext']:.1f} % over {n_cells} cells"]
         args.out.write_text("\n".join(lines) + "\n")
-    print(f"median_err_pct_ngspice={med_ng:.1f} median_err_pct_solver={med_so:.1f} cells={n_cells}")
+    print(f"median_err_pct_ngspice={med['ngspice']:.1f} median_err_pct_solver={med['solver']:.1f} "
+          f"median_err_pct_ngspice_ext={med['ngspice_ext']:.1f} cells={n_cells}")
 
 
 if __name__ == "__main__":

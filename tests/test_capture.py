@@ -3,19 +3,26 @@
 dfxtp_1, tt, 27 C, at 1.0 V and 1.8 V, both output edges, default conditions (20-80 % input
 transition capture.DEFAULT_SLEW_S, load decks.LOAD_F). Device tables for the solver are swept on
 first use (two ngspice processes at a time) into the folder of the test run cache.
+The extracted-layout variant of the ngspice deck (device AD/AS/PD/PS and Magic's parasitic
+capacitors; needs magic) against the plain one: deck text and delay.
 """
 
+import re
+import shutil
 import tempfile
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from utflip.capture import (CaptureConditions, capture_stimulus, ngspice_capture, prebuild_tables,
-                            solver_capture)
+from utflip.capture import (PLAIN_NETLIST_NOTE, CaptureConditions, capture_stimulus, ngspice_capture,
+                            prebuild_tables, render_capture, solver_capture)
 from utflip.cellmodel import load_cell_model
+from utflip.decks import device_lines
+from utflip.extract import extract_layout
 from utflip.liberty import Liberty, parse
 from utflip.model import Corner
+from utflip.ngspice import process_session
 from utflip.solver_engine import SolverEngine
 
 CLK_Q_BOUND = 0.05  # solver vs ngspice, relative (measured 0.2-0.5 %)
@@ -29,6 +36,14 @@ def solver_engine(kit, cache_path):
 @pytest.fixture(scope="module")
 def dfxtp(kit):
     return load_cell_model(kit, "dfxtp_1")
+
+
+needs_magic = pytest.mark.skipif(shutil.which("magic") is None, reason="magic not on PATH")
+
+
+@pytest.fixture(scope="module")
+def dfxtp_layout(kit, cache_path, dfxtp):
+    return extract_layout(kit, dfxtp.cell, cache_path.parent)
 
 
 def test_stimulus_captures_the_opposite_value(dfxtp):
@@ -97,3 +112,58 @@ def test_liberty_reader_on_a_snippet():
     assert a.cell_rise.at(1, 2) == pytest.approx(6e-9)
     assert a.cell_fall.values_s == a.cell_rise.values_s  # transposed template read the same way
     assert len(parse(text).groups) == 1
+
+
+def test_plain_deck_text_unchanged(kit, dfxtp):
+    """Without a layout the deck is the plain netlist's, as before the extracted variant existed:
+    the same device lines, directly followed by the supplies, and the same netlist note."""
+    cond = CaptureConditions(Corner("tt", 1.8, 27.0))
+    stim = capture_stimulus(dfxtp.roles, 1, cond)
+    deck = render_capture(kit, dfxtp, stim, cond)
+    assert deck == render_capture(kit, dfxtp, stim, cond, layout=None)
+    lines = deck.text.splitlines()
+    i = lines.index(".option scale=1e-6 num_threads=1") + 1
+    devs = device_lines(dfxtp.cell)
+    assert lines[i:i + len(devs)] == devs
+    assert lines[i + len(devs)] == "VVPWR VPWR 0 DC 0"
+    assert f"* Netlist: {PLAIN_NETLIST_NOTE}" in lines
+    assert PLAIN_NETLIST_NOTE == "the kit's plain netlist of the cell, flattened (VPB on VPWR, VNB on VGND)."
+    assert "${" not in deck.text
+    assert not re.search(r"\b(ad|as|pd|ps)=", deck.text) and not re.search(r"^CP\d", deck.text, re.M)
+
+
+@needs_magic
+def test_extracted_deck_adds_areas_and_capacitors_only(kit, dfxtp, dfxtp_layout):
+    cond = CaptureConditions(Corner("tt", 1.8, 27.0))
+    stim = capture_stimulus(dfxtp.roles, 1, cond)
+    plain = render_capture(kit, dfxtp, stim, cond).circuit_lines
+    ext = render_capture(kit, dfxtp, stim, cond, dfxtp_layout).circuit_lines
+    caps = [ln for ln in ext if ln.startswith("CP")]
+    assert len(caps) == len(dfxtp_layout.caps) > 0
+    for dev in dfxtp.cell.devices:
+        line = next(ln for ln in ext if ln.split()[0] == dev.name)
+        a = dfxtp_layout.areas[dev.name]
+        assert line.endswith(f" ad={a.ad_um2:.6g} as={a.as_um2:.6g} pd={a.pd_um:.6g} ps={a.ps_um:.6g}")
+    stripped = [re.sub(r" ad=\S+ as=\S+ pd=\S+ ps=\S+$", "", ln) for ln in ext
+                if not ln.startswith("CP") and not ln.startswith("* Netlist:")]
+    assert stripped == [ln for ln in plain if not ln.startswith("* Netlist:")]
+
+
+@needs_magic
+def test_extracted_layout_clk_to_q_longer(kit, dfxtp, dfxtp_layout):
+    """dfxtp_1 at 1.8 V, 27 C: junctions and wiring capacitance slow CLK -> Q. Measured (ngspice 45,
+    Magic 8.3.629): rise 185.7 -> 289.7 ps, fall 164.1 -> 300.8 ps (x1.56, x1.83)."""
+    cond = CaptureConditions(Corner("tt", 1.8, 27.0))
+    plain = [ngspice_capture(kit, dfxtp, bit, cond) for bit in (1, 0)]
+    ext = [ngspice_capture(kit, dfxtp, bit, cond, dfxtp_layout) for bit in (1, 0)]
+    # the extracted circuit is loaded now: ngspice holds the areas in m^2 and m (.option scale=1e-6)
+    a = dfxtp_layout.areas["X23"]
+    shown = " ".join(process_session().command("show m.x23.msky130_fd_pr__nfet_01v8 : ad as pd ps"))
+    values = [float(v) for v in re.findall(r"\b(?:ad|as|pd|ps)\s+(\S+)", shown)]
+    assert values == pytest.approx([a.ad_um2 * 1e-12, a.as_um2 * 1e-12, a.pd_um * 1e-6, a.ps_um * 1e-6])
+    for p, e in zip(plain, ext):
+        ratio = e.delay_s / p.delay_s
+        print(f"Q {p.arc.output_edge}: plain {p.delay_s * 1e12:.1f} ps, extracted {e.delay_s * 1e12:.1f} ps "
+              f"(x{ratio:.2f})")
+        assert e.engine == "ngspice_ext" and p.engine == "ngspice"
+        assert 1.3 < ratio < 2.5

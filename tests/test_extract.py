@@ -1,12 +1,14 @@
-"""Diffusion areas from Magic's extraction of the kit layouts (needs $PDK_ROOT/sky130A and magic)."""
+"""Diffusion areas and parasitic capacitors from Magic's extraction of the kit layouts (needs
+$PDK_ROOT/sky130A and magic)."""
 
 import shutil
 import subprocess
 
 import pytest
 
+import utflip.extract as extract_mod
 from utflip.errors import UtflipError
-from utflip.extract import area_on_net_um2, extract_drain_areas
+from utflip.extract import area_on_net_um2, capacitance_f, extract_drain_areas, extract_layout
 from utflip.kit import find_kit
 from utflip.netlist import read_cell
 
@@ -77,3 +79,69 @@ def test_missing_magic_is_one_line_error(kit, tmp_path, monkeypatch):
     monkeypatch.setattr(shutil, "which", lambda name: None)
     with pytest.raises(UtflipError, match="magic not found"):
         extract_drain_areas(kit, read_cell(kit.cell_spice, "dfxtp_1"), tmp_path)
+
+
+# ---------------------------------------------------------------------------------------------
+# Parasitic capacitors (extract_layout)
+
+def test_capacitance_values_read_with_units():
+    """ext2spice writes capacitors in fF with an 'f' suffix ('0.12813f'), zero as a bare '0'."""
+    assert capacitance_f("0.12813f") == pytest.approx(0.12813e-15)
+    assert capacitance_f("4.2008f") == pytest.approx(4.2008e-15)
+    assert capacitance_f("0") == 0.0
+    assert capacitance_f("3a") == pytest.approx(3e-18)
+    assert capacitance_f("1.5pF") == pytest.approx(1.5e-12)
+    with pytest.raises(UtflipError, match="cannot read capacitance"):
+        capacitance_f("12x")
+
+
+def test_dfxtp_1_parasitics_on_plain_nets_with_plausible_total(kit, cache):
+    cell = read_cell(kit.cell_spice, "dfxtp_1")
+    layout = extract_layout(kit, cell, cache)
+    assert layout.areas == extract_drain_areas(kit, cell, cache)  # same devices in both extractions
+    deck_nets = set(cell.nets) | set(cell.signal_ports) | {"VPWR", "VGND"}
+    for c in layout.caps:
+        assert c.net_a in deck_nets and c.net_b in deck_nets, c
+        assert c.net_a != c.net_b and not {c.net_a, c.net_b} <= {"VPWR", "VGND"}
+        assert 0 < c.farads < 2e-15, c
+    per_net = {n: layout.net_total_f(n) for n in cell.nets if n not in ("VPWR", "VGND")}
+    print(f"dfxtp_1: {len(layout.caps)} capacitors, total {layout.total_f * 1e15:.2f} fF; "
+          + ", ".join(f"{n} {f * 1e15:.2f}" for n, f in sorted(per_net.items(), key=lambda kv: -kv[1])[:5]))
+    # Magic 8.3.629 gives 8.29 fF over 54 capacitors (0.37 fF on Q, 2.9 fF on the internal clock
+    # a_27_47#); without the fringe-halo option ("extract no all") it gave ~90 times more.
+    assert 4e-15 < layout.total_f < 16e-15
+    assert 0.1e-15 < layout.net_total_f("Q") < 1e-15
+    assert max(per_net.values()) < 5e-15
+    extract_dir = cache / "extract" / "dfxtp_1"
+    assert len(list(extract_dir.glob("*.spice"))) == 1, "the device-only extraction keeps its own cache"
+    assert layout.spice.parent == cache / "extract_cap" / "dfxtp_1"
+    # ext2spice writes every nonzero capacitor in fF ('0.0769f'), a zero one as '0'
+    values = [ln.split()[3] for ln in layout.spice.read_text().splitlines() if ln.startswith("C")]
+    assert all(v == "0" or v.endswith("f") for v in values) and any(v.endswith("f") for v in values)
+
+
+def test_unknown_capacitor_net_is_one_line_error(kit, cache, tmp_path, monkeypatch):
+    cell = read_cell(kit.cell_spice, "dfxtp_1")
+    good = extract_layout(kit, cell, cache).spice
+    bad = tmp_path / "bad.spice"
+    bad.write_text(good.read_text() + "C999 a_1_1# Q 0.1f\n")
+    monkeypatch.setattr(extract_mod, "parasitic_spice", lambda *args: bad)
+    with pytest.raises(UtflipError, match=r"net 'a_1_1#', which is neither a net of the plain netlist"):
+        extract_layout(kit, cell, cache)
+
+
+def test_well_and_substrate_nets_map_to_their_rails(kit, cache, tmp_path, monkeypatch):
+    """An unlabelled n-well (Magic names it w_n..#) carrying the pfet bodies goes to VPWR, Magic's
+    substrate VSUBS to VGND."""
+    cell = read_cell(kit.cell_spice, "dfxtp_1")
+    plain = extract_layout(kit, cell, cache)
+    before = {(c.net_a, c.net_b): c.farads for c in plain.caps}
+    text = plain.spice.read_text().replace(" VPB ", " w_n38_261# ").replace(" VPB\n", " w_n38_261#\n")
+    assert "VPB" not in text
+    spice = tmp_path / "wells.spice"
+    spice.write_text(text + "C998 VSUBS Q 0.05f\nC999 w_n38_261# Q 0.07f\n")
+    monkeypatch.setattr(extract_mod, "parasitic_spice", lambda *args: spice)
+    caps = {(c.net_a, c.net_b): c.farads for c in extract_layout(kit, cell, cache).caps}
+    assert not any(n.startswith("w_n") or n in ("VPB", "VNB", "VSUBS") for pair in caps for n in pair)
+    assert caps[("Q", "VGND")] == pytest.approx(before[("Q", "VGND")] + 0.05e-15)
+    assert caps[("Q", "VPWR")] == pytest.approx(before[("Q", "VPWR")] + 0.07e-15)

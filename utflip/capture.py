@@ -33,6 +33,15 @@ The capture stimulus, in phases of t_phase_s (P), input ramps of slew_s / 0.6
   timed from the falling CLK edge. No data pin changes here.
 The run stops at 5P. The output must sit within SETTLED_FRACTION of the supply from the rail of
 1 - bit just before the measured edge and of bit at the end; otherwise CaptureError.
+
+Netlist
+-------
+By default the kit's plain netlist (W and L only: no junction areas, no wiring capacitance), as
+every other deck of the project. With ``layout`` (utflip.extract.extract_layout) the ngspice deck
+simulates the extracted layout instead: each device line also carries its AD/AS (um^2) and PD/PS (um)
+from Magic (the deck's ``.option scale=1e-6`` scales them to m^2 and m, as it does W and L), and
+Magic's parasitic capacitors are added between the plain netlist's nets and the rails (engine
+label 'ngspice_ext'). The table solver has no such variant.
 """
 
 from __future__ import annotations
@@ -47,6 +56,7 @@ import numpy as np
 from .decks import LOAD_F, TSTEP_S, TSTOP_PAD, Deck, _num, _time, device_lines, template
 from .devtables import load_tables
 from .errors import UtflipError
+from .extract import LayoutParasitics
 from .kit import Kit
 from .model import Corner, Plan
 from .ngspice import Session, process_session
@@ -110,8 +120,8 @@ class CaptureStimulus:
 
 @dataclass(frozen=True)
 class CaptureResult:
-    """One measured delay: arc, engine ('ngspice'/'solver'), delay (s), the output just before the
-    measured edge and at the end of the run (V)."""
+    """One measured delay: arc, engine ('ngspice', 'ngspice_ext' on the extracted layout, 'solver'),
+    delay (s), the output just before the measured edge and at the end of the run (V)."""
 
     arc: CaptureArc
     engine: str
@@ -222,11 +232,44 @@ def measure_delay(stim: CaptureStimulus, cond: CaptureConditions, engine: str, t
 # ---------------------------------------------------------------------------------------------
 # ngspice
 
-def render_capture(kit: Kit, model: CellModel, stim: CaptureStimulus, cond: CaptureConditions) -> Deck:
+PLAIN_NETLIST_NOTE = "the kit's plain netlist of the cell, flattened (VPB on VPWR, VNB on VGND)."
+EXTRACTED_NETLIST_NOTE = ("the kit's plain netlist of the cell, flattened (VPB on VPWR, VNB on VGND), "
+                          "with AD/AS (um^2) and PD/PS (um) and the parasitic capacitors (CP*) of "
+                          "Magic's extraction of its layout.")
+
+
+def extracted_device_lines(model: CellModel, layout: LayoutParasitics) -> list[str]:
+    """decks.device_lines with each device's extracted ad/as (um^2) and pd/ps (um) appended."""
+    cell = model.cell
+    if layout.cell != cell.name:
+        raise UtflipError(f"extracted layout of {layout.cell} given for cell {cell.name}")
+    lines = []
+    for dev, line in zip(cell.devices, device_lines(cell)):
+        if dev.name not in layout.areas:
+            raise UtflipError(f"cell {cell.name}: no extracted diffusion areas for device {dev.name}")
+        a = layout.areas[dev.name]
+        lines.append(f"{line} ad={_num(a.ad_um2)} as={_num(a.as_um2)} pd={_num(a.pd_um)} ps={_num(a.ps_um)}")
+    return lines
+
+
+def parasitic_lines(layout: LayoutParasitics) -> list[str]:
+    """One capacitor line (F) per extracted parasitic capacitor."""
+    return [f"CP{k} {c.net_a} {c.net_b} {_num(c.farads)}" for k, c in enumerate(layout.caps)]
+
+
+def render_capture(kit: Kit, model: CellModel, stim: CaptureStimulus, cond: CaptureConditions,
+                   layout: LayoutParasitics | None = None) -> Deck:
     """The capture deck (utflip/decks/capture.sp): circuit part per cell, corner and load; control
-    part per stimulus. Devices are flattened exactly as decks.render_strike does."""
+    part per stimulus. Devices are flattened exactly as decks.render_strike does. With layout, the
+    extracted layout's device areas and parasitic capacitors are added (module doc); without, the
+    text is the plain netlist's deck."""
     cell, roles = model.cell, model.roles
-    dev_lines = device_lines(cell)
+    if layout is None:
+        dev_lines, parasitics, note = device_lines(cell), "", PLAIN_NETLIST_NOTE
+    else:
+        dev_lines = extracted_device_lines(model, layout)
+        parasitics = "".join("\n" + ln for ln in parasitic_lines(layout))
+        note = EXTRACTED_NETLIST_NOTE
     pin_src = [f"V{p} {p} 0 PWL(0 0 1 0)" for p in stim.pins]
     pin_alt = ["alter @V{}[pwl] = [ {} ]".format(
         p, " ".join(f"{_time(t)} {_num(v)}" for t, v in pts + [(1.0, pts[-1][1])]))
@@ -235,7 +278,8 @@ def render_capture(kit: Kit, model: CellModel, stim: CaptureStimulus, cond: Capt
     vectors = [stim.arc.related_pin, *roles.outputs]
     text = template("capture.sp").substitute(
         cell=cell.name, subckt=cell.subckt, corner=cond.corner.process, model_lib=kit.model_lib,
-        load=_num(cond.load_f), devices="\n".join(dev_lines), pin_sources="\n".join(pin_src),
+        load=_num(cond.load_f), netlist=note, devices="\n".join(dev_lines), parasitics=parasitics,
+        pin_sources="\n".join(pin_src),
         loads="\n".join(loads), temp_c=_num(cond.corner.temp_c), vdd_v=_num(cond.corner.vdd_v),
         pin_alters="\n".join(pin_alt), vectors=" ".join(v.lower() for v in vectors),
         tstep=_num(TSTEP_S), tstop=_num(stim.t_stop_s + TSTOP_PAD * cond.tmax_s), tmax=_num(cond.tmax_s))
@@ -253,14 +297,17 @@ def _session() -> Session:
     return s
 
 
-def ngspice_capture(kit: Kit, model: CellModel, bit: int, cond: CaptureConditions) -> CaptureResult:
-    """CLK-to-Q delay in ngspice (this process's session) for the output ending at bit."""
+def ngspice_capture(kit: Kit, model: CellModel, bit: int, cond: CaptureConditions,
+                    layout: LayoutParasitics | None = None) -> CaptureResult:
+    """CLK-to-Q delay in ngspice (this process's session) for the output ending at bit: on the plain
+    netlist (engine 'ngspice'), or with layout on the extracted layout (engine 'ngspice_ext')."""
     stim = capture_stimulus(model.roles, bit, cond)
-    deck = render_capture(kit, model, stim, cond)
+    deck = render_capture(kit, model, stim, cond, layout)
     s = _session()
     s.load("\n".join(deck.circuit_lines), list(deck.circuit_lines))
     tr = s.transient(list(deck.control_lines), stim.t_stop_s, [v.lower() for v in deck.vectors])
-    return measure_delay(stim, cond, "ngspice", tr.time_s, tr.v[stim.arc.related_pin.lower()],
+    engine = "ngspice" if layout is None else "ngspice_ext"
+    return measure_delay(stim, cond, engine, tr.time_s, tr.v[stim.arc.related_pin.lower()],
                          tr.v[stim.arc.output.lower()])
 
 
@@ -320,10 +367,13 @@ class ClkToQ:
 
 
 def clk_to_q(model: CellModel, cond: CaptureConditions, kit: Kit | None = None,
-             solver: SolverEngine | None = None) -> ClkToQ:
-    """Both edges in ngspice (kit given) or in the solver (solver given)."""
+             solver: SolverEngine | None = None, layout: LayoutParasitics | None = None) -> ClkToQ:
+    """Both edges in ngspice (kit given; on the extracted layout if layout is given too) or in the
+    solver (solver given)."""
     if (kit is None) == (solver is None):
         raise ValueError("give exactly one of kit (ngspice) and solver")
     if solver is not None:
+        if layout is not None:
+            raise ValueError("the solver has no extracted-layout variant: give layout with kit only")
         return ClkToQ(solver_capture(solver, model, 1, cond), solver_capture(solver, model, 0, cond))
-    return ClkToQ(ngspice_capture(kit, model, 1, cond), ngspice_capture(kit, model, 0, cond))
+    return ClkToQ(ngspice_capture(kit, model, 1, cond, layout), ngspice_capture(kit, model, 0, cond, layout))

@@ -3,11 +3,11 @@
 * pins then change, and one edge of the clock (gate) pin captures them (utflip/capture.py).
 * Part 1 (the circuit) is the same for every run of this cell, corner and load; part 2 (.control)
 * sets supply, temperature and the pin waveforms (PWL, linear ramps), then runs.
-* Netlist: the kit's plain netlist of the cell, flattened (VPB on VPWR, VNB on VGND).
+* Netlist: ${netlist}
 * Load: ${load} F from every output pin to ground.
 .lib "${model_lib}" ${corner}
 .option scale=1e-6 num_threads=1
-${devices}
+${devices}${parasitics}
 VVPWR VPWR 0 DC 0
 VVGND VGND 0 DC 0
 ${pin_sources}
