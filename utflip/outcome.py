@@ -24,6 +24,8 @@ SLOPE_LIMIT = 1e-3 / 1e-9  # fraction of the supply per second (0.1 % of the sup
 GLITCH_FRACTION = 0.20
 T_PHASE_START_S = 5e-9
 T_PHASE_MAX_S = 5.12e-6
+STATE_BAND = 0.05         # fraction of the supply: a latch's levels after phases P and 2P agree within this
+# (floating stack nodes drift through leakage by 2-3 % of the supply per doubling for microseconds)
 POST_WINDOWS = (1, 2, 4)  # post-strike windows tried in turn (write phases); the last decides
 LONG_WINDOWS = (16, 64)   # write phases, tried in turn only while the latch stays undecided: at
 # 0.7 V, -50 C a latch written in a 10 ns phase hung balanced for more than 4 phases after strikes
@@ -106,36 +108,72 @@ def probe_plan(corner: Corner, latch: Latch, bit: int, t_phase_s: float) -> Plan
                 t_phase_s / PROBE_POINTS_PER_PHASE)
 
 
+def _probe(engine: Engine, model: CellModel, latch: Latch, corner: Corner, bit: int,
+           t_phase: float) -> tuple[dict[str, float], float | None]:
+    """One settle probe at t_phase (s): every observed node's level at its end (V), and the
+    settling time after the hold edge (s) if the probe shows a settled latch, else None."""
+    vdd = corner.vdd_v
+    plan = probe_plan(corner, latch, bit, t_phase)
+    r = engine.run(model, plan)
+    levels = {k: tr.v_end for k, tr in r.traces.items()}
+    phases_ok = all(tr.slope_phase_ends_v_per_s <= SLOPE_LIMIT * vdd for tr in r.traces.values())
+    still = all(tr.slope_end_v_per_s <= SLOPE_LIMIT * vdd for tr in r.traces.values())
+    out = model.roles.outputs[0].lower()
+    written = _rail(levels[out], vdd) == bit  # the output shows the written bit in every hold
+    # every latch of the cell written: its storage nodes within RAIL_BAND of a rail (here not
+    # beyond it): at 0.7 V, ss, 27 C dfxtp_1's master node a_466_413# sat 23-42 mV above the
+    # supply after 20-40 ns phases, still recovering from the write, while the slave was struck
+    cell_written = all(abs(levels[n.lower()]) <= RAIL_BAND * vdd or abs(levels[n.lower()] - vdd) <= RAIL_BAND * vdd
+                       for l in model.latches for n in l.storage_nodes)
+    if phases_ok and still and written and cell_written and _latched(latch, levels, vdd):
+        t_set = max(max(r.traces[n.lower()].t_last_outside_s for n in latch.storage_nodes)
+                    - plan.t_hold_s, 0.0)
+        if t_set <= 0.75 * t_phase:
+            return levels, t_set
+    return levels, None
+
+
 def settle(engine: Engine, model: CellModel, latch: Latch, corner: Corner, bit: int,
            start_phase_s: float = T_PHASE_START_S) -> State:
     """Write bit, hold, and measure when the latch has settled; lengthen the phases until it does.
 
+    A phase is taken when its probe shows a settled latch and the probe at twice the phase ends
+    with every net of the latch (storage nodes and the stack nodes of its struck points) within
+    STATE_BAND of the same level: the state struck does not depend on the phase length. The other
+    latches' floating nodes are not compared (at 0.7 V, 125 C dfrtp_2's master-latch stack node
+    a_651_413# still moved by 0.16 V between 5 and 10 us phases). At 0.7 V, ss, 27 C dfxtp_1's stack node
+    a_975_413# ended a 20 ns-phase probe at 0.70 V and a 2.56 us one at 0.42 V (it drifts through
+    leakage too slowly for any slope limit to see), and a_891_413# 0to1 had Qcrit 22.6 fC at the
+    20 ns phase, none up to 100 fC at 40 ns, 69 fC at 80 ns and 1.2 fC from 320 ns on.
     Phases double from start_phase_s (s; T_PHASE_START_S times a power of two), so a search that
     knows roughly where settling starts (another engine's timing) skips the shorter probes."""
     vdd = corner.vdd_v
+    own = {sp.net.lower() for sp in latch.struck_points} | {n.lower() for n in latch.storage_nodes}
     t_phase = T_PHASE_START_S
     while t_phase * 1.5 < start_phase_s:
         t_phase *= 2
+    levels, t_set = _probe(engine, model, latch, corner, bit, t_phase)
+    worst = ""
     while t_phase <= T_PHASE_MAX_S:
-        plan = probe_plan(corner, latch, bit, t_phase)
-        r = engine.run(model, plan)
-        levels = {k: tr.v_end for k, tr in r.traces.items()}
-        phases_ok = all(tr.slope_phase_ends_v_per_s <= SLOPE_LIMIT * vdd for tr in r.traces.values())
-        still = all(tr.slope_end_v_per_s <= SLOPE_LIMIT * vdd for tr in r.traces.values())
-        out = model.roles.outputs[0].lower()
-        written = _rail(levels[out], vdd) == bit  # the output shows the written bit in every hold
-        if phases_ok and still and written and _latched(latch, levels, vdd):
-            t_set = max(max(r.traces[n.lower()].t_last_outside_s for n in latch.storage_nodes)
-                        - plan.t_hold_s, 0.0)
-            if t_set <= 0.75 * t_phase:
-                # strike one whole phase after the hold edge, not at a multiple of the measured
-                # settling time: floating stack nodes drift for microseconds at -50 C, and a
-                # strike time that followed each engine's own settling measurement made the
-                # solver and ngspice strike those nodes at different voltages
-                return State(corner, bit, Timing(t_phase, t_phase, t_set), levels)
+        if t_set is None:
+            t_phase *= 2
+            if t_phase <= T_PHASE_MAX_S:
+                levels, t_set = _probe(engine, model, latch, corner, bit, t_phase)
+            continue
+        levels2, t_set2 = _probe(engine, model, latch, corner, bit, 2 * t_phase)
+        dv = {n: abs(levels2[n] - levels[n]) for n in own if n in levels}
+        node = max(dv, key=dv.get)
+        if dv[node] <= STATE_BAND * vdd:
+            # strike one whole phase after the hold edge, not at a multiple of the measured
+            # settling time: floating stack nodes drift for microseconds at -50 C, and a
+            # strike time that followed each engine's own settling measurement made the
+            # solver and ngspice strike those nodes at different voltages
+            return State(corner, bit, Timing(t_phase, t_phase, t_set), levels)
+        worst = f" ({node} at {levels[node]:.3f} V after {t_phase * 1e9:.4g} ns phases, {levels2[node]:.3f} V after twice that)"
         t_phase *= 2
+        levels, t_set = levels2, t_set2
     raise PointFailed(f"latch {'/'.join(latch.storage_nodes)} did not settle with bit {bit} "
-                      f"at {corner.vdd_v} V, {corner.temp_c} C within {T_PHASE_MAX_S*1e6:.2f} us phases")
+                      f"at {corner.vdd_v} V, {corner.temp_c} C within {T_PHASE_MAX_S*1e6:.2f} us phases" + worst)
 
 
 @dataclass(frozen=True)

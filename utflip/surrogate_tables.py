@@ -232,7 +232,11 @@ def characterise_surrogate(kit: Kit, cells: list[str], process: str, vdds_v: lis
         for k in ks:
             if k not in role and by_key[k].status in ("failed", "non_monotonic"):
                 role[k] = "direct"
-                hints[k] = None
+                # no Qcrit to start from, but where the solver settled, its phases start
+                # ngspice's settling (a search from 5 ns probed up to ten phases per bit)
+                f = by_key[k]
+                hints[k] = (Hint(f.status, None, f.t_phase_s, f.t_phases_s)
+                            if f.t_phases_s is not None else None)
                 grow.append(k)
     for rnd in range(MAX_REFINE_ROUNDS + 1):
         if not grow:
