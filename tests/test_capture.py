@@ -15,10 +15,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from utflip.capture import (PLAIN_NETLIST_NOTE, CaptureConditions, capture_stimulus, ngspice_capture,
+from utflip.capture import (CaptureConditions, capture_stimulus, ngspice_capture,
                             prebuild_tables, render_capture, solver_capture)
 from utflip.cellmodel import load_cell_model
-from utflip.decks import device_lines
+from utflip.decks import PLAIN_NETLIST_NOTE, device_lines
 from utflip.extract import extract_layout
 from utflip.liberty import Liberty, parse
 from utflip.model import Corner

@@ -53,7 +53,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .decks import LOAD_F, TSTEP_S, TSTOP_PAD, Deck, _num, _time, device_lines, template
+from .decks import LOAD_F, TSTEP_S, TSTOP_PAD, Deck, _num, _time, extracted_netlist, plain_netlist, template
 from .devtables import load_tables
 from .errors import UtflipError
 from .extract import LayoutParasitics
@@ -232,31 +232,6 @@ def measure_delay(stim: CaptureStimulus, cond: CaptureConditions, engine: str, t
 # ---------------------------------------------------------------------------------------------
 # ngspice
 
-PLAIN_NETLIST_NOTE = "the kit's plain netlist of the cell, flattened (VPB on VPWR, VNB on VGND)."
-EXTRACTED_NETLIST_NOTE = ("the kit's plain netlist of the cell, flattened (VPB on VPWR, VNB on VGND), "
-                          "with AD/AS (um^2) and PD/PS (um) and the parasitic capacitors (CP*) of "
-                          "Magic's extraction of its layout.")
-
-
-def extracted_device_lines(model: CellModel, layout: LayoutParasitics) -> list[str]:
-    """decks.device_lines with each device's extracted ad/as (um^2) and pd/ps (um) appended."""
-    cell = model.cell
-    if layout.cell != cell.name:
-        raise UtflipError(f"extracted layout of {layout.cell} given for cell {cell.name}")
-    lines = []
-    for dev, line in zip(cell.devices, device_lines(cell)):
-        if dev.name not in layout.areas:
-            raise UtflipError(f"cell {cell.name}: no extracted diffusion areas for device {dev.name}")
-        a = layout.areas[dev.name]
-        lines.append(f"{line} ad={_num(a.ad_um2)} as={_num(a.as_um2)} pd={_num(a.pd_um)} ps={_num(a.ps_um)}")
-    return lines
-
-
-def parasitic_lines(layout: LayoutParasitics) -> list[str]:
-    """One capacitor line (F) per extracted parasitic capacitor."""
-    return [f"CP{k} {c.net_a} {c.net_b} {_num(c.farads)}" for k, c in enumerate(layout.caps)]
-
-
 def render_capture(kit: Kit, model: CellModel, stim: CaptureStimulus, cond: CaptureConditions,
                    layout: LayoutParasitics | None = None) -> Deck:
     """The capture deck (utflip/decks/capture.sp): circuit part per cell, corner and load; control
@@ -264,12 +239,7 @@ def render_capture(kit: Kit, model: CellModel, stim: CaptureStimulus, cond: Capt
     extracted layout's device areas and parasitic capacitors are added (module doc); without, the
     text is the plain netlist's deck."""
     cell, roles = model.cell, model.roles
-    if layout is None:
-        dev_lines, parasitics, note = device_lines(cell), "", PLAIN_NETLIST_NOTE
-    else:
-        dev_lines = extracted_device_lines(model, layout)
-        parasitics = "".join("\n" + ln for ln in parasitic_lines(layout))
-        note = EXTRACTED_NETLIST_NOTE
+    nl = plain_netlist(cell) if layout is None else extracted_netlist(cell, layout)
     pin_src = [f"V{p} {p} 0 PWL(0 0 1 0)" for p in stim.pins]
     pin_alt = ["alter @V{}[pwl] = [ {} ]".format(
         p, " ".join(f"{_time(t)} {_num(v)}" for t, v in pts + [(1.0, pts[-1][1])]))
@@ -278,7 +248,7 @@ def render_capture(kit: Kit, model: CellModel, stim: CaptureStimulus, cond: Capt
     vectors = [stim.arc.related_pin, *roles.outputs]
     text = template("capture.sp").substitute(
         cell=cell.name, subckt=cell.subckt, corner=cond.corner.process, model_lib=kit.model_lib,
-        load=_num(cond.load_f), netlist=note, devices="\n".join(dev_lines), parasitics=parasitics,
+        load=_num(cond.load_f), netlist=nl.note, devices=nl.devices, parasitics=nl.parasitics,
         pin_sources="\n".join(pin_src),
         loads="\n".join(loads), temp_c=_num(cond.corner.temp_c), vdd_v=_num(cond.corner.vdd_v),
         pin_alters="\n".join(pin_alt), vectors=" ".join(v.lower() for v in vectors),

@@ -92,10 +92,11 @@ def cmd_nodes(args: argparse.Namespace) -> int:
 
 
 def cmd_qcrit(args: argparse.Namespace) -> int:
-    from .engines import make_engine
+    from .engines import check_netlist, layout_for, make_engine
     from .search import search_qcrit
     kit = find_kit()
     _check_engine(args.engine)
+    check_netlist(args.engine, args.netlist)
     kit.check_corner(args.corner)
     model = load_cell_model(kit, args.cell)
     latch = latch_of(model, args.node)
@@ -105,13 +106,15 @@ def cmd_qcrit(args: argparse.Namespace) -> int:
     vdd = parse_vdd_grid(str(args.vdd))[0]
     temp = parse_temps(str(args.temp))[0]
     settings = _settings(args)
-    engine = make_engine(args.engine, kit, _cache(args))
+    cache = _cache(args)
+    layout = layout_for(args.netlist, kit, model.cell, cache.parent)  # Magic's extraction, cached beside the runs
+    engine = make_engine(args.engine, kit, cache, layout)
     r = search_qcrit(engine, model, latch, args.node, args.dir, Corner(args.corner, vdd, temp), settings)
     print(f"cell={r.cell} node={r.net} dir={r.direction} hold={r.hold.replace(' ', ',')} "
           f"vdd_V={vdd:g} temp_C={temp:g} corner={args.corner} bit={r.bit} "
           f"resolution_fC={'' if r.resolution_fc is None else f'{r.resolution_fc:.4g}'} "
           f"extrapolated={'true' if r.corner.extrapolated else 'false'} "
-          f"engine={args.engine} simulated={engine.simulated} cached={engine.cached}" + (f" note={r.message!r}" if r.message else ""))
+          f"engine={args.engine} netlist={args.netlist} simulated={engine.simulated} cached={engine.cached}" + (f" note={r.message!r}" if r.message else ""))
     q = "" if r.qcrit_fc is None else f"{r.qcrit_fc:.6g}"
     print(f"qcrit_fC={q} status={r.status} n_transients={r.n_transients}")
     return 0 if r.status in ("ok", "censored") else 1
@@ -282,6 +285,10 @@ def build_parser() -> argparse.ArgumentParser:
     sp.add_argument("--vdd", required=True, help="supply, V")
     sp.add_argument("--temp", required=True, help="temperature, C")
     search_opts(sp)
+    sp.add_argument("--netlist", default="plain", choices=("plain", "extracted"),
+                    help="plain: the kit's cell netlist (W/L only, as the tables); extracted: the cell's "
+                         "layout as Magic extracts it (device AD/AS/PD/PS and parasitic capacitors), "
+                         "ngspice only (default plain)")
     common(sp)
     sp.set_defaults(func=cmd_qcrit)
 

@@ -6,7 +6,9 @@ import math
 from dataclasses import dataclass
 from importlib import resources
 from string import Template
+from typing import TYPE_CHECKING
 
+from .errors import UtflipError
 from .kit import Kit
 from .model import STRIKE_WINDOW_S, TAU_F_S, TAU_R_S, Plan
 from .netlist import Cell
@@ -14,12 +16,21 @@ from .roles import PinRoles
 from .stimulus import pin_levels_pwl
 from .storage import Latch
 
+if TYPE_CHECKING:  # extract imports this module (BODY_TIES)
+    from .extract import LayoutParasitics
+
 LOAD_F = 2e-15  # capacitive load on every output pin (about two inverter inputs), F
 TSTEP_S = 1e-12  # tran print step; a step as large as tmax made ngspice abort at tstop
 # ngspice 45 aborted ('timestep too small' at tstop) on runs whose tstop was a whole multiple of
 # tmax; the stop time is padded by a fraction of tmax that keeps it off such multiples.
 TSTOP_PAD = 0.371
 BODY_TIES = {"VPB": "VPWR", "VNB": "VGND"}
+# The decks' '* Netlist:' header line on the plain netlist (the text of every deck before the
+# extracted variant existed: run-cache keys hash it) and on the extracted layout.
+PLAIN_NETLIST_NOTE = "the kit's plain netlist of the cell, flattened (VPB on VPWR, VNB on VGND)."
+EXTRACTED_NETLIST_NOTE = ("the kit's plain netlist of the cell, flattened (VPB on VPWR, VNB on VGND), "
+                          "with AD/AS (um^2) and PD/PS (um) and the parasitic capacitors (CP*) of "
+                          "Magic's extraction of its layout.")
 
 
 def window_pulse(plan: Plan) -> str:
@@ -93,10 +104,54 @@ def device_lines(cell: Cell) -> list[str]:
             f"w={_num(d.w_um)} l={_num(d.l_um)}" for d in cell.devices]
 
 
+@dataclass(frozen=True)
+class NetlistText:
+    """The netlist part of a deck: device lines, extra lines after them (parasitic capacitors, each
+    with its leading newline; empty on the plain netlist) and the header's '* Netlist:' note."""
+
+    devices: str
+    parasitics: str
+    note: str
+
+
+def plain_netlist(cell: Cell) -> NetlistText:
+    """The kit's plain netlist: W and L only (device_lines), no parasitics."""
+    return NetlistText("\n".join(device_lines(cell)), "", PLAIN_NETLIST_NOTE)
+
+
+def extracted_device_lines(cell: Cell, layout: LayoutParasitics) -> list[str]:
+    """device_lines with each device's extracted ad/as (um^2) and pd/ps (um) appended."""
+    if layout.cell != cell.name:
+        raise UtflipError(f"extracted layout of {layout.cell} given for cell {cell.name}")
+    lines = []
+    for dev, line in zip(cell.devices, device_lines(cell)):
+        if dev.name not in layout.areas:
+            raise UtflipError(f"cell {cell.name}: no extracted diffusion areas for device {dev.name}")
+        a = layout.areas[dev.name]
+        lines.append(f"{line} ad={_num(a.ad_um2)} as={_num(a.as_um2)} pd={_num(a.pd_um)} ps={_num(a.ps_um)}")
+    return lines
+
+
+def parasitic_lines(layout: LayoutParasitics) -> list[str]:
+    """One capacitor line (F) per extracted parasitic capacitor."""
+    return [f"CP{k} {c.net_a} {c.net_b} {_num(c.farads)}" for k, c in enumerate(layout.caps)]
+
+
+def extracted_netlist(cell: Cell, layout: LayoutParasitics) -> NetlistText:
+    """The extracted layout (utflip.extract.extract_layout): each device line with its AD/AS
+    (um^2) and PD/PS (um), and one CP line per parasitic capacitor (F)."""
+    return NetlistText("\n".join(extracted_device_lines(cell, layout)),
+                       "".join("\n" + ln for ln in parasitic_lines(layout)), EXTRACTED_NETLIST_NOTE)
+
+
 def render_strike(kit: Kit, cell: Cell, roles: PinRoles, latches: list[Latch], plan: Plan,
-                  postprocess: str = "") -> Deck:
-    """The strike deck for one transient of the plan (probe if plan.strike is None)."""
-    dev_lines = device_lines(cell)
+                  postprocess: str = "", layout: LayoutParasitics | None = None) -> Deck:
+    """The strike deck for one transient of the plan (probe if plan.strike is None).
+
+    On the kit's plain netlist without layout (the text is then the same as before the layout
+    option existed, so cached runs stay valid); with layout (utflip.extract.extract_layout of this
+    cell) on the extracted layout: device areas and parasitic capacitors added (extracted_netlist)."""
+    nl = plain_netlist(cell) if layout is None else extracted_netlist(cell, layout)
     pins = pin_levels_pwl(roles, dict(plan.hold), plan.bit, plan.corner.vdd_v, plan.t_phase_s)
     pin_src = [f"V{p} {p} 0 PWL(0 0 1 0)" for p in pins]
     pin_alt = ["alter @V{}[pwl] = [ {} ]".format(
@@ -117,7 +172,8 @@ def render_strike(kit: Kit, cell: Cell, roles: PinRoles, latches: list[Latch], p
     vectors = observed_nets(cell, roles, latches)
     text = template("strike.sp").substitute(
         cell=cell.name, subckt=cell.subckt, corner=plan.corner.process, model_lib=kit.model_lib,
-        tau_r=_num(TAU_R_S), tau_f=_num(TAU_F_S), devices="\n".join(dev_lines),
+        tau_r=_num(TAU_R_S), tau_f=_num(TAU_F_S), netlist=nl.note, devices=nl.devices,
+        parasitics=nl.parasitics,
         pin_sources="\n".join(pin_src), loads="\n".join(loads), strike_sources="\n".join(s_src),
         temp_c=_num(plan.corner.temp_c), vdd_v=_num(plan.corner.vdd_v),
         pin_alters="\n".join(pin_alt), strike_alters="\n".join(s_alt),

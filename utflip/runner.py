@@ -1,7 +1,9 @@
 """Running a plan's deck in ngspice through the deck-keyed cache.
 
 One Engine per worker process: it owns the process's ngspice Session (models loaded once per cell
-and corner) and a connection to the cache.
+and corner) and a connection to the cache. An Engine simulates the kit's plain netlist, or with a
+layout (utflip.extract.extract_layout of the cell it runs) the extracted layout; the cache key
+hashes the deck text, so the two never share cached runs.
 """
 
 from __future__ import annotations
@@ -9,6 +11,7 @@ from __future__ import annotations
 from collections.abc import Callable
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import TYPE_CHECKING
 
 from .cache import RunCache, deck_key
 from .decks import Deck, render_strike
@@ -19,6 +22,9 @@ from .netlist import Cell
 from .ngspice import Session, ngspice_version, process_session
 from .roles import PinRoles
 from .storage import Latch
+
+if TYPE_CHECKING:  # extract -> decks; kept off the import path of plain runs
+    from .extract import LayoutParasitics
 
 SESSION_SETUP = (  # every ngspice session: HSPICE-compatible parsing, one BSIM4 thread
     "set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
@@ -35,18 +41,29 @@ class CellModel:
 
 @dataclass
 class Engine:
-    """Runs plans of one process; counts simulated and cached transients."""
+    """Runs plans of one process; counts simulated and cached transients.
+
+    layout: None for the kit's plain netlist, else the extracted layout of the one cell this engine
+    runs (its decks then carry the device areas and parasitic capacitors, decks.render_strike)."""
 
     kit: Kit
     cache_path: Path
     simulated: int = 0
     cached: int = 0
     deck_filter: Callable[[Deck], Deck] | None = None  # planted deck faults (utflip check) only
+    layout: LayoutParasitics | None = None
     _session: Session | None = field(default=None, repr=False)
     _cache: RunCache | None = field(default=None, repr=False)
 
+    @property
+    def netlist(self) -> str:
+        """'plain' or 'extracted': the netlist this engine's decks simulate."""
+        return "plain" if self.layout is None else "extracted"
+
     def deck(self, model: CellModel, plan: Plan) -> Deck:
-        deck = render_strike(self.kit, model.cell, model.roles, model.latches, plan)
+        # the plain call is the one render_strike has always had (tests substitute it)
+        extra = {} if self.layout is None else {"layout": self.layout}
+        deck = render_strike(self.kit, model.cell, model.roles, model.latches, plan, **extra)
         return self.deck_filter(deck) if self.deck_filter else deck
 
     def key(self, deck: Deck) -> str:
