@@ -20,17 +20,21 @@ pip install -e . && utflip characterise --out results
 pip install -e '.[test]' && python3 -m pytest -q
 ```
 
-The main job writes `results/qcrit_<cell>_tt.csv`, `results/validation_tt.csv` (every point
-ngspice measured, with the solver's and the surrogate's values and errors) and
-`results/run_summary_tt.json`; then `utflip validate results` checks the holdout and solver
-errors against the issues' bounds, `utflip playback results/qcrit_*.csv` replays every row in
-ngspice and `utflip report results` writes the report with its plots.
+The main job (about 6 minutes on 8 cores, plus the device tables' sweeps on a fresh machine)
+writes `results/qcrit_<cell>_tt.csv`, `results/validation_tt.csv` (every point ngspice measured,
+with the solver's and the surrogate's values and errors) and `results/run_summary_tt.json`; it
+exits 1 when any search `failed` (on the default grid 7 do: stack nodes that sit at the same
+level for both stored bits at 0.7-0.8 V, -50 C, so there is no high or low state to strike).
+`utflip characterise --corner ss --out results` (or ff, sf, fs, ...) adds that corner's tables
+to the same folder. Then `utflip validate results` checks the holdout and solver errors against
+the issues' bounds, `utflip playback results/qcrit_*.csv` replays every row in ngspice and
+`utflip report results` writes the report with its plots, over every corner it finds.
 
 `.ci/run` installs what is missing, writes a fixed ngspice sample afresh (dfxtp_1, every node
 and direction, 1.0 V, 27 C), plays it back, runs the test command above, runs the surrogate's
 holdout subset (dfxtp_1, 0.7-1.5 V at 27 and 125 C) through `utflip validate`, and plants the
 four faults of `utflip check` into the fresh sample. It prints the elapsed time of each step;
-on 2 cores it took about 20 minutes.
+on 2 cores it took about 8 minutes.
 
 The probability columns need a reference Qs per drain type at a reference gate length; Utflip
 has no default for it. Example only (the numbers are placeholders, not a recommendation):
@@ -41,7 +45,7 @@ has no default for it. Example only (the numbers are placeholders, not a recomme
 | command | what it does |
 |---|---|
 | `utflip nodes CELL` | latches found in the kit netlist: storage nodes, hold condition, struck nets and their NMOS/PMOS drains |
-| `utflip qcrit CELL NODE --dir 1to0\|0to1 --vdd V --temp C [--corner tt]` | one Qcrit search; last line `qcrit_fC=<v> status=<s> n_transients=<n>` |
+| `utflip qcrit CELL NODE --dir 1to0\|0to1 --vdd V --temp C [--corner tt] [--netlist plain\|extracted]` | one Qcrit search; last line `qcrit_fC=<v> status=<s> n_transients=<n>`; `--netlist extracted` (ngspice only) simulates the cell's layout as Magic extracts it (device areas and parasitic capacitors) instead of the kit's plain netlist |
 | `utflip characterise [CELL...] [--vdd 0.7:1.5:0.1] [--temp -50,0,27,125,200] [--corner tt] [--engine surrogate\|ngspice\|solver] --out DIR` | tables `DIR/qcrit_<cell>_<corner>.csv`, progress on stderr; with the surrogate (default) also `DIR/validation_<corner>.csv` and `DIR/run_summary_<corner>.json` |
 | `utflip validate DIR [--max-holdout-err-pct 5] [--max-solver-err-pct 5] [--max-solver-median-pct 2]` | per cell: surrogate holdout and solver errors against ngspice, median, worst and where; non-zero exit when a bound is exceeded |
 | `utflip playback CSV...` | replays every ok row at 0.95 and 1.05 Qcrit; last line `playback rows=<n> failed=<k>` |
@@ -53,9 +57,10 @@ default `~/.cache/utflip/runs.sqlite`), `--resolution 0.01` (relative bisection 
 `--qmax 100` (fC; above it a row is `censored` with no number), `--tmax-ps 10` (maximum
 timestep of strike transients, inside the strike window), `--engine` (for `qcrit`:
 `ngspice`, the reference, or `solver`, the project's own; for `characterise` also `surrogate`, the
-default). Rows say which engine produced them in `source`: `ngspice` (measured), `surrogate`
-(solver times the fitted correction) or `solver` (no correction possible, or censored by the
-solver).
+default), `--corner` (a process corner of the kit's `sky130.lib.spice`: tt, ss, ff, sf, fs, ...;
+an unknown one is refused before anything runs). Rows say which engine produced them in `source`:
+`ngspice` (measured), `surrogate` (solver times the fitted correction) or `solver` (no correction
+possible, or censored by the solver).
 
 ## How a Qcrit is measured
 
@@ -70,10 +75,16 @@ solver).
 - **Stimulus** from pin roles (`utflip/data/pin_roles.json`): data pins carry the bit; the
   clock/gate goes through four phases ending in the struck latch's hold level. The phase length
   is doubled until every node has stopped moving (< 0.1 % of the supply per ns) at the end of each
-  phase and the latch sits within 3 % of the rails (settled within 3/4 of the hold phase); the
-  strike comes one whole phase after the hold edge (a fixed time, so that floating stack nodes,
-  which drift for microseconds at -50 C, are struck at the same voltage by both engines).
-  At 0.7 V the hvt PMOS devices are slow: phases of 80-160 ns at 27 C, microseconds at -50 C.
+  phase, every latch's storage nodes sit within 3 % of the rails (the struck latch's settled
+  within 3/4 of the hold phase), and the struck latch's nets (storage and stack nodes) end the
+  probe at twice the phase within 5 % of the supply of the same levels: the state struck no
+  longer depends on the phase length. The strike comes one whole phase after the hold edge (a
+  fixed time, so that floating stack nodes, which drift for microseconds at -50 C, are struck at
+  the same voltage by both engines). At 0.7 V the hvt PMOS devices are slow: phases of 80-160 ns
+  at 27 C, up to microseconds at -50 C. Why the last condition: at 0.7 V, ss, 27 C dfxtp_1's
+  a_891_413# 0to1 had Qcrit 22.6 fC after 20 ns phases (its stack node a_975_413# still at the
+  supply, the master's a_466_413# 42 mV above it), none up to 100 fC after 40 ns, 69 fC after
+  80 ns, and 1.20 fC from 320 ns on, the phase the rule now takes (`tests/test_settle.py`).
 - **Strike**: ngspice `EXP` current source at the struck net, tau_r = 50 ps, tau_f = 164 ps,
   amplitude Q/(tau_f - tau_r) (pulse area Q). 1to0 pulls charge out of a high net (NMOS drain),
   0to1 pushes charge into a low net (PMOS drain).
@@ -84,10 +95,14 @@ solver).
   0.08 % (`tests/test_timestep.py`, 0.1 % resolution). Before this window a transient at
   0.7 V, -50 C took minutes; a search there now takes about 20 s.
 - **Outcome**: no effect (output excursion < 20 % of the supply), glitch, or upset (the latch
-  holds the other value once its storage nodes and outputs are on rails and still; floating
-  stack nodes may still be relaxing). A run ngspice aborts or ends early makes the point
-  `failed`, never "no flip". A latch still metastable after the last post-strike window (four
-  write phases) is decided by the sign of its storage-node difference, and counted.
+  holds the other value once its storage nodes and outputs are on rails, or beyond them, and
+  still; floating stack nodes may still be relaxing). A run ngspice aborts or ends early makes
+  the point `failed`, never "no flip". The strike transient checks that the stored value at the
+  strike (each storage node above or below half the supply) is the settled probe's. A latch
+  still metastable after the last post-strike window (four write phases) is decided by the sign
+  of its storage-node difference, and counted; one still balanced within 1 % of the supply gets
+  windows of 16 and then 64 phases before the strike counts as undecided (at 0.7 V, -50 C
+  latches written in 10 ns phases hung balanced for more than four phases near Qcrit).
 - **Search**: bracket by doubling from 2 fC, bisect to the resolution, then one strike at 1.5x
   Qcrit (an upset there too, else `non_monotonic`). The reported Qcrit is the smallest charge
   seen to upset; `resolution_fC` is the bracket width. A strike left undecided (metastable) is
@@ -123,86 +138,120 @@ models; such rows carry `extrapolated=true`.
 
 `cell, corner, vdd_V, temp_C, hold_condition, node, stored_before, direction, drain_device,
 drain_type, drain_area_um2, qcrit_fC, resolution_fC, status, source, n_transients, extrapolated,
-tmax_ps, message`. One row per (vdd, temp, node, direction, drain device); the rows of one net
-and direction share one search. `stored_before` is the stored bit (the data written).
+tmax_ps, message, t_phase_ns`. One row per (vdd, temp, node, direction, drain device); the rows
+of one net and direction share one search. `t_phase_ns` is the write phase of the settled state
+struck (the strike comes one phase after the hold edge); `utflip playback` replays it. `stored_before` is the stored bit (the data written).
 `drain_area_um2` is Magic's area of the diffusion region on that net (a region shared by two
 devices is reported in full for both).
 
 ## Layout
 
-`utflip/` — `kit.py` (finding the kit), `netlist.py`, `extract.py` (Magic drain areas), `roles.py`
+`utflip/` — `kit.py` (finding the kit, its process corners), `netlist.py`, `extract.py` (Magic drain areas), `roles.py`
 and `data/pin_roles.json`, `storage.py` (storage-node discovery), `stimulus.py`, `decks.py` and
 `decks/*.sp` (templates), `ngspice.py` (libngspice), `cache.py`, `measure.py`, `runner.py`,
 `outcome.py` (settling and outcome rules), `search.py`, `characterise.py` (process pool),
 `tables.py`, `playback.py`, `faults.py` (`utflip check`), `probability.py` (the seed paper's Qs
 length fits), `report.py`, `validation_report.py` (solver and holdout errors in the report),
 `engines.py`; the solver: `devtables.py` (DC sweeps, `decks/dcsweep.sp`), `solver.py` (with its C
-step kernel `solver_kernel.c`, built with `cc -O2`), `solver_engine.py`; the surrogate:
+step kernel `solver_kernel.c`, built with `cc -O3`), `solver_engine.py`; the surrogate:
 `surrogate.py` (design and holdout points, fit), `surrogate_tables.py` (the staged run); CLK-to-Q:
-`capture.py`, `decks/capture.sp`, `liberty.py`.
+`capture.py`, `decks/capture.sp`, `liberty.py`; the extracted layout (device areas, parasitic
+capacitors) for `--netlist extracted` and the CLK-to-Q check: `extract.py`.
 
 Benchmarks (`benchmarks/`): `solver_vs_ngspice.py` (CPU per Qcrit point of both engines on the
 same points, their errors), `full_table.py` (the default run from a fresh run cache: wall time,
 ngspice transients against a 16-step bisection of every point, peak memory),
-`clk_to_q_vs_liberty.py` (CLK-to-Q of both engines against the kit's Liberty, read in place).
+`clk_to_q_vs_liberty.py` (CLK-to-Q of both engines, and of ngspice on the extracted layout,
+against the kit's Liberty, read in place), `extracted_vs_plain.py` (Qcrit of dfxtp_1's nets on the
+extracted layout against the plain netlist, ngspice).
 
-## Measured so far (tt; every number from this project's runs)
+## Measured so far (every number from this project's runs)
 
-- **Full grid, all seven cells** (`python benchmarks/full_table.py`, the default run, 8 workers,
-  fresh run cache, device tables already swept): 3240 grid searches; ngspice searched 832 points
-  (360 design, 253 refine, 216 holdout, 3 direct), the rest is surrogate (solver x correction)
-  or, where the solver found no upset up to 100 fC, `censored` by the solver. **Holdout error**
-  (207 points with a Qcrit from both): median 0.43 %, median per cell 0.39-0.58 %, worst per cell
-  0.61-2.60 % (worst: edfxtp_1 a_1077_413# 0to1, 0.8 V, -50 C): within the issue's 5 %.
-  **Cost**: 17 min wall (`wall_s=1010`; the issue asks 30 min) and 3683 ngspice transients
-  against 51840 for a 16-step bisection of every point (14.1x; the issue asks 20x). Half of the
-  transients go to the refine points where the solver is off (-50 C stack nodes, the edges of
-  censored regions), a fifth to settling probes. 10 points `failed` (metastable beyond four write
-  phases, or a floating stack node at the same level for both bits, at 0.7 V, -50 C), 64
-  `censored`. **Playback** of the seven tables in ngspice, each row at its own write phase:
-  `playback rows=4332 failed=0` in 16 min on 8 workers (0.95 Qcrit never upsets, 1.05 Qcrit
-  always does, surrogate rows included).
+- **Full grid, all seven cells, tt** (`python benchmarks/full_table.py`, the default run, 8
+  workers, fresh run cache, device tables already swept): 3240 grid searches; ngspice searched
+  715 points (360 design, 135 refine, 216 holdout, 4 direct), the rest is surrogate (solver x
+  correction, 2496) or, where the solver found no upset up to 100 fC, `censored` by the solver.
+  **Holdout error** (209 points with a Qcrit from both): median 0.41 %, worst per cell
+  0.43-1.42 % (worst: edfxtp_1 a_1150_159# 0to1, 0.9 V, -50 C): within the issue's 5 %.
+  **Cost**: 5.7 min wall (`wall_s=341`; the issue asks 30 min) and 2575 ngspice transients
+  against 51840 for a 16-step bisection of every point (20.1x; the issue asks 20x).
+  3169 searches `ok`, 64 `censored`, 7 `failed`: each a stack node that sits at the same level
+  for both stored bits at 0.7-0.8 V, -50 C (no high or low state to strike in that direction).
+  **Playback** of the seven tables in ngspice, each row at its own write phase:
+  `playback rows=4332 failed=0` in 5.2 min on 8 workers (0.95 Qcrit never upsets, 1.05 Qcrit always does, surrogate rows included).
   `docs/sample/dfxtp_1_tt/` holds dfxtp_1's table from this run with its validation rows, the
   run summary and the report; `docs/sample/qcrit_dfxtp_1_tt_1v0_27C.csv` is the CI's ngspice
-  sample.
-- **Why the run got faster (61 to 17 min):** in one process every further ngspice circuit load
-  took longer than the one before (four cells loaded in turn: 11, 26, 53, 84 s; a fresh
-  process's first load takes 3.5 s idle), and loads had taken 90 % of the workers' time. ngspice
-  workers now run one task (one cell, up to four searches) each and exit. Hinted searches start
-  at the middle of the hint's bracket (a table's Qcrit is its upper end), the stage-1 solver
-  searches to a quarter of the table's resolution, and each written bit settles from its own
-  phase, so the searches of one latch share their probes.
-- **Solver against ngspice** on the same run's ngspice points: median 0.40-0.43 % per cell (about
-  the ngspice bracket's quantisation); worst 16-24 % per cell, all at -50 C: mostly PMOS
-  stack nodes (`*_413#`) struck 0to1 at 1.5 V, the solver's Qcrit too high (dfxtp_1 a_975_413#:
-  48.9 fC against 41.6). Not the strike time: the solver gives 48.9 fC at 40, 80, 160 and 320 ns
-  write phases, and before the strike the node sits at the same voltage in both engines (0.675
-  against 0.676 V). During the strike the node rises to about 2.07 V, 0.57 V above the supply
-  (in the solver; within its tables' range); the two engines' waveforms stay close for 100 ps
-  after a 45 fC strike, but the solver's node peaks 26 mV lower (2.068 against 2.094 V) and the
-  storage node a_891_413# rises slower (0.62 against 0.66 V at 100 ps), so ngspice flips and the
-  solver does not: the lead is the clamp of a node driven 0.6 V above the supply at -50 C (the
-  forward drain-to-well junction, or the PMOS conducting backwards), outside the models' range. Those points and their neighbourhoods are measured by ngspice
-  (refine), not filled.
+  sample; `docs/full_run/` holds the report of the whole run over tt, ss and ff (searches without
+  a Qcrit, solver error histograms and holdout errors per cell and corner, run cost, the seed
+  paper's trends) with the run summaries, not the tables.
+- **Process corners ss and ff**, the same grid and cells (`utflip characterise --corner ss|ff`,
+  8 workers): **ss**: holdout error median 0.42 %, worst
+  per cell 0.58-1.40 % (200 points); solver median 0.43 %, worst 4.26 % over design, holdout and
+  direct points (494); 6.7 min, 4590 ngspice transients (11.3x: the solver is off at more points
+  near the censored regions of 0.7-0.9 V, 383 refine points, 11 of them by more than 5 %, worst
+  41 %: edfxtp_1 a_791_264# 0to1, 0.7 V, 27 C, 4.8 against 8.2 fC; the table takes ngspice's
+  value there); 3049 ok, 134 censored, 57 failed: at 0.7 V, -50 C none of the latches settles
+  within 5.12 us phases (48 searches), and 9 stack nodes sit at the same level for both bits.
+  **ff**: holdout median 0.42 %, worst per cell 0.61-1.63 % (214 points); solver median 0.43 %,
+  worst 4.25 % (551); 5.2 min, 2783 transients (18.6x); 3215 ok, 25 censored, none failed.
+  **Playback** of both corners' tables in ngspice: ss `playback rows=4192 failed=0`, ff
+  `playback rows=4372 failed=0` (5 min each; before the settle rule of this round one ss row,
+  sdfxtp_1 a_1349_413# 0to1 at 0.7 V, 27 C, upset at 0.95 Qcrit: 21.4 fC from a 20 ns phase
+  where the long-hold state gives 1.2 fC).
+- **What changed the tables in this round** (each measured in both engines):
+  the struck state must no longer depend on the write-phase length (see Stimulus above: at
+  0.7 V, ss, 27 C dfxtp_1 a_891_413# 0to1 went from 22.6 fC to 1.20 fC); a latch still balanced
+  after four post-strike windows gets 16 and 64 phases (14 of 15 searches at 0.7 V, -50 C that
+  had failed in both engines are measured, the engines within 2.8 %); a storage node beyond a
+  rail counts as on it. Points failed on the tt grid: 25 before, 7 now.
+- **Why the run got faster (17 to 6 min):** the solver's -50 C error on PMOS stack nodes is gone
+  (the solver takes both terminal currents from the sweeps, the channel conductance at equal
+  drain and source from its own definition, and sweeps converge to abstol 1e-18 A), so far
+  fewer points need ngspice refinement (135 against 253); and every process now runs one
+  BLAS/OpenMP thread (`utflip/__init__.py`): multi-threaded OpenBLAS in each of 8 workers made
+  one solver search at 0.7 V, -50 C take 32 s of wall time instead of 0.9 s. ngspice workers
+  run one task each (circuit loads grow slower with every load in one process: 11, 26, 53,
+  84 s for four cells in turn).
+- **Solver against ngspice** on the full tt run's ngspice points: median 0.42 % (about the
+  ngspice bracket's quantisation), worst 4.28 % over design, holdout and direct points (553;
+  edfxtp_1 a_1150_159# 0to1, 0.7 V, -50 C), every cell within the issue's 5 %; at the refine
+  points (117, chosen because the solver is off there) median 0.80 %, worst 6.05 % (sdfxtp_1
+  a_1092_183# 1to0, 0.8 V, 0 C, 94 against 100 fC at the edge of a censored region). The
+  solver was 16-24 % off at -50 C on PMOS stack nodes before (dfxtp_1 a_975_413# 0to1, 1.5 V:
+  48.9 fC against 41.6; now 41.25 against 41.75).
 - **Solver against ngspice**, `benchmarks/solver_vs_ngspice.py` (8 points, dfxtp_1, dlxbn_1,
-  dfrtp_2, 0.7-1.5 V, -50-125 C): median error 0 %, worst 0.67 %; CPU per point 0.49 s against
-  7.3 s for ngspice, speedup 15 (the issue's target is 100; ngspice got about five times faster
-  when its step limit moved into the strike window).
+  dfrtp_2, 0.7-1.5 V, -50-125 C): median error 0 %, worst 0.66 %; CPU per point 0.16 s against 3.7 s
+  for ngspice, speedup 23 (the issue's target is 100, not met; 18 with the kernel at -O2). The solver's time goes to its C
+  kernel's tricubic table interpolation (a quarter of its profile) and to the settle probes (about
+  half of a point's CPU when a search starts without a hint).
 - **Strike timing matters at -50 C**: floating stack nodes drift for microseconds after the hold
   edge. When the strike came twice each engine's measured settling time after the edge, the two
   engines struck such nodes at different voltages and disagreed by up to 88 % (dlclkp_1
-  a_651_47# 1to0, 0.7 V, -50 C); struck one whole phase after the edge they agree within 1.5 % on the points rechecked.
+  a_651_47# 1to0, 0.7 V, -50 C); struck one whole phase after the edge they agree within 1.5 %
+  on the points rechecked.
 - **CLK-to-Q** (`tests/test_capture.py`): dfxtp_1 at 1.0 and 1.8 V, 27 C, solver within 0.4 % of
   ngspice. Against the kit's tt_025C_1v80 Liberty (`benchmarks/clk_to_q_vs_liberty.py`, 1.8 V,
-  25 C): both engines 27-47 % faster, median 35 % (target 25 %): the kit's cell netlists carry
-  no junction areas and no wiring, which the Liberty's extracted characterisation does;
-  Magic's diffusion areas alone close a fifth to two fifths of the gap.
+  25 C, 14 arcs of the seven cells, the Liberty read in place): ngspice on the extracted layout
+  (Magic's AD/AS/PD/PS and parasitic capacitors, `ngspice_ext`) median |error| 5.9 % (-0.4 to
+  +10.3 %); ngspice and the solver on the plain netlist, the tables' netlist, 35 % faster (27-47
+  %): the plain netlists carry about 8 fF of layout capacitance less per cell (dfxtp_1: 8.3 fF,
+  most on the internal clock nets). So the decks and models reproduce the kit's timing once the
+  layout is in, and the plain-netlist Qcrit tables leave out the layout's capacitance on the
+  struck nets.
+- **Qcrit on the extracted layout** (`utflip qcrit --netlist extracted`, ngspice;
+  `benchmarks/extracted_vs_plain.py`, every struck net and direction of dfxtp_1, 27 C, tt): the
+  layout's device areas and parasitic capacitors raise Qcrit by a median 1.60x at 0.7 V (1.47-1.80x,
+  10 points), 1.37x at 1.0 V (1.13-1.58x, 12) and 1.16x at 1.5 V (1.07-1.32x, 12); NMOS-drain
+  (1to0) strikes gain the most (a_891_413# 1to0 at 1.0 V: 2.78 fC plain, 4.22 fC extracted; areas
+  alone 3.16, capacitors alone 3.88). The tables, on the kit's plain netlists as issue 2 asks,
+  are conservative by that much.
 - **Timestep**: halving moves dfxtp_1's Qcrit at 1.0 V, 27 C by at most 0.08 % in ngspice and
   0.07 % in the solver.
-- **CI** (`.ci/run`, 2 cores, empty cache folder): 19 minutes (sample and playback 80 s, tests
-  10 min, surrogate subset with its device tables 7 min, faults on cached runs seconds).
+- **CI** (`.ci/run` on a fresh clone pinned to 2 cores with `taskset`, empty cache folder):
+  7.5 minutes (sample and playback 30 s, 141 tests 4.5 min, surrogate subset with its device
+  tables 2.5 min: holdout worst 0.63 %, solver worst 1.42 %; faults 4 of 4 caught, seconds).
 
 At 0.7-0.8 V several 0to1 strikes and the 1to0 strikes of a_1059_315#/a_634_159# are
-`censored` (no upset up to 100 fC: the hvt PMOS keepers lose every race), and a few searches at
--50 C stay metastable too long to be decided, or find a floating stack node at the same level for
-both stored bits (`failed`, with the reason).
+`censored` (no upset up to 100 fC: the hvt PMOS keepers lose every race); at the edge of such a
+region Qcrit rises steeply (dfxtp_1 a_1059_315# 1to0 at 27 C: 19 fC at 0.8 V, 8.4 fC at 0.9 V,
+censored at 0.7 V).
