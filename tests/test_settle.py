@@ -31,7 +31,8 @@ def _fake_probe(monkeypatch, stack_v_at, settled_from_s=5e-9, other_v=0.3):
         seen.append(t_phase)
         x = other_v(t_phase) if callable(other_v) else other_v
         levels = {"a": VDD, "b": 0.0, "s": stack_v_at(t_phase), "x": x}
-        return levels, (0.1 * t_phase if t_phase >= settled_from_s * (1 - 1e-9) else None)
+        ok = t_phase >= settled_from_s * (1 - 1e-9)
+        return levels, (0.1 * t_phase if ok else None), ("" if ok else "a moving")
 
     monkeypatch.setattr(outcome, "_probe", probe)
     return seen
@@ -67,6 +68,13 @@ def test_never_phase_independent_is_failed_with_the_node(monkeypatch):
         settle(None, None, _latch(), CORNER, 1)
     assert "did not settle" in str(e.value) and "(s at " in str(e.value)
     assert f"{T_PHASE_MAX_S * 1e6:.2f} us" in str(e.value)
+
+
+def test_never_settled_says_why(monkeypatch):
+    _fake_probe(monkeypatch, lambda p: 0.2, settled_from_s=1.0)
+    with pytest.raises(PointFailed) as e:
+        settle(None, None, _latch(), CORNER, 1)
+    assert str(e.value).endswith("(at 5120 ns phases: a moving)")
 
 
 def test_long_hold_state_in_ngspice(engine, kit):

@@ -109,28 +109,38 @@ def probe_plan(corner: Corner, latch: Latch, bit: int, t_phase_s: float) -> Plan
 
 
 def _probe(engine: Engine, model: CellModel, latch: Latch, corner: Corner, bit: int,
-           t_phase: float) -> tuple[dict[str, float], float | None]:
-    """One settle probe at t_phase (s): every observed node's level at its end (V), and the
-    settling time after the hold edge (s) if the probe shows a settled latch, else None."""
+           t_phase: float) -> tuple[dict[str, float], float | None, str]:
+    """One settle probe at t_phase (s): every observed node's level at its end (V), the settling
+    time after the hold edge (s) if the probe shows a settled latch, else None, and why not ('')."""
     vdd = corner.vdd_v
     plan = probe_plan(corner, latch, bit, t_phase)
     r = engine.run(model, plan)
     levels = {k: tr.v_end for k, tr in r.traces.items()}
-    phases_ok = all(tr.slope_phase_ends_v_per_s <= SLOPE_LIMIT * vdd for tr in r.traces.values())
-    still = all(tr.slope_end_v_per_s <= SLOPE_LIMIT * vdd for tr in r.traces.values())
+    limit = SLOPE_LIMIT * vdd
+    fast = max(r.traces, key=lambda n: r.traces[n].slope_phase_ends_v_per_s)
+    if r.traces[fast].slope_phase_ends_v_per_s > limit:
+        return levels, None, (f"{fast} moving {r.traces[fast].slope_phase_ends_v_per_s * 1e-6:.3g} mV/ns "
+                              f"at the end of a write phase")
+    fast = max(r.traces, key=lambda n: r.traces[n].slope_end_v_per_s)
+    if r.traces[fast].slope_end_v_per_s > limit:
+        return levels, None, f"{fast} moving {r.traces[fast].slope_end_v_per_s * 1e-6:.3g} mV/ns at the end"
     out = model.roles.outputs[0].lower()
-    written = _rail(levels[out], vdd) == bit  # the output shows the written bit in every hold
+    if _rail(levels[out], vdd) != bit:  # the output shows the written bit in every hold
+        return levels, None, f"output {out} at {levels[out]:.3f} V, not the written {bit}"
     # every latch of the cell written: its storage nodes within RAIL_BAND of a rail (here not
     # beyond it): at 0.7 V, ss, 27 C dfxtp_1's master node a_466_413# sat 23-42 mV above the
     # supply after 20-40 ns phases, still recovering from the write, while the slave was struck
-    cell_written = all(abs(levels[n.lower()]) <= RAIL_BAND * vdd or abs(levels[n.lower()] - vdd) <= RAIL_BAND * vdd
-                       for l in model.latches for n in l.storage_nodes)
-    if phases_ok and still and written and cell_written and _latched(latch, levels, vdd):
-        t_set = max(max(r.traces[n.lower()].t_last_outside_s for n in latch.storage_nodes)
-                    - plan.t_hold_s, 0.0)
-        if t_set <= 0.75 * t_phase:
-            return levels, t_set
-    return levels, None
+    for n in (n.lower() for l in model.latches for n in l.storage_nodes):
+        if not (abs(levels[n]) <= RAIL_BAND * vdd or abs(levels[n] - vdd) <= RAIL_BAND * vdd):
+            return levels, None, f"storage node {n} at {levels[n]:.3f} V, off the rails"
+    if not _latched(latch, levels, vdd):
+        return levels, None, "storage nodes " + ", ".join(
+            f"{n}={levels[n.lower()]:.3f} V" for n in latch.storage_nodes) + " not on opposite rails"
+    t_set = max(max(r.traces[n.lower()].t_last_outside_s for n in latch.storage_nodes)
+                - plan.t_hold_s, 0.0)
+    if t_set > 0.75 * t_phase:
+        return levels, None, f"latch settled {t_set * 1e9:.3g} ns after the hold edge, later than 3/4 of the phase"
+    return levels, t_set, ""
 
 
 def settle(engine: Engine, model: CellModel, latch: Latch, corner: Corner, bit: int,
@@ -152,15 +162,16 @@ def settle(engine: Engine, model: CellModel, latch: Latch, corner: Corner, bit: 
     t_phase = T_PHASE_START_S
     while t_phase * 1.5 < start_phase_s:
         t_phase *= 2
-    levels, t_set = _probe(engine, model, latch, corner, bit, t_phase)
-    worst = ""
+    levels, t_set, why = _probe(engine, model, latch, corner, bit, t_phase)
+    worst = f" (at {t_phase * 1e9:.4g} ns phases: {why})" if why else ""
     while t_phase <= T_PHASE_MAX_S:
         if t_set is None:
             t_phase *= 2
             if t_phase <= T_PHASE_MAX_S:
-                levels, t_set = _probe(engine, model, latch, corner, bit, t_phase)
+                levels, t_set, why = _probe(engine, model, latch, corner, bit, t_phase)
+                worst = f" (at {t_phase * 1e9:.4g} ns phases: {why})" if why else worst
             continue
-        levels2, t_set2 = _probe(engine, model, latch, corner, bit, 2 * t_phase)
+        levels2, t_set2, why2 = _probe(engine, model, latch, corner, bit, 2 * t_phase)
         dv = {n: abs(levels2[n] - levels[n]) for n in own if n in levels}
         node = max(dv, key=dv.get)
         if dv[node] <= STATE_BAND * vdd:
@@ -172,6 +183,8 @@ def settle(engine: Engine, model: CellModel, latch: Latch, corner: Corner, bit: 
         worst = f" ({node} at {levels[node]:.3f} V after {t_phase * 1e9:.4g} ns phases, {levels2[node]:.3f} V after twice that)"
         t_phase *= 2
         levels, t_set = levels2, t_set2
+        if why2:
+            worst = f" (at {t_phase * 1e9:.4g} ns phases: {why2})"
     raise PointFailed(f"latch {'/'.join(latch.storage_nodes)} did not settle with bit {bit} "
                       f"at {corner.vdd_v} V, {corner.temp_c} C within {T_PHASE_MAX_S*1e6:.2f} us phases" + worst)
 
