@@ -361,7 +361,7 @@ def cost_section(summaries: dict[str, dict]) -> tuple[str, str]:
         "issue's cost) and taken from the run cache (simulated by an earlier run). Brute force = "
         "16 transients (a direct 16-step bisection) x grid searches. Solver transients are our "
         f"own engine's, not counted in the ratio. Issue target (unchanged): brute force / ngspice "
-        f">= {COST_RATIO_TARGET:g}x.")
+        f">= {COST_RATIO_TARGET:g}x, for the default run (tt; other corners '-').")
     add("")
     add("| file | wall (s) | grid searches | ngspice transients (afresh) | ngspice cached | "
         "solver transients | brute-force transients | brute / ngspice afresh | "
@@ -375,7 +375,7 @@ def cost_section(summaries: dict[str, dict]) -> tuple[str, str]:
             f"{s.get('ngspice_transients')} | {s.get('ngspice_cached')} | "
             f"{s.get('solver_transients')} | {s['brute_force_transients']} | "
             f"{'-' if r is None else f'{r:.1f}x'} | {'-' if r2 is None else f'{r2:.1f}x'} | "
-            f"{'-' if r is None else _yes(r >= COST_RATIO_TARGET)} |")
+            f"{'-' if r is None or '_tt.json' not in name else _yes(r >= COST_RATIO_TARGET)} |")
     add("")
     add("Per cell (ngspice searches at design, holdout and direct points; transients simulated "
         "afresh):")
@@ -416,6 +416,8 @@ def validation_sections(table_dir: Path, out_dir: Path, dpi: int = 80) -> list[t
                     "(ngspice and the solver at 1.8 V, 25 C, tt against the kit's "
                     "sky130_fd_sc_hd__tt_025C_1v80 Liberty, read in place; issue 3's target: "
                     "median error <= 25 %). The kit's cell netlists carry no layout parasitics "
-                    "(no junction areas, no wiring), so both engines run faster than the Liberty.\n\n"
+                    "(no junction areas, no wiring), so both engines run faster than the Liberty on "
+                    "them; the ngspice_ext column simulates the extracted layout (Magic's device "
+                    "areas and parasitic capacitors).\n\n"
                     + clk.read_text()))
     return out

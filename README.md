@@ -34,7 +34,7 @@ the issues' bounds, `utflip playback results/qcrit_*.csv` replays every row in n
 and direction, 1.0 V, 27 C), plays it back, runs the test command above, runs the surrogate's
 holdout subset (dfxtp_1, 0.7-1.5 V at 27 and 125 C) through `utflip validate`, and plants the
 four faults of `utflip check` into the fresh sample. It prints the elapsed time of each step;
-on 2 cores it took about 8 minutes.
+on 2 cores it took 8 to 10 minutes.
 
 The probability columns need a reference Qs per drain type at a reference gate length; Utflip
 has no default for it. Example only (the numbers are placeholders, not a recommendation):
@@ -190,8 +190,10 @@ extracted layout against the plain netlist, ngspice).
   direct points (494); 6.7 min, 4590 ngspice transients (11.3x: the solver is off at more points
   near the censored regions of 0.7-0.9 V, 383 refine points, 11 of them by more than 5 %, worst
   41 %: edfxtp_1 a_791_264# 0to1, 0.7 V, 27 C, 4.8 against 8.2 fC; the table takes ngspice's
-  value there); 3049 ok, 134 censored, 57 failed: at 0.7 V, -50 C none of the latches settles
-  within 5.12 us phases (48 searches), and 9 stack nodes sit at the same level for both bits.
+  value there); 3049 ok, 134 censored, 57 failed: at 0.7 V, -50 C the five flip-flops do not
+  take the written bit at all, even with 5.12 us phases (48 searches; dfxtp_1: "output q at
+  0.000 V, not the written 1", in ngspice and the solver alike), while dlxbn_1 and dlclkp_1 do;
+  and 9 stack nodes sit at the same level for both bits.
   **ff**: holdout median 0.42 %, worst per cell 0.61-1.63 % (214 points); solver median 0.43 %,
   worst 4.25 % (551); 5.2 min, 2783 transients (18.6x); 3215 ok, 25 censored, none failed.
   **Playback** of both corners' tables in ngspice: ss `playback rows=4192 failed=0`, ff
@@ -248,8 +250,9 @@ extracted layout against the plain netlist, ngspice).
 - **Timestep**: halving moves dfxtp_1's Qcrit at 1.0 V, 27 C by at most 0.08 % in ngspice and
   0.07 % in the solver.
 - **CI** (`.ci/run` on a fresh clone pinned to 2 cores with `taskset`, empty cache folder):
-  7.5 minutes (sample and playback 30 s, 141 tests 4.5 min, surrogate subset with its device
-  tables 2.5 min: holdout worst 0.63 %, solver worst 1.42 %; faults 4 of 4 caught, seconds).
+  7.5 minutes on an otherwise idle machine (sample and playback 30 s, 141 tests 4.5 min,
+  surrogate subset with its device tables 2.5 min: holdout worst 0.63 %, solver worst 1.42 %;
+  faults 4 of 4 caught, seconds), 10.3 minutes with a full corner run on the other six cores.
 
 At 0.7-0.8 V several 0to1 strikes and the 1to0 strikes of a_1059_315#/a_634_159# are
 `censored` (no upset up to 100 fC: the hvt PMOS keepers lose every race); at the edge of such a
