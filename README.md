@@ -181,7 +181,7 @@ extracted layout against the plain netlist, ngspice).
   `playback rows=4332 failed=0` in 5.2 min on 8 workers (0.95 Qcrit never upsets, 1.05 Qcrit always does, surrogate rows included).
   `docs/sample/dfxtp_1_tt/` holds dfxtp_1's table from this run with its validation rows, the
   run summary and the report; `docs/sample/qcrit_dfxtp_1_tt_1v0_27C.csv` is the CI's ngspice
-  sample; `docs/full_run/` holds the report of the whole run over tt, ss and ff (searches without
+  sample; `docs/full_run/` holds the report of the whole run over tt, ss, ff, sf and fs (searches without
   a Qcrit, solver error histograms and holdout errors per cell and corner, run cost, the seed
   paper's trends) with the run summaries, not the tables.
 - **Process corners ss and ff**, the same grid and cells (`utflip characterise --corner ss|ff`,
@@ -200,6 +200,19 @@ extracted layout against the plain netlist, ngspice).
   `playback rows=4372 failed=0` (5 min each; before the settle rule of this round one ss row,
   sdfxtp_1 a_1349_413# 0to1 at 0.7 V, 27 C, upset at 0.95 Qcrit: 21.4 fC from a 20 ns phase
   where the long-hold state gives 1.2 fC).
+- **Process corners sf and fs** (6 workers, while other jobs ran): **sf**: holdout median 0.42 %,
+  worst per cell 0.57-1.63 % (185 points); solver median 0.43 %, worst 3.32 % over design,
+  holdout and direct points (466), at refine points (404) up to 19x off at 0.7 V, 0 C, where the
+  two engines settle into different states (dfrtp_2 a_1108_47# 0to1: 2.15 fC ngspice, 41.3 fC
+  solver; the table takes ngspice's value); 12.6 min, 4335 transients (12.0x); 2900 ok, 251
+  censored, 89 failed: at -50 C six cells at 0.7 V and dfrtp_2, edfxtp_1, sdfxtp_1 at 0.8 V do
+  not settle within 5.12 us phases (dfxtp_1 at 0.7 V: "output q at 0.699 V, not the written
+  0"; dfrtp_2 at 0.8 V settles 5.6 us after the hold edge), 5 stack nodes have no state to
+  strike. **fs**: holdout median 0.41 %, worst 0.43-0.63 % per cell (209 points); solver median
+  0.42 %, worst 4.64 % (548), 4.69 % at refine points; 11.1 min, 2495 transients (20.8x); 3176
+  ok, 57 censored, 7 failed (stack nodes with no state to strike).
+  **Playback**: sf `playback rows=3907 failed=0`, fs `playback rows=4338 failed=0` (12 min each
+  on 6 workers).
 - **What changed the tables in this round** (each measured in both engines):
   the struck state must no longer depend on the write-phase length (see Stimulus above: at
   0.7 V, ss, 27 C dfxtp_1 a_891_413# 0to1 went from 22.6 fC to 1.20 fC); a latch still balanced
