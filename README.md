@@ -263,9 +263,9 @@ extracted layout against the plain netlist, ngspice).
 - **Timestep**: halving moves dfxtp_1's Qcrit at 1.0 V, 27 C by at most 0.08 % in ngspice and
   0.07 % in the solver.
 - **CI** (`.ci/run` on a fresh clone pinned to 2 cores with `taskset`, empty cache folder):
-  7.5 minutes on an otherwise idle machine (sample and playback 30 s, 141 tests 4.5 min,
-  surrogate subset with its device tables 2.5 min: holdout worst 0.63 %, solver worst 1.42 %;
-  faults 4 of 4 caught, seconds), 10.3 minutes with a full corner run on the other six cores.
+  7.5 to 10.5 minutes in three runs (sample and playback under a minute, 141-142 tests 4.5 to
+  7 minutes, surrogate subset with its device tables 2.5 minutes: holdout worst 0.63 %, solver
+  worst 1.42 %; faults 4 of 4 caught, seconds).
 
 At 0.7-0.8 V several 0to1 strikes and the 1to0 strikes of a_1059_315#/a_634_159# are
 `censored` (no upset up to 100 fC: the hvt PMOS keepers lose every race); at the edge of such a
