@@ -111,6 +111,18 @@ def test_report_without_reference_qs(table_dir):
         assert f"]({p.name})" in md
 
 
+def test_one_plot_pair_per_corner(table_dir):
+    """A folder with two process corners gets one pair of plots per cell and corner (a series
+    joined across corners would zigzag between them)."""
+    src = table_dir / "qcrit_fake_1_tt.csv"
+    (table_dir / "qcrit_fake_1_ss.csv").write_text(src.read_text().replace(",tt,", ",ss,"))
+    md = write_report(table_dir).read_text()
+    assert sorted(p.name for p in table_dir.glob("*.png")) == [
+        "qcrit_vs_temp_fake_1_ss.png", "qcrit_vs_temp_fake_1_tt.png",
+        "qcrit_vs_vdd_fake_1_ss.png", "qcrit_vs_vdd_fake_1_tt.png"]
+    assert "![fake_1 ss Qcrit vs supply](qcrit_vs_vdd_fake_1_ss.png)" in md
+
+
 def test_report_probability_csv(table_dir, tmp_path):
     out = write_report(table_dir, tmp_path / "rep" / "report.md",
                        qs_ref_fc={"nfet": 10.0, "pfet": 4.0}, qs_ref_l_um=0.15, l_um=0.15,

@@ -110,7 +110,9 @@ def plot_series(srch: Sequence[Search], cell: str, x: str) -> dict[tuple, list[t
     return dict(out)
 
 
-def _plot_cell(srch: Sequence[Search], cell: str, x: str, path: Path, dpi: int = 80) -> Path:
+def _plot_cell(srch: Sequence[Search], cell: str, x: str, path: Path, dpi: int = 80,
+               title: str | None = None) -> Path:
+    """Qcrit of cell's ok searches in srch (one process corner) against supply or temperature."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -174,7 +176,7 @@ def _plot_cell(srch: Sequence[Search], cell: str, x: str, path: Path, dpi: int =
     if seen:
         fig.legend(list(seen.values()), list(seen.keys()), loc="center right", fontsize=6,
                    title="node dir", title_fontsize=7, frameon=False)
-    fig.suptitle(f"{cell}: Qcrit vs {'supply' if x == 'vdd' else 'temperature'} "
+    fig.suptitle(f"{title or cell}: Qcrit vs {'supply' if x == 'vdd' else 'temperature'} "
                  "(ok points only)\nfilled = ngspice, hollow = solver/surrogate; "
                  "solid 1to0, dashed 0to1", fontsize=8)
     fig.tight_layout(rect=(0, 0, 1 - 2.4 / (3.6 * ncol + 2.6), 0.92))
@@ -413,16 +415,22 @@ def write_report(table_dir: Path, out_path: Path | None = None,
     add("Only ok searches are plotted (filled markers: ngspice; hollow: solver/surrogate). "
         "Censored, failed and non_monotonic searches are listed below, never plotted.")
     add("")
+    # one pair of plots per cell and process corner (a series joined across corners would zigzag);
+    # with a single corner the file names carry no corner
     for cell in cells:
-        cs = [s for s in srch if s.cell == cell]
-        if len({s.vdd_V for s in cs}) > 1 or len({s.temp_C for s in cs}) == 1:
-            p = _plot_cell(srch, cell, "vdd", out_dir / f"qcrit_vs_vdd_{cell}.png", dpi)
-            add(f"![{cell} Qcrit vs supply]({p.name})")
-            add("")
-        if len({s.temp_C for s in cs}) > 1:
-            p = _plot_cell(srch, cell, "temp", out_dir / f"qcrit_vs_temp_{cell}.png", dpi)
-            add(f"![{cell} Qcrit vs temperature]({p.name})")
-            add("")
+        for corner in corners:
+            cs = [s for s in srch if s.cell == cell and s.corner == corner]
+            if not cs:
+                continue
+            tag, title = ("", cell) if len(corners) == 1 else (f"_{corner}", f"{cell} {corner}")
+            if len({s.vdd_V for s in cs}) > 1 or len({s.temp_C for s in cs}) == 1:
+                p = _plot_cell(cs, cell, "vdd", out_dir / f"qcrit_vs_vdd_{cell}{tag}.png", dpi, title)
+                add(f"![{title} Qcrit vs supply]({p.name})")
+                add("")
+            if len({s.temp_C for s in cs}) > 1:
+                p = _plot_cell(cs, cell, "temp", out_dir / f"qcrit_vs_temp_{cell}{tag}.png", dpi, title)
+                add(f"![{title} Qcrit vs temperature]({p.name})")
+                add("")
     bad = [s for s in srch if s.status != "ok"]
     add(f"### Searches without a Qcrit ({len(bad)})")
     add("")

@@ -17,7 +17,7 @@ Tables: qcrit_dfrtp_2_ff.csv, qcrit_dfrtp_2_fs.csv, qcrit_dfrtp_2_sf.csv, qcrit_
 
 Only ok searches are plotted (filled markers: ngspice; hollow: solver/surrogate). Censored, failed and non_monotonic searches are listed below, never plotted.
 
-The Qcrit plots of this run (two per cell, about 1.5 MB) are not committed; `docs/sample/dfxtp_1_tt/` has dfxtp_1's at tt, and `utflip report` on the run's tables draws them all.
+The Qcrit plots of this run (two per cell and corner, about 5.5 MB) are not committed; `docs/sample/dfxtp_1_tt/` has dfxtp_1's at tt, and `utflip report` on the run's tables draws them all.
 
 ### Searches without a Qcrit (691)
 
