@@ -312,17 +312,11 @@ def _pseudo_transient_continuation(c: Circuit, tb: Tables, v: np.ndarray, fixed:
                                    i_ext: np.ndarray) -> np.ndarray | None:
     """From state v, backward Euler steps of growing length h (PTC_START_S x10 each to PTC_END_S,
     a third on a failed step): the DC point once h reaches PTC_END_S, None if the steps fail."""
-    nf = c.n_free
     h = PTC_START_S
     v = v.copy()
     for _ in range(200):
         q0, _ = _charges(c, tb, v)
-        k = kernel(c, tb)
-        if k is not None:
-            got = k.newton(v, fixed, -q0 / h, 1.0 / h, 1.0, i_ext)
-            w = None if got is None else got[0]
-        else:
-            w = _newton(c, tb, v, fixed, -q0 / h, 1.0 / h, 1.0, i_ext)
+        w = _newton_any(c, tb, v, fixed, -q0 / h, 1.0 / h, 1.0, i_ext)
         if w is None:
             h /= 3.0
             if h < 1e-12:
