@@ -56,8 +56,8 @@ def test_planted_early_end_is_failed(kit, cache_path, monkeypatch):
     engine = Engine(kit, cache_path.with_name("early.sqlite"))
     real = decks.render_strike
 
-    def planted(kit_, cell, roles, latches, plan, postprocess=""):
-        d = real(kit_, cell, roles, latches, plan, postprocess)
+    def planted(kit_, cell, roles, latches, plan, postprocess="", layout=None):
+        d = real(kit_, cell, roles, latches, plan, postprocess, layout)
         if plan.strike is None or plan.strike.q_fc == 0:
             return d
         stop = f"stop when time > {plan.strike.t_s + 1e-9:.6g}"

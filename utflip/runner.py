@@ -61,9 +61,7 @@ class Engine:
         return "plain" if self.layout is None else "extracted"
 
     def deck(self, model: CellModel, plan: Plan) -> Deck:
-        # the plain call is the one render_strike has always had (tests substitute it)
-        extra = {} if self.layout is None else {"layout": self.layout}
-        deck = render_strike(self.kit, model.cell, model.roles, model.latches, plan, **extra)
+        deck = render_strike(self.kit, model.cell, model.roles, model.latches, plan, layout=self.layout)
         return self.deck_filter(deck) if self.deck_filter else deck
 
     def key(self, deck: Deck) -> str:
