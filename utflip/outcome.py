@@ -151,10 +151,10 @@ def settle(engine: Engine, model: CellModel, latch: Latch, corner: Corner, bit: 
     with every net of the latch (storage nodes and the stack nodes of its struck points) within
     STATE_BAND of the same level: the state struck does not depend on the phase length. The other
     latches' floating nodes are not compared (at 0.7 V, 125 C dfrtp_2's master-latch stack node
-    a_651_413# still moved by 0.16 V between 5 and 10 us phases). At 0.7 V, ss, 27 C dfxtp_1's stack node
-    a_975_413# ended a 20 ns-phase probe at 0.70 V and a 2.56 us one at 0.42 V (it drifts through
-    leakage too slowly for any slope limit to see), and a_891_413# 0to1 had Qcrit 22.6 fC at the
-    20 ns phase, none up to 100 fC at 40 ns, 69 fC at 80 ns and 1.2 fC from 320 ns on.
+    a_651_413# still moved by 0.16 V between 5 and 10 us phases). At 0.7 V, ss, 27 C dfxtp_1's
+    stack node a_975_413# ended a 20 ns-phase probe at 0.70 V and a 2.56 us one at 0.42 V (it
+    drifts through leakage too slowly for any slope limit to see), and a_891_413# 0to1 had Qcrit
+    22.6 fC at the 20 ns phase, none up to 100 fC at 40 ns, 69 fC at 80 ns and 1.2 fC from 320 ns on.
     Phases double from start_phase_s (s; T_PHASE_START_S times a power of two), so a search that
     knows roughly where settling starts (another engine's timing) skips the shorter probes."""
     vdd = corner.vdd_v
@@ -223,10 +223,10 @@ def strike(engine: Engine, model: CellModel, latch: Latch, state: State, net: st
     # the nodes whose settling decides the outcome: every latch's storage nodes and the outputs
     # (a floating stack node relaxes through leakage for far longer and stores nothing)
     decisive = {n.lower() for l in model.latches for n in l.storage_nodes} | {o.lower() for o in model.roles.outputs}
-    tried = list(windows)
-    k_i = 0
-    while True:
-        k = tried[k_i]
+
+    def attempt(k: int) -> tuple[Outcome | None, dict[str, float], dict[str, float], float]:
+        """The strike with a post-strike window of k phases: its outcome if the latch has settled
+        (else None), the levels at the strike and at the end (V), the output excursion (fraction)."""
         plan = strike_plan(state, latch, net, direction, q_fc, tmax_s, k)
         r = engine.run(model, plan)
         pre = {n: tr.v_at_strike for n, tr in r.traces.items()}
@@ -237,25 +237,31 @@ def strike(engine: Engine, model: CellModel, latch: Latch, state: State, net: st
         after = _latched(latch, end, vdd)
         o = r.traces[out]
         exc = max(o.v_max_after - o.v_at_strike, o.v_at_strike - o.v_min_after) / vdd
-        if after is not None and still:
-            if after != before:
-                return Outcome("upset", exc)
-            return Outcome("glitch" if exc >= GLITCH_FRACTION else "none", exc)
-        k_i += 1
-        if k_i < len(tried):
-            continue
-        # Still metastable after the last post-strike window: the charge is within a hair of
-        # Qcrit (the hang time grows as log 1/|Q - Qcrit|). The loop resolves the way its
-        # storage-node difference already leans; that sign decides, and the outcome is marked
-        # metastable. Only a latch balanced within UNDECIDED_FRACTION runs the long windows.
+        if after is None or not still:
+            return None, pre, end, exc
+        if after != before:
+            return Outcome("upset", exc), pre, end, exc
+        return Outcome("glitch" if exc >= GLITCH_FRACTION else "none", exc), pre, end, exc
+
+    for k in windows:
+        got, pre, end, exc = attempt(k)
+        if got is not None:
+            return got
+    # Still metastable after the last post-strike window: the charge is within a hair of Qcrit
+    # (the hang time grows as log 1/|Q - Qcrit|). The loop resolves the way its storage-node
+    # difference already leans; that sign decides, and the outcome is marked metastable. Only a
+    # latch balanced within UNDECIDED_FRACTION runs the long windows, one after another.
+    longer = [w for w in LONG_WINDOWS if w > k]
+    while True:
         a, b = (end[n.lower()] for n in latch.storage_nodes)
         a0, b0 = (pre[n.lower()] for n in latch.storage_nodes)
-        if abs(a - b) < UNDECIDED_FRACTION * vdd:
-            longer = [w for w in LONG_WINDOWS if w > tried[-1]]
-            if longer:
-                tried.append(longer[0])
-                continue
+        if abs(a - b) >= UNDECIDED_FRACTION * vdd:
+            flipped = (a - b) * (a0 - b0) < 0
+            return Outcome("upset" if flipped else ("glitch" if exc >= GLITCH_FRACTION else "none"), exc, True)
+        if not longer:
             raise Undecided(f"{net} {direction} {q_fc:.4g} fC: cell still metastable, undecided, "
-                            f"after {tried[-1]} post-strike windows", q_fc)
-        flipped = (a - b) * (a0 - b0) < 0
-        return Outcome("upset" if flipped else ("glitch" if exc >= GLITCH_FRACTION else "none"), exc, True)
+                            f"after {k} post-strike windows", q_fc)
+        k = longer.pop(0)
+        got, pre, end, exc = attempt(k)
+        if got is not None:
+            return got
