@@ -9,9 +9,11 @@ import pytest
 
 from utflip.characterise import run_searches, tasks_for
 from utflip.model import Corner
+from utflip import spec
+from utflip.gates import timestep_change, timestep_ok
 from utflip.search import SearchSettings
 
-TMAX_S = 10e-12  # the default of `utflip qcrit` / `characterise`
+TMAX_S = spec.TMAX_PS * 1e-12  # the default of `utflip qcrit` / `characterise`
 
 
 @pytest.mark.slow
@@ -24,8 +26,8 @@ def test_halving_timestep_moves_qcrit_under_1pct(kit, cache_path):
     lines, worst = [], 0.0
     for a, b in zip(full, half):
         assert a.status == b.status == "ok", (a.net, a.direction, a.message, b.message)
-        change = abs(b.qcrit_fc - a.qcrit_fc) / a.qcrit_fc
+        change = timestep_change(a.qcrit_fc, b.qcrit_fc)
         worst = max(worst, change)
         lines.append(f"{a.net} {a.direction}: {a.qcrit_fc:.4f} -> {b.qcrit_fc:.4f} fC ({change:.3%})")
     print("\n".join(lines))
-    assert worst < 0.01, "\n".join(lines)
+    assert all(timestep_ok(a.qcrit_fc, b.qcrit_fc) for a, b in zip(full, half)), "\n".join(lines)

@@ -14,10 +14,9 @@ from .faults import FAULTS
 from .kit import find_kit
 from .model import DIRECTIONS, Corner
 from .roles import known_cells
+from .tables import FAILURES
+from . import spec
 
-VDD_RANGE_V = (0.5, 2.0)
-DEFAULT_VDD = "0.7:1.5:0.1"
-DEFAULT_TEMPS = "-50,0,27,125,200"
 ENGINES = ("ngspice", "solver", "surrogate")
 
 
@@ -27,7 +26,7 @@ class _Parser(argparse.ArgumentParser):
 
 
 def parse_vdd_grid(text: str) -> list[float]:
-    """'0.7:1.5:0.1' or '0.7,1.0' -> volts, each within VDD_RANGE_V."""
+    """'0.7:1.5:0.1' or '0.7,1.0' -> volts, each within spec.VDD_RANGE_V."""
     try:
         if ":" in text:
             a, b, s = (float(x) for x in text.split(":"))
@@ -39,9 +38,10 @@ def parse_vdd_grid(text: str) -> list[float]:
             vals = [float(x) for x in text.split(",")]
     except ValueError:
         raise UtflipError(f"bad voltage grid {text!r}: use START:STOP:STEP or V1,V2,... in volts") from None
-    bad = [v for v in vals if not VDD_RANGE_V[0] <= v <= VDD_RANGE_V[1]]
+    lo, hi = spec.VDD_RANGE_V
+    bad = [v for v in vals if not lo <= v <= hi]
     if bad:
-        raise UtflipError(f"supply {bad[0]:g} V is outside {VDD_RANGE_V[0]}-{VDD_RANGE_V[1]} V")
+        raise UtflipError(f"supply {bad[0]:g} V is outside {lo:g}-{hi:g} V")
     return vals
 
 
@@ -50,9 +50,10 @@ def parse_temps(text: str) -> list[float]:
         vals = [float(x) for x in text.split(",")]
     except ValueError:
         raise UtflipError(f"bad temperature list {text!r}: use T1,T2,... in C") from None
-    bad = [t for t in vals if not -60 <= t <= 225]
+    lo, hi = spec.TEMP_RANGE_C
+    bad = [t for t in vals if not lo <= t <= hi]
     if bad:
-        raise UtflipError(f"temperature {bad[0]:g} C is outside -60..225 C")
+        raise UtflipError(f"temperature {bad[0]:g} C is outside {lo:g}..{hi:g} C")
     return vals
 
 
@@ -117,7 +118,7 @@ def cmd_qcrit(args: argparse.Namespace) -> int:
           f"engine={args.engine} netlist={args.netlist} simulated={engine.simulated} cached={engine.cached}" + (f" note={r.message!r}" if r.message else ""))
     q = "" if r.qcrit_fc is None else f"{r.qcrit_fc:.6g}"
     print(f"qcrit_fC={q} status={r.status} n_transients={r.n_transients}")
-    return 0 if r.status in ("ok", "censored") else 1
+    return 1 if r.status in FAILURES else 0
 
 
 def cmd_characterise(args: argparse.Namespace) -> int:
@@ -142,7 +143,8 @@ def cmd_characterise(args: argparse.Namespace) -> int:
     print(f"utflip: {len(tasks)} searches ({len(cells)} cells, {len(corners)} corners) by {args.engine} on "
           f"{args.jobs} workers, resolution {settings.resolution:.2%}, cache {cache}", file=sys.stderr)
     if any(c.extrapolated for c in corners):
-        print("utflip: note: temperatures below -40 C or above 125 C extrapolate the sky130 models",
+        print(f"utflip: note: temperatures below {spec.MODEL_RANGE_C[0]:g} C or above "
+              f"{spec.MODEL_RANGE_C[1]:g} C extrapolate the sky130 models",
               file=sys.stderr)
     out = Path(args.out)
     if args.engine == "surrogate":
@@ -169,7 +171,7 @@ def cmd_characterise(args: argparse.Namespace) -> int:
     for p in paths:
         print(f"wrote {p}")
     print("searches " + " ".join(f"{k}={v}" for k, v in sorted(counts.items())))
-    return 0 if counts.get("failed", 0) == 0 else 1
+    return 1 if any(counts.get(s, 0) for s in FAILURES) else 0
 
 
 def cmd_playback(args: argparse.Namespace) -> int:
@@ -184,7 +186,8 @@ def cmd_playback(args: argparse.Namespace) -> int:
         if not r.passed:
             failed += r.rows
             print(f"FAIL {r.cell} {r.node} {r.direction} {r.corner.vdd_v:g}V {r.corner.temp_c:g}C "
-                  f"qcrit={r.qcrit_fc:.4g} fC: 0.95x -> {r.low_kind}, 1.05x -> {r.high_kind}")
+                  f"qcrit={r.qcrit_fc:.4g} fC: {spec.PLAYBACK_FACTORS[0]:g}x -> {r.low_kind}, "
+                  f"{spec.PLAYBACK_FACTORS[1]:g}x -> {r.high_kind}")
     print(f"playback rows={n_rows} failed={failed}")
     return 1 if failed else 0
 
@@ -211,35 +214,46 @@ def cmd_check(args: argparse.Namespace) -> int:
     return 0 if caught == len(faults) else 1
 
 
+def _tighter(value: float, bound: float, flag: str) -> float:
+    """A bound given on the command line may tighten the issue's bound, never loosen it."""
+    if value > bound:
+        raise UtflipError(f"{flag} {value:g} is looser than the issues' bound {bound:g} %: it may only tighten it")
+    return value
+
+
 def cmd_validate(args: argparse.Namespace) -> int:
-    from .surrogate_tables import error_stats, read_validation, validation_path
+    from .surrogate_tables import validation_path
+    from .validation_report import read_validation_rows, role_stats
     path = validation_path(Path(args.dir), args.corner)
     if not path.exists():
         raise UtflipError(f"{path} not found: run 'utflip characterise --engine surrogate --out {args.dir}' first")
-    rows = read_validation(path)
+    hold_max = _tighter(args.max_holdout_err_pct, spec.HOLDOUT_MAX_PCT, "--max-holdout-err-pct")
+    worst_max = _tighter(args.max_solver_err_pct, spec.SOLVER_WORST_MAX_PCT, "--max-solver-err-pct")
+    median_max = _tighter(args.max_solver_median_pct, spec.SOLVER_MEDIAN_MAX_PCT, "--max-solver-median-pct")
+    rows = read_validation_rows(path)
     bad = 0
-    checks = (("surrogate holdout", "surrogate_err_pct", ("holdout",), args.max_holdout_err_pct, None),
-              ("solver vs ngspice", "solver_err_pct", ("design", "holdout", "direct"),
-               args.max_solver_err_pct, args.max_solver_median_pct))
-    for name, col, roles, worst_bound, median_bound in checks:
-        stats = error_stats(rows, col, roles)
+    checks = (("surrogate holdout", "surrogate", ("holdout",), hold_max, None),
+              ("solver vs ngspice", "solver", spec.SOLVER_BOUNDED_ROLES, worst_max, median_max))
+    for name, model, roles, worst_bound, median_bound in checks:
+        stats = {g: s for g, s in role_stats(rows, model, roles).items() if s.n}
         if not stats:
             print(f"{name}: no points with both values")
             bad += 1
-        for s in stats:
-            ok = s.worst_pct <= worst_bound and (median_bound is None or s.median_pct <= median_bound)
+        for (cell, corner), s in stats.items():
+            ok = s.worst_abs_pct <= worst_bound and (median_bound is None or s.median_abs_pct <= median_bound)
             bad += not ok
-            print(f"{name} cell={s.cell} points={s.points} median_err_pct={s.median_pct:.3g} "
-                  f"worst_err_pct={s.worst_pct:.3g} at {s.worst_at} bound={worst_bound:g}"
+            print(f"{name} cell={cell} points={s.n} median_err_pct={s.median_abs_pct:.3g} "
+                  f"worst_err_pct={s.worst_abs_pct:.3g} at {s.worst.where()} bound={worst_bound:g}"
                   + (f"/median {median_bound:g}" if median_bound is not None else "")
                   + f" {'pass' if ok else 'FAIL'}")
-    refine = error_stats(rows, "solver_err_pct", ("refine",))
-    for s in refine:
-        print(f"solver at refine points (reported, not bounded) cell={s.cell} points={s.points} "
-              f"median_err_pct={s.median_pct:.3g} worst_err_pct={s.worst_pct:.3g} at {s.worst_at}")
-    hold = error_stats(rows, "surrogate_err_pct", ("holdout",))
-    print(f"validate holdout_points={sum(s.points for s in hold)} "
-          f"worst_holdout_err_pct={max((s.worst_pct for s in hold), default=float('nan')):.3g} failed={bad}")
+    for (cell, corner), s in role_stats(rows, "solver", spec.SOLVER_REPORTED_ROLES).items():
+        if s.n:
+            if 0: print(f"solver at {'/'.join(spec.SOLVER_REPORTED_ROLES)} points (reported, not bounded) "
+                  f"cell={cell} points={s.n} median_err_pct={s.median_abs_pct:.3g} "
+                  f"worst_err_pct={s.worst_abs_pct:.3g} at {s.worst.where()}")
+    hold = [s for s in role_stats(rows, "surrogate", ("holdout",)).values() if s.n]
+    print(f"validate holdout_points={sum(s.n for s in hold)} "
+          f"worst_holdout_err_pct={max((s.worst_abs_pct for s in hold), default=float('nan')):.3g} failed={bad}")
     return 1 if bad else 0
 
 
@@ -267,12 +281,13 @@ def build_parser() -> argparse.ArgumentParser:
         sp.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="worker processes")
 
     def search_opts(sp: argparse.ArgumentParser, engines=("ngspice", "solver"), default="ngspice") -> None:
-        sp.add_argument("--corner", default="tt", help="process corner of sky130.lib.spice (tt)")
+        sp.add_argument("--corner", default=spec.DEFAULT_CORNER,
+                        help=f"process corner of sky130.lib.spice ({spec.DEFAULT_CORNER})")
         sp.add_argument("--engine", default=default, choices=engines,
                         help=f"ngspice (reference), solver (ours) or, for tables, surrogate (default {default})")
-        sp.add_argument("--resolution", type=float, default=0.01, help="relative bisection resolution")
-        sp.add_argument("--qmax", type=float, default=100.0, help="largest charge tried, fC")
-        sp.add_argument("--tmax-ps", type=float, default=10.0, help="maximum timestep, ps")
+        sp.add_argument("--resolution", type=float, default=spec.RESOLUTION, help="relative bisection resolution")
+        sp.add_argument("--qmax", type=float, default=spec.Q_MAX_FC, help="largest charge tried, fC")
+        sp.add_argument("--tmax-ps", type=float, default=spec.TMAX_PS, help="maximum timestep, ps")
 
     sp = sub.add_parser("nodes", help="storage nodes and struck points of a cell")
     sp.add_argument("cell")
@@ -294,8 +309,8 @@ def build_parser() -> argparse.ArgumentParser:
 
     sp = sub.add_parser("characterise", help="Qcrit tables over a grid")
     sp.add_argument("cells", nargs="*", help=f"cells (default: all of {', '.join(known_cells())})")
-    sp.add_argument("--vdd", default=DEFAULT_VDD, help="supply grid, V (START:STOP:STEP or list)")
-    sp.add_argument("--temp", default=DEFAULT_TEMPS, help="temperatures, C")
+    sp.add_argument("--vdd", default=spec.default_vdd_text(), help="supply grid, V (START:STOP:STEP or list)")
+    sp.add_argument("--temp", default=spec.default_temps_text(), help="temperatures, C")
     sp.add_argument("--out", required=True, help="output folder for the CSV tables")
     search_opts(sp, ENGINES, "surrogate")
     common(sp)
@@ -304,24 +319,24 @@ def build_parser() -> argparse.ArgumentParser:
     sp = sub.add_parser("check", help="plant a fault into a sample table and prove the validation catches it")
     sp.add_argument("--plant", required=True, choices=("all", *FAULTS))
     sp.add_argument("--table", required=True, help="clean sample table (CSV) to plant into")
-    sp.add_argument("--resolution", type=float, default=0.01, help="relative resolution of fresh searches")
+    sp.add_argument("--resolution", type=float, default=spec.RESOLUTION, help="relative resolution of fresh searches")
     common(sp)
     sp.set_defaults(func=cmd_check)
 
     sp = sub.add_parser("validate", help="holdout and solver errors of a surrogate run against bounds")
     sp.add_argument("dir", help="output folder of 'utflip characterise --engine surrogate'")
-    sp.add_argument("--corner", default="tt", help="process corner of the run (tt)")
-    sp.add_argument("--max-holdout-err-pct", type=float, default=5.0,
-                    help="worst surrogate holdout error allowed per cell, %% (issue 4: 5)")
-    sp.add_argument("--max-solver-err-pct", type=float, default=5.0,
-                    help="worst solver error against ngspice allowed per cell, %% (issue 3 target: 5), over "
+    sp.add_argument("--corner", default=spec.DEFAULT_CORNER, help=f"process corner of the run ({spec.DEFAULT_CORNER})")
+    sp.add_argument("--max-holdout-err-pct", type=float, default=spec.HOLDOUT_MAX_PCT,
+                    help="worst surrogate holdout error allowed per cell, %% (the issues' bound; may only tighten)")
+    sp.add_argument("--max-solver-err-pct", type=float, default=spec.SOLVER_WORST_MAX_PCT,
+                    help="worst solver error against ngspice allowed per cell, %% (the issues' bound; may only tighten), over "
                          "design, holdout and direct points (refine points are chosen where the solver "
                          "is off, so they are reported, not bounded)")
-    sp.add_argument("--max-solver-median-pct", type=float, default=2.0,
-                    help="median solver error allowed per cell, %% (issue 3 target: 2)")
+    sp.add_argument("--max-solver-median-pct", type=float, default=spec.SOLVER_MEDIAN_MAX_PCT,
+                    help="median solver error allowed per cell, %% (the issues' bound; may only tighten)")
     sp.set_defaults(func=cmd_validate)
 
-    sp = sub.add_parser("playback", help="replay tables in ngspice at 0.95 and 1.05 Qcrit")
+    sp = sub.add_parser("playback", help="replay tables in ngspice at {:g} and {:g} Qcrit".format(*spec.PLAYBACK_FACTORS))
     sp.add_argument("csv", nargs="+")
     common(sp)
     sp.set_defaults(func=cmd_playback)

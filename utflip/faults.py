@@ -19,11 +19,13 @@ from .model import Corner
 from .playback import replay_row
 from .runner import CellModel, Engine
 from .search import SearchSettings, search_qcrit
+from .gates import outside_tolerance
+from .spec import FAULT_TOLERANCE, PLAYBACK_FACTORS
 from .storage import Latch
 from .tables import Row
 
 FAULTS = ("swap_directions", "unit_aC", "strike_polarity", "keeper_length")
-TOLERANCE = 0.05  # relative: the playback band (0.95/1.05) and the fresh-search agreement
+TOLERANCE = FAULT_TOLERANCE  # relative: the playback band and the fresh-search agreement
 
 
 @dataclass(frozen=True)
@@ -59,24 +61,46 @@ def _one_per_search(rows: list[Row]) -> list[Row]:
     return out
 
 
-def _validate(engine: Engine, model: CellModel, table_row: Row, settings: SearchSettings) -> tuple[bool, str, str]:
-    """(outside tolerance, value seen, detail) for one row: playback, then a fresh search."""
+@dataclass(frozen=True)
+class Verdict:
+    """One row validated: playback failed, fresh search outside tolerance, a run failed (then
+    neither counts), the value seen and how."""
+
+    playback_bad: bool
+    search_bad: bool
+    run_failed: bool
+    seen: str
+    detail: str
+
+    @property
+    def outside(self) -> bool:
+        """Caught, for a faulted row: both checks outside tolerance from completed runs."""
+        return not self.run_failed and self.playback_bad and self.search_bad
+
+    @property
+    def clean(self) -> bool:
+        """Passes, for a clean row: runs completed, playback passed, fresh search within tolerance."""
+        return not self.run_failed and not self.playback_bad and not self.search_bad
+
+
+def _validate(engine: Engine, model: CellModel, table_row: Row, settings: SearchSettings) -> Verdict:
+    """Playback of one row, then a fresh search compared with its value."""
     rp = replay_row(engine, model, table_row)
     corner = Corner(table_row.corner, table_row.vdd_V, table_row.temp_C)
     latch = latch_of(model, table_row.node)
     fresh = search_qcrit(engine, model, latch, table_row.node, table_row.direction, corner, settings)
     if "failed" in rp.low_kind or fresh.status == "failed":
-        return False, "failed", f"a run failed ({fresh.message or rp.low_kind}): does not count"
+        return Verdict(False, False, True, "failed",
+                       f"a run failed ({fresh.message or rp.low_kind}): does not count")
     play_bad = not rp.passed
+    lo, hi = PLAYBACK_FACTORS
+    played = f"playback {lo:g}x->{rp.low_kind} {hi:g}x->{rp.high_kind}"
     if fresh.status == "ok":
         dev = abs(fresh.qcrit_fc - table_row.qcrit_fC) / table_row.qcrit_fC
-        seen = f"{fresh.qcrit_fc:.4g}"
-        search_bad = dev > TOLERANCE
-        detail = f"playback 0.95x->{rp.low_kind} 1.05x->{rp.high_kind}; fresh search {dev:.1%} off"
-    else:
-        seen, search_bad = fresh.status, True
-        detail = f"playback 0.95x->{rp.low_kind} 1.05x->{rp.high_kind}; fresh search {fresh.status}: {fresh.message}"
-    return play_bad and search_bad, seen, detail
+        return Verdict(play_bad, outside_tolerance(table_row.qcrit_fC, fresh.qcrit_fc), False,
+                       f"{fresh.qcrit_fc:.4g}", f"{played}; fresh search {dev:.1%} off")
+    return Verdict(play_bad, True, False, fresh.status,
+                   f"{played}; fresh search {fresh.status}: {fresh.message}")
 
 
 def keeper_of(model: CellModel, latch: Latch, node: str, direction: str) -> str:
@@ -113,9 +137,13 @@ def plant(fault: str, engine: Engine, rows: list[Row], settings: SearchSettings)
     res = _plant(fault, engine, rows, settings)
     model = load_cell_model(engine.kit, rows[0].cell)
     clean_row = next(r for r in _ok_rows(rows) if r.node == res.node and r.direction == res.direction)
-    outside, _, _ = _validate(engine, model, clean_row, settings)
-    rp_ok = replay_row(engine, model, clean_row).passed
-    return replace(res, clean_passed=rp_ok and not outside, caught=res.caught and rp_ok and not outside)
+    return judged(res, _validate(engine, model, clean_row, settings))
+
+
+def judged(res: FaultResult, clean: Verdict) -> FaultResult:
+    """res with its clean run's verdict: a fault counts as caught only when the same validation
+    without it passes (playback and fresh search both within tolerance)."""
+    return replace(res, clean_passed=clean.clean, caught=res.caught and clean.clean)
 
 
 def _plant(fault: str, engine: Engine, rows: list[Row], settings: SearchSettings) -> FaultResult:
@@ -131,27 +159,27 @@ def _plant(fault: str, engine: Engine, rows: list[Row], settings: SearchSettings
             pairs.setdefault((r.vdd_V, r.temp_C, r.node), {})[r.direction] = r
         cand = [(abs(p["1to0"].qcrit_fC - p["0to1"].qcrit_fC) / min(p["1to0"].qcrit_fC, p["0to1"].qcrit_fC), p)
                 for p in pairs.values() if len(p) == 2]
-        cand = [c for c in cand if c[0] > TOLERANCE]
+        cand = [c for c in cand if c[0] > TOLERANCE]  # the two directions differ beyond tolerance
         if not cand:
             raise UtflipError("no node whose 1to0 and 0to1 Qcrit differ by more than 5 %")
         _, p = max(cand, key=lambda c: c[0])
         clean = p["1to0"]
         faulted_row = replace(clean, qcrit_fC=p["0to1"].qcrit_fC)
-        bad, seen, detail = _validate(engine, model, faulted_row, settings)
+        v = _validate(engine, model, faulted_row, settings)
         return FaultResult(fault, clean.node, clean.direction, clean.qcrit_fC,
-                           f"table {faulted_row.qcrit_fC:.4g}, fresh {seen}", TOLERANCE, bad, detail)
+                           f"table {faulted_row.qcrit_fC:.4g}, fresh {v.seen}", TOLERANCE, v.outside, v.detail)
     if fault == "unit_aC":
         clean = ok[0]
         faulted_row = replace(clean, qcrit_fC=clean.qcrit_fC * 1000.0)  # fC written as aC
-        bad, seen, detail = _validate(engine, model, faulted_row, settings)
+        v = _validate(engine, model, faulted_row, settings)
         return FaultResult(fault, clean.node, clean.direction, clean.qcrit_fC,
-                           f"table {faulted_row.qcrit_fC:.4g}, fresh {seen}", TOLERANCE, bad, detail)
+                           f"table {faulted_row.qcrit_fC:.4g}, fresh {v.seen}", TOLERANCE, v.outside, v.detail)
     if fault == "strike_polarity":
         clean = next(r for r in ok if r.direction == "1to0")
         faulted_engine = Engine(engine.kit, engine.cache_path,
                                 deck_filter=_reverse_polarity(model, clean.node, clean.direction))
-        bad, seen, detail = _validate(faulted_engine, model, clean, settings)
-        return FaultResult(fault, clean.node, clean.direction, clean.qcrit_fC, seen, TOLERANCE, bad, detail)
+        v = _validate(faulted_engine, model, clean, settings)
+        return FaultResult(fault, clean.node, clean.direction, clean.qcrit_fC, v.seen, TOLERANCE, v.outside, v.detail)
     # keeper_length: the keeper found by storage-node discovery, its L doubled in the netlist
     for clean in ok:
         latch = latch_of(model, clean.node)
@@ -163,7 +191,7 @@ def _plant(fault: str, engine: Engine, rows: list[Row], settings: SearchSettings
             continue
         devices = tuple(replace(d, l_um=2 * d.l_um) if d.name == keeper else d for d in model.cell.devices)
         faulted_model = CellModel(replace(model.cell, devices=devices), model.roles, model.latches)
-        bad, seen, detail = _validate(engine, faulted_model, clean, settings)
-        return FaultResult(fault, clean.node, clean.direction, clean.qcrit_fC, seen, TOLERANCE, bad,
-                           f"keeper {keeper} L doubled; {detail}")
+        v = _validate(engine, faulted_model, clean, settings)
+        return FaultResult(fault, clean.node, clean.direction, clean.qcrit_fC, v.seen, TOLERANCE, v.outside,
+                           f"keeper {keeper} L doubled; {v.detail}")
     raise UtflipError("no storage node with a keeper among the sample's ok rows")

@@ -4,8 +4,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-TAU_R_S = 50e-12
-TAU_F_S = 164e-12
+from .spec import TAU_F_S, TAU_R_S, extrapolated
 DIRECTIONS = ("1to0", "0to1")
 STRIKE_WINDOW_S = 20 * TAU_F_S  # after the strike's start, steps are at most the plan's tmax_s
 
@@ -20,8 +19,8 @@ class Corner:
 
     @property
     def extrapolated(self) -> bool:
-        """True where sky130's models are used outside their stated range (-40..125 C)."""
-        return self.temp_c < -40 or self.temp_c > 125
+        """True where sky130's models are used outside their stated range (spec.MODEL_RANGE_C)."""
+        return extrapolated(self.temp_c)
 
 
 @dataclass(frozen=True)

@@ -5,7 +5,7 @@
   beyond it),
   the two storage nodes on opposite rails, and every observed node moving slower than
   SLOPE_LIMIT at the end of each write phase and of the hold.
-- No effect: the output moves less than GLITCH_FRACTION of the swing; glitch: it moves more but
+- No effect: the output moves less than spec.GLITCH_FRACTION of the swing; glitch: it moves more but
   the stored value recovers; upset: the latch holds the wrong value once settled again (every
   storage node and output on a rail and still; floating stack nodes may still be relaxing).
 """
@@ -16,12 +16,12 @@ from dataclasses import dataclass
 
 from .errors import UtflipError
 from .model import Corner, Plan, Strike
+from .gates import is_glitch
 from .runner import CellModel, Engine
 from .storage import Latch
 
 RAIL_BAND = 0.03          # fraction of the supply ("within a few % of a rail")
 SLOPE_LIMIT = 1e-3 / 1e-9  # fraction of the supply per second (0.1 % of the supply per ns)
-GLITCH_FRACTION = 0.20
 T_PHASE_START_S = 5e-9
 T_PHASE_MAX_S = 5.12e-6
 STATE_BAND = 0.05         # fraction of the supply: a latch's levels after phases P and 2P agree within this
@@ -241,7 +241,7 @@ def strike(engine: Engine, model: CellModel, latch: Latch, state: State, net: st
             return None, pre, end, exc
         if after != before:
             return Outcome("upset", exc), pre, end, exc
-        return Outcome("glitch" if exc >= GLITCH_FRACTION else "none", exc), pre, end, exc
+        return Outcome("glitch" if is_glitch(exc) else "none", exc), pre, end, exc
 
     for k in windows:
         got, pre, end, exc = attempt(k)
@@ -257,7 +257,7 @@ def strike(engine: Engine, model: CellModel, latch: Latch, state: State, net: st
         a0, b0 = (pre[n.lower()] for n in latch.storage_nodes)
         if abs(a - b) >= UNDECIDED_FRACTION * vdd:
             flipped = (a - b) * (a0 - b0) < 0
-            return Outcome("upset" if flipped else ("glitch" if exc >= GLITCH_FRACTION else "none"), exc, True)
+            return Outcome("upset" if flipped else ("glitch" if is_glitch(exc) else "none"), exc, True)
         if not longer:
             raise Undecided(f"{net} {direction} {q_fc:.4g} fC: cell still metastable, undecided, "
                             f"after {k} post-strike windows", q_fc)

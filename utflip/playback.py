@@ -21,9 +21,11 @@ from .model import Corner
 from .ngspice import NgspiceRunError
 from .outcome import T_PHASE_START_S, PointFailed, settle, strike
 from .runner import CellModel, Engine
+from .gates import playback_ok
+from .spec import PLAYBACK_FACTORS
 from .tables import Row
 
-LOW, HIGH = 0.95, 1.05
+LOW, HIGH = PLAYBACK_FACTORS
 
 
 @dataclass(frozen=True)
@@ -41,7 +43,7 @@ class Replay:
 
     @property
     def passed(self) -> bool:
-        return self.low_kind != "upset" and self.high_kind == "upset"
+        return playback_ok(self.low_kind, self.high_kind)
 
 
 def replay_row(engine: Engine, model: CellModel, row: Row, n_rows: int = 1) -> Replay:

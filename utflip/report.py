@@ -2,7 +2,7 @@
 
 Everything in the report is computed from the `qcrit_*.csv` tables (this project's own runs).
 Sections passed in by the caller (wall time, solver-error histograms, holdout errors) are copied
-verbatim.  The seed paper (/work/shared/seeds/000_59ccf4f2a90706e5.txt, cited "seed:LINE") is
+verbatim.  The seed paper (shared/seeds/000_59ccf4f2a90706e5.txt, cited "seed:LINE") is
 only compared against, never required.
 
 Units: supply V, temperature C, charge fC, area um^2, gate length um.
@@ -12,16 +12,19 @@ from __future__ import annotations
 
 import csv
 import math
+import os
 from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Iterable, Sequence
 
 from .errors import UtflipError
+from .probability import fits_report
+from .spec import MODEL_RANGE_C, TEMPS_C, extrapolated
 from .tables import Row, read_rows
 
 SEED = "000_59ccf4f2a90706e5.txt"
-T_MIN_C, T_MAX_C = -40.0, 125.0          # sky130 model range; outside it rows are extrapolated
+T_MIN_C, T_MAX_C = MODEL_RANGE_C         # sky130 model range; outside it rows are extrapolated
 NOMINAL = (1.0, 27.0)                    # (V, C) point used for "top 3 struck points"
 PROB_COLUMNS = ("cell", "corner", "vdd_V", "temp_C", "node", "direction", "drain_device",
                 "drain_type", "drain_area_um2", "qcrit_fC", "qs_fC", "rel_probability")
@@ -34,8 +37,7 @@ def search_key(r: Row) -> SearchKey:
     return (r.cell, r.corner, r.vdd_V, r.temp_C, r.node, r.direction)
 
 
-def is_extrapolated(temp_c: float) -> bool:
-    return temp_c < T_MIN_C or temp_c > T_MAX_C
+is_extrapolated = extrapolated
 
 
 @dataclass(frozen=True)
@@ -339,6 +341,11 @@ def _median(v: list[float]) -> float | None:
     return v[n // 2] if n % 2 else 0.5 * (v[n // 2 - 1] + v[n // 2])
 
 
+def _relative(path: Path, start: Path) -> str:
+    """path named relative to start (the report's folder): reports never name a machine path."""
+    return os.path.relpath(Path(path).resolve(), Path(start).resolve())
+
+
 def _nearest(points: Iterable[tuple[float, float]], target: tuple[float, float]):
     return min(points, key=lambda p: (abs(p[1] - target[1]), abs(p[0] - target[0])))
 
@@ -373,7 +380,8 @@ def write_report(table_dir: Path, out_path: Path | None = None,
     # 1. header ------------------------------------------------------------------------------
     add("# Utflip Qcrit report")
     add("")
-    add(f"Tables: {', '.join(p.name for p in paths)} (in `{table_dir}`). Every number below is "
+    add(f"Tables: {', '.join(p.name for p in paths)} (in `{_relative(table_dir, out_dir)}`, "
+        "relative to this report). Every number below is "
         "computed from these tables (this project's runs); rows whose source is `solver` or "
         "`surrogate` are model values, labelled as such.")
     add("")
@@ -402,8 +410,9 @@ def write_report(table_dir: Path, out_path: Path | None = None,
     flagged = sum(1 for r in rows if r.extrapolated)
     ext_temps = [t for t in temps if is_extrapolated(t)]
     add("")
-    add(f"**Model range note.** Temperatures below -40 C or above 125 C (the grid's -50 C and "
-        f"200 C) extrapolate the sky130 device models, which are stated for -40..125 C. "
+    add(f"**Model range note.** Temperatures below {T_MIN_C:g} C or above {T_MAX_C:g} C (the "
+        f"grid's {' and '.join(f'{t:g} C' for t in TEMPS_C if extrapolated(t))}) extrapolate the sky130 "
+        f"device models, which are stated for {T_MIN_C:g}..{T_MAX_C:g} C. "
         f"Extrapolated rows in these tables: {n_ext} of {len(rows)}"
         + (f" (at {', '.join(f'{t:g}' for t in ext_temps)} C)" if ext_temps else "")
         + (f"; {flagged} carry extrapolated=true" if flagged != n_ext else "") + ".")
@@ -413,7 +422,7 @@ def write_report(table_dir: Path, out_path: Path | None = None,
     add("## Qcrit against supply and temperature")
     add("")
     add("Only ok searches are plotted (filled markers: ngspice; hollow: solver/surrogate). "
-        "Censored, failed and non_monotonic searches are listed below, never plotted.")
+        "Censored, no_state, failed and non_monotonic searches are listed below, never plotted.")
     add("")
     # one pair of plots per cell and process corner (a series joined across corners would zigzag);
     # with a single corner the file names carry no corner
@@ -577,10 +586,10 @@ def write_report(table_dir: Path, out_path: Path | None = None,
     add("")
     if qs_ref_fc is None:
         add("The probability columns are omitted: no reference Qs was given (it is an input, "
-            "with its gate length; no value is assumed).")
+            "with its gate length; no value is assumed). The seed paper's gate-length fits, which "
+            "scale a reference Qs to the cells' gate length, are printed below all the same.")
         add("")
     else:
-        from .probability import fits_report
         add("The reference Qs is an input given to this report: "
             + ", ".join(f"{t} {q:g} fC" for t, q in sorted(qs_ref_fc.items()))
             + f" at L = {qs_ref_l_um:g} um; scaled to the cells' L = {l_um:g} um by the seed "
@@ -606,7 +615,7 @@ def write_report(table_dir: Path, out_path: Path | None = None,
                     f"{r['drain_area_um2']:g} | {r['qcrit_fC']:.4g}{_src_label(r['source'])} | "
                     f"{r['qs_fC']:.4g} | {r['rel_probability']:.4g} |")
             add("")
-        add(fits_report((l_um, 0.18)).replace("# Qs gate-length fits", "### Qs gate-length fits")
-            .replace("\n## ", "\n#### "))
+    add(fits_report((l_um, 0.18)).replace("# Qs gate-length fits", "### Qs gate-length fits")
+        .replace("\n## ", "\n#### "))
     out_path.write_text("\n".join(L).rstrip() + "\n")
     return out_path

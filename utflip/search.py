@@ -1,8 +1,10 @@
 """Qcrit search for one struck net and direction: settle both written bits, bracket, bisect.
 
 The search never caps silently: with no upset up to q_max_fc the result is 'censored' and carries
-no number; an upset at some charge but none at a larger one is 'non_monotonic'; a point whose
-runs fail (ngspice abort, no settling) is 'failed' with the reason.
+no number; an upset at some charge but none at a larger one is 'non_monotonic'; a net that sits
+at the same level for both stored bits (a stack node at 0.7-0.8 V, -50 C) has no high or low state
+to strike in that direction: 'no_state', with the levels, counted and reported but not a failure;
+a point whose runs fail (ngspice abort, no settling) is 'failed' with the reason.
 
 A Hint (another engine's result for the same point, e.g. the table solver's) only chooses where
 the search starts: its first strikes sit just above and below the hinted Qcrit, its settling
@@ -22,6 +24,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from .model import Corner
+from . import spec
 from .ngspice import NgspiceRunError
 from .outcome import POST_WINDOWS, T_PHASE_START_S, Outcome, PointFailed, State, Undecided, settle, strike
 from .runner import CellModel, Engine
@@ -37,9 +40,9 @@ NEAR_HINT = 0.1       # strikes within this fraction of a hinted Qcrit run the l
 
 @dataclass(frozen=True)
 class SearchSettings:
-    resolution: float = 0.01      # relative: bisection stops when (hi - lo) <= resolution * hi
-    q_max_fc: float = 100.0
-    tmax_s: float = 10e-12        # maximum timestep of strike transients (s)
+    resolution: float = spec.RESOLUTION  # relative: bisection stops when (hi - lo) <= resolution * hi
+    q_max_fc: float = spec.Q_MAX_FC
+    tmax_s: float = spec.TMAX_PS * 1e-12  # maximum timestep of strike transients (s)
 
 
 @dataclass
@@ -51,7 +54,7 @@ class QcritResult:
     hold: str
     net: str
     direction: str
-    status: str                       # ok / censored / failed / non_monotonic
+    status: str                       # ok / censored / no_state / failed / non_monotonic
     qcrit_fc: float | None = None
     resolution_fc: float | None = None
     bit: int | None = None
@@ -153,6 +156,7 @@ def search_qcrit(engine: Engine, model: CellModel, latch: Latch, net: str, direc
         res.t_phases_s = (states[0].timing.t_phase_s, states[1].timing.t_phase_s)
         v, v_other = st.levels[net.lower()], other.levels[net.lower()]
         if abs(v - v_other) < MIN_LEVEL_DIFFERENCE * corner.vdd_v:
+            res.status = "no_state"
             res.message = (f"net at the same level ({v:.3f} V, {v_other:.3f} V) for both stored bits: "
                            f"no {'high' if direction == '1to0' else 'low'} state to strike")
             return res

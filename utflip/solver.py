@@ -34,6 +34,7 @@ import numpy as np
 
 from .devtables import I_REF, OV_LO, U_LO, U_STEP, body_split, interp3, interp_cap
 from .ngspice import NgspiceRunError
+from .spec import TAU_F_S, TAU_R_S
 
 SOLVER_VERSION = "4"
 GMIN_DC_S = 1e-12       # S from every free net to ground while the DC point is sought (floating
@@ -92,8 +93,8 @@ class Circuit:
     strike_net: int = -1   # free-net index, -1 for none
     strike_amp_a: float = 0.0  # signed: positive pushes current into the net
     strike_t_s: float = 0.0
-    tau_r_s: float = 50e-12
-    tau_f_s: float = 164e-12
+    tau_r_s: float = TAU_R_S
+    tau_f_s: float = TAU_F_S
     gmin_s: float = 0.0    # S from every free net to ground (GMIN_DC_S while a DC point is sought)
     _flat: np.ndarray = field(default=None, repr=False)
     _kern: tuple | None = field(default=None, repr=False)

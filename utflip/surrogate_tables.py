@@ -35,10 +35,10 @@ from .characterise import run_searches, tasks_for
 from .kit import Kit
 from .model import Corner
 from .search import Hint, QcritResult, SearchSettings
+from .spec import BRUTE_FORCE_STEPS
 from .surrogate import (OUTLIER_LOG, Correction, design_points, fit_correction, holdout_points,
                         neighbours)
 
-BRUTE_FORCE_STEPS = 16  # transients of a direct 16-step bisection per grid point (issue 4's yardstick)
 VALIDATION_COLUMNS = ("cell", "corner", "vdd_V", "temp_C", "node", "direction", "role",
                       "ngspice_status", "ngspice_qcrit_fC", "ngspice_resolution_fC",
                       "solver_status", "solver_qcrit_fC", "surrogate_qcrit_fC",
@@ -230,7 +230,7 @@ def characterise_surrogate(kit: Kit, cells: list[str], process: str, vdds_v: lis
                 hints[k] = local_hint(k)
                 grow.append(k)
         for k in ks:
-            if k not in role and by_key[k].status in ("failed", "non_monotonic"):
+            if k not in role and by_key[k].status in ("no_state", "failed", "non_monotonic"):
                 role[k] = "direct"
                 # no Qcrit to start from, but where the solver settled, its phases start
                 # ngspice's settling (a search from 5 ns probed up to ten phases per bit)
@@ -322,41 +322,9 @@ def write_validation(path: Path, checks: list[Check]) -> None:
                         c.correction])
 
 
-def read_validation(path: Path) -> list[dict]:
-    with open(path, newline="") as f:
-        return list(csv.DictReader(f))
-
-
 def summary_path(out_dir: Path, process: str) -> Path:
     return Path(out_dir) / f"run_summary_{process}.json"
 
 
 def write_summary(path: Path, run: SurrogateRun) -> None:
     path.write_text(json.dumps(run.summary(), indent=1) + "\n")
-
-
-@dataclass(frozen=True)
-class ErrorStats:
-    """|error| statistics (%) of one cell's points, and where the worst one is."""
-
-    cell: str
-    points: int
-    median_pct: float
-    worst_pct: float
-    worst_at: str
-
-
-def error_stats(rows: list[dict], column: str, roles: tuple[str, ...]) -> list[ErrorStats]:
-    """Per-cell |error| stats of a validation column ('solver_err_pct' or 'surrogate_err_pct')
-    over rows of the given roles where the error exists."""
-    by_cell: dict[str, list[tuple[float, str]]] = {}
-    for r in rows:
-        if r["role"] in roles and r[column] != "":
-            where = f"{r['node']} {r['direction']} {r['vdd_V']} V {r['temp_C']} C"
-            by_cell.setdefault(r["cell"], []).append((abs(float(r[column])), where))
-    out = []
-    for cell, v in sorted(by_cell.items()):
-        errs = sorted(e for e, _ in v)
-        worst = max(v)
-        out.append(ErrorStats(cell, len(v), float(np.median(errs)), worst[0], worst[1]))
-    return out

@@ -12,7 +12,8 @@ COLUMNS = ("cell", "corner", "vdd_V", "temp_C", "hold_condition", "node", "store
            "direction", "drain_device", "drain_type", "drain_area_um2", "qcrit_fC", "resolution_fC",
            "status", "source", "n_transients", "extrapolated", "tmax_ps", "message", "t_phase_ns")
 OPTIONAL = ("t_phase_ns",)  # tables written before this column read with it empty
-STATUSES = ("ok", "censored", "failed", "non_monotonic")
+STATUSES = ("ok", "censored", "no_state", "failed", "non_monotonic")
+FAILURES = ("failed",)  # statuses that make a run exit non-zero: runs aborted or never settled
 
 
 @dataclass(frozen=True)

@@ -27,10 +27,9 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Sequence
 
-SOLVER_MEDIAN_TARGET_PCT = 2.0      # issue 3 item 4: median |solver - ngspice| / ngspice
-SOLVER_WORST_TARGET_PCT = 5.0       # issue 3 item 4: worst |solver - ngspice| / ngspice
-SURROGATE_HOLDOUT_TARGET_PCT = 5.0  # issue 4 item 2: worst holdout |surrogate - ngspice| / ngspice
-COST_RATIO_TARGET = 20.0            # issue 4 item 4: brute-force transients / ngspice transients
+from .gates import cost_ok, holdout_ok
+from .spec import (BRUTE_FORCE_STEPS, SOLVER_BOUNDED_ROLES, SOLVER_REPORTED_ROLES, COST_RATIO_MIN as COST_RATIO_TARGET, SOLVER_MEDIAN_MAX_PCT as SOLVER_MEDIAN_TARGET_PCT,
+                   SOLVER_WORST_MAX_PCT as SOLVER_WORST_TARGET_PCT, HOLDOUT_MAX_PCT as SURROGATE_HOLDOUT_TARGET_PCT)
 # histogram bin edges, percent (outer bins open-ended)
 BIN_EDGES_PCT = (-math.inf, -10.0, -5.0, -2.0, -1.0, 0.0, 1.0, 2.0, 5.0, 10.0, math.inf)
 
@@ -121,6 +120,16 @@ def err_stats(pairs: Sequence[tuple[VRow, float]]) -> ErrStats:
         return ErrStats(0, None, None, None, None)
     worst_row, worst = max(pairs, key=lambda p: abs(p[1]))
     return ErrStats(len(pairs), _median([abs(e) for _, e in pairs]), abs(worst), worst, worst_row)
+
+
+def role_stats(rows: Sequence[VRow], model: str, roles: Sequence[str]) -> dict[Group, ErrStats]:
+    """Per (cell, corner): |err| statistics of model ('solver' or 'surrogate') against ngspice over
+    the rows of the given roles where both have a value."""
+    out: dict[Group, ErrStats] = {}
+    for g in sorted({r.group for r in rows}):
+        out[g] = err_stats([(r, e) for r in rows if r.group == g and r.role in roles
+                            and (e := getattr(r, f"{model}_err_pct")) is not None])
+    return out
 
 
 def histogram(errs: Sequence[float], edges: Sequence[float] = BIN_EDGES_PCT) -> list[int]:
@@ -232,17 +241,21 @@ def solver_section(rows: Sequence[VRow], files: str, out_dir: Path, dpi: int = 8
     """'Solver against ngspice': histograms (PNG + table), per-cell stats, status disagreements."""
     groups = sorted({r.group for r in rows})
     names = {g: _gname(g, groups) for g in groups}
-    pairs = {g: [(r, r.solver_err_pct) for r in rows if r.group == g and r.solver_err_pct is not None]
+    bounded = [r for r in rows if r.role in SOLVER_BOUNDED_ROLES]
+    pairs = {g: [(r, r.solver_err_pct) for r in bounded if r.group == g and r.solver_err_pct is not None]
              for g in groups}
-    stats = {g: err_stats(pairs[g]) for g in groups}
+    stats = role_stats(rows, "solver", SOLVER_BOUNDED_ROLES)
+    beside = role_stats(rows, "solver", SOLVER_REPORTED_ROLES)
     hists = {names[g]: histogram([e for _, e in pairs[g]]) for g in groups}
     png = _plot_hist(hists, Path(out_dir) / "solver_error_hist.png", dpi)
     res = [r.ngspice_resolution_fC / r.ngspice_qcrit_fC * 100 for r in rows
            if r.ngspice_status == "ok" and r.ngspice_resolution_fC and r.ngspice_qcrit_fC]
     L: list[str] = []
     add = L.append
-    add(f"From {files}: every row where both engines found a Qcrit (roles design, refine, "
-        "holdout and direct). The **solver is this project's own engine; ngspice is the reference**. "
+    add(f"From {files}: every row where both engines found a Qcrit, at the roles the bounds apply "
+        f"to ({', '.join(SOLVER_BOUNDED_ROLES)}); {', '.join(SOLVER_REPORTED_ROLES)} points, chosen "
+        "because the solver is off there, are reported beside, not bounded (the same role sets as "
+        "`utflip validate`). The **solver is this project's own engine; ngspice is the reference**. "
         "err = (solver - ngspice) / ngspice x 100, signed. Issue targets (unchanged): "
         f"median |err| <= {SOLVER_MEDIAN_TARGET_PCT:g} %, worst |err| <= "
         f"{SOLVER_WORST_TARGET_PCT:g} %.")
@@ -263,6 +276,16 @@ def solver_section(rows: Sequence[VRow], files: str, out_dir: Path, dpi: int = 8
             f"{_yes(None if s.n == 0 else s.median_abs_pct <= SOLVER_MEDIAN_TARGET_PCT)} | "
             f"{_yes(None if s.n == 0 else s.worst_abs_pct <= SOLVER_WORST_TARGET_PCT)} |")
     add("")
+    if any(s.n for s in beside.values()):
+        add(f"Beside, not bounded ({', '.join(SOLVER_REPORTED_ROLES)} points):")
+        add("")
+        add("| cell | points (both ok) | median abs err | worst abs err | worst at (node dir, V, C) |")
+        add("|---|---|---|---|---|")
+        for g, s in beside.items():
+            if s.n:
+                add(f"| {names[g]} | {s.n} | {_p(s.median_abs_pct)} | {_p(s.worst_abs_pct)} | "
+                    f"{s.worst.where()} |")
+        add("")
     add(f"![solver error histograms]({png.name})")
     add("")
     add("Histogram bins (err in %, lower edge included):")
@@ -319,7 +342,7 @@ def surrogate_section(rows: Sequence[VRow], files: str) -> tuple[str, str]:
         add(f"**{title}**")
         add("")
         head = "| cell | points | median abs err | worst abs err | worst at (node dir, V, C) | worst signed |"
-        add(head + (" pass (<= 5 %) |" if role == "holdout" else ""))
+        add(head + (f" pass (<= {SURROGATE_HOLDOUT_TARGET_PCT:g} %) |" if role == "holdout" else ""))
         add("|---|---|---|---|---|---|" + ("---|" if role == "holdout" else ""))
         for g in groups:
             s = err_stats([(r, r.surrogate_err_pct) for r in rows if r.group == g and r.role == role
@@ -327,7 +350,7 @@ def surrogate_section(rows: Sequence[VRow], files: str) -> tuple[str, str]:
             line = (f"| {names[g]} | {s.n} | {_p(s.median_abs_pct)} | {_p(s.worst_abs_pct)} | "
                     f"{s.worst.where() if s.worst else '-'} | {_p(s.worst_signed_pct, '+.2f')} |")
             if role == "holdout":
-                ok = None if s.n == 0 else s.worst_abs_pct <= SURROGATE_HOLDOUT_TARGET_PCT
+                ok = None if s.n == 0 else holdout_ok(s.worst_abs_pct)
                 line += " " + ("-" if ok is None else ("**pass**" if ok else "**fail**")) + " |"
             add(line)
         add("")
@@ -359,7 +382,7 @@ def cost_section(summaries: dict[str, dict]) -> tuple[str, str]:
     add = L.append
     add(f"From {', '.join(summaries)}. ngspice transients: simulated afresh in the run (the "
         "issue's cost) and taken from the run cache (simulated by an earlier run). Brute force = "
-        "16 transients (a direct 16-step bisection) x grid searches. Solver transients are our "
+        f"{BRUTE_FORCE_STEPS} transients (a direct {BRUTE_FORCE_STEPS}-step bisection) x grid searches. Solver transients are our "
         f"own engine's, not counted in the ratio. Issue target (unchanged): brute force / ngspice "
         f">= {COST_RATIO_TARGET:g}x, for the default run (tt; other corners '-').")
     add("")
@@ -375,7 +398,7 @@ def cost_section(summaries: dict[str, dict]) -> tuple[str, str]:
             f"{s.get('ngspice_transients')} | {s.get('ngspice_cached')} | "
             f"{s.get('solver_transients')} | {s['brute_force_transients']} | "
             f"{'-' if r is None else f'{r:.1f}x'} | {'-' if r2 is None else f'{r2:.1f}x'} | "
-            f"{'-' if r is None or '_tt.json' not in name else _yes(r >= COST_RATIO_TARGET)} |")
+            f"{'-' if r is None or '_tt.json' not in name else _yes(cost_ok(s['brute_force_transients'], s['ngspice_transients']))} |")
     add("")
     add("Per cell (ngspice searches at design, holdout and direct points; transients simulated "
         "afresh):")

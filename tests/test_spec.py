@@ -1,0 +1,93 @@
+"""The brief's values, typed here by hand from the issues' text, against utflip.spec.
+
+Each line quotes where the value is written; a constant moved in utflip/spec.py fails here.
+"""
+
+import pytest
+
+from utflip import spec
+
+ISSUES = [
+    # issue 2 item 10: --vdd 0.7:1.5:0.1 --temp -50,0,27,125,200 --corner tt
+    ("VDD_GRID_V", (0.7, 1.5, 0.1)),
+    ("TEMPS_C", (-50.0, 0.0, 27.0, 125.0, 200.0)),
+    ("DEFAULT_CORNER", "tt"),
+    # issue 2 done-when: "a voltage grid outside 0.5-2.0 V"
+    ("VDD_RANGE_V", (0.5, 2.0)),
+    # issue 10 item 1: the model range (-40..125 C)
+    ("MODEL_RANGE_C", (-40.0, 125.0)),
+    # issue 2 item 4: tau_r = 50 ps, tau_f = 164 ps
+    ("TAU_R_S", 50e-12),
+    ("TAU_F_S", 164e-12),
+    # issue 2 item 5: excursion under 20 % of the swing is no effect
+    ("GLITCH_FRACTION", 0.20),
+    # issue 2 item 6: default 1 % relative; Q_max default 100 fC
+    ("RESOLUTION", 0.01),
+    ("Q_MAX_FC", 100.0),
+    # issue 2 done-when: halving the maximum timestep changes every Qcrit by under 1 %
+    ("TIMESTEP_HALVING_MAX", 0.01),
+    # issue 2 item 10: replays every ok row at 0.95 and 1.05 Qcrit
+    ("PLAYBACK_FACTORS", (0.95, 1.05)),
+    # issue 10 item 1: the holdout bound (5 %)
+    ("HOLDOUT_MAX_PCT", 5.0),
+    # issue 3 item 4: target median <= 2 %, worst <= 5 %
+    ("SOLVER_MEDIAN_MAX_PCT", 2.0),
+    ("SOLVER_WORST_MAX_PCT", 5.0),
+    # issue 3 item 4 ("design, holdout and direct points" in issue 11 item 2)
+    ("SOLVER_BOUNDED_ROLES", ("design", "holdout", "direct")),
+    ("SOLVER_REPORTED_ROLES", ("refine",)),
+    # issue 3 item 6: speedup >= 100
+    ("SOLVER_SPEEDUP_MIN", 100.0),
+    # issue 10 item 1: 20x fewer transients, 30 min on 8 cores; issue 11 item 4: 16-step bisection
+    ("COST_RATIO_MIN", 20.0),
+    ("COST_WALL_MAX_MIN", 30.0),
+    ("COST_CORES", 8),
+    ("BRUTE_FORCE_STEPS", 16),
+    # issue 10 item 1: CLK-to-Q against the kit's Liberty (median 10 % extracted, 25 % plain)
+    ("CLK_TO_Q_MEDIAN_MAX_PCT", {"extracted": 10.0, "plain": 25.0}),
+    # issue 10 item 1: the fault tolerance (the playback band, 5 %)
+    ("FAULT_TOLERANCE", 0.05),
+    # issue 10 item 1: the CI limit (60 min on 2 cores)
+    ("CI_LIMIT_MIN", 60.0),
+    ("CI_CORES", 2),
+]
+
+
+@pytest.mark.parametrize("name,value", ISSUES, ids=[n for n, _ in ISSUES])
+def test_spec_value_is_the_issues(name, value):
+    got = getattr(spec, name)
+    if isinstance(value, float):
+        assert got == pytest.approx(value, rel=1e-12), name
+    else:
+        assert got == value, name
+
+
+def test_every_spec_value_is_checked():
+    """A value added to spec.py without its issue line here fails."""
+    public = {n for n in dir(spec) if n.isupper()}
+    # TEMP_RANGE_C and TMAX_PS are the project's own choices, not the issues': pinned here by hand
+    assert public - {n for n, _ in ISSUES} == {"TEMP_RANGE_C", "TMAX_PS"}
+    assert spec.TEMP_RANGE_C == (-60.0, 225.0)
+    assert spec.TMAX_PS == 10.0
+
+
+def test_cli_defaults_read_the_spec():
+    from utflip.cli import build_parser
+    a = build_parser().parse_args(["characterise", "--out", "x"])
+    assert a.vdd == "0.7:1.5:0.1" and a.temp == "-50,0,27,125,200" and a.corner == "tt"
+    assert a.resolution == 0.01 and a.qmax == 100.0
+    v = build_parser().parse_args(["validate", "d"])
+    assert (v.max_holdout_err_pct, v.max_solver_err_pct, v.max_solver_median_pct) == (5.0, 5.0, 2.0)
+
+
+def test_checks_read_the_spec():
+    """The modules that decide read the spec's objects, not copies."""
+    from utflip import faults, model, playback, search
+    assert (playback.LOW, playback.HIGH) == spec.PLAYBACK_FACTORS
+    assert faults.TOLERANCE is spec.FAULT_TOLERANCE
+    assert (model.TAU_R_S, model.TAU_F_S) == (spec.TAU_R_S, spec.TAU_F_S)
+    s = search.SearchSettings()
+    assert (s.resolution, s.q_max_fc, s.tmax_s) == (spec.RESOLUTION, spec.Q_MAX_FC, spec.TMAX_PS * 1e-12)
+    from utflip.model import Corner
+    assert Corner("tt", 1.0, -40.0).extrapolated is False and Corner("tt", 1.0, -40.1).extrapolated is True
+    assert Corner("tt", 1.0, 125.0).extrapolated is False and Corner("tt", 1.0, 125.1).extrapolated is True

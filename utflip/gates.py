@@ -1,0 +1,63 @@
+"""Gates: every bound that decides pass or fail, as one small function each, on the values of
+utflip.spec. Checks, `utflip validate`, the report and the tests call these; none compares with a
+number of its own. Percentages are |errors| in percent; fractions are plain ratios.
+"""
+
+from __future__ import annotations
+
+from . import spec
+
+
+def holdout_ok(worst_abs_pct: float) -> bool:
+    """Surrogate holdout: the worst |surrogate - ngspice| / ngspice of a cell within the bound."""
+    return worst_abs_pct <= spec.HOLDOUT_MAX_PCT
+
+
+def solver_ok(median_abs_pct: float, worst_abs_pct: float) -> bool:
+    """Solver against ngspice at the bounded roles: median and worst |error| within their bounds."""
+    return median_abs_pct <= spec.SOLVER_MEDIAN_MAX_PCT and worst_abs_pct <= spec.SOLVER_WORST_MAX_PCT
+
+
+def timestep_change(q_fc: float, q_half_fc: float) -> float:
+    """Relative change of a Qcrit (fC) when the maximum timestep is halved."""
+    return abs(q_half_fc - q_fc) / q_fc
+
+
+def timestep_ok(q_fc: float, q_half_fc: float) -> bool:
+    """Halving the timestep moves the Qcrit by under the bound (strictly)."""
+    return timestep_change(q_fc, q_half_fc) < spec.TIMESTEP_HALVING_MAX
+
+
+def playback_ok(low_kind: str, high_kind: str) -> bool:
+    """A replayed row: no upset at the low factor, an upset at the high one."""
+    return low_kind != "upset" and high_kind == "upset"
+
+
+def cost_ok(brute_force_transients: int, ngspice_transients: int) -> bool:
+    """Full tables: at least COST_RATIO_MIN times fewer ngspice transients than the brute force."""
+    return ngspice_transients > 0 and brute_force_transients / ngspice_transients >= spec.COST_RATIO_MIN
+
+
+def wall_ok(wall_s: float) -> bool:
+    """Full tt tables within COST_WALL_MAX_MIN minutes (on spec.COST_CORES cores)."""
+    return wall_s <= 60.0 * spec.COST_WALL_MAX_MIN
+
+
+def speedup_ok(speedup: float) -> bool:
+    """Solver CPU per Qcrit point at least SOLVER_SPEEDUP_MIN times below ngspice's."""
+    return speedup >= spec.SOLVER_SPEEDUP_MIN
+
+
+def clk_to_q_ok(median_abs_pct: float, netlist: str) -> bool:
+    """CLK-to-Q against the kit's Liberty: median |error| within the netlist's bound."""
+    return median_abs_pct <= spec.CLK_TO_Q_MEDIAN_MAX_PCT[netlist]
+
+
+def outside_tolerance(clean: float, seen: float) -> bool:
+    """A value differs from the clean one by more than the fault tolerance (relative)."""
+    return abs(seen - clean) / abs(clean) > spec.FAULT_TOLERANCE
+
+
+def is_glitch(excursion: float) -> bool:
+    """An output excursion (fraction of the swing) that counts as a glitch, not 'no effect'."""
+    return excursion >= spec.GLITCH_FRACTION

@@ -23,18 +23,29 @@ pip install -e '.[test]' && python3 -m pytest -q
 The main job (about 6 minutes on 8 cores, plus the device tables' sweeps on a fresh machine)
 writes `results/qcrit_<cell>_tt.csv`, `results/validation_tt.csv` (every point ngspice measured,
 with the solver's and the surrogate's values and errors) and `results/run_summary_tt.json`; it
-exits 1 when any search `failed` (on the default grid 7 do: stack nodes that sit at the same
-level for both stored bits at 0.7-0.8 V, -50 C, so there is no high or low state to strike).
+exits 1 only when a search `failed` (a run that ngspice aborted, or a latch that never settled).
+A stack node that sits at the same level for both stored bits has no high or low state to strike
+in that direction: its search is `no_state`, with both levels in its message, counted and
+reported but not a failure (on the default grid 7 searches, at 0.7-0.8 V, -50 C).
 `utflip characterise --corner ss --out results` (or ff, sf, fs, ...) adds that corner's tables
 to the same folder. Then `utflip validate results` checks the holdout and solver errors against
 the issues' bounds, `utflip playback results/qcrit_*.csv` replays every row in ngspice and
 `utflip report results` writes the report with its plots, over every corner it finds.
 
-`.ci/run` installs what is missing, writes a fixed ngspice sample afresh (dfxtp_1, every node
-and direction, 1.0 V, 27 C), plays it back, runs the test command above, runs the surrogate's
+`.ci/run` runs with an empty HOME, installs what is missing, writes a fixed ngspice sample
+afresh (dfxtp_1, every node and direction, 1.0 V, 27 C), plays it back, runs the test command
+above in these words (with `UTFLIP_TEST_CACHE` and `UTFLIP_TEST_TABLE` set to the sample's run
+cache and table, so that tests striking the same points reuse its runs), runs the surrogate's
 holdout subset (dfxtp_1, 0.7-1.5 V at 27 and 125 C) through `utflip validate`, and plants the
-four faults of `utflip check` into the fresh sample. It prints the elapsed time of each step;
-on 2 cores it took 8 to 10 minutes.
+four faults of `utflip check` into the fresh sample. It prints the elapsed time of each step
+and, at its end (also when a step fails), `UNMET.md` with its row count: the one list of
+figures not yet met and parts of the issues not built, each with its measured value. On 2 cores
+it took 8 to 10 minutes.
+
+Every value the issues fix (grid, pulse, glitch rule, resolution, Q_max, model range, bounds,
+playback factors, targets, fault tolerance, CI limit) is defined once, in `utflip/spec.py`;
+`tests/test_spec.py` holds each as the issues write it, and every bound that decides pass or
+fail is one function of `utflip/gates.py` with tests just inside and just past its limit.
 
 The probability columns need a reference Qs per drain type at a reference gate length; Utflip
 has no default for it. Example only (the numbers are placeholders, not a recommendation):
@@ -47,10 +58,10 @@ has no default for it. Example only (the numbers are placeholders, not a recomme
 | `utflip nodes CELL` | latches found in the kit netlist: storage nodes, hold condition, struck nets and their NMOS/PMOS drains |
 | `utflip qcrit CELL NODE --dir 1to0\|0to1 --vdd V --temp C [--corner tt] [--netlist plain\|extracted]` | one Qcrit search; last line `qcrit_fC=<v> status=<s> n_transients=<n>`; `--netlist extracted` (ngspice only) simulates the cell's layout as Magic extracts it (device areas and parasitic capacitors) instead of the kit's plain netlist |
 | `utflip characterise [CELL...] [--vdd 0.7:1.5:0.1] [--temp -50,0,27,125,200] [--corner tt] [--engine surrogate\|ngspice\|solver] --out DIR` | tables `DIR/qcrit_<cell>_<corner>.csv`, progress on stderr; with the surrogate (default) also `DIR/validation_<corner>.csv` and `DIR/run_summary_<corner>.json` |
-| `utflip validate DIR [--max-holdout-err-pct 5] [--max-solver-err-pct 5] [--max-solver-median-pct 2]` | per cell: surrogate holdout and solver errors against ngspice, median, worst and where; non-zero exit when a bound is exceeded |
+| `utflip validate DIR [--max-holdout-err-pct 5] [--max-solver-err-pct 5] [--max-solver-median-pct 2]` | per cell: surrogate holdout errors and solver errors against ngspice (design, holdout and direct points bounded; refine points, chosen where the solver is off, printed beside), median, worst and where; non-zero exit when a bound is exceeded; the flags may only tighten the issues' bounds |
 | `utflip playback CSV...` | replays every ok row at 0.95 and 1.05 Qcrit; last line `playback rows=<n> failed=<k>` |
 | `utflip check --plant FAULT\|all --table CSV` | plants a fault (swapped directions, fC written as aC, reversed strike polarity, doubled keeper length) and shows the validation catches it; last line `faults planted=<n> caught=<k>` |
-| `utflip report DIR [--qs-ref-nfet FC --qs-ref-pfet FC --qs-ref-l-um UM]` | `DIR/report.md` with plots, trends against the seed paper and, with a reference Qs, upset probabilities |
+| `utflip report DIR [--qs-ref-nfet FC --qs-ref-pfet FC --qs-ref-l-um UM]` | `DIR/report.md` with plots, trends against the seed paper, the seed paper's Qs gate-length fits at 0.15 and 0.18 um and, with a reference Qs, upset probabilities |
 
 Common flags: `--jobs N` (worker processes, one ngspice each), `--cache FILE` (SQLite run cache,
 default `~/.cache/utflip/runs.sqlite`), `--resolution 0.01` (relative bisection resolution),
@@ -190,7 +201,8 @@ extracted layout against the plain netlist, ngspice).
   direct points (494); 6.7 min, 4590 ngspice transients (11.3x: the solver is off at more points
   near the censored regions of 0.7-0.9 V, 383 refine points, 11 of them by more than 5 %, worst
   41 %: edfxtp_1 a_791_264# 0to1, 0.7 V, 27 C, 4.8 against 8.2 fC; the table takes ngspice's
-  value there); 3049 ok, 134 censored, 57 failed: at 0.7 V, -50 C the five flip-flops do not
+  value there); 3049 ok, 134 censored, 57 without a state or a Qcrit (48 `failed`, 9 `no_state`,
+  as the statuses now read; the run wrote all 57 as failed): at 0.7 V, -50 C the five flip-flops do not
   take the written bit at all, even with 5.12 us phases (48 searches; dfxtp_1: "output q at
   0.000 V, not the written 1", in ngspice and the solver alike), while dlxbn_1 and dlclkp_1 do;
   and 9 stack nodes sit at the same level for both bits.
@@ -205,12 +217,12 @@ extracted layout against the plain netlist, ngspice).
   holdout and direct points (466), at refine points (404) up to 19x off at 0.7 V, 0 C, where the
   two engines settle into different states (dfrtp_2 a_1108_47# 0to1: 2.15 fC ngspice, 41.3 fC
   solver; the table takes ngspice's value); 12.6 min, 4335 transients (12.0x); 2900 ok, 251
-  censored, 89 failed: at -50 C six cells at 0.7 V and dfrtp_2, edfxtp_1, sdfxtp_1 at 0.8 V do
+  censored, 89 without a Qcrit (84 `failed`, 5 `no_state` as the statuses now read): at -50 C six cells at 0.7 V and dfrtp_2, edfxtp_1, sdfxtp_1 at 0.8 V do
   not settle within 5.12 us phases (dfxtp_1 at 0.7 V: "output q at 0.699 V, not the written
   0"; dfrtp_2 at 0.8 V settles 5.6 us after the hold edge), 5 stack nodes have no state to
   strike. **fs**: holdout median 0.41 %, worst 0.43-0.63 % per cell (209 points); solver median
   0.42 %, worst 4.64 % (548), 4.69 % at refine points; 11.1 min, 2495 transients (20.8x); 3176
-  ok, 57 censored, 7 failed (stack nodes with no state to strike).
+  ok, 57 censored, 7 `no_state` (stack nodes with no state to strike; the run wrote them as failed).
   **Playback**: sf `playback rows=3907 failed=0`, fs `playback rows=4338 failed=0` (12 min each
   on 6 workers).
 - **What changed the tables in this round** (each measured in both engines):

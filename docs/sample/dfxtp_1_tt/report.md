@@ -1,6 +1,6 @@
 # Utflip Qcrit report
 
-Tables: qcrit_dfxtp_1_tt.csv (in `/work/dev/docs/sample/dfxtp_1_tt`). Every number below is computed from these tables (this project's runs); rows whose source is `solver` or `surrogate` are model values, labelled as such.
+Tables: qcrit_dfxtp_1_tt.csv (in `.`, relative to this report). Every number below is computed from these tables (this project's runs); rows whose source is `solver` or `surrogate` are model values, labelled as such.
 
 - cells (1): dfxtp_1
 - corners: tt
@@ -15,7 +15,7 @@ Tables: qcrit_dfxtp_1_tt.csv (in `/work/dev/docs/sample/dfxtp_1_tt`). Every numb
 
 ## Qcrit against supply and temperature
 
-Only ok searches are plotted (filled markers: ngspice; hollow: solver/surrogate). Censored, failed and non_monotonic searches are listed below, never plotted.
+Only ok searches are plotted (filled markers: ngspice; hollow: solver/surrogate). Censored, no_state, failed and non_monotonic searches are listed below, never plotted.
 
 ![dfxtp_1 Qcrit vs supply](qcrit_vs_vdd_dfxtp_1.png)
 
@@ -50,13 +50,19 @@ Sum of n_transients per cell, one row per search (the rows of one search share i
 
 ## Solver against ngspice
 
-From `validation_tt.csv`: every row where both engines found a Qcrit (roles design, refine, holdout and direct). The **solver is this project's own engine; ngspice is the reference**. err = (solver - ngspice) / ngspice x 100, signed. Issue targets (unchanged): median |err| <= 2 %, worst |err| <= 5 %.
+From `validation_tt.csv`: every row where both engines found a Qcrit, at the roles the bounds apply to (design, holdout, direct); refine points, chosen because the solver is off there, are reported beside, not bounded (the same role sets as `utflip validate`). The **solver is this project's own engine; ngspice is the reference**. err = (solver - ngspice) / ngspice x 100, signed. Issue targets (unchanged): median |err| <= 2 %, worst |err| <= 5 %.
 
 For scale: ngspice's own bracket width (resolution / Qcrit) on these rows is 1.00 % median, 1.00 % at most; both engines' values are bisection results within such brackets.
 
 | cell | points (both ok) | median abs err | worst abs err | worst at (node dir, V, C) | worst signed | median target | worst target |
 |---|---|---|---|---|---|---|---|
-| dfxtp_1 | 115 | 0.43 % | 1.79 % | a_561_413# 0to1, 0.7 V, 0 C (holdout) | -1.79 % | **met** | **met** |
+| dfxtp_1 | 93 | 0.42 % | 1.79 % | a_561_413# 0to1, 0.7 V, 0 C (holdout) | -1.79 % | **met** | **met** |
+
+Beside, not bounded (refine points):
+
+| cell | points (both ok) | median abs err | worst abs err | worst at (node dir, V, C) |
+|---|---|---|---|---|
+| dfxtp_1 | 22 | 0.79 % | 1.78 % | a_1059_315# 1to0, 0.8 V, 27 C |
 
 ![solver error histograms](solver_error_hist.png)
 
@@ -67,8 +73,8 @@ Histogram bins (err in %, lower edge included):
 | < -10 | 0 |
 | -10..-5 | 0 |
 | -5..-2 | 0 |
-| -2..-1 | 9 |
-| -1..+0 | 103 |
+| -2..-1 | 7 |
+| -1..+0 | 83 |
 | +0..+1 | 3 |
 | +1..+2 | 0 |
 | +2..+5 | 0 |
@@ -108,7 +114,7 @@ Refine points (the solver is not to be trusted there: next to design points wher
 
 ## Run cost
 
-From `run_summary_tt.json`. ngspice transients: simulated afresh in the run (the issue's cost) and taken from the run cache (simulated by an earlier run). Brute force = 16 transients (a direct 16-step bisection) x grid searches. Solver transients are our own engine's, not counted in the ratio. Issue target (unchanged): brute force / ngspice >= 20x.
+From `run_summary_tt.json`. ngspice transients: simulated afresh in the run (the issue's cost) and taken from the run cache (simulated by an earlier run). Brute force = 16 transients (a direct 16-step bisection) x grid searches. Solver transients are our own engine's, not counted in the ratio. Issue target (unchanged): brute force / ngspice >= 20x, for the default run (tt; other corners '-').
 
 | file | wall (s) | grid searches | ngspice transients (afresh) | ngspice cached | solver transients | brute-force transients | brute / ngspice afresh | brute / ngspice afresh+cached | target |
 |---|---|---|---|---|---|---|---|---|---|
@@ -188,4 +194,43 @@ Paper (seed:10-12, 266, 471-472): the NMOS drain is more sensitive to voltage an
 
 ## Relative upset probability
 
-The probability columns are omitted: no reference Qs was given (it is an input, with its gate length; no value is assumed).
+The probability columns are omitted: no reference Qs was given (it is an input, with its gate length; no value is assumed). The seed paper's gate-length fits, which scale a reference Qs to the cells' gate length, are printed below all the same.
+
+### Qs gate-length fits (000_59ccf4f2a90706e5.txt:280-341, after Hazucha & Svensson 2000)
+
+Qs(L) = Qs_ref * fV(L) fD(L) / (fV(L_ref) fD(L_ref))  (Eqs. 2-3), L in um.
+
+#### Fits (Eqs. 4-7)
+
+- fV_N = 0.16 L + 1.01  (seed:299)
+- fV_P = 0.32 L + 0.79 for L <= 0.35; 0.0065 L + 0.9 above  (seed:300-302; OCR prints 10.0065)
+- fD_N = 1.4 L + 0.14  (seed:304)
+- fD_P = 1.85 L + 0.005  (seed:306)
+
+#### Products fV*fD (Eqs. 8-9)
+
+| product | recomputed | printed |
+|---|---|---|
+| N (Eq. 8) | 0.224 L^2 + 1.4364 L + 0.1414 | 0.22 L^2 + 1.44 L + 0.14 |
+| P, L <= 0.35 um (Eq. 9) | 0.592 L^2 + 1.4631 L + 0.00395 | 0.59 L^2 + 1.46 L + 0.004 |
+| P, L > 0.35 um (Eq. 9) | 0.012025 L^2 + 1.6650325 L + 0.0045 | 0.0129 L^2 + 1.67 L + 0.0045 |
+
+#### Disagreements (rel_tol 1e-3)
+
+- nfet L^0: printed 0.14, recomputed 0.1414 (rel diff 0.0099; rounding only)
+- nfet L^1: printed 1.44, recomputed 1.4364 (rel diff 0.00251; rounding only)
+- nfet L^2: printed 0.22, recomputed 0.224 (rel diff 0.0179; rounding only)
+- pfet_short L^0: printed 0.004, recomputed 0.00395 (rel diff 0.0127; rounding only)
+- pfet_short L^1: printed 1.46, recomputed 1.4631 (rel diff 0.00212; rounding only)
+- pfet_short L^2: printed 0.59, recomputed 0.592 (rel diff 0.00338; rounding only)
+- pfet_long L^1: printed 1.67, recomputed 1.6650325 (rel diff 0.00298; rounding only)
+- pfet_long L^2: printed 0.0129, recomputed 0.012025 (rel diff 0.0728; NOT a rounding of the recomputed value)
+
+#### Values
+
+| L (um) | fV_N | fD_N | fV_N*fD_N | fV_P | fD_P | fV_P*fD_P | printed N | printed P |
+|---|---|---|---|---|---|---|---|---|
+| 0.15 | 1.034 | 0.35 | 0.3619 | 0.838 | 0.2825 | 0.236735 | 0.36095 | 0.236275 |
+| 0.18 | 1.0388 | 0.392 | 0.40721 | 0.8476 | 0.338 | 0.286489 | 0.406328 | 0.285916 |
+
+Qs(0.15)/Qs(0.18): N 0.888732, P 0.826332

@@ -1,0 +1,50 @@
+# Unmet: the one list of figures not yet met and parts of the issues not built
+
+CI prints this list at its end (`.ci/run`). A row goes only with the measurement that meets it,
+in the same commit. While any row is here the package version keeps its `.dev` part
+(`tests/test_unmet.py`). Columns: the issue, what, its target, the measured value (or "not
+built"), the command that measures it, and the commit of the measurement.
+
+| id | issue | what | target | measured | command | measured at |
+|---|---|---|---|---|---|---|
+| U1 | 3 | solver CPU per Qcrit point against ngspice's | speedup >= 100 | 23.1 (8 points, median err 0 %, worst 0.66 %) | `python3 benchmarks/solver_vs_ngspice.py` | 91f7c39 |
+| U2 | 10 | CLK-to-Q against the kit's tt_025C_1v80 Liberty on the plain netlist | median \|err\| <= 25 % | 35.2 % (14 arcs; the plain netlists lack about 8 fF of layout capacitance per cell; extracted layout: 5.9 %, met) | `python3 benchmarks/clk_to_q_vs_liberty.py` | b27218b |
+| U3 | 10 | solver against ngspice at refine points (reported, not bounded) | worst \|err\| <= 5 % | tt 6.05 % (sdfxtp_1 a_1092_183# 1to0, 0.8 V, 0 C); ss 41 % (edfxtp_1 a_791_264# 0to1, 0.7 V, 27 C); sf 19x (dfrtp_2 a_1108_47# 0to1, 0.7 V, 0 C: the engines settle into different states) | `utflip characterise --corner C --out DIR && utflip validate DIR --corner C` | 5d6fa77 |
+| U4 | 11 | `--netlist extracted\|plain` on characterise, qcrit (both engines), playback, check, validate; extracted the default; a `netlist` column | built | not built (only `utflip qcrit --engine ngspice --netlist extracted`) | `utflip characterise --out DIR` | - |
+| U5 | 11 | solver on the extracted layout against ngspice at design, holdout and direct points | median <= 2 %, worst <= 5 % per cell | not built | `utflip validate DIR --netlist extracted` | - |
+| U6 | 11 | full extracted-layout tables, seven cells, whole grid, tt, ss, ff | holdouts <= 5 %; playback passes; tt >= 20x fewer transients and <= 30 min on 8 cores | not built | `python3 benchmarks/full_table.py` | - |
+| U7 | 11 | report: extracted/plain Qcrit ratio per node at 0.7, 1.0, 1.5 V beside Magic's capacitance on the net | built | not built (benchmarks/extracted_vs_plain.py measures the ratio for dfxtp_1 only) | `utflip report DIR` | - |
+| U8 | 11 | the four planted faults caught on an extracted-layout sample | 4 of 4 | not built | `utflip check --plant all --netlist extracted` | - |
+| U9 | 11 | progress display for device-table sweeps and Magic's extractions | built | not built | `utflip characterise --engine solver` | - |
+| U10 | 11 | CI sample, surrogate subset and a solver-vs-ngspice sample on the extracted layout; docs/sample regenerated on it | built, solver worst <= 5 % | not built | `bash .ci/run` | - |
+| U11 | 12 | `utflip drivers NETLIST.v` on the project's own always-on design (Yosys) | built | not built | `utflip drivers tests/cases/...v` | - |
+| U12 | 12 | glitch-width tables of the default driver set, full grid, tt, ss, ff | built | not built | `utflip glitch --out DIR` | - |
+| U13 | 12 | latching window of dfxtp_1 at each (V, T, corner) | built | not built | `utflip glitch` | - |
+| U14 | 12 | glitch widths interpolated at unsimulated charges against direct ngspice (widths > 20 ps) | worst <= 5 % | not built | `utflip glitch` | - |
+| U15 | 12 | glitch widths when the timestep is halved | under 1 % | not built | `pytest` | - |
+| U16 | 12 | glitch fault: the two output states swapped | caught | not built | `utflip check --glitch` | - |
+| U17 | 12 | glitch fault: widths in ns written as ps | caught | not built | `utflip check --glitch` | - |
+| U18 | 12 | glitch fault: strike polarity reversed | caught | not built | `utflip check --glitch` | - |
+| U19 | 12 | glitch fault: one transistor's length doubled in a driver cell | caught | not built | `utflip check --glitch` | - |
+| U20 | 12 | glitch tables of the default driver set at tt, full grid | <= 15 min on 8 cores | not built | `python3 benchmarks/glitch_table.py` | - |
+| U21 | 12 | report section: width against charge, threshold charge against supply, latching window | built | not built | `utflip report DIR` | - |
+| U22 | 13 | Liberty of dfxtp_1, inv_1, buf_1, nand2_1 at tt 1.8 V, 25 C and tt 0.8 V, 27 C | written | not built | `utflip liberty ...` | - |
+| U23 | 13 | OpenSTA reads every written library | no error, no warning | not built | `sta` | - |
+| U24 | 13 | Yosys maps a small design with dfflibmap and abc onto the written library | mapped | not built | `yosys` | - |
+| U25 | 13 | STA arrival at a capture register's D on the longest reg-to-reg path against a transistor-level ngspice run, rise and fall, both points | within 10 % | not built | `sta` + ngspice | - |
+| U26 | 13 | every Liberty entry type against direct ngspice off the tables' grid, both points | worst <= 5 % per type | not built | `utflip liberty --check` | - |
+| U27 | 13 | register kind in a low-voltage Liberty: dfxtp_1 | in a library | not built | `utflip liberty` | - |
+| U28 | 13 | register kind in a low-voltage Liberty: dfxtp_4 | in a library | not built | `utflip liberty` | - |
+| U29 | 13 | register kind in a low-voltage Liberty: dfrtp_2 | in a library | not built | `utflip liberty` | - |
+| U30 | 13 | register kind in a low-voltage Liberty: sdfxtp_1 | in a library | not built | `utflip liberty` | - |
+| U31 | 13 | register kind in a low-voltage Liberty: dlxbn_1 | in a library | not built | `utflip liberty` | - |
+| U32 | 13 | register kind in a low-voltage Liberty: dlclkp_1 | in a library | not built | `utflip liberty` | - |
+| U33 | 13 | register kind in a low-voltage Liberty: edfxtp_1 | in a library | not built | `utflip liberty` | - |
+| U34 | 14 | Liberty fault: rise and fall swapped | caught | not built | `utflip check --liberty --plant all` | - |
+| U35 | 14 | Liberty fault: a unit off by 1000 | caught | not built | `utflip check --liberty --plant all` | - |
+| U36 | 14 | Liberty fault: wrong timing sense on inv_1; falling_edge for rising_edge on the flop | caught | not built | `utflip check --liberty --plant all` | - |
+| U37 | 14 | Liberty fault: one transistor's length doubled (inv_1 device, dfxtp_1 keeper) | caught | not built | `utflip check --liberty --plant all` | - |
+| U38 | 14 | Liberty fault: hold constraints written as setup (min for max) | caught | not built | `utflip check --liberty --plant all` | - |
+| U39 | 14 | Liberty against the kit's tt_025C_1v80 per entry type, extracted layout | median <= 10 % | not built | `utflip report` | - |
+| U40 | 14 | Liberty against the kit's tt_025C_1v80 per entry type, plain netlist | median <= 25 % | not built | `utflip report` | - |
+| U41 | 14 | Liberty cost against a brute force (every entry simulated, constraints bisected to 1 ps) | >= 10x | not built | `python3 benchmarks/liberty_cost.py` | - |
