@@ -57,7 +57,7 @@ ISSUES = [
 def test_spec_value_is_the_issues(name, value):
     got = getattr(spec, name)
     if isinstance(value, float):
-        assert got == pytest.approx(value, rel=1e-12), name
+        assert got == pytest.approx(value, rel=1e-12, abs=0), name
     else:
         assert got == value, name
 

@@ -248,7 +248,7 @@ def cmd_validate(args: argparse.Namespace) -> int:
                   + f" {'pass' if ok else 'FAIL'}")
     for (cell, corner), s in role_stats(rows, "solver", spec.SOLVER_REPORTED_ROLES).items():
         if s.n:
-            if 0: print(f"solver at {'/'.join(spec.SOLVER_REPORTED_ROLES)} points (reported, not bounded) "
+            print(f"solver at {'/'.join(spec.SOLVER_REPORTED_ROLES)} points (reported, not bounded) "
                   f"cell={cell} points={s.n} median_err_pct={s.median_abs_pct:.3g} "
                   f"worst_err_pct={s.worst_abs_pct:.3g} at {s.worst.where()}")
     hold = [s for s in role_stats(rows, "surrogate", ("holdout",)).values() if s.n]
