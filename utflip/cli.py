@@ -14,6 +14,7 @@ from .faults import FAULTS
 from .kit import find_kit
 from .model import DIRECTIONS, Corner
 from .roles import known_cells
+from .gates import holdout_ok, solver_ok
 from .tables import FAILURES
 from . import spec
 
@@ -216,6 +217,8 @@ def cmd_check(args: argparse.Namespace) -> int:
 
 def _tighter(value: float, bound: float, flag: str) -> float:
     """A bound given on the command line may tighten the issue's bound, never loosen it."""
+    if not 0 <= value:  # also nan
+        raise UtflipError(f"{flag} {value:g} is not a percentage of 0 or more")
     if value > bound:
         raise UtflipError(f"{flag} {value:g} is looser than the issues' bound {bound:g} %: it may only tighten it")
     return value
@@ -234,13 +237,15 @@ def cmd_validate(args: argparse.Namespace) -> int:
     bad = 0
     checks = (("surrogate holdout", "surrogate", ("holdout",), hold_max, None),
               ("solver vs ngspice", "solver", spec.SOLVER_BOUNDED_ROLES, worst_max, median_max))
+    cells = sorted({r.cell for r in rows})
     for name, model, roles, worst_bound, median_bound in checks:
         stats = {g: s for g, s in role_stats(rows, model, roles).items() if s.n}
-        if not stats:
-            print(f"{name}: no points with both values")
+        for cell in sorted(set(cells) - {c for c, _ in stats}):  # a cell without a point is no pass
+            print(f"{name} cell={cell}: no points with both values FAIL")
             bad += 1
         for (cell, corner), s in stats.items():
-            ok = s.worst_abs_pct <= worst_bound and (median_bound is None or s.median_abs_pct <= median_bound)
+            ok = (holdout_ok(s.worst_abs_pct, worst_bound) if median_bound is None
+                  else solver_ok(s.median_abs_pct, s.worst_abs_pct, median_bound, worst_bound))
             bad += not ok
             print(f"{name} cell={cell} points={s.n} median_err_pct={s.median_abs_pct:.3g} "
                   f"worst_err_pct={s.worst_abs_pct:.3g} at {s.worst.where()} bound={worst_bound:g}"

@@ -157,9 +157,10 @@ def _plant(fault: str, engine: Engine, rows: list[Row], settings: SearchSettings
         pairs = {}
         for r in ok:
             pairs.setdefault((r.vdd_V, r.temp_C, r.node), {})[r.direction] = r
-        cand = [(abs(p["1to0"].qcrit_fC - p["0to1"].qcrit_fC) / min(p["1to0"].qcrit_fC, p["0to1"].qcrit_fC), p)
-                for p in pairs.values() if len(p) == 2]
-        cand = [c for c in cand if c[0] > TOLERANCE]  # the two directions differ beyond tolerance
+        # the two directions must differ beyond tolerance, seen from the row that is faulted
+        cand = [(abs(p["1to0"].qcrit_fC - p["0to1"].qcrit_fC) / p["1to0"].qcrit_fC, p)
+                for p in pairs.values() if len(p) == 2
+                and outside_tolerance(p["1to0"].qcrit_fC, p["0to1"].qcrit_fC)]
         if not cand:
             raise UtflipError("no node whose 1to0 and 0to1 Qcrit differ by more than 5 %")
         _, p = max(cand, key=lambda c: c[0])

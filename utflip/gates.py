@@ -8,14 +8,27 @@ from __future__ import annotations
 from . import spec
 
 
-def holdout_ok(worst_abs_pct: float) -> bool:
-    """Surrogate holdout: the worst |surrogate - ngspice| / ngspice of a cell within the bound."""
-    return worst_abs_pct <= spec.HOLDOUT_MAX_PCT
+def holdout_ok(worst_abs_pct: float, bound_pct: float = spec.HOLDOUT_MAX_PCT) -> bool:
+    """Surrogate holdout: the worst |surrogate - ngspice| / ngspice of a cell within the bound
+    (the issues' bound, or a tighter one given by the caller)."""
+    return worst_abs_pct <= bound_pct
 
 
-def solver_ok(median_abs_pct: float, worst_abs_pct: float) -> bool:
-    """Solver against ngspice at the bounded roles: median and worst |error| within their bounds."""
-    return median_abs_pct <= spec.SOLVER_MEDIAN_MAX_PCT and worst_abs_pct <= spec.SOLVER_WORST_MAX_PCT
+def solver_ok(median_abs_pct: float, worst_abs_pct: float, median_max_pct: float = spec.SOLVER_MEDIAN_MAX_PCT,
+              worst_max_pct: float = spec.SOLVER_WORST_MAX_PCT) -> bool:
+    """Solver against ngspice at the bounded roles: median and worst |error| within their bounds
+    (the issues' bounds, or tighter ones given by the caller)."""
+    return solver_median_ok(median_abs_pct, median_max_pct) and solver_worst_ok(worst_abs_pct, worst_max_pct)
+
+
+def solver_median_ok(median_abs_pct: float, bound_pct: float = spec.SOLVER_MEDIAN_MAX_PCT) -> bool:
+    """The solver's median |error| against ngspice within its bound."""
+    return median_abs_pct <= bound_pct
+
+
+def solver_worst_ok(worst_abs_pct: float, bound_pct: float = spec.SOLVER_WORST_MAX_PCT) -> bool:
+    """The solver's worst |error| against ngspice within its bound."""
+    return worst_abs_pct <= bound_pct
 
 
 def timestep_change(q_fc: float, q_half_fc: float) -> float:

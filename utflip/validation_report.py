@@ -27,8 +27,8 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Sequence
 
-from .gates import cost_ok, holdout_ok
-from .spec import (BRUTE_FORCE_STEPS, SOLVER_BOUNDED_ROLES, SOLVER_REPORTED_ROLES, COST_RATIO_MIN as COST_RATIO_TARGET, SOLVER_MEDIAN_MAX_PCT as SOLVER_MEDIAN_TARGET_PCT,
+from .gates import cost_ok, holdout_ok, solver_median_ok, solver_worst_ok, wall_ok
+from .spec import (BRUTE_FORCE_STEPS, COST_WALL_MAX_MIN, SOLVER_BOUNDED_ROLES, SOLVER_REPORTED_ROLES, COST_RATIO_MIN as COST_RATIO_TARGET, SOLVER_MEDIAN_MAX_PCT as SOLVER_MEDIAN_TARGET_PCT,
                    SOLVER_WORST_MAX_PCT as SOLVER_WORST_TARGET_PCT, HOLDOUT_MAX_PCT as SURROGATE_HOLDOUT_TARGET_PCT)
 # histogram bin edges, percent (outer bins open-ended)
 BIN_EDGES_PCT = (-math.inf, -10.0, -5.0, -2.0, -1.0, 0.0, 1.0, 2.0, 5.0, 10.0, math.inf)
@@ -273,8 +273,8 @@ def solver_section(rows: Sequence[VRow], files: str, out_dir: Path, dpi: int = 8
         add(f"| {names[g]} | {s.n} | {_p(s.median_abs_pct)} | {_p(s.worst_abs_pct)} | "
             f"{s.worst.where() if s.worst else '-'} ({s.worst.role if s.worst else '-'}) | "
             f"{_p(s.worst_signed_pct, '+.2f')} | "
-            f"{_yes(None if s.n == 0 else s.median_abs_pct <= SOLVER_MEDIAN_TARGET_PCT)} | "
-            f"{_yes(None if s.n == 0 else s.worst_abs_pct <= SOLVER_WORST_TARGET_PCT)} |")
+            f"{_yes(None if s.n == 0 else solver_median_ok(s.median_abs_pct))} | "
+            f"{_yes(None if s.n == 0 else solver_worst_ok(s.worst_abs_pct))} |")
     add("")
     if any(s.n for s in beside.values()):
         add(f"Beside, not bounded ({', '.join(SOLVER_REPORTED_ROLES)} points):")
@@ -388,8 +388,8 @@ def cost_section(summaries: dict[str, dict]) -> tuple[str, str]:
     add("")
     add("| file | wall (s) | grid searches | ngspice transients (afresh) | ngspice cached | "
         "solver transients | brute-force transients | brute / ngspice afresh | "
-        "brute / ngspice afresh+cached | target |")
-    add("|---|---|---|---|---|---|---|---|---|---|")
+        f"brute / ngspice afresh+cached | target | wall <= {COST_WALL_MAX_MIN:g} min |")
+    add("|---|---|---|---|---|---|---|---|---|---|---|")
     for name, s in summaries.items():
         r = cost_ratio(s)
         tot = (s.get("ngspice_transients") or 0) + (s.get("ngspice_cached") or 0)
@@ -398,7 +398,8 @@ def cost_section(summaries: dict[str, dict]) -> tuple[str, str]:
             f"{s.get('ngspice_transients')} | {s.get('ngspice_cached')} | "
             f"{s.get('solver_transients')} | {s['brute_force_transients']} | "
             f"{'-' if r is None else f'{r:.1f}x'} | {'-' if r2 is None else f'{r2:.1f}x'} | "
-            f"{'-' if r is None or '_tt.json' not in name else _yes(cost_ok(s['brute_force_transients'], s['ngspice_transients']))} |")
+            f"{'-' if r is None or '_tt.json' not in name else _yes(cost_ok(s['brute_force_transients'], s['ngspice_transients']))} | "
+            f"{'-' if '_tt.json' not in name or 'wall_s' not in s else _yes(wall_ok(s['wall_s']))} |")
     add("")
     add("Per cell (ngspice searches at design, holdout and direct points; transients simulated "
         "afresh):")
