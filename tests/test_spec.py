@@ -12,6 +12,8 @@ ISSUES = [
     ("VDD_GRID_V", (0.7, 1.5, 0.1)),
     ("TEMPS_C", (-50.0, 0.0, 27.0, 125.0, 200.0)),
     ("DEFAULT_CORNER", "tt"),
+    # issue 11 item 1: --netlist extracted|plain
+    ("NETLISTS", ("plain", "extracted")),
     # issue 2 done-when: "a voltage grid outside 0.5-2.0 V"
     ("VDD_RANGE_V", (0.5, 2.0)),
     # issue 10 item 1: the model range (-40..125 C)

@@ -13,11 +13,12 @@ import sys
 import pytest
 
 from utflip import spec
-from utflip.surrogate_tables import VALIDATION_COLUMNS
+from utflip.surrogate_tables import VALIDATION_COLUMNS, validation_path
 
 CELL = "c_v"
 INSIDE = 1 - 1e-3   # relative: just inside a bound
 OUTSIDE = 1 + 1e-3  # relative: just outside it
+NETLIST = "plain"   # the validation file's netlist (validation_tt_plain.csv)
 N_FC = 10.0         # ngspice Qcrit of every synthetic row, fC
 
 
@@ -26,7 +27,7 @@ def point(role, err_solver=0.0, err_surrogate=None, direction="1to0", node="a_89
     """One validation row: ngspice n_fc, the solver and the surrogate off by the signed errors (%)."""
     solver = n_fc * (1 + err_solver / 100)
     surrogate = None if err_surrogate is None else n_fc * (1 + err_surrogate / 100)
-    return {"cell": CELL, "corner": "tt", "vdd_V": repr(vdd), "temp_C": repr(temp), "node": node,
+    return {"cell": CELL, "corner": "tt", "netlist": NETLIST, "vdd_V": repr(vdd), "temp_C": repr(temp), "node": node,
             "direction": direction, "role": role, "ngspice_status": "ok",
             "ngspice_qcrit_fC": repr(n_fc), "ngspice_resolution_fC": repr(n_fc * spec.RESOLUTION),
             "solver_status": "ok", "solver_qcrit_fC": repr(solver),
@@ -43,7 +44,7 @@ def base_rows():
 
 
 def write(dirpath, rows):
-    with open(dirpath / "validation_tt.csv", "w", newline="") as f:
+    with open(validation_path(dirpath, "tt", NETLIST), "w", newline="") as f:
         w = csv.DictWriter(f, fieldnames=list(VALIDATION_COLUMNS))
         w.writeheader()
         w.writerows(rows)
@@ -51,7 +52,7 @@ def write(dirpath, rows):
 
 
 def validate(dirpath, *flags):
-    p = subprocess.run([sys.executable, "-m", "utflip.cli", "validate", str(dirpath), *flags],
+    p = subprocess.run([sys.executable, "-m", "utflip.cli", "validate", str(dirpath), "--netlist", NETLIST, *flags],
                        capture_output=True, text=True, timeout=60)
     assert "Traceback" not in p.stderr, p.stderr
     return p
@@ -278,7 +279,7 @@ def test_tighter_solver_flags(tmp_path, errs, flags, code):
 
 def test_folder_without_validation_file(tmp_path):
     (tmp_path / "qcrit_dfxtp_1_tt.csv").write_text("cell\n")
-    assert_one_line_error(validate(tmp_path), "validation_tt.csv", "not found")
+    assert_one_line_error(validate(tmp_path), "validation_tt_plain.csv", "not found")
 
 
 def test_no_points_with_both_values_fails(tmp_path):

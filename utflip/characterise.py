@@ -1,7 +1,9 @@
 """Characterisation: every struck net and direction of every cell over a grid, in a process pool.
 
 Job control stays thin: one task per (cell, corner, net, direction) search, a process pool, one
-Engine (ngspice session + cache connection) per worker process, progress on stderr.
+engine (ngspice session + cache connection) per worker process and cell, progress on stderr.
+The netlist simulated is the kit's plain netlist or the cell's Magic-extracted layout; the
+extractions run once, before the pool, into the cache folder, and each worker reads them there.
 """
 
 from __future__ import annotations
@@ -18,7 +20,7 @@ from .cellmodel import latch_of, load_cell_model
 from .extract import area_on_net_um2, extract_drain_areas
 from .kit import Kit
 from .model import Corner
-from .engines import make_engine
+from .engines import check_netlist, layout_for, make_engine
 from .search import Hint, QcritResult, SearchSettings, search_qcrit
 from .tables import Row, table_path, write_rows
 
@@ -62,36 +64,74 @@ def tasks_for(kit: Kit, cells: list[str], corners: list[Corner]) -> list[Task]:
 
 
 class _Worker:
-    """Per-process state of a pool worker: its engine (one ngspice session per process)."""
+    """Per-process state of a pool worker: the engine's name, netlist and inputs, and the engine of
+    the cell it last ran (one ngspice session per process; an extracted layout is per cell)."""
 
-    engine = None
+    kit: Kit | None = None
+    cache_path: Path | None = None
     name = "ngspice"
+    netlist = "plain"
+    _engines: dict = {}
+
+    @classmethod
+    def engine(cls, cell: str):
+        """The engine for cell's netlist (the plain one serves every cell)."""
+        key = cell if cls.netlist == "extracted" else ""
+        if key not in cls._engines:
+            cls._engines.clear()
+            cls._engines[key] = make_engine(cls.name, cls.kit, cls.cache_path,
+                                            layout_of(cls.kit, cell, cls.cache_path, cls.netlist))
+        return cls._engines[key]
 
 
-def _init_worker(kit: Kit, cache_path: Path, engine: str = "ngspice") -> None:
+def layout_of(kit: Kit, cell: str, cache_path: Path, netlist: str):
+    """The cell's extracted layout for netlist 'extracted' (Magic's output cached beside the run
+    cache), None for 'plain'."""
+    return layout_for(netlist, kit, load_cell_model(kit, cell).cell, Path(cache_path).parent)
+
+
+def prepare_layouts(kit: Kit, cells: list[str], cache_path: Path, netlist: str, progress: bool = True) -> None:
+    """Run Magic's extractions that the cells need, one after another, before any worker reads them
+    (workers extracting one cell at once would race on its cache folder)."""
+    if netlist != "extracted":
+        return
+    t0 = time.time()
+    for k, cell in enumerate(cells, 1):
+        layout = layout_of(kit, cell, cache_path, netlist)
+        if progress:
+            print(f"[{_bar(k, len(cells))}] {k}/{len(cells)} {time.time() - t0:5.0f}s  Magic extraction "
+                  f"{cell}: {len(layout.caps)} parasitic capacitors, {layout.total_f * 1e15:.2f} fF",
+                  file=sys.stderr, flush=True)
+
+
+def _init_worker(kit: Kit, cache_path: Path, engine: str = "ngspice", netlist: str = "plain") -> None:
     os.environ["OMP_NUM_THREADS"] = "1"
-    _Worker.engine = make_engine(engine, kit, cache_path)
-    _Worker.name = engine
+    _Worker.kit, _Worker.cache_path, _Worker.name, _Worker.netlist = kit, cache_path, engine, netlist
+    _Worker._engines = {}
 
 
 def _run_group(tasks: list[Task], settings: SearchSettings) -> list[QcritResult]:
     """The searches of one cell and corner, in one worker (one circuit load, shared settling)."""
-    engine = _Worker.engine
-    assert engine is not None
     out = []
     for task in tasks:
+        engine = _Worker.engine(task.cell)
         model = load_cell_model(engine.kit, task.cell)
         r = search_qcrit(engine, model, latch_of(model, task.net), task.net, task.direction,
                          task.corner, settings, task.hint)
         r.source = _Worker.name
+        r.netlist = _Worker.netlist
         out.append(r)
     return out
 
 
 def run_searches(kit: Kit, tasks: list[Task], settings: SearchSettings, cache_path: Path,
-                 jobs: int, progress: bool = True, engine: str = "ngspice") -> list[QcritResult]:
-    """Run the searches in a pool of jobs worker processes (engine 'ngspice' or 'solver');
-    results in task order. Searches of one cell and corner go to one worker, in task order."""
+                 jobs: int, progress: bool = True, engine: str = "ngspice",
+                 netlist: str = "plain") -> list[QcritResult]:
+    """Run the searches in a pool of jobs worker processes (engine 'ngspice' or 'solver', on the
+    'plain' or 'extracted' netlist); results in task order. Searches of one cell and corner go to
+    one worker, in task order."""
+    check_netlist(engine, netlist)
+    prepare_layouts(kit, sorted({t.cell for t in tasks}), cache_path, netlist, progress)
     results: list[QcritResult | None] = [None] * len(tasks)
     groups: dict[tuple, list[int]] = {}
     for i, t in enumerate(tasks):
@@ -114,7 +154,7 @@ def run_searches(kit: Kit, tasks: list[Task], settings: SearchSettings, cache_pa
     t0 = time.time()
     done = 0
     with ProcessPoolExecutor(max_workers=max(1, jobs), mp_context=get_context("spawn"),
-                             initializer=_init_worker, initargs=(kit, cache_path, engine),
+                             initializer=_init_worker, initargs=(kit, cache_path, engine, netlist),
                              **fresh_worker_per_task(engine)) as pool:
         futs = {pool.submit(_run_group, [tasks[i] for i in idx], settings): idx
                 for idx in chunks}
@@ -127,13 +167,17 @@ def run_searches(kit: Kit, tasks: list[Task], settings: SearchSettings, cache_pa
     return [r for r in results if r is not None]
 
 
+def _bar(done: int, total: int, width: int = 24) -> str:
+    """A progress bar of width characters, done of total filled."""
+    k = int(width * done / max(total, 1))
+    return "#" * k + "." * (width - k)
+
+
 def _progress(done: int, total: int, t0: float, r: QcritResult) -> None:
     el = time.time() - t0
     eta = el / done * (total - done)
-    width = 24
-    bar = "#" * int(width * done / total) + "." * (width - int(width * done / total))
     q = f"{r.qcrit_fc:.4g} fC" if r.qcrit_fc is not None else r.status
-    print(f"[{bar}] {done}/{total} {el:5.0f}s eta {eta:5.0f}s  {r.cell} {r.net} {r.direction} "
+    print(f"[{_bar(done, total)}] {done}/{total} {el:5.0f}s eta {eta:5.0f}s  {r.cell} {r.net} {r.direction} "
           f"{r.corner.vdd_v:g}V {r.corner.temp_c:g}C: {q}", file=sys.stderr, flush=True)
 
 
@@ -143,6 +187,8 @@ def rows_for(kit: Kit, result: QcritResult, cache_dir: Path, tmax_s: float) -> l
     latch = latch_of(model, result.net)
     sp = latch.point(result.net)
     areas = extract_drain_areas(kit, model.cell, cache_dir)
+    cap = (None if result.netlist == "plain"
+           else layout_for(result.netlist, kit, model.cell, cache_dir).net_total_f(result.net) * 1e15)
     kind = "nfet" if result.direction == "1to0" else "pfet"
     devs = sp.nfets if kind == "nfet" else sp.pfets
     rows = []
@@ -156,7 +202,8 @@ def rows_for(kit: Kit, result: QcritResult, cache_dir: Path, tmax_s: float) -> l
             qcrit_fC=result.qcrit_fc, resolution_fC=result.resolution_fc, status=result.status,
             source=result.source, n_transients=result.n_transients,
             extrapolated=result.corner.extrapolated, tmax_ps=tmax_s * 1e12, message=result.message,
-            t_phase_ns=None if result.t_phase_s is None else result.t_phase_s * 1e9))
+            t_phase_ns=None if result.t_phase_s is None else result.t_phase_s * 1e9,
+            netlist=result.netlist, node_cap_fF=cap))
     return rows
 
 
@@ -164,7 +211,7 @@ def write_tables(kit: Kit, results: list[QcritResult], out_dir: Path, cache_dir:
                  tmax_s: float) -> list[Path]:
     by_file: dict[Path, list[Row]] = {}
     for r in results:
-        by_file.setdefault(table_path(out_dir, r.cell, r.corner.process), []).extend(
+        by_file.setdefault(table_path(out_dir, r.cell, r.corner.process, r.netlist), []).extend(
             rows_for(kit, r, cache_dir, tmax_s))
     for path, rows in by_file.items():
         rows.sort(key=lambda x: (x.vdd_V, x.temp_C, x.node, x.direction, x.drain_device))

@@ -19,6 +19,7 @@ from .tables import FAILURES
 from . import spec
 
 ENGINES = ("ngspice", "solver", "surrogate")
+DEFAULT_NETLIST = "plain"  # issue 11 asks 'extracted' (UNMET.md U4) once the solver simulates it
 
 
 class _Parser(argparse.ArgumentParser):
@@ -80,6 +81,14 @@ def _settings(args: argparse.Namespace):
     return SearchSettings(resolution=args.resolution, q_max_fc=args.qmax, tmax_s=args.tmax_ps * 1e-12)
 
 
+def _rows_on(netlist: str | None, rows: list) -> list:
+    """rows, after checking that each was made on netlist (None: any)."""
+    other = [r for r in rows if netlist is not None and r.netlist != netlist]
+    if other:
+        raise UtflipError(f"{len(other)} rows were made on the {other[0].netlist} netlist, not {netlist}")
+    return rows
+
+
 def cmd_nodes(args: argparse.Namespace) -> int:
     model = load_cell_model(find_kit(), args.cell)
     print(f"{model.cell.name}: {len(model.latches)} latch(es)")
@@ -127,6 +136,9 @@ def cmd_characterise(args: argparse.Namespace) -> int:
     kit = find_kit()
     if args.engine != "surrogate":
         _check_engine(args.engine)
+    from .engines import check_netlist
+    for e in (("solver", "ngspice") if args.engine == "surrogate" else (args.engine,)):
+        check_netlist(e, args.netlist)
     kit.check_corner(args.corner)
     cells = args.cells or known_cells()
     for c in cells:
@@ -151,12 +163,14 @@ def cmd_characterise(args: argparse.Namespace) -> int:
     if args.engine == "surrogate":
         from .surrogate_tables import (characterise_surrogate, summary_path, validation_path,
                                        write_summary, write_validation)
-        run = characterise_surrogate(kit, cells, args.corner, vdds, temps, settings, cache, args.jobs)
+        run = characterise_surrogate(kit, cells, args.corner, vdds, temps, settings, cache, args.jobs,
+                                     netlist=args.netlist)
         results = run.results
-        write_validation(validation_path(out, args.corner), run.checks)
-        write_summary(summary_path(out, args.corner), run)
-        print(f"wrote {validation_path(out, args.corner)}")
-        print(f"wrote {summary_path(out, args.corner)}")
+        vpath, spath = validation_path(out, args.corner, args.netlist), summary_path(out, args.corner, args.netlist)
+        write_validation(vpath, run.checks)
+        write_summary(spath, run)
+        print(f"wrote {vpath}")
+        print(f"wrote {spath}")
         hold = [abs(c.surrogate_err_pct) for c in run.checks
                 if c.role == "holdout" and c.surrogate_err_pct is not None]
         if hold:
@@ -164,7 +178,7 @@ def cmd_characterise(args: argparse.Namespace) -> int:
         print(f"ngspice_transients={run.ngspice_transients} brute_force_transients={run.brute_force_transients} "
               f"wall_s={run.wall_s:.0f}")
     else:
-        results = run_searches(kit, tasks, settings, cache, args.jobs, engine=args.engine)
+        results = run_searches(kit, tasks, settings, cache, args.jobs, engine=args.engine, netlist=args.netlist)
     paths = write_tables(kit, results, out, cache.parent, settings.tmax_s)
     counts: dict[str, int] = {}
     for r in results:
@@ -179,7 +193,7 @@ def cmd_playback(args: argparse.Namespace) -> int:
     from .playback import playback
     from .tables import read_rows
     kit = find_kit()
-    rows = [r for p in args.csv for r in read_rows(Path(p))]
+    rows = _rows_on(args.netlist, [r for p in args.csv for r in read_rows(Path(p))])
     replays = playback(kit, rows, _cache(args), args.jobs)
     n_rows = sum(r.rows for r in replays)
     failed = 0
@@ -194,18 +208,24 @@ def cmd_playback(args: argparse.Namespace) -> int:
 
 
 def cmd_check(args: argparse.Namespace) -> int:
+    from .engines import layout_for
     from .faults import plant
     from .runner import Engine
     from .search import SearchSettings
     from .tables import read_rows
     kit = find_kit()
-    rows = read_rows(Path(args.table))
+    rows = _rows_on(args.netlist, read_rows(Path(args.table)))
+    nets = {r.netlist for r in rows}
+    if len(nets) != 1:
+        raise UtflipError(f"{args.table}: rows of both netlists; check one netlist at a time")
     faults = FAULTS if args.plant == "all" else (args.plant,)
     tmax = {r.tmax_ps for r in rows}
     if len(tmax) != 1:
         raise UtflipError(f"{args.table}: rows with different tmax_ps; check one setting at a time")
     settings = SearchSettings(resolution=args.resolution, tmax_s=tmax.pop() * 1e-12)
-    engine = Engine(kit, _cache(args))
+    cache = _cache(args)
+    engine = Engine(kit, cache, layout=layout_for(nets.pop(), kit, load_cell_model(kit, rows[0].cell).cell,
+                                                  cache.parent))
     caught = 0
     for f in faults:
         r = plant(f, engine, rows, settings)
@@ -227,9 +247,10 @@ def _tighter(value: float, bound: float, flag: str) -> float:
 def cmd_validate(args: argparse.Namespace) -> int:
     from .surrogate_tables import validation_path
     from .validation_report import read_validation_rows, role_stats
-    path = validation_path(Path(args.dir), args.corner)
+    path = validation_path(Path(args.dir), args.corner, args.netlist)
     if not path.exists():
-        raise UtflipError(f"{path} not found: run 'utflip characterise --engine surrogate --out {args.dir}' first")
+        raise UtflipError(f"{path} not found: run 'utflip characterise --engine surrogate --corner {args.corner} "
+                          f"--netlist {args.netlist} --out {args.dir}' first")
     hold_max = _tighter(args.max_holdout_err_pct, spec.HOLDOUT_MAX_PCT, "--max-holdout-err-pct")
     worst_max = _tighter(args.max_solver_err_pct, spec.SOLVER_WORST_MAX_PCT, "--max-solver-err-pct")
     median_max = _tighter(args.max_solver_median_pct, spec.SOLVER_MEDIAN_MAX_PCT, "--max-solver-median-pct")
@@ -240,10 +261,10 @@ def cmd_validate(args: argparse.Namespace) -> int:
     cells = sorted({r.cell for r in rows})
     for name, model, roles, worst_bound, median_bound in checks:
         stats = {g: s for g, s in role_stats(rows, model, roles).items() if s.n}
-        for cell in sorted(set(cells) - {c for c, _ in stats}):  # a cell without a point is no pass
+        for cell in sorted(set(cells) - {g[0] for g in stats}):  # a cell without a point is no pass
             print(f"{name} cell={cell}: no points with both values FAIL")
             bad += 1
-        for (cell, corner), s in stats.items():
+        for (cell, _, _), s in stats.items():
             ok = (holdout_ok(s.worst_abs_pct, worst_bound) if median_bound is None
                   else solver_ok(s.median_abs_pct, s.worst_abs_pct, median_bound, worst_bound))
             bad += not ok
@@ -251,7 +272,7 @@ def cmd_validate(args: argparse.Namespace) -> int:
                   f"worst_err_pct={s.worst_abs_pct:.3g} at {s.worst.where()} bound={worst_bound:g}"
                   + (f"/median {median_bound:g}" if median_bound is not None else "")
                   + f" {'pass' if ok else 'FAIL'}")
-    for (cell, corner), s in role_stats(rows, "solver", spec.SOLVER_REPORTED_ROLES).items():
+    for (cell, _, _), s in role_stats(rows, "solver", spec.SOLVER_REPORTED_ROLES).items():
         if s.n:
             print(f"solver at {'/'.join(spec.SOLVER_REPORTED_ROLES)} points (reported, not bounded) "
                   f"cell={cell} points={s.n} median_err_pct={s.median_abs_pct:.3g} "
@@ -263,17 +284,26 @@ def cmd_validate(args: argparse.Namespace) -> int:
 
 
 def cmd_report(args: argparse.Namespace) -> int:
-    from .report import write_report
+    from .layout_report import layout_section
+    from .report import load_tables, table_netlists, write_report
     from .validation_report import validation_sections
     given = [args.qs_ref_nfet, args.qs_ref_pfet, args.qs_ref_l_um]
     if any(v is not None for v in given) and any(v is None for v in given):
         raise UtflipError("the reference Qs needs --qs-ref-nfet, --qs-ref-pfet (fC) and --qs-ref-l-um (um) together")
     qs = None if args.qs_ref_nfet is None else {"nfet": args.qs_ref_nfet, "pfet": args.qs_ref_pfet}
-    out_path = Path(args.out) if args.out else Path(args.dir) / "report.md"
-    out = write_report(Path(args.dir), out_path, qs_ref_fc=qs,
-                       qs_ref_l_um=args.qs_ref_l_um, l_um=args.l_um,
-                       extra_sections=validation_sections(Path(args.dir), out_path.parent))
-    print(f"wrote {out}")
+    table_dir = Path(args.dir)
+    nets = table_netlists(table_dir)
+    for net in nets:  # one report per netlist: the two are kept apart
+        name = "report.md" if len(nets) == 1 else f"report_{net}.md"
+        tag = "" if len(nets) == 1 else f"_{net}"
+        out_path = Path(args.out) / name if args.out else table_dir / name
+        extra = validation_sections(table_dir, out_path.parent, netlist=net, tag=tag)
+        if net == "extracted" and "plain" in nets:
+            extra.append(layout_section(load_tables(table_dir, "extracted")[1], load_tables(table_dir, "plain")[1],
+                                        out_path.parent))
+        out = write_report(table_dir, out_path, qs_ref_fc=qs, qs_ref_l_um=args.qs_ref_l_um, l_um=args.l_um,
+                           extra_sections=extra, netlist=net, tag=tag)
+        print(f"wrote {out}")
     return 0
 
 
@@ -284,6 +314,17 @@ def build_parser() -> argparse.ArgumentParser:
     def common(sp: argparse.ArgumentParser) -> None:
         sp.add_argument("--cache", help="run cache file (default: ~/.cache/utflip/runs.sqlite)")
         sp.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="worker processes")
+
+    def netlist_opt(sp: argparse.ArgumentParser, guard: bool = False) -> None:
+        if guard:  # tables say which netlist each row was made on; the flag only checks that
+            sp.add_argument("--netlist", choices=spec.NETLISTS,
+                            help="refuse rows made on another netlist (default: every row is replayed on "
+                                 "the netlist it was made on)")
+        else:
+            sp.add_argument("--netlist", default=DEFAULT_NETLIST, choices=spec.NETLISTS,
+                            help="plain: the kit's cell netlist (W/L only); extracted: the cell's layout as "
+                                 "Magic extracts it (device AD/AS/PD/PS and parasitic capacitors) "
+                                 f"(default {DEFAULT_NETLIST})")
 
     def search_opts(sp: argparse.ArgumentParser, engines=("ngspice", "solver"), default="ngspice") -> None:
         sp.add_argument("--corner", default=spec.DEFAULT_CORNER,
@@ -305,10 +346,7 @@ def build_parser() -> argparse.ArgumentParser:
     sp.add_argument("--vdd", required=True, help="supply, V")
     sp.add_argument("--temp", required=True, help="temperature, C")
     search_opts(sp)
-    sp.add_argument("--netlist", default="plain", choices=("plain", "extracted"),
-                    help="plain: the kit's cell netlist (W/L only, as the tables); extracted: the cell's "
-                         "layout as Magic extracts it (device AD/AS/PD/PS and parasitic capacitors), "
-                         "ngspice only (default plain)")
+    netlist_opt(sp)
     common(sp)
     sp.set_defaults(func=cmd_qcrit)
 
@@ -318,6 +356,7 @@ def build_parser() -> argparse.ArgumentParser:
     sp.add_argument("--temp", default=spec.default_temps_text(), help="temperatures, C")
     sp.add_argument("--out", required=True, help="output folder for the CSV tables")
     search_opts(sp, ENGINES, "surrogate")
+    netlist_opt(sp)
     common(sp)
     sp.set_defaults(func=cmd_characterise)
 
@@ -325,12 +364,14 @@ def build_parser() -> argparse.ArgumentParser:
     sp.add_argument("--plant", required=True, choices=("all", *FAULTS))
     sp.add_argument("--table", required=True, help="clean sample table (CSV) to plant into")
     sp.add_argument("--resolution", type=float, default=spec.RESOLUTION, help="relative resolution of fresh searches")
+    netlist_opt(sp, guard=True)
     common(sp)
     sp.set_defaults(func=cmd_check)
 
     sp = sub.add_parser("validate", help="holdout and solver errors of a surrogate run against bounds")
     sp.add_argument("dir", help="output folder of 'utflip characterise --engine surrogate'")
     sp.add_argument("--corner", default=spec.DEFAULT_CORNER, help=f"process corner of the run ({spec.DEFAULT_CORNER})")
+    netlist_opt(sp)
     sp.add_argument("--max-holdout-err-pct", type=float, default=spec.HOLDOUT_MAX_PCT,
                     help="worst surrogate holdout error allowed per cell, %% (the issues' bound; may only tighten)")
     sp.add_argument("--max-solver-err-pct", type=float, default=spec.SOLVER_WORST_MAX_PCT,
@@ -343,11 +384,13 @@ def build_parser() -> argparse.ArgumentParser:
 
     sp = sub.add_parser("playback", help="replay tables in ngspice at {:g} and {:g} Qcrit".format(*spec.PLAYBACK_FACTORS))
     sp.add_argument("csv", nargs="+")
+    netlist_opt(sp, guard=True)
     common(sp)
     sp.set_defaults(func=cmd_playback)
     sp = sub.add_parser("report", help="markdown report with plots from the tables in DIR")
     sp.add_argument("dir", help="folder with qcrit_*.csv tables")
-    sp.add_argument("--out", help="report file (default DIR/report.md); plots and CSVs go beside it")
+    sp.add_argument("--out", help="folder of the report (default DIR): report.md, or report_<netlist>.md for "
+                                  "each netlist when DIR holds both; plots and CSVs go beside it")
     sp.add_argument("--qs-ref-nfet", type=float, help="reference Qs of NMOS drains, fC (an input; no default)")
     sp.add_argument("--qs-ref-pfet", type=float, help="reference Qs of PMOS drains, fC (an input; no default)")
     sp.add_argument("--qs-ref-l-um", type=float, help="gate length at which the reference Qs holds, um")

@@ -134,6 +134,9 @@ def _reverse_polarity(model: CellModel, node: str, direction: str):
 
 def plant(fault: str, engine: Engine, rows: list[Row], settings: SearchSettings) -> FaultResult:
     """Plant one fault, validate the node it affects; then validate the same node without it."""
+    if {r.netlist for r in rows} != {engine.netlist}:
+        raise UtflipError(f"the table's rows were made on the {rows[0].netlist} netlist; the engine "
+                          f"simulates the {engine.netlist} one")
     res = _plant(fault, engine, rows, settings)
     model = load_cell_model(engine.kit, rows[0].cell)
     clean_row = next(r for r in _ok_rows(rows) if r.node == res.node and r.direction == res.direction)
@@ -177,7 +180,7 @@ def _plant(fault: str, engine: Engine, rows: list[Row], settings: SearchSettings
                            f"table {faulted_row.qcrit_fC:.4g}, fresh {v.seen}", TOLERANCE, v.outside, v.detail)
     if fault == "strike_polarity":
         clean = next(r for r in ok if r.direction == "1to0")
-        faulted_engine = Engine(engine.kit, engine.cache_path,
+        faulted_engine = Engine(engine.kit, engine.cache_path, layout=engine.layout,
                                 deck_filter=_reverse_polarity(model, clean.node, clean.direction))
         v = _validate(faulted_engine, model, clean, settings)
         return FaultResult(fault, clean.node, clean.direction, clean.qcrit_fC, v.seen, TOLERANCE, v.outside, v.detail)

@@ -14,7 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .cellmodel import latch_of, load_cell_model
-from .characterise import _init_worker, _Worker, fresh_worker_per_task
+from .characterise import _init_worker, _Worker, fresh_worker_per_task, prepare_layouts
 from .errors import UtflipError
 from .kit import Kit
 from .model import Corner
@@ -72,28 +72,32 @@ PLAYBACK_BATCH = 16  # most searches of one cell replayed by one worker process
 
 
 def _replay_batch(batch: list[tuple[Row, int]]) -> list[Replay]:
-    engine = _Worker.engine
-    assert engine is not None
+    """Rows of one cell and netlist, each replayed on the netlist it was made on."""
+    _Worker.netlist = batch[0][0].netlist
+    engine = _Worker.engine(batch[0][0].cell)
     return [replay_row(engine, load_cell_model(engine.kit, row.cell), row, n) for row, n in batch]
 
 
 def playback(kit: Kit, rows: list[Row], cache_path: Path, jobs: int, progress: bool = True) -> list[Replay]:
     """Replay every ok row (grouped by search); returns one Replay per search, in table order.
-    Searches of one cell go to a worker in batches (one fresh process per batch, see
+    Searches of one cell and netlist go to a worker in batches (one fresh process per batch, see
     characterise.fresh_worker_per_task). Progress (replays done, failures so far, elapsed s)
     goes to stderr."""
     groups: dict[tuple, list[Row]] = {}
     for r in rows:
         if r.status == "ok":
-            groups.setdefault((r.cell, r.corner, r.vdd_V, r.temp_C, r.node, r.direction,
+            groups.setdefault((r.cell, r.netlist, r.corner, r.vdd_V, r.temp_C, r.node, r.direction,
                                r.qcrit_fC, r.tmax_ps), []).append(r)
     order = list(groups.values())
-    by_cell: dict[str, list[int]] = {}
+    by_cell: dict[tuple[str, str], list[int]] = {}
     for i, g in enumerate(order):
-        by_cell.setdefault(g[0].cell, []).append(i)
+        by_cell.setdefault((g[0].cell, g[0].netlist), []).append(i)
     size = max(1, min(PLAYBACK_BATCH, -(-len(order) // max(1, jobs))))  # a small table still uses every worker
     batches = [idx[k:k + size] for idx in by_cell.values() for k in range(0, len(idx), size)]
     out: list[Replay | None] = [None] * len(order)
+    for netlist in sorted({g[0].netlist for g in order}):
+        prepare_layouts(kit, sorted({g[0].cell for g in order if g[0].netlist == netlist}), cache_path, netlist,
+                        progress)
     with ProcessPoolExecutor(max_workers=max(1, jobs), mp_context=get_context("spawn"),
                              initializer=_init_worker, initargs=(kit, cache_path),
                              **fresh_worker_per_task("ngspice")) as pool:

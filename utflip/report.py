@@ -80,14 +80,21 @@ def searches(rows: Iterable[Row]) -> list[Search]:
     return out
 
 
-def load_tables(table_dir: Path) -> tuple[list[Path], list[Row]]:
+def load_tables(table_dir: Path, netlist: str | None = None) -> tuple[list[Path], list[Row]]:
+    """The qcrit_*.csv tables of table_dir and their rows, of one netlist (None: every netlist)."""
     paths = sorted(Path(table_dir).glob("qcrit_*.csv"))
     if not paths:
         raise UtflipError(f"no qcrit_*.csv tables in {table_dir}")
-    rows: list[Row] = []
-    for p in paths:
-        rows += read_rows(p)
-    return paths, rows
+    got = [(p, [r for r in read_rows(p) if netlist is None or r.netlist == netlist]) for p in paths]
+    got = [(p, rr) for p, rr in got if rr]
+    if not got:
+        raise UtflipError(f"no {netlist}-netlist rows in the qcrit_*.csv tables of {table_dir}")
+    return [p for p, _ in got], [r for _, rr in got for r in rr]
+
+
+def table_netlists(table_dir: Path) -> list[str]:
+    """The netlists the folder's tables were made on, sorted."""
+    return sorted({r.netlist for r in load_tables(table_dir)[1]})
 
 
 # --------------------------------------------------------------------------------------------
@@ -353,14 +360,17 @@ def _nearest(points: Iterable[tuple[float, float]], target: tuple[float, float])
 def write_report(table_dir: Path, out_path: Path | None = None,
                  qs_ref_fc: dict[str, float] | None = None, qs_ref_l_um: float | None = None,
                  l_um: float = 0.15, extra_sections: Sequence[tuple[str, str]] = (),
-                 nominal: tuple[float, float] = NOMINAL, dpi: int = 80) -> Path:
+                 nominal: tuple[float, float] = NOMINAL, dpi: int = 80, netlist: str | None = None,
+                 tag: str = "") -> Path:
     """Write report.md (default table_dir/report.md) and its PNGs and probability CSVs beside it.
 
     qs_ref_fc: reference Qs per drain type ('nfet', 'pfet'), fC, at gate length qs_ref_l_um (um);
     both are inputs and both are needed for the probability section (else it is omitted).
     l_um: the cells' gate length (um).  extra_sections: (title, markdown) pairs copied in as is
     (wall time, solver-error histograms, holdout errors).  nominal: (V, C) point for the
-    top-3 struck points (the nearest grid point is used).  Returns the report path."""
+    top-3 struck points (the nearest grid point is used).  netlist: report only the tables' rows
+    of that netlist (None: all; the tables must then be of one netlist, reports keep the two apart);
+    tag ends the names of the PNGs and CSVs written.  Returns the report path."""
     table_dir = Path(table_dir)
     out_path = Path(out_path) if out_path else table_dir / "report.md"
     out_dir = out_path.parent
@@ -368,7 +378,9 @@ def write_report(table_dir: Path, out_path: Path | None = None,
     if (qs_ref_fc is None) != (qs_ref_l_um is None):
         raise UtflipError("the reference Qs needs both qs_ref_fc (fC per drain type) and "
                           "qs_ref_l_um (its gate length, um)")
-    paths, rows = load_tables(table_dir)
+    paths, rows = load_tables(table_dir, netlist)
+    if len({r.netlist for r in rows}) > 1:
+        raise UtflipError(f"{table_dir} holds tables of both netlists: report one netlist at a time")
     srch = searches(rows)
     cells = sorted({r.cell for r in rows})
     corners = sorted({r.corner for r in rows})
@@ -387,6 +399,9 @@ def write_report(table_dir: Path, out_path: Path | None = None,
     add("")
     add(f"- cells ({len(cells)}): {', '.join(cells)}")
     add(f"- corners: {', '.join(corners)}")
+    add(f"- netlist: {rows[0].netlist}"
+        + (" (the cells' layout as Magic extracts it: device junction areas and perimeters, parasitic "
+           "capacitors)" if rows[0].netlist == "extracted" else " (the kit's cell netlist: W and L only)"))
     add(f"- supply grid (V): {', '.join(f'{v:g}' for v in vdds)}")
     add(f"- temperature grid (C): {', '.join(f'{t:g}' for t in temps)}")
     add(f"- rows: {len(rows)}; searches (cell, corner, V, T, node, direction): {len(srch)}")
@@ -431,13 +446,14 @@ def write_report(table_dir: Path, out_path: Path | None = None,
             cs = [s for s in srch if s.cell == cell and s.corner == corner]
             if not cs:
                 continue
-            tag, title = ("", cell) if len(corners) == 1 else (f"_{corner}", f"{cell} {corner}")
+            ctag, title = ("", cell) if len(corners) == 1 else (f"_{corner}", f"{cell} {corner}")
+            ctag += tag
             if len({s.vdd_V for s in cs}) > 1 or len({s.temp_C for s in cs}) == 1:
-                p = _plot_cell(cs, cell, "vdd", out_dir / f"qcrit_vs_vdd_{cell}{tag}.png", dpi, title)
+                p = _plot_cell(cs, cell, "vdd", out_dir / f"qcrit_vs_vdd_{cell}{ctag}.png", dpi, title)
                 add(f"![{title} Qcrit vs supply]({p.name})")
                 add("")
             if len({s.temp_C for s in cs}) > 1:
-                p = _plot_cell(cs, cell, "temp", out_dir / f"qcrit_vs_temp_{cell}{tag}.png", dpi, title)
+                p = _plot_cell(cs, cell, "temp", out_dir / f"qcrit_vs_temp_{cell}{ctag}.png", dpi, title)
                 add(f"![{title} Qcrit vs temperature]({p.name})")
                 add("")
     bad = [s for s in srch if s.status != "ok"]
@@ -600,7 +616,7 @@ def write_report(table_dir: Path, out_path: Path | None = None,
         add("")
         recs = probability_rows(rows, qs_ref_fc, qs_ref_l_um, l_um)
         for (cell, corner), rr in sorted(recs.items()):
-            p = write_probability_csv(out_dir / f"upset_probability_{cell}_{corner}.csv", rr)
+            p = write_probability_csv(out_dir / f"upset_probability_{cell}_{corner}{tag}.csv", rr)
             pts = {(r["vdd_V"], r["temp_C"]) for r in rr}
             nv, nt = _nearest(pts, nominal)
             top = sorted((r for r in rr if (r["vdd_V"], r["temp_C"]) == (nv, nt)

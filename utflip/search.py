@@ -64,6 +64,7 @@ class QcritResult:
     message: str = ""
     metastable_runs: int = 0
     source: str = "ngspice"           # engine that produced the value (ngspice or solver)
+    netlist: str = "plain"            # netlist simulated: 'plain' or 'extracted' 
     t_phase_s: float | None = None    # write-phase length (s) of the settled state struck
     t_phases_s: tuple[float, float] | None = None  # write-phase lengths (s) of the settled bits 0 and 1
     tested: list[tuple[float, str]] = field(default_factory=list)

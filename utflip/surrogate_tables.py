@@ -39,7 +39,7 @@ from .spec import BRUTE_FORCE_STEPS
 from .surrogate import (OUTLIER_LOG, Correction, design_points, fit_correction, holdout_points,
                         neighbours)
 
-VALIDATION_COLUMNS = ("cell", "corner", "vdd_V", "temp_C", "node", "direction", "role",
+VALIDATION_COLUMNS = ("cell", "corner", "netlist", "vdd_V", "temp_C", "node", "direction", "role",
                       "ngspice_status", "ngspice_qcrit_fC", "ngspice_resolution_fC",
                       "solver_status", "solver_qcrit_fC", "surrogate_qcrit_fC",
                       "solver_err_pct", "surrogate_err_pct", "correction")
@@ -82,6 +82,7 @@ class SurrogateRun:
     ngspice_cached: int            # taken from the run cache
     solver_transients: int
     brute_force_transients: int    # BRUTE_FORCE_STEPS x grid searches
+    netlist: str = "plain"         # netlist every engine simulated
 
     def summary(self) -> dict:
         per_cell: dict[str, dict[str, int]] = {}
@@ -89,7 +90,7 @@ class SurrogateRun:
             d = per_cell.setdefault(c.ngspice.cell, {"ngspice_searches": 0, "ngspice_transients": 0})
             d["ngspice_searches"] += 1
             d["ngspice_transients"] += c.ngspice.n_simulated
-        return {"wall_s": round(self.wall_s, 1), "ngspice_transients": self.ngspice_transients,
+        return {"netlist": self.netlist, "wall_s": round(self.wall_s, 1), "ngspice_transients": self.ngspice_transients,
                 "ngspice_cached": self.ngspice_cached, "solver_transients": self.solver_transients,
                 "brute_force_transients": self.brute_force_transients,
                 "grid_searches": len(self.results), "per_cell": per_cell}
@@ -114,8 +115,9 @@ def _vt(k: tuple) -> tuple[float, float]:
 
 def characterise_surrogate(kit: Kit, cells: list[str], process: str, vdds_v: list[float],
                            temps_c: list[float], settings: SearchSettings, cache_path: Path,
-                           jobs: int, progress: bool = True) -> SurrogateRun:
-    """Surrogate tables over the grid vdds_v x temps_c (V, C) of one process corner.
+                           jobs: int, progress: bool = True, netlist: str = "plain") -> SurrogateRun:
+    """Surrogate tables over the grid vdds_v x temps_c (V, C) of one process corner, every engine
+    simulating the same netlist ('plain' or 'extracted').
 
     Stages: (1) the solver at every grid point; (2) ngspice at the design points, started from
     the solver's results; fits; (3) ngspice where the solver is not to be trusted ('refine': the
@@ -141,7 +143,7 @@ def characterise_surrogate(kit: Kit, cells: list[str], process: str, vdds_v: lis
     # the solver searches to a finer resolution than the table's: its values start ngspice's
     # searches, whose first two strikes bracket the hint by +- half the table's resolution
     solver = run_searches(kit, tasks, replace(settings, resolution=settings.resolution / SOLVER_RESOLUTION_DIVISOR),
-                          cache_path, jobs, progress, engine="solver")
+                          cache_path, jobs, progress, engine="solver", netlist=netlist)
     by_key = {_key(t): r for t, r in zip(tasks, solver)}
     keys_of: dict[tuple, list[tuple]] = {}
     for k in by_key:
@@ -156,7 +158,8 @@ def characterise_surrogate(kit: Kit, cells: list[str], process: str, vdds_v: lis
             + ", ".join(f"{sum(role[k] == r for k in keys)} {r}" for r in ("design", "holdout", "refine", "direct")
                         if any(role[k] == r for k in keys)) + ")")
         ng_tasks = [replace(task_of[k], hint=hints.get(k)) for k in keys]
-        for k, r in zip(keys, run_searches(kit, ng_tasks, settings, cache_path, jobs, progress, engine="ngspice")):
+        for k, r in zip(keys, run_searches(kit, ng_tasks, settings, cache_path, jobs, progress,
+                                           engine="ngspice", netlist=netlist)):
             ng_by_key[k] = r
 
     def solver_hint(k: tuple) -> Hint | None:
@@ -296,15 +299,15 @@ def characterise_surrogate(kit: Kit, cells: list[str], process: str, vdds_v: lis
     ngspice = list(ng_by_key.values())
     return SurrogateRun(results, checks, corrections, time.time() - t0,
                         sum(r.n_simulated for r in ngspice), sum(r.n_transients - r.n_simulated for r in ngspice),
-                        sum(r.n_simulated for r in solver), BRUTE_FORCE_STEPS * len(tasks))
+                        sum(r.n_simulated for r in solver), BRUTE_FORCE_STEPS * len(tasks), netlist)
 
 
 def _f(x: float | None, fmt: str = ".6g") -> str:
     return "" if x is None else format(x, fmt)
 
 
-def validation_path(out_dir: Path, process: str) -> Path:
-    return Path(out_dir) / f"validation_{process}.csv"
+def validation_path(out_dir: Path, process: str, netlist: str) -> Path:
+    return Path(out_dir) / f"validation_{process}_{netlist}.csv"
 
 
 def write_validation(path: Path, checks: list[Check]) -> None:
@@ -316,14 +319,14 @@ def write_validation(path: Path, checks: list[Check]) -> None:
         for c in sorted(checks, key=lambda c: (c.ngspice.cell, c.role, c.ngspice.corner.vdd_v,
                                                 c.ngspice.corner.temp_c, c.ngspice.net, c.ngspice.direction)):
             n, s = c.ngspice, c.solver
-            w.writerow([n.cell, n.corner.process, _f(n.corner.vdd_v), _f(n.corner.temp_c), n.net, n.direction,
+            w.writerow([n.cell, n.corner.process, n.netlist, _f(n.corner.vdd_v), _f(n.corner.temp_c), n.net, n.direction,
                         c.role, n.status, _f(n.qcrit_fc), _f(n.resolution_fc), s.status, _f(s.qcrit_fc),
                         _f(c.surrogate_fc), _f(c.solver_err_pct, ".4f"), _f(c.surrogate_err_pct, ".4f"),
                         c.correction])
 
 
-def summary_path(out_dir: Path, process: str) -> Path:
-    return Path(out_dir) / f"run_summary_{process}.json"
+def summary_path(out_dir: Path, process: str, netlist: str) -> Path:
+    return Path(out_dir) / f"run_summary_{process}_{netlist}.json"
 
 
 def write_summary(path: Path, run: SurrogateRun) -> None:

@@ -1,4 +1,5 @@
-"""CSV tables: one row per (vdd, temp, node, direction, drain device), one file per cell and corner."""
+"""CSV tables: one row per (vdd, temp, node, direction, drain device), one file per cell, process
+corner and netlist (the kit's plain netlist or the Magic-extracted layout)."""
 
 from __future__ import annotations
 
@@ -7,11 +8,15 @@ from dataclasses import dataclass, fields
 from pathlib import Path
 
 from .errors import UtflipError
+from .spec import NETLISTS
 
 COLUMNS = ("cell", "corner", "vdd_V", "temp_C", "hold_condition", "node", "stored_before",
            "direction", "drain_device", "drain_type", "drain_area_um2", "qcrit_fC", "resolution_fC",
-           "status", "source", "n_transients", "extrapolated", "tmax_ps", "message", "t_phase_ns")
-OPTIONAL = ("t_phase_ns",)  # tables written before this column read with it empty
+           "status", "source", "n_transients", "extrapolated", "tmax_ps", "message", "t_phase_ns",
+           "netlist", "node_cap_fF")
+# columns added later, with what a table written before them reads: every such table is on the
+# plain netlist
+LATER = {"t_phase_ns": "", "netlist": "plain", "node_cap_fF": ""}
 STATUSES = ("ok", "censored", "no_state", "failed", "non_monotonic")
 FAILURES = ("failed",)  # statuses that make a run exit non-zero: runs aborted or never settled
 
@@ -38,6 +43,8 @@ class Row:
     tmax_ps: float
     message: str = ""
     t_phase_ns: float | None = None  # write-phase length of the settled state struck (playback replays it)
+    netlist: str = "plain"           # 'plain' (the kit's cell netlist) or 'extracted' (Magic's layout)
+    node_cap_fF: float | None = None  # extracted netlists: Magic's parasitic capacitance on the node, fF
 
 
 def _fmt(v: object) -> str:
@@ -50,8 +57,8 @@ def _fmt(v: object) -> str:
     return str(v)
 
 
-def table_path(out_dir: Path, cell: str, corner: str) -> Path:
-    return Path(out_dir) / f"qcrit_{cell}_{corner}.csv"
+def table_path(out_dir: Path, cell: str, corner: str, netlist: str) -> Path:
+    return Path(out_dir) / f"qcrit_{cell}_{corner}_{netlist}.csv"
 
 
 def write_rows(path: Path, rows: list[Row]) -> None:
@@ -66,7 +73,8 @@ def write_rows(path: Path, rows: list[Row]) -> None:
 def _parse(name: str, text: str) -> object:
     if text == "":
         return None if name not in ("message",) else ""
-    if name in ("vdd_V", "temp_C", "drain_area_um2", "qcrit_fC", "resolution_fC", "tmax_ps", "t_phase_ns"):
+    if name in ("vdd_V", "temp_C", "drain_area_um2", "qcrit_fC", "resolution_fC", "tmax_ps", "t_phase_ns",
+                "node_cap_fF"):
         return float(text)
     if name in ("n_transients", "stored_before"):
         return int(text)
@@ -81,14 +89,16 @@ def read_rows(path: Path) -> list[Row]:
         with open(path, newline="") as f:
             reader = csv.DictReader(f)
             have = tuple(reader.fieldnames or ())
-            if have != COLUMNS and have != tuple(c for c in COLUMNS if c not in OPTIONAL):
+            if have != tuple(c for c in COLUMNS if c in have or c not in LATER):
                 raise UtflipError(f"{path}: not a Utflip Qcrit table (columns differ)")
-            rows = [Row(**{c: _parse(c, rec.get(c) or "") for c in COLUMNS}) for rec in reader]
+            rows = [Row(**{c: _parse(c, rec[c] if c in have else LATER[c]) for c in COLUMNS}) for rec in reader]
     except OSError as e:
         raise UtflipError(f"cannot read {path}: {e.strerror}") from None
     except (ValueError, TypeError) as e:
         raise UtflipError(f"{path}: malformed row ({e})") from None
     for r in rows:
+        if r.netlist not in NETLISTS:
+            raise UtflipError(f"{path}: unknown netlist {r.netlist!r}")
         if r.status not in STATUSES:
             raise UtflipError(f"{path}: unknown status {r.status!r}")
         if r.status == "ok" and r.qcrit_fC is None:

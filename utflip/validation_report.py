@@ -23,17 +23,18 @@ from __future__ import annotations
 import csv
 import json
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Sequence
 
 from .gates import cost_ok, holdout_ok, solver_median_ok, solver_worst_ok, wall_ok
-from .spec import (BRUTE_FORCE_STEPS, COST_WALL_MAX_MIN, SOLVER_BOUNDED_ROLES, SOLVER_REPORTED_ROLES, COST_RATIO_MIN as COST_RATIO_TARGET, SOLVER_MEDIAN_MAX_PCT as SOLVER_MEDIAN_TARGET_PCT,
+from .spec import (NETLISTS, BRUTE_FORCE_STEPS, COST_WALL_MAX_MIN, SOLVER_BOUNDED_ROLES, SOLVER_REPORTED_ROLES, COST_RATIO_MIN as COST_RATIO_TARGET, SOLVER_MEDIAN_MAX_PCT as SOLVER_MEDIAN_TARGET_PCT,
                    SOLVER_WORST_MAX_PCT as SOLVER_WORST_TARGET_PCT, HOLDOUT_MAX_PCT as SURROGATE_HOLDOUT_TARGET_PCT)
 # histogram bin edges, percent (outer bins open-ended)
 BIN_EDGES_PCT = (-math.inf, -10.0, -5.0, -2.0, -1.0, 0.0, 1.0, 2.0, 5.0, 10.0, math.inf)
 
-Group = tuple[str, str]  # (cell, corner)
+Group = tuple[str, str, str]  # (cell, corner, netlist)
 
 
 def _num(text: str | None) -> float | None:
@@ -58,10 +59,11 @@ class VRow:
     solver_qcrit_fC: float | None
     surrogate_qcrit_fC: float | None
     correction: str
+    netlist: str = "plain"          # files written before the column: the plain netlist
 
     @property
     def group(self) -> Group:
-        return (self.cell, self.corner)
+        return (self.cell, self.corner, self.netlist)
 
     def where(self) -> str:
         """'node dir, V V, C C' for tables."""
@@ -91,7 +93,7 @@ def read_validation_rows(path: Path) -> list[VRow]:
                      r["direction"], r["role"], r["ngspice_status"], _num(r["ngspice_qcrit_fC"]),
                      _num(r["ngspice_resolution_fC"]), r["solver_status"],
                      _num(r["solver_qcrit_fC"]), _num(r["surrogate_qcrit_fC"]),
-                     r.get("correction", "") or "")
+                     r.get("correction", "") or "", r.get("netlist") or "plain")
                 for r in csv.DictReader(f)]
 
 
@@ -158,8 +160,9 @@ def bin_labels(edges: Sequence[float] = BIN_EDGES_PCT) -> list[str]:
 
 
 def _gname(g: Group, groups: Sequence[Group]) -> str:
-    """The cell name, with the corner if the files hold more than one corner."""
-    return g[0] if len({c for _, c in groups}) <= 1 else f"{g[0]} ({g[1]})"
+    """The cell name, with the corner and the netlist where the files hold more than one of them."""
+    extra = [x for i, x in ((1, g[1]), (2, g[2])) if len({h[i] for h in groups}) > 1]
+    return g[0] if not extra else f"{g[0]} ({', '.join(extra)})"
 
 
 def _p(v: float | None, fmt: str = ".2f") -> str:
@@ -237,7 +240,7 @@ def _disagreement_table(dis: list[tuple[VRow, str, str]], names: dict[Group, str
     return L
 
 
-def solver_section(rows: Sequence[VRow], files: str, out_dir: Path, dpi: int = 80) -> tuple[str, str]:
+def solver_section(rows: Sequence[VRow], files: str, out_dir: Path, dpi: int = 80, tag: str = "") -> tuple[str, str]:
     """'Solver against ngspice': histograms (PNG + table), per-cell stats, status disagreements."""
     groups = sorted({r.group for r in rows})
     names = {g: _gname(g, groups) for g in groups}
@@ -247,7 +250,7 @@ def solver_section(rows: Sequence[VRow], files: str, out_dir: Path, dpi: int = 8
     stats = role_stats(rows, "solver", SOLVER_BOUNDED_ROLES)
     beside = role_stats(rows, "solver", SOLVER_REPORTED_ROLES)
     hists = {names[g]: histogram([e for _, e in pairs[g]]) for g in groups}
-    png = _plot_hist(hists, Path(out_dir) / "solver_error_hist.png", dpi)
+    png = _plot_hist(hists, Path(out_dir) / f"solver_error_hist{tag}.png", dpi)
     res = [r.ngspice_resolution_fC / r.ngspice_qcrit_fC * 100 for r in rows
            if r.ngspice_status == "ok" and r.ngspice_resolution_fC and r.ngspice_qcrit_fC]
     L: list[str] = []
@@ -392,14 +395,15 @@ def cost_section(summaries: dict[str, dict]) -> tuple[str, str]:
     add("|---|---|---|---|---|---|---|---|---|---|---|")
     for name, s in summaries.items():
         r = cost_ratio(s)
+        tt = re.search(r"run_summary_tt(_|\.json)", name) is not None  # the targets hold for the default corner
         tot = (s.get("ngspice_transients") or 0) + (s.get("ngspice_cached") or 0)
         r2 = s["brute_force_transients"] / tot if tot else None
         add(f"| {name} | {s.get('wall_s', '-')} | {s.get('grid_searches', '-')} | "
             f"{s.get('ngspice_transients')} | {s.get('ngspice_cached')} | "
             f"{s.get('solver_transients')} | {s['brute_force_transients']} | "
             f"{'-' if r is None else f'{r:.1f}x'} | {'-' if r2 is None else f'{r2:.1f}x'} | "
-            f"{'-' if r is None or '_tt.json' not in name else _yes(cost_ok(s['brute_force_transients'], s['ngspice_transients']))} | "
-            f"{'-' if '_tt.json' not in name or 'wall_s' not in s else _yes(wall_ok(s['wall_s']))} |")
+            f"{'-' if r is None or not tt else _yes(cost_ok(s['brute_force_transients'], s['ngspice_transients']))} | "
+            f"{'-' if not tt or 'wall_s' not in s else _yes(wall_ok(s['wall_s']))} |")
     add("")
     add("Per cell (ngspice searches at design, holdout and direct points; transients simulated "
         "afresh):")
@@ -414,23 +418,34 @@ def cost_section(summaries: dict[str, dict]) -> tuple[str, str]:
     return ("Run cost", "\n".join(L))
 
 
+def _netlist_of(stem: str) -> str:
+    """The netlist a validation or summary file is of, from its name (files named before the
+    netlist was part of it are of the plain netlist)."""
+    last = stem.rsplit("_", 1)[-1]
+    return last if last in NETLISTS else "plain"
+
+
 CLK_TO_Q_FILE = "clk_to_q_vs_liberty.md"  # benchmarks/clk_to_q_vs_liberty.py --out DIR/<this>
 
 
-def validation_sections(table_dir: Path, out_dir: Path, dpi: int = 80) -> list[tuple[str, str]]:
-    """Sections from table_dir's validation_*.csv and run_summary_*.json; PNGs go into out_dir.
+def validation_sections(table_dir: Path, out_dir: Path, dpi: int = 80, netlist: str | None = None,
+                        tag: str = "") -> list[tuple[str, str]]:
+    """Sections from table_dir's validation_*.csv and run_summary_*.json (of one netlist, or of
+    all); PNGs go into out_dir, their names ending in tag.
 
     Returns [] when neither file exists (a report on tables alone)."""
     table_dir, out_dir = Path(table_dir), Path(out_dir)
     out: list[tuple[str, str]] = []
-    vpaths = sorted(table_dir.glob("validation_*.csv"))
+    vpaths = [p for p in sorted(table_dir.glob("validation_*.csv"))
+              if netlist is None or _netlist_of(p.stem) == netlist]
     rows = [r for p in vpaths for r in read_validation_rows(p)]
     if rows:
         out_dir.mkdir(parents=True, exist_ok=True)
         files = ", ".join(f"`{p.name}`" for p in vpaths)
-        out.append(solver_section(rows, files, out_dir, dpi))
+        out.append(solver_section(rows, files, out_dir, dpi, tag))
         out.append(surrogate_section(rows, files))
-    spaths = sorted(table_dir.glob("run_summary_*.json"))
+    spaths = [p for p in sorted(table_dir.glob("run_summary_*.json"))
+              if netlist is None or _netlist_of(p.stem) == netlist]
     if spaths:
         out.append(cost_section({f"`{p.name}`": json.loads(p.read_text()) for p in spaths}))
     clk = table_dir / CLK_TO_Q_FILE

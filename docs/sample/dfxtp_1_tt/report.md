@@ -1,9 +1,10 @@
 # Utflip Qcrit report
 
-Tables: qcrit_dfxtp_1_tt.csv (in `.`, relative to this report). Every number below is computed from these tables (this project's runs); rows whose source is `solver` or `surrogate` are model values, labelled as such.
+Tables: qcrit_dfxtp_1_tt_plain.csv (in `.`, relative to this report). Every number below is computed from these tables (this project's runs); rows whose source is `solver` or `surrogate` are model values, labelled as such.
 
 - cells (1): dfxtp_1
 - corners: tt
+- netlist: plain (the kit's cell netlist: W and L only)
 - supply grid (V): 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5
 - temperature grid (C): -50, 0, 27, 125, 200
 - rows: 720; searches (cell, corner, V, T, node, direction): 540
@@ -50,7 +51,7 @@ Sum of n_transients per cell, one row per search (the rows of one search share i
 
 ## Solver against ngspice
 
-From `validation_tt.csv`: every row where both engines found a Qcrit, at the roles the bounds apply to (design, holdout, direct); refine points, chosen because the solver is off there, are reported beside, not bounded (the same role sets as `utflip validate`). The **solver is this project's own engine; ngspice is the reference**. err = (solver - ngspice) / ngspice x 100, signed. Issue targets (unchanged): median |err| <= 2 %, worst |err| <= 5 %.
+From `validation_tt_plain.csv`: every row where both engines found a Qcrit, at the roles the bounds apply to (design, holdout, direct); refine points, chosen because the solver is off there, are reported beside, not bounded (the same role sets as `utflip validate`). The **solver is this project's own engine; ngspice is the reference**. err = (solver - ngspice) / ngspice x 100, signed. Issue targets (unchanged): median |err| <= 2 %, worst |err| <= 5 %.
 
 For scale: ngspice's own bracket width (resolution / Qcrit) on these rows is 1.00 % median, 1.00 % at most; both engines' values are bisection results within such brackets.
 
@@ -94,7 +95,7 @@ Status disagreements (one engine found a Qcrit, or a different non-ok status, wh
 
 ## Surrogate holdout
 
-From `validation_tt.csv`. The surrogate is the solver's Qcrit times a correction fitted to ngspice at the design points. **Holdout** points were never used in the fit: their error is the real out-of-sample error. err = (surrogate - ngspice) / ngspice x 100, signed, over points where ngspice is ok and the surrogate gives a value. Issue target (unchanged): worst holdout |err| <= 5 %.
+From `validation_tt_plain.csv`. The surrogate is the solver's Qcrit times a correction fitted to ngspice at the design points. **Holdout** points were never used in the fit: their error is the real out-of-sample error. err = (surrogate - ngspice) / ngspice x 100, signed, over points where ngspice is ok and the surrogate gives a value. Issue target (unchanged): worst holdout |err| <= 5 %.
 
 **Holdout (out of sample)**
 
@@ -114,23 +115,23 @@ Refine points (the solver is not to be trusted there: next to design points wher
 
 ## Run cost
 
-From `run_summary_tt.json`. ngspice transients: simulated afresh in the run (the issue's cost) and taken from the run cache (simulated by an earlier run). Brute force = 16 transients (a direct 16-step bisection) x grid searches. Solver transients are our own engine's, not counted in the ratio. Issue target (unchanged): brute force / ngspice >= 20x, for the default run (tt; other corners '-').
+From `run_summary_tt_plain.json`. ngspice transients: simulated afresh in the run (the issue's cost) and taken from the run cache (simulated by an earlier run). Brute force = 16 transients (a direct 16-step bisection) x grid searches. Solver transients are our own engine's, not counted in the ratio. Issue target (unchanged): brute force / ngspice >= 20x, for the default run (tt; other corners '-').
 
-| file | wall (s) | grid searches | ngspice transients (afresh) | ngspice cached | solver transients | brute-force transients | brute / ngspice afresh | brute / ngspice afresh+cached | target |
-|---|---|---|---|---|---|---|---|---|---|
-| `run_summary_tt.json` | 340.1 | 3240 | 2575 | 1981 | 53676 | 51840 | 20.1x | 11.4x | **met** |
+| file | wall (s) | grid searches | ngspice transients (afresh) | ngspice cached | solver transients | brute-force transients | brute / ngspice afresh | brute / ngspice afresh+cached | target | wall <= 30 min |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `run_summary_tt_plain.json` | 340.1 | 3240 | 2575 | 1981 | 53676 | 51840 | 20.1x | 11.4x | **met** | **met** |
 
 Per cell (ngspice searches at design, holdout and direct points; transients simulated afresh):
 
 | file | cell | ngspice searches | ngspice transients | transients / search |
 |---|---|---|---|---|
-| `run_summary_tt.json` | dfrtp_2 | 116 | 383 | 3.3 |
-| `run_summary_tt.json` | dfxtp_1 | 124 | 460 | 3.7 |
-| `run_summary_tt.json` | dfxtp_4 | 117 | 444 | 3.8 |
-| `run_summary_tt.json` | dlclkp_1 | 55 | 185 | 3.4 |
-| `run_summary_tt.json` | dlxbn_1 | 60 | 230 | 3.8 |
-| `run_summary_tt.json` | edfxtp_1 | 119 | 430 | 3.6 |
-| `run_summary_tt.json` | sdfxtp_1 | 124 | 443 | 3.6 |
+| `run_summary_tt_plain.json` | dfrtp_2 | 116 | 383 | 3.3 |
+| `run_summary_tt_plain.json` | dfxtp_1 | 124 | 460 | 3.7 |
+| `run_summary_tt_plain.json` | dfxtp_4 | 117 | 444 | 3.8 |
+| `run_summary_tt_plain.json` | dlclkp_1 | 55 | 185 | 3.4 |
+| `run_summary_tt_plain.json` | dlxbn_1 | 60 | 230 | 3.8 |
+| `run_summary_tt_plain.json` | edfxtp_1 | 119 | 430 | 3.6 |
+| `run_summary_tt_plain.json` | sdfxtp_1 | 124 | 443 | 3.6 |
 
 ## The seed paper's trends, compared (not required)
 
