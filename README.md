@@ -57,11 +57,11 @@ has no default for it. Example only (the numbers are placeholders, not a recomme
 |---|---|
 | `utflip nodes CELL` | latches found in the kit netlist: storage nodes, hold condition, struck nets and their NMOS/PMOS drains |
 | `utflip qcrit CELL NODE --dir 1to0\|0to1 --vdd V --temp C [--corner tt] [--netlist plain\|extracted]` | one Qcrit search; last line `qcrit_fC=<v> status=<s> n_transients=<n>`; `--netlist extracted` (ngspice only) simulates the cell's layout as Magic extracts it (device areas and parasitic capacitors) instead of the kit's plain netlist |
-| `utflip characterise [CELL...] [--vdd 0.7:1.5:0.1] [--temp -50,0,27,125,200] [--corner tt] [--engine surrogate\|ngspice\|solver] --out DIR` | tables `DIR/qcrit_<cell>_<corner>.csv`, progress on stderr; with the surrogate (default) also `DIR/validation_<corner>.csv` and `DIR/run_summary_<corner>.json` |
-| `utflip validate DIR [--max-holdout-err-pct 5] [--max-solver-err-pct 5] [--max-solver-median-pct 2]` | per cell: surrogate holdout errors and solver errors against ngspice (design, holdout and direct points bounded; refine points, chosen where the solver is off, printed beside), median, worst and where; non-zero exit when a bound is exceeded; the flags may only tighten the issues' bounds |
-| `utflip playback CSV...` | replays every ok row at 0.95 and 1.05 Qcrit; last line `playback rows=<n> failed=<k>` |
-| `utflip check --plant FAULT\|all --table CSV` | plants a fault (swapped directions, fC written as aC, reversed strike polarity, doubled keeper length) and shows the validation catches it; last line `faults planted=<n> caught=<k>` |
-| `utflip report DIR [--qs-ref-nfet FC --qs-ref-pfet FC --qs-ref-l-um UM]` | `DIR/report.md` with plots, trends against the seed paper, the seed paper's Qs gate-length fits at 0.15 and 0.18 um and, with a reference Qs, upset probabilities |
+| `utflip characterise [CELL...] [--vdd 0.7:1.5:0.1] [--temp -50,0,27,125,200] [--corner tt] [--engine surrogate\|ngspice\|solver] [--netlist plain\|extracted] --out DIR` | tables `DIR/qcrit_<cell>_<corner>_<netlist>.csv` (a `netlist` column, and on the extracted layout `node_cap_fF`, Magic's capacitance on the struck node), progress on stderr (Magic's extractions first, one line each); with the surrogate (default) also `DIR/validation_<corner>_<netlist>.csv` and `DIR/run_summary_<corner>_<netlist>.json` |
+| `utflip validate DIR [--corner tt] [--netlist N] [--max-holdout-err-pct 5] [--max-solver-err-pct 5] [--max-solver-median-pct 2]` | per cell: surrogate holdout errors and solver errors against ngspice (design, holdout and direct points bounded; refine points, chosen where the solver is off, printed beside), median, worst and where; non-zero exit when a bound is exceeded; the flags may only tighten the issues' bounds |
+| `utflip playback CSV... [--netlist N]` | replays every ok row at 0.95 and 1.05 Qcrit, each on the netlist it was made on (`--netlist` refuses rows of another); last line `playback rows=<n> failed=<k>` |
+| `utflip check --plant FAULT\|all --table CSV [--netlist N]` | plants a fault (swapped directions, fC written as aC, reversed strike polarity, doubled keeper length) and shows the validation catches it; last line `faults planted=<n> caught=<k>` |
+| `utflip report DIR [--qs-ref-nfet FC --qs-ref-pfet FC --qs-ref-l-um UM]` | `DIR/report.md` (`report_plain.md` and `report_extracted.md` when DIR holds both netlists' tables, the second with the extracted/plain Qcrit ratio of every node at 0.7, 1.0 and 1.5 V, 27 C beside Magic's capacitance on it) with plots, trends against the seed paper, the seed paper's Qs gate-length fits at 0.15 and 0.18 um and, with a reference Qs, upset probabilities |
 
 Common flags: `--jobs N` (worker processes, one ngspice each), `--cache FILE` (SQLite run cache,
 default `~/.cache/utflip/runs.sqlite`), `--resolution 0.01` (relative bisection resolution),
@@ -271,7 +271,16 @@ extracted layout against the plain netlist, ngspice).
   10 points), 1.37x at 1.0 V (1.13-1.58x, 12) and 1.16x at 1.5 V (1.07-1.32x, 12); NMOS-drain
   (1to0) strikes gain the most (a_891_413# 1to0 at 1.0 V: 2.78 fC plain, 4.22 fC extracted; areas
   alone 3.16, capacitors alone 3.88). The tables, on the kit's plain netlists as issue 2 asks,
-  are conservative by that much.
+  are conservative by that much. Tables on the extracted layout (`utflip characterise dfxtp_1
+  --engine ngspice --netlist extracted --vdd 0.7,1.0,1.5 --temp 27`, then the same on the plain
+  netlist and `utflip report`): the report's layout section gives the same 1.07-1.80x over 34
+  searches, and shows that the stack nodes, with almost no wiring (a_1017_47#: 0.01 fF of Magic's
+  capacitance), gain as much as the storage nodes (1.0-1.2 fF): the devices' own junction areas,
+  which the plain netlists lack, carry most of the change. Playback of that table passes
+  (`playback rows=46 failed=0`), and the four planted faults are caught on its 1.0 V rows as on
+  the plain sample (`faults planted=4 caught=4`, each clean run passing: swapped directions
+  48.9 % off, aC 99.9 % off, reversed polarity censored, the keeper X14 of a_466_413# with L
+  doubled 7.0 % off).
 - **Timestep**: halving moves dfxtp_1's Qcrit at 1.0 V, 27 C by at most 0.08 % in ngspice and
   0.07 % in the solver.
 - **CI** (`.ci/run` on a fresh clone pinned to 2 cores with `taskset`, empty cache folder):

@@ -13,8 +13,6 @@ built"), the command that measures it, and the commit of the measurement.
 | U4 | 11 | `--netlist extracted\|plain` on characterise, qcrit (both engines), playback, check, validate; extracted the default; a `netlist` column | built | not built (only `utflip qcrit --engine ngspice --netlist extracted`) | `utflip characterise --out DIR` | - |
 | U5 | 11 | solver on the extracted layout against ngspice at design, holdout and direct points | median <= 2 %, worst <= 5 % per cell | not built | `utflip validate DIR --netlist extracted` | - |
 | U6 | 11 | full extracted-layout tables, seven cells, whole grid, tt, ss, ff | holdouts <= 5 %; playback passes; tt >= 20x fewer transients and <= 30 min on 8 cores | not built | `python3 benchmarks/full_table.py` | - |
-| U7 | 11 | report: extracted/plain Qcrit ratio per node at 0.7, 1.0, 1.5 V beside Magic's capacitance on the net | built | not built (benchmarks/extracted_vs_plain.py measures the ratio for dfxtp_1 only) | `utflip report DIR` | - |
-| U8 | 11 | the four planted faults caught on an extracted-layout sample | 4 of 4 | not built | `utflip check --plant all --netlist extracted` | - |
 | U9 | 11 | progress display for device-table sweeps and Magic's extractions | built | not built | `utflip characterise --engine solver` | - |
 | U10 | 11 | CI sample, surrogate subset and a solver-vs-ngspice sample on the extracted layout; docs/sample regenerated on it | built, solver worst <= 5 % | not built | `bash .ci/run` | - |
 | U11 | 12 | `utflip drivers NETLIST.v` on the project's own always-on design (Yosys) | built | not built | `utflip drivers tests/cases/...v` | - |
