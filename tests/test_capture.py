@@ -8,7 +8,6 @@ capacitors; needs magic) against the plain one: deck text and delay.
 """
 
 import re
-import shutil
 import tempfile
 from pathlib import Path
 
@@ -18,7 +17,7 @@ import pytest
 from utflip.capture import (CaptureConditions, capture_stimulus, ngspice_capture,
                             prebuild_tables, render_capture, solver_capture)
 from utflip.cellmodel import load_cell_model
-from utflip.decks import PLAIN_NETLIST_NOTE, device_lines
+from utflip.decks import PLAIN_NETLIST_NOTE
 from utflip.extract import extract_layout
 from utflip.liberty import Liberty, parse
 from utflip.model import Corner
@@ -36,9 +35,6 @@ def solver_engine(kit, cache_path):
 @pytest.fixture(scope="module")
 def dfxtp(kit):
     return load_cell_model(kit, "dfxtp_1")
-
-
-needs_magic = pytest.mark.skipif(shutil.which("magic") is None, reason="magic not on PATH")
 
 
 @pytest.fixture(scope="module")
@@ -114,16 +110,26 @@ def test_liberty_reader_on_a_snippet():
     assert len(parse(text).groups) == 1
 
 
+def _kit_device_lines(kit, cell):
+    """The cell's device lines read straight from the kit's netlist text (not utflip.netlist): bodies
+    VPB on VPWR and VNB on VGND, the kit's W and L ('420000u' under .option scale=1e-6) in um."""
+    text = kit.cell_spice.read_text().split(f".subckt sky130_fd_sc_hd__{cell} ")[1].split("\n.ends")[0]
+    um = lambda p: f"{float(p.split('=')[1].rstrip('u')) * 1e-6:g}"
+    return [f"{n} {d} {g} {s} {dict(VPB='VPWR', VNB='VGND')[b]} {m} w={um(w)} l={um(l)}"
+            for n, d, g, s, b, m, w, l in (ln.split() for ln in text.splitlines()[1:])]
+
+
 def test_plain_deck_text_unchanged(kit, dfxtp):
     """Without a layout the deck is the plain netlist's, as before the extracted variant existed:
-    the same device lines, directly followed by the supplies, and the same netlist note."""
+    the kit's device lines (read from its netlist text here), directly followed by the supplies, and
+    the same netlist note."""
     cond = CaptureConditions(Corner("tt", 1.8, 27.0))
     stim = capture_stimulus(dfxtp.roles, 1, cond)
     deck = render_capture(kit, dfxtp, stim, cond)
-    assert deck == render_capture(kit, dfxtp, stim, cond, layout=None)
     lines = deck.text.splitlines()
     i = lines.index(".option scale=1e-6 num_threads=1") + 1
-    devs = device_lines(dfxtp.cell)
+    devs = _kit_device_lines(kit, "dfxtp_1")
+    assert len(devs) == 24 and devs[-1] == "X23 VGND a_1059_315# Q VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15"
     assert lines[i:i + len(devs)] == devs
     assert lines[i + len(devs)] == "VVPWR VPWR 0 DC 0"
     assert f"* Netlist: {PLAIN_NETLIST_NOTE}" in lines
@@ -132,7 +138,6 @@ def test_plain_deck_text_unchanged(kit, dfxtp):
     assert not re.search(r"\b(ad|as|pd|ps)=", deck.text) and not re.search(r"^CP\d", deck.text, re.M)
 
 
-@needs_magic
 def test_extracted_deck_adds_areas_and_capacitors_only(kit, dfxtp, dfxtp_layout):
     cond = CaptureConditions(Corner("tt", 1.8, 27.0))
     stim = capture_stimulus(dfxtp.roles, 1, cond)
@@ -149,7 +154,6 @@ def test_extracted_deck_adds_areas_and_capacitors_only(kit, dfxtp, dfxtp_layout)
     assert stripped == [ln for ln in plain if not ln.startswith("* Netlist:")]
 
 
-@needs_magic
 def test_extracted_layout_clk_to_q_longer(kit, dfxtp, dfxtp_layout):
     """dfxtp_1 at 1.8 V, 27 C: junctions and wiring capacitance slow CLK -> Q. Measured (ngspice 45,
     Magic 8.3.629): rise 185.7 -> 289.7 ps, fall 164.1 -> 300.8 ps (x1.56, x1.83)."""

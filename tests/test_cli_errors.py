@@ -1,5 +1,6 @@
 """Bad input as a new user would type it: one-line error, non-zero exit, no traceback."""
 
+import ctypes
 import os
 import subprocess
 import sys
@@ -8,9 +9,9 @@ from pathlib import Path
 import pytest
 
 
-def run(args, env=None, cwd=None):
+def run(args, env=None, cwd=None, preexec_fn=None):
     return subprocess.run([sys.executable, "-m", "utflip.cli", *args], capture_output=True, text=True,
-                          env=env, cwd=cwd, timeout=120)
+                          env=env, cwd=cwd, timeout=120, preexec_fn=preexec_fn)
 
 
 def assert_one_line_error(p, *words):
@@ -51,10 +52,14 @@ def test_pdk_root_without_kit(tmp_path):
     assert_one_line_error(run(["nodes", "dfxtp_1"], env=env), "PDK_ROOT")
 
 
-@pytest.mark.parametrize("grid", ["0.3:1.0:0.1", "1.0,2.5", "0.7:1.5:-0.1", "abc"])
-def test_voltage_grid_outside_range(grid, tmp_path):
+@pytest.mark.parametrize("grid,words", [
+    ("0.3:1.0:0.1", ("supply 0.3 V", "outside 0.5-2")),  # issue 2: a supply outside 0.5-2.0 V
+    ("1.0,2.5", ("supply 2.5 V", "outside 0.5-2")),
+    ("0.7:1.5:-0.1", ("bad voltage grid '0.7:1.5:-0.1'",)),
+    ("abc", ("bad voltage grid 'abc'",))])
+def test_voltage_grid_outside_range(grid, words, tmp_path):
     p = run(["characterise", "dfxtp_1", "--vdd", grid, "--temp", "27", "--out", str(tmp_path)])
-    assert_one_line_error(p)
+    assert_one_line_error(p, *words)
 
 
 def test_wrong_direction_for_stack_node(tmp_path):
@@ -69,22 +74,28 @@ def test_cache_folder_cannot_be_created():
     assert_one_line_error(p, "cache folder")
 
 
+def _without_dac_override():
+    """In the child, before exec: drop CAP_DAC_OVERRIDE from its capability bounding set, so that
+    root (which then execs without it) obeys a folder's mode bits like any user. Needs CAP_SETPCAP,
+    which root has on a VM and in a default Docker container (unlike mount's CAP_SYS_ADMIN and
+    chattr's CAP_LINUX_IMMUTABLE); a non-root user gets EPERM here and needs nothing."""
+    ctypes.CDLL(None, use_errno=True).prctl(24, 1, 0, 0, 0)  # PR_CAPBSET_DROP, CAP_DAC_OVERRIDE
+
+
 def test_read_only_cache_folder(tmp_path):
     ro = tmp_path / "ro"
     ro.mkdir()
-    mounted = subprocess.run(["mount", "-t", "tmpfs", "-o", "ro,size=1m", "tmpfs", str(ro)],
-                             capture_output=True).returncode == 0
-    if not mounted:
-        os.chmod(ro, 0o555)
-        if os.access(ro, os.W_OK):
-            pytest.skip("cannot make a read-only folder here (root without mount)")
+    os.chmod(ro, 0o555)
     try:
+        probe = subprocess.run([sys.executable, "-c", "import os, sys; print(os.access(sys.argv[1], os.W_OK))",
+                                str(ro)], capture_output=True, text=True, preexec_fn=_without_dac_override)
+        assert probe.stdout.strip() == "False", f"the folder stayed writable for the child: {probe}"
         p = run(["qcrit", "dfxtp_1", "a_891_413#", "--dir", "1to0", "--vdd", "1", "--temp", "27",
-                 "--cache", str(ro / "runs.sqlite")])
+                 "--cache", str(ro / "runs.sqlite")], preexec_fn=_without_dac_override)
         assert_one_line_error(p, "not writable")
+        assert not (ro / "runs.sqlite").exists()
     finally:
-        if mounted:
-            subprocess.run(["umount", str(ro)])
+        os.chmod(ro, 0o755)
 
 
 def test_foreign_cache(tmp_path):

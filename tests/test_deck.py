@@ -58,11 +58,31 @@ def test_zero_charge_decks_are_shared_by_all_nets(kit):
     b = render_strike(kit, model.cell, model.roles, model.latches, _plan(0.0, net="a_975_413#",
                                                                          direction="0to1")).text
     assert a == b
+    # and they strike nothing: Q = 0 gives amplitude Q/(tau_f - tau_r) = 0 on every strike source
+    alters = [ln for ln in a.splitlines() if re.match(r"alter @IS\d+\[exp\]", ln)]
+    # dfxtp_1 in tests/cases/storage_nodes.json: 8 struck nets, a 1to0 source on each with nfets (6),
+    # a 0to1 source on each with pfets (6)
+    assert len(alters) == 12
+    assert all(float(ln.split("[")[2].split()[1]) == 0.0 for ln in alters)
 
 
-def test_decks_are_template_files():
+def test_decks_are_template_files(kit):
+    """The rendered deck is decks/strike.sp with its ${...} fields filled: every other character
+    of it is the committed file's, and the fields hold the plan's values."""
     from importlib import resources
-    assert resources.files("utflip").joinpath("decks/strike.sp").is_file()
+    parts = re.split(r"\$\{(\w+)\}", resources.files("utflip").joinpath("decks/strike.sp").read_text())
+    seen, pattern = set(), ""
+    for k, part in enumerate(parts):
+        if k % 2 == 0:
+            pattern += re.escape(part)
+        else:
+            pattern += f"(?P={part})" if part in seen else f"(?P<{part}>.*?)"
+            seen.add(part)
+    model = load_cell_model(kit, "dfxtp_1")
+    m = re.fullmatch(pattern, render_strike(kit, model.cell, model.roles, model.latches, _plan(5.0)).text, re.S)
+    assert m is not None
+    assert (m["cell"], m["corner"], m["vdd_v"], m["temp_c"]) == ("dfxtp_1", "tt", "1", "27")
+    assert (float(m["tau_r"]), float(m["tau_f"])) == (50e-12, 164e-12)
 
 
 @pytest.mark.parametrize("temp", [27.0, 125.0])

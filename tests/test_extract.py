@@ -14,8 +14,6 @@ from utflip.netlist import read_cell
 
 CELLS = ("dfxtp_1", "dfxtp_4", "dfrtp_2", "sdfxtp_1", "dlxbn_1", "dlclkp_1", "edfxtp_1")
 
-pytestmark = pytest.mark.skipif(shutil.which("magic") is None, reason="magic not on PATH")
-
 
 @pytest.fixture(scope="module")
 def kit():
@@ -72,7 +70,12 @@ def test_second_call_served_from_cache(kit, tmp_path, monkeypatch):
         raise AssertionError("magic rerun despite cache")
 
     monkeypatch.setattr(subprocess, "run", no_run)
-    assert extract_drain_areas(kit, cell, tmp_path) == first
+    cached = extract_drain_areas(kit, cell, tmp_path)
+    assert cached == first
+    # read back from the cache, X23's area and perimeter on Q are still the hand-derived ones
+    # (test_hand_derived_area_of_output_nfet: 0.26 um x 0.65 um = 0.169 um^2, 1.82 um)
+    assert cached["X23"].as_um2 == pytest.approx(0.169, rel=0.01)
+    assert cached["X23"].ps_um == pytest.approx(1.82, rel=0.01)
 
 
 def test_missing_magic_is_one_line_error(kit, tmp_path, monkeypatch):

@@ -2,7 +2,6 @@
 device areas and parasitic capacitors, the plain deck left as it was, and one ngspice number."""
 
 import re
-import shutil
 import subprocess
 import sys
 
@@ -10,7 +9,7 @@ import pytest
 
 from utflip.capture import CaptureConditions, capture_stimulus, render_capture
 from utflip.cellmodel import load_cell_model
-from utflip.decks import PLAIN_NETLIST_NOTE, device_lines, render_strike
+from utflip.decks import PLAIN_NETLIST_NOTE, render_strike
 from utflip.engines import make_engine
 from utflip.errors import UtflipError
 from utflip.extract import extract_layout
@@ -21,8 +20,6 @@ from utflip.runner import Engine
 # 4.219 fC (x1.52); the bound leaves a margin for other tool versions.
 MIN_RATIO = 1.3
 AREAS = re.compile(r" ad=\S+ as=\S+ pd=\S+ ps=\S+$")
-
-needs_magic = pytest.mark.skipif(shutil.which("magic") is None, reason="magic not on PATH")
 
 
 @pytest.fixture(scope="module")
@@ -45,24 +42,31 @@ def _decks(kit, model, layout=None):
             for p in (_plan(), _plan(0.0))]
 
 
+def _kit_device_lines(kit, cell):
+    """The cell's device lines read straight from the kit's netlist text (not utflip.netlist): bodies
+    VPB on VPWR and VNB on VGND, the kit's W and L ('420000u' under .option scale=1e-6) in um."""
+    text = kit.cell_spice.read_text().split(f".subckt sky130_fd_sc_hd__{cell} ")[1].split("\n.ends")[0]
+    um = lambda p: f"{float(p.split('=')[1].rstrip('u')) * 1e-6:g}"
+    return [f"{n} {d} {g} {s} {dict(VPB='VPWR', VNB='VGND')[b]} {m} w={um(w)} l={um(l)}"
+            for n, d, g, s, b, m, w, l in (ln.split() for ln in text.splitlines()[1:])]
+
+
 def test_plain_deck_unchanged_with_option_off(kit, dfxtp, cache_path):
-    """No layout: the text of a render without the new argument, the old netlist note, no areas or
-    capacitors, and the plain Engine renders exactly that (its cache keys stay valid)."""
+    """No layout: the kit's device lines (read from its netlist text here), the old netlist note, no
+    areas or capacitors, and the plain Engine renders exactly that (its cache keys stay valid)."""
     for plan in (_plan(), _plan(0.0)):
         old = render_strike(kit, dfxtp.cell, dfxtp.roles, dfxtp.latches, plan)
-        assert render_strike(kit, dfxtp.cell, dfxtp.roles, dfxtp.latches, plan, layout=None) == old
         assert Engine(kit, cache_path).deck(dfxtp, plan) == old
         lines = old.text.splitlines()
         assert "* Netlist: the kit's plain netlist of the cell, flattened (VPB on VPWR, VNB on VGND)." in lines
         assert f"* Netlist: {PLAIN_NETLIST_NOTE}" in lines
         i = lines.index(".option scale=1e-6 num_threads=1") + 1
-        devs = device_lines(dfxtp.cell)
+        devs = _kit_device_lines(kit, "dfxtp_1")
         assert lines[i:i + len(devs)] == devs and lines[i + len(devs)] == "VVPWR VPWR 0 DC 0"
         assert "${" not in old.text
         assert not re.search(r"\b(ad|as|pd|ps)=", old.text) and not re.search(r"^CP\d", old.text, re.M)
 
 
-@needs_magic
 def test_extracted_deck_carries_areas_and_capacitors(kit, dfxtp, layout):
     """Every device line gets its AD/AS/PD/PS, the CP lines are the capture deck's, the header says
     so, and nothing else differs from the plain deck."""
@@ -85,14 +89,12 @@ def test_extracted_deck_carries_areas_and_capacitors(kit, dfxtp, layout):
         assert ext.control_lines == plain.control_lines and ext.vectors == plain.vectors
 
 
-@needs_magic
 def test_extracted_engine_has_its_own_cache_keys(kit, dfxtp, layout, cache_path):
     plain, ext = Engine(kit, cache_path), make_engine("ngspice", kit, cache_path, layout)
     assert (plain.netlist, ext.netlist) == ("plain", "extracted")
     assert plain.key(plain.deck(dfxtp, _plan())) != ext.key(ext.deck(dfxtp, _plan()))
 
 
-@needs_magic
 def test_solver_has_no_extracted_variant(kit, layout, cache_path, tmp_path):
     with pytest.raises(UtflipError, match="no extracted"):
         make_engine("solver", kit, cache_path, layout)
@@ -115,7 +117,6 @@ def _qcrit_fc(p) -> float:
     return float(last["qcrit_fC"])
 
 
-@needs_magic
 def test_extracted_qcrit_above_plain(tmp_path):
     """dfxtp_1 a_891_413# 1to0 at 1.0 V, 27 C: the layout's junctions and wiring capacitance on the
     struck net raise Qcrit (each search in its own process: one circuit load each, ~6 s)."""

@@ -1,5 +1,6 @@
 """The fault harness: each planted fault is caught by a value outside tolerance, the clean run passes."""
 
+import csv
 import os
 import re
 import subprocess
@@ -27,6 +28,32 @@ def test_all_faults_caught(cache_path):
         assert "clean_run=pass" in ln and "caught=yes" in ln
         assert "faulted=failed" not in ln  # a failed run never counts as caught
     assert p.returncode == 0
+    # what each fault must do to the values, derived by hand, not from the harness's verdict
+    got = {re.search(r"fault=(\S+)", ln).group(1): ln for ln in faults}
+    with open(SAMPLE, newline="") as f:
+        sample = list(csv.DictReader(f))
+
+    def field(fault, key):
+        return re.search(rf"\b{key}=(\S+)", got[fault]).group(1)
+
+    # swap_directions: the table holds the node's 0to1 Qcrit of the sample, where a fresh search (two
+    # brackets of 1 %) finds its 1to0 one
+    ln = got["swap_directions"]
+    q = {r["direction"]: float(r["qcrit_fC"]) for r in sample if r["node"] == field("swap_directions", "node")}
+    table, fresh = map(float, re.search(r"faulted=table (\S+), fresh (\S+) ", ln).groups())
+    assert (field("swap_directions", "dir"), table, fresh) == ("1to0", pytest.approx(q["0to1"], rel=1e-3),
+                                                               pytest.approx(q["1to0"], rel=0.02))
+    # unit_aC: a value in fC written as aC reads 1000 times too large; a fresh search finds the clean one
+    clean = float(field("unit_aC", "clean_fC"))
+    table, fresh = map(float, re.search(r"faulted=table (\S+), fresh (\S+) ", got["unit_aC"]).groups())
+    assert (table, fresh) == (pytest.approx(1000 * clean, rel=1e-3), pytest.approx(clean, rel=0.02))
+    # strike_polarity: a 1to0 strike reversed pushes charge into a net that is high, which only lifts
+    # it further: nothing up to qmax flips it, and neither playback charge does
+    assert field("strike_polarity", "dir") == "1to0" and field("strike_polarity", "faulted") == "censored"
+    assert "0.95x->none 1.05x->none" in got["strike_polarity"]
+    # keeper_length: the keeper at twice its length restores the node with less current, so a
+    # smaller charge flips it
+    assert float(field("keeper_length", "faulted")) < float(field("keeper_length", "clean_fC"))
 
 
 def test_unknown_fault_is_one_line_error():
@@ -34,3 +61,4 @@ def test_unknown_fault_is_one_line_error():
                         "--table", str(SAMPLE)], capture_output=True, text=True, timeout=60)
     assert p.returncode != 0 and "Traceback" not in p.stderr
     assert len(p.stderr.strip().splitlines()) == 1
+    assert p.stderr.startswith("utflip: error:") and "'nonsense'" in p.stderr and "keeper_length" in p.stderr

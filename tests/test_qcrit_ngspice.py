@@ -1,8 +1,11 @@
 """Qcrit searches in ngspice: a value given in the issue, failed runs never read as 'no flip',
 censored searches carry no number, and the command's last line."""
 
+import csv
+import re
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -91,8 +94,12 @@ def test_qcrit_command_last_line_and_cache(tmp_path):
     fields = dict(kv.split("=") for kv in last.split())
     assert set(fields) == {"qcrit_fC", "status", "n_transients"}
     assert fields["status"] == "ok"
-    assert 1.5 < float(fields["qcrit_fC"]) < 5.0
-    assert "resolution_fC=" in p.stdout
+    # the same point in the committed CI sample (written by `characterise --engine ngspice`, worker
+    # processes): the two brackets overlap
+    with open(Path(__file__).parents[1] / "docs" / "sample" / "qcrit_dfxtp_1_tt_1v0_27C.csv", newline="") as f:
+        ref = next(r for r in csv.DictReader(f) if (r["node"], r["direction"]) == ("a_891_413#", "1to0"))
+    res = float(re.search(r"resolution_fC=(\S+)", p.stdout).group(1))
+    assert abs(float(fields["qcrit_fC"]) - float(ref["qcrit_fC"])) <= max(res, float(ref["resolution_fC"]))
     assert "simulated=0" not in p.stdout
     # a second run (as after a kill and restart) simulates nothing: every run comes from the cache
     again = _qcrit_cli(tmp_path / "c.sqlite")

@@ -17,6 +17,7 @@ from pathlib import Path
 
 import pytest
 
+from utflip import report as report_mod
 from utflip.errors import UtflipError
 from utflip.report import (direction_trend, plot_series, searches, supply_trend,
                            temperature_trend, write_report)
@@ -111,16 +112,32 @@ def test_report_without_reference_qs(table_dir):
         assert f"]({p.name})" in md
 
 
-def test_one_plot_pair_per_corner(table_dir):
+def test_one_plot_pair_per_corner(table_dir, monkeypatch):
     """A folder with two process corners gets one pair of plots per cell and corner (a series
     joined across corners would zigzag between them)."""
     src = table_dir / "qcrit_fake_1_tt.csv"
     (table_dir / "qcrit_fake_1_ss.csv").write_text(src.read_text().replace(",tt,", ",ss,"))
+    plotted, real = {}, report_mod._plot_cell
+
+    def spy(srch, cell, x, path, *args):
+        plotted[path.name] = ({s.corner for s in srch}, plot_series(srch, cell, x))
+        return real(srch, cell, x, path, *args)
+
+    monkeypatch.setattr(report_mod, "_plot_cell", spy)
     md = write_report(table_dir).read_text()
-    assert sorted(p.name for p in table_dir.glob("*.png")) == [
+    assert sorted(p.name for p in table_dir.glob("*.png")) == sorted(plotted) == [
         "qcrit_vs_temp_fake_1_ss.png", "qcrit_vs_temp_fake_1_tt.png",
         "qcrit_vs_vdd_fake_1_ss.png", "qcrit_vs_vdd_fake_1_tt.png"]
     assert "![fake_1 ss Qcrit vs supply](qcrit_vs_vdd_fake_1_ss.png)" in md
+    for corner in ("ss", "tt"):
+        # each plot from its own corner's searches: Q 1to0 at 27 C is 2.0, 3.0, 4.0 fC at 0.8, 1.0,
+        # 1.2 V (three points; both corners joined would give each twice), at 1.0 V 3.3 and 3.0 fC
+        corners, by_v = plotted[f"qcrit_vs_vdd_fake_1_{corner}.png"]
+        assert corners == {corner}
+        assert [(v, q) for v, q, _ in by_v[(27, "Q", "1to0")]] == [(0.8, 2.0), (1.0, 3.0), (1.2, 4.0)]
+        corners, by_t = plotted[f"qcrit_vs_temp_fake_1_{corner}.png"]
+        assert corners == {corner}
+        assert [(t, q) for t, q, _ in by_t[(1.0, "Q", "1to0")]] == [(-50, 3.3), (27, 3.0)]
 
 
 def test_report_probability_csv(table_dir, tmp_path):

@@ -70,8 +70,8 @@ def test_table_matches_ngspice_op(kit, solver_engine):
         # currents exactly-ish and the total gate capacitance against cgg + cgso + cgdo
         assert current[1] == pytest.approx(i_ng, rel=0.01), (vg, vd)
         assert dq[0, 0] > cgg_ng  # overlap on top of the intrinsic cgg
-    # hand check at the grid point: ngspice op gives Id = 5.7535e-06 A there
-    assert i_ng > 0
+        if (vg, vd) == (0.8, 0.5):  # the ngspice side itself: its op gave Id = 5.7535e-06 A here
+            assert i_ng == pytest.approx(5.7535e-6, rel=1e-3)
 
 
 def _ngspice_terminal_currents(kit, model, w, l, vg, vd, vs, vb, temp):
@@ -144,8 +144,7 @@ def test_compiled_kernel_matches_numpy(kit, solver_engine):
     latch = latch_of(model, "a_891_413#")
     c = solver_engine.circuit(model, probe_plan(Corner("tt", 1.0, 27.0), latch, 1, 5e-9), index)
     k = solver_mod.kernel(c, tb)
-    if k is None:
-        pytest.skip("no C compiler: the solver runs on numpy")
+    assert k is not None, "no C compiler (cc): the solver runs on numpy, its kernel untested"
     rng = np.random.default_rng(3)
     for _ in range(50):
         v = rng.uniform(-0.9, 2.0, len(c.nets))

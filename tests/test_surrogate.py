@@ -27,7 +27,9 @@ def test_holdout_points_spread_unseen_and_fixed():
         ts = sorted(t for _, t in h)  # one low, one middle, one high temperature
         assert ts[0] in (-50.0, 0.0) and ts[1] == 27.0 and ts[2] in (125.0, 200.0)
         assert len({v for v, _ in h}) == 3
-        assert h == holdout_points(VDDS, TEMPS, cell)             # a fixed function of the cell
+    # a fixed function of the cell, across processes and runs: dfxtp_1's holdouts of the full run
+    # (docs/sample/dfxtp_1_tt/validation_tt_plain.csv, role holdout, on every net no refinement moved)
+    assert holdout_points(VDDS, TEMPS, "dfxtp_1") == [(0.7, 0.0), (1.0, 27.0), (1.3, 125.0)]
     with pytest.raises(UtflipError, match="holdout"):
         holdout_points([1.0], [27.0], "dfxtp_1")
 

@@ -133,4 +133,8 @@ def test_in_full_report(table_dir, tmp_path):
     text = p.read_text()
     for t in ("## Solver against ngspice", "## Surrogate holdout", "## Run cost"):
         assert t in text
-    assert (out.parent / "solver_error_hist.png").exists()
+    # the hand-derived rows of the module docstring, in the full report too
+    assert "| c_a | 4 | 2.25 % | 6.00 % | QB 1to0, 0.8 V, 27 C (holdout) | +6.00 % |" in text
+    assert "| c_a | 2 | 4.00 % | 6.00 % | QB 1to0, 0.8 V, 27 C | +6.00 % | **fail** |" in text
+    assert "| 40 | 10 | 500 | 800 | 20.0x | 16.0x | **met** |" in text
+    assert (out.parent / "solver_error_hist.png").read_bytes()[:8] == PNG_MAGIC
