@@ -5,13 +5,15 @@ line is `speedup=<x> median_err_pct=<m> worst_err_pct=<w> points=<n>`. Each engi
 run cache (no hits); device tables are built first and their time is reported separately; the
 per-point times leave out each engine's set-up for a new cell and corner (the solver's table load,
 ngspice's circuit and model load), which a full run pays once per cell and corner.
-Usage: python benchmarks/solver_vs_ngspice.py [--quick]
+With --netlist extracted both engines simulate each cell's extracted layout (Magic's device
+AD/AS/PD/PS and parasitic capacitors; utflip.extract.extract_layout, cached beside the tables).
+Usage: python benchmarks/solver_vs_ngspice.py [--quick] [--netlist plain|extracted]
 """
 
 from __future__ import annotations
 
+import argparse
 import os
-import sys
 import tempfile
 import time
 from pathlib import Path
@@ -20,6 +22,7 @@ import numpy as np
 
 from utflip.cache import default_cache_path
 from utflip.cellmodel import latch_of, load_cell_model
+from utflip.extract import extract_layout
 from utflip.kit import find_kit
 from utflip.model import Corner
 from utflip.ngspice import process_session
@@ -48,16 +51,24 @@ def _net(model, net, direction):
 
 
 def main() -> None:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--quick", action="store_true", help="the first point only")
+    ap.add_argument("--netlist", choices=("plain", "extracted"), default="plain",
+                    help="the kit's plain netlist (default) or each cell's extracted layout")
+    args = ap.parse_args()
     kit = find_kit()
-    points = QUICK if "--quick" in sys.argv else POINTS
+    points = QUICK if args.quick else POINTS
+    extracted = args.netlist == "extracted"
     table_dir = default_cache_path().parent  # device tables are shared, in the user's cache folder
     table_dir.mkdir(parents=True, exist_ok=True)
     tmp = Path(tempfile.mkdtemp(prefix="utflip-bench-"))
     solver_cache = table_dir / f"bench-solver-{os.getpid()}.sqlite"  # fresh runs, shared tables
-    solver = SolverEngine(kit, solver_cache)
+    solver = SolverEngine(kit, solver_cache, netlist=args.netlist)
     t0 = time.time()
-    build_tables(kit, solver_cache, [(cell, "tt", temp) for cell, _, _, _, temp in points], os.cpu_count() or 1)
+    build_tables(kit, solver_cache, [(cell, "tt", temp, args.netlist) for cell, _, _, _, temp in points],
+                 os.cpu_count() or 1)
     print(f"device tables ready in {time.time() - t0:.1f} s wall (cached after the first run)")
+    print(f"netlist: {args.netlist}")
     ngspice = Engine(kit, tmp / "ngspice.sqlite")
     session = process_session()
     for cmd in SESSION_SETUP:
@@ -68,6 +79,8 @@ def main() -> None:
     for cell, net, direction, vdd, temp in points:
         model = load_cell_model(kit, cell)
         net = _net(model, net, direction)
+        if extracted:  # the one cell's layout (the solver extracts its own, the same cached file)
+            ngspice.layout = extract_layout(kit, model.cell, table_dir)
         latch = latch_of(model, net)
         corner = Corner("tt", vdd, temp)
         # set-up outside a point's time: the solver's tables from the cache folder, ngspice's

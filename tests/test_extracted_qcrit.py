@@ -10,6 +10,7 @@ import pytest
 from utflip.capture import CaptureConditions, capture_stimulus, render_capture
 from utflip.cellmodel import load_cell_model
 from utflip.decks import PLAIN_NETLIST_NOTE, render_strike
+from utflip import spec
 from utflip.engines import make_engine
 from utflip.errors import UtflipError
 from utflip.extract import extract_layout
@@ -95,13 +96,17 @@ def test_extracted_engine_has_its_own_cache_keys(kit, dfxtp, layout, cache_path)
     assert plain.key(plain.deck(dfxtp, _plan())) != ext.key(ext.deck(dfxtp, _plan()))
 
 
-def test_solver_has_no_extracted_variant(kit, layout, cache_path, tmp_path):
-    with pytest.raises(UtflipError, match="no extracted"):
-        make_engine("solver", kit, cache_path, layout)
-    p = _qcrit_cli(tmp_path / "c.sqlite", "extracted", "--engine", "solver")
-    lines = [ln for ln in p.stderr.splitlines() if ln.strip()]
-    assert p.returncode == 2 and len(lines) == 1 and "Traceback" not in p.stderr
-    assert lines[0].startswith("utflip: error:") and "solver" in lines[0] and "extracted" in lines[0]
+def test_solver_simulates_the_extracted_layout(kit, layout, cache_path, tmp_path):
+    """The solver takes the layout (issue 11 item 2); its Qcrit of a_891_413# 1to0 at 1.0 V, 27 C
+    on the extracted layout is ngspice's within the issue's 5 %."""
+    from utflip.solver_engine import SolverEngine
+    e = make_engine("solver", kit, cache_path, layout)
+    assert isinstance(e, SolverEngine) and e.layout is layout and e.netlist == "extracted"
+    cache = tmp_path / "c.sqlite"
+    so = _qcrit_cli(cache, "extracted", "--engine", "solver")
+    assert "netlist=extracted" in so.stdout.splitlines()[0] and "engine=solver" in so.stdout.splitlines()[0]
+    ng = _qcrit_cli(cache, "extracted")
+    assert abs(_qcrit_fc(so) - _qcrit_fc(ng)) / _qcrit_fc(ng) <= spec.SOLVER_WORST_MAX_PCT / 100
 
 
 def _qcrit_cli(cache, netlist, *extra):

@@ -83,7 +83,7 @@ def test_planted_early_end_is_failed(kit, cache_path, monkeypatch):
 
 def _qcrit_cli(cache):
     return subprocess.run([sys.executable, "-m", "utflip.cli", "qcrit", "dfxtp_1", "a_891_413#",
-                           "--dir", "1to0", "--vdd", "1.0", "--temp", "27", "--cache", str(cache)],
+                           "--dir", "1to0", "--vdd", "1.0", "--temp", "27", "--netlist", "plain", "--cache", str(cache)],
                           capture_output=True, text=True, timeout=600)
 
 

@@ -14,6 +14,7 @@ ISSUES = [
     ("DEFAULT_CORNER", "tt"),
     # issue 11 item 1: --netlist extracted|plain
     ("NETLISTS", ("plain", "extracted")),
+    ("DEFAULT_NETLIST", "extracted"),
     # issue 2 done-when: "a voltage grid outside 0.5-2.0 V"
     ("VDD_RANGE_V", (0.5, 2.0)),
     # issue 10 item 1: the model range (-40..125 C)

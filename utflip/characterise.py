@@ -9,7 +9,6 @@ extractions run once, before the pool, into the cache folder, and each worker re
 from __future__ import annotations
 
 import os
-import sys
 import time
 from multiprocessing import get_context
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -19,6 +18,7 @@ from pathlib import Path
 from .cellmodel import latch_of, load_cell_model
 from .extract import area_on_net_um2, extract_drain_areas
 from .kit import Kit
+from .progress import line as progress_line
 from .model import Corner
 from .engines import check_netlist, layout_for, make_engine
 from .search import Hint, QcritResult, SearchSettings, search_qcrit
@@ -99,9 +99,8 @@ def prepare_layouts(kit: Kit, cells: list[str], cache_path: Path, netlist: str, 
     for k, cell in enumerate(cells, 1):
         layout = layout_of(kit, cell, cache_path, netlist)
         if progress:
-            print(f"[{_bar(k, len(cells))}] {k}/{len(cells)} {time.time() - t0:5.0f}s  Magic extraction "
-                  f"{cell}: {len(layout.caps)} parasitic capacitors, {layout.total_f * 1e15:.2f} fF",
-                  file=sys.stderr, flush=True)
+            progress_line(k, len(cells), t0, f"Magic extraction {cell}: {len(layout.caps)} parasitic "
+                                              f"capacitors, {layout.total_f * 1e15:.2f} fF")
 
 
 def _init_worker(kit: Kit, cache_path: Path, engine: str = "ngspice", netlist: str = "plain") -> None:
@@ -149,7 +148,7 @@ def run_searches(kit: Kit, tasks: list[Task], settings: SearchSettings, cache_pa
     chunks.sort(key=lambda c: (tasks[c[0]].corner.vdd_v, tasks[c[0]].corner.temp_c))
     if engine == "solver":  # device tables swept once, here, before the workers read them
         from .solver_engine import build_tables
-        build_tables(kit, cache_path, sorted({(t.cell, t.corner.process, t.corner.temp_c) for t in tasks}),
+        build_tables(kit, cache_path, sorted({(t.cell, t.corner.process, t.corner.temp_c, netlist) for t in tasks}),
                      jobs, progress)
     t0 = time.time()
     done = 0
@@ -167,18 +166,9 @@ def run_searches(kit: Kit, tasks: list[Task], settings: SearchSettings, cache_pa
     return [r for r in results if r is not None]
 
 
-def _bar(done: int, total: int, width: int = 24) -> str:
-    """A progress bar of width characters, done of total filled."""
-    k = int(width * done / max(total, 1))
-    return "#" * k + "." * (width - k)
-
-
 def _progress(done: int, total: int, t0: float, r: QcritResult) -> None:
-    el = time.time() - t0
-    eta = el / done * (total - done)
     q = f"{r.qcrit_fc:.4g} fC" if r.qcrit_fc is not None else r.status
-    print(f"[{_bar(done, total)}] {done}/{total} {el:5.0f}s eta {eta:5.0f}s  {r.cell} {r.net} {r.direction} "
-          f"{r.corner.vdd_v:g}V {r.corner.temp_c:g}C: {q}", file=sys.stderr, flush=True)
+    progress_line(done, total, t0, f"{r.cell} {r.net} {r.direction} {r.corner.vdd_v:g}V {r.corner.temp_c:g}C: {q}")
 
 
 def rows_for(kit: Kit, result: QcritResult, cache_dir: Path, tmax_s: float) -> list[Row]:

@@ -19,7 +19,6 @@ from .tables import FAILURES
 from . import spec
 
 ENGINES = ("ngspice", "solver", "surrogate")
-DEFAULT_NETLIST = "plain"  # issue 11 asks 'extracted' (UNMET.md U4) once the solver simulates it
 
 
 class _Parser(argparse.ArgumentParser):
@@ -321,10 +320,10 @@ def build_parser() -> argparse.ArgumentParser:
                             help="refuse rows made on another netlist (default: every row is replayed on "
                                  "the netlist it was made on)")
         else:
-            sp.add_argument("--netlist", default=DEFAULT_NETLIST, choices=spec.NETLISTS,
+            sp.add_argument("--netlist", default=spec.DEFAULT_NETLIST, choices=spec.NETLISTS,
                             help="plain: the kit's cell netlist (W/L only); extracted: the cell's layout as "
                                  "Magic extracts it (device AD/AS/PD/PS and parasitic capacitors) "
-                                 f"(default {DEFAULT_NETLIST})")
+                                 f"(default {spec.DEFAULT_NETLIST})")
 
     def search_opts(sp: argparse.ArgumentParser, engines=("ngspice", "solver"), default="ngspice") -> None:
         sp.add_argument("--corner", default=spec.DEFAULT_CORNER,

@@ -26,6 +26,17 @@ u in [U_LO, U_HI] V by U_STEP V, where u = sign * (V - Vbody), sign = +1 NMOS, -
 The device is symmetric: source quantities are the drain ones with d and s swapped.
 Tables are cached as ``<cache dir>/devtables/<key>.npz``, key = sha256(both deck texts + ngspice
 version).
+
+The extracted layout gives each device its own junction geometry (AD/AS um^2, PD/PS um), which
+matters twice over: the junction capacitance, and the diode current, whose saturation current
+BSIM4 sets to 1e-14 A (temperature-free) where area and perimeter are both 0, as on the plain
+netlist, and to area x jss + (perimeter - Weffcj) x jssw + Weffcj x jsswg otherwise (tens of
+times less at 27 C, far less at -50 C). One table per extracted geometry would take 137 sweeps per corner for the seven
+cells; instead each (model, W, L) has one table swept with a reference geometry (DeviceType
+.junctions = ref_junctions(W)), and junction_tables (decks/dcjunction.sp) gives the capacitance
+and diode current per um^2 of area and per um of perimeter around it, from which the solver adds
+each device's difference to the reference (both are linear in area and perimeter in BSIM4; the
+diode current through the model's 50-ohm body resistors only to first order).
 """
 
 from __future__ import annotations
@@ -57,15 +68,51 @@ OUT_NAME = "sweep.txt"
 
 @dataclass(frozen=True)
 class DeviceType:
-    """A MOSFET type as the cells instantiate it: model name, W and L in um."""
+    """A MOSFET type as the cells instantiate it: model name, W and L in um, and the junction
+    geometry given to it (ad, as um^2, pd, ps um): None on the kit's plain netlist (the kit's
+    subcircuits then default all four to 0), ref_junctions(w_um) for the extracted layout's tables
+    (each device's own geometry is then added by junction unit tables, see junction_tables)."""
 
     model: str
     w_um: float
     l_um: float
+    junctions: tuple[float, float, float, float] | None = None
 
     @property
     def sign(self) -> int:
         return -1 if "pfet" in self.model else 1
+
+    def plain_with(self, junctions: tuple[float, float, float, float] | None) -> "DeviceType":
+        """The same model, W and L with the junction geometry junctions (None: the plain netlist's)."""
+        return DeviceType(self.model, self.w_um, self.l_um, junctions)
+
+    def sort_key(self) -> tuple:
+        return (self.model, self.w_um, self.l_um, self.junctions or ())
+
+
+# Junction geometry of the extracted layout's device tables, per um of W: area (um^2) and
+# perimeter beyond W (um) of each diffusion, in the middle of the seven cells' extracted junctions
+# (area 0.105-0.525 W, median 0.18 W; perimeter W + 0.21 .. W + 1.66 um, median W + 0.37). Any
+# nonzero geometry matters: with ad = pd = 0 (the plain netlist) BSIM4 gives each junction a
+# saturation current of 1e-14 A, temperature-free, and an hvt PMOS (W 0.42 um, 27 C, 0.5 V forward)
+# then carries 4.9e-8 A against 1.4e-9 A with pd = W + 0.5 um (decks/dcjunction.sp's probes).
+REF_AREA_PER_W_UM = 0.2
+REF_PERIM_OVER_W_UM = 0.6
+
+
+def ref_junctions(w_um: float) -> tuple[float, float, float, float]:
+    """(ad, as, pd, ps) of the extracted layout's table of a device of width w_um (um^2, um)."""
+    a = round(REF_AREA_PER_W_UM * w_um, 6)
+    p = round(w_um + REF_PERIM_OVER_W_UM, 6)
+    return (a, a, p, p)
+
+
+def _geometry(dev: DeviceType) -> str:
+    """The device line's junction parameters ('' on the plain netlist: the deck text as before)."""
+    if dev.junctions is None:
+        return ""
+    ad, as_, pd, ps = dev.junctions
+    return f" ad={_num(ad)} as={_num(as_)} pd={_num(pd)} ps={_num(ps)}"
 
 
 def grid() -> np.ndarray:
@@ -82,7 +129,7 @@ def render_sweep(kit: Kit, dev: DeviceType, process: str, temp_c: float) -> str:
     """The sweep deck text (writes OUT_NAME in its working folder)."""
     s = dev.sign
     return template("dcsweep.sp").substitute(
-        model=dev.model, w_um=_num(dev.w_um), l_um=_num(dev.l_um), corner=process,
+        model=dev.model, w_um=_num(dev.w_um), l_um=_num(dev.l_um), geometry=_geometry(dev), corner=process,
         temp_c=_num(temp_c), model_lib=kit.model_lib, sign=str(s), u_lo=_num(U_LO),
         u_hi=_num(U_HI), u_step=_num(U_STEP), n_u=str(N_U),
         v_start=_num(s * U_LO), v_stop=_num(s * (U_HI + 0.25 * U_STEP)), v_step=_num(s * U_STEP),
@@ -97,12 +144,87 @@ def render_diag(kit: Kit, dev: DeviceType, process: str, temp_c: float) -> str:
     """The diagonal deck text (decks/dcdiag.sp; writes DIAG_OUT_NAME in its working folder)."""
     s = dev.sign
     return template("dcdiag.sp").substitute(
-        model=dev.model, w_um=_num(dev.w_um), l_um=_num(dev.l_um), corner=process,
+        model=dev.model, w_um=_num(dev.w_um), l_um=_num(dev.l_um), geometry=_geometry(dev), corner=process,
         temp_c=_num(temp_c), model_lib=kit.model_lib, sign=str(s), u_lo=_num(U_LO),
         u_hi=_num(U_HI), u_step=_num(U_STEP), n_u=str(N_U), delta_v=_num(DIAG_DELTA_V),
         d_plus=_num(s * DIAG_DELTA_V), d_minus=_num(-s * DIAG_DELTA_V),
         v_start=_num(s * U_LO), v_stop=_num(s * (U_HI + 0.25 * U_STEP)), v_step=_num(s * U_STEP),
         out=DIAG_OUT_NAME)
+
+
+JUNCTION_OUT_NAME = "junction.txt"
+JUNCTION_DA_UM2 = 0.2   # um^2, drain area added by the junction deck's area probe
+JUNCTION_DP_UM = 1.0    # um, drain perimeter added by its perimeter probe
+
+
+def render_junction(kit: Kit, dev: DeviceType, process: str, temp_c: float) -> str:
+    """The junction unit deck text (decks/dcjunction.sp; writes JUNCTION_OUT_NAME in its working
+    folder) of a device's model, W and L around the extracted tables' geometry ref_junctions."""
+    s = dev.sign
+    ad, as_, pd, ps = ref_junctions(dev.w_um)
+    return template("dcjunction.sp").substitute(
+        model=dev.model, w_um=_num(dev.w_um), l_um=_num(dev.l_um), corner=process,
+        temp_c=_num(temp_c), model_lib=kit.model_lib, sign=str(s), u_lo=_num(U_LO),
+        u_hi=_num(U_HI), u_step=_num(U_STEP), ref=_geometry(dev.plain_with(ref_junctions(dev.w_um))).strip(),
+        ad=_num(ad), pd=_num(pd), ps=_num(ps), **{"as": _num(as_)},
+        ad_plus=_num(ad + JUNCTION_DA_UM2), pd_plus=_num(pd + JUNCTION_DP_UM),
+        da=_num(JUNCTION_DA_UM2), dp=_num(JUNCTION_DP_UM),
+        v_start=_num(s * U_LO), v_stop=_num(s * (U_HI + 0.25 * U_STEP)), v_step=_num(s * U_STEP),
+        out=JUNCTION_OUT_NAME)
+
+
+def run_junction(deck_text: str) -> dict[str, np.ndarray]:
+    """Run a junction unit deck with `ngspice -b`: the junction's capacitance (F) and diode current
+    (A, into the drain terminal) per um^2 of area ('cap_area', 'i_area') and per um of perimeter
+    ('cap_perim', 'i_perim') on grid() (u of the drain against the body, NMOS-like)."""
+    out = _run_deck(deck_text, JUNCTION_OUT_NAME)
+    try:
+        lines = out.read_text().splitlines()
+    finally:
+        shutil.rmtree(out.parent, ignore_errors=True)
+    body = " ".join(ln for ln in lines if ln.strip() and not ln.lstrip()[0].isalpha())
+    a = np.array(body.split(), dtype=np.float64)
+    if a.size != N_U * 7:
+        raise UtflipError(f"junction sweep gave {a.size // 7} points, expected {N_U}")
+    a = a.reshape(N_U, 7)  # v, i(vam0..2) (into the drains), capbd 0..2
+    return {
+        "i_area": (a[:, 2] - a[:, 1]) / JUNCTION_DA_UM2,
+        "i_perim": (a[:, 3] - a[:, 1]) / JUNCTION_DP_UM,
+        "cap_area": (a[:, 5] - a[:, 4]) / JUNCTION_DA_UM2,
+        "cap_perim": (a[:, 6] - a[:, 4]) / JUNCTION_DP_UM,
+    }
+
+
+def junction_tables(kit: Kit, devs: list[DeviceType], process: str, temp_c: float, cache_dir: Path,
+                    jobs: int | None = None) -> dict[DeviceType, tuple[str, dict[str, np.ndarray]]]:
+    """(key, run_junction arrays) per device type (its model, W and L; the junction geometry of
+    the type is ignored); missing ones are swept (in parallel) and cached beside the device tables."""
+    out: dict[DeviceType, tuple[str, dict[str, np.ndarray]]] = {}
+    todo = []
+    for dev in devs:
+        text = render_junction(kit, dev, process, temp_c)
+        key = table_key(text)
+        path = table_path(cache_dir, key)
+        if path.exists():
+            with np.load(path) as z:
+                out[dev] = (key, {k: z[k] for k in z.files})
+        else:
+            todo.append((dev, text, key, path))
+    if todo:
+        n = jobs or min(len(todo), os.cpu_count() or 1)
+        with ThreadPoolExecutor(n) as ex:
+            results = list(ex.map(lambda t: run_junction(t[1]), todo))
+        for (dev, _, key, path), arr in zip(todo, results):
+            _save(path, arr)
+            out[dev] = (key, arr)
+    return out
+
+
+def _save(path: Path, arr: dict[str, np.ndarray]) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(f".{os.getpid()}.tmp.npz")
+    np.savez(tmp, **arr)
+    os.replace(tmp, path)
 
 
 def table_key(deck_text: str) -> str:
@@ -215,10 +337,7 @@ def load_tables(kit: Kit, devs: list[DeviceType], process: str, temp_c: float, c
         with ThreadPoolExecutor(n) as ex:
             results = list(ex.map(lambda t: run_sweep(*t[1]), todo))
         for (dev, _, key, path), arr in zip(todo, results):
-            path.parent.mkdir(parents=True, exist_ok=True)
-            tmp = path.with_suffix(f".{os.getpid()}.tmp.npz")
-            np.savez(tmp, **arr)
-            os.replace(tmp, path)
+            _save(path, arr)
             out[dev] = (key, arr)
     return out
 

@@ -5,6 +5,12 @@ voltage sources (fixed nets, PWL in time). Each MOSFET contributes the table cur
 drain and source and the table charges on its gate, drain and source (BSIM4 intrinsic + overlap),
 plus its drain/source junction charges (integrated junction capacitance); the body sits on a rail.
 Output pins carry a load capacitance to ground; the strike is the EXP current of the ngspice deck.
+On the extracted layout (SolverEngine with a layout) two more terms: linear capacitors between any
+two nets (free or fixed: Magic's parasitic capacitors; a charge C (v_a - v_b) on each end, so that
+a capacitor to a switching input injects C dV/dt as in ngspice), and per device and junction the
+difference between its own extracted junction (AD/AS, PD/PS) and that of the device table's
+(Circuit.jx: capacitance, its integral, and the diode current, each a function of that junction's
+own voltage against the body). Without them (the plain netlist) nothing of either is evaluated.
 
 Each step solves Q(v1) - Q(v0) + h/2 [I(v1) + I(v0) - Iext(t1) - Iext(t0)] = 0 by Newton
 (backward Euler on the first step after a breakpoint); the step adapts to a local-error estimate
@@ -32,7 +38,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .devtables import I_REF, OV_LO, U_LO, U_STEP, body_split, interp3, interp_cap
+from .devtables import I_REF, OV_LO, U_LO, U_STEP, body_split, interp1, interp3, interp_cap
 from .ngspice import NgspiceRunError
 from .spec import TAU_F_S, TAU_R_S
 
@@ -67,7 +73,9 @@ class SolverRunError(NgspiceRunError):
 class Tables:
     """Stacked device tables (T, N, N, N, 5): [log channel conductance G (S), body current
     asinh(I_b / I_REF), qg, qh, ql (C)]; junction and overlap capacitances (F) and their integrals
-    (C), (T, N) and (T, N_OV); the body-current split width (V) per table (devtables.body_split)."""
+    (C), (T, N) and (T, N_OV); the body-current split width (V) per table (devtables.body_split);
+    on the extracted layout's tables also the junction unit tables (T, 4, N): capacitance per um^2
+    and per um, diode current per um^2 and per um (devtables.junction_tables), else None."""
 
     stack: np.ndarray
     capj: np.ndarray
@@ -75,6 +83,7 @@ class Tables:
     capov: np.ndarray
     qov: np.ndarray
     bsplit: np.ndarray
+    junit: np.ndarray | None = None
 
 
 @dataclass
@@ -96,6 +105,12 @@ class Circuit:
     tau_r_s: float = TAU_R_S
     tau_f_s: float = TAU_F_S
     gmin_s: float = 0.0    # S from every free net to ground (GMIN_DC_S while a DC point is sought)
+    cap_nets: np.ndarray | None = None  # (K, 2) net indices (any nets) of linear capacitors
+    cap_f: np.ndarray | None = None     # (K,) their capacitances, F
+    jx: np.ndarray | None = None  # (D, 2, 3, N_U): per device, drain and source junction, added to
+    # the table's: capacitance (F), its integral (C, devtables.cap_charge_table) and
+    # asinh(I / I_REF) of the diode current into the terminal (A), on devtables.grid() in
+    # u = sign * (v - v_body); None: nothing added (the plain netlist)
     _flat: np.ndarray = field(default=None, repr=False)
     _kern: tuple | None = field(default=None, repr=False)
 
@@ -187,13 +202,53 @@ def evaluate(c: Circuit, tb: Tables, v: np.ndarray) -> tuple[np.ndarray, np.ndar
     dq[:, 2, 0] -= cos_
     dq[:, 2, 2] += cos_
     rows = c.term.ravel()
-    I = np.bincount(rows, i_t.ravel(), n)
-    Q = np.bincount(rows, q_t.ravel(), n)
+    # (float64 also without devices: bincount of nothing is an int array)
+    I = np.bincount(rows, i_t.ravel(), n).astype(np.float64, copy=False)
+    Q = np.bincount(rows, q_t.ravel(), n).astype(np.float64, copy=False)
     if c._flat is None:
         c._flat = (c.term[:, :, None] * n + c.term[:, None, :]).ravel()
-    dI = np.bincount(c._flat, di.ravel(), n * n).reshape(n, n)
-    dQ = np.bincount(c._flat, dq.ravel(), n * n).reshape(n, n)
+    dI = np.bincount(c._flat, di.ravel(), n * n).astype(np.float64, copy=False).reshape(n, n)
+    dQ = np.bincount(c._flat, dq.ravel(), n * n).astype(np.float64, copy=False).reshape(n, n)
+    if c.jx is not None:
+        _add_junctions(c, u, I, Q, dI, dQ)
+    if c.cap_f is not None and len(c.cap_f):
+        _add_linear_caps(c, v, Q, dQ)
     return I, Q, dI, dQ
+
+
+def _add_junctions(c: Circuit, u: np.ndarray, I: np.ndarray, Q: np.ndarray, dI: np.ndarray,
+                   dQ: np.ndarray) -> None:
+    """Add each device's extra drain and source junction (Circuit.jx) to I, Q and their Jacobians.
+
+    u: (D, 3) NMOS-like terminal biases against the body. Charge s * Qx(u), capacitance d/dv =
+    Cx(u); current (physical, into the terminal) I_REF sinh(table), d/dv = s * d/du."""
+    d = len(c.tix)
+    s2 = np.concatenate([c.sign, c.sign])
+    uj = np.concatenate([u[:, 1], u[:, 2]])
+    nets = np.concatenate([c.term[:, 1], c.term[:, 2]])
+    tab = np.concatenate([c.jx[:, 0], c.jx[:, 1]])       # (2D, 3, N_U): drains, then sources
+    qx, cx = interp_cap(tab[:, 0], tab[:, 1], U_LO, uj)
+    val, der = interp1(tab[:, 2], uj)
+    ix = I_REF * np.sinh(val)
+    dix = I_REF * np.cosh(val) * der
+    for k in range(2 * d):  # in the C kernel's order (rounding)
+        m = nets[k]
+        I[m] += ix[k]
+        Q[m] += s2[k] * qx[k]
+        dI[m, m] += s2[k] * dix[k]
+        dQ[m, m] += cx[k]
+
+
+def _add_linear_caps(c: Circuit, v: np.ndarray, Q: np.ndarray, dQ: np.ndarray) -> None:
+    """Add the linear capacitors: charge C (v_a - v_b) on net a, its negative on net b."""
+    for (a, b), f in zip(c.cap_nets, c.cap_f):
+        q = f * (v[a] - v[b])
+        Q[a] += q
+        Q[b] -= q
+        dQ[a, a] += f
+        dQ[b, b] += f
+        dQ[a, b] -= f
+        dQ[b, a] -= f
 
 
 @dataclass(frozen=True)
@@ -258,6 +313,13 @@ def dc_op(c: Circuit, tb: Tables, t: float = 0.0) -> np.ndarray:
     once more without gmin, as ngspice ends its gmin stepping. Raises SolverRunError when no DC
     point is found within PSEUDO_MAX_ROUNDS extensions, or none without gmin.
     """
+    if c.cap_f is not None:
+        # the linear (parasitic) capacitors carry no DC current, and ngspice's operating point never
+        # sees them; in the power-up they coupled the data pin into the latches and picked the
+        # written state where ngspice's op has the other (dfxtp_1 extracted, bit 1 at 0.7-1.0 V,
+        # -50..125 C), so that a probe at 5 ns phases found the latch "settled" (it never moved)
+        # at 0.7 V, -50 C, where ngspice needs microseconds to write it
+        c = replace(c, cap_nets=None, cap_f=None, _flat=None, _kern=None)
     target = c.fixed_v(t)
     # power up to PSEUDO_UP_V (every fixed net scaled alike) and come down to the target: at
     # 0.7 V, -50 C a latch powered up at its own supply sits near its metastable point for
@@ -484,7 +546,9 @@ class _Ctx(ctypes.Structure):
                                                   "capov", "qov", "bsplit", "c_load")]
                 + [(k, ctypes.c_double) for k in ("u_lo", "u_step", "ov_lo", "i_ref", "pblend", "gmin")]
                 + [(k, ctypes.c_void_p) for k in ("I", "Q", "dI", "dQ", "J", "r", "dv")]
-                + [("bypass_v", ctypes.c_double), ("ref", ctypes.c_void_p)])
+                + [("bypass_v", ctypes.c_double), ("ref", ctypes.c_void_p)]
+                + [("ncap", ctypes.c_int), ("cap_ab", ctypes.c_void_p), ("cap_f", ctypes.c_void_p),
+                   ("jx", ctypes.c_void_p)])
 
 
 _LIB: list = []
@@ -567,10 +631,19 @@ class _Kernel:
             c_load=np.ascontiguousarray(c.c_load, dtype=np.float64),
             I=np.zeros(n), Q=np.zeros(n), dI=np.zeros(n * n), dQ=np.zeros(n * n), J=np.zeros(nf * nf),
             r=np.zeros(nf), dv=np.zeros(nf), ref=np.zeros((len(c.tix), 29)))
+        ncap = 0 if c.cap_f is None else len(c.cap_f)
+        if ncap:
+            keep["cap_ab"] = np.ascontiguousarray(c.cap_nets, dtype=np.int32).reshape(ncap, 2)
+            keep["cap_f"] = np.ascontiguousarray(c.cap_f, dtype=np.float64)
+        if c.jx is not None:
+            if c.jx.shape != (len(c.tix), 2, 3, tb.stack.shape[1]):
+                raise ValueError(f"Circuit.jx has shape {c.jx.shape}, expected {(len(c.tix), 2, 3, tb.stack.shape[1])}")
+            keep["jx"] = np.ascontiguousarray(c.jx, dtype=np.float64)
         self.keep = keep
         self.ctx = _Ctx(n=n, nf=nf, D=len(c.tix), N=tb.stack.shape[1], NJ=tb.capj.shape[1],
                         NOV=tb.capov.shape[1], u_lo=U_LO, u_step=U_STEP, ov_lo=OV_LO, i_ref=I_REF,
-                        pblend=PARTITION_BLEND_V, gmin=c.gmin_s, bypass_v=BYPASS_V, **{k: _ptr(a) for k, a in keep.items()})
+                        pblend=PARTITION_BLEND_V, gmin=c.gmin_s, bypass_v=BYPASS_V, ncap=ncap,
+                        **{k: _ptr(a) for k, a in keep.items()})
         self.pctx = ctypes.byref(self.ctx)
         self.n, self.nf = n, nf
 

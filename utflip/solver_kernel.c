@@ -14,6 +14,11 @@ typedef struct {
     double bypass_v;                  /* V: a device whose terminals moved less than this since its
                                          last evaluation is linearised there (0: never) */
     double *ref;                      /* D x 29: v[g, d, s], v_body, it[3], qt[3], di[9], dq[9], valid */
+    /* extracted layout (solver.Circuit.cap_nets/cap_f/jx); ncap = 0 and jx = NULL: none */
+    int ncap;
+    const int *cap_ab;                /* ncap x 2 net indices */
+    const double *cap_f;              /* ncap F */
+    const double *jx;                 /* D x 2 (drain, source) x 3 (cap, q, asinh I) x N, or NULL */
 } Ctx;
 
 #define REF_SIZE 29
@@ -104,6 +109,47 @@ static void interp_cap(const Ctx *c, const double *cap, const double *q, int n, 
 static void device(const Ctx *c, int k, const double *v, double it[3], double qt[3], double di[3][3],
                    double dq[3][3]);
 
+/* Each device's extra drain and source junction (solver._add_junctions), never bypassed. */
+static void junctions(Ctx *c, const double *v) {
+    int n = c->n, N = c->N;
+    for (int side = 1; side <= 2; side++) {
+        for (int k = 0; k < c->D; k++) {
+            const int *tm = c->term + 3 * k;
+            double s = c->sign[k];
+            double u = s * (v[tm[side]] - v[c->body[k]]);
+            const double *tab = c->jx + ((long)k * 2 + (side - 1)) * 3 * N;
+            double qx, cx, w[4], dw[4], ex;
+            int idx[4];
+            interp_cap(c, tab, tab + N, N, c->u_lo, u, &qx, &cx);
+            axis(c, u, idx, w, dw, &ex);
+            double val = 0.0, der = 0.0;
+            for (int a = 0; a < 4; a++) { val += w[a] * tab[2 * N + idx[a]]; der += dw[a] * tab[2 * N + idx[a]]; }
+            val += der * ex;
+            double ix = c->i_ref * sinh(val), dix = c->i_ref * cosh(val) * der;
+            int m = tm[side];
+            c->I[m] += ix;
+            c->Q[m] += s * qx;
+            c->dI[(long)m * n + m] += s * dix;
+            c->dQ[(long)m * n + m] += cx;
+        }
+    }
+}
+
+/* Linear capacitors (solver._add_linear_caps): charge C (v_a - v_b) on a, its negative on b. */
+static void linear_caps(Ctx *c, const double *v) {
+    int n = c->n;
+    for (int k = 0; k < c->ncap; k++) {
+        int a = c->cap_ab[2 * k], b = c->cap_ab[2 * k + 1];
+        double f = c->cap_f[k], q = f * (v[a] - v[b]);
+        c->Q[a] += q;
+        c->Q[b] -= q;
+        c->dQ[(long)a * n + a] += f;
+        c->dQ[(long)b * n + b] += f;
+        c->dQ[(long)a * n + b] -= f;
+        c->dQ[(long)b * n + a] -= f;
+    }
+}
+
 void evaluate(Ctx *c, const double *v) {
     int n = c->n;
     double *I = c->I, *Q = c->Q, *dI = c->dI, *dQ = c->dQ;
@@ -144,6 +190,8 @@ void evaluate(Ctx *c, const double *v) {
             }
         }
     }
+    if (c->jx) junctions(c, v);
+    if (c->ncap > 0) linear_caps(c, v);
 }
 
 /* One device: terminal currents it, charges qt and their derivatives by the terminal voltages. */

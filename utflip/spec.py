@@ -12,6 +12,7 @@ VDD_GRID_V = (0.7, 1.5, 0.1)             # start, stop, step
 TEMPS_C = (-50.0, 0.0, 27.0, 125.0, 200.0)
 DEFAULT_CORNER = "tt"
 NETLISTS = ("plain", "extracted")        # issue 11 item 1: the kit's plain netlist, Magic's extracted layout
+DEFAULT_NETLIST = "extracted"            # issue 11 item 1: extracted is the default of every command
 VDD_RANGE_V = (0.5, 2.0)                 # issue 2 done-when: a supply outside it is refused
 TEMP_RANGE_C = (-60.0, 225.0)            # the CLI refuses temperatures outside (project's bound, not an issue's)
 MODEL_RANGE_C = (-40.0, 125.0)           # sky130 models' stated range; outside it rows are extrapolated

@@ -7,7 +7,7 @@
 * num_threads=1: as decks/dcsweep.sp.
 .lib "${model_lib}" ${corner}
 .option scale=1e-6 num_threads=1 abstol=1e-18 reltol=1e-6
-X1 d g s b ${model} w=${w_um} l=${l_um}
+X1 d g s b ${model} w=${w_um} l=${l_um}${geometry}
 Vs s 0 0
 Vdel d s DC 0
 Vg g 0 0

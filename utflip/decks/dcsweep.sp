@@ -16,7 +16,7 @@
 * running (CI on 2 cores) a sweep slowed from 20 s to over 30 minutes.
 .lib "${model_lib}" ${corner}
 .option scale=1e-6 num_threads=1 abstol=1e-18 reltol=1e-6
-X1 d g s b ${model} w=${w_um} l=${l_um}
+X1 d g s b ${model} w=${w_um} l=${l_um}${geometry}
 Vd d 0 0
 Vg g 0 0
 Vs s 0 0

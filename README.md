@@ -56,7 +56,7 @@ has no default for it. Example only (the numbers are placeholders, not a recomme
 | command | what it does |
 |---|---|
 | `utflip nodes CELL` | latches found in the kit netlist: storage nodes, hold condition, struck nets and their NMOS/PMOS drains |
-| `utflip qcrit CELL NODE --dir 1to0\|0to1 --vdd V --temp C [--corner tt] [--netlist plain\|extracted]` | one Qcrit search; last line `qcrit_fC=<v> status=<s> n_transients=<n>`; `--netlist extracted` (ngspice only) simulates the cell's layout as Magic extracts it (device areas and parasitic capacitors) instead of the kit's plain netlist |
+| `utflip qcrit CELL NODE --dir 1to0\|0to1 --vdd V --temp C [--corner tt] [--netlist plain\|extracted]` | one Qcrit search; last line `qcrit_fC=<v> status=<s> n_transients=<n>`; `--netlist extracted` (both engines) simulates the cell's layout as Magic extracts it (device areas and parasitic capacitors) instead of the kit's plain netlist |
 | `utflip characterise [CELL...] [--vdd 0.7:1.5:0.1] [--temp -50,0,27,125,200] [--corner tt] [--engine surrogate\|ngspice\|solver] [--netlist plain\|extracted] --out DIR` | tables `DIR/qcrit_<cell>_<corner>_<netlist>.csv` (a `netlist` column, and on the extracted layout `node_cap_fF`, Magic's capacitance on the struck node), progress on stderr (Magic's extractions first, one line each); with the surrogate (default) also `DIR/validation_<corner>_<netlist>.csv` and `DIR/run_summary_<corner>_<netlist>.json` |
 | `utflip validate DIR [--corner tt] [--netlist N] [--max-holdout-err-pct 5] [--max-solver-err-pct 5] [--max-solver-median-pct 2]` | per cell: surrogate holdout errors and solver errors against ngspice (design, holdout and direct points bounded; refine points, chosen where the solver is off, printed beside), median, worst and where; non-zero exit when a bound is exceeded; the flags may only tighten the issues' bounds |
 | `utflip playback CSV... [--netlist N]` | replays every ok row at 0.95 and 1.05 Qcrit, each on the netlist it was made on (`--netlist` refuses rows of another); last line `playback rows=<n> failed=<k>` |
