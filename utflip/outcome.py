@@ -23,7 +23,9 @@ from .storage import Latch
 RAIL_BAND = 0.03          # fraction of the supply ("within a few % of a rail")
 SLOPE_LIMIT = 1e-3 / 1e-9  # fraction of the supply per second (0.1 % of the supply per ns)
 T_PHASE_START_S = 5e-9
-T_PHASE_MAX_S = 5.12e-6
+T_PHASE_MAX_S = 10.24e-6  # the longest phase tried (the 12th from 5 ns, doubling): on the extracted
+# layout at 0.7 V, -50 C, tt, dfxtp_1's slave latch settles 4.13 us after the hold edge, later than 3/4
+# of a 5.12 us phase (30 searches of four flip-flops failed with 5.12 us as the last phase)
 STATE_BAND = 0.05         # fraction of the supply: a latch's levels after phases P and 2P agree within this
 # (floating stack nodes drift through leakage by 2-3 % of the supply per doubling for microseconds)
 POST_WINDOWS = (1, 2, 4)  # post-strike windows tried in turn (write phases); the last decides
