@@ -74,7 +74,7 @@ def test_never_settled_says_why(monkeypatch):
     _fake_probe(monkeypatch, lambda p: 0.2, settled_from_s=1.0)
     with pytest.raises(PointFailed) as e:
         settle(None, None, _latch(), CORNER, 1)
-    assert str(e.value).endswith("(at 5120 ns phases: a moving)")
+    assert str(e.value).endswith(f"(at {T_PHASE_MAX_S * 1e9:g} ns phases: a moving)")
 
 
 def test_long_hold_state_in_ngspice(engine, kit):

@@ -165,13 +165,13 @@ def settle(engine: Engine, model: CellModel, latch: Latch, corner: Corner, bit: 
     while t_phase * 1.5 < start_phase_s:
         t_phase *= 2
     levels, t_set, why = _probe(engine, model, latch, corner, bit, t_phase)
-    worst = f" (at {t_phase * 1e9:.4g} ns phases: {why})" if why else ""
+    worst = f" (at {t_phase * 1e9:g} ns phases: {why})" if why else ""
     while t_phase <= T_PHASE_MAX_S:
         if t_set is None:
             t_phase *= 2
             if t_phase <= T_PHASE_MAX_S:
                 levels, t_set, why = _probe(engine, model, latch, corner, bit, t_phase)
-                worst = f" (at {t_phase * 1e9:.4g} ns phases: {why})" if why else worst
+                worst = f" (at {t_phase * 1e9:g} ns phases: {why})" if why else worst
             continue
         levels2, t_set2, why2 = _probe(engine, model, latch, corner, bit, 2 * t_phase)
         dv = {n: abs(levels2[n] - levels[n]) for n in own if n in levels}
@@ -182,11 +182,11 @@ def settle(engine: Engine, model: CellModel, latch: Latch, corner: Corner, bit: 
             # strike time that followed each engine's own settling measurement made the
             # solver and ngspice strike those nodes at different voltages
             return State(corner, bit, Timing(t_phase, t_phase, t_set), levels)
-        worst = f" ({node} at {levels[node]:.3f} V after {t_phase * 1e9:.4g} ns phases, {levels2[node]:.3f} V after twice that)"
+        worst = f" ({node} at {levels[node]:.3f} V after {t_phase * 1e9:g} ns phases, {levels2[node]:.3f} V after twice that)"
         t_phase *= 2
         levels, t_set = levels2, t_set2
         if why2:
-            worst = f" (at {t_phase * 1e9:.4g} ns phases: {why2})"
+            worst = f" (at {t_phase * 1e9:g} ns phases: {why2})"
     raise PointFailed(f"latch {'/'.join(latch.storage_nodes)} did not settle with bit {bit} "
                       f"at {corner.vdd_v} V, {corner.temp_c} C within {T_PHASE_MAX_S*1e6:.2f} us phases" + worst)
 
