@@ -23,9 +23,11 @@ from .storage import Latch
 RAIL_BAND = 0.03          # fraction of the supply ("within a few % of a rail")
 SLOPE_LIMIT = 1e-3 / 1e-9  # fraction of the supply per second (0.1 % of the supply per ns)
 T_PHASE_START_S = 5e-9
-T_PHASE_MAX_S = 10.24e-6  # the longest phase tried (the 12th from 5 ns, doubling): on the extracted
-# layout at 0.7 V, -50 C, tt, dfxtp_1's slave latch settles 4.13 us after the hold edge, later than 3/4
-# of a 5.12 us phase (30 searches of four flip-flops failed with 5.12 us as the last phase)
+T_PHASE_MAX_S = 5.12e-6  # the longest phase tried (the 11th from 5 ns, doubling). On the extracted
+# layout at 0.7 V, -50 C, tt, the slave latches of four flip-flops settle later than 3/4 of it (dfxtp_1:
+# 4.13 us after the hold edge): 30 searches fail. With 10.24 us they settle, but the solver is then up to
+# 32 % off ngspice on their design points (dfxtp_4 a_891_413# 0to1) and a dfxtp_1 holdout reaches 5.23 %:
+# kept at 5.12 us, the points reported failed (UNMET.md)
 STATE_BAND = 0.05         # fraction of the supply: a latch's levels after phases P and 2P agree within this
 # (floating stack nodes drift through leakage by 2-3 % of the supply per doubling for microseconds)
 POST_WINDOWS = (1, 2, 4)  # post-strike windows tried in turn (write phases); the last decides
