@@ -2,7 +2,8 @@
 
 Critical charge (Qcrit) of single-event upsets in the registers of `sky130_fd_sc_hd`: for every
 storage node of a cell, the smallest injected charge that flips the stored bit, over supply,
-temperature and process corner, written as CSV tables. ngspice is the reference; the project's
+temperature and process corner, on the cell's layout as Magic extracts it (or on the kit's plain
+netlist), written as CSV tables. ngspice is the reference; the project's
 own table solver gives the shape of each table, and a surrogate (the solver times a correction
 fitted to a few ngspice searches per node) fills it, with every row saying where its number
 came from and holdout points measuring the surrogate's error against ngspice.
@@ -13,20 +14,26 @@ On a fresh machine of this project's kind (ngspice with libngspice, Magic, and t
 under `$PDK_ROOT`):
 
 ```sh
-# the main job, with its defaults (all seven cells, 0.7-1.5 V by 0.1 V, -50/0/27/125/200 C, tt)
+# the main job, with its defaults (all seven cells, 0.7-1.5 V by 0.1 V, -50/0/27/125/200 C, tt,
+# the extracted layout)
 pip install -e . && utflip characterise --out results
 
 # the tests
 pip install -e '.[test]' && python3 -m pytest -q
 ```
 
-The main job (about 6 minutes on 8 cores, plus the device tables' sweeps on a fresh machine)
-writes `results/qcrit_<cell>_tt.csv`, `results/validation_tt.csv` (every point ngspice measured,
-with the solver's and the surrogate's values and errors) and `results/run_summary_tt.json`; it
-exits 1 only when a search `failed` (a run that ngspice aborted, or a latch that never settled).
-A stack node that sits at the same level for both stored bits has no high or low state to strike
-in that direction: its search is `no_state`, with both levels in its message, counted and
-reported but not a failure (on the default grid 7 searches, at 0.7-0.8 V, -50 C).
+The main job (about 9 minutes on 8 cores on a fresh machine, 3 of them the device tables'
+sweeps) runs Magic's extraction of each cell, then writes `results/qcrit_<cell>_tt_extracted.csv`,
+`results/validation_tt_extracted.csv` (every point ngspice measured, with the solver's and the
+surrogate's values and errors) and `results/run_summary_tt_extracted.json`; `--netlist plain`
+runs the kit's plain netlists instead (`..._tt_plain.csv`). It exits 1 only when a search
+`failed` (a run that ngspice aborted, or a latch that never settled). On the default grid 30 do:
+at 0.7 V, -50 C the slave latches of dfxtp_1, dfxtp_4, dfrtp_2 and sdfxtp_1 on the extracted
+layout settle later than 3/4 of the longest write phase tried, 5.12 us (dfxtp_1: 4.13 us after
+the hold edge), so these points are not measured (UNMET.md). A stack node that sits at the same
+level for both stored bits has no high or low state to strike in that direction: its search is
+`no_state`, with both levels in its message, counted and reported but not a failure (5 searches
+on the default grid; on the plain netlist 7, at 0.7-0.8 V, -50 C, and the plain run exits 0).
 `utflip characterise --corner ss --out results` (or ff, sf, fs, ...) adds that corner's tables
 to the same folder. Then `utflip validate results` checks the holdout and solver errors against
 the issues' bounds, `utflip playback results/qcrit_*.csv` replays every row in ngspice and
@@ -76,7 +83,9 @@ possible, or censored by the solver).
 ## How a Qcrit is measured
 
 - **Netlist**: the cell's subcircuit in `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice`, flattened
-  into the deck (bodies on the rails). Drain areas come from Magic's extraction of the kit's
+  into the deck (bodies on the rails); by default (`--netlist extracted`) each device with its
+  own AD/AS/PD/PS and Magic's parasitic capacitors from the extraction of the kit's `.mag` layout
+  (net names agree with the netlist's, so storage nodes are found on the same nets). Drain areas come from Magic's extraction of the kit's
   `.mag` layout (run into the cache folder), matched to the netlist by model, W, L and nets.
 - **Storage nodes** are found from the netlist (`utflip/storage.py`): switch-level constant
   propagation for each clock/gate level, gate-to-channel-connected-component graph, its
@@ -178,6 +187,38 @@ extracted layout against the plain netlist, ngspice).
 
 ## Measured so far (every number from this project's runs)
 
+- **Full grid, all seven cells, tt, on the extracted layout** (`python benchmarks/full_table.py
+  --jobs 8`, the default run, fresh run cache and a fresh cache folder, so the device tables of
+  the extracted layout were swept too): `netlist=extracted corner=tt wall_s=529
+  ngspice_transients=3525 brute_force_transients=51840` (8.8 min with 3 min of sweeps; the
+  issue asks 30 min), **14.7x** fewer transients than a 16-step bisection of every point (the
+  issue asks 20x: not met, UNMET.md; ngspice refined 243 points where the solver's fit was off,
+  against 135 on the plain netlist). **Holdouts** (207 points): median 0.41 %, worst 2.62 %
+  (edfxtp_1 a_1591_413# 1to0, 0.8 V, -50 C), every cell within 5 %. **Solver against ngspice on
+  the extracted layout** at design, holdout and direct points (518): median 0.42 %, worst 2.23 %,
+  every cell within the issue's 2 % and 5 %; at the 227 refine points median 0.81 %, 12 above
+  5 %, worst 16x (dfrtp_2 a_1108_47# 0to1, 0.8 V, -50 C, where the two engines settle into
+  different states; the table takes ngspice's value). 3135 searches `ok`, 70 `censored`, 5
+  `no_state`, 30 `failed` (above). Sources: 826 ngspice, 2378 surrogate, 36 solver.
+  **Playback** of the seven extracted tables in ngspice on the extracted layout: `playback
+  rows=4289 failed=0` (9 min on 8 workers, beside other runs).
+  `docs/sample/dfxtp_1_tt/` holds dfxtp_1's table from this run with its validation rows, the
+  run summary and the report.
+- **The solver on the extracted layout** (`--engine solver --netlist extracted`): Magic's
+  parasitic capacitors as linear capacitors between their nets, and each device's own junctions
+  as the difference of its AD/AS/PD/PS from a reference-geometry table, linear in area and
+  perimeter (`decks/dcjunction.sp` gives junction capacitance and diode current per um2 and um;
+  137 distinct geometries in the seven cells would need 685 sweeps at tt, about 18 min on 8
+  cores; the reference tables and unit decks take 100, 3 min). On 17 dfxtp_1 points over
+  0.7-1.5 V and -50-125 C at 0.1 % resolution: median 0.00 %, worst 0.09 % against ngspice on the
+  extracted layout (plain netlist on the same points: 0.06 %, 0.37 %).
+  `benchmarks/solver_vs_ngspice.py --netlist extracted`: `speedup=17.2 median_err_pct=0
+  worst_err_pct=0 points=8`. With the plain netlist's default junctions BSIM4 gives every
+  junction a 1e-14 A saturation current at any temperature; the extracted geometry gives tens to
+  thousands of times less, so a stack node can hold less charge on the layout (dfxtp_1
+  a_975_413# 0to1 at 1.5 V, -50 C: 26.95 fC extracted, 41.5 fC plain).
+- Earlier measurements on the plain netlist follow.
+
 - **Full grid, all seven cells, tt** (`python benchmarks/full_table.py`, the default run, 8
   workers, fresh run cache, device tables already swept): 3240 grid searches; ngspice searched
   715 points (360 design, 135 refine, 216 holdout, 4 direct), the rest is surrogate (solver x
@@ -186,8 +227,10 @@ extracted layout against the plain netlist, ngspice).
   0.43-1.42 % (worst: edfxtp_1 a_1150_159# 0to1, 0.9 V, -50 C): within the issue's 5 %.
   **Cost**: 5.7 min wall (`wall_s=341`; the issue asks 30 min) and 2575 ngspice transients
   against 51840 for a 16-step bisection of every point (20.1x; the issue asks 20x).
-  3169 searches `ok`, 64 `censored`, 7 `failed`: each a stack node that sits at the same level
-  for both stored bits at 0.7-0.8 V, -50 C (no high or low state to strike in that direction).
+  3169 searches `ok`, 64 `censored`, 7 `no_state`: each a stack node that sits at the same level
+  for both stored bits at 0.7-0.8 V, -50 C (no high or low state to strike in that direction;
+  the run wrote them as failed, and the default run on the plain netlist again from its run
+  cache, with the no_state status, ends `searches censored=64 no_state=7 ok=3169`, exit 0).
   **Playback** of the seven tables in ngspice, each row at its own write phase:
   `playback rows=4332 failed=0` in 5.2 min on 8 workers (0.95 Qcrit never upsets, 1.05 Qcrit always does, surrogate rows included).
   `docs/sample/dfxtp_1_tt/` holds dfxtp_1's table from this run with its validation rows, the

@@ -9,11 +9,11 @@ built"), the command that measures it, and the commit of the measurement.
 |---|---|---|---|---|---|---|
 | U1 | 3 | solver CPU per Qcrit point against ngspice's | speedup >= 100 | 23.1 (8 points, median err 0 %, worst 0.66 %) | `python3 benchmarks/solver_vs_ngspice.py` | 91f7c39 |
 | U2 | 10 | CLK-to-Q against the kit's tt_025C_1v80 Liberty on the plain netlist | median \|err\| <= 25 % | 35.2 % (14 arcs; the plain netlists lack about 8 fF of layout capacitance per cell; extracted layout: 5.9 %, met) | `python3 benchmarks/clk_to_q_vs_liberty.py` | b27218b |
-| U3 | 10 | solver against ngspice at refine points (reported, not bounded) | worst \|err\| <= 5 % | tt 6.05 % (sdfxtp_1 a_1092_183# 1to0, 0.8 V, 0 C); ss 41 % (edfxtp_1 a_791_264# 0to1, 0.7 V, 27 C); sf 19x (dfrtp_2 a_1108_47# 0to1, 0.7 V, 0 C: the engines settle into different states) | `utflip characterise --corner C --out DIR && utflip validate DIR --corner C` | 5d6fa77 |
-| U4 | 11 | `--netlist extracted\|plain` on characterise, qcrit (both engines), playback, check, validate; extracted the default; a `netlist` column | built | not built (only `utflip qcrit --engine ngspice --netlist extracted`) | `utflip characterise --out DIR` | - |
-| U5 | 11 | solver on the extracted layout against ngspice at design, holdout and direct points | median <= 2 %, worst <= 5 % per cell | not built | `utflip validate DIR --netlist extracted` | - |
-| U6 | 11 | full extracted-layout tables, seven cells, whole grid, tt, ss, ff | holdouts <= 5 %; playback passes; tt >= 20x fewer transients and <= 30 min on 8 cores | not built | `python3 benchmarks/full_table.py` | - |
-| U9 | 11 | progress display for device-table sweeps and Magic's extractions | built | not built | `utflip characterise --engine solver` | - |
+| U3 | 10 | solver against ngspice at refine points (reported, not bounded) | worst \|err\| <= 5 % | tt 6.05 % (sdfxtp_1 a_1092_183# 1to0, 0.8 V, 0 C); ss 41 % (edfxtp_1 a_791_264# 0to1, 0.7 V, 27 C); sf 19x (dfrtp_2 a_1108_47# 0to1, 0.7 V, 0 C: the engines settle into different states); extracted layout, tt: 16x (dfrtp_2 a_1108_47# 0to1, 0.8 V, -50 C), 12 of 227 above 5 % | `utflip characterise --corner C --out DIR && utflip validate DIR --corner C` | 5d6fa77, 9579ca6 |
+| U5 | 11 | solver on the extracted layout against ngspice at design, holdout and direct points, ss and ff | median <= 2 %, worst <= 5 % per cell | tt met (518 points: median 0.42 %, worst 2.23 %); ss and ff not yet run | `python3 benchmarks/full_table.py --corner C && utflip validate DIR --corner C` | 9579ca6 |
+| U6 | 11 | full extracted-layout tables at tt: ngspice transients against a 16-step bisection of every point | >= 20x | 14.7x (3525 against 51840; 243 refine points against 135 on the plain netlist); met: 8.8 min on 8 cores, holdouts worst 2.62 %, playback rows=4289 failed=0 | `python3 benchmarks/full_table.py` | 9579ca6 |
+| U42 | 11 | full extracted-layout tables, seven cells, whole grid, at ss and ff | holdouts <= 5 %; playback passes | not built (not yet run) | `python3 benchmarks/full_table.py --corner ss\|ff` | - |
+| U43 | 11 | Qcrit on the extracted layout at 0.7 V, -50 C, tt of dfxtp_1, dfxtp_4, dfrtp_2, sdfxtp_1 (30 searches) | measured | failed: the slave latch settles later than 3/4 of a 5.12 us phase (dfxtp_1: 4.13 us after the hold edge); with 10.24 us phases it settles but the solver is up to 32 % off ngspice there and a dfxtp_1 holdout reaches 5.23 % | `utflip characterise --out DIR` | 3086d25 |
 | U10 | 11 | CI sample, surrogate subset and a solver-vs-ngspice sample on the extracted layout; docs/sample regenerated on it | built, solver worst <= 5 % | not built | `bash .ci/run` | - |
 | U11 | 12 | `utflip drivers NETLIST.v` on the project's own always-on design (Yosys) | built | not built | `utflip drivers tests/cases/...v` | - |
 | U12 | 12 | glitch-width tables of the default driver set, full grid, tt, ss, ff | built | not built | `utflip glitch --out DIR` | - |
