@@ -24,3 +24,15 @@ def cache_path(tmp_path_factory) -> Path:
 @pytest.fixture(scope="session")
 def engine(kit, cache_path) -> Engine:
     return Engine(kit, cache_path)
+
+
+@pytest.fixture(scope="session")
+def kit_device_lines(kit):
+    """cell -> its device lines read straight from the kit's netlist text (not utflip.netlist): bodies
+    VPB on VPWR and VNB on VGND, the kit's W and L ('420000u' under .option scale=1e-6) in um."""
+    def lines(cell: str) -> list[str]:
+        text = kit.cell_spice.read_text().split(f".subckt sky130_fd_sc_hd__{cell} ")[1].split("\n.ends")[0]
+        um = lambda p: f"{float(p.split('=')[1].rstrip('u')) * 1e-6:g}"
+        return [f"{n} {d} {g} {s} {dict(VPB='VPWR', VNB='VGND')[b]} {m} w={um(w)} l={um(l)}"
+                for n, d, g, s, b, m, w, l in (ln.split() for ln in text.splitlines()[1:])]
+    return lines

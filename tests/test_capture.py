@@ -110,16 +110,7 @@ def test_liberty_reader_on_a_snippet():
     assert len(parse(text).groups) == 1
 
 
-def _kit_device_lines(kit, cell):
-    """The cell's device lines read straight from the kit's netlist text (not utflip.netlist): bodies
-    VPB on VPWR and VNB on VGND, the kit's W and L ('420000u' under .option scale=1e-6) in um."""
-    text = kit.cell_spice.read_text().split(f".subckt sky130_fd_sc_hd__{cell} ")[1].split("\n.ends")[0]
-    um = lambda p: f"{float(p.split('=')[1].rstrip('u')) * 1e-6:g}"
-    return [f"{n} {d} {g} {s} {dict(VPB='VPWR', VNB='VGND')[b]} {m} w={um(w)} l={um(l)}"
-            for n, d, g, s, b, m, w, l in (ln.split() for ln in text.splitlines()[1:])]
-
-
-def test_plain_deck_text_unchanged(kit, dfxtp):
+def test_plain_deck_text_unchanged(kit, dfxtp, kit_device_lines):
     """Without a layout the deck is the plain netlist's, as before the extracted variant existed:
     the kit's device lines (read from its netlist text here), directly followed by the supplies, and
     the same netlist note."""
@@ -128,7 +119,7 @@ def test_plain_deck_text_unchanged(kit, dfxtp):
     deck = render_capture(kit, dfxtp, stim, cond)
     lines = deck.text.splitlines()
     i = lines.index(".option scale=1e-6 num_threads=1") + 1
-    devs = _kit_device_lines(kit, "dfxtp_1")
+    devs = kit_device_lines("dfxtp_1")
     assert len(devs) == 24 and devs[-1] == "X23 VGND a_1059_315# Q VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15"
     assert lines[i:i + len(devs)] == devs
     assert lines[i + len(devs)] == "VVPWR VPWR 0 DC 0"

@@ -43,16 +43,7 @@ def _decks(kit, model, layout=None):
             for p in (_plan(), _plan(0.0))]
 
 
-def _kit_device_lines(kit, cell):
-    """The cell's device lines read straight from the kit's netlist text (not utflip.netlist): bodies
-    VPB on VPWR and VNB on VGND, the kit's W and L ('420000u' under .option scale=1e-6) in um."""
-    text = kit.cell_spice.read_text().split(f".subckt sky130_fd_sc_hd__{cell} ")[1].split("\n.ends")[0]
-    um = lambda p: f"{float(p.split('=')[1].rstrip('u')) * 1e-6:g}"
-    return [f"{n} {d} {g} {s} {dict(VPB='VPWR', VNB='VGND')[b]} {m} w={um(w)} l={um(l)}"
-            for n, d, g, s, b, m, w, l in (ln.split() for ln in text.splitlines()[1:])]
-
-
-def test_plain_deck_unchanged_with_option_off(kit, dfxtp, cache_path):
+def test_plain_deck_unchanged_with_option_off(kit, dfxtp, cache_path, kit_device_lines):
     """No layout: the kit's device lines (read from its netlist text here), the old netlist note, no
     areas or capacitors, and the plain Engine renders exactly that (its cache keys stay valid)."""
     for plan in (_plan(), _plan(0.0)):
@@ -62,7 +53,7 @@ def test_plain_deck_unchanged_with_option_off(kit, dfxtp, cache_path):
         assert "* Netlist: the kit's plain netlist of the cell, flattened (VPB on VPWR, VNB on VGND)." in lines
         assert f"* Netlist: {PLAIN_NETLIST_NOTE}" in lines
         i = lines.index(".option scale=1e-6 num_threads=1") + 1
-        devs = _kit_device_lines(kit, "dfxtp_1")
+        devs = kit_device_lines("dfxtp_1")
         assert lines[i:i + len(devs)] == devs and lines[i + len(devs)] == "VVPWR VPWR 0 DC 0"
         assert "${" not in old.text
         assert not re.search(r"\b(ad|as|pd|ps)=", old.text) and not re.search(r"^CP\d", old.text, re.M)
