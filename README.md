@@ -44,10 +44,13 @@ afresh (dfxtp_1, every node and direction, 1.0 V, 27 C), plays it back, runs the
 above in these words (with `UTFLIP_TEST_CACHE` and `UTFLIP_TEST_TABLE` set to the sample's run
 cache and table, so that tests striking the same points reuse its runs), runs the surrogate's
 holdout subset (dfxtp_1, 0.7-1.5 V at 27 and 125 C) through `utflip validate`, and plants the
-four faults of `utflip check` into the fresh sample. It prints the elapsed time of each step
-and, at its end (also when a step fails), `UNMET.md` with its row count: the one list of
-figures not yet met and parts of the issues not built, each with its measured value. On 2 cores
-it took 8 to 10 minutes.
+four faults of `utflip check` into the fresh sample, all on the extracted layout. It prints the
+elapsed time of each step and, at its end (also when a step fails), `UNMET.md` with its row
+count: the one list of figures not yet met and parts of the issues not built, each with its
+measured value. On 8 cores, beside a full ss run, it took 12.7 minutes (`playback rows=16
+failed=0`, 320 tests, surrogate subset holdouts worst 0.60 %, solver worst 1.42 % over 94
+points, `faults planted=4 caught=4`); on 2 cores it took 8 to 10 minutes before the extracted
+layout and the new tests, not measured since.
 
 Every value the issues fix (grid, pulse, glitch rule, resolution, Q_max, model range, bounds,
 playback factors, targets, fault tolerance, CI limit) is defined once, in `utflip/spec.py`;

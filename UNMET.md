@@ -14,7 +14,6 @@ built"), the command that measures it, and the commit of the measurement.
 | U6 | 11 | full extracted-layout tables at tt: ngspice transients against a 16-step bisection of every point | >= 20x | 14.7x (3525 against 51840; 243 refine points against 135 on the plain netlist); met: 8.8 min on 8 cores, holdouts worst 2.62 %, playback rows=4289 failed=0 | `python3 benchmarks/full_table.py` | 9579ca6 |
 | U42 | 11 | full extracted-layout tables, seven cells, whole grid, at ss and ff | holdouts <= 5 %; playback passes | not built (not yet run) | `python3 benchmarks/full_table.py --corner ss\|ff` | - |
 | U43 | 11 | Qcrit on the extracted layout at 0.7 V, -50 C, tt of dfxtp_1, dfxtp_4, dfrtp_2, sdfxtp_1 (30 searches) | measured | failed: the slave latch settles later than 3/4 of a 5.12 us phase (dfxtp_1: 4.13 us after the hold edge); with 10.24 us phases it settles but the solver is up to 32 % off ngspice there and a dfxtp_1 holdout reaches 5.23 % | `utflip characterise --out DIR` | 3086d25 |
-| U10 | 11 | CI sample, surrogate subset and a solver-vs-ngspice sample on the extracted layout; docs/sample regenerated on it | built, solver worst <= 5 % | not built | `bash .ci/run` | - |
 | U11 | 12 | `utflip drivers NETLIST.v` on the project's own always-on design (Yosys) | built | not built | `utflip drivers tests/cases/...v` | - |
 | U12 | 12 | glitch-width tables of the default driver set, full grid, tt, ss, ff | built | not built | `utflip glitch --out DIR` | - |
 | U13 | 12 | latching window of dfxtp_1 at each (V, T, corner) | built | not built | `utflip glitch` | - |
