@@ -45,3 +45,4 @@ built"), the command that measures it, and the commit of the measurement.
 | U39 | 14 | Liberty against the kit's tt_025C_1v80 per entry type, extracted layout | median <= 10 % | not built | `utflip report` | - |
 | U40 | 14 | Liberty against the kit's tt_025C_1v80 per entry type, plain netlist | median <= 25 % | not built | `utflip report` | - |
 | U41 | 14 | Liberty cost against a brute force (every entry simulated, constraints bisected to 1 ps) | >= 10x | not built | `python3 benchmarks/liberty_cost.py` | - |
+| U44 | 10 | `.ci/run` on a clean clone on 2 cores | <= 60 min | not measured on 2 cores since the extracted layout became the default: 12.7 min on 8 cores beside a full ss run | `taskset -c 0,1 bash .ci/run` | 3086d25 |
