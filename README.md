@@ -205,6 +205,11 @@ extracted layout against the plain netlist, ngspice).
   `no_state`, 30 `failed` (above). Sources: 826 ngspice, 2378 surrogate, 36 solver.
   **Playback** of the seven extracted tables in ngspice on the extracted layout: `playback
   rows=4289 failed=0` (9 min on 8 workers, beside other runs).
+  **ss on the extracted layout** (`--corner ss`, beside CI runs): `wall_s=937
+  ngspice_transients=5059` (10.2x); holdouts worst 1.41 % (199 points); solver at design, holdout
+  and direct points median 0.42 %, worst 1.42 % (483); 2989 ok, 158 censored, 16 no_state, 77
+  failed (latches not settled within 5.12 us phases at -50 C). Its playback and the ff run are
+  not done yet (UNMET.md).
   `docs/sample/dfxtp_1_tt/` holds dfxtp_1's table from this run with its validation rows, the
   run summary and the report.
 - **The solver on the extracted layout** (`--engine solver --netlist extracted`): Magic's

@@ -10,9 +10,9 @@ built"), the command that measures it, and the commit of the measurement.
 | U1 | 3 | solver CPU per Qcrit point against ngspice's | speedup >= 100 | 23.1 (8 points, median err 0 %, worst 0.66 %) | `python3 benchmarks/solver_vs_ngspice.py` | 91f7c39 |
 | U2 | 10 | CLK-to-Q against the kit's tt_025C_1v80 Liberty on the plain netlist | median \|err\| <= 25 % | 35.2 % (14 arcs; the plain netlists lack about 8 fF of layout capacitance per cell; extracted layout: 5.9 %, met) | `python3 benchmarks/clk_to_q_vs_liberty.py` | b27218b |
 | U3 | 10 | solver against ngspice at refine points (reported, not bounded) | worst \|err\| <= 5 % | tt 6.05 % (sdfxtp_1 a_1092_183# 1to0, 0.8 V, 0 C); ss 41 % (edfxtp_1 a_791_264# 0to1, 0.7 V, 27 C); sf 19x (dfrtp_2 a_1108_47# 0to1, 0.7 V, 0 C: the engines settle into different states); extracted layout, tt: 16x (dfrtp_2 a_1108_47# 0to1, 0.8 V, -50 C), 12 of 227 above 5 % | `utflip characterise --corner C --out DIR && utflip validate DIR --corner C` | 5d6fa77, 9579ca6 |
-| U5 | 11 | solver on the extracted layout against ngspice at design, holdout and direct points, ss and ff | median <= 2 %, worst <= 5 % per cell | tt met (518 points: median 0.42 %, worst 2.23 %); ss and ff not yet run | `python3 benchmarks/full_table.py --corner C && utflip validate DIR --corner C` | 9579ca6 |
+| U5 | 11 | solver on the extracted layout against ngspice at design, holdout and direct points, ff | median <= 2 %, worst <= 5 % per cell | tt met (518 points: median 0.42 %, worst 2.23 %), ss met (483: median 0.42 %, worst 1.42 %); ff not yet run | `python3 benchmarks/full_table.py --corner ff && utflip validate DIR --corner ff` | 9579ca6 |
 | U6 | 11 | full extracted-layout tables at tt: ngspice transients against a 16-step bisection of every point | >= 20x | 14.7x (3525 against 51840; 243 refine points against 135 on the plain netlist); met: 8.8 min on 8 cores, holdouts worst 2.62 %, playback rows=4289 failed=0 | `python3 benchmarks/full_table.py` | 9579ca6 |
-| U42 | 11 | full extracted-layout tables, seven cells, whole grid, at ss and ff | holdouts <= 5 %; playback passes | not built (not yet run) | `python3 benchmarks/full_table.py --corner ss\|ff` | - |
+| U42 | 11 | full extracted-layout tables, seven cells, whole grid: ss playback, and ff | holdouts <= 5 %; playback passes | ss: holdouts worst 1.41 % (199 points), 2989 ok, 158 censored, 16 no_state, 77 failed (unsettled), playback not run; ff not run | `python3 benchmarks/full_table.py --corner ss\|ff`, `utflip playback` | 9579ca6 |
 | U43 | 11 | Qcrit on the extracted layout at 0.7 V, -50 C, tt of dfxtp_1, dfxtp_4, dfrtp_2, sdfxtp_1 (30 searches) | measured | failed: the slave latch settles later than 3/4 of a 5.12 us phase (dfxtp_1: 4.13 us after the hold edge); with 10.24 us phases it settles but the solver is up to 32 % off ngspice there and a dfxtp_1 holdout reaches 5.23 % | `utflip characterise --out DIR` | 3086d25 |
 | U11 | 12 | `utflip drivers NETLIST.v` on the project's own always-on design (Yosys) | built | not built | `utflip drivers tests/cases/...v` | - |
 | U12 | 12 | glitch-width tables of the default driver set, full grid, tt, ss, ff | built | not built | `utflip glitch --out DIR` | - |
