@@ -1,6 +1,8 @@
 """Shared fixtures: the kit, one in-process ngspice engine, and a run cache for the test session."""
 
 import os
+import subprocess
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -36,3 +38,11 @@ def kit_device_lines(kit):
         return [f"{n} {d} {g} {s} {dict(VPB='VPWR', VNB='VGND')[b]} {m} w={um(w)} l={um(l)}"
                 for n, d, g, s, b, m, w, l in (ln.split() for ln in text.splitlines()[1:])]
     return lines
+
+
+def ngspice_batch(deck: str) -> str:
+    """stdout of `ngspice -b` on deck's text (a reference run independent of the project's runner)."""
+    with tempfile.TemporaryDirectory() as tmp:
+        p = Path(tmp) / "op.sp"
+        p.write_text(deck)
+        return subprocess.run(["ngspice", "-b", str(p)], capture_output=True, text=True, timeout=300).stdout

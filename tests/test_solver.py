@@ -5,12 +5,11 @@ and cached beside the test run cache.
 """
 
 import re
-import subprocess
-import tempfile
-from pathlib import Path
 
 import numpy as np
 import pytest
+
+from conftest import ngspice_batch
 
 from utflip.cellmodel import latch_of, load_cell_model
 from utflip.model import Corner
@@ -46,10 +45,7 @@ print -i(vd) {inst}[qg] {inst}[cgg]
 .endc
 .end
 """
-    with tempfile.TemporaryDirectory() as tmp:
-        p = Path(tmp) / "op.sp"
-        p.write_text(deck)
-        out = subprocess.run(["ngspice", "-b", str(p)], capture_output=True, text=True, timeout=300).stdout
+    out = ngspice_batch(deck)
     vals = [float(x) for x in re.findall(r"=\s*([-+0-9.eE]+)", out)]
     return vals[-3:]
 
@@ -91,10 +87,7 @@ print i(vd) i(vs)
 .endc
 .end
 """
-    with tempfile.TemporaryDirectory() as tmp:
-        p = Path(tmp) / "op.sp"
-        p.write_text(deck)
-        out = subprocess.run(["ngspice", "-b", str(p)], capture_output=True, text=True, timeout=300).stdout
+    out = ngspice_batch(deck)
     return [-float(x) for x in re.findall(r"^i\(v[ds]\)\s*=\s*([-+0-9.eE]+)", out, re.M)]
 
 

@@ -5,12 +5,11 @@ extracted dfxtp_1 (slow: device tables and junction unit tables are swept on fir
 
 import re
 import shutil
-import subprocess
-import tempfile
-from pathlib import Path
 
 import numpy as np
 import pytest
+
+from conftest import ngspice_batch
 
 from utflip import solver as solver_mod
 from utflip.cellmodel import latch_of, load_cell_model
@@ -192,10 +191,7 @@ print i(vd) i(vs) {inst}[capbd]
 .endc
 .end
 """
-    with tempfile.TemporaryDirectory() as tmp:
-        p = Path(tmp) / "op.sp"
-        p.write_text(deck)
-        out = subprocess.run(["ngspice", "-b", str(p)], capture_output=True, text=True, timeout=300).stdout
+    out = ngspice_batch(deck)
     vals = [float(x) for x in re.findall(r"=\s*([-+0-9.eE]+)\s*$", out, re.M)]
     return -vals[-3], -vals[-2], vals[-1]
 
