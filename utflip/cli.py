@@ -207,7 +207,7 @@ def cmd_playback(args: argparse.Namespace) -> int:
 
 
 def cmd_check(args: argparse.Namespace) -> int:
-    from .engines import layout_for
+    from .characterise import layout_of
     from .faults import plant
     from .runner import Engine
     from .search import SearchSettings
@@ -223,8 +223,7 @@ def cmd_check(args: argparse.Namespace) -> int:
         raise UtflipError(f"{args.table}: rows with different tmax_ps; check one setting at a time")
     settings = SearchSettings(resolution=args.resolution, tmax_s=tmax.pop() * 1e-12)
     cache = _cache(args)
-    engine = Engine(kit, cache, layout=layout_for(nets.pop(), kit, load_cell_model(kit, rows[0].cell).cell,
-                                                  cache.parent))
+    engine = Engine(kit, cache, layout=layout_of(kit, rows[0].cell, cache, nets.pop()))
     caught = 0
     for f in faults:
         r = plant(f, engine, rows, settings)
