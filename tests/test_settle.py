@@ -11,7 +11,7 @@ import pytest
 from utflip import outcome
 from utflip.cellmodel import latch_of, load_cell_model
 from utflip.model import Corner
-from utflip.outcome import STATE_BAND, T_PHASE_MAX_S, PointFailed, settle
+from utflip.outcome import STATE_BAND, T_PHASE_MAX_S, Unwritable, settle
 from utflip.search import SearchSettings, search_qcrit
 
 VDD = 0.7
@@ -62,19 +62,52 @@ def test_another_latch_drifting_does_not_hold_the_struck_one(monkeypatch):
     assert st.timing.t_phase_s == pytest.approx(5e-9)
 
 
-def test_never_phase_independent_is_failed_with_the_node(monkeypatch):
-    _fake_probe(monkeypatch, lambda p: 0.7 if round(math.log2(p / 5e-9)) % 2 == 0 else 0.3)
-    with pytest.raises(PointFailed) as e:
+def test_never_phase_independent_is_unwritable_with_the_node(monkeypatch):
+    seen = _fake_probe(monkeypatch, lambda p: 0.7 if round(math.log2(p / 5e-9)) % 2 == 0 else 0.3)
+    with pytest.raises(Unwritable) as e:
         settle(None, None, _latch(), CORNER, 1)
     assert "did not settle" in str(e.value) and "(s at " in str(e.value)
-    assert f"{T_PHASE_MAX_S * 1e6:.2f} us" in str(e.value)
+    assert "20.48 us" in str(e.value)
+    assert max(seen) == pytest.approx(40.96e-6)  # the longest phase, compared with twice it
 
 
-def test_never_settled_says_why(monkeypatch):
-    _fake_probe(monkeypatch, lambda p: 0.2, settled_from_s=1.0)
-    with pytest.raises(PointFailed) as e:
+def test_never_settled_says_why_and_the_levels(monkeypatch):
+    seen = _fake_probe(monkeypatch, lambda p: 0.2, settled_from_s=1.0)
+    with pytest.raises(Unwritable) as e:
         settle(None, None, _latch(), CORNER, 1)
-    assert str(e.value).endswith(f"(at {T_PHASE_MAX_S * 1e9:g} ns phases: a moving)")
+    assert str(e.value).endswith("(at 20480 ns phases: a moving); at the longest phase a=0.700 V, b=0.000 V")
+    assert len(seen) == 13 and seen[-1] == pytest.approx(T_PHASE_MAX_S)  # 5 ns .. 20.48 us
+
+
+def test_settled_only_at_the_longest_phase_is_taken(monkeypatch):
+    # just inside: settled from 20.48 us on, and phase-independent against 40.96 us
+    _fake_probe(monkeypatch, lambda p: 0.2, settled_from_s=20.48e-6)
+    st = settle(None, None, _latch(), CORNER, 1)
+    assert st.timing.t_phase_s == pytest.approx(20.48e-6)
+
+
+def test_settled_only_past_the_longest_phase_is_unwritable(monkeypatch):
+    # just past: it would settle at 40.96 us, one doubling beyond the longest phase
+    seen = _fake_probe(monkeypatch, lambda p: 0.2, settled_from_s=40.96e-6)
+    with pytest.raises(Unwritable):
+        settle(None, None, _latch(), CORNER, 1)
+    assert max(seen) == pytest.approx(20.48e-6)
+
+
+def test_search_reports_unwritable_not_failed(monkeypatch, kit):
+    """search_qcrit turns a latch that never holds the bit into status 'unwritable' (exit 0)."""
+    from utflip import search
+    model = load_cell_model(kit, "dfxtp_1")
+    net = "a_891_413#"
+
+    def never(engine, model, latch, corner, bit, start):
+        raise Unwritable(f"latch did not settle with bit {bit}")
+    monkeypatch.setattr(search, "settle", never)
+    engine = SimpleNamespace(simulated=0, cached=0)
+    r = search_qcrit(engine, model, latch_of(model, net), net, "0to1", Corner("ss", 0.7, -50.0))
+    assert r.status == "unwritable" and r.qcrit_fc is None and "did not settle with bit 0" in r.message
+    from utflip.tables import FAILURES
+    assert r.status not in FAILURES
 
 
 def test_long_hold_state_in_ngspice(engine, kit):

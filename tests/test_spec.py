@@ -31,6 +31,9 @@ ISSUES = [
     ("TIMESTEP_HALVING_MAX", 0.01),
     # issue 2 item 10: replays every ok row at 0.95 and 1.05 Qcrit
     ("PLAYBACK_FACTORS", (0.95, 1.05)),
+    # issue 17 item 1: the longest write phase, counted in doublings from 5 ns, at least 20.48 us
+    ("T_PHASE_START_NS", 5.0),
+    ("PHASE_DOUBLINGS_MAX", 12),
     # issue 10 item 1: the holdout bound (5 %)
     ("HOLDOUT_MAX_PCT", 5.0),
     # issue 3 item 4: target median <= 2 %, worst <= 5 %
@@ -93,4 +96,8 @@ def test_checks_read_the_spec():
     assert (s.resolution, s.q_max_fc, s.tmax_s) == (spec.RESOLUTION, spec.Q_MAX_FC, spec.TMAX_PS * 1e-12)
     from utflip.model import Corner
     assert Corner("tt", 1.0, -40.0).extrapolated is False and Corner("tt", 1.0, -40.1).extrapolated is True
+    from utflip import outcome
+    assert spec.t_phase_max_ns() == 20480.0  # issue 17 item 1: 20.48 us
+    assert outcome.T_PHASE_MAX_S == pytest.approx(20.48e-6, rel=1e-12, abs=0)
+    assert outcome.T_PHASE_START_S == pytest.approx(5e-9, rel=1e-12, abs=0)
     assert Corner("tt", 1.0, 125.0).extrapolated is False and Corner("tt", 1.0, 125.1).extrapolated is True

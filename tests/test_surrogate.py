@@ -176,3 +176,18 @@ def test_undecided_strike_is_stepped_around(monkeypatch):
     assert r.status == "ok" and 2.75 in calls
     assert r.qcrit_fc - r.resolution_fc < 2.7501 <= r.qcrit_fc
     assert r.metastable_runs >= 1
+
+
+def test_summary_counts_statuses_and_lists_unwritable_points():
+    """The run summary counts every status and names each (cell, corner, V, C) that is unwritable."""
+    from utflip.model import Corner
+    from utflip.search import QcritResult
+    from utflip.surrogate_tables import SurrogateRun
+    c1, c2 = Corner("ss", 0.7, -50.0), Corner("ss", 0.8, -50.0)
+    res = [QcritResult("dfxtp_1", c1, "CLK=0", "a", "1to0", "unwritable"),
+           QcritResult("dfxtp_1", c1, "CLK=0", "b", "0to1", "unwritable"),
+           QcritResult("dfxtp_1", c2, "CLK=0", "a", "1to0", "ok", 2.0),
+           QcritResult("dfxtp_1", c2, "CLK=0", "b", "0to1", "censored")]
+    s = SurrogateRun(res, [], {}, 1.0, 0, 0, 0, 64, "extracted").summary()
+    assert s["statuses"] == {"censored": 1, "ok": 1, "unwritable": 2}
+    assert s["unwritable"] == [("dfxtp_1", "ss", 0.7, -50.0)]

@@ -14,6 +14,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+from . import spec
 from .errors import UtflipError
 from .model import Corner, Plan, Strike
 from .gates import is_glitch
@@ -22,12 +23,10 @@ from .storage import Latch
 
 RAIL_BAND = 0.03          # fraction of the supply ("within a few % of a rail")
 SLOPE_LIMIT = 1e-3 / 1e-9  # fraction of the supply per second (0.1 % of the supply per ns)
-T_PHASE_START_S = 5e-9
-T_PHASE_MAX_S = 5.12e-6  # the longest phase tried (the 11th from 5 ns, doubling). On the extracted
-# layout at 0.7 V, -50 C, tt, the slave latches of four flip-flops settle later than 3/4 of it (dfxtp_1:
-# 4.13 us after the hold edge): 30 searches fail. With 10.24 us they settle, but the solver is then up to
-# 32 % off ngspice on their design points (dfxtp_4 a_891_413# 0to1) and a dfxtp_1 holdout reaches 5.23 %:
-# kept at 5.12 us, the points reported failed (UNMET.md)
+T_PHASE_START_S = spec.T_PHASE_START_NS * 1e-9
+T_PHASE_MAX_S = spec.t_phase_max_ns() * 1e-9  # the longest phase tried (20.48 us). On the extracted layout
+# at 0.7 V, -50 C, tt, the slave latches of four flip-flops settle later than 3/4 of a 5.12 us phase
+# (dfxtp_1: 4.13 us after the hold edge); with 10.24 us they settle (issue 17: one doubling of margin)
 STATE_BAND = 0.05         # fraction of the supply: a latch's levels after phases P and 2P agree within this
 # (floating stack nodes drift through leakage by 2-3 % of the supply per doubling for microseconds)
 POST_WINDOWS = (1, 2, 4)  # post-strike windows tried in turn (write phases); the last decides
@@ -45,6 +44,12 @@ QUIET_REF_TMAX_S = 10e-12
 
 class PointFailed(UtflipError):
     """The point cannot be measured (did not settle, or ngspice failed): reported, never a number."""
+
+
+class Unwritable(PointFailed):
+    """The latch does not hold the written bit within the longest write phase (T_PHASE_MAX_S): a
+    measured outcome of the cell at this corner (status 'unwritable'), not a failed run. The
+    message gives why and the levels seen at the longest phase."""
 
 
 class Undecided(PointFailed):
@@ -189,8 +194,17 @@ def settle(engine: Engine, model: CellModel, latch: Latch, corner: Corner, bit: 
         levels, t_set = levels2, t_set2
         if why2:
             worst = f" (at {t_phase * 1e9:g} ns phases: {why2})"
-    raise PointFailed(f"latch {'/'.join(latch.storage_nodes)} did not settle with bit {bit} "
-                      f"at {corner.vdd_v} V, {corner.temp_c} C within {T_PHASE_MAX_S*1e6:.2f} us phases" + worst)
+    raise Unwritable(f"latch {'/'.join(latch.storage_nodes)} did not settle with bit {bit} "
+                     f"at {corner.vdd_v} V, {corner.temp_c} C within {T_PHASE_MAX_S*1e6:.2f} us phases" + worst
+                     + "; at the longest phase " + _levels_text(model, latch, levels))
+
+
+def _levels_text(model: CellModel | None, latch: Latch, levels: dict[str, float]) -> str:
+    """The storage nodes' and the first output's levels (V), as 'a=0.700 V, b=0.000 V, q=0.700 V'."""
+    nets = [n.lower() for n in latch.storage_nodes]
+    if model is not None:
+        nets.append(model.roles.outputs[0].lower())
+    return ", ".join(f"{n}={levels[n]:.3f} V" for n in nets if n in levels)
 
 
 @dataclass(frozen=True)

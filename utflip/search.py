@@ -4,7 +4,9 @@ The search never caps silently: with no upset up to q_max_fc the result is 'cens
 no number; an upset at some charge but none at a larger one is 'non_monotonic'; a net that sits
 at the same level for both stored bits (a stack node at 0.7-0.8 V, -50 C) has no high or low state
 to strike in that direction: 'no_state', with the levels, counted and reported but not a failure;
-a point whose runs fail (ngspice abort, no settling) is 'failed' with the reason.
+a latch that does not hold the written bit within the longest write phase is 'unwritable' (a
+measured outcome: where the cell stops working), with the levels seen at that phase; a point whose
+runs fail (ngspice abort, a run that ends early, a strike left undecided) is 'failed' with the reason.
 
 A Hint (another engine's result for the same point, e.g. the table solver's) only chooses where
 the search starts: its first strikes sit just above and below the hinted Qcrit, its settling
@@ -26,7 +28,8 @@ from dataclasses import dataclass, field
 from .model import Corner
 from . import spec
 from .ngspice import NgspiceRunError
-from .outcome import POST_WINDOWS, T_PHASE_START_S, Outcome, PointFailed, State, Undecided, settle, strike
+from .outcome import (POST_WINDOWS, T_PHASE_START_S, Outcome, PointFailed, State, Undecided, Unwritable,
+                      settle, strike)
 from .runner import CellModel, Engine
 from .storage import Latch
 
@@ -54,7 +57,7 @@ class QcritResult:
     hold: str
     net: str
     direction: str
-    status: str                       # ok / censored / no_state / failed / non_monotonic
+    status: str                       # ok / censored / no_state / unwritable / failed / non_monotonic
     qcrit_fc: float | None = None
     resolution_fc: float | None = None
     bit: int | None = None
@@ -233,6 +236,10 @@ def search_qcrit(engine: Engine, model: CellModel, latch: Latch, net: str, direc
             res.message = f"upset at {min(ups):.4g} fC but none at {max(downs):.4g} fC"
             return res
         res.status, res.qcrit_fc, res.resolution_fc = "ok", hi, hi - lo
+        return res
+    except Unwritable as e:  # the cell does not hold the written bit here: measured, not failed
+        res.status = "unwritable"
+        res.message = str(e)
         return res
     except (PointFailed, NgspiceRunError) as e:
         res.status = "failed"

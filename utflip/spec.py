@@ -27,6 +27,10 @@ RESOLUTION = 0.01                        # relative bisection resolution (defaul
 Q_MAX_FC = 100.0                         # largest charge tried; above it a row is censored
 TMAX_PS = 10.0                           # maximum timestep of strike transients (project's default)
 
+# -- settling (issue 17 item 1): write phases double from the first until the latch settles -------
+T_PHASE_START_NS = 5.0                   # the first write phase tried
+PHASE_DOUBLINGS_MAX = 12                 # the longest: 5 ns x 2**12 = 20.48 us (at least 20.48 us asked)
+
 # -- checks --------------------------------------------------------------------------------------
 TIMESTEP_HALVING_MAX = 0.01              # issue 2: halving tmax moves every Qcrit by under 1 %
 PLAYBACK_FACTORS = (0.95, 1.05)          # issue 2 item 10: no upset at the first, upset at the second
@@ -54,6 +58,11 @@ def default_vdd_text() -> str:
 def default_temps_text() -> str:
     """The temperature list as the CLI writes it: 'T1,T2,...' in C."""
     return ",".join(f"{t:g}" for t in TEMPS_C)
+
+
+def t_phase_max_ns() -> float:
+    """The longest write phase tried (ns): T_PHASE_START_NS doubled PHASE_DOUBLINGS_MAX times."""
+    return T_PHASE_START_NS * 2 ** PHASE_DOUBLINGS_MAX
 
 
 def extrapolated(temp_c: float) -> bool:

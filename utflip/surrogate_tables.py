@@ -90,10 +90,16 @@ class SurrogateRun:
             d = per_cell.setdefault(c.ngspice.cell, {"ngspice_searches": 0, "ngspice_transients": 0})
             d["ngspice_searches"] += 1
             d["ngspice_transients"] += c.ngspice.n_simulated
+        statuses: dict[str, int] = {}
+        for r in self.results:
+            statuses[r.status] = statuses.get(r.status, 0) + 1
         return {"netlist": self.netlist, "wall_s": round(self.wall_s, 1), "ngspice_transients": self.ngspice_transients,
                 "ngspice_cached": self.ngspice_cached, "solver_transients": self.solver_transients,
                 "brute_force_transients": self.brute_force_transients,
-                "grid_searches": len(self.results), "per_cell": per_cell}
+                "grid_searches": len(self.results), "statuses": dict(sorted(statuses.items())),
+                "unwritable": sorted({(r.cell, r.corner.process, r.corner.vdd_v, r.corner.temp_c)
+                                      for r in self.results if r.status == "unwritable"}),
+                "per_cell": per_cell}
 
 
 def _key(t) -> tuple:
@@ -233,7 +239,7 @@ def characterise_surrogate(kit: Kit, cells: list[str], process: str, vdds_v: lis
                 hints[k] = local_hint(k)
                 grow.append(k)
         for k in ks:
-            if k not in role and by_key[k].status in ("no_state", "failed", "non_monotonic"):
+            if k not in role and by_key[k].status in ("no_state", "unwritable", "failed", "non_monotonic"):
                 role[k] = "direct"
                 # no Qcrit to start from, but where the solver settled, its phases start
                 # ngspice's settling (a search from 5 ns probed up to ten phases per bit)

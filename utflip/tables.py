@@ -17,8 +17,8 @@ COLUMNS = ("cell", "corner", "vdd_V", "temp_C", "hold_condition", "node", "store
 # columns added later, with what a table written before them reads: every such table is on the
 # plain netlist
 LATER = {"t_phase_ns": "", "netlist": "plain", "node_cap_fF": ""}
-STATUSES = ("ok", "censored", "no_state", "failed", "non_monotonic")
-FAILURES = ("failed",)  # statuses that make a run exit non-zero: runs aborted or never settled
+STATUSES = ("ok", "censored", "no_state", "unwritable", "failed", "non_monotonic")
+FAILURES = ("failed",)  # statuses that make a run exit non-zero: runs aborted or ended early
 
 
 @dataclass(frozen=True)
