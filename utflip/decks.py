@@ -9,6 +9,7 @@ from string import Template
 from typing import TYPE_CHECKING
 
 from .errors import UtflipError
+from .initial import INIT_G_S, INIT_RELEASE_S, start_volts
 from .kit import Kit
 from .model import STRIKE_WINDOW_S, TAU_F_S, TAU_R_S, Plan
 from .netlist import Cell
@@ -104,6 +105,20 @@ def device_lines(cell: Cell) -> list[str]:
             f"w={_num(d.w_um)} l={_num(d.l_um)}" for d in cell.devices]
 
 
+def init_sources(cell: Cell, roles: PinRoles, latches: list[Latch], plan: Plan) -> tuple[list[str], list[str]]:
+    """The hold of every storage node at its start level (utflip.initial): circuit lines (a B source
+    of INIT_G_S x w(t) x (v(node) - v(target)) per node, w from VINIT: 1 at t = 0, 0 from
+    INIT_RELEASE_S on) and the control lines that set each target's level (V) for the plan's bit."""
+    start = start_volts(cell, roles, latches, plan.bit, plan.corner.vdd_v)
+    src = [f"VINIT utflip_init 0 PWL(0 {_num(INIT_G_S)} {_num(INIT_RELEASE_S)} 0)"]
+    alt = []
+    for k, (net, v) in enumerate(start.items()):
+        src += [f"BINIT{k} {net} 0 I = v(utflip_init) * (v({net}) - v(utflip_ic{k}))",
+                f"VIC{k} utflip_ic{k} 0 DC 0"]
+        alt.append(f"alter VIC{k} dc={_num(v)}")
+    return src, alt
+
+
 @dataclass(frozen=True)
 class NetlistText:
     """The netlist part of a deck: device lines, extra lines after them (parasitic capacitors, each
@@ -169,12 +184,14 @@ def render_strike(kit: Kit, cell: Cell, roles: PinRoles, latches: list[Latch], p
             t0 = st.t_s
         s_alt.append(f"alter @{name}[exp] = [ 0 {_num(amp)} {_time(t0)} {_num(TAU_R_S)} "
                      f"{_time(t0)} {_num(TAU_F_S)} ]")
+    i_src, i_alt = init_sources(cell, roles, latches, plan)
     vectors = observed_nets(cell, roles, latches)
     text = template("strike.sp").substitute(
         cell=cell.name, subckt=cell.subckt, corner=plan.corner.process, model_lib=kit.model_lib,
         tau_r=_num(TAU_R_S), tau_f=_num(TAU_F_S), netlist=nl.note, devices=nl.devices,
         parasitics=nl.parasitics,
         pin_sources="\n".join(pin_src), loads="\n".join(loads), strike_sources="\n".join(s_src),
+        init_sources="\n".join(i_src), init_alters="\n".join(i_alt),
         temp_c=_num(plan.corner.temp_c), vdd_v=_num(plan.corner.vdd_v),
         pin_alters="\n".join(pin_alt), strike_alters="\n".join(s_alt),
         vectors=" ".join(v.lower() for v in vectors),

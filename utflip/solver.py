@@ -42,7 +42,7 @@ from .devtables import I_REF, OV_LO, U_LO, U_STEP, body_split, interp1, interp3,
 from .ngspice import NgspiceRunError
 from .spec import TAU_F_S, TAU_R_S
 
-SOLVER_VERSION = "4"
+SOLVER_VERSION = "5"  # 5: transients start with every latch holding the other bit (utflip.initial)
 GMIN_DC_S = 1e-12       # S from every free net to ground while the DC point is sought (floating
 # stack nodes leave Newton singular without it); transients have none, as ngspice's (a 1 pA source
 # into 1e-18 F there ramps to 20 V in 20 us)

@@ -34,6 +34,7 @@ from .decks import LOAD_F, BODY_TIES, observed_nets
 from .devtables import (I_REF, DeviceType, cap_charge_table, channel_tables, forward_frame, junction_tables,
                         load_tables, ref_junctions)
 from .errors import UtflipError
+from .initial import start_volts
 from .kit import Kit
 from .measure import MEASURE_VERSION, measure
 from .progress import line as progress_line
@@ -198,11 +199,14 @@ class SolverEngine:
         return self._tables[k]
 
     # -- circuit ---------------------------------------------------------------------------
-    def circuit(self, model: CellModel, plan: Plan, index: dict) -> Circuit:
+    def circuit(self, model: CellModel, plan: Plan, index: dict, clamp: dict[str, float] | None = None) -> Circuit:
+        """The plan's circuit; clamp (net -> V): nets held as fixed nets at those levels (the start
+        state's operating point, utflip.initial)."""
         cell, roles = model.cell, model.roles
         vdd = plan.corner.vdd_v
         pins = pin_levels_pwl(roles, dict(plan.hold), plan.bit, vdd, plan.t_phase_s)
-        fixed = {"VPWR": [(0.0, vdd)], "VGND": [(0.0, 0.0)], **pins}
+        fixed = {"VPWR": [(0.0, vdd)], "VGND": [(0.0, 0.0)], **pins,
+                 **{n: [(0.0, v)] for n, v in (clamp or {}).items()}}
         nets: list[str] = []
         for d in cell.devices:
             for n in (d.drain, d.gate, d.source):
@@ -301,12 +305,19 @@ class SolverEngine:
         return t, {n.lower(): v[:, i] for i, n in enumerate(obs)}
 
     def _dc_start(self, model: CellModel, plan: Plan, c: Circuit, tb: Tables) -> State:
-        """The start of a transient at t = 0: the DC point (as transient(start=None) computes it),
-        computed once per cell, corner and t = 0 input levels (the probes of one written bit at
-        every phase length, and the strike prefix, share it)."""
-        k = (model.cell.name, plan.corner, tuple(c.nets), tuple(np.round(c.fixed_v(0.0), 12)))
+        """The start of a transient at t = 0: the DC point with every storage node held at its level
+        for the other bit (utflip.initial: the clamped nets as fixed nets, as SPICE's .ic), computed
+        once per cell, corner, bit and t = 0 input levels (the probes of one written bit at every
+        phase length, and the strike prefix, share it)."""
+        clamp = start_volts(model.cell, model.roles, model.latches, plan.bit, plan.corner.vdd_v)
+        k = (model.cell.name, plan.corner, tuple(c.nets), tuple(np.round(c.fixed_v(0.0), 12)),
+             tuple(clamp.items()))
         if k not in self._dc:
-            self._dc[k] = dc_op(c, tb, 0.0)
+            _, index, _ = self.tables(model, plan.corner.process, plan.corner.temp_c)
+            cd = self.circuit(model, replace(plan, strike=None), index, clamp=clamp)
+            vd = dc_op(cd, tb, 0.0)
+            pos = {n: i for i, n in enumerate(cd.nets)}
+            self._dc[k] = np.array([vd[pos[n]] for n in c.nets])
         return State(0.0, self._dc[k].copy(), DEFAULT_H_AFTER_BREAK)
 
     def run(self, model: CellModel, plan: Plan) -> RunResult:
