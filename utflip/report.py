@@ -432,12 +432,15 @@ def write_report(table_dir: Path, out_path: Path | None = None,
         + (f" (at {', '.join(f'{t:g}' for t in ext_temps)} C)" if ext_temps else "")
         + (f"; {flagged} carry extrapolated=true" if flagged != n_ext else "") + ".")
     add("")
+    from .answer_report import answer_sections  # imports this module: imported here
+    L.extend(answer_sections(srch, out_dir, tag, dpi))
 
     # 2. plots and non-ok searches -----------------------------------------------------------
     add("## Qcrit against supply and temperature")
     add("")
     add("Only ok searches are plotted (filled markers: ngspice; hollow: solver/surrogate). "
-        "Censored, no_state, failed and non_monotonic searches are listed below, never plotted.")
+        "Censored, no_state, unwritable, failed and non_monotonic searches are listed below, "
+        "never plotted.")
     add("")
     # one pair of plots per cell and process corner (a series joined across corners would zigzag);
     # with a single corner the file names carry no corner
