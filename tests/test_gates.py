@@ -318,6 +318,43 @@ def test_strike_upset_when_storage_nodes_end_swapped(model, slave, bit):
     assert o.kind == "upset" and o.excursion == pytest.approx(1.0)
 
 
+# -- a latch not settled after the last post-strike window ------------------------------------------
+
+def _unsettled(slave, end_a, end_b, end_q, bit=1):
+    """_decide_unsettled on the slave latch: before the strike a=STORAGE at 0 V, b=OTHER at VDD and q
+    showing bit 1 (VDD); at the window's end the given levels (V)."""
+    nodes = [n.lower() for n in slave.storage_nodes]
+    pre = {STORAGE: 0.0, OTHER: VDD, "q": VDD}
+    end = {STORAGE: end_a, OTHER: end_b, "q": end_q}
+    return outcome._decide_unsettled(slave, {n: pre[n] for n in (*nodes, "q")},
+                                     {n: end[n] for n in (*nodes, "q")}, "q", VDD)
+
+
+@pytest.mark.parametrize("lean,kind", [(+1, "upset"), (-1, "recovered")])
+def test_unsettled_straddling_loop_decided_by_its_lean(slave, lean, kind):
+    """Storage nodes on either side of mid-supply, apart by just over UNDECIDED_FRACTION: the sign
+    of their difference decides (the strike made STORAGE rise towards OTHER)."""
+    d = outcome.UNDECIDED_FRACTION * VDD * OUT / 2
+    a, b = 0.5 * VDD + lean * d, 0.5 * VDD - lean * d
+    assert _unsettled(slave, a, b, 0.5 * VDD) == kind
+
+
+def test_unsettled_balanced_loop_is_not_decided(slave):
+    """Apart by just under UNDECIDED_FRACTION (straddling): undecided, the long windows run."""
+    d = outcome.UNDECIDED_FRACTION * VDD * IN / 2
+    assert _unsettled(slave, 0.5 * VDD + d, 0.5 * VDD - d, 0.5 * VDD) is None
+
+
+@pytest.mark.parametrize("q_end,kind", [(0.5 * VDD * IN, "upset"), (0.5 * VDD * OUT, "recovered")],
+                         ids=["output-just-past-mid", "output-just-short-of-mid"])
+@pytest.mark.parametrize("side", [0.2, 0.8], ids=["both-low", "both-high"])
+def test_unsettled_nodes_on_one_side_decided_by_the_output(slave, side, q_end, kind):
+    """Both storage nodes on one side of mid-supply (a slow stuck state, dfrtp_2 at ss, 0.9 V, -50 C),
+    whatever their order: the output's side of mid-supply against its side before the strike."""
+    for a, b in ((side * VDD, (side + 0.1) * VDD), ((side + 0.1) * VDD, side * VDD)):
+        assert _unsettled(slave, a, b, q_end) == kind
+
+
 # -- the rail band ---------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("vdd", [0.7, 1.8])

@@ -28,7 +28,7 @@ def test_holdout_points_spread_unseen_and_fixed():
         assert ts[0] in (-50.0, 0.0) and ts[1] == 27.0 and ts[2] in (125.0, 200.0)
         assert len({v for v, _ in h}) == 3
     # a fixed function of the cell, across processes and runs: dfxtp_1's holdouts of the full run
-    # (docs/sample/dfxtp_1_tt/validation_tt_plain.csv, role holdout, on every net no refinement moved)
+    # (docs/sample/dfxtp_1_tt/validation_tt_extracted.csv, role holdout, on every net no refinement moved)
     assert holdout_points(VDDS, TEMPS, "dfxtp_1") == [(0.7, 0.0), (1.0, 27.0), (1.3, 125.0)]
     with pytest.raises(UtflipError, match="holdout"):
         holdout_points([1.0], [27.0], "dfxtp_1")

@@ -207,6 +207,19 @@ def _levels_text(model: CellModel | None, latch: Latch, levels: dict[str, float]
     return ", ".join(f"{n}={levels[n]:.3f} V" for n in nets if n in levels)
 
 
+def _decide_unsettled(latch: Latch, pre: dict[str, float], end: dict[str, float], out: str,
+                      vdd: float) -> str | None:
+    """'upset' or 'recovered' for a latch not settled after a strike's window (levels V at the
+    strike and at the window's end), or None while its loop is balanced (see strike())."""
+    a, b = (end[n.lower()] for n in latch.storage_nodes)
+    a0, b0 = (pre[n.lower()] for n in latch.storage_nodes)
+    if (a - 0.5 * vdd) * (b - 0.5 * vdd) >= 0:  # both on one side: the output decides
+        return "upset" if (end[out] > 0.5 * vdd) != (pre[out] > 0.5 * vdd) else "recovered"
+    if abs(a - b) >= UNDECIDED_FRACTION * vdd:
+        return "upset" if (a - b) * (a0 - b0) < 0 else "recovered"
+    return None
+
+
 @dataclass(frozen=True)
 class Outcome:
     """Outcome of one strike: 'none', 'glitch' or 'upset', with the output excursion (fraction)."""
@@ -265,17 +278,20 @@ def strike(engine: Engine, model: CellModel, latch: Latch, state: State, net: st
         got, pre, end, exc = attempt(k)
         if got is not None:
             return got
-    # Still metastable after the last post-strike window: the charge is within a hair of Qcrit
-    # (the hang time grows as log 1/|Q - Qcrit|). The loop resolves the way its storage-node
-    # difference already leans; that sign decides, and the outcome is marked metastable. Only a
-    # latch balanced within UNDECIDED_FRACTION runs the long windows, one after another.
+    # Still not settled after the last post-strike window: the outcome is decided there and marked
+    # metastable. A loop whose storage nodes lie on either side of mid-supply, apart by
+    # UNDECIDED_FRACTION or more, resolves the way it leans (the charge is within a hair of Qcrit;
+    # the hang time grows as log 1/|Q - Qcrit|): that sign decides. Storage nodes both on one
+    # side of mid-supply are no balanced loop but a slow state with the register's output where
+    # the strike left it (ss, 0.9 V, -50 C: dfrtp_2's slave nodes at 0.2-0.5 V with q at the
+    # wrong rail for more than 16 phases after strikes of 11-17.5 fC on a_1283_21#, in both
+    # engines, whose node order there differed): what the output shows decides. Only a loop
+    # balanced within UNDECIDED_FRACTION runs the long windows, one after another.
     longer = [w for w in LONG_WINDOWS if w > k]
     while True:
-        a, b = (end[n.lower()] for n in latch.storage_nodes)
-        a0, b0 = (pre[n.lower()] for n in latch.storage_nodes)
-        if abs(a - b) >= UNDECIDED_FRACTION * vdd:
-            flipped = (a - b) * (a0 - b0) < 0
-            return Outcome("upset" if flipped else ("glitch" if is_glitch(exc) else "none"), exc, True)
+        kind = _decide_unsettled(latch, pre, end, out, vdd)
+        if kind is not None:
+            return Outcome(kind if kind == "upset" else ("glitch" if is_glitch(exc) else "none"), exc, True)
         if not longer:
             raise Undecided(f"{net} {direction} {q_fc:.4g} fC: cell still metastable, undecided, "
                             f"after {k} post-strike windows", q_fc)
