@@ -132,3 +132,15 @@ def test_surrogate_is_not_a_point_engine():
     p = run(["qcrit", "dfxtp_1", "a_891_413#", "--dir", "1to0", "--vdd", "1", "--temp", "27",
              "--engine", "surrogate"])
     assert_one_line_error(p, "surrogate")
+
+
+def test_relative_cache_is_made_absolute(tmp_path, monkeypatch):
+    """--cache runs.sqlite (relative): Magic extracts into a folder beside the cache from a folder of
+    its own, so the cache path is made absolute first (a relative one failed: 'Path
+    "extract_cap/dfrtp_2/..." does not exist')."""
+    import argparse
+
+    from utflip.cli import _cache
+    monkeypatch.chdir(tmp_path)
+    got = _cache(argparse.Namespace(cache="runs.sqlite"))
+    assert got.is_absolute() and got == tmp_path.resolve() / "runs.sqlite"

@@ -53,6 +53,18 @@ ISSUES = [
     ("CLK_TO_Q_MEDIAN_MAX_PCT", {"extracted": 10.0, "plain": 25.0}),
     # issue 10 item 1: the fault tolerance (the playback band, 5 %)
     ("FAULT_TOLERANCE", 0.05),
+    # issue 13: the spine's cells and operating points (tt at 1.8 V, 25 C and tt at 0.8 V, 27 C)
+    ("LIBERTY_CELLS", ("dfxtp_1", "inv_1", "buf_1", "nand2_1")),
+    ("LIBERTY_OPERATING_POINTS", (("tt", 1.8, 25.0), ("tt", 0.8, 27.0))),
+    # the developers' guide: 7x7 delay and 3x3 constraint tables, delays 50 %-50 %, slews 20-80 %
+    ("LIBERTY_DELAY_POINTS", 7),
+    ("LIBERTY_CONSTRAINT_POINTS", 3),
+    ("LIBERTY_DELAY_THRESHOLD_PCT", 50.0),
+    ("LIBERTY_SLEW_THRESHOLDS_PCT", (20.0, 80.0)),
+    # issue 13 item 2: CLK->Q degraded by 10 %; item 4: worst <= 5 % per type, within 10 % on the path
+    ("VIOLATION_DELAY_DEGRADE_PCT", 10.0),
+    ("LIBERTY_ENTRY_MAX_PCT", 5.0),
+    ("PATH_ARRIVAL_MAX_PCT", 10.0),
     # issue 10 item 1: the CI limit (60 min on 2 cores)
     ("CI_LIMIT_MIN", 60.0),
     ("CI_CORES", 2),
@@ -71,10 +83,14 @@ def test_spec_value_is_the_issues(name, value):
 def test_every_spec_value_is_checked():
     """A value added to spec.py without its issue line here fails."""
     public = {n for n in dir(spec) if n.isupper()}
-    # TEMP_RANGE_C and TMAX_PS are the project's own choices, not the issues': pinned here by hand
-    assert public - {n for n, _ in ISSUES} == {"TEMP_RANGE_C", "TMAX_PS"}
+    # the project's own choices, not the issues': pinned here by hand
+    own = {"TEMP_RANGE_C", "TMAX_PS", "LIBERTY_ERR_FLOOR_FRACTION", "STA_CLOCK_PERIOD_S",
+           "STA_INPUT_TRANSITION_S", "STA_OUTPUT_LOAD_F"}
+    assert public - {n for n, _ in ISSUES} == own
     assert spec.TEMP_RANGE_C == (-60.0, 225.0)
     assert spec.TMAX_PS == 10.0
+    assert spec.LIBERTY_ERR_FLOOR_FRACTION == 0.1
+    assert (spec.STA_CLOCK_PERIOD_S, spec.STA_INPUT_TRANSITION_S, spec.STA_OUTPUT_LOAD_F) == (200e-9, 100e-12, 5e-15)
 
 
 def test_cli_defaults_read_the_spec():

@@ -91,5 +91,21 @@ class RunCache:
         except sqlite3.OperationalError as e:
             raise UtflipError(f"cannot write cache {self.path}: {e}") from None
 
+    def get_json(self, key: str) -> dict | None:
+        """A stored dict of named numbers (Liberty measurements), None if absent. Its keys hash a
+        deck text and a measurement name of their own, so they never meet a RunResult's."""
+        try:
+            row = self._db.execute("SELECT result FROM runs WHERE key=?", (key,)).fetchone()
+        except sqlite3.DatabaseError as e:
+            raise UtflipError(f"cache {self.path} is corrupt ({e}): move or delete it") from None
+        return None if row is None else json.loads(row[0])["values"]
+
+    def put_json(self, key: str, values: dict) -> None:
+        try:
+            with self._db:
+                self._db.execute("INSERT OR REPLACE INTO runs VALUES (?, ?)", (key, json.dumps({"values": values})))
+        except sqlite3.OperationalError as e:
+            raise UtflipError(f"cannot write cache {self.path}: {e}") from None
+
     def __len__(self) -> int:
         return self._db.execute("SELECT COUNT(*) FROM runs").fetchone()[0]

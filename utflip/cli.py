@@ -66,7 +66,8 @@ def _check_engine(name: str) -> None:
 
 
 def _cache(args: argparse.Namespace) -> Path:
-    path = Path(args.cache) if args.cache else default_cache_path()
+    # absolute: Magic extracts in a folder of its own beside the cache
+    path = (Path(args.cache) if args.cache else default_cache_path()).resolve()
     RunCache(path)  # a clear error now for a read-only, corrupt or foreign cache
     return path
 
@@ -281,6 +282,45 @@ def cmd_validate(args: argparse.Namespace) -> int:
     return 1 if bad else 0
 
 
+def cmd_liberty(args: argparse.Namespace) -> int:
+    from .engines import check_netlist
+    from .liberty.library import characterise_library, check_cells
+    from .liberty.model import OperatingPoint
+    from .liberty.writer import library_text
+    kit = find_kit()
+    kit.check_corner(args.corner)
+    check_netlist("ngspice", args.netlist)
+    cells = args.cells or list(spec.LIBERTY_CELLS)
+    check_cells(kit, cells)
+    op = OperatingPoint(args.corner, parse_vdd_grid(str(args.vdd))[0], parse_temps(str(args.temp))[0], args.netlist)
+    out = Path(args.out)
+    path = out if out.suffix == ".lib" else out / f"{op.library_name()}.lib"
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+    except OSError as e:
+        raise UtflipError(f"cannot create {path.parent}: {e.strerror}") from None
+    cache = _cache(args)
+    print(f"utflip: Liberty of {', '.join(cells)} at {op.name} ({op.netlist}) on {args.jobs} workers, cache {cache}",
+          file=sys.stderr)
+    run = characterise_library(kit, cells, op, cache, args.jobs)
+    path.write_text(library_text(run.library))
+    print(f"wrote {path}")
+    if not args.check:
+        return 0
+    from .liberty.checks import run_checks
+    return 0 if run_checks(kit, [path], cache, args.jobs) else 1
+
+
+def cmd_libcheck(args: argparse.Namespace) -> int:
+    from .liberty.checks import run_checks
+    paths = [Path(p) for p in args.lib]
+    for p in paths:
+        if not p.is_file():
+            raise UtflipError(f"Liberty file not found: {p}")
+    return 0 if run_checks(find_kit(), paths, _cache(args), args.jobs, design=args.design,
+                           entries=not args.tools_only, report=args.report) else 1
+
+
 def cmd_report(args: argparse.Namespace) -> int:
     from .layout_report import layout_section
     from .report import load_tables, table_netlists, write_report
@@ -385,6 +425,26 @@ def build_parser() -> argparse.ArgumentParser:
     netlist_opt(sp, guard=True)
     common(sp)
     sp.set_defaults(func=cmd_playback)
+    sp = sub.add_parser("liberty", help="a Liberty library of cells at one operating point, from ngspice")
+    sp.add_argument("cells", nargs="*", help=f"cells (default: {' '.join(spec.LIBERTY_CELLS)})")
+    sp.add_argument("--vdd", required=True, help="supply, V")
+    sp.add_argument("--temp", required=True, help="temperature, C")
+    sp.add_argument("--corner", default=spec.DEFAULT_CORNER, help=f"process corner ({spec.DEFAULT_CORNER})")
+    netlist_opt(sp)
+    sp.add_argument("--out", required=True, help="FILE.lib, or a folder for <library name>.lib (named like the kit's)")
+    sp.add_argument("--check", action="store_true", help="then run every check of the library (see libcheck)")
+    common(sp)
+    sp.set_defaults(func=cmd_liberty)
+
+    sp = sub.add_parser("libcheck", help="check written Liberty libraries: OpenSTA, Yosys, STA path and every "
+                                         "entry type against direct ngspice")
+    sp.add_argument("lib", nargs="+", help="Liberty files written by 'utflip liberty'")
+    sp.add_argument("--design", help="Verilog design to map and time (default: the project's tests/cases design)")
+    sp.add_argument("--tools-only", action="store_true", help="OpenSTA, Yosys and the path check only")
+    sp.add_argument("--report", help="also write the check report (markdown) to this file")
+    common(sp)
+    sp.set_defaults(func=cmd_libcheck)
+
     sp = sub.add_parser("report", help="markdown report with plots from the tables in DIR")
     sp.add_argument("dir", help="folder with qcrit_*.csv tables")
     sp.add_argument("--out", help="folder of the report (default DIR): report.md, or report_<netlist>.md for "

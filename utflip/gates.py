@@ -74,3 +74,24 @@ def outside_tolerance(clean: float, seen: float) -> bool:
 def is_glitch(excursion: float) -> bool:
     """An output excursion (fraction of the swing) that counts as a glitch, not 'no effect'."""
     return excursion >= spec.GLITCH_FRACTION
+
+
+def liberty_entry_err_pct(table_value: float, direct_value: float, transition_s: float | None = None) -> float:
+    """|table - direct| in % of the direct ngspice value (a Liberty entry off the table's grid). For a
+    time value (delay, transition, constraint: give transition_s, the point's input transition, s)
+    the reference is never less than spec.LIBERTY_ERR_FLOOR_FRACTION of that transition."""
+    ref = abs(direct_value)
+    if transition_s is not None:
+        ref = max(ref, spec.LIBERTY_ERR_FLOOR_FRACTION * transition_s)
+    return 100.0 * abs(table_value - direct_value) / ref
+
+
+def liberty_entry_ok(err_pct: float) -> bool:
+    """A Liberty entry type's worst error against direct ngspice within spec.LIBERTY_ENTRY_MAX_PCT."""
+    return err_pct <= spec.LIBERTY_ENTRY_MAX_PCT
+
+
+def path_arrival_ok(err_pct: float) -> bool:
+    """STA's arrival at the capture D within spec.PATH_ARRIVAL_MAX_PCT of the transistor-level run's
+    (either sign; NaN fails)."""
+    return abs(err_pct) <= spec.PATH_ARRIVAL_MAX_PCT

@@ -159,6 +159,19 @@ class Session:
             raise NgspiceRunError(f"vector {name} is not real")
         return np.ctypeslib.as_array(vi.v_realdata, shape=(vi.v_length,)).copy()
 
+    def op(self, commands: list[str], vectors: list[str]) -> dict[str, float]:
+        """Run the control commands (alters, options, one 'op'); return the named vectors' values
+        (node voltages V, source currents A as i(vname)). Raises NgspiceRunError on an error."""
+        start = len(self._lines)
+        self.command("destroy all")
+        for c in commands:
+            self.command(c)
+        bad = [ln for ln in self._lines[start:] if _ERROR_PAT.search(ln)
+               and not _STREAM_PREFIX.sub("", ln).lower().startswith(_IGNORED_ERRORS)]
+        if bad:
+            raise NgspiceRunError("ngspice: " + bad[-1].strip())
+        return {name: float(self.vector(name)[0]) for name in vectors}
+
     def transient(self, commands: list[str], tstop_s: float, vectors: list[str]) -> TranResult:
         """Run the control commands (alters, options, one 'tran'); return the named vectors.
 

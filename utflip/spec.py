@@ -46,6 +46,23 @@ COST_WALL_MAX_MIN = 30.0                 # issue 4: full tt tables on COST_CORES
 COST_CORES = 8
 CLK_TO_Q_MEDIAN_MAX_PCT = {"extracted": 10.0, "plain": 25.0}  # issues 3 item 7 and 10 item 1
 FAULT_TOLERANCE = 0.05                   # relative: a planted fault is caught outside it
+# -- Liberty (issue 13) -----------------------------------------------------------------------------
+LIBERTY_CELLS = ("dfxtp_1", "inv_1", "buf_1", "nand2_1")            # issue 13: the spine's four cells
+LIBERTY_OPERATING_POINTS = (("tt", 1.8, 25.0), ("tt", 0.8, 27.0))   # issue 13 item 3: (corner, V, C)
+LIBERTY_DELAY_POINTS = 7                 # the kit's conventions: 7x7 delay and transition tables ...
+LIBERTY_CONSTRAINT_POINTS = 3            # ... and 3x3 constraint tables
+LIBERTY_DELAY_THRESHOLD_PCT = 50.0       # delays 50 %-50 %
+LIBERTY_SLEW_THRESHOLDS_PCT = (20.0, 80.0)  # slews 20-80 % (slew_derate_from_library 1.0)
+VIOLATION_DELAY_DEGRADE_PCT = 10.0       # issue 13 item 2: setup/hold where CLK->Q is degraded by 10 %
+LIBERTY_ENTRY_MAX_PCT = 5.0              # issue 13 item 4: every entry type against direct ngspice, worst
+PATH_ARRIVAL_MAX_PCT = 10.0              # issue 13 item 4: STA arrival at the capture D against ngspice
+LIBERTY_ERR_FLOOR_FRACTION = 0.1         # project's: a time value (delay, constraint) nearer zero than this
+# fraction of its point's input transition is compared against that fraction (a relative error of
+# a value near zero measures nothing: inv_1's cell_fall is -35 ps at a 1.68 ns input, 1.8 V)
+# the STA's constraints (SDC) of the path check (project's: issue 13 gives none)
+STA_CLOCK_PERIOD_S = 200e-9              # long enough for any reg-to-reg path at 0.8 V (slack not checked)
+STA_INPUT_TRANSITION_S = 100e-12         # 20-80 % transition of the clock and every input
+STA_OUTPUT_LOAD_F = 5e-15                # load on every output port
 CI_LIMIT_MIN = 60.0                      # CI on CI_CORES cores, minutes
 CI_CORES = 2
 

@@ -1,0 +1,84 @@
+"""The entry checks' parts that need no ngspice: the gate (just inside and just past, each side and
+kind), the points they query and how the worst point per entry type is found. The checks against
+ngspice run in CI on the written libraries (`utflip libcheck`)."""
+
+from __future__ import annotations
+
+import pytest
+
+from test_liberty_writer import made_up_library
+from utflip import spec
+from utflip.gates import liberty_entry_err_pct, liberty_entry_ok
+from utflip.liberty.check_report import check_report_text
+from utflip.liberty.entries import (ENTRY_TYPES, EntryPoint, _flop_keys, compare, leakage_points, parse_when,
+                                    summarise)
+from utflip.liberty.model import Table1
+from utflip.liberty.offgrid import interpolate1
+
+LIMIT = spec.LIBERTY_ENTRY_MAX_PCT
+
+
+@pytest.mark.parametrize("sign", [+1, -1], ids=["over", "under"])
+@pytest.mark.parametrize("kind", ["time", "capacitance"])
+def test_entry_gate_just_inside_and_past(sign, kind):
+    """A table value LIMIT % above or below the direct value: just inside passes, just past fails;
+    a time value's reference is floored by a tenth of the input transition (a delay near zero)."""
+    direct, tr = (2.0e-10, 1.0e-10) if kind == "time" else (2.0e-15, None)
+    for frac, ok in ((0.999, True), (1.001, False)):
+        table = direct * (1 + sign * frac * LIMIT / 100)
+        assert liberty_entry_ok(liberty_entry_err_pct(table, direct, tr)) is ok
+    # a factor of 2, either way, fails
+    assert not liberty_entry_ok(liberty_entry_err_pct(2 * direct, direct, tr))
+    assert not liberty_entry_ok(liberty_entry_err_pct(direct / 2, direct, tr))
+
+
+def test_entry_gate_floor_of_a_time_near_zero():
+    """inv_1's cell_fall near zero at a long input: 1 ps off a 1 ps delay at a 1 ns transition is
+    1 % of the floor (0.1 ns), not 100 %; 5.1 ps off fails."""
+    assert liberty_entry_err_pct(2e-12, 1e-12, 1e-9) == pytest.approx(1.0)
+    assert liberty_entry_ok(liberty_entry_err_pct(1e-12 + 4.99e-12, 1e-12, 1e-9))
+    assert not liberty_entry_ok(liberty_entry_err_pct(1e-12 + 5.01e-12, 1e-12, 1e-9))
+
+
+def test_parse_when_and_interpolate1_by_hand():
+    assert parse_when("!CLK&D&!Q") == {"CLK": 0, "D": 1, "Q": 0}
+    t = Table1("related_pin_transition", (1e-11, 5e-10, 1.5e-9), (2e-10, 8e-10, 2.4e-9))
+    assert interpolate1(t, 2.55e-10) == pytest.approx(2e-10 + 0.5 * 6e-10)
+    assert interpolate1(t, 1e-9) == pytest.approx(1.6e-9)
+    assert interpolate1(t, 2.5e-9) == pytest.approx(2.4e-9 + 1.6e-9)   # extrapolated, as OpenSTA
+
+
+def test_flop_points_queried_off_the_grid():
+    """dfxtp_1 of a library: every CLK->Q midpoint pair (6 x 6), one pin-capacitance point, each
+    constraint table's midpoint pairs (2 x 2 x 4) and each pulse table's midpoints (2 x 2 levels x 2
+    values captured); none on an index point."""
+    dff = made_up_library().cells[-1]
+    keys, load = _flop_keys(dff)
+    kinds = [k[0] for k in keys]
+    assert (kinds.count("q"), kinds.count("c"), kinds.count("s")) == (36, 1, 16 + 8)
+    clk_q = dff.pins[2].timings[0].tables["cell_rise"]
+    assert load == pytest.approx((clk_q.index_2[0] * clk_q.index_2[-1]) ** 0.5)
+    for k in keys:
+        if k[0] == "q":
+            assert k[1] not in clk_q.index_1 and k[2] not in clk_q.index_2
+            assert clk_q.index_1[0] < k[1] < clk_q.index_1[-1]
+
+
+def test_worst_point_per_type_and_report():
+    pts = [compare("cell_rise", "inv_1", "a", 1.02e-10, 1e-10, 1e-10), compare("cell_rise", "inv_1", "b", 0.9e-10, 1e-10, 1e-10),
+           EntryPoint("leakage", "inv_1", "when A", 1.0e-11, 1.0e-11, 0.0)]
+    sums = summarise(pts)
+    assert [s.entry for s in sums] == ["cell_rise", "leakage"]
+    assert sums[0].worst.where == "b" and sums[0].worst.err_pct == pytest.approx(10.0) and not sums[0].ok
+    assert sums[1].ok and sums[0].points == 2
+    text = check_report_text(["pass x: OpenSTA reads it"], {"x.lib": sums}, "libcheck libraries=1 FAILED")
+    assert "| cell_rise | 2 | 10.00 | inv_1 | b | 0.09 ns | 0.1 ns | FAIL |" in text
+    assert set(ENTRY_TYPES) >= {s.entry for s in sums}
+
+
+def test_leakage_points_compare_each_state_and_the_mean():
+    inv = made_up_library().cells[0]
+    got = [lk.power_w * 1.01 for lk in inv.leakages]
+    pts = leakage_points(inv, got)
+    assert [p.where for p in pts] == ["when A", "when !A", "cell_leakage_power"]
+    assert all(p.err_pct == pytest.approx(100 * (1 - 1 / 1.01)) for p in pts[:2])

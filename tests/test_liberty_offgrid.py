@@ -1,0 +1,139 @@
+"""Off-grid points and lookups (utflip/liberty/offgrid.py) against hand-computed values; the index
+points chosen from pre-sweeps (indexpoints.py, presweep.py) on functions made here: a kink that
+geometric points straddle, the gate's error measure, the dynamic programme against brute force.
+No ngspice here."""
+
+import itertools
+import math
+
+import numpy as np
+import pytest
+
+from utflip.errors import UtflipError
+from utflip.gates import liberty_entry_err_pct
+from utflip.liberty.indexpoints import Line, choose_points, err_pct, minimax_path, worst_error
+from utflip.liberty.model import Table
+from utflip.liberty.offgrid import axis_segment, interpolate, midpoints, offgrid_points
+from utflip.liberty.presweep import centre, choose_axes, log_points, plan
+from utflip.spec import LIBERTY_ENTRY_MAX_PCT
+
+T = Table("input_net_transition", "total_output_net_capacitance", (1.0, 2.0, 4.0), (10.0, 30.0),
+          ((1.0, 3.0), (2.0, 8.0), (5.0, 9.0)))
+
+
+def test_offgrid_points_by_hand():
+    """Every pair of geometric midpoints, index_1's outer: sqrt(2), sqrt(8) x sqrt(300)."""
+    pts = offgrid_points(T)
+    assert pts == [(math.sqrt(2), math.sqrt(300)), (math.sqrt(8), math.sqrt(300))]
+    assert midpoints((1.0, 4.0, 9.0)) == (2.0, 6.0)
+
+
+def test_interpolate_by_hand():
+    """Bilinear on linear axes (OpenSTA's Table2): at (1.5, 20) the corners 1, 3, 2, 8 weigh 1/4
+    each: 3.5; at (3, 25): fractions 1/2 and 3/4 -> 0.5*0.25*2 + 0.5*0.25*5 + 0.5*0.75*8 + 0.5*0.75*9
+    = 7.25; on the grid the table's value; outside, the end segment extended (nothing clamped)."""
+    assert interpolate(T, 1.5, 20.0) == pytest.approx(3.5)
+    assert interpolate(T, 3.0, 25.0) == pytest.approx(7.25)
+    assert interpolate(T, 2.0, 30.0) == pytest.approx(8.0)
+    assert interpolate(T, 4.0, 10.0) == pytest.approx(5.0)
+    # x1 = 0 (below the axis): the first segment extended, 1 - (2 - 1) = 0 at index_2 = 10
+    assert interpolate(T, 0.0, 10.0) == pytest.approx(0.0)
+    # x1 = 6 (above): the last segment extended, 5 + (5 - 2) * 2 / 2 = 8 at index_2 = 10
+    assert interpolate(T, 6.0, 10.0) == pytest.approx(8.0)
+    # at the midpoint of index_1 [1, 2] and index_2 [10, 30]: (1 - f1)(1 - f2) 1 + f1 (1 - f2) 2 + ...
+    x1, x2 = offgrid_points(T)[0]
+    f1, f2 = (x1 - 1) / 1, (x2 - 10) / 20
+    want = (1 - f1) * (1 - f2) * 1 + f1 * (1 - f2) * 2 + (1 - f1) * f2 * 3 + f1 * f2 * 8
+    assert interpolate(T, x1, x2) == pytest.approx(want)
+    assert axis_segment((1.0, 2.0, 4.0), 2.0) == (1, 0.0)
+    with pytest.raises(ValueError):
+        axis_segment((1.0, 1.0), 1.0)
+
+
+def test_err_measure_is_the_gates():
+    """indexpoints.err_pct is gates.liberty_entry_err_pct (floor by the transition for times)."""
+    for tv, dv, s in ((1.1, 1.0, 1.0), (0.05, 0.01, 2.0), (-0.3, -0.2, 0.5), (2.0, 1.0, None)):
+        got = err_pct(np.array([tv]), np.array([dv]), None if s is None else np.array([s]))[0]
+        assert got == pytest.approx(liberty_entry_err_pct(tv, dv, s))
+
+
+def test_minimax_path_against_brute_force():
+    rng = np.random.default_rng(1)
+    m, n = 9, 4
+    cost = np.triu(rng.random((m, m)), 1)
+    path, worst = minimax_path(cost, n)
+    best = min(max(cost[a, b] for a, b in zip(p, p[1:]))
+               for p in ([0, *c, m - 1] for c in itertools.combinations(range(1, m - 1), n - 2)))
+    assert worst == pytest.approx(best) and path[0] == 0 and path[-1] == m - 1
+    assert max(cost[a, b] for a, b in zip(path, path[1:])) == pytest.approx(best)
+
+
+def _kink(x: np.ndarray) -> np.ndarray:
+    """Flat at 50, then rising as x, the bend within a factor of about 2 around x = 50: the shape of
+    an output transition against the input transition (flat while the input is fast, then
+    following it)."""
+    return (50.0 ** 4 + np.asarray(x) ** 4) ** 0.25
+
+
+def _true_worst(points) -> float:
+    """The worst error (%) of linear interpolation of _kink between the points, on a fine grid."""
+    x = np.geomspace(points[0], points[-1], 20001)
+    lin = np.interp(x, points, _kink(np.asarray(points)))
+    return float(np.max(100 * np.abs(lin - _kink(x)) / _kink(x)))
+
+
+def test_choice_meets_the_bound_geometric_misses():
+    """A kink at 50 over 1..1000: 7 geometric points straddle it (31.6 and 100: 9.9 % off between
+    them); the points chosen from a 13-point pre-sweep put one near it and stay within the bound,
+    by the pre-sweep's model and by the function itself (measured: 0.8 % and 1.6 %; both ends kept)."""
+    x = log_points(1.0, 1000.0, 13)
+    line = Line(x, {"t": tuple(_kink(np.asarray(x)))}, None, "kink")
+    geo = log_points(1.0, 1000.0, 7)
+    assert _true_worst(geo) > 1.9 * LIBERTY_ENTRY_MAX_PCT
+    c = choose_points([line], 7)
+    assert c.points[0] == 1.0 and c.points[-1] == 1000.0 and len(c.points) == 7
+    assert c.worst_pct < LIBERTY_ENTRY_MAX_PCT < c.geometric_worst_pct
+    assert _true_worst(c.points) < LIBERTY_ENTRY_MAX_PCT
+    assert min(abs(math.log(p / 50)) for p in c.points) < math.log(1000) / 12
+    assert worst_error([line], c.points)[0] == pytest.approx(c.worst_pct)
+
+
+def test_choice_floor_of_time_values():
+    """A value near zero next to a large input transition: its error is taken against a tenth of
+    the transition (the gate's floor), so a line with the floor needs no points where the value
+    crosses zero; without it (plain relative error) the same points are far off."""
+    x = log_points(1.0, 100.0, 13)
+    v = tuple(0.01 * xi - 0.3 + 0.002 * math.log(xi) ** 2 for xi in x)  # crosses zero near x = 28
+    with_floor = choose_points([Line(x, {"t": v}, x, "f")], 3)
+    plain = worst_error([Line(x, {"t": v}, None, "p")], with_floor.points)[0]
+    assert with_floor.worst_pct < LIBERTY_ENTRY_MAX_PCT < plain
+
+
+def test_choice_over_several_lines_and_tables():
+    """The worst over every line and table: a kink at 50 in one table and at 300 in another line
+    makes the choice hold points near both."""
+    x = log_points(1.0, 1000.0, 13)
+    xa = np.asarray(x)
+    lines = [Line(x, {"a": tuple(_kink(xa)), "b": tuple(xa + 5)}, None, "l1"),
+             Line(x, {"a": tuple(6 * _kink(xa / 6)), "b": tuple(2 * xa)}, None, "l2")]
+    c = choose_points(lines, 7)
+    assert c.worst_pct < LIBERTY_ENTRY_MAX_PCT
+    for k in (50, 300):
+        assert min(abs(math.log(p / k)) for p in c.points) < math.log(1000) / 12
+    with pytest.raises(UtflipError, match="share"):
+        choose_points([lines[0], Line(x[:-1] + (2000.0,), {"a": x}, None, "l3")], 7)
+
+
+def test_plan_and_axes():
+    """Lines along each axis at the other's low, middle and high value, their ends the ranges';
+    the centre is the crossing of the middle lines; choose_axes gives each axis its own points."""
+    lines = plan((1.0, 100.0), (10.0, 1000.0), 5)
+    assert [(ln.axis, ln.fixed) for ln in lines] == [(1, 10.0), (1, pytest.approx(100.0)), (1, 1000.0),
+                                                    (2, 1.0), (2, pytest.approx(10.0)), (2, 100.0)]
+    assert lines[0].points[0] == (1.0, 10.0) and lines[3].points[-1] == (1.0, 1000.0)
+    k, i = centre(lines)
+    assert lines[k].points[i] == (pytest.approx(10.0), pytest.approx(100.0))
+    vals = [[{"t": max(3.0, a) + 0.001 * b} for a, b in ln.points] for ln in lines]
+    c1, c2 = choose_axes(lines, vals, lambda a, b: a, 3, 3, per_step=1)
+    assert c1.points[0] == 1.0 and c1.points[-1] == 100.0 and c1.points[1] in [p[0] for p in lines[0].points]
+    assert c2.points[0] == 10.0 and c2.points[-1] == 1000.0

@@ -1,0 +1,283 @@
+"""Every entry type of a written library against direct ngspice at points no table was built on.
+
+The library is read back from its file (readback.py: the file's units, as OpenSTA reads them), so
+a wrong unit, a swapped edge or sense, or a table of the wrong kind shows here. Per entry type:
+
+- cell_rise, cell_fall, rise_transition, fall_transition (each combinational arc and CLK->Q):
+  OpenSTA's bilinear lookup (offgrid.interpolate) at every pair of midpoints of the table's own
+  index points (offgrid.offgrid_points: (n1 - 1) x (n2 - 1) points) against a transient there
+  (combinational.measure_line, sequential.measure_clk_to_q);
+- setup_rise, setup_fall, hold_rise, hold_fall: the constraint table's lookup at every pair of
+  its midpoints against a bracketed bisection there (constraints.search; Q loaded with the middle
+  of the CLK->Q load range, as when the tables were built);
+- min_pulse_width_high, min_pulse_width_low: the one-axis table's linear lookup at its midpoints
+  against the searches there (the larger over capturing 1 and 0, as built);
+- pin_capacitance: each input's rise and fall capacitance (a scalar, measured at the geometric
+  middle of the table's ranges) against the charge its source delivers in a transient at
+  PIN_CHECK_FACTOR times that transition and load, a point no run of the library used (an arc
+  through the pin for a gate, the CLK->Q run for the flop): the written value, not the pin's
+  variation over the whole range (tens of % at 0.8 V, by the internal nodes switching during slow ramps);
+- leakage: each state's leakage_power (and the cell's, their mean) against the operating point at
+  a thousand times less gmin than the pair the library's value converged with, the run
+  converged ten times tighter (leakage.leakage_at with TOLERANCE / 10).
+
+Errors are the gate's (gates.liberty_entry_err_pct, floored at a tenth of the point's input
+transition for time values); each type passes when its worst error over every cell and point is
+within gates.liberty_entry_ok.
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ..gates import liberty_entry_err_pct, liberty_entry_ok
+from ..kit import Kit
+from ..netlist import read_cell
+from .combinational import CellWork, cell_layout, run_lines
+from .constraints import Arc as ConstraintArc
+from .constraints import search
+from .function import cell_function
+from .leakage import TOLERANCE, leakage_at
+from .model import Cell, Library, OperatingPoint, Table
+from .offgrid import interpolate, interpolate1, midpoints, offgrid_points
+from .pincap import pin_arcs, point_capacitance
+from .runs import LibRunner
+from .sequential import Bench, measure_clk_to_q, measure_pin_caps, run_items, state_levels
+
+ENTRY_TYPES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "setup_rise", "setup_fall",
+               "hold_rise", "hold_fall", "min_pulse_width_high", "min_pulse_width_low", "pin_capacitance",
+               "leakage")
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CHECK_TOLERANCE = TOLERANCE / 10       # the leakage check's convergence in gmin
+PIN_CHECK_FACTOR = 1.1                 # the pin-capacitance check's transition and load / the library's point
+WEIGHT_POINT, WEIGHT_SEARCH = 1.0, 15.0  # expected runs of an item, for balancing the tasks
+
+
+@dataclass(frozen=True)
+class EntryPoint:
+    """One comparison: entry type, cell, where (arc and point), the library's value and ngspice's
+    (SI: s, F, W) and the error (%, the gate's)."""
+
+    entry: str
+    cell: str
+    where: str
+    library: float
+    ngspice: float
+    err_pct: float
+
+
+def compare(entry: str, cell: str, where: str, library: float, ngspice: float,
+            transition_s: float | None = None) -> EntryPoint:
+    return EntryPoint(entry, cell, where, library, ngspice, liberty_entry_err_pct(library, ngspice, transition_s))
+
+
+def _ns_ff(s: float, c: float) -> str:
+    return f"{s * 1e9:.4g} ns, {c * 1e15:.4g} fF"
+
+
+# -- combinational cells ------------------------------------------------------------------------
+def _leak_task(w: CellWork, states: list[dict[str, int]], nodesets: list[dict[str, float] | None]) -> list[float]:
+    runner = LibRunner(w.kit, Path(w.cache_path))
+    cell = read_cell(w.kit.cell_spice, w.cell_name)
+    return [leakage_at(runner, w.kit, cell, w.op, lv, w.layout, ns, tolerance=CHECK_TOLERANCE).solved[-1][1]
+            for lv, ns in zip(states, nodesets)]
+
+
+def parse_when(when: str) -> dict[str, int]:
+    """Liberty's 'when' of a state ('A&!B') as pin levels."""
+    return {t.lstrip("!"): int(not t.startswith("!")) for t in when.split("&")}
+
+
+def leakage_points(cell: Cell, got_w: list[float]) -> list[EntryPoint]:
+    """Each state's leakage and the cell's (their mean) against the check's values (W)."""
+    out = [compare("leakage", cell.name, f"when {lk.when}", lk.power_w, g) for lk, g in zip(cell.leakages, got_w)]
+    return out + [compare("leakage", cell.name, "cell_leakage_power", cell.cell_leakage_w, float(np.mean(got_w)))]
+
+
+def _middle(table: Table) -> tuple[float, float]:
+    return math.sqrt(table.index_1[0] * table.index_1[-1]), math.sqrt(table.index_2[0] * table.index_2[-1])
+
+
+def _pin_point(table: Table) -> tuple[float, float]:
+    """Where the pin-capacitance check runs (s, F): PIN_CHECK_FACTOR x the library's point (_middle)."""
+    s, c = _middle(table)
+    return PIN_CHECK_FACTOR * s, PIN_CHECK_FACTOR * c
+
+
+def combinational_points(kit: Kit, cell: Cell, op: OperatingPoint, cache_path: Path, jobs: int) -> list[EntryPoint]:
+    """A gate's delay and transition tables at their off-grid points, its pin capacitances and leakage."""
+    net = read_cell(kit.cell_spice, cell.name)
+    func = cell_function(net)
+    w = CellWork(kit, Path(cache_path), cell.name, op, cell_layout(kit, net, op, cache_path))
+    arcs = {(a.input, a.output): a for a in func.arcs()}
+    timed = [(pin, tm, arcs[tm.related_pin, pin.name]) for pin in cell.pins for tm in pin.timings]
+    lines = []
+    for _, tm, arc in timed:
+        t = tm.tables["cell_rise"]
+        lines += [(arc, tuple((s, c) for c in midpoints(t.index_2))) for s in midpoints(t.index_1)]
+    pin_lines = [(arc, (_pin_point(tm.tables["cell_rise"]),)) for _, tm, arc in timed]
+    states = [parse_when(lk.when) for lk in cell.leakages]
+    got, (leak,) = run_lines(w, lines + pin_lines, jobs, [(_leak_task, (w, states, [None] * len(states)))])
+    by_arc: dict = {}
+    for (arc, _), pts in zip(lines, got):
+        by_arc.setdefault(arc, []).extend(pts)
+    at_pin = {arc: pts[0] for (arc, _), pts in zip(pin_lines, got[len(lines):])}
+    out = []
+    for pin, tm, arc in timed:
+        for p in by_arc[arc]:
+            for name in DELAY_TABLES:
+                out.append(compare(name, cell.name, f"{arc.input}->{arc.output} at {_ns_ff(p.transition_s, p.load_f)}",
+                                   interpolate(tm.tables[name], p.transition_s, p.load_f), p.value(name), p.transition_s))
+    pins = {p.name: p for p in cell.pins}
+    for name, arc in pin_arcs(func).items():
+        p = at_pin[arc]
+        r, f = point_capacitance(p, op.vdd_v)
+        where = f"{name} (through {arc.input}->{arc.output} at {_ns_ff(p.transition_s, p.load_f)})"
+        out += [compare("pin_capacitance", cell.name, f"{where} rise", pins[name].rise_capacitance_f, r),
+                compare("pin_capacitance", cell.name, f"{where} fall", pins[name].fall_capacitance_f, f)]
+    return out + leakage_points(cell, leak)
+
+
+# -- the flop -----------------------------------------------------------------------------------
+def _flop_keys(cell: Cell) -> tuple[list[tuple], float]:
+    """The items of a flop's check (('q', s, c), ('c', s, c), ('s', ConstraintArc)) and Q's load (F)
+    in the constraint and pulse-width searches."""
+    pins = {p.name: p for p in cell.pins}
+    clk_q = next(tm for tm in pins["Q"].timings if tm.timing_type == "rising_edge").tables["cell_rise"]
+    load = _middle(clk_q)[1]
+    keys = [("q", s, c) for s, c in offgrid_points(clk_q)] + [("c", *_pin_point(clk_q))]
+    for tm in pins["D"].timings:
+        kind = tm.timing_type.split("_")[0]
+        for table, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
+            keys += [("s", ConstraintArc(kind, edge, d, c, load)) for c, d in offgrid_points(tm.tables[table])]
+    for level, t in (("high", pins["CLK"].min_pulse_width_high), ("low", pins["CLK"].min_pulse_width_low)):
+        keys += [("s", ConstraintArc(f"pulse_{level}", e, s, s, load)) for s in midpoints(t.index_1)
+                 for e in ("rise", "fall")]
+    return keys, load
+
+
+def _flop_item(bench: Bench, key: tuple):
+    if key[0] == "s":
+        return search, (bench, key[1]), WEIGHT_SEARCH
+    fn = measure_clk_to_q if key[0] == "q" else measure_pin_caps
+    return fn, (bench.kit, bench.cell, bench.op, key[1], key[2], bench.layout), WEIGHT_POINT
+
+
+def _flop_compare(cell: Cell, done: dict, load: float) -> list[EntryPoint]:
+    pins = {p.name: p for p in cell.pins}
+    clk_q = next(tm for tm in pins["Q"].timings if tm.timing_type == "rising_edge").tables
+    attrs = {"cell_rise": "rise_delay_s", "cell_fall": "fall_delay_s", "rise_transition": "rise_transition_s",
+             "fall_transition": "fall_transition_s"}
+    out = []
+    for key in done:
+        if key[0] == "q":
+            p = done[key]
+            out += [compare(n, cell.name, f"CLK->Q at {_ns_ff(key[1], key[2])}", interpolate(clk_q[n], key[1], key[2]),
+                            getattr(p, a), key[1]) for n, a in attrs.items()]
+        elif key[0] == "c":
+            c, where = done[key], f"at {_ns_ff(key[1], key[2])}"
+            for pin, edge, v in (("CLK", "rise", c.clk_rise_f), ("CLK", "fall", c.clk_fall_f),
+                                 ("D", "rise", c.d_rise_f), ("D", "fall", c.d_fall_f)):
+                lib = getattr(pins[pin], f"{edge}_capacitance_f")
+                out.append(compare("pin_capacitance", cell.name, f"{pin} {edge} {where}", lib, v))
+    for tm in pins["D"].timings:
+        kind = tm.timing_type.split("_")[0]
+        for table, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
+            for c, d in offgrid_points(tm.tables[table]):
+                r = done["s", ConstraintArc(kind, edge, d, c, load)]
+                out.append(compare(f"{kind}_{edge}", cell.name, f"CLK {c * 1e9:.4g} ns, D {d * 1e9:.4g} ns",
+                                   interpolate(tm.tables[table], c, d), r.value_s, min(c, d)))
+    for level, t in (("high", pins["CLK"].min_pulse_width_high), ("low", pins["CLK"].min_pulse_width_low)):
+        for s in midpoints(t.index_1):
+            got = max(done["s", ConstraintArc(f"pulse_{level}", e, s, s, load)].value_s for e in ("rise", "fall"))
+            out.append(compare(f"min_pulse_width_{level}", cell.name, f"CLK {s * 1e9:.4g} ns",
+                               interpolate1(t, s), got, s))
+    return out
+
+
+def _flop_leak_task(runner: LibRunner, kit: Kit, name: str, op: OperatingPoint, whens: list[str], layout):
+    """The states' leakage (W), each converged CHECK_TOLERANCE in gmin, latches set by .nodeset."""
+    cell = read_cell(kit.cell_spice, name)
+    states, nodesets = [], []
+    for when in whens:
+        lv = parse_when(when)
+        levels = state_levels(kit, name, lv["CLK"], lv["D"], lv["Q"])
+        states.append({"CLK": lv["CLK"], "D": lv["D"]})
+        nodesets.append({n: v * op.vdd_v for n, v in levels.items()})
+    return [leakage_at(runner, kit, cell, op, s, layout, ns, tolerance=CHECK_TOLERANCE).solved[-1][1]
+            for s, ns in zip(states, nodesets)]
+
+
+def flop_points(kit: Kit, cell: Cell, op: OperatingPoint, cache_path: Path, jobs: int) -> list[EntryPoint]:
+    """The flop's CLK->Q, constraint and pulse-width tables at their off-grid points, its pin
+    capacitances and leakage, in one pool (sequential.run_items)."""
+    net = read_cell(kit.cell_spice, cell.name)
+    layout = cell_layout(kit, net, op, cache_path)
+    bench, runner = Bench(kit, net, op, layout), LibRunner(kit, Path(cache_path))
+    keys, load = _flop_keys(cell)
+    whens = [lk.when for lk in cell.leakages]
+    got, (leak,) = run_items(runner, [_flop_item(bench, k) for k in keys], jobs,
+                             [(_flop_leak_task, (kit, cell.name, op, whens, layout))],
+                             bench.where("check points off the grid"))
+    return _flop_compare(cell, dict(zip(keys, got)), load) + leakage_points(cell, leak)
+
+
+# -- the library --------------------------------------------------------------------------------
+def entry_points(kit: Kit, lib: Library, cache_path: Path, jobs: int) -> list[EntryPoint]:
+    """Every comparison of every cell of the library (read back from its file)."""
+    out: list[EntryPoint] = []
+    for cell in lib.cells:
+        fn = flop_points if cell.ff is not None else combinational_points
+        out += fn(kit, cell, lib.op, cache_path, jobs)
+    return out
+
+
+@dataclass(frozen=True)
+class EntrySummary:
+    """An entry type's worst comparison and how many points it was taken over."""
+
+    entry: str
+    worst: EntryPoint
+    points: int
+
+    @property
+    def ok(self) -> bool:
+        return liberty_entry_ok(self.worst.err_pct)
+
+
+def summarise(points: list[EntryPoint]) -> list[EntrySummary]:
+    """Per entry type (ENTRY_TYPES order, those present): the worst point and the count."""
+    out = []
+    for entry in ENTRY_TYPES:
+        pts = [p for p in points if p.entry == entry]
+        if pts:
+            out.append(EntrySummary(entry, max(pts, key=lambda p: (math.isnan(p.err_pct), p.err_pct)), len(pts)))
+    return out
+
+
+def value_text(entry: str, x: float) -> str:
+    if entry == "pin_capacitance":
+        return f"{x * 1e15:.4g} fF"
+    if entry == "leakage":
+        return f"{x * 1e12:.4g} pW"
+    return f"{x * 1e9:.4g} ns"
+
+
+def summary_line(name: str, s: EntrySummary) -> str:
+    w = s.worst
+    return (f"{name}: {s.entry} worst {w.err_pct:.2f} % over {s.points} points ({w.cell} {w.where}: "
+            f"library {value_text(s.entry, w.library)}, ngspice {value_text(s.entry, w.ngspice)})")
+
+
+def entry_checks(kit: Kit, lib: Library, name: str, cache_path: Path, jobs: int) -> tuple[bool, list[EntrySummary]]:
+    """Run every comparison; print one pass/FAIL line per entry type; (all passed, the summaries)."""
+    sums = summarise(entry_points(kit, lib, cache_path, jobs))
+    ok = True
+    for s in sums:
+        ok &= s.ok
+        print(f"{'pass' if s.ok else 'FAIL'} {summary_line(name, s)}", flush=True)
+    return ok, sums
