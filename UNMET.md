@@ -8,12 +8,8 @@ built"), the command that measures it, and the commit of the measurement.
 | id | issue | what | target | measured | command | measured at |
 |---|---|---|---|---|---|---|
 | U1 | 3 | solver CPU per Qcrit point against ngspice's | speedup >= 100 | 23.1 (8 points, median err 0 %, worst 0.66 %) | `python3 benchmarks/solver_vs_ngspice.py` | 91f7c39 |
-| U2 | 10 | CLK-to-Q against the kit's tt_025C_1v80 Liberty on the plain netlist | median \|err\| <= 25 % | 35.2 % (14 arcs; the plain netlists lack about 8 fF of layout capacitance per cell; extracted layout: 5.9 %, met) | `python3 benchmarks/clk_to_q_vs_liberty.py` | b27218b |
-| U3 | 10 | solver against ngspice at refine points (reported, not bounded) | worst \|err\| <= 5 % | tt 6.05 % (sdfxtp_1 a_1092_183# 1to0, 0.8 V, 0 C); ss 41 % (edfxtp_1 a_791_264# 0to1, 0.7 V, 27 C); sf 19x (dfrtp_2 a_1108_47# 0to1, 0.7 V, 0 C: the engines settle into different states); extracted layout, tt: 16x (dfrtp_2 a_1108_47# 0to1, 0.8 V, -50 C), 12 of 227 above 5 % | `utflip characterise --corner C --out DIR && utflip validate DIR --corner C` | 5d6fa77, 9579ca6 |
-| U5 | 11 | solver on the extracted layout against ngspice at design, holdout and direct points, ff | median <= 2 %, worst <= 5 % per cell | tt met (518 points: median 0.42 %, worst 2.23 %), ss met (483: median 0.42 %, worst 1.42 %); ff not yet run | `python3 benchmarks/full_table.py --corner ff && utflip validate DIR --corner ff` | 9579ca6 |
-| U6 | 11 | full extracted-layout tables at tt: ngspice transients against a 16-step bisection of every point | >= 20x | 14.7x (3525 against 51840; 243 refine points against 135 on the plain netlist); met: 8.8 min on 8 cores, holdouts worst 2.62 %, playback rows=4289 failed=0 | `python3 benchmarks/full_table.py` | 9579ca6 |
-| U42 | 11 | full extracted-layout tables, seven cells, whole grid: ss playback, and ff | holdouts <= 5 %; playback passes | ss: holdouts worst 1.41 % (199 points), 2989 ok, 158 censored, 16 no_state, 77 failed (unsettled), playback not run; ff not run | `python3 benchmarks/full_table.py --corner ss\|ff`, `utflip playback` | 9579ca6 |
-| U43 | 11 | Qcrit on the extracted layout at 0.7 V, -50 C, tt of dfxtp_1, dfxtp_4, dfrtp_2, sdfxtp_1 (30 searches) | measured | failed: the slave latch settles later than 3/4 of a 5.12 us phase (dfxtp_1: 4.13 us after the hold edge); with 10.24 us phases it settles but the solver is up to 32 % off ngspice there and a dfxtp_1 holdout reaches 5.23 % | `utflip characterise --out DIR` | 3086d25 |
+| U2 | 10 | CLK-to-Q against the kit's tt_025C_1v80 Liberty on the plain netlist | median \|err\| <= 25 % | 35.2 % (14 arcs; the plain netlists lack about 8 fF of layout capacitance per cell; extracted layout: 5.9 %, met); again 35.2 % in the benchmark's pool version (402 s) | `python3 benchmarks/clk_to_q_vs_liberty.py` | b27218b, 7a7cbfa |
+| U3 | 10 | solver against ngspice at refine points (reported, not bounded) | worst \|err\| <= 5 % | tt 0.86 % (81 points) and ss 4.23 % (293) met; ff 37 % (dlxbn_1 a_716_21# 1to0, 0.7 V, 0 C: 19.35 fC ngspice, 26.56 fC solver, next to a censored region where Qcrit rises steeply), 7 of 59 ff refine points above 5 %, all 1to0 on keeper storage nodes at 0.7-0.8 V | `utflip characterise --corner C --out DIR && utflip validate DIR --corner C` | e15b5d1 |
 | U11 | 12 | `utflip drivers NETLIST.v` on the project's own always-on design (Yosys) | built | not built | `utflip drivers tests/cases/...v` | - |
 | U12 | 12 | glitch-width tables of the default driver set, full grid, tt, ss, ff | built | not built | `utflip glitch --out DIR` | - |
 | U13 | 12 | latching window of dfxtp_1 at each (V, T, corner) | built | not built | `utflip glitch` | - |
@@ -25,8 +21,8 @@ built"), the command that measures it, and the commit of the measurement.
 | U19 | 12 | glitch fault: one transistor's length doubled in a driver cell | caught | not built | `utflip check --glitch` | - |
 | U20 | 12 | glitch tables of the default driver set at tt, full grid | <= 15 min on 8 cores | not built | `python3 benchmarks/glitch_table.py` | - |
 | U21 | 12 | report section: width against charge, threshold charge against supply, latching window | built | not built | `utflip report DIR` | - |
-| U26 | 13 | every Liberty entry type against direct ngspice at every off-grid midpoint of its table, both points | worst <= 5 % per type | leakage met (0.06 % at 0.8 V, 0.42 % at 1.8 V) and pin capacitance at 0.8 V (1.13 %, 1.12 % at 1.8 V); not met: 0.8 V cell_rise 5.29 %, cell_fall 6.36 %, rise_transition 11.2 %, fall_transition 10.7 % (inv_1 at 31-112 ns inputs: 7 points over 0.093-213 ns), setup rise/fall 217 %/17.7 %, hold rise/fall 209 %/30.4 %, min_pulse_width high/low 41.7 %/52.7 %; 1.8 V cell_rise 3.94 %, cell_fall 8.02 % (inv_1 at 0.48 ns, 1.19 fF), transitions 4.08 %/4.72 %, setup 166 %/95.8 %, hold 48.4 %/26.1 %, min_pulse_width 25.4 %/15.5 %. Why (measured at 0.8 V): the hold stimulus sets the old D 1.5 phases before the edge, the phase chosen where Q settles; at CLK 0.093 ns, D 0.64 ns (phase 18.1 ns) hold_rise is +2.44 ns, at 0.24/0.24 ns (phase 32.8 ns) -0.79 ns: the old value is not settled in the master at the shorter phase; and 3 constraint points over a 2300x transition range | `utflip libcheck docs/sample/liberty/*.lib` | this commit |
-| U45 | 13 | every check of the issue a CI step that fails on a miss | in CI | OpenSTA, Yosys and the STA path on both committed libraries are (`utflip libcheck docs/sample/liberty/*.lib --tools-only`); the entry checks (U26) are not, while they miss; CI checks the committed libraries rather than writing them afresh (0.8 V: 40 min on 3 workers beside other runs, 1.8 V: 30.5 min on 2) | `.ci/run` | this commit |
+| U26 | 13 | every Liberty entry type against direct ngspice at every off-grid midpoint of its table, both points | worst <= 5 % per type | leakage met (0.06 % at 0.8 V, 0.42 % at 1.8 V) and pin capacitance at 0.8 V (1.13 %, 1.12 % at 1.8 V); not met: 0.8 V cell_rise 5.29 %, cell_fall 6.36 %, rise_transition 11.2 %, fall_transition 10.7 % (inv_1 at 31-112 ns inputs: 7 points over 0.093-213 ns), setup rise/fall 217 %/17.7 %, hold rise/fall 209 %/30.4 %, min_pulse_width high/low 41.7 %/52.7 %; 1.8 V cell_rise 3.94 %, cell_fall 8.02 % (inv_1 at 0.48 ns, 1.19 fF), transitions 4.08 %/4.72 %, setup 166 %/95.8 %, hold 48.4 %/26.1 %, min_pulse_width 25.4 %/15.5 %. Why (measured at 0.8 V): the hold stimulus sets the old D 1.5 phases before the edge, the phase chosen where Q settles; at CLK 0.093 ns, D 0.64 ns (phase 18.1 ns) hold_rise is +2.44 ns, at 0.24/0.24 ns (phase 32.8 ns) -0.79 ns: the old value is not settled in the master at the shorter phase; and 3 constraint points over a 2300x transition range | `utflip libcheck docs/sample/liberty/*.lib` | e687f32 |
+| U45 | 13 | every check of the issue a CI step that fails on a miss | in CI | OpenSTA, Yosys and the STA path on both committed libraries are (`utflip libcheck docs/sample/liberty/*.lib --tools-only`); the entry checks (U26) are not, while they miss; CI checks the committed libraries rather than writing them afresh (0.8 V: 40 min on 3 workers beside other runs, 1.8 V: 30.5 min on 2) | `.ci/run` | e687f32 |
 | U28 | 13 | register kind in a low-voltage Liberty: dfxtp_4 | in a library | not built | `utflip liberty` | - |
 | U29 | 13 | register kind in a low-voltage Liberty: dfrtp_2 | in a library | not built | `utflip liberty` | - |
 | U30 | 13 | register kind in a low-voltage Liberty: sdfxtp_1 | in a library | not built | `utflip liberty` | - |

@@ -8,42 +8,70 @@ Tables: qcrit_dfxtp_1_tt_extracted.csv (in `.`, relative to this report). Every 
 - supply grid (V): 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5
 - temperature grid (C): -50, 0, 27, 125, 200
 - rows: 720; searches (cell, corner, V, T, node, direction): 540
-- rows by status: censored 12, failed 8, ok 700
-- rows by source: ngspice 209, solver 2, surrogate 509
-- resolution (bracket width) of ok searches: 0.01562 to 0.7532 fC, 0.57 % to 1.00 % of Qcrit
+- rows by status: censored 13, ok 707
+- rows by source: ngspice 142, solver 9, surrogate 569
+- resolution (bracket width) of ok searches: 0.02299 to 0.7532 fC, 0.99 % to 1.00 % of Qcrit
 
 **Model range note.** Temperatures below -40 C or above 125 C (the grid's -50 C and 200 C) extrapolate the sky130 device models, which are stated for -40..125 C. Extrapolated rows in these tables: 288 of 720 (at -50, 200 C).
 
+## Smallest Qcrit per cell and supply
+
+Per cell, process corner and supply: the smallest Qcrit over all the cell's nodes and both directions at 27 C, and the worst (smallest) over every temperature of the tables (-50, 0, 27, 125, 200 C), each with the node, direction (and temperature) that has it and its source (ngspice: simulated; solver, surrogate: model values). Fall from 1.5 V = 100 x (Qcrit(1.5 V) - Qcrit(V)) / Qcrit(1.5 V), each of the same quantity; blank without a 1.5 V value. Only ok searches count: a censored one has no upset up to 100 fC (above every value here), and the others have no Qcrit; the last column counts both kinds (see the next two sections).
+
+![tt smallest Qcrit vs supply](smallest_qcrit/qcrit_min_vs_vdd_tt.png)
+
+### dfxtp_1 tt
+
+| V | Qcrit at 27 C (fC) | node | dir | source | fall from 1.5 V | worst over T (fC) | node | dir | C | source | fall from 1.5 V | not ok (all T) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.7 | 2.412 | a_466_413# | 1to0 | surrogate | 74.5 % | 2.31 | a_891_413# | 0to1 | -50 (extrapolated) | ngspice | 75.0 % | censored 6 |
+| 0.8 | 2.868 | a_592_47# | 1to0 | surrogate | 69.7 % | 2.746 | a_592_47# | 1to0 | -50 (extrapolated) | surrogate | 70.2 % | censored 5 |
+| 0.9 | 3.452 | a_592_47# | 1to0 | surrogate | 63.5 % | 3.177 | a_592_47# | 1to0 | -50 (extrapolated) | surrogate | 65.6 % | censored 2 |
+| 1 | 4.211 | a_891_413# | 1to0 | ngspice | 55.5 % | 3.75 | a_592_47# | 1to0 | -50 (extrapolated) | surrogate | 59.4 % |  |
+| 1.1 | 5.06 | a_1017_47# | 1to0 | ngspice | 46.5 % | 4.534 | a_592_47# | 1to0 | -50 (extrapolated) | surrogate | 50.8 % |  |
+| 1.2 | 6.041 | a_1017_47# | 1to0 | surrogate | 36.2 % | 5.523 | a_592_47# | 1to0 | -50 (extrapolated) | surrogate | 40.1 % |  |
+| 1.3 | 7.123 | a_1017_47# | 1to0 | surrogate | 24.7 % | 6.668 | a_592_47# | 1to0 | -50 (extrapolated) | surrogate | 27.7 % |  |
+| 1.4 | 8.269 | a_1017_47# | 1to0 | surrogate | 12.6 % | 7.939 | a_1017_47# | 1to0 | -50 (extrapolated) | surrogate | 13.9 % |  |
+| 1.5 | 9.461 | a_1017_47# | 1to0 | surrogate | 0.0 % | 9.226 | a_1017_47# | 1to0 | -50 (extrapolated) | ngspice | 0.0 % |  |
+
+## Where the cells stop working
+
+No search is unwritable: every cell holds the written bit at every point of these tables.
+
+## Censored
+
+Censored searches: 13, with no upset up to Q_max = 100 fC: there a strike on the node in that direction cannot upset the cell (its Qcrit lies above 100 fC). Nodes censored at the same points share a line; every search is also in the full list further down.
+
+| cell | corner | dir | nodes | searches | where (C: V) |
+|---|---|---|---|---|---|
+| dfxtp_1 | tt | 1to0 | a_1059_315# | 7 | -50 C: 0.7, 0.8, 0.9 V; 0 C: 0.7, 0.8 V; 27 C: 0.7, 0.8 V |
+| dfxtp_1 | tt | 1to0 | a_634_159# | 6 | -50 C: 0.7, 0.8, 0.9 V; 0 C: 0.7, 0.8 V; 27 C: 0.7 V |
+
 ## Qcrit against supply and temperature
 
-Only ok searches are plotted (filled markers: ngspice; hollow: solver/surrogate). Censored, no_state, failed and non_monotonic searches are listed below, never plotted.
+Only ok searches are plotted (filled markers: ngspice; hollow: solver/surrogate). Censored, no_state, unwritable, failed and non_monotonic searches are listed below, never plotted.
 
 ![dfxtp_1 Qcrit vs supply](qcrit_vs_vdd_dfxtp_1.png)
 
 ![dfxtp_1 Qcrit vs temperature](qcrit_vs_temp_dfxtp_1.png)
 
-### Searches without a Qcrit (18)
+### Searches without a Qcrit (13)
 
 | cell | corner | V | C | node | dir | status | source | message |
 |---|---|---|---|---|---|---|---|---|
-| dfxtp_1 | tt | 0.7 | -50 | a_634_159# | 1to0 | censored | ngspice | no upset up to 100 fC |
+| dfxtp_1 | tt | 0.7 | -50 | a_1059_315# | 1to0 | censored | ngspice | no upset at 100 fC (the hint's engine saw none up to 100 fC) |
+| dfxtp_1 | tt | 0.7 | -50 | a_634_159# | 1to0 | censored | ngspice | no upset at 100 fC (the hint's engine saw none up to 100 fC) |
 | dfxtp_1 | tt | 0.7 | 0 | a_1059_315# | 1to0 | censored | ngspice | no upset at 100 fC (the hint's engine saw none up to 100 fC) |
 | dfxtp_1 | tt | 0.7 | 0 | a_634_159# | 1to0 | censored | ngspice | no upset at 100 fC (the hint's engine saw none up to 100 fC) |
-| dfxtp_1 | tt | 0.7 | 27 | a_1059_315# | 1to0 | censored | ngspice | no upset at 100 fC (the hint's engine saw none up to 100 fC) |
-| dfxtp_1 | tt | 0.7 | 27 | a_634_159# | 1to0 | censored | ngspice | no upset at 100 fC (the hint's engine saw none up to 100 fC) |
-| dfxtp_1 | tt | 0.8 | -50 | a_1059_315# | 1to0 | censored | ngspice | no upset up to 100 fC |
-| dfxtp_1 | tt | 0.8 | -50 | a_634_159# | 1to0 | censored | ngspice | no upset at 100 fC (the hint's engine saw none up to 100 fC) |
-| dfxtp_1 | tt | 0.8 | 0 | a_1059_315# | 1to0 | censored | ngspice | no upset at 100 fC (the hint's engine saw none up to 100 fC) |
-| dfxtp_1 | tt | 0.8 | 0 | a_634_159# | 1to0 | censored | ngspice | no upset at 100 fC (the hint's engine saw none up to 100 fC) |
+| dfxtp_1 | tt | 0.7 | 27 | a_1059_315# | 1to0 | censored | solver | solver: no upset up to 100 fC |
+| dfxtp_1 | tt | 0.7 | 27 | a_634_159# | 1to0 | censored | solver | solver: no upset up to 100 fC |
+| dfxtp_1 | tt | 0.8 | -50 | a_1059_315# | 1to0 | censored | solver | solver: no upset up to 100 fC |
+| dfxtp_1 | tt | 0.8 | -50 | a_634_159# | 1to0 | censored | solver | solver: no upset up to 100 fC |
+| dfxtp_1 | tt | 0.8 | 0 | a_1059_315# | 1to0 | censored | solver | solver: no upset up to 100 fC |
+| dfxtp_1 | tt | 0.8 | 0 | a_634_159# | 1to0 | censored | solver | solver: no upset up to 100 fC |
 | dfxtp_1 | tt | 0.8 | 27 | a_1059_315# | 1to0 | censored | solver | solver: no upset up to 100 fC |
-| dfxtp_1 | tt | 0.9 | -50 | a_1059_315# | 1to0 | censored | ngspice | no upset at 100 fC (the hint's engine saw none up to 100 fC) |
+| dfxtp_1 | tt | 0.9 | -50 | a_1059_315# | 1to0 | censored | solver | solver: no upset up to 100 fC |
 | dfxtp_1 | tt | 0.9 | -50 | a_634_159# | 1to0 | censored | solver | solver: no upset up to 100 fC |
-| dfxtp_1 | tt | 0.7 | -50 | a_1017_47# | 1to0 | failed | ngspice | latch a_1059_315#/a_891_413# did not settle with bit 1 at 0.7 V, -50.0 C within 5.12 us phases (at 5120 ns phases: latch settled 4.13e+03 ns after the hold edge, later than 3/4 of the phase) |
-| dfxtp_1 | tt | 0.7 | -50 | a_1059_315# | 0to1 | failed | ngspice | latch a_1059_315#/a_891_413# did not settle with bit 1 at 0.7 V, -50.0 C within 5.12 us phases (at 5120 ns phases: latch settled 4.13e+03 ns after the hold edge, later than 3/4 of the phase) |
-| dfxtp_1 | tt | 0.7 | -50 | a_1059_315# | 1to0 | failed | ngspice | latch a_1059_315#/a_891_413# did not settle with bit 1 at 0.7 V, -50.0 C within 5.12 us phases (at 5120 ns phases: latch settled 4.13e+03 ns after the hold edge, later than 3/4 of the phase) |
-| dfxtp_1 | tt | 0.7 | -50 | a_891_413# | 0to1 | failed | ngspice | latch a_1059_315#/a_891_413# did not settle with bit 1 at 0.7 V, -50.0 C within 5.12 us phases (at 5120 ns phases: latch settled 4.13e+03 ns after the hold edge, later than 3/4 of the phase) |
-| dfxtp_1 | tt | 0.7 | -50 | a_891_413# | 1to0 | failed | ngspice | latch a_1059_315#/a_891_413# did not settle with bit 1 at 0.7 V, -50.0 C within 5.12 us phases (at 5120 ns phases: latch settled 4.13e+03 ns after the hold edge, later than 3/4 of the phase) |
-| dfxtp_1 | tt | 0.7 | -50 | a_975_413# | 0to1 | failed | ngspice | latch a_1059_315#/a_891_413# did not settle with bit 1 at 0.7 V, -50.0 C within 5.12 us phases (at 5120 ns phases: latch settled 4.13e+03 ns after the hold edge, later than 3/4 of the phase) |
 
 ## ngspice transients
 
@@ -51,8 +79,8 @@ Sum of n_transients per cell, one row per search (the rows of one search share i
 
 | cell | searches | transients (all) | by source |
 |---|---|---|---|
-| dfxtp_1 | 540 | 1609 | ngspice 1567, solver 42, surrogate 0 |
-| **total** | 540 | 1609 | |
+| dfxtp_1 | 540 | 867 | ngspice 658, solver 209, surrogate 0 |
+| **total** | 540 | 867 | |
 
 ## Solver against ngspice
 
@@ -62,13 +90,13 @@ For scale: ngspice's own bracket width (resolution / Qcrit) on these rows is 1.0
 
 | cell | points (both ok) | median abs err | worst abs err | worst at (node dir, V, C) | worst signed | median target | worst target |
 |---|---|---|---|---|---|---|---|
-| dfxtp_1 | 82 | 0.43 % | 0.84 % | a_634_159# 0to1, 0.7 V, 27 C (holdout) | -0.84 % | **met** | **met** |
+| dfxtp_1 | 92 | 0.42 % | 0.84 % | a_634_159# 0to1, 0.7 V, 0 C (holdout) | -0.84 % | **met** | **met** |
 
 Beside, not bounded (refine points):
 
 | cell | points (both ok) | median abs err | worst abs err | worst at (node dir, V, C) |
 |---|---|---|---|---|
-| dfxtp_1 | 54 | 0.81 % | 377.46 % | a_891_413# 0to1, 0.8 V, -50 C |
+| dfxtp_1 | 14 | 0.80 % | 0.86 % | a_634_159# 1to0, 0.8 V, 125 C |
 
 ![solver error histograms](solver_error_hist.png)
 
@@ -80,7 +108,7 @@ Histogram bins (err in %, lower edge included):
 | -10..-5 | 0 |
 | -5..-2 | 0 |
 | -2..-1 | 0 |
-| -1..+0 | 80 |
+| -1..+0 | 90 |
 | +0..+1 | 2 |
 | +1..+2 | 0 |
 | +2..+5 | 0 |
@@ -91,19 +119,7 @@ Status disagreements (one engine found a Qcrit, or a different non-ok status, wh
 
 | cell | ngspice censored/failed, solver ok | solver censored/failed, ngspice ok | both non-ok, different status | both non-ok, same status (agree) |
 |---|---|---|---|---|
-| dfxtp_1 | 1 | 7 | 1 | 14 |
-
-| cell | role | node | dir | V | C | ngspice | solver |
-|---|---|---|---|---|---|---|---|
-| dfxtp_1 | design | a_466_413# | 0to1 | 0.7 | -50 | ok 2.312 fC | failed |
-| dfxtp_1 | design | a_466_413# | 1to0 | 0.7 | -50 | ok 2.359 fC | failed |
-| dfxtp_1 | design | a_561_413# | 0to1 | 0.7 | -50 | ok 2.562 fC | failed |
-| dfxtp_1 | design | a_592_47# | 1to0 | 0.7 | -50 | ok 2.359 fC | failed |
-| dfxtp_1 | design | a_634_159# | 0to1 | 0.7 | -50 | ok 4.875 fC | failed |
-| dfxtp_1 | design | a_634_159# | 1to0 | 0.7 | -50 | censored | failed |
-| dfxtp_1 | direct | a_975_413# | 0to1 | 0.7 | 0 | ok 2.734 fC | no_state |
-| dfxtp_1 | direct | a_975_413# | 0to1 | 0.8 | -50 | ok 3.5 fC | no_state |
-| dfxtp_1 | refine | a_1059_315# | 1to0 | 0.8 | -50 | censored | ok 4.344 fC |
+| dfxtp_1 | 0 | 0 | 0 | 4 |
 
 ## Surrogate holdout
 
@@ -113,17 +129,17 @@ From `validation_tt_extracted.csv`. The surrogate is the solver's Qcrit times a 
 
 | cell | points | median abs err | worst abs err | worst at (node dir, V, C) | worst signed | pass (<= 5 %) |
 |---|---|---|---|---|---|---|
-| dfxtp_1 | 34 | 0.40 % | 0.61 % | a_1059_315# 0to1, 0.7 V, 27 C | +0.61 % | **pass** |
+| dfxtp_1 | 34 | 0.40 % | 0.60 % | a_891_413# 0to1, 1 V, 27 C | +0.60 % | **pass** |
 
 **Design points: in-sample residuals of the fit, not a test**
 
 | cell | points | median abs err | worst abs err | worst at (node dir, V, C) | worst signed |
 |---|---|---|---|---|---|
-| dfxtp_1 | 48 | 0.00 % | 0.03 % | a_466_413# 0to1, 1.1 V, 27 C | -0.03 % |
+| dfxtp_1 | 58 | 0.00 % | 0.02 % | a_561_413# 0to1, 1.5 V, -50 C | +0.02 % |
 
 Holdout status disagreements (0): ngspice has no Qcrit where the surrogate gives one, or the reverse.
 
-Refine points (the solver is not to be trusted there: next to design points where it is off, or next to points where it found no Qcrit; ngspice searched them and its value is in the tables): 61. Direct points (the solver found no Qcrit): 2. Holdouts lie outside these, where the tables use the surrogate.
+Refine points (the solver is not to be trusted there: next to design points where it is off, or next to points where it found no Qcrit; ngspice searched them and its value is in the tables): 14. Direct points (the solver found no Qcrit): 0. Holdouts lie outside these, where the tables use the surrogate.
 
 ## Run cost
 
@@ -131,19 +147,19 @@ From `run_summary_tt_extracted.json`. ngspice transients: simulated afresh in th
 
 | file | wall (s) | grid searches | ngspice transients (afresh) | ngspice cached | solver transients | brute-force transients | brute / ngspice afresh | brute / ngspice afresh+cached | target | wall <= 30 min |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `run_summary_tt_extracted.json` | 405.5 | 3240 | 3525 | 2994 | 55637 | 51840 | 14.7x | 8.0x | **not met** | **met** |
+| `run_summary_tt_extracted.json` | 1164.6 | 3240 | 2152 | 1809 | 55417 | 51840 | 24.1x | 13.1x | **met** | **met** |
 
 Per cell (ngspice searches at design, holdout and direct points; transients simulated afresh):
 
 | file | cell | ngspice searches | ngspice transients | transients / search |
 |---|---|---|---|---|
-| `run_summary_tt_extracted.json` | dfrtp_2 | 136 | 589 | 4.3 |
-| `run_summary_tt_extracted.json` | dfxtp_1 | 159 | 836 | 5.3 |
-| `run_summary_tt_extracted.json` | dfxtp_4 | 131 | 516 | 3.9 |
-| `run_summary_tt_extracted.json` | dlclkp_1 | 61 | 217 | 3.6 |
-| `run_summary_tt_extracted.json` | dlxbn_1 | 61 | 221 | 3.6 |
-| `run_summary_tt_extracted.json` | edfxtp_1 | 119 | 445 | 3.7 |
-| `run_summary_tt_extracted.json` | sdfxtp_1 | 159 | 701 | 4.4 |
+| `run_summary_tt_extracted.json` | dfrtp_2 | 108 | 353 | 3.3 |
+| `run_summary_tt_extracted.json` | dfxtp_1 | 110 | 359 | 3.3 |
+| `run_summary_tt_extracted.json` | dfxtp_4 | 109 | 355 | 3.3 |
+| `run_summary_tt_extracted.json` | dlclkp_1 | 55 | 180 | 3.3 |
+| `run_summary_tt_extracted.json` | dlxbn_1 | 55 | 188 | 3.4 |
+| `run_summary_tt_extracted.json` | edfxtp_1 | 110 | 356 | 3.2 |
+| `run_summary_tt_extracted.json` | sdfxtp_1 | 110 | 361 | 3.3 |
 
 ## The seed paper's trends, compared (not required)
 
@@ -159,11 +175,11 @@ Of the 5 counter-examples, 0 have their worst drop within the two points' resolu
 
 | cell | node | dir | C | step | Qcrit (fC) | change | within resolution |
 |---|---|---|---|---|---|---|---|
-| dfxtp_1 | a_1059_315# | 1to0 | 0 | 0.9 -> 1 V | 37.62 -> 15.69 | -58.3 % | no |
-| dfxtp_1 | a_1059_315# | 1to0 | -50 | 1 -> 1.1 V | 27.13 -> 15.84 [surrogate] | -41.6 % | no |
-| dfxtp_1 | a_1059_315# | 1to0 | 125 | 0.7 -> 0.8 V | 23.84 -> 14.52 | -39.1 % | no |
-| dfxtp_1 | a_634_159# | 1to0 | 27 | 0.8 -> 0.9 V | 14.96 -> 13.14 | -12.2 % | no |
-| dfxtp_1 | a_1059_315# | 1to0 | 27 | 0.9 -> 1 V | 17.12 -> 15.97 | -6.7 % | no |
+| dfxtp_1 | a_1059_315# | 1to0 | 0 | 0.9 -> 1 V | 35.86 -> 15.63 | -56.4 % | no |
+| dfxtp_1 | a_1059_315# | 1to0 | -50 | 1 -> 1.1 V | 25.95 -> 15.78 [surrogate] | -39.2 % | no |
+| dfxtp_1 | a_1059_315# | 1to0 | 125 | 0.7 -> 0.8 V | 23.6 -> 14.52 | -38.5 % | no |
+| dfxtp_1 | a_634_159# | 1to0 | 27 | 0.8 -> 0.9 V | 14.87 -> 13.14 | -11.7 % | no |
+| dfxtp_1 | a_1059_315# | 1to0 | 27 | 0.9 -> 1 V | 17.1 -> 15.91 | -7.0 % | no |
 
 ### (b) a weaker fall with temperature
 
@@ -173,43 +189,43 @@ Relative change of Qcrit over the temperature range (lowest to highest ok temper
 
 | cell | T range (C) | median dQ/Q over T | min..max over T | series rising with T | V range (V) | median dQ/Q over V | min..max over V |
 |---|---|---|---|---|---|---|---|
-| dfxtp_1 | -50..200 | +14.7 % | -52.6 %..+71.8 % | 74 of 108 | 0.7..1.5 | +380.9 % | -10.1 %..+1409.3 % |
+| dfxtp_1 | -50..200 | +14.3 % | -50.3 %..+71.4 % | 74 of 108 | 0.7..1.5 | +381.1 % | -6.0 %..+1405.4 % |
 
-Median |change| over temperature smaller than over supply in 1 of 1 cells; dfxtp_1: 20.7 % vs 380.9 %.
+Median |change| over temperature smaller than over supply in 1 of 1 cells; dfxtp_1: 20.5 % vs 381.1 %.
 
 Where Qcrit rises with temperature instead (74 series; largest first, at most 10):
 
 | cell | node | dir | V | change over T |
 |---|---|---|---|---|
-| dfxtp_1 | a_634_159# | 0to1 | 0.7 | +71.8 % |
-| dfxtp_1 | a_466_413# | 0to1 | 0.8 | +67.8 % |
-| dfxtp_1 | a_891_413# | 0to1 | 0.8 | +60.3 % |
-| dfxtp_1 | a_561_413# | 0to1 | 0.8 | +58.6 % |
-| dfxtp_1 | a_466_413# | 0to1 | 0.7 | +55.0 % |
-| dfxtp_1 | a_975_413# | 0to1 | 0.8 | +52.6 % |
-| dfxtp_1 | a_1059_315# | 1to0 | 1.1 | +51.7 % |
-| dfxtp_1 | a_1059_315# | 1to0 | 1.2 | +48.7 % |
-| dfxtp_1 | a_891_413# | 0to1 | 0.7 | +48.5 % |
-| dfxtp_1 | a_561_413# | 0to1 | 0.7 | +45.7 % |
+| dfxtp_1 | a_634_159# | 0to1 | 0.7 | +71.4 % |
+| dfxtp_1 | a_891_413# | 0to1 | 0.7 | +61.3 % |
+| dfxtp_1 | a_891_413# | 0to1 | 0.8 | +60.5 % |
+| dfxtp_1 | a_466_413# | 0to1 | 0.7 | +54.9 % |
+| dfxtp_1 | a_975_413# | 0to1 | 0.7 | +53.5 % |
+| dfxtp_1 | a_975_413# | 0to1 | 0.8 | +53.0 % |
+| dfxtp_1 | a_1059_315# | 1to0 | 1.1 | +52.3 % |
+| dfxtp_1 | a_1059_315# | 1to0 | 1.2 | +49.2 % |
+| dfxtp_1 | a_466_413# | 0to1 | 0.8 | +47.2 % |
+| dfxtp_1 | a_561_413# | 0to1 | 0.7 | +44.9 % |
 
 ### (c) NMOS drains more sensitive than PMOS drains
 
 Paper (seed:10-12, 266, 471-472): the NMOS drain is more sensitive to voltage and temperature variation than the PMOS drain (note: seed:404-405 says the PMOS drain's *probability* is higher). Compared here as: Qcrit of 1to0 (charge pulled out of a high net: NMOS drain) below Qcrit of 0to1 (PMOS drain) on the same node and point.
 
-1to0 < 0to1 in **154 of 166 pairs (92.8 %)**; exceptions: 12.
+1to0 < 0to1 in **155 of 167 pairs (92.8 %)**; exceptions: 12.
 
 | cell | V | C | node | 1to0 (fC) | 0to1 (fC) | ratio |
 |---|---|---|---|---|---|---|
-| dfxtp_1 | 0.7 | 125 | a_1059_315# | 23.84 | 8.363 [surrogate] | 2.85 |
-| dfxtp_1 | 0.9 | 0 | a_1059_315# | 37.62 | 17.79 [surrogate] | 2.11 |
+| dfxtp_1 | 0.7 | 125 | a_1059_315# | 23.6 | 8.362 [surrogate] | 2.82 |
+| dfxtp_1 | 0.9 | 0 | a_1059_315# | 35.86 | 17.79 [surrogate] | 2.02 |
 | dfxtp_1 | 0.7 | 200 | a_1059_315# | 14.31 | 8.88 | 1.61 |
-| dfxtp_1 | 0.8 | 27 | a_634_159# | 14.96 | 10.2 [surrogate] | 1.47 |
-| dfxtp_1 | 0.7 | 125 | a_634_159# | 10.23 | 7.358 [surrogate] | 1.39 |
+| dfxtp_1 | 0.8 | 27 | a_634_159# | 14.87 | 10.2 [surrogate] | 1.46 |
+| dfxtp_1 | 0.7 | 125 | a_634_159# | 10.24 | 7.358 [surrogate] | 1.39 |
 | dfxtp_1 | 0.7 | 200 | a_634_159# | 11.06 | 8.378 | 1.32 |
 | dfxtp_1 | 0.8 | 200 | a_1059_315# | 15.34 [surrogate] | 13.08 [surrogate] | 1.17 |
 | dfxtp_1 | 0.8 | 125 | a_1059_315# | 14.52 | 12.71 [surrogate] | 1.14 |
+| dfxtp_1 | 0.7 | -50 | a_891_413# | 2.448 | 2.31 | 1.06 |
 | dfxtp_1 | 0.8 | 200 | a_634_159# | 13.18 [surrogate] | 12.47 [surrogate] | 1.06 |
-| dfxtp_1 | 0.8 | 125 | a_634_159# | 12.15 | 11.67 [surrogate] | 1.04 |
 | ... 2 more | | | | | | |
 
 ## Relative upset probability
