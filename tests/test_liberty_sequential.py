@@ -32,7 +32,8 @@ from utflip.liberty.model import OperatingPoint
 from utflip.liberty.reader import Liberty
 from utflip.liberty.runs import LibRunner
 from utflip.liberty.seu import ATTRIBUTE, SeuError, qcrit_minima, seu_attributes, seu_minima
-from utflip.liberty.sequential import (FLIP_FLOP, LEVEL_TOLERANCE, Q_FUNCTION, SETTLED_FRACTION, Bench, Edge,
+from utflip.liberty.sequential import (FLIP_FLOP, LEVEL_TOLERANCE, PHASE_CONVERGED_FRACTION, Q_FUNCTION,
+                                       SETTLED_FRACTION, Bench, Edge, Hint, converge_phase,
                                        EdgeProbe, flop_leakages, flop_states, level_problems, map_runs,
                                        measure_clk_to_q, state_levels)
 from utflip.model import Corner
@@ -229,6 +230,24 @@ def test_criterion_just_inside_and_past():
     assert not passes(_edge("rise", 0.0, OP.vdd_v, bound * (1 + 1e-9)), ref, OP.vdd_v)
     assert not passes(_edge("rise", 0.0, OP.vdd_v, None), ref, OP.vdd_v)
     assert not passes(_edge("rise", 0.0, 0.5 * OP.vdd_v, ref), ref, OP.vdd_v)  # Q did not stay
+
+
+def test_phase_converges_just_inside_and_past():
+    """converge_phase: delays at allowance k+1 within PHASE_CONVERGED_FRACTION of k's keep k (just
+    inside), just past moves on; the hold reference at 0.8 V (25.24 ns at the first settled phase,
+    24.92 ns at the next, then within 0.1 %) stops at the second; the hint is left there."""
+    f = PHASE_CONVERGED_FRACTION
+    for k, stays in ((1 - 1e-6, True), (1 + 1e-6, False)):
+        d0 = 1e-9
+        runs = {0: [_edge("rise", 0.0, OP.vdd_v, d0)], 1: [_edge("rise", 0.0, OP.vdd_v, d0 / (1 + k * f))],
+                2: [_edge("rise", 0.0, OP.vdd_v, d0 / (1 + k * f))]}
+        got, _ = converge_phase(runs.get, 0, runs[0])
+        assert (got == 0) is stays
+    delays = [25.24e-9, 24.92e-9, 24.92e-9, 24.93e-9]
+    hint = Hint(k=0)
+    k, (e,) = converge_phase(lambda j: [_edge("rise", 0.0, OP.vdd_v, delays[j])], 0,
+                             [_edge("rise", 0.0, OP.vdd_v, delays[0])], hint)
+    assert k == 1 and e.delay_s == 24.92e-9 and hint.k == 1
 
 
 # -- the ff group ------------------------------------------------------------------------------

@@ -19,7 +19,9 @@ and sits at that rail (utflip.liberty.sequential.SETTLED_FRACTION) at the end of
 
 Each search: the reference run (offset 1.5 P, or width P: D long settled, a long pulse) fixes
 the phase P and the step as in sequential.measure_clk_to_q (Q settled before and after, the
-step at most a tenth of Q's transition; its settling allowance searched from a Hint where given);
+step at most a tenth of Q's transition; its settling allowance searched from a Hint where given,
+then doubled until the reference delay moves less than PHASE_CONVERGED_FRACTION: D long settled,
+sequential.converge_phase);
 the bracket is verified: without a hint the passing end is the reference and the failing end
 steps outward from _fail_start, BRACKET_STEPS at most, until a trial fails; with a Hint holding
 the value the task's last search of the same kind and D edge found, a trial there and then
@@ -52,8 +54,8 @@ from ..kit import Kit
 from ..netlist import Cell as NetCell
 from .model import OperatingPoint, Table, Timing
 from .runs import LibRunner
-from .sequential import (Bench, Edge, EdgeProbe, SequentialError, Hint, Wave, finer_step, first_settled, map_runs,
-                         phase_for, ramp_s, run_edges, settle_allowances, tmax_for)
+from .sequential import (Bench, Edge, EdgeProbe, SequentialError, Hint, Wave, converge_phase, finer_step,
+                         first_settled, map_runs, phase_for, ramp_s, run_edges, settle_allowances, tmax_for)
 
 CRITERION_PCT = spec.VIOLATION_DELAY_DEGRADE_PCT  # the kit's violation_delay_degrade_pct
 RESOLUTION_MIN_S = 0.25e-12   # bisection stops at max(this, RESOLUTION_REL x reference delay) (s)
@@ -167,15 +169,21 @@ def reference(runner: LibRunner, bench: Bench, arc: Arc, hint: Hint | None = Non
         p = phase_for(ramps, settle_allowances()[k])
         e = _run(runner, bench, arc, p, tmax_for(p), reference_x(arc, p))
         return (p, e) if _settled(e, vdd) else None
-    _, got = first_settled(attempt, hint)
+    k, got = first_settled(attempt, hint)
     if got is not None:
         p, e = got
         finer = finer_step([e], tmax_for(p))
-        if finer is None:
-            return Setting(p, tmax_for(p), e)
-        e = _run(runner, bench, arc, p, finer, reference_x(arc, p))
+        step = tmax_for(p) if finer is None else finer
+        if finer is not None:
+            e = _run(runner, bench, arc, p, finer, reference_x(arc, p))
+
+        def run_at(j: int) -> list[Edge] | None:
+            pj = phase_for(ramps, settle_allowances()[j])
+            ej = _run(runner, bench, arc, pj, step, reference_x(arc, pj))
+            return [ej] if _settled(ej, vdd) else None
         if _settled(e, vdd):
-            return Setting(p, finer, e)
+            k, (e,) = converge_phase(run_at, k, [e], hint)
+            return Setting(phase_for(ramps, settle_allowances()[k]), step, e)
     raise SequentialError(bench.where(f"{arc}: Q does not settle in the reference run (phase up to "
                                       f"{phase_for(ramps, settle_allowances()[-1]):.4g} s)"))
 

@@ -19,7 +19,13 @@ D is settled 1.5 P before each measured edge: CLK->Q with D long settled. Q must
 SETTLED_FRACTION of the supply at its old rail where the measured CLK ramp starts and at its new
 rail where the next CLK ramp starts (or the run ends). P = 2 x the longer ramp + T, where the
 settling time T starts at T_SETTLE_START_S and doubles (at most SETTLE_DOUBLINGS times) until Q is
-settled at all four checks; a point still unsettled raises SequentialError naming it. The search
+settled at all four checks; a point still unsettled raises SequentialError naming it. Q settled
+is not yet D long settled: at 0.8 V the master latch takes longer than Q (setup for a falling D
+is 23 ns at fast ramps where Q settles with P = 18 ns), so T doubles further until the measured
+delays move by less than PHASE_CONVERGED_FRACTION when it doubles once more (converge_phase, at
+the step chosen at the first settled T): at 0.8 V, 27 C the hold reference delay was 25.24 ns at
+P = 18.1 ns against 24.92 ns at 34.1 ns and within 0.1 % of that beyond, and the hold time
+measured at those two phases +2.44 ns against -1.20 ns. The search
 for T may start from a Hint (the k at which the previous point of the task settled: down while it
 settles, else up; first_settled): the same T as from the start, in about two runs. The largest
 step is max(TMAX_MIN_S, P / 1000) (the CLK and D ramps are linear between breakpoints, their 50 %
@@ -69,6 +75,7 @@ from .work import balanced_chunks, chunk_count, run_tasks
 SETTLED_FRACTION = 0.02     # Q within this fraction of the supply from a rail: settled there
 T_SETTLE_START_S = 0.5e-9   # first settling allowance T of the phase (s)
 SETTLE_DOUBLINGS = 12       # T doubles at most this many times (0.5 ns -> 2.048 us; 0.8 V needs ~0.5 us)
+PHASE_CONVERGED_FRACTION = 0.005  # delays that move less than this when T doubles: D long settled
 TMAX_MIN_S = 1e-12          # the transient's largest step: max(TMAX_MIN_S, P / 1000),
 STEPS_PER_TRANSITION = 10   # and at most 1/10 of Q's fastest 20-80 % transition (else run again)
 REDUCER_VERSION = "1"
@@ -250,6 +257,33 @@ def first_settled(attempt: Callable[[int], object | None], hint: Hint | None = N
 # ---------------------------------------------------------------------------------------------
 # CLK -> Q
 
+def delays_agree(a: list[Edge], b: list[Edge]) -> bool:
+    """Every edge of b settled with a delay, each within PHASE_CONVERGED_FRACTION of a's."""
+    return all(y.delay_s is not None and x.delay_s is not None
+               and abs(x.delay_s - y.delay_s) <= PHASE_CONVERGED_FRACTION * abs(y.delay_s) for x, y in zip(a, b))
+
+
+def converge_phase(run_at: Callable[[int], list[Edge] | None], k: int, edges: list[Edge],
+                   hint: Hint | None = None) -> tuple[int, list[Edge]]:
+    """(k, edges) at the first settling allowance from k on whose run's delays agree with the next
+    allowance's (delays_agree); run_at(j): the edges at allowance j (None where Q does not settle),
+    at the step chosen at k. At the last allowance: that one. hint.k is left at the k chosen."""
+    n = SETTLE_DOUBLINGS + 1
+    while k + 1 < n:
+        nxt = run_at(k + 1)
+        if nxt is not None and delays_agree(edges, nxt):
+            break
+        k = k + 1
+        if nxt is not None:
+            edges = nxt
+        else:
+            got = run_at(k)
+            edges = got if got is not None else edges
+    if hint is not None:
+        hint.k = k
+    return k, edges
+
+
 @dataclass(frozen=True)
 class ClkToQ:
     """One CLK->Q point: CLK transition (s), Q load (F), delays and Q transitions (s) of both Q
@@ -303,9 +337,18 @@ def measure_clk_to_q(runner: LibRunner, kit: Kit, cell: NetCell, op: OperatingPo
     if got is not None:
         p, pins, probes, t_stop, edges = got
         finer = finer_step(edges, tmax_for(p))
+        step = tmax_for(p) if finer is None else finer
         if finer is not None:
             edges = run_edges(runner, bench, pins, probes, load_f, t_stop, finer)
+
+        def run_at(j: int) -> list[Edge] | None:
+            pj = phase_for((r,), settle_allowances()[j])
+            pins_j, probes_j, stop_j = clk_to_q_stimulus(vdd, r, pj)
+            e = run_edges(runner, bench, pins_j, probes_j, load_f, stop_j, step)
+            return e if clean(e, vdd) else None
         if clean(edges, vdd):
+            k, edges = converge_phase(run_at, k, edges, hint)
+            p = phase_for((r,), settle_allowances()[k])
             up, down = edges
             return ClkToQ(clk_transition_s, load_f, up.delay_s, down.delay_s, up.transition_s,
                           down.transition_s, p)

@@ -130,7 +130,7 @@ library ("utflip_sky130_fd_sc_hd__tt_027C_0v80") {
                 }
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.09263901, 0.6416709, 213.2395");
-                    values("32.12044, 33.65527, 373.1691");
+                    values("33.97381, 33.96425, 373.1691");
                 }
             }
         }
@@ -148,17 +148,17 @@ library ("utflip_sky130_fd_sc_hd__tt_027C_0v80") {
                 violation_delay_degrade_pct : 10;
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.09263901, 0.6416709, 213.2395");
-                    index_2("0.09263901, 0.6416709, 213.2395");
-                    values("5.780366, 6.200793, 114.9018", \
-                        "5.353154, 5.77159, 114.7151", \
-                        "-68.53129, -68.17715, 35.06674");
+                    index_2("0.09263901, 30.78571, 213.2395");
+                    values("5.780366, 25.82246, 114.9018", \
+                        "5.353154, 25.38617, 114.7151", \
+                        "-68.53129, -49.52873, 35.1581");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.09263901, 0.6416709, 213.2395");
-                    index_2("0.09263901, 0.6416709, 213.2395");
-                    values("23.34727, 23.90258, 169.396", \
-                        "23.35028, 23.53555, 169.0243", \
-                        "-89.50368, -89.29901, 58.05877");
+                    index_2("0.09263901, 30.78571, 213.2395");
+                    values("23.34727, 44.81479, 169.406", \
+                        "22.99221, 44.41794, 169.0265", \
+                        "-89.50368, -64.8759, 58.05877");
                 }
             }
             timing () {
@@ -167,17 +167,17 @@ library ("utflip_sky130_fd_sc_hd__tt_027C_0v80") {
                 violation_delay_degrade_pct : 10;
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.09263901, 0.6416709, 213.2395");
-                    index_2("0.09263901, 0.6416709, 213.2395");
-                    values("-0.7983846, 2.445104, -92.33453", \
-                        "2.906779, 2.741425, -91.81576", \
-                        "75.39006, 74.92124, -17.58669");
+                    index_2("0.09263901, 30.78571, 213.2395");
+                    values("-0.7983846, -19.40972, -92.32414", \
+                        "-0.384253, -18.96978, -91.7884", \
+                        "75.39006, 57.72082, -17.62953");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.09263901, 0.6416709, 213.2395");
-                    index_2("0.09263901, 0.6416709, 213.2395");
-                    values("-2.296284, -2.629726, -108.5692", \
-                        "-1.894915, -2.245842, -108.4074", \
-                        "97.6032, 97.53237, -45.96738");
+                    index_2("0.09263901, 30.78571, 213.2395");
+                    values("-2.296284, -23.05082, -108.5612", \
+                        "-1.894915, -22.65691, -108.4074", \
+                        "97.6032, 74.30066, -45.96738");
                 }
             }
         }

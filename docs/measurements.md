@@ -13,6 +13,32 @@ that does not hold the written bit within it is now `unwritable`, a measured out
 below such searches were written `failed` ([method.md, Statuses](method.md#statuses)). The method
 itself is in [method.md](method.md); figures not yet met are in [UNMET.md](../UNMET.md).
 
+## Liberty spine (issue 13)
+
+`utflip liberty --vdd V --temp C --out DIR` on the extracted layout, then `utflip libcheck LIB
+--report FILE.md` (libraries and reports in [docs/sample/liberty/](sample/liberty/)):
+
+- tt 1.8 V, 25 C: written in 30.5 min on 2 workers (input transitions 0.004-1.68 ns). OpenSTA
+  reads it with no error or warning; Yosys maps `tests/cases/liberty_spine.v` onto 13 dfxtp_1,
+  18 inv_1, 24 nand2_1; STA's arrival at the capture D -4.79 % (rise) and -4.53 % (fall) against
+  ngspice on the mapped netlist. Entry types against direct ngspice at every off-grid midpoint:
+  cell_rise 3.94 %, cell_fall 8.02 %, rise_transition 4.08 %, fall_transition 4.72 %, setup
+  166 % / 95.8 %, hold 48.4 % / 26.1 %, min_pulse_width 25.4 % / 15.5 %, pin capacitance 1.12 %,
+  leakage 0.42 %.
+- tt 0.8 V, 27 C: written in 40 min on 3 workers beside the full runs (input transitions
+  0.093-213 ns). OpenSTA, Yosys as at 1.8 V; STA arrival -7.88 % / -8.05 %. Entry types: cell_rise
+  5.29 %, cell_fall 6.36 %, rise_transition 11.2 %, fall_transition 10.7 % (inv_1 at 31-112 ns
+  inputs), pin capacitance 1.13 %, leakage 0.06 %. Constraints first: setup 217 % / 17.7 %, hold
+  209 % / 30.4 %, min_pulse_width 41.7 % / 52.7 %, with hold_rise +2.44 ns at CLK 0.093 ns, D
+  0.64 ns where every neighbour gave about -0.8 ns: a sweep of the hold offset there at the
+  library's phase (18.1 ns, the first at which Q settles) failed below +2.44 ns, and at 34.1 ns
+  (the reference delay 25.24 ns against 24.92 ns, then within 0.1 % at 66, 130, 258 ns) gave
+  -1.20 ns: D's old value, set 1.5 phases before the edge, had not settled in the master. With the
+  phase doubled until the reference delay moves less than 0.5 %: setup 792 % / 15.4 %, hold
+  43.8 % / 25.8 %, min_pulse_width 41.7 % / 53.6 %, each worst at the midpoint CLK 11.7 ns between
+  the index points 0.64 and 213 ns (3 points over a 2300x range). The 1.8 V library is the same
+  with converged phases, to the last digit.
+
 ## Full runs on the extracted layout
 
 ### tt, ss and ff, the outcome rule for slow states (e15b5d1)

@@ -5,9 +5,9 @@ Liberty, which stops at 1.28 V):
 
 | file | command | made in |
 |---|---|---|
-| `utflip_sky130_fd_sc_hd__tt_027C_0v80.lib` | `utflip liberty --vdd 0.8 --temp 27 --out DIR --jobs 3` | 40 min, 3 workers beside other runs (dfxtp_1 35 min of it) |
+| `utflip_sky130_fd_sc_hd__tt_027C_0v80.lib` | `utflip liberty --vdd 0.8 --temp 27 --out DIR --jobs 3` | 40 min, 3 workers beside other runs (dfxtp_1 35 min of it); written again with converged phases on that cache in 6.4 min, 4 workers |
 | `utflip_sky130_fd_sc_hd__tt_025C_1v80.lib` | `utflip liberty --vdd 1.8 --temp 25 --out DIR --jobs 2` | 30.5 min, 2 workers |
-| `check_report_tt_027C_0v80.md`, `check_report_tt_025C_1v80.md` | `utflip libcheck LIB --report FILE.md --jobs 3` | 21 min and 20 min |
+| `check_report_tt_027C_0v80.md`, `check_report_tt_025C_1v80.md` | `utflip libcheck LIB --report FILE.md --jobs 3` | 21 min and 20 min into an empty cache |
 
 Index ranges fitted to each point (input transitions 0.093-213 ns at 0.8 V against 0.004-1.68 ns
 at 1.8 V; loads 0.5 fF up to 0.2 pF per um of drive), 7 index points per axis chosen from
@@ -21,4 +21,7 @@ capture D of the longest reg-to-reg path is within 4.8 % (1.8 V) and 8.1 % (0.8 
 the mapped netlist (bound 10 %). Against direct ngspice at every off-grid midpoint, leakage and
 pin capacitance meet the 5 % bound, the delay and transition tables do not everywhere (up to 8 %
 at 1.8 V, 11 % at 0.8 V, at inv_1's slowest inputs) and the constraint and pulse-width tables are
-far off (UNMET.md U26, with the cause measured so far).
+far off: 3 points over the CLK transition range cannot follow them (UNMET.md U26). A phase long
+enough for Q to settle is not enough for D's old value to settle in the master at 0.8 V: the
+phase doubles until the reference CLK->Q delay moves less than 0.5 % (the first 0.8 V library
+had hold_rise +2.44 ns at CLK 0.093 ns, D 0.64 ns against -1.20 ns with the converged phase).

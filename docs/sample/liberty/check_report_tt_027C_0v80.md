@@ -20,12 +20,12 @@ Worst |error| per entry type (bound 5 %; time values referred to no less than 0.
 | cell_fall | 180 | 6.36 | inv_1 | A->Y at 111.9 ns, 1.339 fF | 39.82 ns | 42.52 ns | FAIL |
 | rise_transition | 180 | 11.19 | inv_1 | A->Y at 111.9 ns, 12.09 fF | 27.96 ns | 25.15 ns | FAIL |
 | fall_transition | 180 | 10.68 | inv_1 | A->Y at 30.79 ns, 81.79 fF | 9.497 ns | 8.581 ns | FAIL |
-| setup_rise | 4 | 217.32 | dfxtp_1 | CLK 11.7 ns, D 0.2438 ns | 1.625 ns | -1.385 ns | FAIL |
-| setup_fall | 4 | 17.72 | dfxtp_1 | CLK 11.7 ns, D 0.2438 ns | 17.53 ns | 14.89 ns | FAIL |
-| hold_rise | 4 | 208.65 | dfxtp_1 | CLK 0.2438 ns, D 0.2438 ns | 0.8564 ns | -0.7883 ns | FAIL |
-| hold_fall | 4 | 30.38 | dfxtp_1 | CLK 11.7 ns, D 11.7 ns | -2.679 ns | -3.848 ns | FAIL |
+| setup_rise | 4 | 791.62 | dfxtp_1 | CLK 11.7 ns, D 1.689 ns | 2.55 ns | -0.3687 ns | FAIL |
+| setup_fall | 4 | 15.39 | dfxtp_1 | CLK 11.7 ns, D 1.689 ns | 18.26 ns | 15.83 ns | FAIL |
+| hold_rise | 4 | 43.78 | dfxtp_1 | CLK 11.7 ns, D 1.689 ns | 2.592 ns | 4.611 ns | FAIL |
+| hold_fall | 4 | 25.84 | dfxtp_1 | CLK 11.7 ns, D 1.689 ns | 2.193 ns | 2.957 ns | FAIL |
 | min_pulse_width_high | 2 | 41.74 | dfxtp_1 | CLK 11.7 ns | 33.32 ns | 23.51 ns | FAIL |
-| min_pulse_width_low | 2 | 52.68 | dfxtp_1 | CLK 11.7 ns | 51.31 ns | 33.61 ns | FAIL |
+| min_pulse_width_low | 2 | 53.57 | dfxtp_1 | CLK 11.7 ns | 51.6 ns | 33.6 ns | FAIL |
 | pin_capacitance | 12 | 1.13 | dfxtp_1 | CLK rise at 4.889 ns, 8.868 fF | 1.497 fF | 1.514 fF | pass |
 | leakage | 20 | 0.06 | nand2_1 | when !A&!B | 0.0077 pW | 0.007705 pW | pass |
 
