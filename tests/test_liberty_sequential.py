@@ -304,7 +304,12 @@ def test_seu_minimum_matches_sample(kit, cache_path):
     a_466_413#, as the sample)."""
     netlist = _sample_rows()[0].get("netlist") or "plain"
     minima = seu_minima(kit, OperatingPoint("tt", 1.0, 27.0, netlist), cache_path, jobs=1)
+    rows = _sample_rows()
     for d, (q, res, node) in _sample_minima().items():
         m = minima[d]
         assert m.qcrit_fc == pytest.approx(q, abs=max(res, m.resolution_fc))
-        assert m.net == node and m.attribute == ATTRIBUTE.format(direction=d)
+        # the node: the sample's, or one the sample gives the same Qcrit within the resolution (on
+        # the extracted layout a_592_47# and a_1017_47# tie at 1to0)
+        at_net = [float(r["qcrit_fC"]) for r in rows if r["node"] == m.net and r["direction"] == d and r["status"] == "ok"]
+        assert m.net == node or (at_net and min(at_net) == pytest.approx(q, abs=max(res, m.resolution_fc)))
+        assert m.attribute == ATTRIBUTE.format(direction=d)
