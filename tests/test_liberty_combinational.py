@@ -7,6 +7,7 @@ cell through characterise_combinational.
 """
 
 import math
+from pathlib import Path
 import re
 
 import numpy as np
@@ -28,6 +29,7 @@ from utflip.liberty.model import OperatingPoint
 from utflip.liberty.offgrid import interpolate
 from utflip.liberty.pincap import pin_capacitance, point_capacitance
 from utflip.liberty.runs import LibRunner
+from utflip.liberty.work import run_tasks
 from utflip.netlist import Cell, Device, read_cell
 from utflip.spec import LIBERTY_ENTRY_MAX_PCT
 
@@ -419,13 +421,23 @@ def test_inv1_off_grid_at_1v8(kit, runner, cache_path, inv18):
 
 
 # -- leakage (last: the operating-point circuit is this process's second load) -------------------
+def _leakage_values(kit, cache_path, layout) -> list:
+    """Both states' leakage_at in a fresh worker process (a process that has loaded many circuits
+    loads the next slowly): the runs are then in the cache for the test's own calls."""
+    runner = LibRunner(kit, Path(cache_path))
+    cell = read_cell(kit.cell_spice, "inv_1")
+    return [leakage_at(runner, kit, cell, OP08, {"A": a}, layout) for a in (0, 1)]
+
+
 def test_inv1_leakage_converged_in_gmin(kit, runner, inv, cache_path):
     """0.8 V, 27 C: each state's value within 1 % of the value at 1000x less gmin, and ngspice's
     default gmin (1e-12 S) gives several times the converged value (why the value is converged)."""
     cell = inv[0]
     layout = cell_layout(kit, cell, OP08, cache_path)
+    first = run_tasks(_leakage_values, [(kit, cache_path, layout)], jobs=1)[0]
     for a in (0, 1):
         v = leakage_at(runner, kit, cell, OP08, {"A": a}, layout)
+        assert v == first[a]
         assert v.moved < 0.01 and v.power_w > 0
         (g0, p0), (g1, p1) = v.solved[-2], v.solved[-1]
         assert g0 == v.gmin_s and g1 == pytest.approx(g0 / 1000) and abs(p0 - p1) < 0.01 * abs(p1)

@@ -20,7 +20,7 @@ TMAX_S = spec.TMAX_PS * 1e-12  # the default of `utflip qcrit` / `characterise`
 def test_halving_timestep_moves_qcrit_under_1pct(kit, cache_path):
     tasks = tasks_for(kit, ["dfxtp_1"], [Corner("tt", 1.0, 27.0)])
     assert len(tasks) == 12
-    jobs = os.cpu_count() or 2
+    jobs = len(os.sched_getaffinity(0)) or 2  # the cores this process may use (CI pins 2)
     full = run_searches(kit, tasks, SearchSettings(resolution=0.001, tmax_s=TMAX_S), cache_path, jobs)
     half = run_searches(kit, tasks, SearchSettings(resolution=0.001, tmax_s=TMAX_S / 2), cache_path, jobs)
     lines, worst = [], 0.0
