@@ -132,9 +132,9 @@ clean clone into an empty cache. The log of every measurement is
 | CLK-to-Q against the kit's tt_025C_1v80 Liberty, median \|err\| over 14 arcs, extracted layout (<= 10 %) | 5.9 % (-0.4 to +10.3 %) | `python3 benchmarks/clk_to_q_vs_liberty.py --jobs 2` (402 s) | b27218b, again on 10c5d28 |
 | the same on the plain netlist (<= 25 %) | 35.2 % ngspice, 35.3 % solver (not met: the plain netlists lack about 8 fF of layout capacitance per cell) | same | b27218b, again on 10c5d28 |
 | Liberty spine at tt 1.8 V, 25 C and tt 0.8 V, 27 C, extracted ([docs/sample/liberty/](docs/sample/liberty/)): OpenSTA reads it; Yosys maps the design; STA arrival at the capture D against ngspice, rise / fall (<= 10 %) | no error or warning; 13 dfxtp_1, 18 inv_1, 24 nand2_1; -4.79 / -4.53 % at 1.8 V, -7.88 / -8.05 % at 0.8 V | `utflip liberty --vdd V --temp C --out DIR && utflip libcheck DIR/*.lib --tools-only` | e687f32 |
-| Liberty entry types against direct ngspice at every off-grid midpoint, worst per type, 1.8 V / 0.8 V (<= 5 %) | cell_rise 3.94 / 5.29 %, cell_fall 8.02 / 6.36 %, rise_transition 4.08 / 11.2 %, fall_transition 4.72 / 10.7 %, setup rise 166 / 792 %, setup fall 95.8 / 15.4 %, hold rise 48.4 / 43.8 %, hold fall 26.1 / 25.8 %, min_pulse_width high 25.4 / 41.7 %, low 15.5 / 53.6 %, pin capacitance 1.12 / 1.13 %, leakage 0.42 / 0.06 % (UNMET.md U26) | `utflip libcheck LIB --report FILE.md` | this commit |
+| Liberty entry types against direct ngspice at every off-grid midpoint, worst per type, 1.8 V / 0.8 V (<= 5 %) | cell_rise 3.94 / 5.29 %, cell_fall 8.02 / 6.36 %, rise_transition 4.08 / 11.2 %, fall_transition 4.72 / 10.7 %, setup rise 166 / 792 %, setup fall 95.8 / 15.4 %, hold rise 48.4 / 43.8 %, hold fall 26.1 / 25.8 %, min_pulse_width high 25.4 / 41.7 %, low 15.5 / 53.6 %, pin capacitance 1.12 / 1.13 %, leakage 0.42 / 0.06 % (UNMET.md U26) | `utflip libcheck LIB --report FILE.md` | aaf012a |
 | timestep halving, dfxtp_1 at 1.0 V, 27 C, plain netlist (< 1 %) | at most 0.08 % ngspice, 0.07 % solver | `python3 -m pytest -q tests/test_timestep.py tests/test_solver.py -k halving` | 8573f4f |
-| `.ci/run` on a clean clone, 2 cores (<= 60 min) | 30.3 min | `taskset -c 0,1 bash .ci/run` | 10c5d28 |
+| `.ci/run` on a clean clone, 2 cores (<= 60 min) | 52.6 min (tests 35.7 min) | `taskset -c 0,1 bash .ci/run` | da77b31 |
 
 ## More
 

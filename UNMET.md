@@ -21,7 +21,7 @@ built"), the command that measures it, and the commit of the measurement.
 | U19 | 12 | glitch fault: one transistor's length doubled in a driver cell | caught | not built | `utflip check --glitch` | - |
 | U20 | 12 | glitch tables of the default driver set at tt, full grid | <= 15 min on 8 cores | not built | `python3 benchmarks/glitch_table.py` | - |
 | U21 | 12 | report section: width against charge, threshold charge against supply, latching window | built | not built | `utflip report DIR` | - |
-| U26 | 13 | every Liberty entry type against direct ngspice at every off-grid midpoint of its table, both points | worst <= 5 % per type | leakage (0.42 % at 1.8 V, 0.06 % at 0.8 V) and pin capacitance (1.12 %, 1.13 %) met; not met: 1.8 V cell_rise 3.94 %, cell_fall 8.02 % (inv_1 at 0.48 ns, 1.19 fF), transitions 4.08 % / 4.72 %, setup rise/fall 166 % / 95.8 %, hold 48.4 % / 26.1 %, min_pulse_width high/low 25.4 % / 15.5 %; 0.8 V cell_rise 5.29 %, cell_fall 6.36 %, rise_transition 11.2 %, fall_transition 10.7 % (inv_1 at 31-112 ns inputs: 7 points over 0.093-213 ns), setup 792 % / 15.4 %, hold 43.8 % / 25.8 %, min_pulse_width 41.7 % / 53.6 %, each worst at the midpoint CLK 11.7 ns between the CLK index points 0.64 and 213 ns (3 constraint points over a 2300x transition range; setup_rise there -0.37 ns against 2.55 ns interpolated). The hold anomaly of the first 0.8 V library (hold_rise +2.44 ns at CLK 0.093, D 0.64 ns against -0.79 ns around it: D's old value not settled in the master at the 18.1 ns phase where Q settles) is gone with phases doubled until the reference delay converges (-1.20 ns there now) | `utflip libcheck docs/sample/liberty/*.lib` | this commit |
+| U26 | 13 | every Liberty entry type against direct ngspice at every off-grid midpoint of its table, both points | worst <= 5 % per type | leakage (0.42 % at 1.8 V, 0.06 % at 0.8 V) and pin capacitance (1.12 %, 1.13 %) met; not met: 1.8 V cell_rise 3.94 %, cell_fall 8.02 % (inv_1 at 0.48 ns, 1.19 fF), transitions 4.08 % / 4.72 %, setup rise/fall 166 % / 95.8 %, hold 48.4 % / 26.1 %, min_pulse_width high/low 25.4 % / 15.5 %; 0.8 V cell_rise 5.29 %, cell_fall 6.36 %, rise_transition 11.2 %, fall_transition 10.7 % (inv_1 at 31-112 ns inputs: 7 points over 0.093-213 ns), setup 792 % / 15.4 %, hold 43.8 % / 25.8 %, min_pulse_width 41.7 % / 53.6 %, each worst at the midpoint CLK 11.7 ns between the CLK index points 0.64 and 213 ns (3 constraint points over a 2300x transition range; setup_rise there -0.37 ns against 2.55 ns interpolated). The hold anomaly of the first 0.8 V library (hold_rise +2.44 ns at CLK 0.093, D 0.64 ns against -0.79 ns around it: D's old value not settled in the master at the 18.1 ns phase where Q settles) is gone with phases doubled until the reference delay converges (-1.20 ns there now) | `utflip libcheck docs/sample/liberty/*.lib` | aaf012a |
 | U45 | 13 | every check of the issue a CI step that fails on a miss | in CI | OpenSTA, Yosys and the STA path on both committed libraries are (`utflip libcheck docs/sample/liberty/*.lib --tools-only`); the entry checks (U26) are not, while they miss; CI checks the committed libraries rather than writing them afresh (0.8 V: 40 min on 3 workers beside other runs, 1.8 V: 30.5 min on 2) | `.ci/run` | e687f32 |
 | U28 | 13 | register kind in a low-voltage Liberty: dfxtp_4 | in a library | not built | `utflip liberty` | - |
 | U29 | 13 | register kind in a low-voltage Liberty: dfrtp_2 | in a library | not built | `utflip liberty` | - |
@@ -37,4 +37,3 @@ built"), the command that measures it, and the commit of the measurement.
 | U39 | 14 | Liberty against the kit's tt_025C_1v80 per entry type, extracted layout | median <= 10 % | not built | `utflip report` | - |
 | U40 | 14 | Liberty against the kit's tt_025C_1v80 per entry type, plain netlist | median <= 25 % | not built | `utflip report` | - |
 | U41 | 14 | Liberty cost against a brute force (every entry simulated, constraints bisected to 1 ps) | >= 10x | not built | `python3 benchmarks/liberty_cost.py` | - |
-| U44 | 10 | `.ci/run` on a clean clone on 2 cores | <= 60 min | not measured on 2 cores since the extracted layout became the default: 12.7 min on 8 cores beside a full ss run | `taskset -c 0,1 bash .ci/run` | 3086d25 |

@@ -374,3 +374,10 @@ write phase elsewhere) a transient at 0.7 V, -50 C took minutes; a search there 
   worst 0.60 %, solver worst 1.42 % over 94 points, `faults planted=4 caught=4`).
 - **On the extracted layout, 2 cores** (issue 17's measurement, at 10c5d28: `taskset -c 0,1
   bash .ci/run`): 30.3 min.
+- **With the Liberty spine, 2 cores** (`taskset -c 0,1 bash .ci/run` on a fresh clone, empty HOME):
+  at 69834e7 63.1 min, green (sample and playback 1.5 min; the Liberty tool checks 8.5 min; 440
+  tests passed and 2 strict xfails in 44.8 min, the slowest the timestep halving 308 s, the
+  solver's extracted-device test 226 s, a solver-vs-ngspice search 209 s, inv_1's leakage 131 s;
+  surrogate subset 8 min: holdouts worst 0.60 %, solver worst 0.86 %; faults 4 of 4), partly beside
+  another CI run and other jobs on its cores; at da77b31 (both libraries' tool checks side by side,
+  inv_1's leakage in a fresh worker) alone on the machine: 52.6 min, green (Liberty tool checks 9.1 min, 440 tests passed and 2 strict xfails in 35.7 min, surrogate subset 5.8 min) (tests 35.7 min).
