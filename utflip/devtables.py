@@ -254,7 +254,7 @@ def _run_deck(deck_text: str, out_name: str) -> Path:
     deck.write_text(deck_text)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     p = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp, capture_output=True, text=True,
-                       env=env, timeout=1800)
+                       env=env)
     out = Path(tmp) / out_name
     if p.returncode != 0 or not out.exists():
         raise UtflipError(f"device sweep failed: {(p.stdout + p.stderr).strip()[-300:]}")

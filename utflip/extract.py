@@ -73,7 +73,6 @@ PARASITIC_EXT2SPICE_SETTINGS = (
 SUBSTRATE_NAMES = ("VSUBS",)
 # The rail each supply/body pin sits on in the decks (the bodies are tied as decks.BODY_TIES).
 RAIL_OF = {"VPWR": "VPWR", "VGND": "VGND", **BODY_TIES}
-MAGIC_TIMEOUT_S = 300
 _TOL_UM = 1e-3  # W and L agree to within this (um)
 
 
@@ -168,10 +167,7 @@ def _run_magic(kit, mag: Path, work: Path, out_name: str,
     (work / "extract.tcl").write_text(script)
     cmd = [magic, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), "extract.tcl"]
     try:
-        proc = subprocess.run(cmd, cwd=work, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                              timeout=MAGIC_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise UtflipError(f"magic did not finish extracting {mag.name} within {MAGIC_TIMEOUT_S} s") from None
+        proc = subprocess.run(cmd, cwd=work, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     except OSError as e:
         raise UtflipError(f"cannot run magic: {e}") from None
     out = work / out_name

@@ -62,8 +62,8 @@ def _find_library() -> str:
 def ngspice_version() -> str:
     """The version line of the ngspice executable (part of every cache key)."""
     try:
-        out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60).stdout
-    except (OSError, subprocess.TimeoutExpired) as e:
+        out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+    except OSError as e:
         raise UtflipError(f"ngspice not runnable: {e}") from None
     m = re.search(r"ngspice-\S+", out)
     if not m:

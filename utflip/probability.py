@@ -1,6 +1,6 @@
 """Relative upset probability per struck drain, with Qs scaled to the gate length.
 
-Source: the seed paper, OCR text /work/shared/seeds/000_59ccf4f2a90706e5.txt (cited below as
+Source: the seed paper, OCR text ../shared/seeds/000_59ccf4f2a90706e5.txt (cited below as
 "seed:LINE"). Its equations are garbled by the OCR; this module's reading of them is below.
 
 How Qs(L) is formed (Eqs. 2-3, seed:280-292)

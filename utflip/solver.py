@@ -578,7 +578,7 @@ def _lib():
                     c_file.write_text(src)
                     out = Path(tmp) / "kernel.so"
                     subprocess.run([os.environ.get("CC", "cc"), *_CFLAGS, "-o", str(out),
-                                    str(c_file), "-lm"], check=True, capture_output=True, timeout=120)
+                                    str(c_file), "-lm"], check=True, capture_output=True)
                     os.replace(out, so)
             lib = ctypes.CDLL(str(so))
             P = ctypes.c_void_p
