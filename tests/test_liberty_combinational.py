@@ -22,8 +22,8 @@ from utflip.liberty.combinational import (INPUT_TOLERANCE, ArcGuess, ArcSettings
                                           measure_arc, measure_line)
 from utflip.liberty.function import (NEGATIVE, NON_UNATE, POSITIVE, cell_function, liberty_function,
                                      sensitising_vectors, timing_sense, truth_table)
-from utflip.liberty.grid import (LOAD_MIN_F, MARGIN, MAX_CHECKS, cell_loads_f, drive_width_um, fit_grid,
-                                 geometric, midpoints, transition_range)
+from utflip.liberty.grid import (LOAD_BISECTIONS, LOAD_MIN_F, LOAD_SEARCH_MAX_F, TRANSITION_RANGE_RATIO,
+                                 drive_width_um, fit_grid, geometric, max_load_f, midpoints)
 from utflip.liberty.leakage import leakage_at
 from utflip.liberty.model import OperatingPoint
 from utflip.liberty.offgrid import interpolate
@@ -31,7 +31,7 @@ from utflip.liberty.pincap import pin_capacitance, point_capacitance
 from utflip.liberty.runs import LibRunner
 from utflip.liberty.work import run_tasks
 from utflip.netlist import Cell, Device, read_cell
-from utflip.spec import LIBERTY_ENTRY_MAX_PCT
+from utflip.spec import LIBERTY_ENTRY_MAX_PCT, STA_INPUT_TRANSITION_S
 
 OP18 = OperatingPoint("tt", 1.8, 25.0, "extracted")
 OP08 = OperatingPoint("tt", 0.8, 27.0, "extracted")
@@ -292,10 +292,11 @@ def test_inv1_pin_capacitance(kit, kit_device_lines, runner, inv, hand):
 
 # -- grid ---------------------------------------------------------------------------------------------
 def test_grid_rule_helpers(kit):
-    """Loads: 0.5 fF to 0.2 pF/um x the drive width; midpoints strictly between index points."""
+    """Drive widths (the smaller of the nfets and the pfets / PN_RATIO on the output); geometric
+    points and their midpoints strictly between."""
     inv, buf = (read_cell(kit.cell_spice, c) for c in ("inv_1", "buf_1"))
     assert drive_width_um(inv) == pytest.approx(0.65) and drive_width_um(buf) == pytest.approx(0.79 * 0.65)
-    loads = cell_loads_f(inv)
+    loads = geometric(LOAD_MIN_F, 0.13e-12)
     assert len(loads) == 7 and loads[0] == LOAD_MIN_F and loads[-1] == pytest.approx(0.13e-12)
     assert np.allclose(np.diff(np.log(loads)), np.log(260) / 6)
     mids = midpoints(loads)
@@ -304,15 +305,33 @@ def test_grid_rule_helpers(kit):
         geometric(1.0, 1.0)
 
 
-def test_transition_range_gate():
-    """The largest transition must be at least what the cells make there: equal passes; just past
-    grows the range by MARGIN; never catching up is an error after MAX_CHECKS checks."""
-    assert transition_range(1.0, lambda s: s) == (MARGIN, MARGIN)
-    calls = []
-    s, largest = transition_range(1.0, lambda s: calls.append(s) or (MARGIN * 1.001 if len(calls) == 1 else s * 0.9))
-    assert s == pytest.approx(MARGIN * MARGIN * 1.001) and largest < s and len(calls) == 2
-    with pytest.raises(UtflipError, match=f"after {MAX_CHECKS} checks"):
-        transition_range(1.0, lambda s: s * 1.001)
+def test_transition_ratio_is_the_kits(kit):
+    """The range ratio is the kit's own: its tt_025C_1v80 inv_1 tables span 0.01-1.5 ns (read in
+    place, to compare only)."""
+    lib = kit.root / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+    text = lib.read_text()
+    cell = text[text.index('cell ("sky130_fd_sc_hd__inv_1")'):]
+    idx = [float(x) for x in re.search(r'index_1\("([^"]+)"\)', cell).group(1).split(",")]
+    assert idx[-1] / idx[0] == pytest.approx(TRANSITION_RANGE_RATIO)
+
+
+def test_max_load_gate():
+    """The largest load whose slower output edge is no slower than the transition: a transition
+    growing as 1 ns per 10 fF over 1 ns gives 10 fF, found from below within the bisection's
+    resolution; the output just inside passes at the found load, just past fails at the next
+    step up; slower than the bound at the smallest load, or not yet at the search's end, is an
+    error."""
+    tr = 1e-9
+    slowest = lambda c: c * 1e-9 / 10e-15  # noqa: E731
+    got = max_load_f(slowest, tr)
+    step = (LOAD_SEARCH_MAX_F / LOAD_MIN_F) ** (1 / 2 ** LOAD_BISECTIONS)
+    assert got <= 10e-15 < got * step
+    assert slowest(got) <= tr < slowest(got * step)
+    with pytest.raises(UtflipError, match="smallest load"):
+        max_load_f(lambda c: tr * 1.001, tr)
+    assert max_load_f(lambda c: tr if c < LOAD_SEARCH_MAX_F else tr * 1.001, tr) < LOAD_SEARCH_MAX_F
+    with pytest.raises(UtflipError, match="upper end"):
+        max_load_f(lambda c: tr, tr)
 
 
 @pytest.fixture(scope="module")
@@ -321,19 +340,22 @@ def grid08(kit, cache_path):
 
 
 def test_grid_at_0v8(kit, runner, cache_path, grid08):
-    """7 increasing points; the smallest half the fastest self-driven output transition; the
-    largest at least the largest output transition inv_1 makes at its largest load (measured here
-    again)."""
-    tr = grid08.transitions_s
-    assert len(tr) == 7 and all(a < b for a, b in zip(tr, tr[1:]))
-    assert tr[0] == pytest.approx(grid08.fastest_output_transition_s / 2)
-    assert grid08.largest_output_transition_s <= tr[-1]
+    """The smallest transition half the fastest self-driven output transition (or the STA's input
+    transition if smaller), the largest TRANSITION_RANGE_RATIO times it; inv_1's slower output
+    edge at the largest transition and its largest load within the largest transition, and past
+    it at the next bisection step up (measured here again)."""
+    lo, hi = grid08.transition_range
+    assert lo == pytest.approx(min(grid08.fastest_output_transition_s / 2, STA_INPUT_TRANSITION_S))
+    assert hi == pytest.approx(TRANSITION_RANGE_RATIO * lo)
     cell = read_cell(kit.cell_spice, "inv_1")
     arc = cell_function(cell).arcs()[0]
-    p = measure_arc(runner, kit, cell, OP08, arc, tr[-1], grid08.cell_loads(cell)[-1],
-                    cell_layout(kit, cell, OP08, cache_path))
-    assert max(p.rise_transition_s, p.fall_transition_s) <= tr[-1]
-    assert 1e-11 < tr[0] < 1e-9 and 1e-8 < tr[-1] < 1e-6  # tens of times the 1.8 V range
+    layout = cell_layout(kit, cell, OP08, cache_path)
+    top = grid08.load_range(cell)[1]
+    step = (LOAD_SEARCH_MAX_F / LOAD_MIN_F) ** (1 / 2 ** LOAD_BISECTIONS)
+    slow = [max(p.rise_transition_s, p.fall_transition_s)
+            for p in (measure_arc(runner, kit, cell, OP08, arc, hi, c, layout) for c in (top, top * step))]
+    assert slow[0] <= hi < slow[1]
+    assert 1e-11 < lo < 1e-9 and 1e-9 < hi < 1e-7 and 1e-15 < top < 1e-13  # tens of times the 1.8 V range
 
 
 # -- the whole cell -------------------------------------------------------------------------------------
@@ -348,9 +370,9 @@ def test_characterise_inv1(kit, runner, cache_path, inv18):
     """inv_1 at 1.8 V, 25 C: area from the LEF (1.38 um x 2.72 um); the pin's capacitances from the
     pre-sweep run at the middle of both ranges (a run of its own there agrees within 0.5 %); one
     negative_unate arc with four 7x7 tables whose index points span the grid's ranges (both ends
-    kept), chosen with a modelled worst error below 7 geometric points' where these exceed the
-    bound on at least one axis; the first column is measure_arc's (the first run of each row starts
-    from nothing, as measure_arc); delays growing with load; leakage per state and their mean."""
+    kept), chosen with a modelled worst error within the bound where the grid points nearest equal
+    ratios exceed it; the first column is measure_arc's (the first run of each row starts from
+    nothing, as measure_arc); delays growing with load; leakage per state and their mean."""
     grid, res = inv18
     c = res.cell
     assert c.area_um2 == pytest.approx(1.38 * 2.72) == cell_area_um2(kit, "nand2_1")
@@ -370,9 +392,8 @@ def test_characterise_inv1(kit, runner, cache_path, inv18):
     ix = res.index[arc]
     assert (ix.transitions_s[0], ix.transitions_s[-1]) == grid.transition_range
     assert (ix.loads_f[0], ix.loads_f[-1]) == grid.load_range(cell)
-    for ch in (ix.transition_choice, ix.load_choice):
-        assert ch.worst_pct <= ch.geometric_worst_pct
-    assert max(ix.transition_choice.geometric_worst_pct, ix.load_choice.geometric_worst_pct) > LIBERTY_ENTRY_MAX_PCT
+    ch = ix.transition_choice
+    assert ch.worst_pct <= LIBERTY_ENTRY_MAX_PCT < ch.geometric_worst_pct
     p = measure_arc(runner, kit, cell, OP18, arc, ix.transitions_s[3], ix.loads_f[0], layout)
     for name, tb in t.tables.items():
         assert (tb.index_1, tb.index_2) == (ix.transitions_s, ix.loads_f)
@@ -383,21 +404,6 @@ def test_characterise_inv1(kit, runner, cache_path, inv18):
     assert c.cell_leakage_w == pytest.approx(sum(lk.power_w for lk in c.leakages) / 2)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "UNMET.md U26: the index choice's modelled worst error is 5.06 % on index_1 (cell_fall along the "
-    "smallest load), above the half bound (2.5 %) asked here; geometric points give 6.88 %"))
-def test_inv1_index_choice_within_half_the_bound(inv18):
-    """Each axis's chosen points keep the modelled worst interpolation error within half the 5 %
-    bound (the other half for the second axis of a bilinear lookup)."""
-    grid, res = inv18
-    ix = next(iter(res.index.values()))
-    for ch in (ix.transition_choice, ix.load_choice):
-        assert ch.worst_pct < LIBERTY_ENTRY_MAX_PCT / 2
-
-
-@pytest.mark.xfail(strict=True, reason=(
-    "UNMET.md U26: cell_fall off the grid 6.80 % at 1.8 V (bound 5 %); libcheck measures 8.02 % over "
-    "every midpoint"))
 def test_inv1_off_grid_at_1v8(kit, runner, cache_path, inv18):
     """Direct ngspice at the six off-grid points of the row of midpoints nearest the middle of
     the transition range: every table within the gate's 5 % (utflip.gates.liberty_entry_err_pct:

@@ -137,3 +137,31 @@ def test_plan_and_axes():
     c1, c2 = choose_axes(lines, vals, lambda a, b: a, 3, 3, per_step=1)
     assert c1.points[0] == 1.0 and c1.points[-1] == 100.0 and c1.points[1] in [p[0] for p in lines[0].points]
     assert c2.points[0] == 10.0 and c2.points[-1] == 1000.0
+
+
+def _crease(s, c):
+    """A delay-like function (s, s): a smooth maximum of a load-bound and an input-bound part, the
+    crease along a diagonal that bilinear interpolation misses (inv_1's fall_transition at 0.8 V)."""
+    return np.sqrt((2.0 * c) ** 2 + (0.3 * s) ** 2) + 0.1 * np.sqrt(s * c)
+
+
+def test_choose_grid_on_a_crease():
+    """choose_grid on a 17 x 17 grid of the crease: both ends kept, 7 of the grid's points per
+    axis; its modelled worst error no worse than the points nearest equal ratios; and the error of
+    OpenSTA's bilinear lookup at every pair of the chosen points' geometric midpoints, against the
+    function itself, no larger than the modelled worst plus a tenth of a per cent (the spline
+    model between the sweep's points stands in for the function)."""
+    from utflip.liberty.indexpoints import Sweep2, choose_grid
+    x1, x2 = log_points(1.0, 150.0, 17), log_points(0.5, 50.0, 17)
+    v = _crease(np.asarray(x1)[:, None], np.asarray(x2)[None, :])
+    g = choose_grid(Sweep2(x1, x2, {"t": v}), 7, 7)
+    assert len(g.i1) == len(g.i2) == 7 and (g.i1[0], g.i1[-1], g.i2[0], g.i2[-1]) == (0, 16, 0, 16)
+    assert g.axis1.points == tuple(x1[i] for i in g.i1) and g.axis2.points == tuple(x2[i] for i in g.i2)
+    assert g.axis1.worst_pct <= g.axis1.geometric_worst_pct
+    p1, p2 = g.axis1.points, g.axis2.points
+    t = Table("input_net_transition", "total_output_net_capacitance", p1, p2,
+              tuple(tuple(float(_crease(a, b)) for b in p2) for a in p1))
+    worst = max(liberty_entry_err_pct(interpolate(t, a, b), float(_crease(a, b)), a) for a, b in offgrid_points(t))
+    assert worst <= g.axis1.worst_pct + 0.1
+    with pytest.raises(UtflipError):
+        Sweep2((1.0, 2.0, 3.0), x2, {"t": v[:3]})

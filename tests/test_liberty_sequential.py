@@ -313,3 +313,37 @@ def test_seu_minimum_matches_sample(kit, cache_path):
         at_net = [float(r["qcrit_fC"]) for r in rows if r["node"] == m.net and r["direction"] == d and r["status"] == "ok"]
         assert m.net == node or (at_net and min(at_net) == pytest.approx(q, abs=max(res, m.resolution_fc)))
         assert m.attribute == ATTRIBUTE.format(direction=d)
+
+
+def test_pulse_bends_by_hand_and_their_gates():
+    """The way to the bend of a pulse-width table, where the flop's own width f(s) meets the
+    ramp-bound width PULSE_MIN_RAMPS x s / 0.6 (1.75 s): from 0.21 ns at the smallest transition,
+    with f(s) = 0.21 ns + 0.2 s, the fixed point of s = 0.6 f(s) / 1.05 is 0.12 / (1 - 0.2 x 0.6 / 1.05)
+    = 0.1355 ns, reached within PULSE_BEND_TOLERANCE; a flat f gives 0.12 ns in one step; a first
+    bend at or just past either end of the range gives none."""
+    from utflip.liberty.constraints import PULSE_MIN_RAMPS
+    from utflip.liberty.dfxtp import PULSE_BEND_TOLERANCE, pulse_bends
+    assert PULSE_MIN_RAMPS == 1.05
+    rng = (4e-12, 0.6e-9)
+
+    def width(f):
+        return lambda pts: {lv: f(x) for lv, x in pts.items()}
+    got = pulse_bends(width(lambda s: 0.21e-9 + 0.2 * s), {"high": 0.21e-9}, rng)["high"]
+    assert got[0] == pytest.approx(0.12e-9) and len(got) > 1
+    assert got[-1] == pytest.approx(0.12e-9 / (1 - 0.2 * 0.6 / 1.05), rel=2 * PULSE_BEND_TOLERANCE)
+    assert pulse_bends(width(lambda s: 0.21e-9), {"low": 0.21e-9}, rng)["low"] == [pytest.approx(0.12e-9)]
+    inside = (0.1199e-9, 0.1201e-9)
+    assert pulse_bends(width(lambda s: 0.21e-9), {"low": 0.21e-9}, inside)["low"] == [pytest.approx(0.12e-9)]
+    for lo, hi in ((0.1201e-9, 0.6e-9), (4e-12, 0.1199e-9), (0.12e-9, 0.6e-9)):
+        assert pulse_bends(width(lambda s: 0.21e-9), {"high": 0.21e-9}, (lo, hi))["high"] == []
+
+
+def test_pulse_index_takes_the_bend():
+    """A width flat at 0.2 ns up to a bend at 0.2 ns / 1.75 and 1.75 s beyond, measured at five
+    geometric points from 4 ps to 0.6 ns and at the bend: the middle point is the bend (each
+    segment then straight: no interpolation error), not a line point."""
+    from utflip.liberty.dfxtp import pulse_index
+    bend = 0.2e-9 / 1.75
+    xs = [4e-12 * 150 ** (k / 4) for k in range(5)] + [bend]
+    got = pulse_index({x: max(0.2e-9, 1.75 * x) for x in xs}, "high")
+    assert got == (xs[0], pytest.approx(bend), xs[4])

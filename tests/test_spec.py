@@ -64,6 +64,11 @@ ISSUES = [
     # issue 13 item 2: CLK->Q degraded by 10 %; item 4: worst <= 5 % per type, within 10 % on the path
     ("VIOLATION_DELAY_DEGRADE_PCT", 10.0),
     ("LIBERTY_ENTRY_MAX_PCT", 5.0),
+    # issue 14 item 2: against the kit's tt_025C_1v80 tables at 1.8 V, 25 C: median <= 10 % on the
+    # extracted layout, <= 25 % on the plain netlist
+    ("LIBERTY_KIT_LIBRARY", "sky130_fd_sc_hd__tt_025C_1v80.lib"),
+    ("LIBERTY_KIT_POINT", ("tt", 1.8, 25.0)),
+    ("LIBERTY_KIT_MEDIAN_MAX_PCT", {"extracted": 10.0, "plain": 25.0}),
     ("PATH_ARRIVAL_MAX_PCT", 10.0),
     # issue 10 item 1: the CI limit (60 min on 2 cores)
     ("CI_LIMIT_MIN", 60.0),

@@ -208,6 +208,12 @@ def cmd_playback(args: argparse.Namespace) -> int:
 
 
 def cmd_check(args: argparse.Namespace) -> int:
+    if args.liberty:
+        return _check_liberty(args)
+    if args.table is None:
+        raise UtflipError("check needs --table (a clean sample table), or --liberty")
+    if args.plant != "all" and args.plant not in FAULTS:
+        raise UtflipError(f"unknown fault {args.plant!r}: faults are {', '.join(FAULTS)} (or --liberty)")
     from .characterise import layout_of
     from .faults import plant
     from .runner import Engine
@@ -232,6 +238,30 @@ def cmd_check(args: argparse.Namespace) -> int:
         print(r.line(), flush=True)
     print(f"faults planted={len(faults)} caught={caught}")
     return 0 if caught == len(faults) else 1
+
+
+def _check_liberty(args: argparse.Namespace) -> int:
+    """Planted faults in a Liberty library (utflip.liberty.libfaults): the library at the operating
+    point (--lib, else the committed sample of that point), one line per fault, a last summary."""
+    from .liberty.checks import DEFAULT_DESIGN
+    from .liberty.libfaults import FAULTS as LIB_FAULTS
+    from .liberty.libfaults import run_liberty_faults
+    from .liberty.model import OperatingPoint
+    faults = LIB_FAULTS if args.plant == "all" else (args.plant,)
+    if any(f not in LIB_FAULTS for f in faults):
+        raise UtflipError(f"unknown Liberty fault {args.plant!r}: faults are {', '.join(LIB_FAULTS)}")
+    op = OperatingPoint(args.corner, parse_vdd_grid(str(args.vdd))[0], parse_temps(str(args.temp))[0],
+                        args.netlist or spec.DEFAULT_NETLIST)
+    lib = Path(args.lib) if args.lib else Path(__file__).resolve().parents[1] / "docs" / "sample" / "liberty" / f"{op.library_name()}.lib"
+    if not lib.is_file():
+        raise UtflipError(f"no Liberty library {lib}: write one with 'utflip liberty' and give --lib")
+    from .liberty.readback import read_library
+    got = read_library(lib).op
+    if (got.process, got.vdd_v, got.temp_c, got.netlist) != (op.process, op.vdd_v, op.temp_c, op.netlist):
+        raise UtflipError(f"{lib.name} is at {got.name} ({got.netlist}), not {op.name} ({op.netlist})")
+    design = Path(args.design) if args.design else DEFAULT_DESIGN
+    planted, caught = run_liberty_faults(find_kit(), lib, faults, design, _cache(args), args.jobs)
+    return 0 if caught == planted else 1
 
 
 def _tighter(value: float, bound: float, flag: str) -> float:
@@ -321,6 +351,19 @@ def cmd_libcheck(args: argparse.Namespace) -> int:
                            entries=not args.tools_only, report=args.report) else 1
 
 
+def cmd_libkit(args: argparse.Namespace) -> int:
+    from .engines import check_netlist
+    from .liberty.kitcompare import run_kit_comparison
+    from .liberty.library import check_cells
+    kit = find_kit()
+    cells = args.cells or list(spec.LIBERTY_CELLS)
+    check_cells(kit, cells)
+    nets = args.netlist.split(",")
+    for n in nets:
+        check_netlist("ngspice", n)
+    return 0 if run_kit_comparison(kit, cells, nets, _cache(args), args.jobs, args.report) else 1
+
+
 def cmd_report(args: argparse.Namespace) -> int:
     from .layout_report import layout_section
     from .report import load_tables, table_netlists, write_report
@@ -399,8 +442,16 @@ def build_parser() -> argparse.ArgumentParser:
     sp.set_defaults(func=cmd_characterise)
 
     sp = sub.add_parser("check", help="plant a fault into a sample table and prove the validation catches it")
-    sp.add_argument("--plant", required=True, choices=("all", *FAULTS))
-    sp.add_argument("--table", required=True, help="clean sample table (CSV) to plant into")
+    sp.add_argument("--plant", required=True, help=f"all, or a fault: {', '.join(FAULTS)}; with --liberty: "
+                                                   "swap_rise_fall, unit_1000, length_inv_1, hold_as_setup, "
+                                                   "sense_inv_1, clock_edge, length_keeper")
+    sp.add_argument("--table", help="clean sample table (CSV) to plant into")
+    sp.add_argument("--liberty", action="store_true", help="plant faults into a Liberty library instead")
+    sp.add_argument("--lib", help="with --liberty: the clean library (default: the committed sample at --vdd/--temp)")
+    sp.add_argument("--vdd", default="0.8", help="with --liberty: supply, V (0.8)")
+    sp.add_argument("--temp", default="27", help="with --liberty: temperature, C (27)")
+    sp.add_argument("--corner", default=spec.DEFAULT_CORNER, help="with --liberty: process corner")
+    sp.add_argument("--design", help="with --liberty: Verilog design of the path check (the project's)")
     sp.add_argument("--resolution", type=float, default=spec.RESOLUTION, help="relative resolution of fresh searches")
     netlist_opt(sp, guard=True)
     common(sp)
@@ -444,6 +495,14 @@ def build_parser() -> argparse.ArgumentParser:
     sp.add_argument("--report", help="also write the check report (markdown) to this file")
     common(sp)
     sp.set_defaults(func=cmd_libcheck)
+
+    sp = sub.add_parser("libkit", help="our ngspice measurements against the kit's tt_025C_1v80 tables at its own "
+                                       "index points, per entry type (median and worst)")
+    sp.add_argument("cells", nargs="*", help=f"cells (default: {' '.join(spec.LIBERTY_CELLS)})")
+    sp.add_argument("--netlist", default="extracted,plain", help="netlists compared, comma-separated (extracted,plain)")
+    sp.add_argument("--report", help="also write the comparison (markdown) to this file")
+    common(sp)
+    sp.set_defaults(func=cmd_libkit)
 
     sp = sub.add_parser("report", help="markdown report with plots from the tables in DIR")
     sp.add_argument("dir", help="folder with qcrit_*.csv tables")

@@ -95,3 +95,9 @@ def path_arrival_ok(err_pct: float) -> bool:
     """STA's arrival at the capture D within spec.PATH_ARRIVAL_MAX_PCT of the transistor-level run's
     (either sign; NaN fails)."""
     return abs(err_pct) <= spec.PATH_ARRIVAL_MAX_PCT
+
+
+def kit_median_ok(median_abs_pct: float, netlist: str) -> bool:
+    """An entry type's median |error| against the kit's tt_025C_1v80 tables over the kit's index
+    points within spec.LIBERTY_KIT_MEDIAN_MAX_PCT of the netlist characterised (NaN fails)."""
+    return median_abs_pct <= spec.LIBERTY_KIT_MEDIAN_MAX_PCT[netlist]

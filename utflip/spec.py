@@ -56,6 +56,10 @@ LIBERTY_SLEW_THRESHOLDS_PCT = (20.0, 80.0)  # slews 20-80 % (slew_derate_from_li
 VIOLATION_DELAY_DEGRADE_PCT = 10.0       # issue 13 item 2: setup/hold where CLK->Q is degraded by 10 %
 LIBERTY_ENTRY_MAX_PCT = 5.0              # issue 13 item 4: every entry type against direct ngspice, worst
 PATH_ARRIVAL_MAX_PCT = 10.0              # issue 13 item 4: STA arrival at the capture D against ngspice
+# -- Liberty against the kit (issue 14 item 2) -------------------------------------------------------
+LIBERTY_KIT_LIBRARY = "sky130_fd_sc_hd__tt_025C_1v80.lib"   # the kit's tables compared with (read in place)
+LIBERTY_KIT_POINT = ("tt", 1.8, 25.0)                        # its operating point: (corner, V, C)
+LIBERTY_KIT_MEDIAN_MAX_PCT = {"extracted": 10.0, "plain": 25.0}  # median |err| per entry type
 LIBERTY_ERR_FLOOR_FRACTION = 0.1         # project's: a time value (delay, constraint) nearer zero than this
 # fraction of its point's input transition is compared against that fraction (a relative error of
 # a value near zero measures nothing: inv_1's cell_fall is -35 ps at a 1.68 ns input, 1.8 V)

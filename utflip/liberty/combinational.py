@@ -27,10 +27,11 @@ Runs along a line (a row of a table, a pre-sweep) start each from what the one b
 (measure_line): its wait scaled by the larger of the transition and load ratios, its step.
 
 Each arc's tables have index points of their own (DELAY_POINTS per axis, over the ranges of
-grid.py): chosen from pre-sweeps (presweep.py: lines along each axis at the other's low, middle
-and high value) to keep linear interpolation between neighbouring points accurate over the four
-tables (indexpoints.py). The pin capacitances come from the pre-sweep point at the middle of
-both ranges (pincap.py), the leakage from operating points (leakage.py).
+grid.py): chosen among the points of a grid pre-sweep (GRID_PRESWEEP_POINTS geometric points per
+axis, every pair run) to keep bilinear interpolation accurate over the four tables
+(indexpoints.choose_grid); the tables' values are the pre-sweep's own runs at the chosen points.
+The pin capacitances come from the pre-sweep point at the middle of both ranges (pincap.py), the
+leakage from operating points (leakage.py).
 
 Work runs in worker processes grouped by circuit (work.py): all arcs of a cell share one circuit,
 and a task is a chunk of its lines; the leakage's operating-point circuit is a task of its own,
@@ -42,7 +43,7 @@ from __future__ import annotations
 import math
 import re
 from collections.abc import Callable
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -54,11 +55,9 @@ from ..kit import LIBRARY, Kit
 from ..netlist import Cell, read_cell
 from .decks import SLEW_FRACTION, render_tran
 from .function import Arc, cell_function
-from .indexpoints import Choice
+from .indexpoints import GRID_PRESWEEP_POINTS, Choice, Sweep2, choose_grid
 from .model import DELAY_POINTS, Cell as LibCell, OperatingPoint, Pin, Table, Timing
-from .presweep import SweepLine, choose_axes
-from .presweep import centre as presweep_centre
-from .presweep import plan as presweep_plan
+from .presweep import log_points
 from .runs import LibRunner, Reducer
 from .work import balanced_chunks, chunk_count, run_tasks
 
@@ -343,11 +342,23 @@ class CellWork:
     op: OperatingPoint
     layout: LayoutParasitics | None
     settings: ArcSettings = ArcSettings()
+    lengths_x: tuple[tuple[str, float], ...] = ()   # (device, factor on its L): a planted fault only
+
+    def cell(self) -> Cell:
+        """The cell's netlist, with lengths_x applied."""
+        cell = read_cell(self.kit.cell_spice, self.cell_name)
+        if not self.lengths_x:
+            return cell
+        scale = dict(self.lengths_x)
+        missing = set(scale) - {d.name for d in cell.devices}
+        if missing:
+            raise UtflipError(f"{self.cell_name} has no device {', '.join(sorted(missing))}")
+        return replace(cell, devices=tuple(replace(d, l_um=d.l_um * scale.get(d.name, 1.0)) for d in cell.devices))
 
 
 def _lines_task(w: CellWork, lines: list[tuple[Arc, tuple[tuple[float, float], ...]]]) -> list[list[ArcPoint]]:
     runner = LibRunner(w.kit, Path(w.cache_path))
-    cell = read_cell(w.kit.cell_spice, w.cell_name)
+    cell = w.cell()
     return [measure_line(runner, w.kit, cell, w.op, arc, pts, w.layout, w.settings) for arc, pts in lines]
 
 
@@ -387,25 +398,15 @@ class ArcIndex:
     load_choice: Choice
 
 
-def _floor_transition(s: float, _c: float) -> float:
-    return s
-
-
-def choose_arc_indices(arcs: tuple[Arc, ...], sweeps: list[SweepLine],
-                       got: list[list[ArcPoint]]) -> dict[Arc, ArcIndex]:
-    """Each arc's DELAY_POINTS index points per axis from its pre-sweep lines (presweep.choose_axes
-    over the four tables, the reference floored by the point's input transition)."""
-    out = {}
-    for k, arc in enumerate(arcs):
-        pts = got[k * len(sweeps):(k + 1) * len(sweeps)]
-        vals = [[{n: p.value(n) for n in DELAY_TABLES} for p in line] for line in pts]
-        c1, c2 = choose_axes(sweeps, vals, _floor_transition, DELAY_POINTS, DELAY_POINTS)
-        out[arc] = ArcIndex(c1.points, c2.points, c1, c2)
-    return out
-
-
-def _table_lines(arcs: tuple[Arc, ...], index: dict[Arc, ArcIndex]):
-    return [(a, tuple((s, c) for c in index[a].loads_f)) for a in arcs for s in index[a].transitions_s]
+def choose_arc_index(rows: list[list[ArcPoint]], transitions_s: tuple[float, ...],
+                     loads_f: tuple[float, ...]) -> tuple[ArcIndex, list[list[ArcPoint]]]:
+    """An arc's DELAY_POINTS index points per axis among its grid pre-sweep (rows in transition
+    order, each over loads_f) by indexpoints.choose_grid over the four tables (the reference
+    floored by the point's input transition), and the table's points (the pre-sweep's runs there)."""
+    values = {n: np.array([[p.value(n) for p in row] for row in rows]) for n in DELAY_TABLES}
+    g = choose_grid(Sweep2(transitions_s, loads_f, values), DELAY_POINTS, DELAY_POINTS)
+    return (ArcIndex(g.axis1.points, g.axis2.points, g.axis1, g.axis2),
+            [[rows[i][j] for j in g.i2] for i in g.i1])
 
 
 @dataclass(frozen=True)
@@ -434,14 +435,15 @@ def characterise_combinational_full(kit: Kit, cell_name: str, op: OperatingPoint
     if grid.op != op:
         raise UtflipError(f"grid of {grid.op.name} ({grid.op.netlist}) given for {op.name} ({op.netlist})")
     arcs = func.arcs()
-    sweeps = presweep_plan(grid.transition_range, grid.load_range(cell))
-    got, (leak,) = run_lines(w, [(a, sl.points) for a in arcs for sl in sweeps], jobs, [(_leakage_task, (w,))])
-    index = choose_arc_indices(arcs, sweeps, got)
-    rows, _ = run_lines(w, _table_lines(arcs, index), jobs)
-    n = DELAY_POINTS
-    points = {a: rows[k * n:(k + 1) * n] for k, a in enumerate(arcs)}
-    k, i = presweep_centre(sweeps)
-    centre = {a: got[n_a * len(sweeps) + k][i] for n_a, a in enumerate(arcs)}
+    n = GRID_PRESWEEP_POINTS
+    xs, xc = log_points(*grid.transition_range, n), log_points(*grid.load_range(cell), n)
+    got, (leak,) = run_lines(w, [(a, tuple((s, c) for c in xc)) for a in arcs for s in xs], jobs,
+                             [(_leakage_task, (w,))])
+    index, points, centre = {}, {}, {}
+    for k, a in enumerate(arcs):
+        rows = got[k * n:(k + 1) * n]
+        index[a], points[a] = choose_arc_index(rows, xs, xc)
+        centre[a] = rows[n // 2][n // 2]
     caps = pin_capacitances_at(func, centre, op.vdd_v)
     pins = [Pin(i, "input", caps[i][0], caps[i][1]) for i in func.inputs]
     for o in func.outputs:

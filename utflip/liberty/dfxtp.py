@@ -3,20 +3,29 @@ the order of its work (the measurements are sequential.py's and constraints.py's
 
 Ranges (grid.py's rule, per operating point): CLK and D transitions over the transition range the
 combinational cells were fitted to (the flop's inputs are driven by them); Q loads by grid.py's
-load rule for Q's drive (LOAD_MIN_F to LOAD_PER_DRIVE_F_PER_UM x its drive width).
+rule for a cell not fitted with them (LOAD_MIN_F to the fitted cells' smallest max load per um of
+drive width, times Q's drive width).
 Index points, chosen from pre-sweeps (presweep.py, indexpoints.py):
-- CLK->Q (index_1 CLK transition, index_2 Q load; 7 x 7): lines along each axis at the other's low,
-  middle and high value, PRESWEEP_POINTS points each; 7 points per axis minimising the worst
-  interpolation error of the four tables on those lines.
+- CLK->Q (index_1 CLK transition, index_2 Q load; 7 x 7): a grid pre-sweep of GRID_PRESWEEP_POINTS
+  geometric points per axis; 7 of its points per axis minimising the worst modelled error of
+  bilinear interpolation of the four tables (indexpoints.choose_grid), the tables the pre-sweep's
+  own runs there.
 - setup_rising and hold_rising (index_1 CLK transition, index_2 D transition; 3 x 3, one pair of
   axes for the four tables): lines along each axis at the other's low and high end,
   CONSTRAINT_PRESWEEP_POINTS points each, the middle point of each axis chosen among the lines' own
   points (so eight of a table's nine points are pre-sweep points: one search more per table).
-- min_pulse_width high and low (1-D over CLK transition): at the constraint tables' CLK index.
-  Written as the kit writes them: one-axis tables of three points over the CLK transition in a
-  min_pulse_width timing group (the Pin's min_pulse_width_high/low; pulse_table).
-Pin capacitances at the geometric centre of the CLK transition and Q load ranges (the pre-sweep
-lines cross there), from the CLK->Q run there (sequential.measure_pin_caps).
+- min_pulse_width high and low (1-D over CLK transition): three points per level, the ends of the
+  range and the bend between them: the width is the flop's own limit at fast CLK transitions and
+  the shortest pulse the ramps allow at slow ones (constraints.PULSE_MIN_RAMPS ramps, a straight
+  line through zero), and at 0.8 V the flop's own width grows by 70 % over the range. Searched at
+  the CONSTRAINT_PRESWEEP_POINTS points of the CLK axis and on the way to the bend where the two
+  widths meet (pulse_bends: a fixed point from the width at the smallest transition); the middle
+  point chosen among all of them (pulse_index), so that a bend between two line points is a
+  candidate. Written as the
+  kit writes them: one-axis tables of three points over the CLK transition in a min_pulse_width
+  timing group (the Pin's min_pulse_width_high/low; pulse_table).
+Pin capacitances at the geometric centre of the CLK transition and Q load ranges (the grid
+pre-sweep's centre point), from the CLK->Q run there (sequential.measure_pin_caps).
 
 The work, all on the flop's one transient circuit but the leakage states (each an operating-point
 circuit of its own), runs in two pools (sequential.run_items): first the pre-sweeps, the
@@ -26,6 +35,8 @@ the index points chosen, the table points not yet measured.
 
 from __future__ import annotations
 
+import math
+from collections.abc import Callable
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -36,22 +47,25 @@ from ..kit import Kit
 from ..netlist import Cell as NetCell
 from ..netlist import read_cell
 from .combinational import cell_area_um2, cell_layout, check_layout
-from .constraints import CONSTRAINT_VARS, Arc, ConstraintResult, search
+from .constraints import CONSTRAINT_VARS, PULSE_MIN_RAMPS, Arc, ConstraintResult, search
 from .grid import fit_grid
-from .indexpoints import Choice
+from .indexpoints import GRID_PRESWEEP_POINTS, Choice, Line, Sweep2, choose_grid, choose_points
 from .model import CONSTRAINT_POINTS, DELAY_POINTS, Table1, Cell as LibCell
 from .model import Leakage, OperatingPoint, Pin, Table, Timing
-from .presweep import SweepLine, choose_axes, plan
+from .presweep import SweepLine, choose_axes, log_points, plan
 from .runs import LibRunner
 from .sequential import (DELAY_VARS, FLIP_FLOP, Q_FUNCTION, Bench, PinCaps, SequentialError, StateLeakage,
                          _states_task, flop_state_groups, flop_states, measure_clk_to_q, measure_pin_caps,
-                         output_loads_f, run_items)
+                         run_items)
 
 CONSTRAINT_PRESWEEP_POINTS = 5          # points of a constraint pre-sweep line
 CONSTRAINT_FRACTIONS = (0.0, 1.0)       # its lines run at the other axis's low and high end
 CONSTRAINT_TABLES = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"))
 CLK_Q_TABLES = {"cell_rise": "rise_delay_s", "cell_fall": "fall_delay_s", "rise_transition": "rise_transition_s",
                 "fall_transition": "fall_transition_s"}
+LEVELS = ("high", "low")                # min_pulse_width_high and _low
+PULSE_BEND_STEPS = 4                    # steps of the pulse-width bend's fixed point at most
+PULSE_BEND_TOLERANCE = 0.01             # it stops when the bend moves less than this fraction
 WEIGHT_CLK_Q = 1.0                      # expected runs of an item, for balancing the tasks
 WEIGHT_SEARCH = 15.0
 
@@ -77,8 +91,7 @@ class DfxtpRanges:
 
 def dfxtp_ranges(grid, cell: NetCell) -> DfxtpRanges:
     """The flop's ranges from grid.py's Grid at the operating point and Q's load rule."""
-    loads = output_loads_f(cell)
-    return DfxtpRanges(grid.transition_range, (loads[0], loads[-1]))
+    return DfxtpRanges(grid.transition_range, grid.output_load_range(cell, "Q"))
 
 
 @dataclass(frozen=True)
@@ -97,16 +110,59 @@ def _constraint_arcs(lines: list[SweepLine], load_f: float) -> list[Arc]:
     return [Arc(k, e, d, c, load_f) for k, e in CONSTRAINT_TABLES for c, d in pts]
 
 
-def _pulse_arcs(transitions_s: tuple[float, ...], load_f: float) -> list[Arc]:
-    return [Arc(f"pulse_{lv}", e, s, s, load_f) for s in transitions_s for lv in ("high", "low") for e in ("rise", "fall")]
+def _pulse_arcs(level: str, transitions_s: tuple[float, ...], load_f: float) -> list[Arc]:
+    return [Arc(f"pulse_{level}", e, s, s, load_f) for s in transitions_s for e in ("rise", "fall")]
+
+
+def _width(vals: dict, level: str, s: float, load_f: float) -> float:
+    """A level's width at CLK transition s (s): the larger over capturing 1 and 0."""
+    return max(vals["s", a].value_s for a in _pulse_arcs(level, (s,), load_f))
+
+
+def pulse_bend_next_s(width_s: float) -> float:
+    """The CLK transition (s) at which the ramp-bound width (PULSE_MIN_RAMPS ramps of s / 0.6)
+    equals width_s."""
+    from .decks import SLEW_FRACTION
+    return width_s * SLEW_FRACTION / PULSE_MIN_RAMPS
+
+
+def pulse_bends(width_at: Callable[[dict[str, float]], dict[str, float]], w_lo: dict[str, float],
+                transition_range: tuple[float, float]) -> dict[str, list[float]]:
+    """Per level, the CLK transitions (s) measured on the way to the bend, where the flop's own
+    width meets the ramp-bound width: the fixed point of b -> pulse_bend_next_s(width at b), from
+    the width at the smallest transition, PULSE_BEND_STEPS steps at most, stopping when b moves
+    less than PULSE_BEND_TOLERANCE or leaves the range (none where the first b lies outside it:
+    the width bound by the flop, or by the ramps, over all of the range). width_at(points)
+    measures the widths at {level: point}."""
+    lo, hi = transition_range
+    seen: dict[str, list[float]] = {lv: [] for lv in w_lo}
+    b = {lv: pulse_bend_next_s(w) for lv, w in w_lo.items()}
+    live = {lv for lv, x in b.items() if lo < x < hi}
+    for _ in range(PULSE_BEND_STEPS):
+        if not live:
+            break
+        w = width_at({lv: b[lv] for lv in sorted(live)})
+        for lv in sorted(live):
+            seen[lv].append(b[lv])
+            nxt = pulse_bend_next_s(w[lv])
+            if abs(nxt / b[lv] - 1) <= PULSE_BEND_TOLERANCE or not lo < nxt < hi:
+                live.discard(lv)
+            else:
+                b[lv] = nxt
+    return seen
+
+
+def pulse_index(widths: dict[float, float], level: str) -> tuple[float, ...]:
+    """A level's three points among the measured transitions (s -> width, s): both ends and the
+    middle that minimises the modelled worst error of linear interpolation (indexpoints.choose_points
+    on the measured points, a monotone cubic in log s through them, floored by the transition)."""
+    xs = tuple(sorted(widths))
+    line = Line(xs, {level: tuple(widths[x] for x in xs)}, xs, f"min_pulse_width_{level}")
+    return choose_points([line], CONSTRAINT_POINTS, per_step=1).points
 
 
 def _floor_min(clk_s: float, d_s: float) -> float:
     return min(clk_s, d_s)
-
-
-def _floor_first(clk_s: float, _load_f: float) -> float:
-    return clk_s
 
 
 def _choose_constraints(lines: list[SweepLine], vals: dict[Arc, ConstraintResult], load_f: float):
@@ -130,13 +186,12 @@ def _constraint_timings(index: tuple[tuple[float, ...], tuple[float, ...]], vals
                  for k in ("setup", "hold"))
 
 
-def _pulse_tables(transitions_s: tuple[float, ...], vals: dict[Arc, ConstraintResult],
-                  load_f: float) -> tuple[PulseTable, PulseTable]:
+def _pulse_tables(index: dict[str, tuple[float, ...]], vals: dict, load_f: float) -> tuple[PulseTable, PulseTable]:
     out = []
     for lv in ("high", "low"):
-        got = [[vals["s", Arc(f"pulse_{lv}", e, s, s, load_f)] for e in ("rise", "fall")] for s in transitions_s]
-        out.append(PulseTable(lv, transitions_s, tuple(max(r.value_s for r in g) for g in got),
-                              tuple(r for g in got for r in g)))
+        pts = index[lv]
+        out.append(PulseTable(lv, pts, tuple(_width(vals, lv, s, load_f) for s in pts),
+                              tuple(vals["s", a] for a in _pulse_arcs(lv, pts, load_f))))
     return tuple(out)
 
 
@@ -211,27 +266,37 @@ def dfxtp_tables(kit: Kit, op: OperatingPoint, cache_path: Path, ranges: DfxtpRa
     check_layout(op, layout)
     runner, bench = LibRunner(kit, Path(cache_path)), Bench(kit, cell, op, layout)
     load = ranges.constraint_load_f
-    q_lines = plan(ranges.transition_range, ranges.load_range)
+    n = GRID_PRESWEEP_POINTS
+    q_grid = (log_points(*ranges.transition_range, n), log_points(*ranges.load_range, n))
     c_lines = plan(ranges.transition_range, ranges.transition_range, CONSTRAINT_PRESWEEP_POINTS, CONSTRAINT_FRACTIONS)
+    lo = ranges.transition_range[:1]
+    pulse_s = log_points(*ranges.transition_range, CONSTRAINT_PRESWEEP_POINTS)
     done: dict = {}
     groups = flop_state_groups(kit, cell)
-    keys = _phase_keys([p for ln in q_lines for p in ln.points],
-                       _constraint_arcs(c_lines, load) + _pulse_arcs(ranges.transition_range[:1], load))
+    keys = _phase_keys([(s, c) for s in q_grid[0] for c in q_grid[1]],
+                       _constraint_arcs(c_lines, load) + [a for lv in LEVELS for a in _pulse_arcs(lv, pulse_s, load)])
     more = measure_points(runner, bench, done, keys + [("c", *ranges.centre)], jobs,
                 [(_states_task, (kit, cell, op, g, layout)) for g in groups])
     by_state = {s: v for g, vals in zip(groups, more) for s, v in zip(g, vals)}
-    q_vals = [[{n: getattr(done["q", *p], a) for n, a in CLK_Q_TABLES.items()} for p in ln.points] for ln in q_lines]
-    q_choice = choose_axes(q_lines, q_vals, _floor_first, DELAY_POINTS, DELAY_POINTS)
+    q_vals = {name: np.array([[getattr(done["q", s, c], a) for c in q_grid[1]] for s in q_grid[0]])
+              for name, a in CLK_Q_TABLES.items()}
+    g = choose_grid(Sweep2(*q_grid, q_vals), DELAY_POINTS, DELAY_POINTS)
+    q_choice = (g.axis1, g.axis2)
     c_choice = _choose_constraints(c_lines, done, load)
     q_index, c_index = (q_choice[0].points, q_choice[1].points), (c_choice[0].points, c_choice[1].points)
-    measure_points(runner, bench, done, _phase_keys([(s, c) for s in q_index[0] for c in q_index[1]],
-                                          [Arc(k, e, d, c, load) for k, e in CONSTRAINT_TABLES
-                                           for c in c_index[0] for d in c_index[1]] + _pulse_arcs(c_index[0], load)),
-         jobs)
+    def widths_at(points: dict[str, float]) -> dict[str, float]:
+        keys = [("s", a) for lv, x in points.items() for a in _pulse_arcs(lv, (x,), load)]
+        measure_points(runner, bench, done, keys, jobs)
+        return {lv: _width(done, lv, x, load) for lv, x in points.items()}
+    bends = pulse_bends(widths_at, {lv: _width(done, lv, lo[0], load) for lv in LEVELS}, ranges.transition_range)
+    p_index = {lv: pulse_index({x: _width(done, lv, x, load) for x in (*pulse_s, *bends[lv])}, lv) for lv in LEVELS}
+    measure_points(runner, bench, done, [("s", Arc(k, e, d, c, load)) for k, e in CONSTRAINT_TABLES
+                                         for c in c_index[0] for d in c_index[1]]
+                   + [("s", a) for lv, pts in p_index.items() for a in _pulse_arcs(lv, pts, load)], jobs)
     q_tables = _clk_q_tables(q_index, done)
     _check_q_transitions(bench, q_tables, ranges)
     setup, hold = _constraint_timings(c_index, done, load)
-    return DfxtpTables(q_tables, setup, hold, _pulse_tables(c_index[0], done, load), done["c", *ranges.centre],
+    return DfxtpTables(q_tables, setup, hold, _pulse_tables(p_index, done, load), done["c", *ranges.centre],
                        tuple(by_state[s] for s in flop_states()), q_choice, c_choice, done)
 
 

@@ -8,8 +8,9 @@ a wrong unit, a swapped edge or sense, or a table of the wrong kind shows here. 
   index points (offgrid.offgrid_points: (n1 - 1) x (n2 - 1) points) against a transient there
   (combinational.measure_line, sequential.measure_clk_to_q);
 - setup_rise, setup_fall, hold_rise, hold_fall: the constraint table's lookup at every pair of
-  its midpoints against a bracketed bisection there (constraints.search; Q loaded with the middle
-  of the CLK->Q load range, as when the tables were built);
+  its midpoints against a bracketed bisection there (constraints.search, its bracket grown out
+  from the library's value, search_from; Q loaded with the middle of the CLK->Q load range, as
+  when the tables were built);
 - min_pulse_width_high, min_pulse_width_low: the one-axis table's linear lookup at its midpoints
   against the searches there (the larger over capturing 1 and 0, as built);
 - pin_capacitance: each input's rise and fall capacitance (a scalar, measured at the geometric
@@ -29,6 +30,7 @@ within gates.liberty_entry_ok.
 from __future__ import annotations
 
 import math
+from collections.abc import Callable
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -43,10 +45,10 @@ from .constraints import search
 from .function import cell_function
 from .leakage import TOLERANCE, leakage_at
 from .model import Cell, Library, OperatingPoint, Table
-from .offgrid import interpolate, interpolate1, midpoints, offgrid_points
+from .offgrid import interpolate, interpolate1, midpoints
 from .pincap import pin_arcs, point_capacitance
 from .runs import LibRunner
-from .sequential import Bench, measure_clk_to_q, measure_pin_caps, run_items, state_levels
+from .sequential import Bench, Hint, measure_clk_to_q, measure_pin_caps, run_items, state_levels
 
 ENTRY_TYPES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "setup_rise", "setup_fall",
                "hold_rise", "hold_fall", "min_pulse_width_high", "min_pulse_width_low", "pin_capacitance",
@@ -55,6 +57,20 @@ DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CHECK_TOLERANCE = TOLERANCE / 10       # the leakage check's convergence in gmin
 PIN_CHECK_FACTOR = 1.1                 # the pin-capacitance check's transition and load / the library's point
 WEIGHT_POINT, WEIGHT_SEARCH = 1.0, 15.0  # expected runs of an item, for balancing the tasks
+
+
+Axis = Callable[[tuple[float, ...]], tuple[float, ...]]  # a table axis -> the points checked on it
+
+
+def on_index(index: tuple[float, ...]) -> tuple[float, ...]:
+    """The index points themselves (where a table's own values are compared, kitcompare.py)."""
+    return tuple(index)
+
+
+def pairs(table: Table, at: Axis) -> list[tuple[float, float]]:
+    """(index_1 value, index_2 value) at every pair of the axes' checked points, index_1's outer
+    (at=midpoints: offgrid.offgrid_points)."""
+    return [(a, b) for a in at(table.index_1) for b in at(table.index_2)]
 
 
 @dataclass(frozen=True)
@@ -68,11 +84,13 @@ class EntryPoint:
     library: float
     ngspice: float
     err_pct: float
+    transition_s: float | None = None   # the point's input transition (s) flooring a time value's reference
 
 
 def compare(entry: str, cell: str, where: str, library: float, ngspice: float,
             transition_s: float | None = None) -> EntryPoint:
-    return EntryPoint(entry, cell, where, library, ngspice, liberty_entry_err_pct(library, ngspice, transition_s))
+    return EntryPoint(entry, cell, where, library, ngspice, liberty_entry_err_pct(library, ngspice, transition_s),
+                      transition_s)
 
 
 def _ns_ff(s: float, c: float) -> str:
@@ -108,8 +126,10 @@ def _pin_point(table: Table) -> tuple[float, float]:
     return PIN_CHECK_FACTOR * s, PIN_CHECK_FACTOR * c
 
 
-def combinational_points(kit: Kit, cell: Cell, op: OperatingPoint, cache_path: Path, jobs: int) -> list[EntryPoint]:
-    """A gate's delay and transition tables at their off-grid points, its pin capacitances and leakage."""
+def combinational_points(kit: Kit, cell: Cell, op: OperatingPoint, cache_path: Path, jobs: int,
+                         at: Axis = midpoints) -> list[EntryPoint]:
+    """A gate's delay and transition tables at their off-grid points (at: the points of each axis),
+    its pin capacitances and leakage."""
     net = read_cell(kit.cell_spice, cell.name)
     func = cell_function(net)
     w = CellWork(kit, Path(cache_path), cell.name, op, cell_layout(kit, net, op, cache_path))
@@ -118,7 +138,7 @@ def combinational_points(kit: Kit, cell: Cell, op: OperatingPoint, cache_path: P
     lines = []
     for _, tm, arc in timed:
         t = tm.tables["cell_rise"]
-        lines += [(arc, tuple((s, c) for c in midpoints(t.index_2))) for s in midpoints(t.index_1)]
+        lines += [(arc, tuple((s, c) for c in at(t.index_2))) for s in at(t.index_1)]
     pin_lines = [(arc, (_pin_point(tm.tables["cell_rise"]),)) for _, tm, arc in timed]
     states = [parse_when(lk.when) for lk in cell.leakages]
     got, (leak,) = run_lines(w, lines + pin_lines, jobs, [(_leak_task, (w, states, [None] * len(states)))])
@@ -143,31 +163,49 @@ def combinational_points(kit: Kit, cell: Cell, op: OperatingPoint, cache_path: P
 
 
 # -- the flop -----------------------------------------------------------------------------------
-def _flop_keys(cell: Cell) -> tuple[list[tuple], float]:
+def _flop_keys(cell: Cell, at: Axis = midpoints) -> tuple[list[tuple], float]:
     """The items of a flop's check (('q', s, c), ('c', s, c), ('s', ConstraintArc)) and Q's load (F)
     in the constraint and pulse-width searches."""
     pins = {p.name: p for p in cell.pins}
     clk_q = next(tm for tm in pins["Q"].timings if tm.timing_type == "rising_edge").tables["cell_rise"]
     load = _middle(clk_q)[1]
-    keys = [("q", s, c) for s, c in offgrid_points(clk_q)] + [("c", *_pin_point(clk_q))]
+    keys = [("q", s, c) for s, c in pairs(clk_q, at)] + [("c", *_pin_point(clk_q))]
     for tm in pins["D"].timings:
         kind = tm.timing_type.split("_")[0]
         for table, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
-            keys += [("s", ConstraintArc(kind, edge, d, c, load)) for c, d in offgrid_points(tm.tables[table])]
+            keys += [("s", ConstraintArc(kind, edge, d, c, load)) for c, d in pairs(tm.tables[table], at)]
     for level, t in (("high", pins["CLK"].min_pulse_width_high), ("low", pins["CLK"].min_pulse_width_low)):
-        keys += [("s", ConstraintArc(f"pulse_{level}", e, s, s, load)) for s in midpoints(t.index_1)
+        keys += [("s", ConstraintArc(f"pulse_{level}", e, s, s, load)) for s in at(t.index_1)
                  for e in ("rise", "fall")]
     return keys, load
 
 
-def _flop_item(bench: Bench, key: tuple):
+def library_value(cell: Cell, arc: ConstraintArc) -> float:
+    """The library's value (s) for a constraint or pulse-width search: its table's lookup there."""
+    pins = {p.name: p for p in cell.pins}
+    if arc.kind.startswith("pulse_"):
+        t = pins["CLK"].min_pulse_width_high if arc.kind == "pulse_high" else pins["CLK"].min_pulse_width_low
+        return interpolate1(t, arc.clk_transition_s)
+    tm = next(t for t in pins["D"].timings if t.timing_type == f"{arc.kind}_rising")
+    return interpolate(tm.tables[f"{arc.d_edge}_constraint"], arc.clk_transition_s, arc.d_transition_s)
+
+
+def search_from(runner: LibRunner, bench: Bench, arc: ConstraintArc, start_s: float, hint: Hint | None = None):
+    """constraints.search with its bracket grown out from start_s (the library's value): the same
+    bracketed bisection to the same resolution, in fewer trials where the library is close."""
+    hint = Hint() if hint is None else hint
+    hint.values[arc.kind, arc.d_edge] = start_s
+    return search(runner, bench, arc, hint)
+
+
+def _flop_item(bench: Bench, key: tuple, cell: Cell):
     if key[0] == "s":
-        return search, (bench, key[1]), WEIGHT_SEARCH
+        return search_from, (bench, key[1], library_value(cell, key[1])), WEIGHT_SEARCH
     fn = measure_clk_to_q if key[0] == "q" else measure_pin_caps
     return fn, (bench.kit, bench.cell, bench.op, key[1], key[2], bench.layout), WEIGHT_POINT
 
 
-def _flop_compare(cell: Cell, done: dict, load: float) -> list[EntryPoint]:
+def _flop_compare(cell: Cell, done: dict, load: float, at: Axis = midpoints) -> list[EntryPoint]:
     pins = {p.name: p for p in cell.pins}
     clk_q = next(tm for tm in pins["Q"].timings if tm.timing_type == "rising_edge").tables
     attrs = {"cell_rise": "rise_delay_s", "cell_fall": "fall_delay_s", "rise_transition": "rise_transition_s",
@@ -187,12 +225,12 @@ def _flop_compare(cell: Cell, done: dict, load: float) -> list[EntryPoint]:
     for tm in pins["D"].timings:
         kind = tm.timing_type.split("_")[0]
         for table, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
-            for c, d in offgrid_points(tm.tables[table]):
+            for c, d in pairs(tm.tables[table], at):
                 r = done["s", ConstraintArc(kind, edge, d, c, load)]
                 out.append(compare(f"{kind}_{edge}", cell.name, f"CLK {c * 1e9:.4g} ns, D {d * 1e9:.4g} ns",
                                    interpolate(tm.tables[table], c, d), r.value_s, min(c, d)))
     for level, t in (("high", pins["CLK"].min_pulse_width_high), ("low", pins["CLK"].min_pulse_width_low)):
-        for s in midpoints(t.index_1):
+        for s in at(t.index_1):
             got = max(done["s", ConstraintArc(f"pulse_{level}", e, s, s, load)].value_s for e in ("rise", "fall"))
             out.append(compare(f"min_pulse_width_{level}", cell.name, f"CLK {s * 1e9:.4g} ns",
                                interpolate1(t, s), got, s))
@@ -212,18 +250,19 @@ def _flop_leak_task(runner: LibRunner, kit: Kit, name: str, op: OperatingPoint, 
             for s, ns in zip(states, nodesets)]
 
 
-def flop_points(kit: Kit, cell: Cell, op: OperatingPoint, cache_path: Path, jobs: int) -> list[EntryPoint]:
-    """The flop's CLK->Q, constraint and pulse-width tables at their off-grid points, its pin
-    capacitances and leakage, in one pool (sequential.run_items)."""
+def flop_points(kit: Kit, cell: Cell, op: OperatingPoint, cache_path: Path, jobs: int,
+                at: Axis = midpoints) -> list[EntryPoint]:
+    """The flop's CLK->Q, constraint and pulse-width tables at their off-grid points (at: the
+    points of each axis), its pin capacitances and leakage, in one pool (sequential.run_items)."""
     net = read_cell(kit.cell_spice, cell.name)
     layout = cell_layout(kit, net, op, cache_path)
     bench, runner = Bench(kit, net, op, layout), LibRunner(kit, Path(cache_path))
-    keys, load = _flop_keys(cell)
+    keys, load = _flop_keys(cell, at)
     whens = [lk.when for lk in cell.leakages]
-    got, (leak,) = run_items(runner, [_flop_item(bench, k) for k in keys], jobs,
+    got, (leak,) = run_items(runner, [_flop_item(bench, k, cell) for k in keys], jobs,
                              [(_flop_leak_task, (kit, cell.name, op, whens, layout))],
                              bench.where("check points off the grid"))
-    return _flop_compare(cell, dict(zip(keys, got)), load) + leakage_points(cell, leak)
+    return _flop_compare(cell, dict(zip(keys, got)), load, at) + leakage_points(cell, leak)
 
 
 # -- the library --------------------------------------------------------------------------------

@@ -172,3 +172,113 @@ def worst_error(lines: list[Line], points: tuple[float, ...]) -> tuple[float, st
     e, where = segment_errors([_Model(ln) for ln in lines], a, b)
     k = int(np.argmax(e))
     return float(e[k]), where[k]
+
+
+# -- a table's two axes at once, from a full grid pre-sweep ------------------------------------------
+GRID_PRESWEEP_POINTS = 17    # geometric points per axis of a grid pre-sweep (odd: its centre is a point)
+GRID_ROUNDS = 4              # alternations of the two axes' choices
+
+
+@dataclass(frozen=True)
+class Sweep2:
+    """A grid pre-sweep of a two-axis table: points x1 (index_1) and x2 (index_2), increasing and
+    positive; values per table name, an n1 x n2 array (SI); floor_by_x1: index_1 is the input
+    transition (s) that floors a time value's reference (False: plain relative errors)."""
+
+    x1: tuple[float, ...]
+    x2: tuple[float, ...]
+    values: dict[str, np.ndarray]
+    floor_by_x1: bool = True
+
+    def __post_init__(self) -> None:
+        for x in (self.x1, self.x2):
+            if len(x) < 4 or x[0] <= 0 or any(b <= a for a, b in zip(x, x[1:])):
+                raise UtflipError(f"a grid pre-sweep needs 4 or more positive increasing points per axis, got {x}")
+        if any(np.shape(v) != (len(self.x1), len(self.x2)) for v in self.values.values()):
+            raise UtflipError("a grid pre-sweep's values must be n1 x n2")
+
+
+@dataclass(frozen=True)
+class GridChoice:
+    """The chosen positions into the sweep's axes (both ends kept) and each axis's Choice (points,
+    the modelled worst error of bilinear interpolation over the table with them, where, and the
+    same for the grid points nearest equal ratios)."""
+
+    i1: tuple[int, ...]
+    i2: tuple[int, ...]
+    axis1: Choice
+    axis2: Choice
+
+
+def _mesh(points: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """The chosen points with SEGMENT_SAMPLES geometric samples inside each segment, and the
+    positions of the chosen points in that list."""
+    inner = _inside(points[:-1], points[1:])
+    parts = [points[:1]] + [np.concatenate([inner[k], points[k + 1:k + 2]]) for k in range(len(points) - 1)]
+    return np.concatenate(parts), np.arange(len(points)) * (SEGMENT_SAMPLES + 1)
+
+
+def _bilinear_err(model, x1: np.ndarray, x2: np.ndarray, p1: np.ndarray, p2: np.ndarray,
+                  floor_by_x1: bool) -> np.ndarray:
+    """Error (%) of bilinear interpolation between the mesh points at positions p1 x p2 against
+    the model at every mesh point x1 x x2."""
+    v = model(np.log(x1), np.log(x2))
+    k1 = np.clip(np.searchsorted(p1, np.arange(len(x1)), side="right") - 1, 0, len(p1) - 2)
+    k2 = np.clip(np.searchsorted(p2, np.arange(len(x2)), side="right") - 1, 0, len(p2) - 2)
+    a1, b1, a2, b2 = p1[k1], p1[k1 + 1], p2[k2], p2[k2 + 1]
+    u = ((x1 - x1[a1]) / (x1[b1] - x1[a1]))[:, None]
+    w = ((x2 - x2[a2]) / (x2[b2] - x2[a2]))[None, :]
+    g = lambda i, j: v[np.ix_(i, j)]  # noqa: E731
+    interp = g(a1, a2) * (1 - u) * (1 - w) + g(b1, a2) * u * (1 - w) + g(a1, b2) * (1 - u) * w + g(b1, b2) * u * w
+    tr = np.broadcast_to(x1[:, None], v.shape) if floor_by_x1 else None
+    return err_pct(interp, v, tr)
+
+
+def _axis_cost(models, cand: np.ndarray, other: np.ndarray, axis: int, floor_by_x1: bool) -> np.ndarray:
+    """cost[a, b]: the worst modelled error over the cells between candidates a and b of one axis
+    and every segment of the other axis's chosen points."""
+    m = len(cand)
+    cost = np.full((m, m), np.inf)
+    xo, po = _mesh(other)
+    for a in range(m - 1):
+        for b in range(a + 1, m):
+            xs, ps = _mesh(cand[[a, b]])
+            x1, x2, p1, p2 = (xs, xo, ps, po) if axis == 1 else (xo, xs, po, ps)
+            cost[a, b] = max(float(_bilinear_err(f, x1, x2, p1, p2, floor_by_x1).max()) for f in models)
+    return cost
+
+
+def _grid_worst(models, names, c1: np.ndarray, c2: np.ndarray, floor_by_x1: bool) -> tuple[float, str]:
+    x1, p1 = _mesh(c1)
+    x2, p2 = _mesh(c2)
+    worst, where = -1.0, ""
+    for f, name in zip(models, names):
+        e = _bilinear_err(f, x1, x2, p1, p2, floor_by_x1)
+        i, j = np.unravel_index(int(np.argmax(e)), e.shape)
+        if e[i, j] > worst:
+            worst, where = float(e[i, j]), f"{name} at ({x1[i]:.4g}, {x2[j]:.4g})"
+    return worst, where
+
+
+def choose_grid(sweep: Sweep2, n1: int, n2: int, rounds: int = GRID_ROUNDS) -> GridChoice:
+    """n1 and n2 of the sweep's own points per axis (both ends kept) minimising the worst error of
+    bilinear interpolation over every table: each table's values modelled between the sweep's
+    points by a bicubic spline in (log x1, log x2) through them, the error taken at
+    SEGMENT_SAMPLES geometric samples inside every segment of both axes (the off-grid check points
+    among them); the two axes chosen in turn (minimax over segments by dynamic programming, exact
+    for one axis with the other fixed), rounds times, from the points nearest equal ratios."""
+    from scipy.interpolate import RectBivariateSpline
+    x1, x2 = np.asarray(sweep.x1, dtype=float), np.asarray(sweep.x2, dtype=float)
+    names = list(sweep.values)
+    models = [RectBivariateSpline(np.log(x1), np.log(x2), np.asarray(sweep.values[k], dtype=float), kx=3, ky=3)
+              for k in names]
+    i1 = np.round(np.linspace(0, len(x1) - 1, n1)).astype(int)
+    i2 = np.round(np.linspace(0, len(x2) - 1, n2)).astype(int)
+    geo, _ = _grid_worst(models, names, x1[i1], x2[i2], sweep.floor_by_x1)
+    for _ in range(rounds):
+        i1 = np.asarray(minimax_path(_axis_cost(models, x1, x2[i2], 1, sweep.floor_by_x1), n1)[0])
+        i2 = np.asarray(minimax_path(_axis_cost(models, x2, x1[i1], 2, sweep.floor_by_x1), n2)[0])
+    worst, where = _grid_worst(models, names, x1[i1], x2[i2], sweep.floor_by_x1)
+    c1 = Choice(tuple(float(x) for x in x1[i1]), worst, where, geo)
+    c2 = Choice(tuple(float(x) for x in x2[i2]), worst, where, geo)
+    return GridChoice(tuple(int(i) for i in i1), tuple(int(i) for i in i2), c1, c2)

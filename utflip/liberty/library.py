@@ -65,8 +65,9 @@ def characterise_library(kit: Kit, cells: list[str], op: OperatingPoint, cache_p
             progress_line(k, len(cells) + 1, t0, msg)
 
     grid = fit_grid(kit, op, cache_path, jobs=jobs)
-    say(1, f"index grid at {op.name} ({op.netlist}): transitions {grid.transitions_s[0] * 1e9:.4g}-"
-           f"{grid.transitions_s[-1] * 1e9:.4g} ns")
+    say(1, f"index grid at {op.name} ({op.netlist}): transitions {grid.transition_range[0] * 1e9:.4g}-"
+           f"{grid.transition_range[1] * 1e9:.4g} ns, loads up to "
+           + ", ".join(f"{c} {r[1] * 1e15:.4g} fF" for c, r in grid.loads_f.items()))
     out: list[Cell] = []
     details: dict = {}
     for k, name in enumerate(cells, 2):

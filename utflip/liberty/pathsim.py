@@ -13,7 +13,9 @@ Steps (compare_path):
    with the STA's input transition, the output ports loaded as in the STA. Four input vectors:
    before/after of the rising path, then of the falling path, launched at the clock's 2nd and 4th
    rising edges.
-4. The arrival: the capture D's 50 % crossing after the launch clock's 50 % crossing, against the
+4. The arrival: the capture D's 50 % crossing after the launch clock's 50 % crossing (the rise, or
+   the fall before it where the STA's path starts with a fall at the launch register's clock
+   pin), against the
    STA's data arrival time minus the launch clock's arrival (0 with an ideal clock); path_ok is the
    gate (PATH_ERR_MAX_PCT). Every net of the STA path is checked to switch, with its own arrival.
 """
@@ -469,8 +471,11 @@ class PathComparison:
 
 
 def _edge_result(path: StaPath, nets: tuple[tuple[str, str, float], ...], launch: Launch, got: dict[str, float],
-                 w: int, vdd: float) -> EdgeResult:
-    t_clk = got[f"{node(CLOCK_PORT)}:{w}:rise_s"]
+                 w: int, vdd: float, period_s: float) -> EdgeResult:
+    # from the launch clock edge the STA names at the launch register's clock pin: the rise measured,
+    # or for a library whose flop launches on the falling edge the clock's fall before it (half a
+    # period, source_lines' 50 % duty): ngspice's flop launches on the rise all the same
+    t_clk = got[f"{node(CLOCK_PORT)}:{w}:rise_s"] - (period_s / 2 if path.stages[0].edge == "fall" else 0.0)
     timings = []
     for net, edge, sta_s in nets:
         k = node(net)
@@ -512,5 +517,5 @@ def compare_path(lib_path: Path, mapped_netlist: Path, op: OperatingPoint, kit: 
     runner = runner or LibRunner(kit, Path(cache_path))
     before = runner.simulated
     got = runner.transient(deck, stim.stop_s, window_reducer(windows, op.vdd_v))
-    res = {e: _edge_result(paths[e], found[e][0], found[e][1], got, w, op.vdd_v) for w, e in enumerate(EDGES)}
+    res = {e: _edge_result(paths[e], found[e][0], found[e][1], got, w, op.vdd_v, T) for w, e in enumerate(EDGES)}
     return PathComparison(sta, res["rise"], res["fall"], T, tmax, runner.simulated - before)

@@ -65,7 +65,6 @@ from ..netlist import Cell as NetCell
 from ..storage import propagate
 from .combinational import integral
 from .decks import SLEW_FRACTION, render_op, render_tran
-from .grid import LOAD_MIN_F, LOAD_PER_DRIVE_F_PER_UM, PN_RATIO, geometric
 from .leakage import leakage_at, when_string
 from .model import Cell as LibCell
 from .model import FlipFlop, OperatingPoint, Table
@@ -590,16 +589,6 @@ def flop_leakages(runner: LibRunner, kit: Kit, cell: NetCell, op: OperatingPoint
 
 # ---------------------------------------------------------------------------------------------
 # The cell (its ranges, index points and the order of its work: dfxtp.py)
-
-def output_loads_f(cell: NetCell, output: str = "Q") -> tuple[float, ...]:
-    """index_2 (F) of the output by grid.py's load rule: LOAD_MIN_F up to LOAD_PER_DRIVE_F_PER_UM x
-    the drive width, the smaller of the output's nfet width and its pfet width / PN_RATIO (grid.py's
-    drive_width_um reads a combinational cell's function; a flop's output is named here)."""
-    on = [d for d in cell.devices if output in (d.drain, d.source)]
-    wn = sum(d.w_um for d in on if d.kind == "nfet")
-    wp = sum(d.w_um for d in on if d.kind == "pfet")
-    return geometric(LOAD_MIN_F, LOAD_PER_DRIVE_F_PER_UM * min(wn, wp / PN_RATIO))
-
 
 def characterise_dfxtp_full(kit: Kit, op: OperatingPoint, cache_path: Path, layout: LayoutParasitics | None = None,
                             jobs: int = 1, cell_name: str = "dfxtp_1", grid=None):

@@ -116,30 +116,30 @@ library ("utflip_sky130_fd_sc_hd__tt_025C_1v80") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.001816991;
-            rise_capacitance : 0.001816991;
-            fall_capacitance : 0.001651732;
+            capacitance : 0.001729392;
+            rise_capacitance : 0.001729392;
+            fall_capacitance : 0.001614392;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () {
                 related_pin : "CLK";
                 timing_type : "min_pulse_width";
                 rise_constraint ("constraint_3_0_1") {
-                    index_1("0.004039354, 0.3723914, 1.68227");
-                    values("0.1660593, 0.651685, 2.943972");
+                    index_1("0.004039354, 0.1035159, 0.6059031");
+                    values("0.1655648, 0.181477, 1.06033");
                 }
                 fall_constraint ("constraint_3_0_1") {
-                    index_1("0.004039354, 0.3723914, 1.68227");
-                    values("0.2335622, 0.651685, 2.943972");
+                    index_1("0.004039354, 0.155444, 0.6059031");
+                    values("0.2338095, 0.2858711, 1.06033");
                 }
             }
         }
         pin ("D") {
             direction : "input";
             clock : "false";
-            capacitance : 0.001758362;
-            rise_capacitance : 0.001758362;
-            fall_capacitance : 0.001565351;
+            capacitance : 0.001721873;
+            rise_capacitance : 0.001721873;
+            fall_capacitance : 0.001544218;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () {
@@ -147,18 +147,18 @@ library ("utflip_sky130_fd_sc_hd__tt_025C_1v80") {
                 timing_type : "setup_rising";
                 violation_delay_degrade_pct : 10;
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.004039354, 0.3723914, 1.68227");
-                    index_2("0.004039354, 0.0824335, 1.68227");
-                    values("0.06819132, 0.09551693, 0.2560113", \
-                        "0.003111823, 0.02990199, 0.1646146", \
-                        "-0.007933428, 0.01727972, 0.1354631");
+                    index_1("0.004039354, 0.1731332, 0.6059031");
+                    index_2("0.004039354, 0.1731332, 0.6059031");
+                    values("0.07008812, 0.1231876, 0.1953145", \
+                        "0.02277048, 0.07476229, 0.1401007", \
+                        "-0.006937685, 0.04271739, 0.1023471");
                 }
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.004039354, 0.3723914, 1.68227");
-                    index_2("0.004039354, 0.0824335, 1.68227");
-                    values("0.1133351, 0.1468863, 0.7175682", \
-                        "0.02303096, 0.05655499, 0.6197327", \
-                        "-0.07085401, -0.03555072, 0.5175046");
+                    index_1("0.004039354, 0.1731332, 0.6059031");
+                    index_2("0.004039354, 0.1731332, 0.6059031");
+                    values("0.1137145, 0.1897593, 0.380603", \
+                        "0.06164211, 0.1368261, 0.3254508", \
+                        "-0.007278313, 0.06971313, 0.2528501");
                 }
             }
             timing () {
@@ -166,18 +166,18 @@ library ("utflip_sky130_fd_sc_hd__tt_025C_1v80") {
                 timing_type : "hold_rising";
                 violation_delay_degrade_pct : 10;
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.004039354, 0.3723914, 1.68227");
-                    index_2("0.004039354, 0.0824335, 1.68227");
-                    values("-0.03152649, -0.05883181, -0.1678077", \
-                        "0.02088637, -0.005513647, -0.1093862", \
-                        "0.02313688, -0.001168078, -0.1036854");
+                    index_1("0.004039354, 0.1731332, 0.6059031");
+                    index_2("0.004039354, 0.1731332, 0.6059031");
+                    values("-0.03152649, -0.08230022, -0.1375444", \
+                        "0.004396273, -0.04518135, -0.09748592", \
+                        "0.02993267, -0.01768046, -0.06912091");
                 }
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.004039354, 0.3723914, 1.68227");
-                    index_2("0.004039354, 0.0824335, 1.68227");
-                    values("-0.03876916, -0.07202123, -0.5566452", \
-                        "0.04795667, 0.01274183, -0.4924272", \
-                        "0.1322673, 0.09818022, -0.4104788");
+                    index_1("0.004039354, 0.1731332, 0.6059031");
+                    index_2("0.004039354, 0.1731332, 0.6059031");
+                    values("-0.03695849, -0.1126852, -0.2794931", \
+                        "0.01117252, -0.06331236, -0.232113", \
+                        "0.07851551, 0.000291782, -0.169188");
                 }
             }
         }
@@ -192,48 +192,48 @@ library ("utflip_sky130_fd_sc_hd__tt_025C_1v80") {
                 timing_type : "rising_edge";
                 timing_sense : "non_unate";
                 cell_rise ("del_1_7_7") {
-                    index_1("0.004039354, 0.1545173, 0.2896345, 0.4787943, 0.791494, 1.153909, 1.68227");
-                    index_2("0.0005, 0.001418331, 0.003583217, 0.009052502, 0.02036818, 0.04081539, 0.13");
-                    values("0.2694798, 0.2776104, 0.2949796, 0.3367685, 0.4212013, 0.5724786, 1.229313", \
-                        "0.3236714, 0.3318043, 0.3491763, 0.3907664, 0.4751984, 0.6264604, 1.283433", \
-                        "0.3601938, 0.3683275, 0.3856993, 0.4272889, 0.5117177, 0.6629518, 1.319907", \
-                        "0.3963892, 0.4045316, 0.4219073, 0.4634918, 0.5479178, 0.6991124, 1.356079", \
-                        "0.4378853, 0.4460327, 0.4634332, 0.5050102, 0.5894292, 0.7406247, 1.397523", \
-                        "0.4711174, 0.4792712, 0.4966685, 0.5382655, 0.6226815, 0.7738739, 1.430747", \
-                        "0.5037131, 0.5118771, 0.5292749, 0.5708854, 0.6553158, 0.806511, 1.463378");
+                    index_1("0.004039354, 0.1265828, 0.1731332, 0.2368024, 0.3238857, 0.4429936, 0.6059031");
+                    index_2("0.0005, 0.001206002, 0.002908883, 0.007016238, 0.0169232, 0.03043695, 0.0547419");
+                    values("0.2694798, 0.2758004, 0.2897038, 0.3212127, 0.3956017, 0.495844, 0.6751613", \
+                        "0.314275, 0.3205974, 0.334503, 0.3660119, 0.440202, 0.5404407, 0.719834", \
+                        "0.3295171, 0.3358399, 0.3497458, 0.3812556, 0.4554447, 0.5556655, 0.735051", \
+                        "0.3473596, 0.3536829, 0.3675898, 0.3990982, 0.4732867, 0.5734922, 0.7528694", \
+                        "0.3677579, 0.3740821, 0.3879887, 0.4194962, 0.4936813, 0.5938385, 0.7731955", \
+                        "0.3904235, 0.3967533, 0.4106631, 0.4421699, 0.5163521, 0.6165093, 0.7958583", \
+                        "0.4152498, 0.421585, 0.4355053, 0.4670088, 0.5411863, 0.6413449, 0.8206679");
                 }
                 cell_fall ("del_1_7_7") {
-                    index_1("0.004039354, 0.1545173, 0.2896345, 0.4787943, 0.791494, 1.153909, 1.68227");
-                    index_2("0.0005, 0.001418331, 0.003583217, 0.009052502, 0.02036818, 0.04081539, 0.13");
-                    values("0.2848298, 0.2907621, 0.3019013, 0.3239917, 0.3628384, 0.4291103, 0.7155595", \
-                        "0.3378274, 0.3437649, 0.3549072, 0.376985, 0.4158316, 0.4821419, 0.768696", \
-                        "0.373208, 0.3791472, 0.3902931, 0.4123718, 0.4512188, 0.5175311, 0.8040954", \
-                        "0.4078831, 0.4138233, 0.4249739, 0.4470539, 0.4859007, 0.5522101, 0.838787", \
-                        "0.4474368, 0.4533813, 0.4645432, 0.4866305, 0.5254781, 0.5917865, 0.8783183", \
-                        "0.4784682, 0.4844211, 0.4955852, 0.5176994, 0.5565447, 0.6228528, 0.9093603", \
-                        "0.5075895, 0.5135443, 0.5247127, 0.54685, 0.585724, 0.6520289, 0.9385206");
+                    index_1("0.004039354, 0.1265828, 0.1731332, 0.2368024, 0.3238857, 0.4429936, 0.6059031");
+                    index_2("0.0005, 0.001206002, 0.002908883, 0.007016238, 0.0169232, 0.03043695, 0.0547419");
+                    values("0.2848298, 0.2894868, 0.2987006, 0.3162865, 0.3513859, 0.3956339, 0.4738891", \
+                        "0.3287106, 0.3333723, 0.342588, 0.3601763, 0.3952608, 0.4395481, 0.5178133", \
+                        "0.3435016, 0.3481648, 0.3573808, 0.3749694, 0.4100541, 0.4543401, 0.5326094", \
+                        "0.360835, 0.3654996, 0.3747166, 0.3923049, 0.4273912, 0.471674, 0.5499462", \
+                        "0.3804349, 0.3850992, 0.394319, 0.4119093, 0.4469951, 0.4912794, 0.5695387", \
+                        "0.4021578, 0.4068243, 0.4160449, 0.4336371, 0.4687226, 0.5130076, 0.5912729", \
+                        "0.4259352, 0.4305995, 0.4398247, 0.4574199, 0.4925074, 0.5367918, 0.6150493");
                 }
                 rise_transition ("del_1_7_7") {
-                    index_1("0.004039354, 0.1545173, 0.2896345, 0.4787943, 0.791494, 1.153909, 1.68227");
-                    index_2("0.0005, 0.001418331, 0.003583217, 0.009052502, 0.02036818, 0.04081539, 0.13");
-                    values("0.02553992, 0.0341365, 0.05528492, 0.1113599, 0.2295539, 0.4437613, 1.378956", \
-                        "0.02555426, 0.03415064, 0.0552918, 0.111362, 0.2295745, 0.4437652, 1.378959", \
-                        "0.02557518, 0.03417008, 0.05529864, 0.1113649, 0.2295751, 0.4437608, 1.37896", \
-                        "0.02562553, 0.03420393, 0.05531764, 0.1113761, 0.229578, 0.4437683, 1.378965", \
-                        "0.02565728, 0.03423593, 0.05536068, 0.1113962, 0.2295828, 0.4437699, 1.378963", \
-                        "0.0256958, 0.03428855, 0.05539236, 0.111417, 0.2295811, 0.4437664, 1.378965", \
-                        "0.02576605, 0.03435023, 0.05541596, 0.1114532, 0.2296245, 0.4437691, 1.378965");
+                    index_1("0.004039354, 0.1265828, 0.1731332, 0.2368024, 0.3238857, 0.4429936, 0.6059031");
+                    index_2("0.0005, 0.001206002, 0.002908883, 0.007016238, 0.0169232, 0.03043695, 0.0547419");
+                    values("0.02553992, 0.03212893, 0.04858379, 0.09026561, 0.1935096, 0.3350126, 0.5897395", \
+                        "0.02555044, 0.03214172, 0.0485904, 0.09027232, 0.1935209, 0.3350179, 0.5897466", \
+                        "0.02554946, 0.03214565, 0.04858942, 0.09027444, 0.1935219, 0.3350205, 0.5897419", \
+                        "0.02556464, 0.03214402, 0.04859914, 0.09027713, 0.1935212, 0.3350213, 0.5897475", \
+                        "0.02557267, 0.0321641, 0.04860613, 0.09028076, 0.1935221, 0.3350214, 0.5897478", \
+                        "0.02562736, 0.03219396, 0.04862691, 0.09029008, 0.1935245, 0.3350228, 0.5897467", \
+                        "0.0256418, 0.03219993, 0.0486512, 0.09030342, 0.1935251, 0.3350246, 0.5897494");
                 }
                 fall_transition ("del_1_7_7") {
-                    index_1("0.004039354, 0.1545173, 0.2896345, 0.4787943, 0.791494, 1.153909, 1.68227");
-                    index_2("0.0005, 0.001418331, 0.003583217, 0.009052502, 0.02036818, 0.04081539, 0.13");
-                    values("0.01823956, 0.02238984, 0.03129781, 0.0526398, 0.09724698, 0.1811362, 0.556691", \
-                        "0.01824578, 0.02240469, 0.0313058, 0.05263721, 0.09724704, 0.1811346, 0.5566981", \
-                        "0.0182739, 0.02242838, 0.03132499, 0.05264395, 0.09725219, 0.1811358, 0.5567054", \
-                        "0.0182674, 0.0224663, 0.03133809, 0.05265719, 0.09725607, 0.1811396, 0.5567049", \
-                        "0.01828666, 0.02244031, 0.03145306, 0.05269257, 0.09727596, 0.1811481, 0.5567033", \
-                        "0.01828093, 0.02250599, 0.03139326, 0.05272883, 0.09731449, 0.1811632, 0.5566992", \
-                        "0.01833648, 0.0225114, 0.03144233, 0.05283456, 0.0973614, 0.1811909, 0.5567115");
+                    index_1("0.004039354, 0.1265828, 0.1731332, 0.2368024, 0.3238857, 0.4429936, 0.6059031");
+                    index_2("0.0005, 0.001206002, 0.002908883, 0.007016238, 0.0169232, 0.03043695, 0.0547419");
+                    values("0.01823956, 0.02146651, 0.02859416, 0.04474536, 0.08348828, 0.1382009, 0.2393452", \
+                        "0.01824304, 0.02147544, 0.02860083, 0.04474815, 0.08348778, 0.1381977, 0.2393476", \
+                        "0.01825458, 0.02147467, 0.02860054, 0.04474898, 0.08348812, 0.1381981, 0.2393496", \
+                        "0.01825619, 0.02148708, 0.02861626, 0.04475341, 0.0834922, 0.1382014, 0.2393519", \
+                        "0.01827251, 0.02150311, 0.02862122, 0.04476217, 0.08349452, 0.1381981, 0.2393457", \
+                        "0.01828809, 0.02152312, 0.02864663, 0.04478059, 0.08350311, 0.1382017, 0.23935", \
+                        "0.01831346, 0.02151531, 0.02867602, 0.04479793, 0.0835155, 0.1382009, 0.2393499");
                 }
             }
         }
@@ -273,9 +273,9 @@ library ("utflip_sky130_fd_sc_hd__tt_025C_1v80") {
         pin ("A") {
             direction : "input";
             clock : "false";
-            capacitance : 0.002216836;
-            rise_capacitance : 0.002216836;
-            fall_capacitance : 0.002069305;
+            capacitance : 0.002184564;
+            rise_capacitance : 0.002184564;
+            fall_capacitance : 0.002053089;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
@@ -290,48 +290,48 @@ library ("utflip_sky130_fd_sc_hd__tt_025C_1v80") {
                 timing_type : "combinational";
                 timing_sense : "negative_unate";
                 cell_rise ("del_1_7_7") {
-                    index_1("0.004039354, 0.01824769, 0.04397749, 0.1362707, 0.3284165, 0.6980282, 1.68227");
-                    index_2("0.0005, 0.002842164, 0.006394886, 0.01281458, 0.02567888, 0.05777763, 0.13");
-                    values("0.02311709, 0.04132872, 0.06785884, 0.1153121, 0.2101018, 0.4463794, 0.9778719", \
-                        "0.0281587, 0.04656438, 0.07350634, 0.1213241, 0.216378, 0.452833, 0.9844186", \
-                        "0.03973096, 0.05768028, 0.08457161, 0.1325684, 0.2278855, 0.4645836, 0.9962986", \
-                        "0.07226158, 0.09882485, 0.1269783, 0.1746356, 0.2699746, 0.5070112, 1.039056", \
-                        "0.1174039, 0.161233, 0.2061877, 0.2643723, 0.3594494, 0.5961785, 1.128372", \
-                        "0.1815972, 0.2477981, 0.3168106, 0.4054029, 0.5305333, 0.7693557, 1.300958", \
-                        "0.316868, 0.417979, 0.5282999, 0.673521, 0.8787298, 1.219125, 1.763483");
+                    index_1("0.004039354, 0.01413627, 0.02644516, 0.06766487, 0.1731332, 0.3238857, 0.6059031");
+                    index_2("0.0005, 0.00121059, 0.002931055, 0.005284963, 0.009529278, 0.02307209, 0.05586168");
+                    values("0.02311709, 0.02881021, 0.04199885, 0.05961368, 0.09105859, 0.1909038, 0.4322796", \
+                        "0.02647348, 0.03219797, 0.04561707, 0.06348973, 0.09519668, 0.1953298, 0.4368589", \
+                        "0.03171861, 0.03732216, 0.05065855, 0.06857723, 0.1004162, 0.2007793, 0.4424599", \
+                        "0.04977627, 0.05617735, 0.06916993, 0.08688517, 0.1186785, 0.219294, 0.4613061", \
+                        "0.08233144, 0.09310226, 0.1136631, 0.1354424, 0.1674566, 0.2677201, 0.5099056", \
+                        "0.1164911, 0.1319086, 0.1613071, 0.192169, 0.2350774, 0.3381098, 0.5799366", \
+                        "0.1669445, 0.1885431, 0.2303086, 0.2744145, 0.3354708, 0.4691602, 0.7119582");
                 }
                 cell_fall ("del_1_7_7") {
-                    index_1("0.004039354, 0.01824769, 0.04397749, 0.1362707, 0.3284165, 0.6980282, 1.68227");
-                    index_2("0.0005, 0.002842164, 0.006394886, 0.01281458, 0.02567888, 0.05777763, 0.13");
-                    values("0.01173593, 0.01950868, 0.03100816, 0.05167074, 0.09300744, 0.1960977, 0.4280216", \
-                        "0.01661623, 0.02459476, 0.03622765, 0.05697189, 0.09835519, 0.2014684, 0.4334049", \
-                        "0.02323082, 0.03395272, 0.04583794, 0.06664423, 0.1080814, 0.2112298, 0.4431683", \
-                        "0.03295498, 0.05301141, 0.07388097, 0.1011131, 0.1432774, 0.2463867, 0.4783165", \
-                        "0.03637798, 0.06917039, 0.1031597, 0.1471996, 0.2100263, 0.3201929, 0.5517699", \
-                        "0.0254003, 0.07525159, 0.1270283, 0.1939625, 0.2888533, 0.4484741, 0.6940561", \
-                        "-0.03533872, 0.04460387, 0.1285876, 0.2377343, 0.3924221, 0.6506186, 1.027746");
+                    index_1("0.004039354, 0.01413627, 0.02644516, 0.06766487, 0.1731332, 0.3238857, 0.6059031");
+                    index_2("0.0005, 0.00121059, 0.002931055, 0.005284963, 0.009529278, 0.02307209, 0.05586168");
+                    values("0.01173593, 0.01414065, 0.0197972, 0.02742557, 0.04110395, 0.08463334, 0.1899448", \
+                        "0.0151472, 0.01762512, 0.0233988, 0.03110576, 0.04484337, 0.08842536, 0.1937605", \
+                        "0.01925161, 0.02209789, 0.02789817, 0.0356484, 0.04943291, 0.09306436, 0.1984176", \
+                        "0.02694162, 0.03173945, 0.04097031, 0.05078525, 0.06500248, 0.1086787, 0.2140671", \
+                        "0.03466153, 0.04274883, 0.05828893, 0.07475197, 0.09777467, 0.1491075, 0.2543262", \
+                        "0.03641128, 0.04789853, 0.06995189, 0.09327471, 0.1257945, 0.1976617, 0.3123089", \
+                        "0.02925835, 0.04552261, 0.07679626, 0.1098874, 0.1559707, 0.2573073, 0.4133901");
                 }
                 rise_transition ("del_1_7_7") {
-                    index_1("0.004039354, 0.01824769, 0.04397749, 0.1362707, 0.3284165, 0.6980282, 1.68227");
-                    index_2("0.0005, 0.002842164, 0.006394886, 0.01281458, 0.02567888, 0.05777763, 0.13");
-                    values("0.02019339, 0.04476954, 0.08203917, 0.1493765, 0.2843054, 0.6209645, 1.378421", \
-                        "0.02019355, 0.04476948, 0.08203883, 0.1493764, 0.2843044, 0.6209663, 1.378456", \
-                        "0.02200371, 0.04477033, 0.0820405, 0.1493764, 0.2843045, 0.6209665, 1.378459", \
-                        "0.03984843, 0.05789798, 0.08722023, 0.1496438, 0.2843055, 0.6209671, 1.378455", \
-                        "0.06774259, 0.0953329, 0.1246958, 0.1722604, 0.2891949, 0.6209702, 1.378456", \
-                        "0.1062115, 0.149551, 0.1927283, 0.249021, 0.3425084, 0.6309201, 1.378463", \
-                        "0.1799814, 0.2508022, 0.3245397, 0.4165564, 0.5445847, 0.780842, 1.41249");
+                    index_1("0.004039354, 0.01413627, 0.02644516, 0.06766487, 0.1731332, 0.3238857, 0.6059031");
+                    index_2("0.0005, 0.00121059, 0.002931055, 0.005284963, 0.009529278, 0.02307209, 0.05586168");
+                    values("0.02019339, 0.0276507, 0.04570296, 0.07039761, 0.1149186, 0.2569624, 0.600855", \
+                        "0.02019348, 0.02765073, 0.04570355, 0.07039719, 0.1149183, 0.2569644, 0.600872", \
+                        "0.02019414, 0.02765081, 0.04570297, 0.07039758, 0.1149181, 0.2569655, 0.6008761", \
+                        "0.02652928, 0.03191095, 0.0471439, 0.07040865, 0.114918, 0.2569634, 0.6008762", \
+                        "0.04593443, 0.05290551, 0.06677978, 0.08372618, 0.1203958, 0.2569668, 0.6008743", \
+                        "0.06717248, 0.07689991, 0.09540255, 0.1154136, 0.1457707, 0.2636359, 0.6008794", \
+                        "0.0976946, 0.1119847, 0.1386355, 0.166182, 0.2047999, 0.3047547, 0.6058283");
                 }
                 fall_transition ("del_1_7_7") {
-                    index_1("0.004039354, 0.01824769, 0.04397749, 0.1362707, 0.3284165, 0.6980282, 1.68227");
-                    index_2("0.0005, 0.002842164, 0.006394886, 0.01281458, 0.02567888, 0.05777763, 0.13");
-                    values("0.008078972, 0.01795994, 0.03296477, 0.06008011, 0.1144236, 0.2500111, 0.5550593", \
-                        "0.008616171, 0.0179597, 0.03296459, 0.06008117, 0.1144236, 0.2500152, 0.5550988", \
-                        "0.01374484, 0.02121422, 0.03393406, 0.06008182, 0.1144227, 0.2500128, 0.5550964", \
-                        "0.02796593, 0.04016592, 0.05335043, 0.07252619, 0.1179673, 0.2500138, 0.5550969", \
-                        "0.04997138, 0.06936921, 0.08949573, 0.1162985, 0.1564464, 0.2627495, 0.5550912", \
-                        "0.08329299, 0.1126805, 0.1427148, 0.1817644, 0.2385904, 0.3395662, 0.5804044", \
-                        "0.1544985, 0.2021604, 0.2509604, 0.3136448, 0.4027578, 0.5553988, 0.7907565");
+                    index_1("0.004039354, 0.01413627, 0.02644516, 0.06766487, 0.1731332, 0.3238857, 0.6059031");
+                    index_2("0.0005, 0.00121059, 0.002931055, 0.005284963, 0.009529278, 0.02307209, 0.05586168");
+                    values("0.008078972, 0.01107406, 0.01833629, 0.02827794, 0.0462041, 0.1034136, 0.2419318", \
+                        "0.008133891, 0.01107376, 0.01833602, 0.02827812, 0.04620508, 0.1034104, 0.2419364", \
+                        "0.01016191, 0.01243751, 0.01875342, 0.02827734, 0.04620683, 0.1034143, 0.2419355", \
+                        "0.0178708, 0.02090844, 0.0269533, 0.03397922, 0.04867306, 0.1034133, 0.2419344", \
+                        "0.03270356, 0.03755976, 0.04691617, 0.05702755, 0.07166523, 0.1138263, 0.2420011", \
+                        "0.04950901, 0.05635496, 0.06935673, 0.08313773, 0.1027067, 0.1480355, 0.2550724", \
+                        "0.07559385, 0.08527725, 0.1035957, 0.1228331, 0.1497095, 0.2104088, 0.3112649");
                 }
             }
         }
@@ -371,9 +371,9 @@ library ("utflip_sky130_fd_sc_hd__tt_025C_1v80") {
         pin ("A") {
             direction : "input";
             clock : "false";
-            capacitance : 0.002209248;
-            rise_capacitance : 0.002209248;
-            fall_capacitance : 0.001919504;
+            capacitance : 0.002067873;
+            rise_capacitance : 0.002067873;
+            fall_capacitance : 0.001839003;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
@@ -388,48 +388,48 @@ library ("utflip_sky130_fd_sc_hd__tt_025C_1v80") {
                 timing_type : "combinational";
                 timing_sense : "positive_unate";
                 cell_rise ("del_1_7_7") {
-                    index_1("0.004039354, 0.06411423, 0.1362707, 0.2896345, 0.5429048, 1.017647, 1.68227");
-                    index_2("0.0005, 0.002114946, 0.005137274, 0.009995574, 0.02173011, 0.03784059, 0.1027");
-                    values("0.05164264, 0.06823485, 0.09738344, 0.1429675, 0.2519772, 0.4012563, 1.001797", \
-                        "0.07254185, 0.08880457, 0.1179315, 0.1637637, 0.2731193, 0.4225552, 1.023213", \
-                        "0.0900464, 0.1064792, 0.1356853, 0.181509, 0.291022, 0.440598, 1.04142", \
-                        "0.1114603, 0.1281767, 0.1573011, 0.2033211, 0.3131165, 0.4627842, 1.063802", \
-                        "0.1291838, 0.1469778, 0.1761937, 0.2219618, 0.3317939, 0.481889, 1.083011", \
-                        "0.1386038, 0.1593823, 0.1896816, 0.2352813, 0.3447355, 0.4946674, 1.096419", \
-                        "0.129472, 0.1544339, 0.187677, 0.2337185, 0.3428531, 0.4925848, 1.094361");
+                    index_1("0.004039354, 0.01933483, 0.06766487, 0.1265828, 0.2368024, 0.4429936, 0.6059031");
+                    index_2("0.0005, 0.0006619469, 0.0008763473, 0.00203346, 0.004718404, 0.01449465, 0.04452666");
+                    values("0.05164264, 0.05338148, 0.05564809, 0.06742536, 0.09340806, 0.1848379, 0.4631963", \
+                        "0.05692781, 0.05865842, 0.06091476, 0.07265579, 0.0986624, 0.1901851, 0.4685318", \
+                        "0.07365372, 0.07534291, 0.07754853, 0.08910584, 0.1150336, 0.2069143, 0.4856303", \
+                        "0.08814323, 0.08986337, 0.09210253, 0.1037687, 0.1297441, 0.2216583, 0.5006073", \
+                        "0.1054934, 0.107261, 0.1095453, 0.1212643, 0.1472278, 0.2394931, 0.5186053", \
+                        "0.1238344, 0.1257498, 0.1281925, 0.1403216, 0.1662932, 0.2583579, 0.5379746", \
+                        "0.131761, 0.1338326, 0.1364436, 0.1490688, 0.1752301, 0.2670824, 0.5469337");
                 }
                 cell_fall ("del_1_7_7") {
-                    index_1("0.004039354, 0.06411423, 0.1362707, 0.2896345, 0.5429048, 1.017647, 1.68227");
-                    index_2("0.0005, 0.002114946, 0.005137274, 0.009995574, 0.02173011, 0.03784059, 0.1027");
-                    values("0.06660263, 0.07699144, 0.0924077, 0.1141221, 0.1635182, 0.2304426, 0.4994182", \
-                        "0.09124065, 0.1015657, 0.1170102, 0.1387746, 0.1882168, 0.2551557, 0.5241463", \
-                        "0.1237172, 0.1341484, 0.1497169, 0.1715929, 0.2211294, 0.2881142, 0.5571488", \
-                        "0.1779497, 0.1899738, 0.2069431, 0.229882, 0.2801485, 0.3471351, 0.6161348", \
-                        "0.2443775, 0.2588968, 0.2780176, 0.3023634, 0.3537202, 0.4214243, 0.6906569", \
-                        "0.3393328, 0.3573042, 0.3803402, 0.407586, 0.460966, 0.5288295, 0.798927", \
-                        "0.4471231, 0.468399, 0.4955734, 0.5268198, 0.5836063, 0.6522674, 0.921774");
+                    index_1("0.004039354, 0.01933483, 0.06766487, 0.1265828, 0.2368024, 0.4429936, 0.6059031");
+                    index_2("0.0005, 0.0006619469, 0.0008763473, 0.00203346, 0.004718404, 0.01449465, 0.04452666");
+                    values("0.06660263, 0.06779414, 0.06930384, 0.07652477, 0.09041654, 0.1332617, 0.258186", \
+                        "0.07177646, 0.07296672, 0.07447461, 0.08169426, 0.09559669, 0.1384517, 0.2633731", \
+                        "0.09285483, 0.0940329, 0.09552711, 0.1027111, 0.1166272, 0.1595593, 0.2845288", \
+                        "0.1195411, 0.1207225, 0.1222233, 0.1294422, 0.1434431, 0.1865144, 0.3115661", \
+                        "0.1611147, 0.1624504, 0.164141, 0.1720922, 0.1870459, 0.2311511, 0.3562711", \
+                        "0.2202944, 0.2219238, 0.2239582, 0.2332767, 0.2498549, 0.2959398, 0.422316", \
+                        "0.2585668, 0.2603727, 0.2626334, 0.272969, 0.2909016, 0.3384372, 0.4652743");
                 }
                 rise_transition ("del_1_7_7") {
-                    index_1("0.004039354, 0.06411423, 0.1362707, 0.2896345, 0.5429048, 1.017647, 1.68227");
-                    index_2("0.0005, 0.002114946, 0.005137274, 0.009995574, 0.02173011, 0.03784059, 0.1027");
-                    values("0.0238642, 0.04478198, 0.08453658, 0.148658, 0.3035798, 0.5162704, 1.372547", \
-                        "0.02402613, 0.04483896, 0.08454387, 0.1486602, 0.3035873, 0.5162836, 1.372576", \
-                        "0.02534063, 0.04576327, 0.08496761, 0.1487426, 0.3035876, 0.5162829, 1.372578", \
-                        "0.0279888, 0.04715599, 0.08577156, 0.149598, 0.3040704, 0.5163715, 1.37258", \
-                        "0.03300753, 0.05032272, 0.08709496, 0.1500317, 0.3047508, 0.5171031, 1.372579", \
-                        "0.04198923, 0.05769413, 0.09093555, 0.1514652, 0.3050804, 0.5177015, 1.37331", \
-                        "0.05246602, 0.06851807, 0.09840942, 0.1549931, 0.3060007, 0.5181269, 1.373947");
+                    index_1("0.004039354, 0.01933483, 0.06766487, 0.1265828, 0.2368024, 0.4429936, 0.6059031");
+                    index_2("0.0005, 0.0006619469, 0.0008763473, 0.00203346, 0.004718404, 0.01449465, 0.04452666");
+                    values("0.0238642, 0.02593274, 0.02868688, 0.0437161, 0.0790128, 0.2080489, 0.6045475", \
+                        "0.02386793, 0.02593775, 0.02869061, 0.0437199, 0.07901371, 0.2080578, 0.6045476", \
+                        "0.02407159, 0.0261187, 0.02884751, 0.04379038, 0.07902681, 0.2080606, 0.6045549", \
+                        "0.02519398, 0.02720733, 0.02992977, 0.04459041, 0.07939883, 0.2080608, 0.6045553", \
+                        "0.02701919, 0.02890887, 0.03144086, 0.04559871, 0.08009931, 0.2085623, 0.6045628", \
+                        "0.03099874, 0.03269928, 0.03498592, 0.04802445, 0.08115652, 0.2092082, 0.6050179", \
+                        "0.03426567, 0.0358864, 0.03804502, 0.05032488, 0.08227029, 0.2093076, 0.6053859");
                 }
                 fall_transition ("del_1_7_7") {
-                    index_1("0.004039354, 0.06411423, 0.1362707, 0.2896345, 0.5429048, 1.017647, 1.68227");
-                    index_2("0.0005, 0.002114946, 0.005137274, 0.009995574, 0.02173011, 0.03784059, 0.1027");
-                    values("0.01643251, 0.02524617, 0.04088165, 0.06599553, 0.1284664, 0.2160634, 0.5713896", \
-                        "0.01651143, 0.02533147, 0.04093032, 0.06601409, 0.1284737, 0.2160948, 0.5714387", \
-                        "0.01738808, 0.02591264, 0.04127497, 0.06618454, 0.1285169, 0.2161012, 0.5714388", \
-                        "0.02237769, 0.03054919, 0.0452267, 0.0692982, 0.1299643, 0.2165214, 0.5714404", \
-                        "0.02928726, 0.03768828, 0.0514057, 0.07399204, 0.1331693, 0.2188706, 0.5719269", \
-                        "0.03887341, 0.04859308, 0.06239951, 0.08318473, 0.1382784, 0.221539, 0.5737947", \
-                        "0.04867665, 0.05994191, 0.07508247, 0.09532007, 0.1464112, 0.2258091, 0.574954");
+                    index_1("0.004039354, 0.01933483, 0.06766487, 0.1265828, 0.2368024, 0.4429936, 0.6059031");
+                    index_2("0.0005, 0.0006619469, 0.0008763473, 0.00203346, 0.004718404, 0.01449465, 0.04452666");
+                    values("0.01643251, 0.01735828, 0.01856254, 0.02481881, 0.03873497, 0.08969848, 0.2526287", \
+                        "0.01643818, 0.01736463, 0.01856798, 0.02482247, 0.03873547, 0.08969541, 0.2526538", \
+                        "0.01652091, 0.01744879, 0.01865576, 0.02491177, 0.03879417, 0.08970798, 0.2526602", \
+                        "0.01707698, 0.01798222, 0.0191613, 0.02530696, 0.03903883, 0.08977399, 0.252663", \
+                        "0.02073202, 0.02160664, 0.02273995, 0.02862499, 0.04190931, 0.09106709, 0.252741", \
+                        "0.02675688, 0.02767781, 0.02884319, 0.03456912, 0.04700446, 0.09463473, 0.2541476", \
+                        "0.03076726, 0.03175617, 0.03300435, 0.03894753, 0.05108025, 0.09699088, 0.2553692");
                 }
             }
         }
@@ -477,18 +477,18 @@ library ("utflip_sky130_fd_sc_hd__tt_025C_1v80") {
         pin ("A") {
             direction : "input";
             clock : "false";
-            capacitance : 0.002093842;
-            rise_capacitance : 0.002093842;
-            fall_capacitance : 0.002093358;
+            capacitance : 0.00207373;
+            rise_capacitance : 0.002064981;
+            fall_capacitance : 0.00207373;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("B") {
             direction : "input";
             clock : "false";
-            capacitance : 0.00226497;
-            rise_capacitance : 0.00226497;
-            fall_capacitance : 0.002096006;
+            capacitance : 0.002247215;
+            rise_capacitance : 0.002247215;
+            fall_capacitance : 0.002080051;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
@@ -503,48 +503,48 @@ library ("utflip_sky130_fd_sc_hd__tt_025C_1v80") {
                 timing_type : "combinational";
                 timing_sense : "negative_unate";
                 cell_rise ("del_1_7_7") {
-                    index_1("0.004039354, 0.03016522, 0.06411423, 0.1545173, 0.3723914, 0.791494, 1.68227");
-                    index_2("0.0005, 0.002842164, 0.006394886, 0.01281458, 0.02567888, 0.05777763, 0.13");
-                    values("0.02696787, 0.04514881, 0.07168431, 0.1191463, 0.2139394, 0.4502222, 0.9817157", \
-                        "0.03681487, 0.05541196, 0.08260387, 0.1306504, 0.2258771, 0.4624541, 0.9941074", \
-                        "0.05206337, 0.07027768, 0.09738316, 0.1456289, 0.2411659, 0.4780323, 1.009835", \
-                        "0.08284577, 0.1097447, 0.1387718, 0.1867132, 0.2823643, 0.5196284, 1.051737", \
-                        "0.1345582, 0.1788677, 0.2257349, 0.287111, 0.3835233, 0.6206097, 1.153027", \
-                        "0.2077018, 0.274673, 0.3466037, 0.4402687, 0.5733195, 0.8167459, 1.348637", \
-                        "0.3314859, 0.4285518, 0.5363414, 0.6795538, 0.8832149, 1.222443, 1.766827");
+                    index_1("0.004039354, 0.02644516, 0.04947178, 0.09254841, 0.1731332, 0.3238857, 0.6059031");
+                    index_2("0.0005, 0.001617363, 0.003901086, 0.007016238, 0.01261895, 0.02269561, 0.0547419");
+                    values("0.02696787, 0.03580723, 0.05310942, 0.07629234, 0.1177029, 0.1919698, 0.4278747", \
+                        "0.03521972, 0.04423257, 0.06205553, 0.08571663, 0.1275716, 0.202172, 0.4383986", \
+                        "0.0454562, 0.05421222, 0.07189927, 0.09562505, 0.1376657, 0.212483, 0.4489335", \
+                        "0.06297327, 0.07367373, 0.09132096, 0.1148763, 0.1569336, 0.2319306, 0.4686958", \
+                        "0.08812843, 0.103219, 0.1269818, 0.1520902, 0.1938505, 0.2687886, 0.5058", \
+                        "0.1244511, 0.1460353, 0.1798252, 0.2150766, 0.2641023, 0.3387857, 0.5756357", \
+                        "0.1775655, 0.2080859, 0.2563164, 0.306613, 0.3758688, 0.4694605, 0.7072863");
                 }
                 cell_fall ("del_1_7_7") {
-                    index_1("0.004039354, 0.03016522, 0.06411423, 0.1545173, 0.3723914, 0.791494, 1.68227");
-                    index_2("0.0005, 0.002842164, 0.006394886, 0.01281458, 0.02567888, 0.05777763, 0.13");
-                    values("0.02081543, 0.03366502, 0.05280415, 0.08722128, 0.1560828, 0.327826, 0.7141972", \
-                        "0.02859486, 0.04189576, 0.06136718, 0.09601475, 0.1650235, 0.3368488, 0.7232662", \
-                        "0.037494, 0.05344882, 0.0729625, 0.1077357, 0.1768661, 0.3487829, 0.7352288", \
-                        "0.04934926, 0.07447047, 0.1020353, 0.1395737, 0.2086974, 0.3806978, 0.7671885", \
-                        "0.05790664, 0.09792226, 0.1415685, 0.1999694, 0.2857418, 0.4582195, 0.8445326", \
-                        "0.05140882, 0.1107092, 0.1757066, 0.2625079, 0.3888322, 0.6073882, 0.9942616", \
-                        "0.008277346, 0.09479157, 0.1906225, 0.3195814, 0.5074226, 0.8293147, 1.313602");
+                    index_1("0.004039354, 0.02644516, 0.04947178, 0.09254841, 0.1731332, 0.3238857, 0.6059031");
+                    index_2("0.0005, 0.001617363, 0.003901086, 0.007016238, 0.01261895, 0.02269561, 0.0547419");
+                    values("0.02081543, 0.02700048, 0.0393877, 0.05614041, 0.08617373, 0.1401178, 0.3115824", \
+                        "0.02737886, 0.03381099, 0.04651724, 0.06348414, 0.09368644, 0.1477435, 0.3193069", \
+                        "0.03425823, 0.04153337, 0.05425458, 0.07130327, 0.101605, 0.1557449, 0.3273724", \
+                        "0.04237125, 0.05241065, 0.06860917, 0.08627188, 0.1166041, 0.1708177, 0.3425371", \
+                        "0.05083069, 0.06476403, 0.08715256, 0.1111089, 0.1451694, 0.1992891, 0.3710206", \
+                        "0.05721624, 0.07664543, 0.1077932, 0.1409773, 0.1877937, 0.2527091, 0.4246427", \
+                        "0.05630231, 0.08328509, 0.1266576, 0.1728619, 0.2378102, 0.3271564, 0.5259919");
                 }
                 rise_transition ("del_1_7_7") {
-                    index_1("0.004039354, 0.03016522, 0.06411423, 0.1545173, 0.3723914, 0.791494, 1.68227");
-                    index_2("0.0005, 0.002842164, 0.006394886, 0.01281458, 0.02567888, 0.05777763, 0.13");
-                    values("0.02393567, 0.048506, 0.08577258, 0.1531097, 0.288034, 0.6246689, 1.382112", \
-                        "0.02393625, 0.04850636, 0.08577371, 0.1531091, 0.2880386, 0.6247004, 1.382191", \
-                        "0.0281878, 0.04917262, 0.08577256, 0.1531091, 0.2880385, 0.6246978, 1.382193", \
-                        "0.04621031, 0.06403813, 0.09259118, 0.153873, 0.2880387, 0.6247013, 1.382189", \
-                        "0.0787555, 0.1062206, 0.1362567, 0.1827671, 0.2962546, 0.6247057, 1.382184", \
-                        "0.1240265, 0.1671685, 0.2117498, 0.2703798, 0.3633647, 0.6421993, 1.382204", \
-                        "0.1954958, 0.2616239, 0.3321605, 0.4217521, 0.5479974, 0.783397, 1.415709");
+                    index_1("0.004039354, 0.02644516, 0.04947178, 0.09254841, 0.1731332, 0.3238857, 0.6059031");
+                    index_2("0.0005, 0.001617363, 0.003901086, 0.007016238, 0.01261895, 0.02269561, 0.0547419");
+                    values("0.02393567, 0.03565829, 0.05961625, 0.09228995, 0.1510594, 0.2567456, 0.5927938", \
+                        "0.02393598, 0.03565776, 0.05961612, 0.09229296, 0.1510583, 0.256745, 0.5928616", \
+                        "0.02570659, 0.03607299, 0.05961609, 0.09229263, 0.1510594, 0.2567524, 0.5928651", \
+                        "0.03436269, 0.04228048, 0.06203216, 0.09249138, 0.1510583, 0.2567527, 0.5928769", \
+                        "0.0494289, 0.05923713, 0.07558049, 0.1007507, 0.1530466, 0.2567495, 0.5928776", \
+                        "0.07232153, 0.08568998, 0.106986, 0.1302897, 0.1724594, 0.26321, 0.5928681", \
+                        "0.1057116, 0.1251728, 0.1551192, 0.186309, 0.2309843, 0.3042868, 0.5980512");
                 }
                 fall_transition ("del_1_7_7") {
-                    index_1("0.004039354, 0.03016522, 0.06411423, 0.1545173, 0.3723914, 0.791494, 1.68227");
-                    index_2("0.0005, 0.002842164, 0.006394886, 0.01281458, 0.02567888, 0.05777763, 0.13");
-                    values("0.0172322, 0.03401656, 0.05944585, 0.1053784, 0.1974009, 0.4270045, 0.9436082", \
-                        "0.01796517, 0.03400525, 0.05944701, 0.1053748, 0.197403, 0.4269946, 0.9436076", \
-                        "0.02465198, 0.03764379, 0.06025538, 0.1053765, 0.197401, 0.4270048, 0.9436072", \
-                        "0.03930864, 0.05635204, 0.07644518, 0.1128481, 0.1979124, 0.4270044, 0.9436051", \
-                        "0.06710786, 0.09231332, 0.120251, 0.1599206, 0.2283088, 0.4309326, 0.9436056", \
-                        "0.1078775, 0.1452555, 0.1854762, 0.2396968, 0.3226736, 0.4937017, 0.9509579", \
-                        "0.1766622, 0.2319005, 0.2916746, 0.3709096, 0.4868017, 0.695976, 1.080309");
+                    index_1("0.004039354, 0.02644516, 0.04947178, 0.09254841, 0.1731332, 0.3238857, 0.6059031");
+                    index_2("0.0005, 0.001617363, 0.003901086, 0.007016238, 0.01261895, 0.02269561, 0.0547419");
+                    values("0.0172322, 0.02524538, 0.04159835, 0.06389544, 0.1039826, 0.1760714, 0.4053076", \
+                        "0.01752419, 0.02522241, 0.04160004, 0.06389673, 0.1039762, 0.1760701, 0.4053126", \
+                        "0.02161425, 0.02782494, 0.04229844, 0.06388844, 0.1039835, 0.176059, 0.4052963", \
+                        "0.02950084, 0.03687122, 0.04926822, 0.06762288, 0.1045542, 0.176066, 0.4052954", \
+                        "0.04204144, 0.05121079, 0.06657938, 0.08404266, 0.1148132, 0.1787679, 0.4052893", \
+                        "0.06155154, 0.07383872, 0.09364807, 0.1154561, 0.1481858, 0.2017154, 0.4072011", \
+                        "0.0910228, 0.1080994, 0.1351034, 0.1638759, 0.2053494, 0.2658322, 0.4410551");
                 }
             }
             timing () {
@@ -552,48 +552,48 @@ library ("utflip_sky130_fd_sc_hd__tt_025C_1v80") {
                 timing_type : "combinational";
                 timing_sense : "negative_unate";
                 cell_rise ("del_1_7_7") {
-                    index_1("0.004039354, 0.03878429, 0.07269911, 0.1752071, 0.3723914, 0.791494, 1.68227");
-                    index_2("0.0005, 0.002842164, 0.006394886, 0.01281458, 0.02567888, 0.05777763, 0.13");
-                    values("0.03562014, 0.05341077, 0.0798959, 0.127395, 0.2222581, 0.4586274, 0.990195", \
-                        "0.04995218, 0.0681128, 0.09493309, 0.1427255, 0.2378116, 0.4743279, 1.005965", \
-                        "0.06545541, 0.08347612, 0.1102937, 0.1581707, 0.2533851, 0.4900198, 1.021709", \
-                        "0.1058754, 0.1298114, 0.1578991, 0.205602, 0.3008317, 0.5376336, 1.069456", \
-                        "0.1619009, 0.1983491, 0.2402043, 0.2977018, 0.3930213, 0.6296234, 1.161508", \
-                        "0.2498927, 0.3054091, 0.3695458, 0.4569663, 0.5850296, 0.826331, 1.357671", \
-                        "0.3937192, 0.4754975, 0.5722626, 0.7060075, 0.9017032, 1.234265, 1.776449");
+                    index_1("0.004039354, 0.03617028, 0.06766487, 0.1265828, 0.2368024, 0.4429936, 0.6059031");
+                    index_2("0.0005, 0.001617363, 0.003901086, 0.007016238, 0.01261895, 0.02269561, 0.0547419");
+                    values("0.03562014, 0.0441736, 0.06133729, 0.08450559, 0.1259499, 0.200275, 0.4362749", \
+                        "0.04878921, 0.05754071, 0.0749986, 0.09841187, 0.1400894, 0.2145962, 0.4507703", \
+                        "0.06311802, 0.07178883, 0.08920795, 0.1126505, 0.1544108, 0.2290249, 0.4653102", \
+                        "0.08842872, 0.09873572, 0.1164878, 0.1398195, 0.1815445, 0.2562093, 0.492638", \
+                        "0.1253333, 0.139829, 0.1642228, 0.1911985, 0.2329614, 0.3074832, 0.5439319", \
+                        "0.1787321, 0.1993729, 0.2340488, 0.2720911, 0.32658, 0.4042513, 0.6402948", \
+                        "0.2139436, 0.2385196, 0.2799232, 0.3253481, 0.3901701, 0.4801098, 0.7167196");
                 }
                 cell_fall ("del_1_7_7") {
-                    index_1("0.004039354, 0.03878429, 0.07269911, 0.1752071, 0.3723914, 0.791494, 1.68227");
-                    index_2("0.0005, 0.002842164, 0.006394886, 0.01281458, 0.02567888, 0.05777763, 0.13");
-                    values("0.02429952, 0.0370423, 0.05613857, 0.09054086, 0.1594296, 0.3311746, 0.7175416", \
-                        "0.03488008, 0.04810417, 0.06751222, 0.1021257, 0.1711177, 0.3429341, 0.7293381", \
-                        "0.0425254, 0.05770215, 0.07749791, 0.1122749, 0.1813992, 0.3533124, 0.7397536", \
-                        "0.05650826, 0.07852479, 0.1040229, 0.1423555, 0.2120619, 0.3843425, 0.7709804", \
-                        "0.06697115, 0.1005965, 0.1376852, 0.1884006, 0.2688771, 0.4435143, 0.8307459", \
-                        "0.06486, 0.1173577, 0.1742892, 0.2498229, 0.3602688, 0.5647721, 0.9568332", \
-                        "0.02636695, 0.10734, 0.1950999, 0.3108142, 0.4766999, 0.7600668, 1.216471");
+                    index_1("0.004039354, 0.03617028, 0.06766487, 0.1265828, 0.2368024, 0.4429936, 0.6059031");
+                    index_2("0.0005, 0.001617363, 0.003901086, 0.007016238, 0.01261895, 0.02269561, 0.0547419");
+                    values("0.02429952, 0.03041457, 0.04274679, 0.05947561, 0.08950963, 0.1434727, 0.3149351", \
+                        "0.03414348, 0.04052141, 0.05316101, 0.07009581, 0.1002794, 0.1543283, 0.3258778", \
+                        "0.04152532, 0.04897081, 0.06234717, 0.07940855, 0.1097222, 0.1638811, 0.3355283", \
+                        "0.05112726, 0.06072965, 0.07703529, 0.09617421, 0.1271484, 0.1815213, 0.3533848", \
+                        "0.06129407, 0.07476618, 0.09678574, 0.1209619, 0.1573174, 0.2141927, 0.3866083", \
+                        "0.06820529, 0.08763429, 0.1189281, 0.1523987, 0.2000424, 0.2686107, 0.4482105", \
+                        "0.0681846, 0.09160724, 0.1291597, 0.1690678, 0.2252386, 0.3037148, 0.496324");
                 }
                 rise_transition ("del_1_7_7") {
-                    index_1("0.004039354, 0.03878429, 0.07269911, 0.1752071, 0.3723914, 0.791494, 1.68227");
-                    index_2("0.0005, 0.002842164, 0.006394886, 0.01281458, 0.02567888, 0.05777763, 0.13");
-                    values("0.03164071, 0.05631508, 0.09368322, 0.1611471, 0.2962348, 0.6330984, 1.390788", \
-                        "0.03163109, 0.05631457, 0.09368419, 0.1611479, 0.2962304, 0.6331005, 1.390805", \
-                        "0.03435706, 0.05678218, 0.09368404, 0.1611472, 0.2962324, 0.633104, 1.390797", \
-                        "0.0528663, 0.07149971, 0.1011753, 0.1624487, 0.296233, 0.6331036, 1.390806", \
-                        "0.08285431, 0.1090904, 0.1388324, 0.1873091, 0.30328, 0.6331033, 1.390811", \
-                        "0.1308463, 0.1713888, 0.2147982, 0.2729937, 0.3673151, 0.6493966, 1.39081", \
-                        "0.2041116, 0.2682618, 0.3368714, 0.4250843, 0.5507557, 0.7875526, 1.423196");
+                    index_1("0.004039354, 0.03617028, 0.06766487, 0.1265828, 0.2368024, 0.4429936, 0.6059031");
+                    index_2("0.0005, 0.001617363, 0.003901086, 0.007016238, 0.01261895, 0.02269561, 0.0547419");
+                    values("0.03164071, 0.04342085, 0.06745917, 0.1002164, 0.1590944, 0.2649193, 0.6012534", \
+                        "0.03163636, 0.04342094, 0.06745759, 0.100219, 0.1590911, 0.2649151, 0.6012641", \
+                        "0.03370403, 0.04431925, 0.06746033, 0.1002185, 0.1590912, 0.2649185, 0.6012461", \
+                        "0.04410752, 0.05262691, 0.07223781, 0.1017677, 0.1590957, 0.2649167, 0.6012549", \
+                        "0.06302756, 0.07390249, 0.09204058, 0.1161465, 0.1657783, 0.2653296, 0.6012643", \
+                        "0.09210858, 0.1071343, 0.1314121, 0.1579329, 0.1990032, 0.2833784, 0.601265", \
+                        "0.1114215, 0.1295059, 0.158293, 0.1890256, 0.2335567, 0.3089722, 0.6058354");
                 }
                 fall_transition ("del_1_7_7") {
-                    index_1("0.004039354, 0.03878429, 0.07269911, 0.1752071, 0.3723914, 0.791494, 1.68227");
-                    index_2("0.0005, 0.002842164, 0.006394886, 0.01281458, 0.02567888, 0.05777763, 0.13");
-                    values("0.01723574, 0.03401711, 0.0594452, 0.1053781, 0.1973983, 0.4270057, 0.9435921", \
-                        "0.0181346, 0.03411664, 0.05944746, 0.1053778, 0.1973977, 0.4270053, 0.943593", \
-                        "0.02227122, 0.03670567, 0.06038668, 0.1053822, 0.197401, 0.4269981, 0.9436078", \
-                        "0.03526751, 0.05081501, 0.0723554, 0.1117355, 0.1986687, 0.4270021, 0.9435892", \
-                        "0.05717942, 0.07678918, 0.1010545, 0.1399885, 0.2161019, 0.4300345, 0.943607", \
-                        "0.09614939, 0.1230608, 0.1547368, 0.2009544, 0.2800681, 0.4683097, 0.9495321", \
-                        "0.165177, 0.2028184, 0.2474052, 0.3099437, 0.4076673, 0.6061162, 1.029102");
+                    index_1("0.004039354, 0.03617028, 0.06766487, 0.1265828, 0.2368024, 0.4429936, 0.6059031");
+                    index_2("0.0005, 0.001617363, 0.003901086, 0.007016238, 0.01261895, 0.02269561, 0.0547419");
+                    values("0.01723574, 0.02524563, 0.04159955, 0.06389653, 0.1039826, 0.1760711, 0.4053023", \
+                        "0.01790919, 0.02549112, 0.0416114, 0.06389614, 0.1039816, 0.1760643, 0.4052897", \
+                        "0.02164718, 0.02841726, 0.04316502, 0.06440424, 0.103981, 0.1760626, 0.4052991", \
+                        "0.02918962, 0.0364081, 0.05042676, 0.0693195, 0.1062223, 0.1762427, 0.405305", \
+                        "0.04252941, 0.05095802, 0.06612685, 0.08515945, 0.1181893, 0.1823174, 0.4052953", \
+                        "0.06427594, 0.07500161, 0.0934126, 0.1149196, 0.1495664, 0.2084812, 0.4131834", \
+                        "0.07971167, 0.09197628, 0.1128316, 0.1366355, 0.1736292, 0.2339027, 0.4273601");
                 }
             }
         }

@@ -116,30 +116,30 @@ library ("utflip_sky130_fd_sc_hd__tt_027C_0v80") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.001496926;
-            rise_capacitance : 0.001496926;
-            fall_capacitance : 0.001323252;
+            capacitance : 0.00135463;
+            rise_capacitance : 0.00135463;
+            fall_capacitance : 0.001303201;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () {
                 related_pin : "CLK";
                 timing_type : "min_pulse_width";
                 rise_constraint ("constraint_3_0_1") {
-                    index_1("0.09263901, 0.6416709, 213.2395");
-                    values("14.83846, 14.68076, 373.1691");
+                    index_1("0.09263901, 3.970657, 13.89585");
+                    values("15.02682, 16.1163, 26.43765");
                 }
                 fall_constraint ("constraint_3_0_1") {
-                    index_1("0.09263901, 0.6416709, 213.2395");
-                    values("33.97381, 33.96425, 373.1691");
+                    index_1("0.09263901, 1.134592, 13.89585");
+                    values("33.98947, 33.928, 34.31426");
                 }
             }
         }
         pin ("D") {
             direction : "input";
             clock : "false";
-            capacitance : 0.001548576;
-            rise_capacitance : 0.001548576;
-            fall_capacitance : 0.001310662;
+            capacitance : 0.00141525;
+            rise_capacitance : 0.00141525;
+            fall_capacitance : 0.001283932;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () {
@@ -147,18 +147,18 @@ library ("utflip_sky130_fd_sc_hd__tt_027C_0v80") {
                 timing_type : "setup_rising";
                 violation_delay_degrade_pct : 10;
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.09263901, 0.6416709, 213.2395");
-                    index_2("0.09263901, 30.78571, 213.2395");
-                    values("5.780366, 25.82246, 114.9018", \
-                        "5.353154, 25.38617, 114.7151", \
-                        "-68.53129, -49.52873, 35.1581");
+                    index_1("0.09263901, 1.134592, 13.89585");
+                    index_2("0.09263901, 3.970657, 13.89585");
+                    values("6.240406, 9.744646, 15.58917", \
+                        "5.437183, 10.14657, 14.78554", \
+                        "-2.427798, 0.2621313, 7.107831");
                 }
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.09263901, 0.6416709, 213.2395");
-                    index_2("0.09263901, 30.78571, 213.2395");
-                    values("23.34727, 44.81479, 169.406", \
-                        "22.99221, 44.41794, 169.0265", \
-                        "-89.50368, -64.8759, 58.05877");
+                    index_1("0.09263901, 1.134592, 13.89585");
+                    index_2("0.09263901, 3.970657, 13.89585");
+                    values("23.37101, 26.19623, 32.89236", \
+                        "22.56477, 25.50624, 32.19344", \
+                        "12.94651, 15.52246, 22.45836");
                 }
             }
             timing () {
@@ -166,18 +166,18 @@ library ("utflip_sky130_fd_sc_hd__tt_027C_0v80") {
                 timing_type : "hold_rising";
                 violation_delay_degrade_pct : 10;
                 rise_constraint ("vio_3_3_1") {
-                    index_1("0.09263901, 0.6416709, 213.2395");
-                    index_2("0.09263901, 30.78571, 213.2395");
-                    values("-0.7983846, -19.40972, -92.32414", \
-                        "-0.384253, -18.96978, -91.7884", \
-                        "75.39006, 57.72082, -17.62953");
+                    index_1("0.09263901, 1.134592, 13.89585");
+                    index_2("0.09263901, 3.970657, 13.89585");
+                    values("-0.7983846, -2.926478, -9.963388", \
+                        "0.2881405, -2.332628, -9.229715", \
+                        "6.805119, 4.129131, -2.231552");
                 }
                 fall_constraint ("vio_3_3_1") {
-                    index_1("0.09263901, 0.6416709, 213.2395");
-                    index_2("0.09263901, 30.78571, 213.2395");
-                    values("-2.296284, -23.05082, -108.5612", \
-                        "-1.894915, -22.65691, -108.4074", \
-                        "97.6032, 74.30066, -45.96738");
+                    index_1("0.09263901, 1.134592, 13.89585");
+                    index_2("0.09263901, 3.970657, 13.89585");
+                    values("-2.049537, -4.145549, -11.54704", \
+                        "-1.356818, -3.063119, -10.85115", \
+                        "5.412226, 2.822855, -3.997708");
                 }
             }
         }
@@ -192,48 +192,48 @@ library ("utflip_sky130_fd_sc_hd__tt_027C_0v80") {
                 timing_type : "rising_edge";
                 timing_sense : "non_unate";
                 cell_rise ("del_1_7_7") {
-                    index_1("0.09263901, 13.74463, 26.20028, 49.94348, 95.20321, 154.4476, 213.2395");
-                    index_2("0.0005, 0.001788139, 0.004023324, 0.01814013, 0.03237427, 0.05777763, 0.13");
-                    values("22.18531, 23.35673, 25.40035, 38.06323, 50.79056, 73.50709, 138.0046", \
-                        "32.02722, 33.20214, 35.22393, 47.88315, 60.62002, 83.32501, 147.8175", \
-                        "40.19092, 41.36199, 43.37511, 56.02728, 68.7572, 91.46105, 155.9692", \
-                        "54.31281, 55.48169, 57.49466, 70.13811, 82.86832, 105.5728, 170.0678", \
-                        "78.71337, 79.87545, 81.88833, 94.52937, 107.2563, 129.9529, 194.4516", \
-                        "107.8209, 108.9925, 111.006, 123.6443, 136.3673, 159.0645, 223.5541", \
-                        "134.8059, 135.9756, 137.9888, 150.6314, 163.36, 186.055, 250.5434");
+                    index_1("0.09263901, 0.1267067, 0.2370342, 5.430853, 7.428032, 10.15967, 13.89585");
+                    index_2("0.0005, 0.001005972, 0.001699409, 0.002410494, 0.003419118, 0.00484978, 0.008192833");
+                    values("22.18531, 22.64747, 23.27644, 23.91877, 24.85718, 26.14262, 29.14078", \
+                        "22.20758, 22.66977, 23.29893, 23.94117, 24.88543, 26.17088, 29.16869", \
+                        "22.28596, 22.74819, 23.37727, 24.01934, 24.92781, 26.24529, 29.24288", \
+                        "26.09251, 26.57495, 27.20396, 27.84638, 28.75469, 30.04014, 33.05273", \
+                        "27.54879, 28.01105, 28.64006, 29.29776, 30.20626, 31.49162, 34.48923", \
+                        "29.50845, 29.97962, 30.60881, 31.25099, 32.15949, 33.45409, 36.45164", \
+                        "32.1319, 32.5954, 33.22648, 33.87205, 34.78044, 36.07062, 39.07503");
                 }
                 cell_fall ("del_1_7_7") {
-                    index_1("0.09263901, 13.74463, 26.20028, 49.94348, 95.20321, 154.4476, 213.2395");
-                    index_2("0.0005, 0.001788139, 0.004023324, 0.01814013, 0.03237427, 0.05777763, 0.13");
-                    values("23.43975, 23.85399, 24.32715, 25.87696, 26.93367, 28.6328, 33.28891", \
-                        "32.76745, 33.18335, 33.66528, 35.22759, 36.29043, 37.99175, 42.66292", \
-                        "40.80308, 41.22057, 41.70143, 43.26009, 44.3197, 46.01749, 50.71037", \
-                        "54.82738, 55.24657, 55.72851, 57.28741, 58.34549, 60.04473, 64.7187", \
-                        "79.11868, 79.53711, 80.01835, 81.58017, 82.63917, 84.33182, 89.01244", \
-                        "108.1127, 108.5333, 109.0147, 110.5776, 111.6405, 113.3364, 118.009", \
-                        "134.9554, 135.3758, 135.8569, 137.4205, 138.4834, 140.1905, 144.8487");
+                    index_1("0.09263901, 0.1267067, 0.2370342, 5.430853, 7.428032, 10.15967, 13.89585");
+                    index_2("0.0005, 0.001005972, 0.001699409, 0.002410494, 0.003419118, 0.00484978, 0.008192833");
+                    values("23.43975, 23.62313, 23.83021, 24.00788, 24.21461, 24.4656, 24.92371", \
+                        "23.46341, 23.64666, 23.85368, 24.03132, 24.24796, 24.49903, 24.95687", \
+                        "23.54505, 23.72841, 23.93549, 24.11325, 24.3262, 24.57403, 25.03386", \
+                        "27.03834, 27.22393, 27.43166, 27.60979, 27.82326, 28.07516, 28.54015", \
+                        "28.41457, 28.5983, 28.80566, 28.98645, 29.20004, 29.45203, 29.91177", \
+                        "30.30977, 30.49388, 30.70157, 30.87981, 31.09328, 31.34747, 31.80739", \
+                        "32.86959, 33.05357, 33.26166, 33.44039, 33.6539, 33.90714, 34.36853");
                 }
                 rise_transition ("del_1_7_7") {
-                    index_1("0.09263901, 13.74463, 26.20028, 49.94348, 95.20321, 154.4476, 213.2395");
-                    index_2("0.0005, 0.001788139, 0.004023324, 0.01814013, 0.03237427, 0.05777763, 0.13");
-                    values("2.758832, 4.455412, 7.435246, 26.37934, 45.50446, 79.6389, 176.6849", \
-                        "2.759694, 4.455471, 7.435323, 26.37941, 45.50443, 79.63885, 176.6849", \
-                        "2.76086, 4.455733, 7.435076, 26.37938, 45.50441, 79.63893, 176.6849", \
-                        "2.761541, 4.456704, 7.435151, 26.37928, 45.50435, 79.63881, 176.6849", \
-                        "2.762225, 4.457138, 7.434922, 26.37903, 45.5042, 79.63887, 176.6849", \
-                        "2.762457, 4.457243, 7.435063, 26.37889, 45.50434, 79.63862, 176.6848", \
-                        "2.761963, 4.457539, 7.435199, 26.37895, 45.50409, 79.63868, 176.6849");
+                    index_1("0.09263901, 0.1267067, 0.2370342, 5.430853, 7.428032, 10.15967, 13.89585");
+                    index_2("0.0005, 0.001005972, 0.001699409, 0.002410494, 0.003419118, 0.00484978, 0.008192833");
+                    values("2.758832, 3.421593, 4.337737, 5.28266, 6.627746, 8.541083, 13.0221", \
+                        "2.758868, 3.421631, 4.337762, 5.282657, 6.627749, 8.541104, 13.02211", \
+                        "2.75907, 3.421766, 4.337821, 5.282684, 6.627982, 8.541077, 13.02213", \
+                        "2.759224, 3.421934, 4.337794, 5.282569, 6.627876, 8.541169, 13.0221", \
+                        "2.75937, 3.421877, 4.337826, 5.282566, 6.627797, 8.541117, 13.02216", \
+                        "2.759414, 3.42201, 4.337819, 5.282605, 6.627872, 8.54111, 13.02214", \
+                        "2.759792, 3.421995, 4.33784, 5.282593, 6.627843, 8.541123, 13.02212");
                 }
                 fall_transition ("del_1_7_7") {
-                    index_1("0.09263901, 13.74463, 26.20028, 49.94348, 95.20321, 154.4476, 213.2395");
-                    index_2("0.0005, 0.001788139, 0.004023324, 0.01814013, 0.03237427, 0.05777763, 0.13");
-                    values("1.52133, 1.691835, 1.894465, 2.863601, 3.941272, 6.09298, 12.68944", \
-                        "1.524892, 1.696144, 1.894895, 2.863004, 3.942847, 6.094568, 12.68933", \
-                        "1.529584, 1.70038, 1.897223, 2.863324, 3.942475, 6.092584, 12.69062", \
-                        "1.53461, 1.706344, 1.903416, 2.86478, 3.943374, 6.094872, 12.68941", \
-                        "1.537348, 1.709904, 1.907268, 2.87032, 3.947389, 6.095379, 12.69013", \
-                        "1.539872, 1.712283, 1.91002, 2.873994, 3.948418, 6.100446, 12.68881", \
-                        "1.540648, 1.71398, 1.910301, 2.871274, 3.948604, 6.106042, 12.68912");
+                    index_1("0.09263901, 0.1267067, 0.2370342, 5.430853, 7.428032, 10.15967, 13.89585");
+                    index_2("0.0005, 0.001005972, 0.001699409, 0.002410494, 0.003419118, 0.00484978, 0.008192833");
+                    values("1.52133, 1.597508, 1.68222, 1.754313, 1.846911, 1.95586, 2.185404", \
+                        "1.52109, 1.597355, 1.682094, 1.754211, 1.847104, 1.955995, 2.185264", \
+                        "1.521379, 1.597556, 1.68228, 1.754451, 1.842103, 1.956405, 2.185635", \
+                        "1.522686, 1.601633, 1.686422, 1.758489, 1.846095, 1.955031, 2.186888", \
+                        "1.523916, 1.600207, 1.684844, 1.759584, 1.846908, 1.955835, 2.18498", \
+                        "1.52412, 1.601531, 1.686366, 1.758584, 1.845984, 1.956802, 2.185652", \
+                        "1.524993, 1.601375, 1.686547, 1.759353, 1.846754, 1.956422, 2.186672");
                 }
             }
         }
@@ -273,9 +273,9 @@ library ("utflip_sky130_fd_sc_hd__tt_027C_0v80") {
         pin ("A") {
             direction : "input";
             clock : "false";
-            capacitance : 0.001736754;
-            rise_capacitance : 0.001736754;
-            fall_capacitance : 0.00160553;
+            capacitance : 0.001679332;
+            rise_capacitance : 0.001679332;
+            fall_capacitance : 0.001584324;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
@@ -290,48 +290,48 @@ library ("utflip_sky130_fd_sc_hd__tt_027C_0v80") {
                 timing_type : "combinational";
                 timing_sense : "negative_unate";
                 cell_rise ("del_1_7_7") {
-                    index_1("0.09263901, 1.040979, 1.984334, 6.13645, 16.15014, 58.68431, 213.2395");
-                    index_2("0.0005, 0.003583217, 0.008062258, 0.01814013, 0.02883288, 0.05145739, 0.13");
-                    values("2.377799, 5.167818, 9.177311, 18.17846, 27.72361, 47.91651, 118.0126", \
-                        "2.957806, 5.770581, 9.800266, 18.819, 28.37076, 48.56887, 118.6697", \
-                        "3.59411, 6.402566, 10.43479, 19.46109, 29.01768, 49.22082, 119.325", \
-                        "6.466667, 9.262268, 13.28934, 22.31845, 31.8818, 52.09585, 122.2154", \
-                        "13.47083, 16.24139, 20.25881, 29.28002, 38.84121, 59.05757, 129.1907", \
-                        "38.86686, 45.31825, 50.0243, 59.00421, 68.54973, 88.75223, 158.8778", \
-                        "107.5669, 129.5977, 145.6821, 164.8716, 176.8132, 196.9197, 266.9464");
+                    index_1("0.09263901, 0.8295333, 1.551834, 2.122516, 3.970657, 7.428032, 13.89585");
+                    index_2("0.0005, 0.0005983601, 0.0008569349, 0.002517117, 0.003604862, 0.006178263, 0.008848133");
+                    values("2.377799, 2.468407, 2.70561, 4.209536, 5.187133, 7.492519, 9.879758", \
+                        "2.818712, 2.909971, 3.14913, 4.666554, 5.651507, 7.968946, 10.36397", \
+                        "3.300202, 3.391346, 3.629697, 5.144986, 6.130181, 8.449866, 10.84767", \
+                        "3.688514, 3.779528, 4.01754, 5.531054, 6.515715, 8.835356, 11.23387", \
+                        "4.962205, 5.052692, 5.289827, 6.799617, 7.782778, 10.10045, 12.49862", \
+                        "7.366765, 7.456654, 7.692488, 9.197443, 10.17877, 12.49364, 14.88998", \
+                        "11.89016, 11.97886, 12.21215, 13.70806, 14.68635, 16.99697, 19.39081");
                 }
                 cell_fall ("del_1_7_7") {
-                    index_1("0.09263901, 1.040979, 1.984334, 6.13645, 16.15014, 58.68431, 213.2395");
-                    index_2("0.0005, 0.003583217, 0.008062258, 0.01814013, 0.02883288, 0.05145739, 0.13");
-                    values("0.2364543, 0.436985, 0.7263668, 1.376854, 2.066804, 3.526539, 8.593831", \
-                        "0.8949056, 1.095545, 1.385096, 2.035517, 2.724972, 4.183888, 9.25062", \
-                        "1.528552, 1.752133, 2.041032, 2.691168, 3.380723, 4.839836, 9.905501", \
-                        "3.897205, 4.469866, 4.917336, 5.581174, 6.26885, 7.726672, 12.79194", \
-                        "8.605339, 9.990542, 11.04067, 12.3651, 13.24389, 14.69866, 19.75445", \
-                        "24.03988, 28.68788, 32.09906, 36.28015, 38.98062, 42.67035, 49.39798", \
-                        "63.10254, 79.21415, 90.72195, 104.4959, 113.2102, 124.9022, 145.5196");
+                    index_1("0.09263901, 0.8295333, 1.551834, 2.122516, 3.970657, 7.428032, 13.89585");
+                    index_2("0.0005, 0.0005983601, 0.0008569349, 0.002517117, 0.003604862, 0.006178263, 0.008848133");
+                    values("0.2364543, 0.2428975, 0.2598428, 0.3678503, 0.4382897, 0.6046569, 0.7771151", \
+                        "0.7477143, 0.7541975, 0.7711841, 0.8794174, 0.9499505, 1.116395, 1.288802", \
+                        "1.24577, 1.253679, 1.273197, 1.381961, 1.452289, 1.618542, 1.79089", \
+                        "1.616594, 1.627007, 1.652653, 1.779858, 1.84983, 2.015654, 2.187838", \
+                        "2.719357, 2.737623, 2.782537, 3.002527, 3.109399, 3.304223, 3.47515", \
+                        "4.5612, 4.593578, 4.673213, 5.059528, 5.245057, 5.579538, 5.840085", \
+                        "7.615837, 7.673844, 7.816001, 8.501356, 8.827577, 9.410841, 9.86057");
                 }
                 rise_transition ("del_1_7_7") {
-                    index_1("0.09263901, 1.040979, 1.984334, 6.13645, 16.15014, 58.68431, 213.2395");
-                    index_2("0.0005, 0.003583217, 0.008062258, 0.01814013, 0.02883288, 0.05145739, 0.13");
-                    values("2.658113, 6.801079, 12.81959, 26.36129, 40.72929, 71.13006, 176.6685", \
-                        "2.658108, 6.801076, 12.81959, 26.36129, 40.72929, 71.13006, 176.6685", \
-                        "2.658076, 6.80106, 12.81959, 26.36129, 40.72929, 71.13006, 176.6685", \
-                        "2.657901, 6.800976, 12.81954, 26.36127, 40.72929, 71.13006, 176.6685", \
-                        "3.229009, 6.809705, 12.81945, 26.3612, 40.72926, 71.13005, 176.6685", \
-                        "10.55185, 11.74825, 14.9178, 26.47523, 40.72909, 71.12991, 176.6685", \
-                        "36.40277, 40.80767, 43.12196, 45.35878, 51.69958, 74.17987, 176.6683");
+                    index_1("0.09263901, 0.8295333, 1.551834, 2.122516, 3.970657, 7.428032, 13.89585");
+                    index_2("0.0005, 0.0005983601, 0.0008569349, 0.002517117, 0.003604862, 0.006178263, 0.008848133");
+                    values("2.658113, 2.790268, 3.137715, 5.368514, 6.830119, 10.28802, 13.87555", \
+                        "2.658111, 2.790266, 3.137714, 5.368515, 6.83012, 10.28802, 13.87555", \
+                        "2.658093, 2.790245, 3.137697, 5.36851, 6.830118, 10.28802, 13.87555", \
+                        "2.65807, 2.790218, 3.137675, 5.368501, 6.830112, 10.28802, 13.87555", \
+                        "2.65799, 2.790133, 3.137586, 5.368454, 6.830078, 10.288, 13.87554", \
+                        "2.657962, 2.790335, 3.137616, 5.368362, 6.830008, 10.28794, 13.87551", \
+                        "2.997608, 3.098428, 3.374161, 5.384291, 6.829937, 10.28788, 13.87544");
                 }
                 fall_transition ("del_1_7_7") {
-                    index_1("0.09263901, 1.040979, 1.984334, 6.13645, 16.15014, 58.68431, 213.2395");
-                    index_2("0.0005, 0.003583217, 0.008062258, 0.01814013, 0.02883288, 0.05145739, 0.13");
-                    values("0.1852795, 0.4740877, 0.8936864, 1.83776, 2.839498, 4.958881, 12.31683", \
-                        "0.2000111, 0.4740898, 0.8936898, 1.837761, 2.839496, 4.958951, 12.31678", \
-                        "0.2994052, 0.5029676, 0.8938473, 1.837762, 2.839503, 4.958963, 12.31679", \
-                        "0.8593218, 1.046072, 1.222528, 1.919581, 2.844736, 4.95895, 12.3168", \
-                        "2.17708, 2.550981, 2.803171, 3.115832, 3.601613, 5.19414, 12.3168", \
-                        "7.705747, 8.64134, 9.2557, 9.986943, 10.46669, 11.15583, 14.5246", \
-                        "27.8841, 30.09766, 31.53142, 33.25466, 34.39562, 36.02363, 39.24509");
+                    index_1("0.09263901, 0.8295333, 1.551834, 2.122516, 3.970657, 7.428032, 13.89585");
+                    index_2("0.0005, 0.0005983601, 0.0008569349, 0.002517117, 0.003604862, 0.006178263, 0.008848133");
+                    values("0.1852795, 0.1944914, 0.218705, 0.3742194, 0.4761279, 0.7171861, 0.9673109", \
+                        "0.1893358, 0.1978386, 0.2205753, 0.374213, 0.4761263, 0.7171909, 0.9673154", \
+                        "0.2452063, 0.2511575, 0.267613, 0.391757, 0.4834091, 0.717205, 0.9673324", \
+                        "0.3184875, 0.3229106, 0.3342978, 0.4339589, 0.5139106, 0.7265334, 0.9675008", \
+                        "0.5694611, 0.576414, 0.5932564, 0.6718677, 0.7144912, 0.8592739, 1.047994", \
+                        "1.03089, 1.042018, 1.068607, 1.190558, 1.245731, 1.341454, 1.435982", \
+                        "1.882269, 1.899795, 1.942334, 2.133943, 2.219094, 2.365202, 2.474511");
                 }
             }
         }
@@ -371,9 +371,9 @@ library ("utflip_sky130_fd_sc_hd__tt_027C_0v80") {
         pin ("A") {
             direction : "input";
             clock : "false";
-            capacitance : 0.001794735;
-            rise_capacitance : 0.001794735;
-            fall_capacitance : 0.001439036;
+            capacitance : 0.001516803;
+            rise_capacitance : 0.001516803;
+            fall_capacitance : 0.001396271;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
@@ -388,48 +388,48 @@ library ("utflip_sky130_fd_sc_hd__tt_027C_0v80") {
                 timing_type : "combinational";
                 timing_sense : "positive_unate";
                 cell_rise ("del_1_7_7") {
-                    index_1("0.09263901, 8.472344, 18.97665, 36.17366, 68.95491, 131.4432, 213.2395");
-                    index_2("0.0005, 0.002114946, 0.00574, 0.01394265, 0.02712816, 0.0589759, 0.1027");
-                    values("2.899499, 4.464205, 7.884524, 15.53267, 27.80448, 57.45234, 98.16438", \
-                        "8.531839, 10.07636, 13.49182, 21.16943, 33.47884, 63.16997, 103.9089", \
-                        "14.73001, 16.26592, 19.6682, 27.33786, 39.64403, 69.33468, 110.0753", \
-                        "23.73445, 25.26678, 28.66189, 36.30952, 48.60479, 78.28765, 119.0278", \
-                        "38.97897, 40.5178, 43.90157, 51.53198, 63.79687, 93.45503, 134.1835", \
-                        "64.38705, 66.05689, 69.45098, 77.05351, 89.28535, 118.8866, 159.5806", \
-                        "93.47104, 95.53618, 99.08253, 106.6734, 118.8699, 148.4106, 189.0517");
+                    index_1("0.09263901, 0.4434273, 1.551834, 5.430853, 7.428032, 10.15967, 13.89585");
+                    index_2("0.0005, 0.0007167949, 0.00123036, 0.002111882, 0.003624992, 0.006222206, 0.008920091");
+                    values("2.899499, 3.112766, 3.613316, 4.46124, 5.897313, 8.335637, 10.85448", \
+                        "3.140903, 3.353389, 3.852465, 4.698736, 6.135388, 8.579851, 11.10618", \
+                        "3.887371, 4.09808, 4.593379, 5.435279, 6.868267, 9.312175, 11.84124", \
+                        "6.548229, 6.758476, 7.251827, 8.091375, 9.521868, 11.96383, 14.49244", \
+                        "7.864652, 8.074497, 8.567726, 9.406924, 10.83716, 13.27895, 15.80657", \
+                        "9.585011, 9.794156, 10.28651, 11.12483, 12.55399, 14.99403, 17.52206", \
+                        "11.83035, 12.03833, 12.52807, 13.36397, 14.79067, 17.22927, 19.7562");
                 }
                 cell_fall ("del_1_7_7") {
-                    index_1("0.09263901, 8.472344, 18.97665, 36.17366, 68.95491, 131.4432, 213.2395");
-                    index_2("0.0005, 0.002114946, 0.00574, 0.01394265, 0.02712816, 0.0589759, 0.1027");
-                    values("6.433666, 6.793893, 7.311253, 8.150314, 9.322183, 12.06168, 15.81002", \
-                        "12.11907, 12.47771, 12.99687, 13.83863, 15.01258, 17.75257, 21.49899", \
-                        "19.44307, 19.80517, 20.32729, 21.17072, 22.34485, 25.0861, 28.83412", \
-                        "31.49852, 31.86418, 32.38856, 33.23382, 34.41079, 37.15217, 40.90056", \
-                        "53.43306, 53.98732, 54.69697, 55.67048, 56.88402, 59.6119, 63.34285", \
-                        "89.78741, 90.79067, 92.02313, 93.52058, 95.02498, 97.87741, 101.6061", \
-                        "131.3593, 132.9302, 134.8275, 137.0602, 139.1111, 142.356, 146.1413");
+                    index_1("0.09263901, 0.4434273, 1.551834, 5.430853, 7.428032, 10.15967, 13.89585");
+                    index_2("0.0005, 0.0007167949, 0.00123036, 0.002111882, 0.003624992, 0.006222206, 0.008920091");
+                    values("6.433666, 6.493278, 6.617326, 6.793395, 7.035938, 7.368036, 7.661664", \
+                        "6.636323, 6.695341, 6.819252, 6.995879, 7.238907, 7.571232, 7.864801", \
+                        "7.353776, 7.412703, 7.536418, 7.712945, 7.956046, 8.288561, 8.582316", \
+                        "10.01015, 10.06878, 10.19219, 10.36825, 10.61099, 10.94413, 11.23863", \
+                        "11.39392, 11.45256, 11.5759, 11.75204, 11.99493, 12.32829, 12.62289", \
+                        "13.29223, 13.35099, 13.47444, 13.65075, 13.89397, 14.22768, 14.52261", \
+                        "15.89501, 15.95468, 16.07869, 16.25572, 16.49868, 16.83265, 17.12776");
                 }
                 rise_transition ("del_1_7_7") {
-                    index_1("0.09263901, 8.472344, 18.97665, 36.17366, 68.95491, 131.4432, 213.2395");
-                    index_2("0.0005, 0.002114946, 0.00574, 0.01394265, 0.02712816, 0.0589759, 0.1027");
-                    values("2.41837, 4.618816, 9.558961, 20.73777, 38.7077, 82.1113, 141.7007", \
-                        "2.418645, 4.618976, 9.558999, 20.73776, 38.70769, 82.1113, 141.7007", \
-                        "2.457139, 4.635507, 9.561459, 20.73776, 38.7077, 82.1113, 141.7007", \
-                        "2.562448, 4.714058, 9.604739, 20.74927, 38.7077, 82.11131, 141.7007", \
-                        "2.876091, 4.916438, 9.740366, 20.82359, 38.73939, 82.11143, 141.7006", \
-                        "3.85471, 5.566656, 10.10499, 21.04739, 38.87965, 82.16351, 141.7124", \
-                        "5.523671, 6.870148, 10.86501, 21.43997, 39.14132, 82.29847, 141.7741");
+                    index_1("0.09263901, 0.4434273, 1.551834, 5.430853, 7.428032, 10.15967, 13.89585");
+                    index_2("0.0005, 0.0007167949, 0.00123036, 0.002111882, 0.003624992, 0.006222206, 0.008920091");
+                    values("2.41837, 2.713624, 3.413367, 4.614567, 6.676586, 10.2161, 13.89285", \
+                        "2.418373, 2.713801, 3.413543, 4.61476, 6.676643, 10.21611, 13.89285", \
+                        "2.418646, 2.713873, 3.413645, 4.61477, 6.676686, 10.21614, 13.89286", \
+                        "2.418643, 2.71396, 3.413654, 4.614781, 6.676707, 10.21615, 13.89285", \
+                        "2.418648, 2.713947, 3.413659, 4.61479, 6.676696, 10.21615, 13.89285", \
+                        "2.419142, 2.714085, 3.413662, 4.614797, 6.676708, 10.21615, 13.89285", \
+                        "2.43081, 2.724084, 3.420274, 4.617641, 6.676721, 10.21614, 13.89286");
                 }
                 fall_transition ("del_1_7_7") {
-                    index_1("0.09263901, 8.472344, 18.97665, 36.17366, 68.95491, 131.4432, 213.2395");
-                    index_2("0.0005, 0.002114946, 0.00574, 0.01394265, 0.02712816, 0.0589759, 0.1027");
-                    values("1.072662, 1.261418, 1.620985, 2.474999, 3.988373, 7.875472, 13.31559", \
-                        "1.0755, 1.265768, 1.623514, 2.475154, 3.988271, 7.875575, 13.31586", \
-                        "1.083032, 1.27225, 1.627557, 2.47657, 3.988655, 7.875641, 13.31594", \
-                        "1.097772, 1.282944, 1.633781, 2.479126, 3.989473, 7.875687, 13.31565", \
-                        "1.811654, 1.962155, 2.210763, 2.863466, 4.194778, 7.931695, 13.32503", \
-                        "3.4446, 3.657697, 3.924143, 4.3926, 5.363981, 8.584176, 13.69855", \
-                        "5.547712, 5.833544, 6.169211, 6.624086, 7.339842, 9.898177, 14.52065");
+                    index_1("0.09263901, 0.4434273, 1.551834, 5.430853, 7.428032, 10.15967, 13.89585");
+                    index_2("0.0005, 0.0007167949, 0.00123036, 0.002111882, 0.003624992, 0.006222206, 0.008920091");
+                    values("1.072662, 1.101754, 1.164597, 1.261182, 1.413457, 1.668786, 1.941304", \
+                        "1.072622, 1.101819, 1.164695, 1.261169, 1.413194, 1.66834, 1.940866", \
+                        "1.072689, 1.101848, 1.164784, 1.261262, 1.413218, 1.668003, 1.94037", \
+                        "1.07364, 1.103055, 1.166392, 1.263319, 1.415267, 1.669551, 1.941279", \
+                        "1.074777, 1.104255, 1.167782, 1.264758, 1.416602, 1.670546, 1.942043", \
+                        "1.076726, 1.106319, 1.169826, 1.266783, 1.418389, 1.671828, 1.942849", \
+                        "1.079578, 1.109086, 1.172496, 1.26919, 1.420397, 1.673301, 1.943992");
                 }
             }
         }
@@ -477,18 +477,18 @@ library ("utflip_sky130_fd_sc_hd__tt_027C_0v80") {
         pin ("A") {
             direction : "input";
             clock : "false";
-            capacitance : 0.001674218;
-            rise_capacitance : 0.001674218;
-            fall_capacitance : 0.001626575;
+            capacitance : 0.001621094;
+            rise_capacitance : 0.001621094;
+            fall_capacitance : 0.001601168;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("B") {
             direction : "input";
             clock : "false";
-            capacitance : 0.001766271;
-            rise_capacitance : 0.001766271;
-            fall_capacitance : 0.001642055;
+            capacitance : 0.001738207;
+            rise_capacitance : 0.001738207;
+            fall_capacitance : 0.001626834;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
@@ -503,48 +503,48 @@ library ("utflip_sky130_fd_sc_hd__tt_027C_0v80") {
                 timing_type : "combinational";
                 timing_sense : "negative_unate";
                 cell_rise ("del_1_7_7") {
-                    index_1("0.09263901, 2.331621, 8.472344, 18.97665, 49.94348, 95.20321, 213.2395");
-                    index_2("0.0005, 0.002531263, 0.007180335, 0.02036818, 0.03237427, 0.05145739, 0.13");
-                    values("2.775567, 4.618076, 8.785678, 20.56581, 31.28313, 48.3154, 118.4117", \
-                        "4.211964, 6.072766, 10.27616, 22.09779, 32.82741, 49.86883, 119.9752", \
-                        "8.464595, 10.30847, 14.49701, 26.32341, 37.06529, 54.11993, 124.2483", \
-                        "15.81509, 17.63913, 21.81191, 33.62296, 44.36233, 61.41997, 131.565", \
-                        "35.1523, 38.79781, 43.47678, 55.2481, 65.9742, 83.02183, 153.1648", \
-                        "59.12793, 65.94249, 74.33329, 86.92589, 97.62852, 114.6587, 184.7789", \
-                        "111.5681, 126.1738, 144.331, 168.3049, 180.3294, 197.2846, 267.3176");
+                    index_1("0.09263901, 1.551834, 2.903064, 3.970657, 5.430853, 7.428032, 13.89585");
+                    index_2("0.0005, 0.0005954894, 0.0007092152, 0.002023961, 0.005775985, 0.006879075, 0.008192833");
+                    values("2.775567, 2.863167, 2.967347, 4.160607, 7.529044, 8.516169, 9.691056", \
+                        "3.685556, 3.774092, 3.879461, 5.087651, 8.488131, 9.481548, 10.66262", \
+                        "4.602404, 4.690473, 4.795251, 5.998652, 9.397108, 10.39134, 11.57373", \
+                        "5.337175, 5.425024, 5.529507, 6.73024, 10.12525, 11.11924, 12.30158", \
+                        "6.348131, 6.435866, 6.54006, 7.738071, 11.12892, 12.12229, 13.30414", \
+                        "7.736853, 7.824208, 7.928071, 9.123341, 12.50973, 13.50227, 14.68334", \
+                        "12.25454, 12.34089, 12.44377, 13.63125, 17.00748, 17.99809, 19.17722");
                 }
                 cell_fall ("del_1_7_7") {
-                    index_1("0.09263901, 2.331621, 8.472344, 18.97665, 49.94348, 95.20321, 213.2395");
-                    index_2("0.0005, 0.002531263, 0.007180335, 0.02036818, 0.03237427, 0.05145739, 0.13");
-                    values("0.5866288, 0.9224999, 1.688331, 3.85824, 5.833325, 8.972415, 21.89193", \
-                        "1.993916, 2.331437, 3.098982, 5.269948, 7.244582, 10.38331, 23.30206", \
-                        "5.451044, 6.083074, 7.01431, 9.165164, 11.13558, 14.27142, 27.18712", \
-                        "10.3511, 11.54961, 13.20401, 15.88129, 17.82468, 20.94325, 33.84109", \
-                        "22.21868, 24.99577, 28.62483, 33.99875, 37.07787, 40.74521, 53.51856", \
-                        "36.54689, 41.56658, 47.94802, 57.00769, 61.97915, 67.67972, 82.45139", \
-                        "66.49545, 77.26366, 90.61207, 108.8252, 118.4229, 129.0584, 154.4773");
+                    index_1("0.09263901, 1.551834, 2.903064, 3.970657, 5.430853, 7.428032, 13.89585");
+                    index_2("0.0005, 0.0005954894, 0.0007092152, 0.002023961, 0.005775985, 0.006879075, 0.008192833");
+                    values("0.5866288, 0.6024748, 0.621333, 0.8387777, 1.45714, 1.638748, 1.854993", \
+                        "1.498994, 1.515056, 1.534173, 1.753645, 2.374175, 2.556073, 2.772552", \
+                        "2.355981, 2.373077, 2.393003, 2.610626, 3.229522, 3.411248, 3.627611", \
+                        "3.001635, 3.022634, 3.047044, 3.292524, 3.907648, 4.088906, 4.304905", \
+                        "3.835626, 3.86184, 3.892289, 4.194671, 4.838556, 5.018763, 5.233776", \
+                        "4.911305, 4.944555, 4.982985, 5.361427, 6.116537, 6.296109, 6.509051", \
+                        "8.078127, 8.133081, 8.196496, 8.810936, 9.983906, 10.24927, 10.53827");
                 }
                 rise_transition ("del_1_7_7") {
-                    index_1("0.09263901, 2.331621, 8.472344, 18.97665, 49.94348, 95.20321, 213.2395");
-                    index_2("0.0005, 0.002531263, 0.007180335, 0.02036818, 0.03237427, 0.05145739, 0.13");
-                    values("3.16455, 5.894052, 12.14107, 29.86174, 45.99434, 71.63648, 177.1749", \
-                        "3.164525, 5.894037, 12.14107, 29.86174, 45.99434, 71.63645, 177.1749", \
-                        "3.164823, 5.893795, 12.14095, 29.86172, 45.99436, 71.63646, 177.1749", \
-                        "3.858679, 6.040914, 12.14077, 29.8616, 45.9943, 71.63645, 177.1749", \
-                        "9.132552, 9.852724, 13.50221, 29.86126, 45.99397, 71.63631, 177.1748", \
-                        "17.20182, 18.46781, 19.83082, 31.37618, 46.09065, 71.63599, 177.1748", \
-                        "37.14369, 40.06756, 42.84028, 46.38626, 54.92131, 74.59564, 177.1747");
+                    index_1("0.09263901, 1.551834, 2.903064, 3.970657, 5.430853, 7.428032, 13.89585");
+                    index_2("0.0005, 0.0005954894, 0.0007092152, 0.002023961, 0.005775985, 0.006879075, 0.008192833");
+                    values("3.16455, 3.292825, 3.445639, 5.212302, 10.25389, 11.73612, 13.50143", \
+                        "3.164547, 3.292802, 3.445617, 5.212257, 10.25389, 11.73612, 13.50141", \
+                        "3.1645, 3.292738, 3.445562, 5.212241, 10.25389, 11.73613, 13.50144", \
+                        "3.16443, 3.292672, 3.445486, 5.212198, 10.25389, 11.73612, 13.50141", \
+                        "3.16434, 3.29272, 3.445486, 5.212127, 10.25388, 11.7361, 13.50142", \
+                        "3.164628, 3.293153, 3.445953, 5.212104, 10.25382, 11.73608, 13.50139", \
+                        "3.379211, 3.485889, 3.615076, 5.229576, 10.25373, 11.73597, 13.50127");
                 }
                 fall_transition ("del_1_7_7") {
-                    index_1("0.09263901, 2.331621, 8.472344, 18.97665, 49.94348, 95.20321, 213.2395");
-                    index_2("0.0005, 0.002531263, 0.007180335, 0.02036818, 0.03237427, 0.05145739, 0.13");
-                    values("0.519819, 0.9630694, 1.97749, 4.854967, 7.474645, 11.63846, 28.7753", \
-                        "0.5592251, 0.9663835, 1.977474, 4.854977, 7.474564, 11.63834, 28.77564", \
-                        "1.35646, 1.647425, 2.277488, 4.86034, 7.474605, 11.6385, 28.77564", \
-                        "2.760679, 3.19158, 3.82261, 5.531001, 7.71058, 11.64677, 28.77556", \
-                        "6.821409, 7.562986, 8.548681, 10.25152, 11.44314, 13.88964, 28.85142", \
-                        "12.73011, 13.8107, 15.18542, 17.41607, 18.88742, 20.85689, 31.50823", \
-                        "28.16719, 29.92362, 32.03689, 35.27931, 37.31682, 39.94683, 48.14596");
+                    index_1("0.09263901, 1.551834, 2.903064, 3.970657, 5.430853, 7.428032, 13.89585");
+                    index_2("0.0005, 0.0005954894, 0.0007092152, 0.002023961, 0.005775985, 0.006879075, 0.008192833");
+                    values("0.519819, 0.5406742, 0.5654896, 0.8523969, 1.671079, 1.911787, 2.198452", \
+                        "0.5217037, 0.5418977, 0.5660919, 0.8523807, 1.671086, 1.911765, 2.198409", \
+                        "0.6085555, 0.6244899, 0.6437012, 0.8857196, 1.671042, 1.911802, 2.198447", \
+                        "0.7378205, 0.7499618, 0.7649592, 0.9680366, 1.687422, 1.917974, 2.199025", \
+                        "0.9405331, 0.9540963, 0.9697754, 1.136338, 1.763052, 1.974421, 2.235717", \
+                        "1.214396, 1.229964, 1.248074, 1.429079, 1.939278, 2.124333, 2.357945", \
+                        "2.085688, 2.10735, 2.132101, 2.37407, 2.862194, 2.981089, 3.123206");
                 }
             }
             timing () {
@@ -552,48 +552,48 @@ library ("utflip_sky130_fd_sc_hd__tt_027C_0v80") {
                 timing_type : "combinational";
                 timing_sense : "negative_unate";
                 cell_rise ("del_1_7_7") {
-                    index_1("0.09263901, 3.219173, 6.13645, 16.15014, 30.78571, 81.02302, 213.2395");
-                    index_2("0.0005, 0.002842164, 0.008062258, 0.02036818, 0.03237427, 0.05145739, 0.13");
-                    values("3.328658, 5.468041, 10.17595, 21.2071, 31.94616, 49.00127, 119.1421", \
-                        "5.408025, 7.563256, 12.29375, 23.34743, 34.09402, 51.15386, 121.3011", \
-                        "7.426309, 9.578338, 14.308, 25.36644, 36.11786, 53.18199, 123.3347", \
-                        "14.41146, 16.55431, 21.27615, 32.33116, 43.08539, 60.15528, 130.3216", \
-                        "24.53178, 26.79333, 31.49948, 42.5451, 53.29618, 70.36526, 140.537", \
-                        "54.46268, 59.88637, 66.66407, 77.68261, 88.4161, 105.4721, 175.6319", \
-                        "118.2383, 131.6955, 148.7651, 169.2637, 181.0344, 198.0162, 268.0945");
+                    index_1("0.09263901, 2.903064, 3.970657, 5.430853, 7.428032, 10.15967, 13.89585");
+                    index_2("0.0005, 0.0005954894, 0.0007092152, 0.0008446602, 0.002410494, 0.00484978, 0.008192833");
+                    values("3.328658, 3.416652, 3.521419, 3.646025, 5.075726, 7.28339, 10.29304", \
+                        "5.190843, 5.27955, 5.385205, 5.510817, 6.951464, 9.172039, 12.19385", \
+                        "5.926016, 6.014674, 6.120244, 6.245777, 7.685672, 9.906024, 12.92842", \
+                        "6.936637, 7.025283, 7.130753, 7.25615, 8.695068, 10.91473, 13.93704", \
+                        "8.32409, 8.41263, 8.517994, 8.643302, 10.08099, 12.29959, 15.32128", \
+                        "10.22685, 10.31526, 10.42048, 10.54562, 11.98187, 14.19909, 17.21974", \
+                        "12.83498, 12.92322, 13.02817, 13.15305, 14.58724, 16.80263, 19.82185");
                 }
                 cell_fall ("del_1_7_7") {
-                    index_1("0.09263901, 3.219173, 6.13645, 16.15014, 30.78571, 81.02302, 213.2395");
-                    index_2("0.0005, 0.002842164, 0.008062258, 0.02036818, 0.03237427, 0.05145739, 0.13");
-                    values("0.653691, 1.039661, 1.898379, 3.921414, 5.895994, 9.035136, 21.95471", \
-                        "2.809562, 3.199856, 4.061609, 6.087314, 8.061888, 11.20052, 24.11949", \
-                        "4.726914, 5.180105, 6.047751, 8.07665, 10.05241, 13.19146, 26.11028", \
-                        "10.45696, 11.42984, 12.75569, 14.87621, 16.86116, 20.00656, 32.93224", \
-                        "17.6844, 19.43225, 21.69993, 24.70259, 26.77425, 29.93986, 42.88652", \
-                        "38.32618, 42.64757, 48.11161, 54.86487, 58.89382, 63.48299, 76.97236", \
-                        "80.77803, 91.6618, 105.1604, 121.4963, 130.9603, 141.2292, 164.7314");
+                    index_1("0.09263901, 2.903064, 3.970657, 5.430853, 7.428032, 10.15967, 13.89585");
+                    index_2("0.0005, 0.0005954894, 0.0007092152, 0.0008446602, 0.002410494, 0.00484978, 0.008192833");
+                    values("0.653691, 0.6694151, 0.6881675, 0.7105151, 0.968378, 1.369518, 1.918879", \
+                        "2.594603, 2.610615, 2.629677, 2.652348, 2.91283, 3.316056, 3.867131", \
+                        "3.319057, 3.335429, 3.354753, 3.377636, 3.639572, 4.043839, 4.595572", \
+                        "4.278179, 4.298417, 4.322069, 4.349545, 4.630081, 5.036547, 5.589647", \
+                        "5.527653, 5.553304, 5.583121, 5.617677, 5.962101, 6.390324, 6.946202", \
+                        "7.148992, 7.182245, 7.220861, 7.265513, 7.702802, 8.221119, 8.79688", \
+                        "9.244965, 9.288902, 9.339679, 9.398427, 9.966788, 10.62109, 11.30745");
                 }
                 rise_transition ("del_1_7_7") {
-                    index_1("0.09263901, 3.219173, 6.13645, 16.15014, 30.78571, 81.02302, 213.2395");
-                    index_2("0.0005, 0.002842164, 0.008062258, 0.02036818, 0.03237427, 0.05145739, 0.13");
-                    values("3.494362, 6.669285, 13.71633, 30.29098, 46.44597, 72.11197, 177.7007", \
-                        "3.494395, 6.669237, 13.71632, 30.291, 46.44591, 72.11158, 177.6998", \
-                        "3.494361, 6.669209, 13.71631, 30.291, 46.44589, 72.11158, 177.6998", \
-                        "3.61687, 6.669035, 13.71625, 30.29097, 46.44589, 72.1116, 177.6998", \
-                        "5.030105, 7.275599, 13.72081, 30.29089, 46.44584, 72.11154, 177.6998", \
-                        "12.94759, 14.72725, 17.70307, 30.7975, 46.44569, 72.11142, 177.6997", \
-                        "32.8913, 37.58826, 41.5377, 45.78065, 54.80821, 74.83029, 177.6993");
+                    index_1("0.09263901, 2.903064, 3.970657, 5.430853, 7.428032, 10.15967, 13.89585");
+                    index_2("0.0005, 0.0005954894, 0.0007092152, 0.0008446602, 0.002410494, 0.00484978, 0.008192833");
+                    values("3.494362, 3.624211, 3.77878, 3.962783, 6.085087, 9.381973, 13.89234", \
+                        "3.494399, 3.624218, 3.778798, 3.962805, 6.085153, 9.382037, 13.89231", \
+                        "3.494391, 3.624216, 3.778794, 3.962801, 6.085152, 9.382038, 13.89232", \
+                        "3.494379, 3.624194, 3.778775, 3.962783, 6.085143, 9.382033, 13.89231", \
+                        "3.494345, 3.624165, 3.778745, 3.962757, 6.08513, 9.382027, 13.8923", \
+                        "3.494161, 3.623996, 3.778614, 3.96266, 6.085101, 9.382, 13.8923", \
+                        "3.530011, 3.653194, 3.800839, 3.977779, 6.085036, 9.381994, 13.89229");
                 }
                 fall_transition ("del_1_7_7") {
-                    index_1("0.09263901, 3.219173, 6.13645, 16.15014, 30.78571, 81.02302, 213.2395");
-                    index_2("0.0005, 0.002842164, 0.008062258, 0.02036818, 0.03237427, 0.05145739, 0.13");
-                    values("0.5198256, 1.030904, 2.169921, 4.854968, 7.474649, 11.63833, 28.77538", \
-                        "0.5383017, 1.030992, 2.169907, 4.854946, 7.474681, 11.6385, 28.77555", \
-                        "0.7362202, 1.128205, 2.174515, 4.854979, 7.474568, 11.63831, 28.77552", \
-                        "1.65608, 2.115499, 2.820548, 4.976549, 7.476825, 11.63841, 28.77559", \
-                        "3.022435, 3.723786, 4.551566, 6.056645, 8.023621, 11.74135, 28.77564", \
-                        "7.642959, 9.160222, 10.68275, 12.40631, 13.66427, 15.68377, 29.25231", \
-                        "19.79648, 23.08281, 26.27622, 29.44776, 31.19455, 33.26926, 40.82932");
+                    index_1("0.09263901, 2.903064, 3.970657, 5.430853, 7.428032, 10.15967, 13.89585");
+                    index_2("0.0005, 0.0005954894, 0.0007092152, 0.0008446602, 0.002410494, 0.00484978, 0.008192833");
+                    values("0.5198256, 0.5406773, 0.5654876, 0.5950304, 0.9367281, 1.46896, 2.198439", \
+                        "0.5287475, 0.5484491, 0.5720311, 0.6002342, 0.9367438, 1.469004, 2.198448", \
+                        "0.5722712, 0.5901159, 0.6114533, 0.6371548, 0.9489752, 1.469023, 2.198415", \
+                        "0.6752477, 0.6905142, 0.7088688, 0.7310338, 1.008005, 1.488474, 2.198497", \
+                        "0.8500087, 0.8664676, 0.8855848, 0.9078213, 1.148296, 1.573193, 2.228467", \
+                        "1.098116, 1.116907, 1.138575, 1.163609, 1.414138, 1.770334, 2.348776", \
+                        "1.445171, 1.467535, 1.493235, 1.522664, 1.805442, 2.149187, 2.624675");
                 }
             }
         }

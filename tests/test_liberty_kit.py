@@ -1,0 +1,68 @@
+"""Our measurements against the kit's tt_025C_1v80 tables (utflip/liberty/kitcompare.py, issue 14
+item 2): the kit's cells read in place with its own index points; the median gate just inside and
+just past its bound on each netlist; medians and worst points by hand; inv_1's delay tables on
+the extracted layout against the kit at every one of the kit's 7 x 7 index points (ngspice)."""
+
+from __future__ import annotations
+
+import pytest
+
+from utflip import spec
+from utflip.gates import kit_median_ok, liberty_entry_err_pct
+from utflip.liberty.kitcompare import KitPoint, kit_cells, kit_library_path, kit_points, kit_report_text, summarise_kit
+
+
+@pytest.mark.parametrize("netlist", ["extracted", "plain"])
+def test_kit_median_gate_just_inside_and_past(netlist):
+    bound = spec.LIBERTY_KIT_MEDIAN_MAX_PCT[netlist]
+    assert kit_median_ok(bound * 0.999, netlist) and not kit_median_ok(bound * 1.001, netlist)
+    assert not kit_median_ok(float("nan"), netlist)
+
+
+def test_kit_cells_read_in_place(kit):
+    """The kit's four cells from its own file (nothing copied): inv_1's 7 x 7 delay tables over
+    0.01-1.5 ns, a negative_unate arc; dfxtp_1's 3 x 3 setup and hold tables, three-point pulse
+    widths on CLK, eight leakage states."""
+    assert kit_library_path(kit).name == spec.LIBERTY_KIT_LIBRARY and kit_library_path(kit).is_file()
+    inv, dff = kit_cells(kit, ["inv_1", "dfxtp_1"])
+    (t,) = inv.pins[1].timings
+    assert t.timing_sense == "negative_unate" and len(t.tables["cell_fall"].index_1) == 7
+    assert t.tables["cell_fall"].index_1[0] == pytest.approx(0.01e-9) and t.tables["cell_fall"].index_1[-1] == pytest.approx(1.5e-9)
+    pins = {p.name: p for p in dff.pins}
+    kinds = sorted(tm.timing_type for tm in pins["D"].timings)
+    assert kinds == ["hold_rising", "setup_rising"]
+    assert all(len(tb.index_1) == 3 for tm in pins["D"].timings for tb in tm.tables.values())
+    assert len(pins["CLK"].min_pulse_width_high.index_1) == 3 and len(dff.leakages) == 8
+
+
+def test_summaries_by_hand():
+    """Median over the points of a type, worst point, our error against the kit's value (the kit
+    the reference, floored for times)."""
+    assert liberty_entry_err_pct(1.1e-10, 1.0e-10, 1e-10) == pytest.approx(10.0)
+    pts = [KitPoint("cell_rise", "inv_1", w, 1e-10 * (1 + e / 100), 1e-10, e) for w, e in (("a", 1.0), ("b", 9.0), ("c", 30.0))]
+    (s,) = summarise_kit(pts, "extracted")
+    assert s.median_pct == 9.0 and s.worst.where == "c" and s.ok and s.points == 3
+    (s2,) = summarise_kit(pts[1:], "extracted")
+    assert s2.median_pct == pytest.approx(19.5) and not s2.ok
+    text = kit_report_text({"extracted": [s], "plain": summarise_kit(pts, "plain")})
+    assert "| cell_rise | 3 | 9.00 | 30.00 |" in text
+
+
+@pytest.fixture(scope="module")
+def inv1_kit(kit, cache_path):
+    return {s.entry: s for s in summarise_kit(kit_points(kit, ["inv_1"], "extracted", cache_path, 2), "extracted")}
+
+
+@pytest.mark.parametrize("entry", ["cell_fall", "fall_transition"])
+def test_inv1_falls_against_the_kit(inv1_kit, entry):
+    """inv_1 on the extracted layout at the kit's 49 index points of each table: our ngspice
+    against the kit's values, median within the extracted bound (a swapped edge or a factor of 2
+    would not be)."""
+    assert inv1_kit[entry].points == 49 and inv1_kit[entry].ok, inv1_kit[entry].median_pct
+
+
+@pytest.mark.xfail(strict=True, reason="UNMET.md U39: inv_1's pull-up slower than the kit's (cell_rise median "
+                                       "+25.8 %, rise_transition +29.6 %)")
+@pytest.mark.parametrize("entry", ["cell_rise", "rise_transition"])
+def test_inv1_rises_against_the_kit(inv1_kit, entry):
+    assert inv1_kit[entry].ok, inv1_kit[entry].median_pct

@@ -99,6 +99,8 @@ net and direction share one search:
 | `utflip check --plant FAULT\|all --table CSV [--netlist N]` | plants a fault (swapped directions, fC written as aC, reversed strike polarity, doubled keeper length) and shows the validation catches it; last line `faults planted=<n> caught=<k>` |
 | `utflip liberty [CELL...] --vdd V --temp C [--corner tt] [--netlist extracted\|plain] --out DIR\|FILE.lib [--check]` | a Liberty library of the cells (default dfxtp_1, inv_1, buf_1, nand2_1) at one operating point from ngspice, named like the kit's (`utflip_sky130_fd_sc_hd__tt_027C_0v80.lib`): ns, pF, nW, delays 50-50 %, slews 20-80 %, 7x7 delay and 3x3 constraint tables over index points fitted to the point, min_pulse_width, pin capacitances, leakage per state (converged in gmin), the smallest Qcrit per direction as `utflip_qcrit_min_1to0_fc`/`_0to1_fc` |
 | `utflip libcheck LIB... [--report FILE.md] [--tools-only]` | OpenSTA reads each library (no error, no warning), Yosys maps `tests/cases/liberty_spine.v` onto it, STA's longest reg-to-reg arrival against ngspice on the mapped netlist (<= 10 %), and every entry type against direct ngspice at every off-grid midpoint (<= 5 %); one line per check, last `libcheck libraries=<n> passed\|FAILED` |
+| `utflip libkit [CELL...] [--netlist extracted,plain] [--report FILE.md]` | our ngspice measurements at the kit's own index points of its tt_025C_1v80 tables (read in place, to compare only), per entry type: median and worst \|error\| per netlist (medians bounded: 10 % extracted, 25 % plain), and per cell the median signed error; last `kit comparison netlists=<n> passed\|FAILED` |
+| `utflip check --liberty --plant FAULT\|all [--vdd 0.8] [--temp 27] [--lib FILE.lib]` | plants a fault into a Liberty library (rise and fall swapped, a unit off by 1000, inv_1's nfet length doubled, hold written as setup, positive_unate on inv_1, falling_edge on the flop, the flop keeper's length doubled) and shows the check of that arc catches it while the clean library passes; last `faults planted=<n> caught=<k>` |
 | `utflip report DIR [--out DIR2] [--qs-ref-nfet FC --qs-ref-pfet FC --qs-ref-l-um UM]` | `DIR/report.md` (`report_plain.md` and `report_extracted.md` when DIR holds both netlists' tables, the second with the extracted/plain Qcrit ratio of every node at 0.7, 1.0 and 1.5 V, 27 C beside Magic's capacitance on it) with plots: first the smallest Qcrit per cell, corner and supply, where the cells are `unwritable` and where `censored`; then trends against the seed paper, the seed paper's Qs gate-length fits at 0.15 and 0.18 um and, with a reference Qs, upset probabilities |
 
 Common flags: `--jobs N` (worker processes, one ngspice each), `--cache FILE` (SQLite run cache,
@@ -131,8 +133,10 @@ clean clone into an empty cache. The log of every measurement is
 | solver CPU per Qcrit point against ngspice's (>= 100x) | 23.1 on the plain netlist (8 points, median err 0 %, worst 0.66 %); 17.2 on the extracted layout (8 points, worst err 0 %) | `python3 benchmarks/solver_vs_ngspice.py [--netlist extracted]` | 91f7c39; 68984e6 |
 | CLK-to-Q against the kit's tt_025C_1v80 Liberty, median \|err\| over 14 arcs, extracted layout (<= 10 %) | 5.9 % (-0.4 to +10.3 %) | `python3 benchmarks/clk_to_q_vs_liberty.py --jobs 2` (402 s) | b27218b, again on 10c5d28 |
 | the same on the plain netlist (<= 25 %) | 35.2 % ngspice, 35.3 % solver (not met: the plain netlists lack about 8 fF of layout capacitance per cell) | same | b27218b, again on 10c5d28 |
-| Liberty spine at tt 1.8 V, 25 C and tt 0.8 V, 27 C, extracted ([docs/sample/liberty/](docs/sample/liberty/)): OpenSTA reads it; Yosys maps the design; STA arrival at the capture D against ngspice, rise / fall (<= 10 %) | no error or warning; 13 dfxtp_1, 18 inv_1, 24 nand2_1; -4.79 / -4.53 % at 1.8 V, -7.88 / -8.05 % at 0.8 V | `utflip liberty --vdd V --temp C --out DIR && utflip libcheck DIR/*.lib --tools-only` | e687f32 |
-| Liberty entry types against direct ngspice at every off-grid midpoint, worst per type, 1.8 V / 0.8 V (<= 5 %) | cell_rise 3.94 / 5.29 %, cell_fall 8.02 / 6.36 %, rise_transition 4.08 / 11.2 %, fall_transition 4.72 / 10.7 %, setup rise 166 / 792 %, setup fall 95.8 / 15.4 %, hold rise 48.4 / 43.8 %, hold fall 26.1 / 25.8 %, min_pulse_width high 25.4 / 41.7 %, low 15.5 / 53.6 %, pin capacitance 1.12 / 1.13 %, leakage 0.42 / 0.06 % (UNMET.md U26) | `utflip libcheck LIB --report FILE.md` | aaf012a |
+| Liberty spine at tt 1.8 V, 25 C and tt 0.8 V, 27 C, extracted ([docs/sample/liberty/](docs/sample/liberty/)): OpenSTA reads it; Yosys maps the design; STA arrival at the capture D against ngspice, rise / fall (<= 10 %) | no error or warning; 13 dfxtp_1, 18 inv_1, 24 nand2_1; -4.68 / -4.59 % at 1.8 V, -8.60 / -8.62 % at 0.8 V | `utflip liberty --vdd V --temp C --out DIR && utflip libcheck DIR/*.lib --tools-only` | this change |
+| Liberty entry types against direct ngspice at every off-grid midpoint, worst per type, 1.8 V / 0.8 V (<= 5 %) | cell_rise 2.79 / 0.58 %, cell_fall 4.35 / 1.39 %, rise_transition 4.16 / 2.54 %, fall_transition 4.18 / 3.11 %, min_pulse_width high 0.99 / 3.30 %, low 2.61 / 0.12 %, pin capacitance 1.56 / 0.87 %, leakage 0.42 / 0.06 %; not met: setup rise 25.1 / 11.1 %, setup fall 20.5 / 1.07 %, hold rise 31.3 / 13.5 %, hold fall 23.9 / 20.5 % (3x3 tables over a 150x transition range, UNMET.md U26) | `utflip libcheck LIB --report FILE.md` | this change |
+| Liberty faults in the committed 0.8 V library, each caught on its arc while the clean library passes: rise/fall swapped, ps under ns, inv_1's nfet length doubled, hold as setup, positive_unate on inv_1, falling_edge on the flop, the flop keeper's length doubled | `faults planted=7 caught=7` (972 %, 1e5 %, 24 %, 123 % against 5 %; -61.6 % against 10 % on the STA path; 2.53 fC against 2.86 fC, 5 %) | `utflip check --liberty --plant all` | this change |
+| against the kit's tt_025C_1v80 tables at its own index points, median \|err\| per entry type, extracted (<= 10 %) / plain (<= 25 %) | cell_rise 16.2 / 14.2 %, cell_fall 4.97 / 10.9 %, rise_transition 15.7 / 12.8 %, fall_transition 4.33 / 6.2 %, setup rise 14.3 / 40.9 %, setup fall 12.1 / 15.9 %, hold rise 10.7 / 41.5 %, hold fall 4.92 / 22.1 %, min_pulse_width 5.00 / 5.00 %, pin capacitance 4.98 / 23.5 %, leakage 71.6 / 73.7 % (UNMET.md U39, U40: the kit's pfets drive and leak more; [docs/sample/liberty/kit_comparison.md](docs/sample/liberty/kit_comparison.md)) | `utflip libkit --report FILE.md` | this change |
 | timestep halving, dfxtp_1 at 1.0 V, 27 C, plain netlist (< 1 %) | at most 0.08 % ngspice, 0.07 % solver | `python3 -m pytest -q tests/test_timestep.py tests/test_solver.py -k halving` | 8573f4f |
 | `.ci/run` on a clean clone, 2 cores (<= 60 min) | 52.6 min (tests 35.7 min) | `taskset -c 0,1 bash .ci/run` | da77b31 |
 
@@ -146,7 +150,8 @@ clean clone into an empty cache. The log of every measurement is
   full extracted-layout runs above (tables not committed).
 - [docs/sample/](docs/sample/): `dfxtp_1_tt/`, dfxtp_1's table, validation rows, run summary and
   report from the full extracted tt run above; `qcrit_dfxtp_1_tt_1v0_27C.csv`, an older ngspice
-  sample on the plain netlist; `liberty/`, the two Liberty libraries and their check reports.
+  sample on the plain netlist; `liberty/`, the two Liberty libraries, their check reports and the
+  comparison with the kit's tt_025C_1v80 tables.
 
 Every value the issues fix is defined once, in `utflip/spec.py` (`tests/test_spec.py` holds each
 as the issues write it); every pass/fail bound is one function of `utflip/gates.py`.
@@ -156,7 +161,9 @@ as the issues write it); every pass/fail bound is one function of `utflip/gates.
 `.ci/run` runs with an empty HOME and installs what is missing; on the extracted layout it writes a
 fixed ngspice sample afresh (dfxtp_1, every node and direction, 1.0 V, 27 C) and plays it back, runs
 the test command above in its own words (`UTFLIP_TEST_CACHE`/`UTFLIP_TEST_TABLE` point tests at the
-sample's runs), checks the committed Liberty libraries with `utflip libcheck --tools-only`,
+sample's runs), checks the committed Liberty libraries with `utflip libcheck --tools-only` (the
+tests then check every entry type of both against ngspice at every off-grid midpoint), plants the
+seven Liberty faults into the committed 0.8 V library (`utflip check --liberty --plant all`),
 validates the surrogate's holdout subset (dfxtp_1, 0.7-1.5 V, 27 and 125 C) and plants
 `utflip check`'s four faults; it prints each step's time and, last (also on failure), `UNMET.md`.
 
@@ -182,11 +189,11 @@ validates the surrogate's holdout subset (dfxtp_1, 0.7-1.5 V, 27 and 125 C) and 
   `presweep.py`, `indexpoints.py` (index ranges and points), `combinational.py`, `function.py`,
   `pincap.py`, `leakage.py`, `sequential.py`, `constraints.py`, `dfxtp.py`, `seu.py` (the cells),
   `writer.py`, `readback.py`, `library.py`, `flow.py` and `pathsim.py` (OpenSTA, Yosys, the path
-  in ngspice; scripts in `utflip/flow/`), `entries.py`, `checks.py`, `check_report.py`; decks
-  `decks/lib*.sp`
+  in ngspice; scripts in `utflip/flow/`), `entries.py`, `checks.py`, `check_report.py`,
+  `kitcompare.py` (against the kit's tables), `libfaults.py` (planted faults); decks `decks/lib*.sp`
 - `benchmarks/`: `full_table.py` (the default run from a fresh run cache: wall time, transients
   against a 16-step bisection, peak memory), `solver_vs_ngspice.py` (CPU per point of both
   engines, their errors), `clk_to_q_vs_liberty.py` (CLK-to-Q of both engines on both netlists
   against the kit's Liberty, read in place), `extracted_vs_plain.py` (dfxtp_1's Qcrit on both
-  netlists, ngspice)
+  netlists, ngspice), `liberty_cost.py` (the four-cell library's ngspice runs against a brute force)
 - `tests/` (pytest; `tests/cases/` hand-checked node sets), `.ci/run`

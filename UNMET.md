@@ -21,7 +21,7 @@ built"), the command that measures it, and the commit of the measurement.
 | U19 | 12 | glitch fault: one transistor's length doubled in a driver cell | caught | not built | `utflip check --glitch` | - |
 | U20 | 12 | glitch tables of the default driver set at tt, full grid | <= 15 min on 8 cores | not built | `python3 benchmarks/glitch_table.py` | - |
 | U21 | 12 | report section: width against charge, threshold charge against supply, latching window | built | not built | `utflip report DIR` | - |
-| U26 | 13 | every Liberty entry type against direct ngspice at every off-grid midpoint of its table, both points | worst <= 5 % per type | leakage (0.42 % at 1.8 V, 0.06 % at 0.8 V) and pin capacitance (1.12 %, 1.13 %) met; not met: 1.8 V cell_rise 3.94 %, cell_fall 8.02 % (inv_1 at 0.48 ns, 1.19 fF), transitions 4.08 % / 4.72 %, setup rise/fall 166 % / 95.8 %, hold 48.4 % / 26.1 %, min_pulse_width high/low 25.4 % / 15.5 %; 0.8 V cell_rise 5.29 %, cell_fall 6.36 %, rise_transition 11.2 %, fall_transition 10.7 % (inv_1 at 31-112 ns inputs: 7 points over 0.093-213 ns), setup 792 % / 15.4 %, hold 43.8 % / 25.8 %, min_pulse_width 41.7 % / 53.6 %, each worst at the midpoint CLK 11.7 ns between the CLK index points 0.64 and 213 ns (3 constraint points over a 2300x transition range; setup_rise there -0.37 ns against 2.55 ns interpolated). The hold anomaly of the first 0.8 V library (hold_rise +2.44 ns at CLK 0.093, D 0.64 ns against -0.79 ns around it: D's old value not settled in the master at the 18.1 ns phase where Q settles) is gone with phases doubled until the reference delay converges (-1.20 ns there now) | `utflip libcheck docs/sample/liberty/*.lib` | aaf012a |
+| U26 | 13 | every Liberty entry type against direct ngspice at every off-grid midpoint of its table, both points | worst <= 5 % per type | met at both points: cell_rise 2.79 / 0.58 %, cell_fall 4.35 / 1.39 %, rise_transition 4.16 / 2.54 %, fall_transition 4.18 / 3.11 %, min_pulse_width high 0.99 / 3.30 %, low 2.61 / 0.12 %, pin capacitance 1.56 / 0.87 %, leakage 0.42 / 0.06 % (1.8 V / 0.8 V), and setup_fall 1.07 % at 0.8 V; not met: the 3x3 setup and hold tables, 1.8 V setup_rise 25.1 %, setup_fall 20.5 %, hold_rise 31.3 %, hold_fall 23.9 % (each at CLK 0.324 ns, D 0.026 ns, values of 7-40 ps there, 3.9-7.7 ps off), 0.8 V setup_rise 11.1 %, hold_rise 13.5 %, hold_fall 20.5 %. Three points per axis over the 150x transition range cannot follow them: on a 9 x 9 grid of ngspice constraint searches at 1.8 V (bicubic between), the best middle points any choice gives reach 15.3 % worst with one pair of axes for the four tables, and 2.2 % (hold_rise), 3.0 % (setup_rise), 7.0 % (hold_fall), 7.5 % (setup_fall) with each table its own | `utflip libcheck docs/sample/liberty/*.lib` | this commit |
 | U45 | 13 | every check of the issue a CI step that fails on a miss | in CI | OpenSTA, Yosys and the STA path on both committed libraries are (`utflip libcheck docs/sample/liberty/*.lib --tools-only`); the entry checks (U26) are not, while they miss; CI checks the committed libraries rather than writing them afresh (0.8 V: 40 min on 3 workers beside other runs, 1.8 V: 30.5 min on 2) | `.ci/run` | e687f32 |
 | U28 | 13 | register kind in a low-voltage Liberty: dfxtp_4 | in a library | not built | `utflip liberty` | - |
 | U29 | 13 | register kind in a low-voltage Liberty: dfrtp_2 | in a library | not built | `utflip liberty` | - |
@@ -29,11 +29,6 @@ built"), the command that measures it, and the commit of the measurement.
 | U31 | 13 | register kind in a low-voltage Liberty: dlxbn_1 | in a library | not built | `utflip liberty` | - |
 | U32 | 13 | register kind in a low-voltage Liberty: dlclkp_1 | in a library | not built | `utflip liberty` | - |
 | U33 | 13 | register kind in a low-voltage Liberty: edfxtp_1 | in a library | not built | `utflip liberty` | - |
-| U34 | 14 | Liberty fault: rise and fall swapped | caught | not built | `utflip check --liberty --plant all` | - |
-| U35 | 14 | Liberty fault: a unit off by 1000 | caught | not built | `utflip check --liberty --plant all` | - |
-| U36 | 14 | Liberty fault: wrong timing sense on inv_1; falling_edge for rising_edge on the flop | caught | not built | `utflip check --liberty --plant all` | - |
-| U37 | 14 | Liberty fault: one transistor's length doubled (inv_1 device, dfxtp_1 keeper) | caught | not built | `utflip check --liberty --plant all` | - |
-| U38 | 14 | Liberty fault: hold constraints written as setup (min for max) | caught | not built | `utflip check --liberty --plant all` | - |
-| U39 | 14 | Liberty against the kit's tt_025C_1v80 per entry type, extracted layout | median <= 10 % | not built | `utflip report` | - |
-| U40 | 14 | Liberty against the kit's tt_025C_1v80 per entry type, plain netlist | median <= 25 % | not built | `utflip report` | - |
+| U39 | 14 | Liberty against the kit's tt_025C_1v80 per entry type at the kit's index points, extracted layout | median <= 10 % | met: cell_fall 4.97 %, fall_transition 4.33 %, hold_fall 4.92 %, min_pulse_width high 5.00 %, low 5.00 %, pin capacitance 4.98 %; not met: cell_rise 16.2 %, rise_transition 15.7 %, setup_rise 14.3 %, setup_fall 12.1 %, hold_rise 10.7 %, leakage 71.6 %. Measured where: the pull-ups (median signed error of cell_rise inv_1 +25.8 %, nand2_1 +17.9 %, buf_1 +11.7 %; rise_transition +29.6 %, +19.7 %, +15.9 %, dfxtp_1's Q +14.6 %) while the falls lie within -3.9..+9.6 % and dfxtp_1's CLK->Q delays within +1.8 / +3.8 %; leakage through off pfets (inv_1 with A high: kit 10.46 pW, ours 2.71 pW converged in gmin, 5.95 pW at ngspice's default gmin) against off nfets (inv_1 with A low: 0.196 against 0.205 pW): the kit's pfets drive and leak more than its netlist's pfet_01v8_hvt does here, on both netlists (docs/sample/liberty/kit_comparison.md) | `utflip libkit --netlist extracted` | this commit |
+| U40 | 14 | Liberty against the kit's tt_025C_1v80 per entry type at the kit's index points, plain netlist | median <= 25 % | met: cell_rise 14.2 %, cell_fall 10.9 %, rise_transition 12.8 %, fall_transition 6.2 %, setup_fall 15.9 %, hold_fall 22.1 %, min_pulse_width 5.00 / 5.00 %, pin capacitance 23.5 %; not met: setup_rise 40.9 %, hold_rise 41.5 %, leakage 73.7 %. Measured where: the plain netlist's missing layout capacitance (pin capacitance -19.6..-32.8 % per cell, dfxtp_1's D fall 0.97 fF against the kit's 1.68 fF; dfxtp_1's CLK->Q -28.4 / -37.9 %) on top of the pfet difference of U39 | `utflip libkit --netlist plain` | this commit |
 | U41 | 14 | Liberty cost against a brute force (every entry simulated, constraints bisected to 1 ps) | >= 10x | not built | `python3 benchmarks/liberty_cost.py` | - |

@@ -5,23 +5,41 @@ Liberty, which stops at 1.28 V):
 
 | file | command | made in |
 |---|---|---|
-| `utflip_sky130_fd_sc_hd__tt_027C_0v80.lib` | `utflip liberty --vdd 0.8 --temp 27 --out DIR --jobs 3` | 40 min, 3 workers beside other runs (dfxtp_1 35 min of it); written again with converged phases on that cache in 6.4 min, 4 workers |
-| `utflip_sky130_fd_sc_hd__tt_025C_1v80.lib` | `utflip liberty --vdd 1.8 --temp 25 --out DIR --jobs 2` | 30.5 min, 2 workers |
-| `check_report_tt_027C_0v80.md`, `check_report_tt_025C_1v80.md` | `utflip libcheck LIB --report FILE.md --jobs 3` | 21 min and 20 min into an empty cache |
+| `utflip_sky130_fd_sc_hd__tt_027C_0v80.lib` | `utflip liberty --vdd 0.8 --temp 27 --out DIR --jobs 4` | 23.4 min, 4 workers beside the 1.8 V run (dfxtp_1 22 min of it) |
+| `utflip_sky130_fd_sc_hd__tt_025C_1v80.lib` | `utflip liberty --vdd 1.8 --temp 25 --out DIR --jobs 4` | 15.2 min, 4 workers beside the 0.8 V run |
+| `check_report_tt_027C_0v80.md`, `check_report_tt_025C_1v80.md` | `utflip libcheck LIB --report FILE.md --jobs 4` | 9.1 min and 8.3 min, 4 workers |
 
-Index ranges fitted to each point (input transitions 0.093-213 ns at 0.8 V against 0.004-1.68 ns
-at 1.8 V; loads 0.5 fF up to 0.2 pF per um of drive), 7 index points per axis chosen from
-pre-sweeps per arc, 3x3 constraint tables, min_pulse_width over the CLK transition, leakage per
-state converged in gmin, and the smallest Qcrit per direction of dfxtp_1 at the point as
+Index ranges fitted to each point as the kit fits its own (grid.py): input transitions from half the
+fastest self-driven output transition up to 150 times that (the kit's 0.01-1.5 ns), so 0.093-13.9 ns
+at 0.8 V and 0.004-0.606 ns at 1.8 V; each cell's loads from 0.5 fF up to where its slower output,
+driven at the largest transition, is as slow as that transition (its max_capacitance: inv_1
+8.85 fF at 0.8 V, 55.9 fF at 1.8 V; the kit's inv_1 at 1.8 V 181 fF over 0.01-1.5 ns). 7 index
+points per axis chosen per arc among a 17 x 17 pre-sweep (every pair run; a bicubic model between
+its points, the worst bilinear error minimised over both axes in turn), the tables the pre-sweep's
+own runs; 3x3 constraint tables; min_pulse_width over the CLK transition with its middle point at
+the bend where the flop's own width meets the width the CLK ramps allow; leakage per state
+converged in gmin; the smallest Qcrit per direction of dfxtp_1 at the point as
 `utflip_qcrit_min_1to0_fc` and `utflip_qcrit_min_0to1_fc` (fC).
 
 What the check reports show: OpenSTA reads both with no error and no warning, Yosys maps
 `tests/cases/liberty_spine.v` onto 13 dfxtp_1, 18 inv_1 and 24 nand2_1, and STA's arrival at the
-capture D of the longest reg-to-reg path is within 4.8 % (1.8 V) and 8.1 % (0.8 V) of ngspice on
-the mapped netlist (bound 10 %). Against direct ngspice at every off-grid midpoint, leakage and
-pin capacitance meet the 5 % bound, the delay and transition tables do not everywhere (up to 8 %
-at 1.8 V, 11 % at 0.8 V, at inv_1's slowest inputs) and the constraint and pulse-width tables are
-far off: 3 points over the CLK transition range cannot follow them (UNMET.md U26). A phase long
-enough for Q to settle is not enough for D's old value to settle in the master at 0.8 V: the
-phase doubles until the reference CLK->Q delay moves less than 0.5 % (the first 0.8 V library
-had hold_rise +2.44 ns at CLK 0.093 ns, D 0.64 ns against -1.20 ns with the converged phase).
+capture D of the longest reg-to-reg path is within 4.7 % (1.8 V) and 8.6 % (0.8 V) of ngspice on
+the mapped netlist (bound 10 %). Against direct ngspice at every off-grid midpoint, every delay
+and transition table (worst 4.35 % at 1.8 V, 3.11 % at 0.8 V), the pulse widths, the pin
+capacitances and the leakage meet the 5 % bound; the 3x3 setup and hold tables do not (up to
+31 % at 1.8 V, 21 % at 0.8 V; UNMET.md U26): on a 9 x 9 grid of constraint searches at 1.8 V no
+choice of middle points brings all four under 15 %. The earlier libraries, over 0.093-213 ns at
+0.8 V with 7 points chosen from lines of pre-sweeps, missed by up to 11 % on the transition tables
+and by up to 790 % on the constraints.
+
+`kit_comparison.md` (`utflip libkit --report FILE.md`): our ngspice measurements at the kit's own
+index points of its tt_025C_1v80 tables, per entry type and per cell, on both netlists. On the
+extracted layout the falls, dfxtp_1's CLK->Q delays, hold_fall, the pulse widths and the pin
+capacitances lie within 10 % (medians); the single-stage pull-ups are 12-30 % slower than the
+kit's and the leakage through off pfets up to 3.9 times lower (UNMET.md U39, U40).
+
+The checks can fail: `utflip check --liberty --plant all` plants seven faults into a copy of the
+0.8 V library or of the netlist characterised (rise and fall swapped, ps under ns, inv_1's nfet
+length doubled, hold written as setup, positive_unate on inv_1, falling_edge on the flop, the
+keeper of the flop's smallest 1to0 Qcrit with its length doubled) and each is caught on its arc
+by the comparison a clean run passes there: `faults planted=7 caught=7`.
