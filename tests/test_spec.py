@@ -66,6 +66,15 @@ ISSUES = [
     ("LIBERTY_ENTRY_MAX_PCT", 5.0),
     # issue 14 item 2: against the kit's tt_025C_1v80 tables at 1.8 V, 25 C: median <= 10 % on the
     # extracted layout, <= 25 % on the plain netlist
+    # issue 12 item 2: a charge grid (log-spaced, 1-100 fC), widths at 50 % of the supply, the threshold
+    # charge where the pulse first reaches 50 % of the supply, by bisection to 1 %
+    ("GLITCH_Q_RANGE_FC", (1.0, 100.0)),
+    ("GLITCH_LEVEL_FRACTION", 0.5),
+    ("GLITCH_THRESHOLD_RESOLUTION", 0.01),
+    # issue 12 item 4: within 5 % on widths above 20 ps; item 6: <= 15 minutes on 8 cores
+    ("GLITCH_INTERP_MAX_PCT", 5.0),
+    ("GLITCH_INTERP_MIN_WIDTH_PS", 20.0),
+    ("GLITCH_COST_WALL_MAX_MIN", 15.0),
     ("LIBERTY_KIT_LIBRARY", "sky130_fd_sc_hd__tt_025C_1v80.lib"),
     ("LIBERTY_KIT_POINT", ("tt", 1.8, 25.0)),
     ("LIBERTY_KIT_MEDIAN_MAX_PCT", {"extracted": 10.0, "plain": 25.0}),

@@ -364,6 +364,64 @@ def cmd_libkit(args: argparse.Namespace) -> int:
     return 0 if run_kit_comparison(kit, cells, nets, _cache(args), args.jobs, args.report) else 1
 
 
+def cmd_drivers(args: argparse.Namespace) -> int:
+    import tempfile
+    from .glitch.drivers import combinational_drivers, drivers_of
+    netlist = Path(args.netlist) if args.netlist else None
+    if netlist is not None and not netlist.is_file():
+        raise UtflipError(f"netlist {netlist} not found")
+    with tempfile.TemporaryDirectory(prefix="utflip-drivers-") as tmp:
+        got = drivers_of(netlist, find_kit(), Path(tmp), args.synth)
+    for d in got:
+        print(d.line())
+    comb = combinational_drivers(got)
+    print(f"drivers register_pins={sum(d.pins for d in got)} combinational={','.join(comb) or '-'}")
+    return 0
+
+
+def cmd_glitch(args: argparse.Namespace) -> int:
+    import tempfile
+    from .glitch.deck import Load
+    from .glitch.drivers import combinational_drivers, drivers_of
+    from .glitch.table import glitch_table, write_table
+    from .liberty.library import check_cells
+    from .liberty.model import OperatingPoint
+    kit = find_kit()
+    kit.check_corner(args.corner)
+    if args.load_ff is not None and not args.load_ff > 0:
+        raise UtflipError(f"--load-ff {args.load_ff:g}: a load capacitance is positive (fF)")
+    with tempfile.TemporaryDirectory(prefix="utflip-drivers-") as tmp:
+        design = {d.driver: d for d in drivers_of(None, kit, Path(tmp), False)}
+    cells = args.cells or combinational_drivers(list(design.values()))
+    check_cells(kit, cells)
+    ops = [OperatingPoint(args.corner, v, t, args.netlist) for v in parse_vdd_grid(str(args.vdd))
+           for t in parse_temps(str(args.temp))]
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    bad = False
+    for cell in cells:
+        if args.load_ff is not None:
+            load = Load(capacitance_f=args.load_ff * 1e-15)
+        elif cell in design:
+            reg, pin = design[cell].main_load
+            load = Load(register=reg, pin=pin)
+        else:
+            raise UtflipError(f"{cell} drives no register of the project's design: give --load-ff C (fF)")
+        rows = glitch_table(kit, cell, ops, load, _cache(args), args.jobs)
+        path = write_table(rows, out / f"glitch_{cell}_{args.corner}.csv")
+        print(f"wrote {path} rows={len(rows)} load={load.text}", flush=True)
+        if args.holdout:
+            from .gates import glitch_interp_ok
+            from .glitch.holdout import holdout, holdout_line
+            from .liberty.function import cell_function
+            from .netlist import read_cell
+            pts = holdout(kit, rows, {cell: cell_function(read_cell(kit.cell_spice, cell)).outputs[0]}, _cache(args),
+                          args.jobs)
+            print(holdout_line(cell, pts), flush=True)
+            bad |= not (pts and glitch_interp_ok(max(p.err_pct for p in pts)))
+    return 1 if bad else 0
+
+
 def cmd_report(args: argparse.Namespace) -> int:
     from .layout_report import layout_section
     from .report import load_tables, table_netlists, write_report
@@ -503,6 +561,27 @@ def build_parser() -> argparse.ArgumentParser:
     sp.add_argument("--report", help="also write the comparison (markdown) to this file")
     common(sp)
     sp.set_defaults(func=cmd_libkit)
+
+    sp = sub.add_parser("drivers", help="the cells driving the registers' data, enable, reset, scan and gate pins "
+                                        "of a mapped netlist (default: the project's design, synthesised)")
+    sp.add_argument("netlist", nargs="?", help="a netlist mapped onto sky130_fd_sc_hd (or, with --synth, a design)")
+    sp.add_argument("--synth", action="store_true", help="synthesise the design first (Yosys, utflip/flow/synth_aon.ys)")
+    sp.set_defaults(func=cmd_drivers)
+
+    sp = sub.add_parser("glitch", help="glitch-width tables of driver cells struck on their output "
+                                       "(default: the drivers of the project's design)")
+    sp.add_argument("cells", nargs="*", help="driver cells (default: the combinational drivers 'utflip drivers' finds)")
+    sp.add_argument("--vdd", default=spec.default_vdd_text(), help="supply grid START:STOP:STEP or a list, V")
+    sp.add_argument("--temp", default=spec.default_temps_text(), help="temperatures, C")
+    sp.add_argument("--corner", default=spec.DEFAULT_CORNER, help=f"process corner ({spec.DEFAULT_CORNER})")
+    netlist_opt(sp)
+    sp.add_argument("--load-ff", type=float, help="a capacitor (fF) as the load instead of the register pin the "
+                                                   "cell drives in the project's design")
+    sp.add_argument("--out", required=True, help="folder for glitch_<cell>_<corner>.csv")
+    sp.add_argument("--holdout", action="store_true", help="then read each table between its rows against direct "
+                                                          "ngspice (worst within 5 %% on widths above 20 ps)")
+    common(sp)
+    sp.set_defaults(func=cmd_glitch)
 
     sp = sub.add_parser("report", help="markdown report with plots from the tables in DIR")
     sp.add_argument("dir", help="folder with qcrit_*.csv tables")

@@ -101,3 +101,9 @@ def kit_median_ok(median_abs_pct: float, netlist: str) -> bool:
     """An entry type's median |error| against the kit's tt_025C_1v80 tables over the kit's index
     points within spec.LIBERTY_KIT_MEDIAN_MAX_PCT of the netlist characterised (NaN fails)."""
     return median_abs_pct <= spec.LIBERTY_KIT_MEDIAN_MAX_PCT[netlist]
+
+
+def glitch_interp_ok(worst_abs_pct: float) -> bool:
+    """A glitch table read between its rows against direct ngspice: the worst |error| on widths
+    above spec.GLITCH_INTERP_MIN_WIDTH_PS within spec.GLITCH_INTERP_MAX_PCT (NaN fails)."""
+    return worst_abs_pct <= spec.GLITCH_INTERP_MAX_PCT

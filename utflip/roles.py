@@ -49,3 +49,11 @@ def pin_roles(cell: str) -> PinRoles:
         else:
             raise UtflipError(f"pin_roles.json: {cell}.{pin} has unknown role {role!r}")
     return PinRoles(cell, tuple(toggled), tuple(data), fixed, tuple(entry["outputs"]))
+
+
+def pin_role_map(cell: str) -> dict[str, str]:
+    """pin -> role (clock, data, reset, scan_enable, enable, gate) of a known cell; the outputs left out."""
+    cells = _load()["cells"]
+    if cell not in cells:
+        raise UtflipError(f"unknown cell {cell!r}: known cells are {', '.join(sorted(cells))}")
+    return {pin: spec["role"] for pin, spec in cells[cell]["pins"].items()}

@@ -63,6 +63,13 @@ LIBERTY_KIT_MEDIAN_MAX_PCT = {"extracted": 10.0, "plain": 25.0}  # median |err| 
 LIBERTY_ERR_FLOOR_FRACTION = 0.1         # project's: a time value (delay, constraint) nearer zero than this
 # fraction of its point's input transition is compared against that fraction (a relative error of
 # a value near zero measures nothing: inv_1's cell_fall is -35 ps at a 1.68 ns input, 1.8 V)
+# -- glitch widths (issue 12) -----------------------------------------------------------------------
+GLITCH_Q_RANGE_FC = (1.0, 100.0)         # item 2: the charge grid, log-spaced
+GLITCH_LEVEL_FRACTION = 0.5              # item 2: width at 50 % of the supply; the threshold reaches it
+GLITCH_THRESHOLD_RESOLUTION = 0.01       # item 2: the threshold charge bisected to 1 %
+GLITCH_INTERP_MAX_PCT = 5.0              # item 4: interpolated widths against direct ngspice, worst ...
+GLITCH_INTERP_MIN_WIDTH_PS = 20.0        # ... on widths above 20 ps
+GLITCH_COST_WALL_MAX_MIN = 15.0          # item 6: the default driver set over the full grid at tt, 8 cores
 # the STA's constraints (SDC) of the path check (project's: issue 13 gives none)
 STA_CLOCK_PERIOD_S = 200e-9              # long enough for any reg-to-reg path at 0.8 V (slack not checked)
 STA_INPUT_TRANSITION_S = 100e-12         # 20-80 % transition of the clock and every input

@@ -101,6 +101,8 @@ net and direction share one search:
 | `utflip libcheck LIB... [--report FILE.md] [--tools-only]` | OpenSTA reads each library (no error, no warning), Yosys maps `tests/cases/liberty_spine.v` onto it, STA's longest reg-to-reg arrival against ngspice on the mapped netlist (<= 10 %), and every entry type against direct ngspice at every off-grid midpoint (<= 5 %); one line per check, last `libcheck libraries=<n> passed\|FAILED` |
 | `utflip libkit [CELL...] [--netlist extracted,plain] [--report FILE.md]` | our ngspice measurements at the kit's own index points of its tt_025C_1v80 tables (read in place, to compare only), per entry type: median and worst \|error\| per netlist (medians bounded: 10 % extracted, 25 % plain), and per cell the median signed error; last `kit comparison netlists=<n> passed\|FAILED` |
 | `utflip check --liberty --plant FAULT\|all [--vdd 0.8] [--temp 27] [--lib FILE.lib]` | plants a fault into a Liberty library (rise and fall swapped, a unit off by 1000, inv_1's nfet length doubled, hold written as setup, positive_unate on inv_1, falling_edge on the flop, the flop keeper's length doubled) and shows the check of that arc catches it while the clean library passes; last `faults planted=<n> caught=<k>` |
+| `utflip drivers [NETLIST.v] [--synth]` | the cells driving the data, enable, reset, scan and gate pins of the seven register kinds in a netlist mapped onto sky130_fd_sc_hd (with `--synth` a design synthesised first by Yosys, `utflip/flow/synth_aon.ys`, the kit's Liberty read in place for mapping); without a netlist, the project's always-on design `tests/cases/aon_timer.v`; one line per driver with its counts by role, last `drivers register_pins=<n> combinational=<cells>` (the glitch tables' default set) |
+| `utflip glitch [CELL...] [--vdd 0.7:1.5:0.1] [--temp -50,0,27,125,200] [--corner tt] [--netlist extracted\|plain] [--load-ff C] --out DIR [--holdout]` | `DIR/glitch_<cell>_<corner>.csv`: for each input vector the output high struck 1to0 (its nfets' drains) and the output low 0to1 (its pfets'), with the Qcrit tables' pulse at 1-100 fC (log-spaced) and at the threshold charge (the output first reaches half the supply, bisected to 1 %): width at half the supply (ps), peak (V), status; the load the register pin the cell drives in the project's design (its transistor netlist) or `--load-ff` fF; the table refined above the threshold where it bends; default cells: `utflip drivers`' combinational drivers; `--holdout` then reads each table between its rows (linear in log Q) against direct ngspice at the geometric midpoints, `glitch_holdout cell=<c> points=<n> worst_err_pct=<w>` (<= 5 % on widths above 20 ps) |
 | `utflip report DIR [--out DIR2] [--qs-ref-nfet FC --qs-ref-pfet FC --qs-ref-l-um UM]` | `DIR/report.md` (`report_plain.md` and `report_extracted.md` when DIR holds both netlists' tables, the second with the extracted/plain Qcrit ratio of every node at 0.7, 1.0 and 1.5 V, 27 C beside Magic's capacitance on it) with plots: first the smallest Qcrit per cell, corner and supply, where the cells are `unwritable` and where `censored`; then trends against the seed paper, the seed paper's Qs gate-length fits at 0.15 and 0.18 um and, with a reference Qs, upset probabilities |
 
 Common flags: `--jobs N` (worker processes, one ngspice each), `--cache FILE` (SQLite run cache,
@@ -133,12 +135,15 @@ clean clone into an empty cache. The log of every measurement is
 | solver CPU per Qcrit point against ngspice's (>= 100x) | 23.1 on the plain netlist (8 points, median err 0 %, worst 0.66 %); 17.2 on the extracted layout (8 points, worst err 0 %) | `python3 benchmarks/solver_vs_ngspice.py [--netlist extracted]` | 91f7c39; 68984e6 |
 | CLK-to-Q against the kit's tt_025C_1v80 Liberty, median \|err\| over 14 arcs, extracted layout (<= 10 %) | 5.9 % (-0.4 to +10.3 %) | `python3 benchmarks/clk_to_q_vs_liberty.py --jobs 2` (402 s) | b27218b, again on 10c5d28 |
 | the same on the plain netlist (<= 25 %) | 35.2 % ngspice, 35.3 % solver (not met: the plain netlists lack about 8 fF of layout capacitance per cell) | same | b27218b, again on 10c5d28 |
-| Liberty spine at tt 1.8 V, 25 C and tt 0.8 V, 27 C, extracted ([docs/sample/liberty/](docs/sample/liberty/)): OpenSTA reads it; Yosys maps the design; STA arrival at the capture D against ngspice, rise / fall (<= 10 %) | no error or warning; 13 dfxtp_1, 18 inv_1, 24 nand2_1; -4.68 / -4.59 % at 1.8 V, -8.60 / -8.62 % at 0.8 V | `utflip liberty --vdd V --temp C --out DIR && utflip libcheck DIR/*.lib --tools-only` | this change |
-| Liberty entry types against direct ngspice at every off-grid midpoint, worst per type, 1.8 V / 0.8 V (<= 5 %) | cell_rise 2.79 / 0.58 %, cell_fall 4.35 / 1.39 %, rise_transition 4.16 / 2.54 %, fall_transition 4.18 / 3.11 %, min_pulse_width high 0.99 / 3.30 %, low 2.61 / 0.12 %, pin capacitance 1.56 / 0.87 %, leakage 0.42 / 0.06 %; not met: setup rise 25.1 / 11.1 %, setup fall 20.5 / 1.07 %, hold rise 31.3 / 13.5 %, hold fall 23.9 / 20.5 % (3x3 tables over a 150x transition range, UNMET.md U26) | `utflip libcheck LIB --report FILE.md` | this change |
-| Liberty faults in the committed 0.8 V library, each caught on its arc while the clean library passes: rise/fall swapped, ps under ns, inv_1's nfet length doubled, hold as setup, positive_unate on inv_1, falling_edge on the flop, the flop keeper's length doubled | `faults planted=7 caught=7` (972 %, 1e5 %, 24 %, 123 % against 5 %; -61.6 % against 10 % on the STA path; 2.53 fC against 2.86 fC, 5 %) | `utflip check --liberty --plant all` | this change |
-| against the kit's tt_025C_1v80 tables at its own index points, median \|err\| per entry type, extracted (<= 10 %) / plain (<= 25 %) | cell_rise 16.2 / 14.2 %, cell_fall 4.97 / 10.9 %, rise_transition 15.7 / 12.8 %, fall_transition 4.33 / 6.2 %, setup rise 14.3 / 40.9 %, setup fall 12.1 / 15.9 %, hold rise 10.7 / 41.5 %, hold fall 4.92 / 22.1 %, min_pulse_width 5.00 / 5.00 %, pin capacitance 4.98 / 23.5 %, leakage 71.6 / 73.7 % (UNMET.md U39, U40: the kit's pfets drive and leak more; [docs/sample/liberty/kit_comparison.md](docs/sample/liberty/kit_comparison.md)) | `utflip libkit --report FILE.md` | this change |
+| Liberty spine at tt 1.8 V, 25 C and tt 0.8 V, 27 C, extracted ([docs/sample/liberty/](docs/sample/liberty/)): OpenSTA reads it; Yosys maps the design; STA arrival at the capture D against ngspice, rise / fall (<= 10 %) | no error or warning; 13 dfxtp_1, 18 inv_1, 24 nand2_1; -4.68 / -4.59 % at 1.8 V, -8.60 / -8.62 % at 0.8 V | `utflip liberty --vdd V --temp C --out DIR && utflip libcheck DIR/*.lib --tools-only` | f160531 |
+| Liberty entry types against direct ngspice at every off-grid midpoint, worst per type, 1.8 V / 0.8 V (<= 5 %) | cell_rise 2.79 / 0.58 %, cell_fall 4.35 / 1.39 %, rise_transition 4.16 / 2.54 %, fall_transition 4.18 / 3.11 %, min_pulse_width high 0.99 / 3.30 %, low 2.61 / 0.12 %, pin capacitance 1.56 / 0.87 %, leakage 0.42 / 0.06 %; not met: setup rise 25.1 / 11.1 %, setup fall 20.5 / 1.07 %, hold rise 31.3 / 13.5 %, hold fall 23.9 / 20.5 % (3x3 tables over a 150x transition range, UNMET.md U26) | `utflip libcheck LIB --report FILE.md` | f160531 |
+| Liberty faults in the committed 0.8 V library, each caught on its arc while the clean library passes: rise/fall swapped, ps under ns, inv_1's nfet length doubled, hold as setup, positive_unate on inv_1, falling_edge on the flop, the flop keeper's length doubled | `faults planted=7 caught=7` (972 %, 1e5 %, 24 %, 123 % against 5 %; -61.6 % against 10 % on the STA path; 2.53 fC against 2.86 fC, 5 %) | `utflip check --liberty --plant all` | f160531 |
+| the cells driving the registers of the project's always-on design (a wake-up timer of the seven register kinds, 66 cells after Yosys) | 46 register pins: 30 from input ports, the rest from xor2_1 (7), nor2_1 (2), xnor2_1 (2), and2_0, inv_1, mux2_1, nand2_1, o22ai_1 | `utflip drivers` | this change |
+| glitch widths: halving every step (< 1 %); the tables read between their rows against direct ngspice at the geometric midpoints, widths above 20 ps (<= 5 %) | 0.44 % worst over 61 widths (inv_1, nand2_1, 0.7, 1.0, 1.5 V, 27 C, both directions, 3.2-100 fC, extracted, dfxtp_1's D as load); inv_1 4.65 % (148 points over 0.7 and 1.5 V, -50 to 200 C), at 1.0 V, 27 C inv_1 1.84 %, nand2_1 2.68 %; nand2_1 at 0.7 V 7.19 % next to its threshold (UNMET.md U14) | `utflip glitch CELL --holdout` | this change |
+| against the kit's tt_025C_1v80 tables at its own index points, median \|err\| per entry type, extracted (<= 10 %) / plain (<= 25 %) | cell_rise 16.2 / 14.2 %, cell_fall 4.97 / 10.9 %, rise_transition 15.7 / 12.8 %, fall_transition 4.33 / 6.2 %, setup rise 14.3 / 40.9 %, setup fall 12.1 / 15.9 %, hold rise 10.7 / 41.5 %, hold fall 4.92 / 22.1 %, min_pulse_width 5.00 / 5.00 %, pin capacitance 4.98 / 23.5 %, leakage 71.6 / 73.7 % (UNMET.md U39, U40: the kit's pfets drive and leak more; [docs/sample/liberty/kit_comparison.md](docs/sample/liberty/kit_comparison.md)) | `utflip libkit --report FILE.md` | f160531 |
+| the four-cell library's ngspice runs against a brute force (every table entry one transient, every constraint bisected to 1 ps) (>= 10x) | 0.305 at 1.8 V (3617 transients, 60 operating points; 1121 brute), 0.323 at 0.8 V (4085, 72; 1342): the 17 x 17 pre-sweeps cost more than the entries (UNMET.md U41) | `python3 benchmarks/liberty_cost.py --jobs 3` (49 min) | f160531 |
 | timestep halving, dfxtp_1 at 1.0 V, 27 C, plain netlist (< 1 %) | at most 0.08 % ngspice, 0.07 % solver | `python3 -m pytest -q tests/test_timestep.py tests/test_solver.py -k halving` | 8573f4f |
-| `.ci/run` on a clean clone, 2 cores (<= 60 min) | 52.6 min (tests 35.7 min) | `taskset -c 0,1 bash .ci/run` | da77b31 |
+| `.ci/run` on a clean clone, 2 cores (<= 60 min) | 62.7 min pinned to 2 cores beside other runs on the other six (tests 45.6 min, of which the committed libraries' entry checks 19.3 min; Liberty faults 6.9 min); 52.6 min before the entry checks (da77b31); CI's own machine took 33 min at 4d1de02 | `taskset -c 0,1 bash .ci/run` | f160531 |
 
 ## More
 
@@ -163,7 +168,8 @@ fixed ngspice sample afresh (dfxtp_1, every node and direction, 1.0 V, 27 C) and
 the test command above in its own words (`UTFLIP_TEST_CACHE`/`UTFLIP_TEST_TABLE` point tests at the
 sample's runs), checks the committed Liberty libraries with `utflip libcheck --tools-only` (the
 tests then check every entry type of both against ngspice at every off-grid midpoint), plants the
-seven Liberty faults into the committed 0.8 V library (`utflip check --liberty --plant all`),
+seven Liberty faults into the committed 0.8 V library (`utflip check --liberty --plant all`), writes
+the glitch sample afresh (inv_1 and nand2_1 at 1.0 V, 27 C, `utflip glitch --holdout`),
 validates the surrogate's holdout subset (dfxtp_1, 0.7-1.5 V, 27 and 125 C) and plants
 `utflip check`'s four faults; it prints each step's time and, last (also on failure), `UNMET.md`.
 
@@ -191,6 +197,8 @@ validates the surrogate's holdout subset (dfxtp_1, 0.7-1.5 V, 27 and 125 C) and 
   `writer.py`, `readback.py`, `library.py`, `flow.py` and `pathsim.py` (OpenSTA, Yosys, the path
   in ngspice; scripts in `utflip/flow/`), `entries.py`, `checks.py`, `check_report.py`,
   `kitcompare.py` (against the kit's tables), `libfaults.py` (planted faults); decks `decks/lib*.sp`
+- glitch widths (`utflip/glitch/`): `drivers.py` (the cells that drive the registers;
+  `utflip/flow/synth_aon.ys`), `deck.py` (`decks/glitch.sp`), `measure.py`, `table.py`, `holdout.py`
 - `benchmarks/`: `full_table.py` (the default run from a fresh run cache: wall time, transients
   against a 16-step bisection, peak memory), `solver_vs_ngspice.py` (CPU per point of both
   engines, their errors), `clk_to_q_vs_liberty.py` (CLK-to-Q of both engines on both netlists

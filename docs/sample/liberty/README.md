@@ -5,8 +5,8 @@ Liberty, which stops at 1.28 V):
 
 | file | command | made in |
 |---|---|---|
-| `utflip_sky130_fd_sc_hd__tt_027C_0v80.lib` | `utflip liberty --vdd 0.8 --temp 27 --out DIR --jobs 4` | 23.4 min, 4 workers beside the 1.8 V run (dfxtp_1 22 min of it) |
-| `utflip_sky130_fd_sc_hd__tt_025C_1v80.lib` | `utflip liberty --vdd 1.8 --temp 25 --out DIR --jobs 4` | 15.2 min, 4 workers beside the 0.8 V run |
+| `utflip_sky130_fd_sc_hd__tt_027C_0v80.lib` | `utflip liberty --vdd 0.8 --temp 27 --out DIR --jobs 3` | 26.1 min into an empty cache, 3 workers beside other runs (4085 transients; `benchmarks/liberty_cost.py`) |
+| `utflip_sky130_fd_sc_hd__tt_025C_1v80.lib` | `utflip liberty --vdd 1.8 --temp 25 --out DIR --jobs 3` | 22.5 min into an empty cache, 3 workers beside other runs (3617 transients) |
 | `check_report_tt_027C_0v80.md`, `check_report_tt_025C_1v80.md` | `utflip libcheck LIB --report FILE.md --jobs 4` | 9.1 min and 8.3 min, 4 workers |
 
 Index ranges fitted to each point as the kit fits its own (grid.py): input transitions from half the
