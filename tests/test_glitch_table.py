@@ -121,6 +121,9 @@ def test_interpolation_refine_and_threshold_by_hand():
     assert interpolate_width(10 ** 0.5, [(1.0, 10e-12), (10.0, 30e-12)]) == pytest.approx(20e-12)
     with pytest.raises(Exception):
         interpolate_width(20.0, [(1.0, 10e-12), (10.0, 30e-12)])
+    # a charge twice (the threshold row on a grid charge) is read once
+    assert interpolate_width(3.0, [(1.0, 10e-12), (1.0, 10e-12), (10.0, 30e-12)]) == pytest.approx(
+        10e-12 + 20e-12 * math.log(3.0) / math.log(10.0))
     linear = _synthetic(lambda q: 1e-12 * 100 * math.log(q / 3.0))
     grid = [linear(q) for q in Q_GRID_FC]
     assert refine(linear, [g for g in grid if g.status == "ok"]) == []

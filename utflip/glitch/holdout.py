@@ -62,7 +62,8 @@ def _task(kit: Kit, cache_path: Path, key: tuple, rows: list[dict], output: str)
     layout = cell_layout(kit, cell, op, cache_path)
     runner = LibRunner(kit, Path(cache_path))
     levels = {a.split("=")[0]: int(a.split("=")[1]) for a in inputs.split()}
-    pts = sorted((float(r["q_fC"]), float(r["width_ps"]) * 1e-12) for r in rows if r["status"] in GLITCHING)
+    # one point per charge: the threshold row can fall on a grid charge (the bisection found nothing below it)
+    pts = sorted({float(r["q_fC"]): float(r["width_ps"]) * 1e-12 for r in rows if r["status"] in GLITCHING}.items())
     out = []
     for (q1, _), (q2, _) in zip(pts, pts[1:]):
         q = math.sqrt(q1 * q2)

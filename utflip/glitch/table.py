@@ -99,9 +99,12 @@ def threshold(at, glitches: list[Glitch]) -> tuple[float | None, list[Glitch]]:
 
 def interpolate_width(q_fc: float, points: list[tuple[float, float]]) -> float:
     """The width (s) read off a strike's rows at q_fc: linear in log Q between the neighbouring
-    glitching rows ((q fC, width s), increasing q); outside them an error."""
+    glitching rows ((q fC, width s), increasing q; a charge twice, as the threshold row on a grid
+    charge, read once); outside them an error."""
     for (q1, w1), (q2, w2) in zip(points, points[1:]):
-        if q1 <= q_fc <= q2:
+        if q1 == q_fc:
+            return w1
+        if q1 < q_fc <= q2:
             return w1 + (w2 - w1) * math.log(q_fc / q1) / math.log(q2 / q1)
     raise UtflipError(f"{q_fc:g} fC lies outside the glitching rows {points[0][0]:g}-{points[-1][0]:g} fC")
 
