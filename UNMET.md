@@ -19,7 +19,7 @@ built"), the command that measures it, and the commit of the measurement.
 | U19 | 12 | glitch fault: one transistor's length doubled in a driver cell | caught | not built | `utflip check --glitch` | - |
 | U20 | 12 | glitch tables of the default driver set at tt, full grid | <= 15 min on 8 cores | not measured for the set: inv_1 alone (90 strikes, 1808 rows) took 12 min on 2 workers; `benchmarks/glitch_table.py` not written | `python3 benchmarks/glitch_table.py` | ff78f38 |
 | U21 | 12 | report section: width against charge, threshold charge against supply, latching window | built | not built | `utflip report DIR` | - |
-| U26 | 13 | every Liberty entry type against direct ngspice at every off-grid midpoint of its table, both points | worst <= 5 % per type | met at both points: cell_rise 2.79 / 0.58 %, cell_fall 4.35 / 1.39 %, rise_transition 4.16 / 2.54 %, fall_transition 4.18 / 3.11 %, min_pulse_width high 0.99 / 3.30 %, low 2.61 / 0.12 %, pin capacitance 1.56 / 0.87 %, leakage 0.42 / 0.06 % (1.8 V / 0.8 V), and setup_fall 1.07 % at 0.8 V; not met: the 3x3 setup and hold tables, 1.8 V setup_rise 25.1 %, setup_fall 20.5 %, hold_rise 31.3 %, hold_fall 23.9 % (each at CLK 0.324 ns, D 0.026 ns, values of 7-40 ps there, 3.9-7.7 ps off), 0.8 V setup_rise 11.1 %, hold_rise 13.5 %, hold_fall 20.5 %. Three points per axis over the 150x transition range cannot follow them: on a 9 x 9 grid of ngspice constraint searches at 1.8 V (bicubic between), the best middle points any choice gives reach 15.3 % worst with one pair of axes for the four tables, and 2.2 % (hold_rise), 3.0 % (setup_rise), 7.0 % (hold_fall), 7.5 % (setup_fall) with each table its own | `utflip libcheck docs/sample/liberty/*.lib` | f160531 |
+| U26 | 13 | every Liberty entry type against direct ngspice at every off-grid midpoint of its table, both points | worst <= 5 % per type | met at both points: cell_rise 2.79 / 0.58 %, cell_fall 4.35 / 1.39 %, rise_transition 4.16 / 2.54 %, fall_transition 4.18 / 3.11 %, min_pulse_width high 0.99 / 3.30 %, low 2.61 / 0.12 %, pin capacitance 1.56 / 0.87 %, leakage 0.42 / 0.06 % (1.8 V / 0.8 V), and setup_fall 1.07 % at 0.8 V; not met: the 3x3 setup and hold tables, 1.8 V setup_rise 25.1 %, setup_fall 20.5 %, hold_rise 31.3 %, hold_fall 23.9 % (each at CLK 0.324 ns, D 0.026 ns, values of 7-40 ps there, 3.9-7.7 ps off), 0.8 V setup_rise 11.1 %, hold_rise 13.5 %, hold_fall 20.5 %. Three points per axis over the 150x transition range cannot follow them: on a 9 x 9 grid of ngspice constraint searches at 1.8 V (bicubic between), the best middle points any choice gives reach 15.3 % worst with one pair of axes for the four tables, and 2.2 % (hold_rise), 3.0 % (setup_rise), 7.0 % (hold_fall), 7.5 % (setup_fall) with each table its own; 5 x 5 tables 14.5 % (6.6 % were the floor a tenth of the larger transition, not the smaller) | `utflip libcheck docs/sample/liberty/*.lib` | f160531 |
 | U28 | 13 | register kind in a low-voltage Liberty: dfxtp_4 | in a library | not built | `utflip liberty` | - |
 | U29 | 13 | register kind in a low-voltage Liberty: dfrtp_2 | in a library | not built | `utflip liberty` | - |
 | U30 | 13 | register kind in a low-voltage Liberty: sdfxtp_1 | in a library | not built | `utflip liberty` | - |
