@@ -1,4 +1,4 @@
-"""utflip.answer_report: the sections `utflip report` opens with, on a hand-made table.
+"""utflip.answer_report: the sections `utflip report` opens with, on a synthetic table built below.
 
 The fake cell fake_2 (tt, extracted; 0.7/1.0/1.5 V; -50 and 27 C; nodes Q and QB, both directions),
 Qcrit in fC, one search per entry (QB 1to0 has two drain rows per search):
@@ -9,7 +9,7 @@ Qcrit in fC, one search per entry (QB 1to0 has two drain rows per search):
   QB 1to0 (X3, X4)       5.0   5.5        12.0              6.0              5.0 (solver)   9.0
   QB 0to1 (X5)           8.0   censored   25.0              9.5              14.0           26.0
 
-Derived by hand:
+Expected, worked out here from the table above (the tests assert these values as literals):
   smallest at 27 C: 0.7 V 4.0 Q 1to0, 1.0 V 5.5 QB 1to0, 1.5 V 10.0 Q 1to0
     fall from 1.5 V: 100*(10-4)/10 = 60.0 %, 100*(10-5.5)/10 = 45.0 %, 0.0 %
   worst over T:     0.7 V 3.5 Q 0to1 -50 C surrogate, 1.0 V 5.0 QB 1to0 -50 C solver,
@@ -82,7 +82,7 @@ def _table(text: str) -> list[list[str]]:
     return [[c.strip() for c in ln.strip("|").split(" | ")] for ln in lines[2:]]
 
 
-def test_supply_minima_by_hand(table_dir):
+def test_supply_minima_from_the_docstring(table_dir):
     srch = searches(read_rows(table_dir / "qcrit_fake_2_tt_extracted.csv"))
     assert len(srch) == 4 * 6
     assert reference_temp(srch) == 27

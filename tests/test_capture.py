@@ -1,4 +1,5 @@
-"""CLK-to-Q delay (utflip/capture.py): the table solver against ngspice, and a hand check of ngspice.
+"""CLK-to-Q delay (utflip/capture.py): the table solver against ngspice, and ngspice's run checked
+on its own (a real capture, a positive delay under half a phase).
 
 dfxtp_1, tt, 27 C, at 1.0 V and 1.8 V, both output edges, default conditions (20-80 % input
 transition capture.DEFAULT_SLEW_S, load decks.LOAD_F). Device tables for the solver are swept on
@@ -65,7 +66,8 @@ def test_clk_to_q_solver_vs_ngspice(kit, cache_path, solver_engine, dfxtp, vdd):
     for bit in (1, 0):
         ng = ngspice_capture(kit, dfxtp, bit, cond)
         so = solver_capture(solver_engine, dfxtp, bit, cond)
-        # hand check: a real capture (Q moves from 1 - bit to bit after the edge), positive delay
+        # ngspice's run on its own: a real capture (Q moves from 1 - bit to bit after the edge), a
+        # positive delay under half a phase
         assert ng.delay_s > 0
         assert abs(ng.output_before_v - (1 - bit) * vdd) < 0.05 * vdd
         assert abs(ng.output_end_v - bit * vdd) < 0.05 * vdd

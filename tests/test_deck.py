@@ -1,5 +1,6 @@
-"""Strike deck: pulse shape and charge (hand-derived), polarity, and the session's runs agreeing
-with the same deck run standalone by the ngspice executable."""
+"""Strike deck: pulse shape and charge against closed forms of the double exponential (its area
+A(tau_f - tau_r) = Q, its peak time), polarity, and the session's runs agreeing with the same deck
+run standalone by the ngspice executable."""
 
 import math
 import re
@@ -37,7 +38,8 @@ def test_pulse_area_is_q(kit):
     t = np.linspace(0, 5e-9, 200001)
     i = amp * (np.exp(-t / tf) - np.exp(-t / tr))
     assert float(np.sum((i[1:] + i[:-1]) / 2 * np.diff(t))) == pytest.approx(5e-15, rel=1e-4)
-    # the peak of the double exponential, hand-derived: t* = ln(tf/tr) tr tf / (tf - tr)
+    # the peak of the double exponential, where its derivative exp(-t/tr)/tr - exp(-t/tf)/tf is 0:
+    # t* = ln(tf/tr) tr tf / (tf - tr)
     tpk = math.log(TAU_F_S / TAU_R_S) * TAU_R_S * TAU_F_S / (TAU_F_S - TAU_R_S)
     assert t[np.argmax(i)] == pytest.approx(tpk, rel=1e-3)
 

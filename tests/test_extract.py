@@ -41,7 +41,7 @@ def test_every_device_matched_with_plausible_areas(kit, cache, name):
     assert not list(kit.mag_dir.glob("*.ext")), "extraction must not write into the kit"
 
 
-def test_hand_derived_area_of_output_nfet(kit, cache):
+def test_area_of_output_nfet_from_the_mag_rects(kit, cache):
     cell = read_cell(kit.cell_spice, "dfxtp_1")
     areas = extract_drain_areas(kit, cell, cache)
     # X23 is the Q output nfet (gate a_1059_315#, W=0.65, drain=VGND, source=Q in the plain netlist;
@@ -72,8 +72,9 @@ def test_second_call_served_from_cache(kit, tmp_path, monkeypatch):
     monkeypatch.setattr(subprocess, "run", no_run)
     cached = extract_drain_areas(kit, cell, tmp_path)
     assert cached == first
-    # read back from the cache, X23's area and perimeter on Q are still the hand-derived ones
-    # (test_hand_derived_area_of_output_nfet: 0.26 um x 0.65 um = 0.169 um^2, 1.82 um)
+    # read back from the cache, X23's area and perimeter on Q are still the ones computed from the
+    # .mag file's rects (test_area_of_output_nfet_from_the_mag_rects: 0.26 um x 0.65 um = 0.169 um^2,
+    # 1.82 um)
     assert cached["X23"].as_um2 == pytest.approx(0.169, rel=0.01)
     assert cached["X23"].ps_um == pytest.approx(1.82, rel=0.01)
 

@@ -28,7 +28,8 @@ def test_all_faults_caught(cache_path):
         assert "clean_run=pass" in ln and "caught=yes" in ln
         assert "faulted=failed" not in ln  # a failed run never counts as caught
     assert p.returncode == 0
-    # what each fault must do to the values, derived by hand, not from the harness's verdict
+    # what each fault must do to the values, checked below from the fault's definition against the
+    # sample's rows and the printed values, not from the harness's verdict
     got = {re.search(r"fault=(\S+)", ln).group(1): ln for ln in faults}
     with open(SAMPLE, newline="") as f:
         sample = list(csv.DictReader(f))

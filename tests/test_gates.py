@@ -2,7 +2,9 @@
 
 Fast (no ngspice, no Magic): the gates of utflip.gates called directly, and the code paths that
 use them (strike classification, settle probe, playback, fault verdicts, Qcrit search, CLI
-ranges) driven by fake engines that return hand-made measurements. Every limit is taken from
+ranges) driven by fake engines (FakeEngine) and stand-ins for settle, strike, replay_row and
+search_qcrit that return the measurements each test sets (levels, slopes, outcomes, Qcrit placed
+just inside or just past a limit). Every limit is taken from
 utflip.spec (or the module constant that the code path reads), never typed here; the numbers
 themselves are pinned by tests/test_spec.py.
 """
@@ -597,7 +599,8 @@ def test_failed_run_never_counts(monkeypatch, model, low, fresh_status):
     assert not v.outside and not v.clean
     r = faults.judged(_fault(True), v)
     assert not r.caught and not r.clean_passed
-    # a Verdict built by hand: failed runs with both checks bad are still not caught
+    # a Verdict constructed directly (both checks bad, run_failed set): failed runs with both checks
+    # bad are still not caught
     assert not faults.Verdict(True, True, True, "failed", "").outside
     assert not faults.Verdict(False, False, True, "failed", "").clean
 

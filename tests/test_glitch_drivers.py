@@ -1,6 +1,8 @@
-"""The cells that drive the registers (utflip/glitch/drivers.py, issue 12 item 1): a hand-mapped
-netlist counted by hand; the project's always-on design synthesised by Yosys onto
-sky130_fd_sc_hd (the kit's Liberty read in place) and every non-clock register pin accounted for."""
+"""The cells that drive the registers (utflip/glitch/drivers.py, issue 12 item 1): a small netlist
+written in the kit's cells, not synthesised (tests/cases/drivers_small.v), against the drivers its
+five instances connect (listed in the test's docstring); the project's always-on design
+synthesised by Yosys onto sky130_fd_sc_hd (the kit's Liberty read in place) and every non-clock
+register pin accounted for."""
 
 from __future__ import annotations
 
@@ -14,7 +16,7 @@ from utflip.glitch.drivers import PORT, PROJECT_DESIGN, combinational_drivers, d
 CASES = Path(__file__).parent / "cases"
 
 
-def test_hand_mapped_netlist(kit, tmp_path):
+def test_small_mapped_netlist(kit, tmp_path):
     """nand2_1 drives r0.D and r2.GATE_N (data 1, gate 1), inv_1 r1.D, the port rst_n r0.RESET_B,
     the register dfrtp_2 r2.D; the clocks are not counted."""
     got = {d.driver: d for d in drivers_of(CASES / "drivers_small.v", kit, tmp_path, False)}

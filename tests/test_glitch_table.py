@@ -1,8 +1,9 @@
 """Glitch widths (utflip/glitch/, issue 12 item 2): one strike on inv_1's output against a deck
 written here and run by `ngspice -b` (width at half the supply and peak); the threshold charge's
 gate just inside and just past (the output reaches half the supply at the threshold, not 1 % below
-it); widths when the step is halved (issue 12 item 4, under 1 %); the vectors and the struck
-devices of nand2_1 by hand."""
+it); widths when the step is halved (issue 12 item 4, under 1 %); nand2_1's vectors against the
+NAND truth table and its struck devices against the nfet and pfets on Y that the test lists from
+the kit's netlist; interpolation, refine rows and threshold on synthetic width functions."""
 
 from __future__ import annotations
 
@@ -28,12 +29,12 @@ def runner(kit, cache_path):
     return LibRunner(kit, cache_path)
 
 
-def _hand_deck(kit, kit_device_lines, q_fc: float) -> str:
+def _deck_written_here(kit, kit_device_lines, q_fc: float) -> str:
     """inv_1 (plain), A at 0 V, Y loaded by 2 fF, 1.0 V, 27 C; an EXP current of q_fc out of Y
     from 50 ps (tau 50 ps and 164 ps); written here, not by the package."""
     amp = q_fc * 1e-15 / (spec.TAU_F_S - spec.TAU_R_S)
     body = "\n".join(kit_device_lines("inv_1"))
-    return f"""* hand glitch deck
+    return f"""* glitch deck written in tests/test_glitch_table.py
 .lib "{kit.model_lib}" tt
 .option num_threads=1
 {body}
@@ -53,9 +54,9 @@ meas tran vmin min v(y)
 """
 
 
-def test_width_against_a_hand_deck(kit, kit_device_lines, runner):
-    """10 fC on inv_1's output high: width and peak within 1 % of the hand deck's (its step 2 ps)."""
-    out = ngspice_batch(_hand_deck(kit, kit_device_lines, 10.0))
+def test_width_against_a_deck_written_here(kit, kit_device_lines, runner):
+    """10 fC on inv_1's output high: width and peak within 1 % of the deck written here (its step 2 ps)."""
+    out = ngspice_batch(_deck_written_here(kit, kit_device_lines, 10.0))
     got = {k: float(v) for k, v in re.findall(r"^(tdown|tup|vmin)\s*=\s*([-+0-9.eE]+)", out, re.M)}
     g = measure_glitch(runner, kit, read_cell(kit.cell_spice, "inv_1"), OP, {"A": 0}, "Y", "1to0", 10.0, CAP,
                        tmax_s=2e-12)
@@ -112,7 +113,7 @@ def _synthetic(width_of):
     return at
 
 
-def test_interpolation_refine_and_threshold_by_hand():
+def test_interpolation_refine_and_threshold_on_synthetic_widths():
     """Widths read linear in log Q (20 ps halfway in log between 10 and 30 ps); a width linear in
     log Q needs no refine row, one bending above its threshold at 3 fC gets them where the reading
     is off by more than REFINE_FRACTION, and its threshold comes within THRESHOLD_RESOLUTION above 3 fC."""

@@ -12,8 +12,10 @@ from utflip.roles import known_cells
 from utflip.solver_engine import SolverEngine
 from utflip.storage import propagate
 
-# hand-read from the kit's netlists (the output stage inverts or buffers the slave's node):
-# dfxtp_1 Q = not a_1059_315#, and a_891_413# is the slave's other node; dlxbn_1 Q follows a_560_47#
+# read from the kit's .subckt text (the output stage inverts or buffers the slave's node):
+# dfxtp_1 Q = not a_1059_315# (X11/X23), a_1059_315# = not a_891_413# (X1/X9), a_891_413# joined to
+# a_634_159# through X3/X13, a_634_159# = not a_466_413# (X6/X7); dlxbn_1 Q = not a_716_21#
+# (X2/X7) and a_716_21# = not a_560_47# (X1/X20), so Q follows a_560_47#
 WRITTEN_1 = {
     "dfxtp_1": {"a_466_413#": 0, "a_634_159#": 1, "a_1059_315#": 0, "a_891_413#": 1},
     "dlxbn_1": {"a_560_47#": 1, "a_716_21#": 0},
@@ -21,7 +23,7 @@ WRITTEN_1 = {
 
 
 @pytest.mark.parametrize("cell", sorted(WRITTEN_1))
-def test_written_levels_hand_read(kit, cell):
+def test_written_levels_read_from_the_netlist(kit, cell):
     m = load_cell_model(kit, cell)
     assert written_levels(m.cell, m.roles, m.latches, 1) == WRITTEN_1[cell]
     assert start_levels(m.cell, m.roles, m.latches, 0) == WRITTEN_1[cell]  # bit 0 starts from bit 1

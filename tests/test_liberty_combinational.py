@@ -1,6 +1,7 @@
 """Combinational cells for Liberty (utflip/liberty/function.py, combinational.py, grid.py, pincap.py,
-leakage.py): functions and senses against hand-derived truth tables; inv_1's delays, transitions
-and input charges against a deck written here and run by `ngspice -b`; its pin capacitance against
+leakage.py): functions and senses against the truth tables of inv_1 (Y = !A), buf_1 (X = A) and
+nand2_1 (Y = !(A&B)), written in the test as literals; inv_1's delays, transitions and input charges
+against a deck written here and run by `ngspice -b`; its pin capacitance against
 an AC estimate of the gate capacitance; leakage converged in gmin; the grid's rule; the gates
 (settling, gmin convergence, transition range) just inside and just past their limits; the whole
 cell through characterise_combinational.
@@ -44,7 +45,7 @@ def _evaluate(expr: str, levels: dict[str, int]) -> int:
 
 
 # -- functions ------------------------------------------------------------------------------------
-def test_kit_cells_functions_by_hand(kit):
+def test_kit_cells_functions_against_truth_tables(kit):
     """inv_1: Y = !A; buf_1: X = A; nand2_1: Y = !(A&B), each input sensitised by the other at 1."""
     inv = cell_function(read_cell(kit.cell_spice, "inv_1"))
     assert (inv.inputs, inv.outputs) == (("A",), ("Y",))
@@ -162,7 +163,7 @@ def inv(kit, cache_path):
     return cell, cell_layout(kit, cell, OP18, cache_path)
 
 
-def _hand_netlist(kit_device_lines, layout) -> str:
+def _netlist_written_here(kit_device_lines, layout) -> str:
     """inv_1's extracted layout written here: the kit's device lines with Magic's AD/AS/PD/PS and
     its parasitic capacitors."""
     lines = []
@@ -173,12 +174,12 @@ def _hand_netlist(kit_device_lines, layout) -> str:
     return "\n".join(lines)
 
 
-def _hand_transient(kit, netlist: str, vdd: float, s: float, c: float) -> dict[str, float]:
+def _transient_written_here(kit, netlist: str, vdd: float, s: float, c: float) -> dict[str, float]:
     """ngspice -b on a deck written here: A up at 0.2 ns and down at 2 ns (linear, 0-100 % in
     s / 0.6), .meas of the 50 % delays, 20-80 % transitions and the charge over each ramp."""
     r, t1, t2 = s / 0.6, 0.2e-9, 2e-9
     lo, mid, hi = 0.2 * vdd, 0.5 * vdd, 0.8 * vdd
-    deck = f"""* inv_1 by hand
+    deck = f"""* inv_1 deck written in tests/test_liberty_combinational.py
 .lib "{kit.model_lib}" tt
 .option scale=1e-6 num_threads=1
 .temp 25
@@ -204,19 +205,19 @@ CL Y 0 {c}
 
 
 @pytest.fixture(scope="module")
-def hand(kit, kit_device_lines, inv):
-    return _hand_transient(kit, _hand_netlist(kit_device_lines, inv[1]), 1.8, *POINT)
+def own_deck(kit, kit_device_lines, inv):
+    return _transient_written_here(kit, _netlist_written_here(kit_device_lines, inv[1]), 1.8, *POINT)
 
 
-def test_inv1_arc_against_ngspice_by_hand(kit, runner, inv, hand):
+def test_inv1_arc_against_a_deck_written_here(kit, runner, inv, own_deck):
     """Delays and transitions within 1 % of the deck written here; rise and fall apart by far more."""
     cell, layout = inv
     arc = cell_function(cell).arcs()[0]
     p = measure_arc(runner, kit, cell, OP18, arc, *POINT, layout)
-    assert p.cell_rise_s == pytest.approx(hand["tpd_rise"], rel=0.01)
-    assert p.cell_fall_s == pytest.approx(hand["tpd_fall"], rel=0.01)
-    assert p.rise_transition_s == pytest.approx(hand["t_rise"], rel=0.01)
-    assert p.fall_transition_s == pytest.approx(hand["t_fall"], rel=0.01)
+    assert p.cell_rise_s == pytest.approx(own_deck["tpd_rise"], rel=0.01)
+    assert p.cell_fall_s == pytest.approx(own_deck["tpd_fall"], rel=0.01)
+    assert p.rise_transition_s == pytest.approx(own_deck["t_rise"], rel=0.01)
+    assert p.fall_transition_s == pytest.approx(own_deck["t_fall"], rel=0.01)
     # a swap of edges would miss by more than 1 %: the pfet (hvt) pulls up more slowly
     assert p.cell_rise_s > 1.3 * p.cell_fall_s and p.rise_transition_s > 1.3 * p.fall_transition_s
 
@@ -274,16 +275,16 @@ print c_hi
     return float(got["c_lo"]), float(got["c_hi"])
 
 
-def test_inv1_pin_capacitance(kit, kit_device_lines, runner, inv, hand):
+def test_inv1_pin_capacitance(kit, kit_device_lines, runner, inv, own_deck):
     """The charge over each ramp within 1 % of .meas INTEG in the deck written here; the values
     within 30 % of the AC gate capacitance at the two rails (no Miller charge there); rise above
     fall by under 15 %."""
     cell, layout = inv
     arc = cell_function(cell).arcs()[0]
     rise, fall = pin_capacitance(runner, kit, cell, OP18, arc, *POINT, layout)
-    assert rise == pytest.approx(-hand["q_up"] / 1.8, rel=0.01)
-    assert fall == pytest.approx(hand["q_down"] / 1.8, rel=0.01)
-    c_lo, c_hi = _ac_gate_cap(kit, _hand_netlist(kit_device_lines, layout), 1.8, POINT[1])
+    assert rise == pytest.approx(-own_deck["q_up"] / 1.8, rel=0.01)
+    assert fall == pytest.approx(own_deck["q_down"] / 1.8, rel=0.01)
+    c_lo, c_hi = _ac_gate_cap(kit, _netlist_written_here(kit_device_lines, layout), 1.8, POINT[1])
     ac = (c_lo + c_hi) / 2
     assert 1e-15 < ac < 4e-15
     assert rise == pytest.approx(ac, rel=0.3) and fall == pytest.approx(ac, rel=0.3)

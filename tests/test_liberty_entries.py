@@ -40,7 +40,7 @@ def test_entry_gate_floor_of_a_time_near_zero():
     assert not liberty_entry_ok(liberty_entry_err_pct(1e-12 + 5.01e-12, 1e-12, 1e-9))
 
 
-def test_parse_when_and_interpolate1_by_hand():
+def test_parse_when_and_interpolate1():
     assert parse_when("!CLK&D&!Q") == {"CLK": 0, "D": 1, "Q": 0}
     t = Table1("related_pin_transition", (1e-11, 5e-10, 1.5e-9), (2e-10, 8e-10, 2.4e-9))
     assert interpolate1(t, 2.55e-10) == pytest.approx(2e-10 + 0.5 * 6e-10)

@@ -1,7 +1,9 @@
 """Our measurements against the kit's tt_025C_1v80 tables (utflip/liberty/kitcompare.py, issue 14
 item 2): the kit's cells read in place with its own index points; the median gate just inside and
-just past its bound on each netlist; medians and worst points by hand; inv_1's delay tables on
-the extracted layout against the kit at every one of the kit's 7 x 7 index points (ngspice)."""
+just past its bound on each netlist; medians and worst points of three synthetic points (errors 1, 9
+and 30 %: median 9, worst the third; without the first, median (9 + 30) / 2 = 19.5); inv_1's delay
+tables on the extracted layout against the kit at every one of the kit's 7 x 7 index points
+(ngspice)."""
 
 from __future__ import annotations
 
@@ -35,7 +37,7 @@ def test_kit_cells_read_in_place(kit):
     assert len(pins["CLK"].min_pulse_width_high.index_1) == 3 and len(dff.leakages) == 8
 
 
-def test_summaries_by_hand():
+def test_summaries_of_three_points():
     """Median over the points of a type, worst point, our error against the kit's value (the kit
     the reference, floored for times)."""
     assert liberty_entry_err_pct(1.1e-10, 1.0e-10, 1e-10) == pytest.approx(10.0)

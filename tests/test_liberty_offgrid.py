@@ -1,7 +1,7 @@
-"""Off-grid points and lookups (utflip/liberty/offgrid.py) against hand-computed values; the index
-points chosen from pre-sweeps (indexpoints.py, presweep.py) on functions made here: a kink that
-geometric points straddle, the gate's error measure, the dynamic programme against brute force.
-No ngspice here."""
+"""Off-grid points and lookups (utflip/liberty/offgrid.py) against values computed from the 3 x 2
+table T in the tests' docstrings and comments; the index points chosen from pre-sweeps
+(indexpoints.py, presweep.py) on functions made here: a kink that geometric points straddle, the
+gate's error measure, the dynamic programme against brute force. No ngspice here."""
 
 import itertools
 import math
@@ -21,14 +21,14 @@ T = Table("input_net_transition", "total_output_net_capacitance", (1.0, 2.0, 4.0
           ((1.0, 3.0), (2.0, 8.0), (5.0, 9.0)))
 
 
-def test_offgrid_points_by_hand():
+def test_offgrid_points_of_t():
     """Every pair of geometric midpoints, index_1's outer: sqrt(2), sqrt(8) x sqrt(300)."""
     pts = offgrid_points(T)
     assert pts == [(math.sqrt(2), math.sqrt(300)), (math.sqrt(8), math.sqrt(300))]
     assert midpoints((1.0, 4.0, 9.0)) == (2.0, 6.0)
 
 
-def test_interpolate_by_hand():
+def test_interpolate_in_t():
     """Bilinear on linear axes (OpenSTA's Table2): at (1.5, 20) the corners 1, 3, 2, 8 weigh 1/4
     each: 3.5; at (3, 25): fractions 1/2 and 3/4 -> 0.5*0.25*2 + 0.5*0.25*5 + 0.5*0.75*8 + 0.5*0.75*9
     = 7.25; on the grid the table's value; outside, the end segment extended (nothing clamped)."""

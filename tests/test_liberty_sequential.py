@@ -315,7 +315,7 @@ def test_seu_minimum_matches_sample(kit, cache_path):
         assert m.attribute == ATTRIBUTE.format(direction=d)
 
 
-def test_pulse_bends_by_hand_and_their_gates():
+def test_pulse_bends_and_their_gates():
     """The way to the bend of a pulse-width table, where the flop's own width f(s) meets the
     ramp-bound width PULSE_MIN_RAMPS x s / 0.6 (1.75 s): from 0.21 ns at the smallest transition,
     with f(s) = 0.21 ns + 0.2 s, the fixed point of s = 0.6 f(s) / 1.05 is 0.12 / (1 - 0.2 x 0.6 / 1.05)

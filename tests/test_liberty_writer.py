@@ -141,8 +141,9 @@ def test_every_number_survives_the_round_trip(written):
                     _same_table(gt.tables[k], wt.tables[k])
 
 
-def test_units_by_hand(written):
-    """Hand-converted lines: F -> pF, s -> ns, W -> nW, 7 significant digits, small values kept."""
+def test_units_converted(written):
+    """Expected lines: made_up_library's SI values (in the comments) converted F -> pF, s -> ns,
+    W -> nW, 7 significant digits, small values kept."""
     text = written[1].read_text()
     assert "rise_capacitance : 0.002391235;" in text       # 2.3912345e-15 F
     assert "fall_capacitance : 0.0022141;" in text         # 2.2141e-15 F

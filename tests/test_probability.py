@@ -1,4 +1,6 @@
-"""Hand-derived checks of utflip.probability (seed 000_59ccf4f2a90706e5.txt, lines 280-399)."""
+"""utflip.probability against values computed in the comments beside each assert from the seed's
+fits and printed products (seed 000_59ccf4f2a90706e5.txt, lines 280-399): the products, sums and
+exponentials are written out there and their results asserted as literals."""
 
 from dataclasses import dataclass
 
@@ -44,7 +46,7 @@ def test_fv_p_branch_switch_at_035():
     assert length_fits(0.8).fv_n == pytest.approx(1.138, abs=TOL)
 
 
-def test_product_polynomials_by_hand():
+def test_product_polynomials_expanded():
     p = product_polynomials()
     # (0.16L + 1.01)(1.4L + 0.14): L^2 0.16*1.4 = 0.224; L 0.16*0.14 + 1.01*1.4 = 0.0224 + 1.414
     # = 1.4364; 1: 1.01*0.14 = 0.1414

@@ -1,4 +1,4 @@
-"""utflip.report on a hand-made table (tests/cases/report/qcrit_fake_1_tt.csv).
+"""utflip.report on a synthetic table (tests/cases/report/qcrit_fake_1_tt.csv, a fake cell's fixed values).
 
 The fake cell fake_1 (tt; 0.8/1.0/1.2 V; 27 and -50 C) has three searches per point:
   Q  1to0 (X1, nfet, 0.1 um2):   27 C: 2.0 3.0 4.0     -50 C: 2.2 3.3 4.4    n_transients 20
@@ -7,7 +7,8 @@ The fake cell fake_1 (tt; 0.8/1.0/1.2 V; 27 and -50 C) has three searches per po
                                                                otherwise 15 transients
   QB 1to0 (X3 and X4, nfet, 0.05 um2 each, two rows per search): 27 C: 1.0 1.5 2.0,
                                                                -50 C: 1.1 1.6 2.1   10 each
-Resolution is 1 % of Qcrit.  Numbers below are derived by hand from this.
+Resolution is 1 % of Qcrit.  The tests' expected numbers are constants computed from these rows;
+the comments beside them (or the expressions themselves) show the arithmetic.
 """
 
 import csv

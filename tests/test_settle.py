@@ -1,6 +1,7 @@
 """The settled state struck: the shortest phase (doubling from 5 ns) whose probe shows the cell
 written and the struck latch on its rails, and whose latch nets end the probe at twice the phase
-within STATE_BAND of the same levels. Checked on a faked probe (hand-made levels per phase) and
+within STATE_BAND of the same levels. Checked on a faked probe (_fake_probe: the levels per phase
+each test sets, e.g. a stack node drifting 0.1 V per doubling up to 80 ns phases) and
 on the ngspice point that showed why (dfxtp_1 a_891_413# 0to1, 0.7 V, ss, 27 C)."""
 
 import math

@@ -1,7 +1,8 @@
 """The table solver on the extracted layout (`utflip qcrit --engine solver --netlist extracted`):
-linear capacitors against hand-derived answers (fast, no device tables), one extracted device's
-currents and junction capacitance against an ngspice op, and Qcrit against ngspice on the
-extracted dfxtp_1 (slow: device tables and junction unit tables are swept on first use)."""
+linear capacitors against closed-form answers worked out in the tests' docstrings (the divider
+Cc / (Cc + Cg), charge kept on two free nets, the RC decay; fast, no device tables), one extracted
+device's currents and junction capacitance against an ngspice op, and Qcrit against ngspice on
+the extracted dfxtp_1 (slow: device tables and junction unit tables are swept on first use)."""
 
 import re
 import shutil
@@ -100,7 +101,7 @@ def test_rc_decay_after_the_step(path):
 
 def test_kernel_and_numpy_evaluate_alike_with_caps():
     """Charges and Jacobian of the linear capacitors: the C kernel equals the numpy code, and both
-    are C (v_a - v_b) by hand."""
+    are C (v_a - v_b) summed over each net's capacitors, written out in the asserts below."""
     if solver_mod._lib() is None:
         pytest.skip("no C compiler")
     c = _cap_circuit(["x", "y", "gnd", "step"], 2, [("x", "step", 1 * FF), ("y", "x", 2 * FF)])

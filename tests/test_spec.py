@@ -1,4 +1,4 @@
-"""The brief's values, typed here by hand from the issues' text, against utflip.spec.
+"""The brief's values, written here as literals from the issues' text, against utflip.spec.
 
 Each line quotes where the value is written; a constant moved in utflip/spec.py fails here.
 """
@@ -97,7 +97,7 @@ def test_spec_value_is_the_issues(name, value):
 def test_every_spec_value_is_checked():
     """A value added to spec.py without its issue line here fails."""
     public = {n for n in dir(spec) if n.isupper()}
-    # the project's own choices, not the issues': pinned here by hand
+    # the project's own choices, not the issues': pinned here as literals, each asserted below
     own = {"TEMP_RANGE_C", "TMAX_PS", "LIBERTY_ERR_FLOOR_FRACTION", "STA_CLOCK_PERIOD_S",
            "STA_INPUT_TRANSITION_S", "STA_OUTPUT_LOAD_F"}
     assert public - {n for n, _ in ISSUES} == own

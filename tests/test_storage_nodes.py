@@ -1,4 +1,7 @@
-"""Storage-node discovery against the hand-checked sets in tests/cases/storage_nodes.json."""
+"""Storage-node discovery (utflip/storage.py) against the expected sets in
+tests/cases/storage_nodes.json: per cell, each latch's storage-node pair, hold level and struck nets
+with their nfets and pfets, and a note naming the devices of the kit's .subckt text the latch rests
+on. The file came in with the first storage.py; how its sets were first produced is not recorded."""
 
 import json
 from pathlib import Path
@@ -14,7 +17,7 @@ EXPECTED = json.loads((Path(__file__).parent / "cases" / "storage_nodes.json").r
 
 
 @pytest.mark.parametrize("cell", sorted(EXPECTED))
-def test_latches_match_hand_checked(cell):
+def test_latches_match_the_expected_sets(cell):
     got = find_latches(read_cell(find_kit().cell_spice, cell), pin_roles(cell))
     got_map = {
         l.storage_nodes: (dict(l.hold),

@@ -1,4 +1,6 @@
-"""Surrogate fit and point choice (hand-derived values), and the hinted search on a model latch."""
+"""Surrogate fit and point choice against literal expectations (the 9 x 5 grid's four corners and
+centre, neighbours on it, dfxtp_1's holdouts as the committed sample lists them) and planes the fit
+must recover; and the hinted search on a model latch."""
 
 import math
 

@@ -1,6 +1,7 @@
-"""utflip.validation_report on hand-made files (tests/cases/validation/).
+"""utflip.validation_report on synthetic files (tests/cases/validation/: two fake cells, c_a and c_b).
 
-validation_tt.csv (Qcrit in fC; errors derived by hand, (model - ngspice)/ngspice x 100):
+validation_tt.csv (Qcrit in fC; each error, in brackets, from the definition
+(model - ngspice)/ngspice x 100 on the row's Qcrit values, as the file's error columns hold it):
   c_a design  1.0 V Q  1to0: ngspice 2.0, solver 2.02 (+1 %),   surrogate 2.0  (0 %)
   c_a design  1.0 V QB 0to1: ngspice 4.0, solver 3.9 (-2.5 %),  surrogate 4.04 (+1 %)
   c_a holdout 1.2 V Q  1to0: ngspice 2.5, solver 2.55 (+2 %),   surrogate 2.45 (-2 %)
@@ -46,7 +47,7 @@ def _solver(rows, cell):
                       if r.cell == cell and r.solver_err_pct is not None])
 
 
-def test_solver_stats_hand_derived(rows):
+def test_solver_stats_from_the_docstring(rows):
     a = _solver(rows, "c_a")
     assert a.n == 4
     assert a.median_abs_pct == pytest.approx(2.25)
@@ -133,7 +134,7 @@ def test_in_full_report(table_dir, tmp_path):
     text = p.read_text()
     for t in ("## Solver against ngspice", "## Surrogate holdout", "## Run cost"):
         assert t in text
-    # the hand-derived rows of the module docstring, in the full report too
+    # the medians and worsts worked out in the module docstring, in the full report too
     assert "| c_a | 4 | 2.25 % | 6.00 % | QB 1to0, 0.8 V, 27 C (holdout) | +6.00 % |" in text
     assert "| c_a | 2 | 4.00 % | 6.00 % | QB 1to0, 0.8 V, 27 C | +6.00 % | **fail** |" in text
     assert "| 40 | 10 | 500 | 800 | 20.0x | 16.0x | **met** |" in text

@@ -1,4 +1,4 @@
-"""Storage-node discovery from a cell's transistor netlist (no hand lists).
+"""Storage-node discovery from a cell's transistor netlist (no per-cell lists of nodes).
 
 Method (switch level):
 1. For each value of the cell's clock/gate pin, propagate constants (rails, pins at fixed levels)

@@ -1,5 +1,6 @@
-// A hand-mapped netlist for tests/test_glitch_drivers.py: three registers of the seven kinds, their
-// non-clock pins driven by a nand2_1, an inv_1, an input port and another register's Q.
+// A netlist for tests/test_glitch_drivers.py written in the kit's cells (not synthesised): three
+// registers of the seven kinds, their non-clock pins driven by a nand2_1, an inv_1, an input port
+// and another register's Q.
 module drivers_small (clk, a, b, rst_n, q);
   input clk;
   input a;

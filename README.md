@@ -205,4 +205,6 @@ validates the surrogate's holdout subset (dfxtp_1, 0.7-1.5 V, 27 and 125 C) and 
   engines, their errors), `clk_to_q_vs_liberty.py` (CLK-to-Q of both engines on both netlists
   against the kit's Liberty, read in place), `extracted_vs_plain.py` (dfxtp_1's Qcrit on both
   netlists, ngspice), `liberty_cost.py` (the four-cell library's ngspice runs against a brute force)
-- `tests/` (pytest; `tests/cases/` hand-checked node sets), `.ci/run`
+- `tests/` (pytest; `tests/cases/`: the tests' input files and `storage_nodes.json`, the expected
+  latches of the seven cells, which `tests/test_storage_nodes.py` compares with `utflip/storage.py`'s
+  discovery), `.ci/run`

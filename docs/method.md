@@ -44,7 +44,13 @@ Found from the netlist (`utflip/storage.py`): switch-level constant propagation 
 clock/gate level, the gate-to-channel-connected-component graph, its strongly connected
 components are the feedback loops. Struck points are the non-rail diffusions of the transistors
 on paths from a storage node to a rail (stack nodes included). `tests/cases/storage_nodes.json`
-holds hand-checked sets for all seven cells; `utflip nodes CELL` prints them.
+holds the expected sets for all seven cells (storage-node pairs, hold levels, struck nets with their
+nfets and pfets), each latch with a note naming the devices of the kit's `.subckt` text it rests on
+(clock inverters, the transmission gates or clocked inverters off at the hold level, the output
+stages left out); every device listed there has the net it is listed under on its drain or source
+in that text. `tests/test_storage_nodes.py` compares the discovery with them (the file came in with
+the first `utflip/storage.py`; how its sets were first produced is not recorded). `utflip nodes
+CELL` prints the discovery's sets.
 
 ## Stimulus and settling
 
