@@ -1,6 +1,8 @@
 """The entry checks' parts that need no ngspice: the gate (just inside and just past, each side and
-kind), the points they query and how the worst point per entry type is found. The checks against
-ngspice run in CI on the written libraries (`utflip libcheck`)."""
+kind), the points they query and how the worst point per entry type is found; a point that could
+not be compared (a value missing or not finite) and a type a cell has tables for but no point of
+fail their type (issue 31). The checks against ngspice run in CI on the written libraries
+(`utflip libcheck`)."""
 
 from __future__ import annotations
 
@@ -10,8 +12,8 @@ from test_liberty_writer import made_up_library
 from utflip import spec
 from utflip.gates import liberty_entry_err_pct, liberty_entry_ok
 from utflip.liberty.check_report import check_report_text
-from utflip.liberty.entries import (ENTRY_TYPES, EntryPoint, _flop_keys, compare, leakage_points, parse_when,
-                                    summarise)
+from utflip.liberty.entries import (DELAY_TABLES, ENTRY_TYPES, EntryPoint, _flop_keys, compare, expected_entries,
+                                    leakage_points, parse_when, summarise, summary_line)
 from utflip.liberty.model import Table1
 from utflip.liberty.offgrid import interpolate1
 
@@ -82,3 +84,52 @@ def test_leakage_points_compare_each_state_and_the_mean():
     pts = leakage_points(inv, got)
     assert [p.where for p in pts] == ["when A", "when !A", "cell_leakage_power"]
     assert all(p.err_pct == pytest.approx(100 * (1 - 1 / 1.01)) for p in pts[:2])
+
+
+def _judged(cell: str = "inv_1", err_frac: float = 0.5) -> list[EntryPoint]:
+    """Two cell_rise points of cell, the second err_frac of the gate off."""
+    return [compare("cell_rise", cell, "a", 1e-10, 1e-10, 1e-10),
+            compare("cell_rise", cell, "b", 1e-10 * (1 + err_frac * LIMIT / 100), 1e-10, 1e-10)]
+
+
+@pytest.mark.parametrize("frac,ok", [(0.999, True), (1.001, False)], ids=["inside", "past"])
+def test_every_point_judged_passes_or_fails_by_the_gate(frac, ok):
+    (s,) = summarise(_judged(err_frac=frac), [("cell_rise", "inv_1")])
+    assert s.ok is ok and s.points == 2 and s.unjudged == 0 and s.missing == ()
+
+
+@pytest.mark.parametrize("library,ngspice", [(1e-10, None), (None, 1e-10), (1e-10, float("nan")),
+                                             (1e-10, float("inf"))], ids=["no-ngspice", "no-library", "nan", "inf"])
+def test_a_point_not_compared_fails_its_type(library, ngspice):
+    """Beside points inside the gate, one without both values: a NaN error, the type fails, the
+    point counted and named as the worst."""
+    bad = compare("cell_rise", "inv_1", "c", library, ngspice, 1e-10)
+    assert bad.err_pct != bad.err_pct  # NaN
+    (s,) = summarise(_judged() + [bad])
+    assert not s.ok and s.points == 3 and s.unjudged == 1 and s.worst.where == "c"
+    assert "1 not compared" in summary_line("x.lib", s)
+
+
+def test_an_expected_type_without_points_fails():
+    """dfxtp_1 of a library with its setup tables but no setup point: setup_rise is summarised with
+    0 points and fails; a gate's expected types include no constraint."""
+    lib = made_up_library()
+    want = expected_entries(list(lib.cells))
+    assert {e for e, c in want if c == "dfxtp_1"} == set(ENTRY_TYPES)
+    assert {e for e, c in want if c == "inv_1"} == set(DELAY_TABLES) | {"pin_capacitance", "leakage"}
+    sums = {s.entry: s for s in summarise(_judged(), want)}
+    assert sums["setup_rise"].points == 0 and sums["setup_rise"].worst is None and not sums["setup_rise"].ok
+    assert sums["setup_rise"].missing == ("dfxtp_1",)
+    assert "over 0 points, no point for dfxtp_1" in summary_line("x.lib", sums["setup_rise"])
+    # cell_rise has inv_1's points but none of the other three cells
+    assert sums["cell_rise"].missing == ("buf_1", "dfxtp_1", "nand2_1") and not sums["cell_rise"].ok
+    text = check_report_text([], {"x.lib": list(sums.values())}, "libcheck libraries=1 FAILED")
+    assert "| setup_rise | 0 | - | - | no point for dfxtp_1 | - | - | FAIL |" in text
+
+
+def test_every_expected_type_with_points_passes():
+    lib = made_up_library()
+    want = expected_entries(list(lib.cells))
+    pts = [compare(e, c, "a", 1e-10, 1e-10, 1e-10) for e, c in want]
+    sums = summarise(pts, want)
+    assert [s.entry for s in sums] == list(ENTRY_TYPES) and all(s.ok for s in sums)

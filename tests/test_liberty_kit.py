@@ -1,7 +1,8 @@
 """Our measurements against the kit's tt_025C_1v80 tables (utflip/liberty/kitcompare.py, issue 14
 item 2): the kit's cells read in place with its own index points; the median gate just inside and
 just past its bound on each netlist; medians and worst points by hand; inv_1's delay tables on
-the extracted layout against the kit at every one of the kit's 7 x 7 index points (ngspice)."""
+the extracted layout against the kit at every one of the kit's 7 x 7 index points (ngspice). A point
+without both values, or a type a cell has but no point of, fails its type (issue 31)."""
 
 from __future__ import annotations
 
@@ -9,7 +10,8 @@ import pytest
 
 from utflip import spec
 from utflip.gates import kit_median_ok, liberty_entry_err_pct
-from utflip.liberty.kitcompare import KitPoint, kit_cells, kit_library_path, kit_points, kit_report_text, summarise_kit
+from utflip.liberty.kitcompare import (KitPoint, kit_cells, kit_err_pct, kit_library_path, kit_line, kit_points,
+                                      kit_report_text, summarise_kit)
 
 
 @pytest.mark.parametrize("netlist", ["extracted", "plain"])
@@ -46,6 +48,29 @@ def test_summaries_by_hand():
     assert s2.median_pct == pytest.approx(19.5) and not s2.ok
     text = kit_report_text({"extracted": [s], "plain": summarise_kit(pts, "plain")})
     assert "| cell_rise | 3 | 9.00 | 30.00 |" in text
+
+
+@pytest.mark.parametrize("ours,kit_value", [(None, 1e-10), (1e-10, None), (float("nan"), 1e-10)],
+                         ids=["no-ours", "no-kit", "nan"])
+def test_a_point_without_a_value_fails_its_type(ours, kit_value):
+    """Three points with the median inside the bound and one without a value: the type fails, the
+    point counted, not dropped; the same three alone pass."""
+    pts = [KitPoint("cell_rise", "inv_1", w, 1e-10 * (1 + e / 100), 1e-10, e) for w, e in (("a", 1.0), ("b", 2.0), ("c", 3.0))]
+    assert [s.ok for s in summarise_kit(pts, "extracted", [("cell_rise", "inv_1")])] == [True]
+    err = kit_err_pct(ours, kit_value, 1e-10)
+    assert err != err  # NaN
+    (s,) = summarise_kit(pts + [KitPoint("cell_rise", "inv_1", "d", ours, kit_value, err)], "extracted")
+    assert not s.ok and s.points == 4 and s.unjudged == 1 and s.median_pct == 2.0 and s.worst.where == "c"
+    assert kit_line(s).startswith("FAIL kit extracted: cell_rise median 2.00 %") and "1 without a value" in kit_line(s)
+
+
+def test_an_expected_type_without_points_fails():
+    pts = [KitPoint("cell_rise", "inv_1", "a", 1e-10, 1e-10, 0.0)]
+    sums = {s.entry: s for s in summarise_kit(pts, "plain", [("cell_rise", "inv_1"), ("cell_fall", "inv_1")])}
+    assert sums["cell_rise"].ok
+    assert sums["cell_fall"].points == 0 and not sums["cell_fall"].ok and sums["cell_fall"].missing == ("inv_1",)
+    assert "no point for inv_1" in kit_line(sums["cell_fall"])
+    assert "| cell_fall | 0 | nan (FAIL) | - | no point for inv_1 |" in kit_report_text({"plain": list(sums.values())})
 
 
 @pytest.fixture(scope="module")

@@ -2,13 +2,18 @@
 
 Every bound of the command (surrogate holdout worst, solver worst, solver median) is shown to
 pass just inside and to fail just outside, for errors above and below ngspice; refine points
-are printed but not bounded; a bound flag may only tighten. Limits come from utflip.spec, so
+are printed but not bounded; a bound flag may only tighten. A bounded point where the engines
+disagree in status (one has a Qcrit, the other not; different statuses; failed or non_monotonic
+in both) fails the check and is named, one beside it inside the bound passes; both engines
+censored, without a state or unwritable agree and pass, counted among the points; the issue's
+input (tests/fixtures/unjudged/) fails and the committed sample's file passes. Limits come from utflip.spec, so
 these tests follow it; tests/test_spec.py pins the numbers themselves.
 """
 
 import csv
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -288,7 +293,10 @@ def test_no_points_with_both_values_fails(tmp_path):
     row["solver_status"], row["solver_qcrit_fC"] = "failed", ""
     p = validate(write(tmp_path, [row]))
     assert p.returncode == 1
-    assert f"solver vs ngspice cell={CELL}: no points with both values FAIL" in p.stdout
+    assert (f"FAIL solver vs ngspice cell={CELL} disagreement at a_891_413# 1to0, 1 V, 27 C (holdout): "
+            f"ngspice ok {N_FC:.4g} fC, solver failed") in p.stdout
+    assert (f"solver vs ngspice cell={CELL} points=1 compared=0 agreed=0 disagreed=1: "
+            "no points with both values FAIL") in p.stdout
     assert failed_count(p) == 1
 
 
@@ -299,7 +307,7 @@ def test_a_cell_without_holdout_points_fails(tmp_path):
     other["cell"] = "c_w"
     p = validate(write(tmp_path, rows + [other]))
     assert p.returncode == 1
-    assert "surrogate holdout cell=c_w: no points with both values FAIL" in p.stdout
+    assert "surrogate holdout cell=c_w points=0 compared=0 agreed=0 disagreed=0: no points with both values FAIL" in p.stdout
     assert f"surrogate holdout cell={CELL} points=1 " in p.stdout
     assert failed_count(p) == 1
 
@@ -308,3 +316,135 @@ def test_nan_or_negative_bound_is_refused(tmp_path):
     rows = [point("holdout", 0.0, 0.0)]
     for v in ("nan", "-1"):
         assert_one_line_error(validate(write(tmp_path, rows), "--max-holdout-err-pct", v), "not a percentage")
+
+
+# -- status disagreements at bounded points (issue 31) -------------------------------------------
+
+ROOT = Path(__file__).resolve().parents[1]
+UNJUDGED = Path(__file__).parent / "fixtures" / "unjudged"
+
+
+def status_row(role, ngspice, solver, surrogate_fc=None, node="a_1059_315#", direction="0to1", vdd=0.7, temp=0.0):
+    """A bounded row with the given statuses: 'ok' carries N_FC (ngspice, solver), the surrogate surrogate_fc."""
+    row = point(role, 0.0, None, direction, node=node, vdd=vdd, temp=temp)
+    row["ngspice_status"], row["solver_status"] = ngspice, solver
+    if ngspice != "ok":
+        row["ngspice_qcrit_fC"] = row["ngspice_resolution_fC"] = ""
+    if solver != "ok":
+        row["solver_qcrit_fC"] = ""
+    row["surrogate_qcrit_fC"] = "" if surrogate_fc is None else repr(surrogate_fc)
+    row["solver_err_pct"] = row["surrogate_err_pct"] = ""
+    return row
+
+
+# (ngspice, solver, surrogate fC, the surrogate's answer printed, the solver check fails too)
+HOLDOUT_DISAGREEMENTS = [
+    ("ok", "censored", None, "none (solver censored)", True),          # the issue's input 1
+    ("censored", "ok", N_FC, f"{N_FC:.4g} fC", True),                  # ngspice censored, the surrogate a value
+    ("ok", "ok", None, "none (solver ok)", False),                    # no correction: no surrogate value
+    ("no_state", "unwritable", None, "none (solver unwritable)", True),  # both without a Qcrit, different
+    ("failed", "failed", None, "none (solver failed)", True),          # neither measured an outcome
+    ("non_monotonic", "non_monotonic", None, "none (solver non_monotonic)", True),
+]
+
+
+@pytest.mark.parametrize("ngspice,solver,surrogate,answer,solver_fails", HOLDOUT_DISAGREEMENTS,
+                         ids=["ok-censored", "censored-ok", "ok-no-correction", "no_state-unwritable",
+                              "both-failed", "both-non_monotonic"])
+def test_holdout_status_disagreement_fails(tmp_path, ngspice, solver, surrogate, answer, solver_fails):
+    """Beside holdouts inside the bound, one holdout the error cannot judge: the check fails, the
+    point is named with both answers and counted among the points."""
+    rows = base_rows() + [status_row("holdout", ngspice, solver, surrogate)]
+    p = validate(write(tmp_path, rows))
+    assert p.returncode == 1, p.stdout
+    n_text = f"ok {N_FC:.4g} fC" if ngspice == "ok" else ngspice
+    assert (f"FAIL surrogate holdout cell={CELL} disagreement at a_1059_315# 0to1, 0.7 V, 0 C (holdout): "
+            f"ngspice {n_text}, surrogate {answer}") in p.stdout
+    line = line_of(p, f"surrogate holdout cell={CELL} points=2 compared=1 agreed=0 disagreed=1 ")
+    assert line.endswith("FAIL") and "worst_err_pct=0 " in line   # the error alone would pass
+    assert verdict(p, f"solver vs ngspice cell={CELL} ") == ("FAIL" if solver_fails else "pass")
+    assert failed_count(p) == 1 + solver_fails
+    assert "holdout_points=2 holdout_compared=1 holdout_disagreed=1 " in p.stdout
+
+
+@pytest.mark.parametrize("status", ["censored", "no_state", "unwritable"])
+@pytest.mark.parametrize("role", ["holdout", "design", "direct"])
+def test_agreement_without_qcrit_passes(tmp_path, status, role):
+    """Both engines censored (or without a state, or unwritable) at a bounded point: agreement,
+    counted, not failed."""
+    p = validate(write(tmp_path, base_rows() + [status_row(role, status, status)]))
+    assert p.returncode == 0, p.stdout
+    hold = 2 if role == "holdout" else 1
+    line = line_of(p, f"surrogate holdout cell={CELL} points={hold} compared=1 agreed={hold - 1} disagreed=0 ")
+    assert line.endswith("pass")
+    assert verdict(p, f"solver vs ngspice cell={CELL} points=4 compared=3 agreed=1 disagreed=0 ") == "pass"
+    assert "FAIL" not in p.stdout and failed_count(p) == 0
+
+
+@pytest.mark.parametrize("role", spec.SOLVER_BOUNDED_ROLES)
+@pytest.mark.parametrize("ngspice,solver", [("ok", "censored"), ("censored", "ok"), ("censored", "no_state")],
+                         ids=["ok-censored", "censored-ok", "censored-no_state"])
+def test_solver_status_disagreement_at_a_bounded_role_fails(tmp_path, role, ngspice, solver):
+    surrogate = N_FC if role == "holdout" and ngspice == "ok" else None
+    rows = base_rows() + [status_row(role, ngspice, solver, surrogate, node="a_975_413#", vdd=1.5, temp=-50.0)]
+    p = validate(write(tmp_path, rows))
+    assert p.returncode == 1, p.stdout
+    n_text = f"ok {N_FC:.4g} fC" if ngspice == "ok" else ngspice
+    s_text = f"ok {N_FC:.4g} fC" if solver == "ok" else solver
+    assert (f"FAIL solver vs ngspice cell={CELL} disagreement at a_975_413# 0to1, 1.5 V, -50 C ({role}): "
+            f"ngspice {n_text}, solver {s_text}") in p.stdout
+    assert verdict(p, f"solver vs ngspice cell={CELL} points=4 compared=3 agreed=0 disagreed=1 ") == "FAIL"
+
+
+def test_status_disagreement_at_a_refine_point_is_not_bounded(tmp_path):
+    """Refine points are reported, not bounded: a disagreement there leaves the run passing."""
+    p = validate(write(tmp_path, base_rows() + [status_row("refine", "ok", "censored")]))
+    assert p.returncode == 0, p.stdout
+    assert verdict(p, f"solver vs ngspice cell={CELL} points=3 compared=3 agreed=0 disagreed=0 ") == "pass"
+
+
+@pytest.mark.parametrize("surrogate,code", [(N_FC * (1 + spec.HOLDOUT_MAX_PCT * INSIDE / 100), 0),
+                                            (N_FC * (1 + spec.HOLDOUT_MAX_PCT * OUTSIDE / 100), 1),
+                                            (None, 1)], ids=["value-inside", "value-outside", "no-value"])
+def test_holdout_value_inside_outside_or_missing(tmp_path, surrogate, code):
+    """The same holdout with a surrogate value just inside the bound passes, just outside fails, and
+    without a value (the solver censored there) fails too: no value is never a pass."""
+    solver = "ok" if surrogate is not None else "censored"
+    p = validate(write(tmp_path, base_rows() + [status_row("holdout", "ok", solver, surrogate)]))
+    assert p.returncode == code, p.stdout
+    assert verdict(p, f"surrogate holdout cell={CELL} points=2 ") == ("pass" if code == 0 else "FAIL")
+
+
+def test_ngspice_ok_without_a_value_is_not_judged(tmp_path):
+    """ngspice 'ok' with an empty Qcrit (or zero) gives no error: a disagreement, not a point fewer."""
+    for q in ("", "0.0"):
+        row = point("holdout", 0.0, 0.0)
+        row["ngspice_qcrit_fC"] = q
+        p = validate(write(tmp_path, base_rows() + [row]))
+        assert p.returncode == 1, p.stdout
+        assert "ngspice ok without a value" in p.stdout
+        assert verdict(p, f"surrogate holdout cell={CELL} points=2 compared=1 agreed=0 disagreed=1 ") == "FAIL"
+
+
+def test_issue_input_holdout_left_unjudged_fails():
+    """The committed dfxtp_1 validation file with one holdout changed (issue 31, input 1): ngspice ok
+    at 7.51341 fC, the solver censored, no surrogate value. 36 holdouts counted, the row named."""
+    p = validate(UNJUDGED / "holdout_dropped", "--netlist", "extracted")
+    assert p.returncode == 1, p.stdout
+    assert ("FAIL surrogate holdout cell=dfxtp_1 disagreement at a_1059_315# 0to1, 0.7 V, 0 C (holdout): "
+            "ngspice ok 7.513 fC, surrogate none (solver censored)") in p.stdout
+    assert ("FAIL solver vs ngspice cell=dfxtp_1 disagreement at a_1059_315# 0to1, 0.7 V, 0 C (holdout): "
+            "ngspice ok 7.513 fC, solver censored") in p.stdout
+    assert verdict(p, "surrogate holdout cell=dfxtp_1 points=36 compared=33 agreed=2 disagreed=1 ") == "FAIL"
+    assert "holdout_points=36 holdout_compared=33 holdout_disagreed=1 " in p.stdout
+    assert failed_count(p) == 2
+
+
+def test_committed_validation_file_passes():
+    """docs/sample/dfxtp_1_tt/validation_tt_extracted.csv as committed: every bounded row compared or
+    both censored (2 holdouts, 2 design points), none disagreeing."""
+    p = validate(ROOT / "docs" / "sample" / "dfxtp_1_tt", "--netlist", "extracted")
+    assert p.returncode == 0, p.stdout
+    assert verdict(p, "surrogate holdout cell=dfxtp_1 points=36 compared=34 agreed=2 disagreed=0 ") == "pass"
+    assert verdict(p, "solver vs ngspice cell=dfxtp_1 points=96 compared=92 agreed=4 disagreed=0 ") == "pass"
+    assert "FAIL" not in p.stdout and failed_count(p) == 0

@@ -14,6 +14,9 @@ All at 27 C.  So: solver c_a |err| 1, 2, 2.5, 6 -> median 2.25, worst 6 at QB 1t
 c_b |err| 1, 1 -> median 1, worst 1 (first: Q 1to0 1.0 V, -1 %).  Surrogate holdout c_a
 |err| 2, 6 -> median 4, worst 6 (fail); c_b 1 (pass); design residuals c_a 0, 1 -> median 0.5.
 run_summary_tt.json: 40 afresh, 10 cached, brute 800 -> 20.0x (met), 16.0x with cached.
+Judged at the bounded roles (issue 31): the solver on c_a compares 4 rows and misses 2 (the
+censored holdout, the failed direct point), on c_b compares 2 and agrees on 1 (both censored);
+the surrogate's holdouts on c_a compare 2 and miss 1 (ngspice censored, the surrogate 10.1 fC).
 """
 
 import shutil
@@ -22,7 +25,8 @@ from pathlib import Path
 import pytest
 
 from utflip.report import write_report
-from utflip.validation_report import (BIN_EDGES_PCT, cost_ratio, err_stats, histogram,
+from utflip import spec
+from utflip.validation_report import (AGREEING_STATUSES, BIN_EDGES_PCT, cost_ratio, err_stats, histogram, judge,
                                       read_validation_rows, validation_sections)
 
 CASE = Path(__file__).parent / "cases" / "validation"
@@ -138,3 +142,39 @@ def test_in_full_report(table_dir, tmp_path):
     assert "| c_a | 2 | 4.00 % | 6.00 % | QB 1to0, 0.8 V, 27 C | +6.00 % | **fail** |" in text
     assert "| 40 | 10 | 500 | 800 | 20.0x | 16.0x | **met** |" in text
     assert (out.parent / "solver_error_hist.png").read_bytes()[:8] == PNG_MAGIC
+
+
+def test_judge_counts_every_bounded_row(rows):
+    """Every bounded row is compared, agreed or missed: none dropped."""
+    j = judge(rows, "solver", spec.SOLVER_BOUNDED_ROLES)
+    a, b = j[("c_a", "tt", "plain")], j[("c_b", "tt", "plain")]
+    assert (len(a.compared), len(a.agreed), len(a.missed), a.points) == (4, 0, 2, 6)
+    assert sorted((r.role, n, m) for r, n, m in a.missed) == [("direct", "ok 1 fC", "failed"),
+                                                             ("holdout", "censored", "ok 10 fC")]
+    assert (len(b.compared), len(b.agreed), len(b.missed), b.points) == (2, 1, 0, 3)
+    assert not a.passes(100.0, 100.0)           # a missed row fails whatever the errors
+    assert b.passes(spec.SOLVER_WORST_MAX_PCT, spec.SOLVER_MEDIAN_MAX_PCT)
+    h = judge(rows, "surrogate", ("holdout",))
+    ha, hb = h[("c_a", "tt", "plain")], h[("c_b", "tt", "plain")]
+    assert (len(ha.compared), len(ha.missed)) == (2, 1) and ha.missed[0][1:] == ("censored", "10.1 fC")
+    assert (len(hb.compared), len(hb.missed)) == (1, 0) and hb.passes(spec.HOLDOUT_MAX_PCT)
+    assert AGREEING_STATUSES == ("censored", "no_state", "unwritable")
+
+
+def test_report_holdout_verdict_counts_disagreements(table_dir, tmp_path):
+    """The report's holdout pass column follows `utflip validate`: c_b passes with no disagreement;
+    c_b's holdout made ngspice-censored against the surrogate's value fails there."""
+    h = dict(validation_sections(table_dir, tmp_path / "a"))["Surrogate holdout"]
+    assert "| c_b | 1 | 1.00 % | 1.00 % | Q 1to0, 1.2 V, 27 C | -1.00 % | **pass** | 0 |" in h
+    assert "| c_a | 2 | 4.00 % | 6.00 % | QB 1to0, 0.8 V, 27 C | +6.00 % | **fail** | 1 |" in h
+    path = table_dir / "validation_tt.csv"
+    lines = path.read_text().splitlines()
+    k = next(i for i, ln in enumerate(lines) if ln.startswith("c_b,") and ",holdout," in ln)
+    cols = lines[0].split(",")
+    f = lines[k].split(",")
+    f[cols.index("ngspice_status")], f[cols.index("ngspice_qcrit_fC")] = "censored", ""
+    f[cols.index("ngspice_resolution_fC")] = f[cols.index("solver_err_pct")] = f[cols.index("surrogate_err_pct")] = ""
+    lines[k] = ",".join(f)
+    path.write_text("\n".join(lines) + "\n")
+    h = dict(validation_sections(table_dir, tmp_path / "b"))["Surrogate holdout"]
+    assert "| c_b | 0 | - | - | - | - | **fail** | 1 |" in h

@@ -6,6 +6,7 @@ import argparse
 import os
 import sys
 from pathlib import Path
+from typing import TYPE_CHECKING
 
 from .cache import RunCache, default_cache_path
 from .cellmodel import latch_of, load_cell_model
@@ -14,9 +15,11 @@ from .faults import FAULTS
 from .kit import find_kit
 from .model import DIRECTIONS, Corner
 from .roles import known_cells
-from .gates import holdout_ok, solver_ok
 from .tables import FAILURES
 from . import spec
+
+if TYPE_CHECKING:
+    from .validation_report import Judged
 
 ENGINES = ("ngspice", "solver", "surrogate")
 
@@ -190,21 +193,19 @@ def cmd_characterise(args: argparse.Namespace) -> int:
 
 
 def cmd_playback(args: argparse.Namespace) -> int:
-    from .playback import playback
+    from .playback import playback, verdict
     from .tables import read_rows
     kit = find_kit()
     rows = _rows_on(args.netlist, [r for p in args.csv for r in read_rows(Path(p))])
-    replays = playback(kit, rows, _cache(args), args.jobs)
-    n_rows = sum(r.rows for r in replays)
-    failed = 0
+    replays = playback(kit, rows, _cache(args), args.jobs) if any(r.status == "ok" for r in rows) else []
     for r in replays:
         if not r.passed:
-            failed += r.rows
             print(f"FAIL {r.cell} {r.node} {r.direction} {r.corner.vdd_v:g}V {r.corner.temp_c:g}C "
                   f"qcrit={r.qcrit_fc:.4g} fC: {spec.PLAYBACK_FACTORS[0]:g}x -> {r.low_kind}, "
                   f"{spec.PLAYBACK_FACTORS[1]:g}x -> {r.high_kind}")
-    print(f"playback rows={n_rows} failed={failed}")
-    return 1 if failed else 0
+    ok, line = verdict(rows, replays)
+    print(line)
+    return 0 if ok else 1
 
 
 def cmd_check(args: argparse.Namespace) -> int:
@@ -273,9 +274,27 @@ def _tighter(value: float, bound: float, flag: str) -> float:
     return value
 
 
+def _judged_lines(name: str, model: str, cell: str, j: Judged, worst_bound: float,
+                  median_bound: float | None) -> tuple[bool, list[str]]:
+    """One check of one cell: a FAIL line per point missed (named, with both answers), then the
+    cell's line: every bounded point counted (compared, agreed without a Qcrit, disagreed)."""
+    ok = j.passes(worst_bound, median_bound)
+    out = [f"FAIL {name} cell={cell} disagreement at {r.where()} ({r.role}): ngspice {n}, "
+           f"{model} {m}" for r, n, m in j.missed]
+    head = (f"{name} cell={cell} points={j.points} compared={len(j.compared)} agreed={len(j.agreed)} "
+            f"disagreed={len(j.missed)}")
+    s = j.stats
+    if not s.n:
+        return ok, out + [f"{head}: no points with both values FAIL"]
+    out.append(f"{head} median_err_pct={s.median_abs_pct:.3g} worst_err_pct={s.worst_abs_pct:.3g} at "
+               f"{s.worst.where()} bound={worst_bound:g}"
+               + (f"/median {median_bound:g}" if median_bound is not None else "") + f" {'pass' if ok else 'FAIL'}")
+    return ok, out
+
+
 def cmd_validate(args: argparse.Namespace) -> int:
     from .surrogate_tables import validation_path
-    from .validation_report import read_validation_rows, role_stats
+    from .validation_report import judge, read_validation_rows, role_stats
     path = validation_path(Path(args.dir), args.corner, args.netlist)
     if not path.exists():
         raise UtflipError(f"{path} not found: run 'utflip characterise --engine surrogate --corner {args.corner} "
@@ -287,28 +306,23 @@ def cmd_validate(args: argparse.Namespace) -> int:
     bad = 0
     checks = (("surrogate holdout", "surrogate", ("holdout",), hold_max, None),
               ("solver vs ngspice", "solver", spec.SOLVER_BOUNDED_ROLES, worst_max, median_max))
-    cells = sorted({r.cell for r in rows})
+    groups = sorted({r.group for r in rows})
+    hold = judge(rows, "surrogate", ("holdout",))
     for name, model, roles, worst_bound, median_bound in checks:
-        stats = {g: s for g, s in role_stats(rows, model, roles).items() if s.n}
-        for cell in sorted(set(cells) - {g[0] for g in stats}):  # a cell without a point is no pass
-            print(f"{name} cell={cell}: no points with both values FAIL")
-            bad += 1
-        for (cell, _, _), s in stats.items():
-            ok = (holdout_ok(s.worst_abs_pct, worst_bound) if median_bound is None
-                  else solver_ok(s.median_abs_pct, s.worst_abs_pct, median_bound, worst_bound))
+        for (cell, _, _), j in judge(rows, model, roles, groups).items():
+            ok, lines = _judged_lines(name, model, cell, j, worst_bound, median_bound)
             bad += not ok
-            print(f"{name} cell={cell} points={s.n} median_err_pct={s.median_abs_pct:.3g} "
-                  f"worst_err_pct={s.worst_abs_pct:.3g} at {s.worst.where()} bound={worst_bound:g}"
-                  + (f"/median {median_bound:g}" if median_bound is not None else "")
-                  + f" {'pass' if ok else 'FAIL'}")
+            print("\n".join(lines))
     for (cell, _, _), s in role_stats(rows, "solver", spec.SOLVER_REPORTED_ROLES).items():
         if s.n:
             print(f"solver at {'/'.join(spec.SOLVER_REPORTED_ROLES)} points (reported, not bounded) "
                   f"cell={cell} points={s.n} median_err_pct={s.median_abs_pct:.3g} "
                   f"worst_err_pct={s.worst_abs_pct:.3g} at {s.worst.where()}")
-    hold = [s for s in role_stats(rows, "surrogate", ("holdout",)).values() if s.n]
-    print(f"validate holdout_points={sum(s.n for s in hold)} "
-          f"worst_holdout_err_pct={max((s.worst_abs_pct for s in hold), default=float('nan')):.3g} failed={bad}")
+    worst = max((j.stats.worst_abs_pct for j in hold.values() if j.stats.n), default=float("nan"))
+    print(f"validate holdout_points={sum(j.points for j in hold.values())} "
+          f"holdout_compared={sum(len(j.compared) for j in hold.values())} "
+          f"holdout_disagreed={sum(len(j.missed) for j in hold.values())} "
+          f"worst_holdout_err_pct={worst:.3g} failed={bad}")
     return 1 if bad else 0
 
 
@@ -411,14 +425,13 @@ def cmd_glitch(args: argparse.Namespace) -> int:
         path = write_table(rows, out / f"glitch_{cell}_{args.corner}.csv")
         print(f"wrote {path} rows={len(rows)} load={load.text}", flush=True)
         if args.holdout:
-            from .gates import glitch_interp_ok
-            from .glitch.holdout import holdout, holdout_line
+            from .glitch.holdout import holdout, holdout_lines, holdout_ok
             from .liberty.function import cell_function
             from .netlist import read_cell
             pts = holdout(kit, rows, {cell: cell_function(read_cell(kit.cell_spice, cell)).outputs[0]}, _cache(args),
                           args.jobs)
-            print(holdout_line(cell, pts), flush=True)
-            bad |= not (pts and glitch_interp_ok(max(p.err_pct for p in pts)))
+            print("\n".join(holdout_lines(cell, pts)), flush=True)
+            bad |= not holdout_ok(pts)
     return 1 if bad else 0
 
 

@@ -1,7 +1,8 @@
 """Playback: every ok row of a table replayed in ngspice at 0.95 and 1.05 Qcrit.
 
 0.95 Qcrit must not upset the cell, 1.05 Qcrit must. Rows of one search (same net, direction and
-point, differing drain device) share their two replays.
+point, differing drain device) share their two replays. A playback that replayed no row (no ok row
+in the tables) checked nothing: it fails (verdict).
 """
 
 from __future__ import annotations
@@ -112,3 +113,18 @@ def playback(kit: Kit, rows: list[Row], cache_path: Path, jobs: int, progress: b
                 print(f"playback {done}/{len(order)} searches replayed, {failed} failed, "
                       f"{time.time() - t0:.0f} s", file=sys.stderr, flush=True)
         return [r for r in out if r is not None]
+
+
+def verdict(rows: list[Row], replays: list[Replay]) -> tuple[bool, str]:
+    """The last line of `utflip playback` and whether it passes: at least one row replayed and
+    every replayed row as the table claims."""
+    n_rows = sum(r.rows for r in replays)
+    failed = sum(r.rows for r in replays if not r.passed)
+    line = f"playback rows={n_rows} failed={failed}"
+    if n_rows == 0:
+        counts: dict[str, int] = {}
+        for r in rows:
+            counts[r.status] = counts.get(r.status, 0) + 1
+        seen = " ".join(f"{k}={v}" for k, v in sorted(counts.items())) or "none"
+        return False, f"{line} FAIL: no row replayed ({len(rows)} rows read, none ok: {seen})"
+    return failed == 0, line

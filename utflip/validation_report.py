@@ -13,6 +13,16 @@ is the solver corrected by a fit to ngspice at the design points.  Errors are si
 stated are the issues' own (solver: median |err| <= 2 %, worst <= 5 %; surrogate holdout:
 worst <= 5 %; cost: brute force / ngspice transients >= 20x); they are reported, never changed.
 
+`judge` sorts every row of the bounded roles (`utflip validate` and the report's verdicts use it):
+compared where both engines have a Qcrit (ngspice 'ok' with a positive value, the model too); agreed
+where neither has one and both give the same measured outcome of AGREEING_STATUSES (censored: no
+upset up to Q_max; no_state: nothing to strike in that direction; unwritable: the latch does not
+hold the bit); missed for any other pair (one has a Qcrit and the other not; two different
+statuses; 'failed' or 'non_monotonic' in both, outcomes that measured nothing). A missed row is a
+failed point of its check, never a point fewer. The surrogate without a value answers with the
+solver's status (the table keeps the solver's result there), or 'none' where the solver has a
+Qcrit but no correction gave a surrogate value.
+
 `validation_sections(table_dir, out_dir)` returns [(title, markdown), ...] for
 report.write_report(extra_sections=...) and writes its PNG (solver-error histograms) into
 out_dir.  A missing file means no section for it.
@@ -28,7 +38,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Sequence
 
-from .gates import cost_ok, holdout_ok, solver_median_ok, solver_worst_ok, wall_ok
+from .gates import cost_ok, holdout_ok, solver_median_ok, solver_ok, solver_worst_ok, wall_ok
 from .spec import (NETLISTS, BRUTE_FORCE_STEPS, COST_WALL_MAX_MIN, SOLVER_BOUNDED_ROLES, SOLVER_REPORTED_ROLES, COST_RATIO_MIN as COST_RATIO_TARGET, SOLVER_MEDIAN_MAX_PCT as SOLVER_MEDIAN_TARGET_PCT,
                    SOLVER_WORST_MAX_PCT as SOLVER_WORST_TARGET_PCT, HOLDOUT_MAX_PCT as SURROGATE_HOLDOUT_TARGET_PCT)
 # histogram bin edges, percent (outer bins open-ended)
@@ -208,25 +218,106 @@ def _plot_hist(hists: dict[str, list[int]], path: Path, dpi: int = 80) -> Path:
     return path
 
 
-def _disagreements(rows: Sequence[VRow], model: str) -> list[tuple[VRow, str, str]]:
-    """Rows where ngspice and the model differ in having a Qcrit: (row, ngspice, model)."""
-    out = []
-    for r in rows:
-        n_ok = r.ngspice_status == "ok"
-        if model == "solver":
-            m = r.solver_status
-            m_ok = m == "ok"
-        else:
-            m_ok = r.surrogate_qcrit_fC is not None
-            m = (f"{r.surrogate_qcrit_fC:.4g} fC" if m_ok else
-                 f"none (solver {r.solver_status})")
-        if n_ok != m_ok or (model == "solver" and not n_ok and r.ngspice_status != m):
-            n = (f"ok {r.ngspice_qcrit_fC:.4g} fC" if n_ok and r.ngspice_qcrit_fC is not None
-                 else r.ngspice_status)
-            if model == "solver" and m_ok and r.solver_qcrit_fC is not None:
-                m = f"ok {r.solver_qcrit_fC:.4g} fC"
-            out.append((r, n, m))
+# statuses that both engines may give without a Qcrit and agree: a measured outcome (no upset up
+# to Q_max, no state to strike in that direction, a latch that does not hold the written bit)
+AGREEING_STATUSES = ("censored", "no_state", "unwritable")
+
+
+def _answer(status: str, q_fc: float | None) -> str:
+    """A status as judged: 'ok' only with a positive Qcrit; 'ok without a value' otherwise."""
+    if status != "ok":
+        return status
+    return "ok" if q_fc is not None and q_fc > 0 else "ok without a value"
+
+
+def ngspice_answer(r: VRow) -> str:
+    return _answer(r.ngspice_status, r.ngspice_qcrit_fC)
+
+
+def model_answer(r: VRow, model: str) -> str:
+    """The model's answer at the row. The surrogate has a value or answers with the solver's status
+    (the table keeps the solver's result there); where the solver has a Qcrit but no correction gave
+    a surrogate value, its answer is 'none'."""
+    if model == "solver":
+        return _answer(r.solver_status, r.solver_qcrit_fC)
+    if r.surrogate_qcrit_fC is not None:
+        return _answer("ok", r.surrogate_qcrit_fC)
+    return "none" if r.solver_status == "ok" else r.solver_status
+
+
+def agrees_without_qcrit(r: VRow, model: str) -> bool:
+    """Neither engine has a Qcrit and both give the same measured outcome (AGREEING_STATUSES)."""
+    n = ngspice_answer(r)
+    return n in AGREEING_STATUSES and model_answer(r, model) == n
+
+
+def compared_err(r: VRow, model: str) -> float | None:
+    """The signed error (%) where both engines have a Qcrit, else None."""
+    if ngspice_answer(r) != "ok" or model_answer(r, model) != "ok":
+        return None
+    return getattr(r, f"{model}_err_pct")
+
+
+def missed(r: VRow, model: str) -> bool:
+    """A row the error cannot judge and the statuses do not settle: one engine has a Qcrit and the
+    other not, the two differ in status, or neither measured an outcome ('failed', 'non_monotonic')."""
+    return compared_err(r, model) is None and not agrees_without_qcrit(r, model)
+
+
+def _text(r: VRow, model: str) -> tuple[str, str]:
+    """(ngspice's answer, the model's) as table text."""
+    n = f"ok {r.ngspice_qcrit_fC:.4g} fC" if ngspice_answer(r) == "ok" else ngspice_answer(r)
+    m = model_answer(r, model)
+    if model == "solver":
+        return n, (f"ok {r.solver_qcrit_fC:.4g} fC" if m == "ok" else m)
+    q = r.surrogate_qcrit_fC
+    return n, (f"{q:.4g} fC" if q is not None else f"none (solver {r.solver_status})")
+
+
+@dataclass(frozen=True)
+class Judged:
+    """One model's rows of a group against ngspice, every row judged once: compared (both have a
+    Qcrit: (row, signed err %)), agreed (neither has one, the same measured outcome) or missed
+    (any other pair: (row, ngspice's answer, the model's)). A missed row fails the check: it is a
+    failed point, never a point fewer."""
+
+    compared: tuple[tuple[VRow, float], ...]
+    agreed: tuple[VRow, ...]
+    missed: tuple[tuple[VRow, str, str], ...]
+
+    @property
+    def points(self) -> int:
+        return len(self.compared) + len(self.agreed) + len(self.missed)
+
+    @property
+    def stats(self) -> ErrStats:
+        return err_stats(self.compared)
+
+    def passes(self, worst_bound_pct: float, median_bound_pct: float | None = None) -> bool:
+        """No missed row, at least one compared, the worst (and the median, when bounded) within."""
+        s = self.stats
+        if self.missed or not s.n:
+            return False
+        if median_bound_pct is None:
+            return holdout_ok(s.worst_abs_pct, worst_bound_pct)
+        return solver_ok(s.median_abs_pct, s.worst_abs_pct, median_bound_pct, worst_bound_pct)
+
+
+def judge(rows: Sequence[VRow], model: str, roles: Sequence[str], groups: Sequence[Group] = ()) -> dict[Group, Judged]:
+    """Per group (those of rows, and groups): model ('solver' or 'surrogate') against ngspice at
+    every row of the given roles, each row compared, agreed or missed (Judged)."""
+    out: dict[Group, Judged] = {}
+    for g in sorted({r.group for r in rows} | set(groups)):
+        mine = [r for r in rows if r.group == g and r.role in roles]
+        comp = tuple((r, e) for r in mine if (e := compared_err(r, model)) is not None)
+        out[g] = Judged(comp, tuple(r for r in mine if agrees_without_qcrit(r, model)),
+                        tuple((r, *_text(r, model)) for r in mine if missed(r, model)))
     return out
+
+
+def _disagreements(rows: Sequence[VRow], model: str) -> list[tuple[VRow, str, str]]:
+    """Rows where ngspice and the model disagree (missed): (row, ngspice, model)."""
+    return [(r, *_text(r, model)) for r in rows if missed(r, model)]
 
 
 def _disagreement_table(dis: list[tuple[VRow, str, str]], names: dict[Group, str], model: str,
@@ -248,6 +339,7 @@ def solver_section(rows: Sequence[VRow], files: str, out_dir: Path, dpi: int = 8
     pairs = {g: [(r, r.solver_err_pct) for r in bounded if r.group == g and r.solver_err_pct is not None]
              for g in groups}
     stats = role_stats(rows, "solver", SOLVER_BOUNDED_ROLES)
+    judged = judge(rows, "solver", SOLVER_BOUNDED_ROLES)
     beside = role_stats(rows, "solver", SOLVER_REPORTED_ROLES)
     hists = {names[g]: histogram([e for _, e in pairs[g]]) for g in groups}
     png = _plot_hist(hists, Path(out_dir) / f"solver_error_hist{tag}.png", dpi)
@@ -261,7 +353,8 @@ def solver_section(rows: Sequence[VRow], files: str, out_dir: Path, dpi: int = 8
         "`utflip validate`). The **solver is this project's own engine; ngspice is the reference**. "
         "err = (solver - ngspice) / ngspice x 100, signed. Issue targets (unchanged): "
         f"median |err| <= {SOLVER_MEDIAN_TARGET_PCT:g} %, worst |err| <= "
-        f"{SOLVER_WORST_TARGET_PCT:g} %.")
+        f"{SOLVER_WORST_TARGET_PCT:g} %. A bounded point where the engines disagree in status "
+        "(listed below) leaves the worst target not met.")
     if res:
         add("")
         add(f"For scale: ngspice's own bracket width (resolution / Qcrit) on these rows is "
@@ -277,7 +370,7 @@ def solver_section(rows: Sequence[VRow], files: str, out_dir: Path, dpi: int = 8
             f"{s.worst.where() if s.worst else '-'} ({s.worst.role if s.worst else '-'}) | "
             f"{_p(s.worst_signed_pct, '+.2f')} | "
             f"{_yes(None if s.n == 0 else solver_median_ok(s.median_abs_pct))} | "
-            f"{_yes(None if s.n == 0 else solver_worst_ok(s.worst_abs_pct))} |")
+            f"{_yes(False if judged[g].missed else None if s.n == 0 else solver_worst_ok(s.worst_abs_pct))} |")
     add("")
     if any(s.n for s in beside.values()):
         add(f"Beside, not bounded ({', '.join(SOLVER_REPORTED_ROLES)} points):")
@@ -309,18 +402,18 @@ def solver_section(rows: Sequence[VRow], files: str, out_dir: Path, dpi: int = 8
                 f"{r.solver_qcrit_fC:.4g} | {e:+.2f} % |")
         add("")
     dis = _disagreements(rows, "solver")
-    add("Status disagreements (one engine found a Qcrit, or a different non-ok status, where the "
-        "other did not):")
+    add("Status disagreements (one engine found a Qcrit where the other did not, the two differ in "
+        "status, or neither measured an outcome: failed, non_monotonic); agreement without a Qcrit is "
+        f"the same {', '.join(AGREEING_STATUSES)} from both:")
     add("")
     add("| cell | ngspice censored/failed, solver ok | solver censored/failed, ngspice ok | "
-        "both non-ok, different status | both non-ok, same status (agree) |")
+        "both non-ok, different or unmeasured status | both non-ok, same status (agree) |")
     add("|---|---|---|---|---|")
     for g in groups:
         d = [x for x in dis if x[0].group == g]
-        a = sum(1 for r, _, _ in d if r.ngspice_status != "ok" and r.solver_status == "ok")
-        b = sum(1 for r, _, _ in d if r.ngspice_status == "ok" and r.solver_status != "ok")
-        same = sum(1 for r in rows if r.group == g and r.ngspice_status != "ok"
-                   and r.ngspice_status == r.solver_status)
+        a = sum(1 for r, _, _ in d if ngspice_answer(r) != "ok" and model_answer(r, "solver") == "ok")
+        b = sum(1 for r, _, _ in d if ngspice_answer(r) == "ok" and model_answer(r, "solver") != "ok")
+        same = sum(1 for r in rows if r.group == g and agrees_without_qcrit(r, "solver"))
         add(f"| {names[g]} | {a} | {b} | {len(d) - a - b} | {same} |")
     if dis:
         add("")
@@ -338,28 +431,32 @@ def surrogate_section(rows: Sequence[VRow], files: str) -> tuple[str, str]:
         "at the design points. **Holdout** points were never used in the fit: their error is "
         "the real out-of-sample error. err = (surrogate - ngspice) / ngspice x 100, signed, over "
         "points where ngspice is ok and the surrogate gives a value. Issue target (unchanged): "
-        f"worst holdout |err| <= {SURROGATE_HOLDOUT_TARGET_PCT:g} %.")
+        f"worst holdout |err| <= {SURROGATE_HOLDOUT_TARGET_PCT:g} %; a holdout where one has a Qcrit "
+        "and the other not (or the two differ in status) fails it, as `utflip validate` does.")
     add("")
+    hold = judge(rows, "surrogate", ("holdout",))
     for role, title in (("holdout", "Holdout (out of sample)"),
                         ("design", "Design points: in-sample residuals of the fit, not a test")):
         add(f"**{title}**")
         add("")
         head = "| cell | points | median abs err | worst abs err | worst at (node dir, V, C) | worst signed |"
-        add(head + (f" pass (<= {SURROGATE_HOLDOUT_TARGET_PCT:g} %) |" if role == "holdout" else ""))
-        add("|---|---|---|---|---|---|" + ("---|" if role == "holdout" else ""))
+        add(head + (f" pass (<= {SURROGATE_HOLDOUT_TARGET_PCT:g} %) | status disagreements |"
+                    if role == "holdout" else ""))
+        add("|---|---|---|---|---|---|" + ("---|---|" if role == "holdout" else ""))
         for g in groups:
             s = err_stats([(r, r.surrogate_err_pct) for r in rows if r.group == g and r.role == role
                            and r.surrogate_err_pct is not None])
             line = (f"| {names[g]} | {s.n} | {_p(s.median_abs_pct)} | {_p(s.worst_abs_pct)} | "
                     f"{s.worst.where() if s.worst else '-'} | {_p(s.worst_signed_pct, '+.2f')} |")
             if role == "holdout":
-                ok = None if s.n == 0 else holdout_ok(s.worst_abs_pct)
-                line += " " + ("-" if ok is None else ("**pass**" if ok else "**fail**")) + " |"
+                ok = None if hold[g].points == 0 else hold[g].passes(SURROGATE_HOLDOUT_TARGET_PCT)
+                line += (" " + ("-" if ok is None else ("**pass**" if ok else "**fail**")) + " | "
+                         f"{len(hold[g].missed)} |")
             add(line)
         add("")
     dis = _disagreements([r for r in rows if r.role == "holdout"], "surrogate")
     add(f"Holdout status disagreements ({len(dis)}): ngspice has no Qcrit where the surrogate "
-        "gives one, or the reverse.")
+        "gives one, or the reverse, or the two differ in status.")
     if dis:
         add("")
         L.extend(_disagreement_table(dis, names, "surrogate"))

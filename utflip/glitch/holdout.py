@@ -3,6 +3,13 @@ table, at the geometric midpoint of every two neighbouring glitching rows (thres
 refine rows; charges no row was run at), the width the table gives there (table.interpolate_width:
 linear in log Q) against a fresh ngspice run, on widths above GLITCH_INTERP_MIN_WIDTH_PS; worst
 |error| per cell within GLITCH_INTERP_MAX_PCT (gates.glitch_interp_ok).
+
+Every midpoint is one of three (HoldoutPoint.kind):
+- 'compared': ngspice 'ok' with a width above the floor: an error;
+- 'below_floor': ngspice 'ok' with a width at or below the floor, or 'no_glitch' where the table's
+  width is at or below it too (both under the floor: outside the bound, counted and printed);
+- 'unjudged': any other outcome ('unrecovered', or 'no_glitch' where the table reads a width above
+  the floor): a point the check could not compare, a failure of the check (holdout_ok).
 """
 
 from __future__ import annotations
@@ -28,14 +35,30 @@ GLITCHING = ("ok", "threshold", "refine")
 
 @dataclass(frozen=True)
 class HoldoutPoint:
+    """A midpoint: the table's width there, ngspice's width and status (ps)."""
+
     cell: str
     where: str
     q_fc: float
     table_ps: float
     ngspice_ps: float
+    ngspice_status: str = "ok"
+
+    @property
+    def kind(self) -> str:
+        """'compared', 'below_floor' or 'unjudged' (module doc)."""
+        floor = spec.GLITCH_INTERP_MIN_WIDTH_PS
+        if self.ngspice_status == "ok":
+            return "compared" if self.ngspice_ps > floor else "below_floor"
+        if self.ngspice_status == "no_glitch" and self.table_ps <= floor:
+            return "below_floor"
+        return "unjudged"
 
     @property
     def err_pct(self) -> float:
+        """|table - ngspice| in % of ngspice; NaN where the point is not compared."""
+        if self.kind != "compared":
+            return float("nan")
         return 100.0 * abs(self.table_ps - self.ngspice_ps) / self.ngspice_ps
 
 
@@ -68,9 +91,8 @@ def _task(kit: Kit, cache_path: Path, key: tuple, rows: list[dict], output: str)
     for (q1, _), (q2, _) in zip(pts, pts[1:]):
         q = math.sqrt(q1 * q2)
         g = measure_glitch(runner, kit, cell, op, levels, output, direction, q, _load(load_text), layout)
-        if g.status == "ok" and g.width_s * 1e12 > spec.GLITCH_INTERP_MIN_WIDTH_PS:
-            out.append(HoldoutPoint(cell_name, f"{vdd} V {temp} C {inputs} {direction}", q,
-                                    interpolate_width(q, pts) * 1e12, g.width_s * 1e12))
+        out.append(HoldoutPoint(cell_name, f"{vdd} V {temp} C {inputs} {direction}", q,
+                                interpolate_width(q, pts) * 1e12, g.width_s * 1e12, g.status))
     return out
 
 
@@ -80,10 +102,22 @@ def holdout(kit: Kit, rows: list[dict], outputs: dict[str, str], cache_path: Pat
     return [p for got in run_tasks(_task, tasks, jobs, "glitch holdout") for p in got]
 
 
-def holdout_line(cell: str, points: list[HoldoutPoint]) -> str:
-    worst = max(points, key=lambda p: p.err_pct, default=None)
+def holdout_ok(points: list[HoldoutPoint]) -> bool:
+    """No unjudged point, at least one compared, the worst compared error within the gate."""
+    got = [p.err_pct for p in points if p.kind == "compared"]
+    return bool(got) and not any(p.kind == "unjudged" for p in points) and glitch_interp_ok(max(got))
+
+
+def holdout_lines(cell: str, points: list[HoldoutPoint]) -> list[str]:
+    """A FAIL line per unjudged point, then the cell's line (points: the compared ones)."""
+    out = [f"FAIL glitch_holdout cell={cell} unjudged at {p.where} {p.q_fc:.4g} fC: table {p.table_ps:.4g} ps, "
+           f"ngspice {p.ngspice_status}" for p in points if p.kind == "unjudged"]
+    comp = [p for p in points if p.kind == "compared"]
+    counts = (f"points={len(comp)} below_floor={sum(p.kind == 'below_floor' for p in points)} "
+              f"unjudged={len(out)}")
+    worst = max(comp, key=lambda p: p.err_pct, default=None)
     if worst is None:
-        return f"glitch_holdout cell={cell} points=0 worst_err_pct=nan ok=no"
-    return (f"glitch_holdout cell={cell} points={len(points)} worst_err_pct={worst.err_pct:.3g} "
-            f"ok={'yes' if glitch_interp_ok(worst.err_pct) else 'no'} (at {worst.where} {worst.q_fc:.4g} fC: table "
-            f"{worst.table_ps:.4g} ps, ngspice {worst.ngspice_ps:.4g} ps)")
+        return out + [f"glitch_holdout cell={cell} {counts} worst_err_pct=nan ok=no"]
+    return out + [f"glitch_holdout cell={cell} {counts} worst_err_pct={worst.err_pct:.3g} "
+                  f"ok={'yes' if holdout_ok(points) else 'no'} (at {worst.where} {worst.q_fc:.4g} fC: table "
+                  f"{worst.table_ps:.4g} ps, ngspice {worst.ngspice_ps:.4g} ps)"]

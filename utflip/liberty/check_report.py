@@ -24,7 +24,12 @@ def check_report_text(tool_lines: list[str], sums: dict[str, list[EntrySummary]]
                 "|---|---:|---:|---|---|---:|---:|---|"]
         for s in rows:
             w = s.worst
-            out.append(f"| {s.entry} | {s.points} | {w.err_pct:.2f} | {w.cell} | {w.where} | "
+            gaps = ((f"; {s.unjudged} not compared" if s.unjudged else "")
+                    + (f"; no point for {', '.join(s.missing)}" if s.missing else ""))
+            if w is None:
+                out.append(f"| {s.entry} | 0 | - | - | {gaps[2:]} | - | - | FAIL |")
+                continue
+            out.append(f"| {s.entry} | {s.points} | {w.err_pct:.2f} | {w.cell} | {w.where}{gaps} | "
                        f"{value_text(s.entry, w.library)} | {value_text(s.entry, w.ngspice)} | {'pass' if s.ok else 'FAIL'} |")
         out.append("")
     return "\n".join(out + [f"`{last}`", ""])

@@ -65,7 +65,7 @@ def run_checks(kit: Kit, paths: list[Path], cache_path: Path, jobs: int, design:
     design = Path(design) if design else DEFAULT_DESIGN
     if not design.is_file():
         raise UtflipError(f"design {design} not found: give --design FILE.v")
-    ok, lines, sums = True, [], {}
+    ok, lines, sums = bool(paths), [], {}  # no library checked is no pass
     with tempfile.TemporaryDirectory(prefix="utflip-libcheck-") as tmp:
         for k, path in enumerate(paths):
             ok &= tool_checks(kit, Path(path), design, cache_path, Path(tmp) / str(k), lines)

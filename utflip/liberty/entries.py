@@ -24,7 +24,9 @@ a wrong unit, a swapped edge or sense, or a table of the wrong kind shows here. 
 
 Errors are the gate's (gates.liberty_entry_err_pct, floored at a tenth of the point's input
 transition for time values); each type passes when its worst error over every cell and point is
-within gates.liberty_entry_ok.
+within gates.liberty_entry_ok. A point that could not be compared (a value missing or not finite:
+its error NaN) fails its type, and so does a type a cell of the library has tables for but no
+point of (expected_entries): never a point fewer.
 """
 
 from __future__ import annotations
@@ -87,10 +89,13 @@ class EntryPoint:
     transition_s: float | None = None   # the point's input transition (s) flooring a time value's reference
 
 
-def compare(entry: str, cell: str, where: str, library: float, ngspice: float,
+def compare(entry: str, cell: str, where: str, library: float | None, ngspice: float | None,
             transition_s: float | None = None) -> EntryPoint:
-    return EntryPoint(entry, cell, where, library, ngspice, liberty_entry_err_pct(library, ngspice, transition_s),
-                      transition_s)
+    """One comparison; a value missing or not finite gives a NaN error (the point fails its type)."""
+    lib, got = (float("nan") if v is None else float(v) for v in (library, ngspice))
+    err = (liberty_entry_err_pct(lib, got, transition_s) if math.isfinite(lib) and math.isfinite(got)
+           else float("nan"))
+    return EntryPoint(entry, cell, where, lib, got, err, transition_s)
 
 
 def _ns_ff(s: float, c: float) -> str:
@@ -277,24 +282,38 @@ def entry_points(kit: Kit, lib: Library, cache_path: Path, jobs: int) -> list[En
 
 @dataclass(frozen=True)
 class EntrySummary:
-    """An entry type's worst comparison and how many points it was taken over."""
+    """An entry type's worst comparison (None without a point), how many points it was taken over,
+    how many of them could not be compared (NaN) and the cells expected to have points and without."""
 
     entry: str
-    worst: EntryPoint
+    worst: EntryPoint | None
     points: int
+    unjudged: int = 0
+    missing: tuple[str, ...] = ()
 
     @property
     def ok(self) -> bool:
-        return liberty_entry_ok(self.worst.err_pct)
+        return (self.worst is not None and not self.unjudged and not self.missing
+                and liberty_entry_ok(self.worst.err_pct))
 
 
-def summarise(points: list[EntryPoint]) -> list[EntrySummary]:
-    """Per entry type (ENTRY_TYPES order, those present): the worst point and the count."""
+def expected_entries(cells: list[Cell]) -> list[tuple[str, str]]:
+    """(entry type, cell) for every type each cell has: all of ENTRY_TYPES for a flop, the delay
+    and transition tables, pin capacitance and leakage for a gate."""
+    gate = DELAY_TABLES + ("pin_capacitance", "leakage")
+    return [(e, c.name) for c in cells for e in (ENTRY_TYPES if c.ff is not None else gate)]
+
+
+def summarise(points: list[EntryPoint], expected: list[tuple[str, str]] | None = None) -> list[EntrySummary]:
+    """Per entry type (ENTRY_TYPES order, those present or expected): the worst point (a NaN first),
+    the count, the NaN count and the expected (entry, cell) pairs without a point."""
     out = []
     for entry in ENTRY_TYPES:
         pts = [p for p in points if p.entry == entry]
-        if pts:
-            out.append(EntrySummary(entry, max(pts, key=lambda p: (math.isnan(p.err_pct), p.err_pct)), len(pts)))
+        missing = tuple(sorted({c for e, c in expected or () if e == entry} - {p.cell for p in pts}))
+        if pts or missing:
+            worst = max(pts, key=lambda p: (math.isnan(p.err_pct), p.err_pct), default=None)
+            out.append(EntrySummary(entry, worst, len(pts), sum(math.isnan(p.err_pct) for p in pts), missing))
     return out
 
 
@@ -308,14 +327,20 @@ def value_text(entry: str, x: float) -> str:
 
 def summary_line(name: str, s: EntrySummary) -> str:
     w = s.worst
-    return (f"{name}: {s.entry} worst {w.err_pct:.2f} % over {s.points} points ({w.cell} {w.where}: "
+    gaps = ((f", {s.unjudged} not compared" if s.unjudged else "")
+            + (f", no point for {', '.join(s.missing)}" if s.missing else ""))
+    if w is None:
+        return f"{name}: {s.entry} over 0 points{gaps}"
+    return (f"{name}: {s.entry} worst {w.err_pct:.2f} % over {s.points} points{gaps} ({w.cell} {w.where}: "
             f"library {value_text(s.entry, w.library)}, ngspice {value_text(s.entry, w.ngspice)})")
 
 
 def entry_checks(kit: Kit, lib: Library, name: str, cache_path: Path, jobs: int) -> tuple[bool, list[EntrySummary]]:
     """Run every comparison; print one pass/FAIL line per entry type; (all passed, the summaries)."""
-    sums = summarise(entry_points(kit, lib, cache_path, jobs))
-    ok = True
+    sums = summarise(entry_points(kit, lib, cache_path, jobs), expected_entries(lib.cells))
+    ok = bool(sums)
+    if not sums:
+        print(f"FAIL {name}: no entry compared", flush=True)
     for s in sums:
         ok &= s.ok
         print(f"{'pass' if s.ok else 'FAIL'} {summary_line(name, s)}", flush=True)

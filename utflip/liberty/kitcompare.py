@@ -11,11 +11,14 @@ input's ramp for the pin capacitances, operating points converged in gmin for th
 the kit lists). The error of a point is ours against the kit's: |ours - kit| in % of |kit|,
 floored for a time value by a tenth of the point's input transition (gates.liberty_entry_err_pct
 with the kit as the reference). Per entry type the median and the worst over every cell and
-point; the gate is the median (gates.kit_median_ok: 10 % extracted, 25 % plain).
+point; the gate is the median (gates.kit_median_ok: 10 % extracted, 25 % plain). A point without
+both values (missing or not finite: its error NaN) fails its entry type, and so does a type a kit
+cell has tables for but no point of (entries.expected_entries): never a point fewer.
 """
 
 from __future__ import annotations
 
+import math
 import statistics
 from dataclasses import dataclass
 from pathlib import Path
@@ -24,7 +27,7 @@ from .. import spec
 from ..gates import kit_median_ok, liberty_entry_err_pct
 from ..kit import LIBRARY, Kit
 from . import readback
-from .entries import ENTRY_TYPES, combinational_points, flop_points, on_index, value_text
+from .entries import ENTRY_TYPES, combinational_points, expected_entries, flop_points, on_index, value_text
 from .model import Cell, OperatingPoint
 from .reader import Liberty
 
@@ -61,43 +64,62 @@ def kit_points(kit: Kit, names: list[str], netlist: str, cache_path: Path, jobs:
     for cell in kit_cells(kit, names):
         fn = flop_points if cell.ff is not None else combinational_points
         for p in fn(kit, cell, op, Path(cache_path), jobs, at=on_index):
-            out.append(KitPoint(p.entry, p.cell, p.where, p.ngspice, p.library,
-                                liberty_entry_err_pct(p.ngspice, p.library, p.transition_s)))
+            out.append(KitPoint(p.entry, p.cell, p.where, p.ngspice, p.library, kit_err_pct(p.ngspice, p.library,
+                                                                                           p.transition_s)))
     return out
+
+
+def kit_err_pct(ours: float | None, kit_value: float | None, transition_s: float | None) -> float:
+    """Our error against the kit's value (%, the gate's); NaN where either value is missing or not finite."""
+    if ours is None or kit_value is None or not (math.isfinite(ours) and math.isfinite(kit_value)):
+        return float("nan")
+    return liberty_entry_err_pct(ours, kit_value, transition_s)
 
 
 @dataclass(frozen=True)
 class KitSummary:
-    """An entry type on one netlist: the median |error| (%), the worst point, the count."""
+    """An entry type on one netlist: the median |error| (%) and the worst point over the points
+    compared (NaN and None without one), the count of every point, those not compared (NaN) and
+    the cells expected to have points and without."""
 
     entry: str
     netlist: str
     median_pct: float
-    worst: KitPoint
+    worst: KitPoint | None
     points: int
+    unjudged: int = 0
+    missing: tuple[str, ...] = ()
 
     @property
     def ok(self) -> bool:
-        return kit_median_ok(self.median_pct, self.netlist)
+        return not self.unjudged and not self.missing and kit_median_ok(self.median_pct, self.netlist)
 
 
-def summarise_kit(points: list[KitPoint], netlist: str) -> list[KitSummary]:
-    """Per entry type (ENTRY_TYPES order, those present)."""
+def summarise_kit(points: list[KitPoint], netlist: str,
+                  expected: list[tuple[str, str]] | None = None) -> list[KitSummary]:
+    """Per entry type (ENTRY_TYPES order, those present or expected: (entry, cell) pairs)."""
     out = []
     for entry in ENTRY_TYPES:
         pts = [p for p in points if p.entry == entry]
-        if pts:
-            out.append(KitSummary(entry, netlist, statistics.median(p.err_pct for p in pts),
-                                  max(pts, key=lambda p: p.err_pct), len(pts)))
+        missing = tuple(sorted({c for e, c in expected or () if e == entry} - {p.cell for p in pts}))
+        if pts or missing:
+            comp = [p for p in pts if not math.isnan(p.err_pct)]
+            out.append(KitSummary(entry, netlist, statistics.median(p.err_pct for p in comp) if comp else float("nan"),
+                                  max(comp, key=lambda p: p.err_pct, default=None), len(pts), len(pts) - len(comp),
+                                  missing))
     return out
 
 
 def kit_line(s: KitSummary) -> str:
     w = s.worst
     bound = spec.LIBERTY_KIT_MEDIAN_MAX_PCT[s.netlist]
-    return (f"{'pass' if s.ok else 'FAIL'} kit {s.netlist}: {s.entry} median {s.median_pct:.2f} % (bound {bound:g} %), "
-            f"worst {w.err_pct:.2f} % over {s.points} points ({w.cell} {w.where}: ours {value_text(s.entry, w.ours)}, "
-            f"kit {value_text(s.entry, w.kit)})")
+    gaps = ((f", {s.unjudged} without a value" if s.unjudged else "")
+            + (f", no point for {', '.join(s.missing)}" if s.missing else ""))
+    head = f"{'pass' if s.ok else 'FAIL'} kit {s.netlist}: {s.entry} median {s.median_pct:.2f} % (bound {bound:g} %), "
+    if w is None:
+        return head + f"over {s.points} points{gaps}"
+    return head + (f"worst {w.err_pct:.2f} % over {s.points} points{gaps} ({w.cell} {w.where}: "
+                   f"ours {value_text(s.entry, w.ours)}, kit {value_text(s.entry, w.kit)})")
 
 
 def kit_report_text(by_netlist: dict[str, list[KitSummary]]) -> str:
@@ -115,10 +137,13 @@ def kit_report_text(by_netlist: dict[str, list[KitSummary]]) -> str:
         cells = []
         for n in nets:
             s = by_entry[n].get(entry)
+            gaps = "" if s is None else ((f"; {s.unjudged} without a value" if s.unjudged else "")
+                                         + (f"; no point for {', '.join(s.missing)}" if s.missing else ""))
             cells.append("- | - | - | -" if s is None else
+                         f"{s.points} | {s.median_pct:.2f} (FAIL) | - | {gaps[2:]}" if s.worst is None else
                          f"{s.points} | {s.median_pct:.2f}{'' if s.ok else ' (FAIL)'} | {s.worst.err_pct:.2f} | "
                          f"{s.worst.cell} {s.worst.where}: ours {value_text(entry, s.worst.ours)}, "
-                         f"kit {value_text(entry, s.worst.kit)}")
+                         f"kit {value_text(entry, s.worst.kit)}{gaps}")
         if any(c != "- | - | - | -" for c in cells):
             rows.append(f"| {entry} | " + " | ".join(cells) + " |")
     return "\n".join(rows) + "\n"
@@ -141,7 +166,7 @@ def per_cell_text(by_netlist: dict[str, list[KitPoint]]) -> str:
     for entry, cell in keys:
         cols = []
         for n in nets:
-            pts = [p for p in by_netlist[n] if (p.entry, p.cell) == (entry, cell)]
+            pts = [p for p in by_netlist[n] if (p.entry, p.cell) == (entry, cell) and not math.isnan(p.err_pct)]
             cols.append(f"{statistics.median(p.err_pct for p in pts):.2f} | {statistics.median(signed_pct(p) for p in pts):+.2f}"
                         if pts else "- | -")
         rows.append(f"| {entry} | {cell} | " + " | ".join(cols) + " |")
@@ -153,13 +178,16 @@ def run_kit_comparison(kit: Kit, names: list[str], netlists: list[str], cache_pa
     """Every entry type on every netlist: one line each, a last summary line; with report, the
     markdown section written there. True when every median is within its bound."""
     by_netlist, points = {}, {}
+    expected = expected_entries(kit_cells(kit, names))
     for n in netlists:
         points[n] = kit_points(kit, names, n, cache_path, jobs)
-        sums = summarise_kit(points[n], n)
+        sums = summarise_kit(points[n], n, expected)
         by_netlist[n] = sums
         for s in sums:
             print(kit_line(s), flush=True)
-    ok = all(s.ok for sums in by_netlist.values() for s in sums)
+        if not sums:
+            print(f"FAIL kit {n}: no entry compared", flush=True)
+    ok = bool(netlists) and all(by_netlist.values()) and all(s.ok for sums in by_netlist.values() for s in sums)
     print(f"kit comparison netlists={','.join(netlists)} {'passed' if ok else 'FAILED'}", flush=True)
     if report is not None:
         Path(report).write_text("# Liberty against the kit\n\nMade by `utflip libkit --report FILE.md`.\n\n"
