@@ -411,14 +411,13 @@ def cmd_glitch(args: argparse.Namespace) -> int:
         path = write_table(rows, out / f"glitch_{cell}_{args.corner}.csv")
         print(f"wrote {path} rows={len(rows)} load={load.text}", flush=True)
         if args.holdout:
-            from .gates import glitch_interp_ok
-            from .glitch.holdout import holdout, holdout_line
+            from .glitch.holdout import holdout, holdout_line, holdout_passes
             from .liberty.function import cell_function
             from .netlist import read_cell
             pts = holdout(kit, rows, {cell: cell_function(read_cell(kit.cell_spice, cell)).outputs[0]}, _cache(args),
                           args.jobs)
             print(holdout_line(cell, pts), flush=True)
-            bad |= not (pts and glitch_interp_ok(max(p.err_pct for p in pts)))
+            bad |= not holdout_passes(pts)
     return 1 if bad else 0
 
 
@@ -549,7 +548,8 @@ def build_parser() -> argparse.ArgumentParser:
                                          "entry type against direct ngspice")
     sp.add_argument("lib", nargs="+", help="Liberty files written by 'utflip liberty'")
     sp.add_argument("--design", help="Verilog design to map and time (default: the project's tests/cases design)")
-    sp.add_argument("--tools-only", action="store_true", help="OpenSTA, Yosys and the path check only")
+    sp.add_argument("--tools-only", action="store_true", help="OpenSTA, Yosys, the path check and the capacitance "
+                    "definition only (no entry checks)")
     sp.add_argument("--report", help="also write the check report (markdown) to this file")
     common(sp)
     sp.set_defaults(func=cmd_libcheck)

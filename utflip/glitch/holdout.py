@@ -80,8 +80,19 @@ def holdout(kit: Kit, rows: list[dict], outputs: dict[str, str], cache_path: Pat
     return [p for got in run_tasks(_task, tasks, jobs, "glitch holdout") for p in got]
 
 
+def worst_point(points: list[HoldoutPoint]) -> HoldoutPoint | None:
+    """The point of the largest |error| (None without points)."""
+    return max(points, key=lambda p: p.err_pct, default=None)
+
+
+def holdout_passes(points: list[HoldoutPoint]) -> bool:
+    """The cell's worst point within gates.glitch_interp_ok (no point: fails)."""
+    worst = worst_point(points)
+    return worst is not None and glitch_interp_ok(worst.err_pct)
+
+
 def holdout_line(cell: str, points: list[HoldoutPoint]) -> str:
-    worst = max(points, key=lambda p: p.err_pct, default=None)
+    worst = worst_point(points)
     if worst is None:
         return f"glitch_holdout cell={cell} points=0 worst_err_pct=nan ok=no"
     return (f"glitch_holdout cell={cell} points={len(points)} worst_err_pct={worst.err_pct:.3g} "

@@ -18,6 +18,8 @@ a wrong unit, a swapped edge or sense, or a table of the wrong kind shows here. 
   PIN_CHECK_FACTOR times that transition and load, a point no run of the library used (an arc
   through the pin for a gate, the CLK->Q run for the flop): the written value, not the pin's
   variation over the whole range (tens of % at 0.8 V, by the internal nodes switching during slow ramps);
+  and each input's `capacitance` as read back from the file against the larger of the run's rise
+  and fall values there (model.Pin.capacitance_f's definition; a file without it fails);
 - leakage: each state's leakage_power (and the cell's, their mean) against the operating point at
   a thousand times less gmin than the pair the library's value converged with, the run
   converged ten times tighter (leakage.leakage_at with TOLERANCE / 10).
@@ -44,7 +46,7 @@ from .constraints import Arc as ConstraintArc
 from .constraints import search
 from .function import cell_function
 from .leakage import TOLERANCE, leakage_at
-from .model import Cell, Library, OperatingPoint, Table
+from .model import Cell, Library, OperatingPoint, Pin, Table
 from .offgrid import interpolate, interpolate1, midpoints
 from .pincap import pin_arcs, point_capacitance
 from .runs import LibRunner
@@ -91,6 +93,19 @@ def compare(entry: str, cell: str, where: str, library: float, ngspice: float,
             transition_s: float | None = None) -> EntryPoint:
     return EntryPoint(entry, cell, where, library, ngspice, liberty_entry_err_pct(library, ngspice, transition_s),
                       transition_s)
+
+
+def capacitance_point(cell: str, pin: Pin, where: str, rise_f: float, fall_f: float) -> EntryPoint:
+    """The pin's `capacitance` as read back from the file against the larger of ngspice's rise and
+    fall capacitance (F) at the point: model.Pin.capacitance_f's definition. NaN (a failure) where
+    the file has none."""
+    got = math.nan if pin.file_capacitance_f is None else pin.file_capacitance_f
+    return compare("pin_capacitance", cell, where, got, max(rise_f, fall_f))
+
+
+def is_capacitance_point(p: EntryPoint) -> bool:
+    """A capacitance_point comparison (its where names `capacitance`; rise and fall ones do not)."""
+    return p.entry == "pin_capacitance" and " capacitance" in f" {p.where}"
 
 
 def _ns_ff(s: float, c: float) -> str:
@@ -158,7 +173,8 @@ def combinational_points(kit: Kit, cell: Cell, op: OperatingPoint, cache_path: P
         r, f = point_capacitance(p, op.vdd_v)
         where = f"{name} (through {arc.input}->{arc.output} at {_ns_ff(p.transition_s, p.load_f)})"
         out += [compare("pin_capacitance", cell.name, f"{where} rise", pins[name].rise_capacitance_f, r),
-                compare("pin_capacitance", cell.name, f"{where} fall", pins[name].fall_capacitance_f, f)]
+                compare("pin_capacitance", cell.name, f"{where} fall", pins[name].fall_capacitance_f, f),
+                capacitance_point(cell.name, pins[name], f"{where} capacitance", r, f)]
     return out + leakage_points(cell, leak)
 
 
@@ -222,6 +238,8 @@ def _flop_compare(cell: Cell, done: dict, load: float, at: Axis = midpoints) -> 
                                  ("D", "rise", c.d_rise_f), ("D", "fall", c.d_fall_f)):
                 lib = getattr(pins[pin], f"{edge}_capacitance_f")
                 out.append(compare("pin_capacitance", cell.name, f"{pin} {edge} {where}", lib, v))
+            out += [capacitance_point(cell.name, pins[pin], f"{pin} capacitance {where}", r, f)
+                    for pin, r, f in (("CLK", c.clk_rise_f, c.clk_fall_f), ("D", c.d_rise_f, c.d_fall_f))]
     for tm in pins["D"].timings:
         kind = tm.timing_type.split("_")[0]
         for table, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):

@@ -7,7 +7,8 @@ kit's own index points, with this project's ngspice measurement there on the net
 (extracted or plain): the same measurements as the entry checks (entries.py with at=on_index:
 transients at each index pair for the delay and transition tables and CLK->Q, bracketed
 bisections for setup, hold and the pulse widths by the kit's 10 % criterion, the charge of each
-input's ramp for the pin capacitances, operating points converged in gmin for the leakage states
+input's ramp for the pin capacitances (rise and fall; not `capacitance`, which the kit writes as
+their mean and this project as the larger), operating points converged in gmin for the leakage states
 the kit lists). The error of a point is ours against the kit's: |ours - kit| in % of |kit|,
 floored for a time value by a tenth of the point's input transition (gates.liberty_entry_err_pct
 with the kit as the reference). Per entry type the median and the worst over every cell and
@@ -24,7 +25,7 @@ from .. import spec
 from ..gates import kit_median_ok, liberty_entry_err_pct
 from ..kit import LIBRARY, Kit
 from . import readback
-from .entries import ENTRY_TYPES, combinational_points, flop_points, on_index, value_text
+from .entries import ENTRY_TYPES, combinational_points, flop_points, is_capacitance_point, on_index, value_text
 from .model import Cell, OperatingPoint
 from .reader import Liberty
 
@@ -61,6 +62,8 @@ def kit_points(kit: Kit, names: list[str], netlist: str, cache_path: Path, jobs:
     for cell in kit_cells(kit, names):
         fn = flop_points if cell.ff is not None else combinational_points
         for p in fn(kit, cell, op, Path(cache_path), jobs, at=on_index):
+            if is_capacitance_point(p):  # the kit's `capacitance` is its rise and fall's mean
+                continue
             out.append(KitPoint(p.entry, p.cell, p.where, p.ngspice, p.library,
                                 liberty_entry_err_pct(p.ngspice, p.library, p.transition_s)))
     return out

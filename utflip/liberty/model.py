@@ -100,6 +100,9 @@ class Pin:
     timings: tuple[Timing, ...] = ()
     min_pulse_width_high: Table1 | None = None
     min_pulse_width_low: Table1 | None = None
+    # the file's own `capacitance` (F) as read back (readback.py), checked against capacitance_f
+    # and ngspice; None in a model built from measurements (the writer writes capacitance_f)
+    file_capacitance_f: float | None = field(default=None, compare=False)
 
     @property
     def capacitance_f(self) -> float | None:

@@ -1,11 +1,11 @@
 """Reading a Liberty file written by utflip.liberty.writer back into a model.Library (SI units).
 
 Added beside reader.py (which reads one delay arc of a kit library): here every part the writer
-writes is read back -- operating point, cells, areas, pins and capacitances, functions, ff groups,
-timing groups with all their tables (delay, transition, constraint), minimum pulse widths,
-leakages and user attributes -- with the file's units (time_unit, capacitive_load_unit,
-leakage_power_unit) converted to s, F and W. A round trip writer -> readback checks the unit
-conversions number by number.
+writes is read back -- operating point, cells, areas, pins and capacitances (`capacitance` as
+Pin.file_capacitance_f), functions, ff groups, timing groups with all their tables (delay,
+transition, constraint), minimum pulse widths, leakages and user attributes -- with the file's
+units (time_unit, capacitive_load_unit, leakage_power_unit) converted to s, F and W. A round trip
+writer -> readback checks the unit conversions number by number.
 """
 
 from __future__ import annotations
@@ -100,7 +100,8 @@ def read_pin(g: Group, templates: dict[str, Group], units: _Units) -> Pin:
         v = g.attr(name)
         return None if v is None else float(v) * units.cap_f
     return Pin(g.args[0], g.attr("direction"), cap("rise_capacitance"), cap("fall_capacitance"), g.attr("function"),
-               g.attr("clock") == "true", tuple(timings), mpw.get("rise_constraint"), mpw.get("fall_constraint"))
+               g.attr("clock") == "true", tuple(timings), mpw.get("rise_constraint"), mpw.get("fall_constraint"),
+               cap("capacitance"))
 
 
 def read_cell(g: Group, templates: dict[str, Group], units: _Units, user_names: set[str]) -> Cell:

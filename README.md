@@ -98,7 +98,7 @@ net and direction share one search:
 | `utflip playback CSV... [--netlist N]` | replays every ok row at 0.95 and 1.05 Qcrit, each on the netlist it was made on (`--netlist` refuses rows of another); last line `playback rows=<n> failed=<k>` |
 | `utflip check --plant FAULT\|all --table CSV [--netlist N]` | plants a fault (swapped directions, fC written as aC, reversed strike polarity, doubled keeper length) and shows the validation catches it; last line `faults planted=<n> caught=<k>` |
 | `utflip liberty [CELL...] --vdd V --temp C [--corner tt] [--netlist extracted\|plain] --out DIR\|FILE.lib [--check]` | a Liberty library of the cells (default dfxtp_1, inv_1, buf_1, nand2_1) at one operating point from ngspice, named like the kit's (`utflip_sky130_fd_sc_hd__tt_027C_0v80.lib`): ns, pF, nW, delays 50-50 %, slews 20-80 %, 7x7 delay and 3x3 constraint tables over index points fitted to the point, min_pulse_width, pin capacitances, leakage per state (converged in gmin), the smallest Qcrit per direction as `utflip_qcrit_min_1to0_fc`/`_0to1_fc` |
-| `utflip libcheck LIB... [--report FILE.md] [--tools-only]` | OpenSTA reads each library (no error, no warning), Yosys maps `tests/cases/liberty_spine.v` onto it, STA's longest reg-to-reg arrival against ngspice on the mapped netlist (<= 10 %), and every entry type against direct ngspice at every off-grid midpoint (<= 5 %); one line per check, last `libcheck libraries=<n> passed\|FAILED` |
+| `utflip libcheck LIB... [--report FILE.md] [--tools-only]` | every input pin's `capacitance` equal to the larger of its `rise_capacitance` and `fall_capacitance` as read back from the file (also with `--tools-only`), OpenSTA reads each library (no error, no warning), Yosys maps `tests/cases/liberty_spine.v` onto it, STA's longest reg-to-reg arrival against ngspice on the mapped netlist (<= 10 %), and every entry type against direct ngspice at every off-grid midpoint (<= 5 %; pin capacitance: rise, fall, and `capacitance` against the larger of ngspice's rise and fall); one line per check, last `libcheck libraries=<n> passed\|FAILED` |
 | `utflip libkit [CELL...] [--netlist extracted,plain] [--report FILE.md]` | our ngspice measurements at the kit's own index points of its tt_025C_1v80 tables (read in place, to compare only), per entry type: median and worst \|error\| per netlist (medians bounded: 10 % extracted, 25 % plain), and per cell the median signed error; last `kit comparison netlists=<n> passed\|FAILED` |
 | `utflip check --liberty --plant FAULT\|all [--vdd 0.8] [--temp 27] [--lib FILE.lib]` | plants a fault into a Liberty library (rise and fall swapped, a unit off by 1000, inv_1's nfet length doubled, hold written as setup, positive_unate on inv_1, falling_edge on the flop, the flop keeper's length doubled) and shows the check of that arc catches it while the clean library passes; last `faults planted=<n> caught=<k>` |
 | `utflip drivers [NETLIST.v] [--synth]` | the cells driving the data, enable, reset, scan and gate pins of the seven register kinds in a netlist mapped onto sky130_fd_sc_hd (with `--synth` a design synthesised first by Yosys, `utflip/flow/synth_aon.ys`, the kit's Liberty read in place for mapping); without a netlist, the project's always-on design `tests/cases/aon_timer.v`; one line per driver with its counts by role, last `drivers register_pins=<n> combinational=<cells>` (the glitch tables' default set) |
@@ -167,8 +167,9 @@ as the issues write it); every pass/fail bound is one function of `utflip/gates.
 `.ci/run` runs with an empty HOME and installs what is missing; on the extracted layout it writes a
 fixed ngspice sample afresh (dfxtp_1, every node and direction, 1.0 V, 27 C) and plays it back, runs
 the test command above in its own words (`UTFLIP_TEST_CACHE`/`UTFLIP_TEST_TABLE` point tests at the
-sample's runs), checks the committed Liberty libraries with `utflip libcheck --tools-only` (the
-tests then check every entry type of both against ngspice at every off-grid midpoint), plants the
+sample's runs), checks the committed Liberty libraries with `utflip libcheck --tools-only` (each
+input pin's `capacitance` against the larger of its rise and fall values among them; the tests then
+check every entry type of both against ngspice at every off-grid midpoint), plants the
 seven Liberty faults into the committed 0.8 V library (`utflip check --liberty --plant all`), writes
 the glitch sample afresh (inv_1 and nand2_1 at 1.0 V, 27 C, `utflip glitch --holdout`),
 validates the surrogate's holdout subset (dfxtp_1, 0.7-1.5 V, 27 and 125 C) and plants
