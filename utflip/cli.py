@@ -562,7 +562,8 @@ def build_parser() -> argparse.ArgumentParser:
                                          "entry type against direct ngspice")
     sp.add_argument("lib", nargs="+", help="Liberty files written by 'utflip liberty'")
     sp.add_argument("--design", help="Verilog design to map and time (default: the project's tests/cases design)")
-    sp.add_argument("--tools-only", action="store_true", help="OpenSTA, Yosys and the path check only")
+    sp.add_argument("--tools-only", action="store_true", help="OpenSTA, Yosys, the path check and the capacitance "
+                    "definition only (no entry checks)")
     sp.add_argument("--report", help="also write the check report (markdown) to this file")
     common(sp)
     sp.set_defaults(func=cmd_libcheck)

@@ -102,10 +102,15 @@ def holdout(kit: Kit, rows: list[dict], outputs: dict[str, str], cache_path: Pat
     return [p for got in run_tasks(_task, tasks, jobs, "glitch holdout") for p in got]
 
 
+def worst_point(points: list[HoldoutPoint]) -> HoldoutPoint | None:
+    """The compared point of the largest |error| (None without one)."""
+    return max((p for p in points if p.kind == "compared"), key=lambda p: p.err_pct, default=None)
+
+
 def holdout_ok(points: list[HoldoutPoint]) -> bool:
     """No unjudged point, at least one compared, the worst compared error within the gate."""
-    got = [p.err_pct for p in points if p.kind == "compared"]
-    return bool(got) and not any(p.kind == "unjudged" for p in points) and glitch_interp_ok(max(got))
+    worst = worst_point(points)
+    return worst is not None and not any(p.kind == "unjudged" for p in points) and glitch_interp_ok(worst.err_pct)
 
 
 def holdout_lines(cell: str, points: list[HoldoutPoint]) -> list[str]:
@@ -115,7 +120,7 @@ def holdout_lines(cell: str, points: list[HoldoutPoint]) -> list[str]:
     comp = [p for p in points if p.kind == "compared"]
     counts = (f"points={len(comp)} below_floor={sum(p.kind == 'below_floor' for p in points)} "
               f"unjudged={len(out)}")
-    worst = max(comp, key=lambda p: p.err_pct, default=None)
+    worst = worst_point(points)
     if worst is None:
         return out + [f"glitch_holdout cell={cell} {counts} worst_err_pct=nan ok=no"]
     return out + [f"glitch_holdout cell={cell} {counts} worst_err_pct={worst.err_pct:.3g} "
