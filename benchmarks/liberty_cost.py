@@ -78,7 +78,7 @@ def brute_force(run, kit, op: OperatingPoint) -> int:
                      for t in pin.timings if "cell_rise" in t.tables)
     for full in run.details.values():
         pts = full.tables.points
-        for tm in (full.tables.setup, full.tables.hold):
+        for tm in (x for x in (full.tables.setup, full.tables.hold) if x is not None):  # None: left out
             kind = tm.timing_type.split("_")[0]
             for edge in ("rise", "fall"):
                 t = tm.tables[f"{edge}_constraint"]

@@ -247,7 +247,7 @@ def test_kit_comparison_leaves_out_capacitance(monkeypatch):
     pts = [entries.compare("pin_capacitance", "inv_1", "A (through A->Y) rise", BIG_F, BIG_F),
            capacitance_point("inv_1", pin, "A (through A->Y) capacitance", BIG_F, SMALL_F),
            capacitance_point("dfxtp_1", pin, "CLK capacitance at 1 ns, 1 fF", BIG_F, SMALL_F)]
-    monkeypatch.setattr(kitcompare, "kit_cells", lambda kit, names: [SimpleNamespace(ff=None)])
+    monkeypatch.setattr(kitcompare, "written_kit_cells", lambda kit, names, netlist: [SimpleNamespace(ff=None)])
     monkeypatch.setattr(kitcompare, "combinational_points", lambda *a, **k: pts)
     got = kitcompare.kit_points(None, ["inv_1"], "extracted", Path("."), 1)
     assert [p.where for p in got] == ["A (through A->Y) rise"]

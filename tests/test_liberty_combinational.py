@@ -401,8 +401,8 @@ def test_characterise_inv1(kit, runner, cache_path, inv18):
         assert (tb.variable_1, tb.variable_2) == ("input_net_transition", "total_output_net_capacitance")
         assert tb.values[3][0] == p.value(name)
         assert all(row[j] < row[j + 1] for row in tb.values for j in range(6)), name
-    assert [lk.when for lk in c.leakages] == ["!A", "A"]
-    assert c.cell_leakage_w == pytest.approx(sum(lk.power_w for lk in c.leakages) / 2)
+    # leakage is left out of every library (leftout.py, UNMET.md U39): none characterised
+    assert c.leakages == () and c.cell_leakage_w is None
 
 
 def test_inv1_off_grid_at_1v8(kit, runner, cache_path, inv18):

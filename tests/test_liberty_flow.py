@@ -198,14 +198,12 @@ def test_crossings_of_a_ramp():
 
 REPORT = """utflip: path worst
 Startpoint: _90_ (rising edge-triggered flip-flop clocked by clk)
-Endpoint: _85_ (rising edge-triggered flip-flop clocked by clk)
-Path Group: clk
+Endpoint: _85_/D (internal pin)
+Path Group: unconstrained
 Path Type: max
 
         Cap        Slew       Delay        Time   Description
 ---------------------------------------------------------------------------------------
-               0.100000    0.000000    0.000000   clock clk (rise edge)
-                           0.000000    0.000000   clock network delay (ideal)
                0.100000    0.000000    0.000000 ^ _90_/CLK (sky130_fd_sc_hd__dfxtp_1)
    0.004434    0.034518    0.318606    0.318606 v _90_/Q (sky130_fd_sc_hd__dfxtp_1)
                0.034518    0.000000    0.318606 v _45_/A (sky130_fd_sc_hd__inv_1)
@@ -214,19 +212,17 @@ Path Type: max
    0.001681    0.017097    0.028572    0.389218 v _55_/Y (sky130_fd_sc_hd__nand2_1)
                0.017097    0.000000    0.389218 v _85_/D (sky130_fd_sc_hd__dfxtp_1)
                                        0.389218   data arrival time
+---------------------------------------------------------------------------------------
+(Path is unconstrained)
 
-               0.100000  200.000000  200.000000   clock clk (rise edge)
-                           0.000000  200.000000   clock network delay (ideal)
-                                     200.000000 ^ _85_/CLK (sky130_fd_sc_hd__dfxtp_1)
-                          -0.085463  199.914536   library setup time
-                                     199.914536   data required time
 utflip: path rise _85_/D
 Startpoint: _90_ (rising edge-triggered flip-flop clocked by clk)
-Endpoint: _85_ (rising edge-triggered flip-flop clocked by clk)
+Endpoint: _85_/D (internal pin)
+Path Group: unconstrained
+Path Type: max
 
         Cap        Slew       Delay        Time   Description
 ---------------------------------------------------------------------------------------
-               0.100000    0.000000    0.050000   clock clk (rise edge)
                0.100000    0.000000    0.050000 ^ _90_/CLK (sky130_fd_sc_hd__dfxtp_1)
    0.004818    0.059618    0.333749    0.383749 ^ _90_/Q (sky130_fd_sc_hd__dfxtp_1)
                0.059618    0.000000    0.383749 ^ _45_/A (sky130_fd_sc_hd__inv_1)
@@ -235,19 +231,24 @@ Endpoint: _85_ (rising edge-triggered flip-flop clocked by clk)
    0.001674    0.025053    0.036045    0.455872 ^ _55_/Y (sky130_fd_sc_hd__nand2_1)
                0.025053    0.000000    0.455872 ^ _85_/D (sky130_fd_sc_hd__dfxtp_1)
                                        0.455872   data arrival time
+---------------------------------------------------------------------------------------
+(Path is unconstrained)
+
 utflip: path fall _85_/D
 """ + "\n".join(["Startpoint: _90_ (rising edge-triggered flip-flop clocked by clk)",
-                 "Endpoint: _85_ (rising edge-triggered flip-flop clocked by clk)",
+                 "Endpoint: _85_/D (internal pin)",
                  "               0.100000    0.000000    0.000000 ^ _90_/CLK (sky130_fd_sc_hd__dfxtp_1)",
                  "   0.004434    0.034518    0.318606    0.318606 v _90_/Q (sky130_fd_sc_hd__dfxtp_1)",
                  "               0.034518    0.000000    0.318606 v _85_/D (sky130_fd_sc_hd__dfxtp_1)",
-                 "                                       0.318606   data arrival time", "utflip: end"])
+                 "                                       0.318606   data arrival time", "(Path is unconstrained)",
+                 "utflip: end"])
 
 
 def test_sta_report_parse_fixed_report():
     r = parse_sta_report(REPORT)
     w = r.worst
-    assert (w.startpoint, w.endpoint, w.d_edge, len(w.stages)) == ("_90_", "_85_", "fall", 7)
+    # the format sta_path.tcl prints: the paths to the register's D unconstrained (no setup table)
+    assert (w.startpoint, w.endpoint, w.d_edge, len(w.stages)) == ("_90_", "_85_/D", "fall", 7)
     assert w.data_arrival_s == pytest.approx(0.389218e-9, rel=1e-12) and w.arrival_s == pytest.approx(0.389218e-9)
     q = w.stages[1]
     assert (q.pin, q.instance, q.port, q.edge) == ("_90_/Q", "_90_", "Q", "fall")

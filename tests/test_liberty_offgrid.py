@@ -165,3 +165,81 @@ def test_choose_grid_on_a_crease():
     assert worst <= g.axis1.worst_pct + 0.1
     with pytest.raises(UtflipError):
         Sweep2((1.0, 2.0, 3.0), x2, {"t": v[:3]})
+
+
+# -- the entry check's points: none seen by the flow (issue 32) -------------------------------------
+def test_check_points_a_fixed_fraction_along_each_segment_in_log():
+    """0.35 or 0.65 of each segment in log, whichever is farther from the seen points: on a
+    5-point pre-sweep over (1, 10000) (points 1, 10, 100, 1000, 10000; decades 0-4) and the index
+    (1, 100, 10000), the first segment's samples lie at 0.2, 0.4, ..., 1.8 decades: 0.35 of it
+    (0.7 decades) and 0.65 (1.3) are both 0.1 decades from a sample, a tie that goes to the
+    smaller; in a segment (1, 10**2.9) (samples every 0.29 decades), 0.35 (1.015 decades) lies
+    0.015 from the pre-sweep point 10, 0.65 (1.885) 0.115 from 100 and 0.145 from its samples: 0.65."""
+    from utflip.liberty.offgrid import CHECK_FRACTIONS, check_points
+    assert CHECK_FRACTIONS == (0.35, 0.65)
+    got = check_points((1.0, 100.0, 1e4), 5)
+    assert got == pytest.approx((10 ** 0.7, 10 ** 2.7), rel=1e-12, abs=0)
+    got = check_points((1.0, 10 ** 2.9, 1e4), 5)
+    assert got[0] == pytest.approx(10 ** (2.9 * 0.65), rel=1e-12, abs=0)
+
+
+def _grid17(index):
+    lo, hi = index[0], index[-1]
+    return [lo * (hi / lo) ** (k / 16) for k in range(17)]
+
+
+def test_a_check_point_on_a_presweep_point_is_refused(monkeypatch):
+    """An index on a 17-point pre-sweep grid (positions 0, 2, 4, ..., 16): at the segments'
+    midpoints (fraction 0.5, what the check used before) every check point is a pre-sweep point,
+    and unseen_points refuses them; at 0.35 or 0.65 none is."""
+    from utflip.errors import UtflipError
+    from utflip.liberty import offgrid
+    grid = _grid17((1e-12, 150e-12))
+    index = tuple(grid[k] for k in range(0, 17, 2))
+    assert offgrid.coincident((grid[3],), index, 17) == [grid[3]]           # a pre-sweep point
+    assert offgrid.coincident((index[2],), index, 17) == [index[2]]         # an index point
+    assert offgrid.coincident((index[1] * 1.0001,), index, 17) != []        # within 1 % of a step
+    assert len(offgrid.unseen_points(index, 17)) == 8
+    monkeypatch.setattr(offgrid, "CHECK_FRACTIONS", (0.5,))
+    with pytest.raises(UtflipError, match="lie on points the flow saw"):
+        offgrid.unseen_points(index, 17)
+
+
+def test_a_check_point_on_a_scored_sample_is_refused(monkeypatch):
+    """The index choice scored its model at k/10 of each segment (indexpoints.SEGMENT_SAMPLES): a
+    check point there is seen."""
+    from utflip.errors import UtflipError
+    from utflip.liberty import offgrid
+    index = tuple(_grid17((1e-12, 150e-12))[k] for k in (0, 5, 16))
+    monkeypatch.setattr(offgrid, "CHECK_FRACTIONS", (0.3,))
+    with pytest.raises(UtflipError):
+        offgrid.unseen_points(index, 17)
+
+
+@pytest.mark.parametrize("name", ["tt_025C_1v80", "tt_027C_0v80"])
+def test_committed_tables_are_checked_at_unseen_points(name):
+    """Every table of the committed libraries: its check points (entries.unseen_delay /
+    unseen_line) are neither index points nor pre-sweep points, at least 4 % of a pre-sweep step
+    (in log) from each, computed here from the pre-sweep's definition (17 or 5 geometric points
+    between the index's ends)."""
+    import math
+    from pathlib import Path
+    from utflip.liberty.entries import unseen_delay, unseen_line
+    from utflip.liberty.readback import read_library
+    lib = read_library(Path(__file__).resolve().parents[1] / "docs" / "sample" / "liberty"
+                       / f"utflip_sky130_fd_sc_hd__{name}.lib")
+    axes = []
+    for cell in lib.cells:
+        for pin in cell.pins:
+            for tm in pin.timings:
+                axes += [(t.index_1, 17, unseen_delay) for t in tm.tables.values()]
+                axes += [(t.index_2, 17, unseen_delay) for t in tm.tables.values()]
+            axes += [(t.index_1, 5, unseen_line) for t in (pin.min_pulse_width_high, pin.min_pulse_width_low) if t]
+    assert len(axes) > 40
+    for index, n, at in axes:
+        pts = at(index)
+        assert len(pts) == len(index) - 1
+        step = math.log(index[-1] / index[0]) / (n - 1)
+        seen = list(index) + [index[0] * (index[-1] / index[0]) ** (k / (n - 1)) for k in range(n)]
+        for x in pts:
+            assert min(abs(math.log(x / s)) for s in seen) >= 0.04 * step

@@ -194,6 +194,24 @@ def test_pg_pins_as_the_kit_writes_them(written, kit):
         assert pg(ours.cell(cell.full_name)) == want
 
 
+def test_left_out_leakage_and_constraints_are_not_written(tmp_path):
+    """A library as `utflip liberty` writes it (leftout.written_cell: no setup or hold group, no
+    leakage): the file holds none of them, reads back as written, and OpenSTA and Yosys read it."""
+    from utflip.liberty.leftout import written_cell
+    lib = made_up_library()
+    cut = Library(lib.op, tuple(written_cell(c, lib.op.netlist) for c in lib.cells))
+    assert all(c.cell_leakage_w is None and not c.leakages for c in cut.cells)
+    path = write_library(cut, tmp_path)
+    text = path.read_text()
+    for word in ("leakage_power ()", "cell_leakage_power", "setup_rising", "hold_rising", "vio_3_3_1"):
+        assert word not in text, word
+    got = read_library(path)
+    assert [(c.name, c.leakages, c.cell_leakage_w) for c in got.cells] == [(c.name, (), None) for c in cut.cells]
+    pins = {p.name: p for p in next(c for c in got.cells if c.name == "dfxtp_1").pins}
+    assert pins["D"].timings == () and pins["CLK"].min_pulse_width_high is not None
+    assert check_library(path) == [] and check_yosys_reads(path, tmp_path) == []
+
+
 def test_opensta_and_yosys_read_it(written, tmp_path):
     assert check_library(written[1]) == []
     assert check_yosys_reads(written[1], tmp_path) == []

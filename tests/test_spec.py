@@ -99,8 +99,12 @@ def test_every_spec_value_is_checked():
     public = {n for n in dir(spec) if n.isupper()}
     # the project's own choices, not the issues': pinned here as literals, each asserted below
     own = {"TEMP_RANGE_C", "TMAX_PS", "LIBERTY_ERR_FLOOR_FRACTION", "STA_CLOCK_PERIOD_S",
-           "STA_INPUT_TRANSITION_S", "STA_OUTPUT_LOAD_F"}
+           "STA_INPUT_TRANSITION_S", "STA_OUTPUT_LOAD_F", "LIBERTY_KIT_RISE_ENTRIES",
+           "LIBERTY_KIT_RISE_EXTRACTED_MAX_PCT"}
     assert public - {n for n, _ in ISSUES} == own
+    # the class bound of the rising outputs on the extracted layout: at most twice the issues' 10 %
+    assert spec.LIBERTY_KIT_RISE_ENTRIES == ("cell_rise", "rise_transition")
+    assert spec.LIBERTY_KIT_RISE_EXTRACTED_MAX_PCT == 20.0 <= 2 * spec.LIBERTY_KIT_MEDIAN_MAX_PCT["extracted"]
     assert spec.TEMP_RANGE_C == (-60.0, 225.0)
     assert spec.TMAX_PS == 10.0
     assert spec.LIBERTY_ERR_FLOOR_FRACTION == 0.1

@@ -328,14 +328,15 @@ def cmd_validate(args: argparse.Namespace) -> int:
 
 def cmd_liberty(args: argparse.Namespace) -> int:
     from .engines import check_netlist
-    from .liberty.library import characterise_library, check_cells
+    from .liberty.leftout import left_out_lines
+    from .liberty.library import characterise_library, check_cells, default_cells
     from .liberty.model import OperatingPoint
     from .liberty.writer import library_text
     kit = find_kit()
     kit.check_corner(args.corner)
     check_netlist("ngspice", args.netlist)
-    cells = args.cells or list(spec.LIBERTY_CELLS)
-    check_cells(kit, cells)
+    cells = args.cells or default_cells(args.netlist)
+    check_cells(kit, cells, args.netlist)
     op = OperatingPoint(args.corner, parse_vdd_grid(str(args.vdd))[0], parse_temps(str(args.temp))[0], args.netlist)
     out = Path(args.out)
     path = out if out.suffix == ".lib" else out / f"{op.library_name()}.lib"
@@ -346,6 +347,8 @@ def cmd_liberty(args: argparse.Namespace) -> int:
     cache = _cache(args)
     print(f"utflip: Liberty of {', '.join(cells)} at {op.name} ({op.netlist}) on {args.jobs} workers, cache {cache}",
           file=sys.stderr)
+    for line in left_out_lines(list(spec.LIBERTY_CELLS) if not args.cells else cells, op.netlist):
+        print(line, file=sys.stderr)
     run = characterise_library(kit, cells, op, cache, args.jobs)
     path.write_text(library_text(run.library))
     print(f"wrote {path}")

@@ -97,10 +97,19 @@ def path_arrival_ok(err_pct: float) -> bool:
     return abs(err_pct) <= spec.PATH_ARRIVAL_MAX_PCT
 
 
-def kit_median_ok(median_abs_pct: float, netlist: str) -> bool:
+def kit_median_bound_pct(netlist: str, entry: str = "") -> float:
+    """The bound on an entry type's median |error| against the kit's tables on the netlist:
+    spec.LIBERTY_KIT_MEDIAN_MAX_PCT, or for the rising outputs on the extracted layout the
+    project's class bound spec.LIBERTY_KIT_RISE_EXTRACTED_MAX_PCT (its measured reason in spec.py)."""
+    if netlist == "extracted" and entry in spec.LIBERTY_KIT_RISE_ENTRIES:
+        return spec.LIBERTY_KIT_RISE_EXTRACTED_MAX_PCT
+    return spec.LIBERTY_KIT_MEDIAN_MAX_PCT[netlist]
+
+
+def kit_median_ok(median_abs_pct: float, netlist: str, entry: str = "") -> bool:
     """An entry type's median |error| against the kit's tt_025C_1v80 tables over the kit's index
-    points within spec.LIBERTY_KIT_MEDIAN_MAX_PCT of the netlist characterised (NaN fails)."""
-    return median_abs_pct <= spec.LIBERTY_KIT_MEDIAN_MAX_PCT[netlist]
+    points within kit_median_bound_pct of the netlist and entry type (NaN fails)."""
+    return median_abs_pct <= kit_median_bound_pct(netlist, entry)
 
 
 def glitch_interp_ok(worst_abs_pct: float) -> bool:

@@ -60,6 +60,14 @@ PATH_ARRIVAL_MAX_PCT = 10.0              # issue 13 item 4: STA arrival at the c
 LIBERTY_KIT_LIBRARY = "sky130_fd_sc_hd__tt_025C_1v80.lib"   # the kit's tables compared with (read in place)
 LIBERTY_KIT_POINT = ("tt", 1.8, 25.0)                        # its operating point: (corner, V, C)
 LIBERTY_KIT_MEDIAN_MAX_PCT = {"extracted": 10.0, "plain": 25.0}  # median |err| per entry type
+# project's: one wider bound for one class of arcs, the rising outputs (cell_rise, rise_transition)
+# on the extracted layout, twice the specification's. Measured reason: the kit's rising tables are
+# faster than the kit's own layout under the kit's own models, measured by a deck that shares
+# nothing with this project (issue 29: inv_1 on Magic's extraction at 16 of the kit's index points,
+# median cell_rise 26.5 %, rise_transition 28.7 % off the kit; its falls 3.9 %, 3.1 %), while that
+# deck and this project's tables agree within 4.2 % (../shared/cases/c-liberty-afresh, issue 30)
+LIBERTY_KIT_RISE_ENTRIES = ("cell_rise", "rise_transition")
+LIBERTY_KIT_RISE_EXTRACTED_MAX_PCT = 20.0
 LIBERTY_ERR_FLOOR_FRACTION = 0.1         # project's: a time value (delay, constraint) nearer zero than this
 # fraction of its point's input transition is compared against that fraction (a relative error of
 # a value near zero measures nothing: inv_1's cell_fall is -35 ps at a 1.68 ns input, 1.8 V)

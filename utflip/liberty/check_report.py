@@ -1,6 +1,7 @@
 """The check report of written libraries (markdown): the tool checks' lines (OpenSTA, Yosys, the STA
 path against ngspice) and, per library, one row per entry type with its worst error against direct
-ngspice off the tables' grid, where it is and the bound (utflip.spec.LIBERTY_ENTRY_MAX_PCT)."""
+ngspice at points no step of the flow saw, where it is and the bound (utflip.spec.LIBERTY_ENTRY_MAX_PCT),
+then the check points themselves (entries.check_point_lines)."""
 
 from __future__ import annotations
 
@@ -10,14 +11,24 @@ from .. import spec
 from .entries import EntrySummary, value_text
 
 
-def check_report_text(tool_lines: list[str], sums: dict[str, list[EntrySummary]], last: str) -> str:
+UNSEEN_TEXT = ("The check points: in every segment of a table's index, 0.35 or 0.65 of the way along it in log, "
+               "whichever lies farther from the points the flow saw before the check (utflip/liberty/offgrid.py): "
+               "none is an index point, a point of the axis's pre-sweep (17 geometric points over the delay, "
+               "transition and CLK->Q axes, 5 over the pulse-width axis) or one of the samples at which the index "
+               "choice scored its model in the chosen segments (within 1 % of a pre-sweep step of one: refused); "
+               "the pulse-width bend searches are not in the file and not among them. The pin capacitances at "
+               "1.1 (or 1.13, 1.16, ...) times the middle of the ranges, the first such point not seen.")
+
+
+def check_report_text(tool_lines: list[str], sums: dict[str, list[EntrySummary]], last: str,
+                      points: dict[str, list[str]] | None = None) -> str:
     out = ["# Liberty check report", "",
            "Made by `utflip libcheck LIB... --report FILE.md`. Tool checks (OpenSTA reads the library with no "
            "error and no warning, Yosys reads and maps the project's design, the STA arrival at the capture D "
            f"against a transistor-level ngspice run of the mapped netlist, bound {spec.PATH_ARRIVAL_MAX_PCT:g} %):",
            "", "```", *tool_lines, "```", ""]
     for name, rows in sums.items():
-        out += [f"## {name}: every entry type against direct ngspice off the tables' grid", "",
+        out += [f"## {name}: every entry type against direct ngspice at points no step of the flow saw", "",
                 f"Worst |error| per entry type (bound {spec.LIBERTY_ENTRY_MAX_PCT:g} %; time values referred to no "
                 f"less than {spec.LIBERTY_ERR_FLOOR_FRACTION:g} of the point's input transition).", "",
                 "| entry type | points | worst % | cell | where | library | ngspice | |",
@@ -32,10 +43,13 @@ def check_report_text(tool_lines: list[str], sums: dict[str, list[EntrySummary]]
             out.append(f"| {s.entry} | {s.points} | {w.err_pct:.2f} | {w.cell} | {w.where}{gaps} | "
                        f"{value_text(s.entry, w.library)} | {value_text(s.entry, w.ngspice)} | {'pass' if s.ok else 'FAIL'} |")
         out.append("")
+        if points and name in points:
+            out += [f"### {name}: where the entries were checked", "", UNSEEN_TEXT, "", *points[name], ""]
     return "\n".join(out + [f"`{last}`", ""])
 
 
-def write_check_report(path: Path, tool_lines: list[str], sums: dict[str, list[EntrySummary]], last: str) -> Path:
+def write_check_report(path: Path, tool_lines: list[str], sums: dict[str, list[EntrySummary]], last: str,
+                       points: dict[str, list[str]] | None = None) -> Path:
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(check_report_text(tool_lines, sums, last))
+    path.write_text(check_report_text(tool_lines, sums, last, points))
     return path

@@ -111,22 +111,23 @@ def run_checks(kit: Kit, paths: list[Path], cache_path: Path, jobs: int, design:
                entries: bool = True, report: Path | None = None) -> bool:
     """Run every check on every library; print one line per check and a last summary line; with
     report, also write them as a markdown check report (files named relative to its folder)."""
-    from .entries import entry_checks
+    from .entries import check_point_lines, entry_checks
     design = Path(design) if design else DEFAULT_DESIGN
     if not design.is_file():
         raise UtflipError(f"design {design} not found: give --design FILE.v")
-    ok, lines, sums = bool(paths), [], {}  # no library checked is no pass
+    ok, lines, sums, where = bool(paths), [], {}, {}  # no library checked is no pass
     with tempfile.TemporaryDirectory(prefix="utflip-libcheck-") as tmp:
         for k, path in enumerate(paths):
             ok &= capacitance_checks(Path(path), lines)
             ok &= tool_checks(kit, Path(path), design, cache_path, Path(tmp) / str(k), lines)
             if entries:
-                good, sums[Path(path).name] = entry_checks(kit, read_library(Path(path)), Path(path).name,
-                                                           cache_path, jobs)
+                lib = read_library(Path(path))
+                where[Path(path).name] = check_point_lines(lib)
+                good, sums[Path(path).name] = entry_checks(kit, lib, Path(path).name, cache_path, jobs)
                 ok &= good
     last = f"libcheck libraries={len(paths)} {'passed' if ok else 'FAILED'}"
     print(last, file=sys.stdout, flush=True)
     if report is not None:
         from .check_report import write_check_report
-        write_check_report(Path(report), lines, sums, last)
+        write_check_report(Path(report), lines, sums, last, where)
     return ok

@@ -31,7 +31,7 @@ grid.py): chosen among the points of a grid pre-sweep (GRID_PRESWEEP_POINTS geom
 axis, every pair run) to keep bilinear interpolation accurate over the four tables
 (indexpoints.choose_grid); the tables' values are the pre-sweep's own runs at the chosen points.
 The pin capacitances come from the pre-sweep point at the middle of both ranges (pincap.py), the
-leakage from operating points (leakage.py).
+leakage from operating points (leakage.py) where leftout.py does not leave it out.
 
 Work runs in worker processes grouped by circuit (work.py): all arcs of a cell share one circuit,
 and a task is a chunk of its lines; the leakage's operating-point circuit is a task of its own,
@@ -56,6 +56,7 @@ from ..netlist import Cell, read_cell
 from .decks import SLEW_FRACTION, render_tran
 from .function import Arc, cell_function
 from .indexpoints import GRID_PRESWEEP_POINTS, Choice, Sweep2, choose_grid
+from .leftout import written
 from .model import DELAY_POINTS, Cell as LibCell, OperatingPoint, Pin, Table, Timing
 from .presweep import log_points
 from .runs import LibRunner, Reducer
@@ -437,8 +438,9 @@ def characterise_combinational_full(kit: Kit, cell_name: str, op: OperatingPoint
     arcs = func.arcs()
     n = GRID_PRESWEEP_POINTS
     xs, xc = log_points(*grid.transition_range, n), log_points(*grid.load_range(cell), n)
-    got, (leak,) = run_lines(w, [(a, tuple((s, c) for c in xc)) for a in arcs for s in xs], jobs,
-                             [(_leakage_task, (w,))])
+    with_leakage = written(cell_name, "leakage", op.netlist)
+    got, leak = run_lines(w, [(a, tuple((s, c) for c in xc)) for a in arcs for s in xs], jobs,
+                          [(_leakage_task, (w,))] if with_leakage else [])
     index, points, centre = {}, {}, {}
     for k, a in enumerate(arcs):
         rows = got[k * n:(k + 1) * n]
@@ -452,7 +454,7 @@ def characterise_combinational_full(kit: Kit, cell_name: str, op: OperatingPoint
                                arc_tables(points[a], index[a].transitions_s, index[a].loads_f))
                         for a in arcs if a.output == o)
         pins.append(Pin(o, "output", function=f.expression, timings=timings))
-    leakages, total, _ = leak
+    leakages, total, _ = leak[0] if with_leakage else ((), None, None)
     lib = LibCell(cell_name, cell_area_um2(kit, cell_name), tuple(pins), leakages, total)
     return CombinationalResult(lib, index, points, centre)
 

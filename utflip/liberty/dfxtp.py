@@ -49,6 +49,7 @@ from ..netlist import read_cell
 from .combinational import cell_area_um2, cell_layout, check_layout
 from .constraints import CONSTRAINT_VARS, PULSE_MIN_RAMPS, Arc, ConstraintResult, search
 from .grid import fit_grid
+from .leftout import CONSTRAINT_ENTRIES, written
 from .indexpoints import GRID_PRESWEEP_POINTS, Choice, Line, Sweep2, choose_grid, choose_points
 from .model import CONSTRAINT_POINTS, DELAY_POINTS, Table1, Cell as LibCell
 from .model import Leakage, OperatingPoint, Pin, Table, Timing
@@ -248,31 +249,34 @@ class DfxtpTables:
     (keys as _item's)."""
 
     clk_q: dict[str, Table]
-    setup: Timing
-    hold: Timing
+    setup: Timing | None                 # None: left out (leftout.py)
+    hold: Timing | None
     pulses: tuple[PulseTable, PulseTable]
     pin_caps: PinCaps
-    leakages: tuple[StateLeakage, ...]
+    leakages: tuple[StateLeakage, ...]   # (): left out
     clk_q_choice: tuple[Choice, Choice]
-    constraint_choice: tuple[Choice, Choice]
+    constraint_choice: tuple[Choice, Choice] | None
     points: dict
 
 
 def dfxtp_tables(kit: Kit, op: OperatingPoint, cache_path: Path, ranges: DfxtpRanges,
                  layout: LayoutParasitics | None, jobs: int = 1, cell_name: str = "dfxtp_1") -> DfxtpTables:
     """The flop's tables over the ranges (module doc: pre-sweeps, index choice, the remaining
-    table points), its pin capacitances and leakage states."""
+    table points), its pin capacitances and leakage states; the setup and hold tables and the
+    leakage states only where leftout.py does not leave them out (else None and ())."""
     cell = read_cell(kit.cell_spice, cell_name)
     check_layout(op, layout)
     runner, bench = LibRunner(kit, Path(cache_path)), Bench(kit, cell, op, layout)
     load = ranges.constraint_load_f
     n = GRID_PRESWEEP_POINTS
     q_grid = (log_points(*ranges.transition_range, n), log_points(*ranges.load_range, n))
-    c_lines = plan(ranges.transition_range, ranges.transition_range, CONSTRAINT_PRESWEEP_POINTS, CONSTRAINT_FRACTIONS)
+    with_constraints = all(written(cell_name, e, op.netlist) for e in CONSTRAINT_ENTRIES)
+    c_lines = plan(ranges.transition_range, ranges.transition_range, CONSTRAINT_PRESWEEP_POINTS,
+                   CONSTRAINT_FRACTIONS) if with_constraints else []
     lo = ranges.transition_range[:1]
     pulse_s = log_points(*ranges.transition_range, CONSTRAINT_PRESWEEP_POINTS)
     done: dict = {}
-    groups = flop_state_groups(kit, cell)
+    groups = flop_state_groups(kit, cell) if written(cell_name, "leakage", op.netlist) else []
     keys = _phase_keys([(s, c) for s in q_grid[0] for c in q_grid[1]],
                        _constraint_arcs(c_lines, load) + [a for lv in LEVELS for a in _pulse_arcs(lv, pulse_s, load)])
     more = measure_points(runner, bench, done, keys + [("c", *ranges.centre)], jobs,
@@ -282,8 +286,10 @@ def dfxtp_tables(kit: Kit, op: OperatingPoint, cache_path: Path, ranges: DfxtpRa
               for name, a in CLK_Q_TABLES.items()}
     g = choose_grid(Sweep2(*q_grid, q_vals), DELAY_POINTS, DELAY_POINTS)
     q_choice = (g.axis1, g.axis2)
-    c_choice = _choose_constraints(c_lines, done, load)
-    q_index, c_index = (q_choice[0].points, q_choice[1].points), (c_choice[0].points, c_choice[1].points)
+    c_choice = _choose_constraints(c_lines, done, load) if with_constraints else None
+    q_index = (q_choice[0].points, q_choice[1].points)
+    c_index = (c_choice[0].points, c_choice[1].points) if c_choice else ((), ())
+
     def widths_at(points: dict[str, float]) -> dict[str, float]:
         keys = [("s", a) for lv, x in points.items() for a in _pulse_arcs(lv, (x,), load)]
         measure_points(runner, bench, done, keys, jobs)
@@ -295,9 +301,9 @@ def dfxtp_tables(kit: Kit, op: OperatingPoint, cache_path: Path, ranges: DfxtpRa
                    + [("s", a) for lv, pts in p_index.items() for a in _pulse_arcs(lv, pts, load)], jobs)
     q_tables = _clk_q_tables(q_index, done)
     _check_q_transitions(bench, q_tables, ranges)
-    setup, hold = _constraint_timings(c_index, done, load)
+    setup, hold = _constraint_timings(c_index, done, load) if with_constraints else (None, None)
     return DfxtpTables(q_tables, setup, hold, _pulse_tables(p_index, done, load), done["c", *ranges.centre],
-                       tuple(by_state[s] for s in flop_states()), q_choice, c_choice, done)
+                       tuple(by_state[s] for s in flop_states() if s in by_state), q_choice, c_choice, done)
 
 
 @dataclass(frozen=True)
@@ -336,9 +342,10 @@ def characterise_dfxtp_full(kit: Kit, op: OperatingPoint, cache_path: Path, layo
     caps, (high, low) = t.pin_caps, t.pulses
     pins = (Pin("CLK", "input", caps.clk_rise_f, caps.clk_fall_f, clock=True,
                 min_pulse_width_high=pulse_table(high), min_pulse_width_low=pulse_table(low)),
-            Pin("D", "input", caps.d_rise_f, caps.d_fall_f, timings=(t.setup, t.hold)),
+            Pin("D", "input", caps.d_rise_f, caps.d_fall_f, timings=tuple(x for x in (t.setup, t.hold) if x)),
             Pin("Q", "output", function=Q_FUNCTION, timings=(Timing("CLK", "rising_edge", "non_unate", t.clk_q),)))
     lib_cell = LibCell(cell_name, cell_area_um2(kit, cell_name), pins,
                        tuple(Leakage(s.when, s.power_w) for s in t.leakages),
-                       float(np.mean([s.power_w for s in t.leakages])), FLIP_FLOP, seu_attributes(seu))
+                       float(np.mean([s.power_w for s in t.leakages])) if t.leakages else None, FLIP_FLOP,
+                       seu_attributes(seu))
     return DfxtpCharacterisation(lib_cell, ranges, t, seu)

@@ -40,6 +40,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..errors import UtflipError
 from ..gates import liberty_entry_err_pct, liberty_entry_ok
 from ..kit import Kit
 from ..netlist import read_cell
@@ -48,8 +49,11 @@ from .constraints import Arc as ConstraintArc
 from .constraints import search
 from .function import cell_function
 from .leakage import TOLERANCE, leakage_at
+from .dfxtp import CONSTRAINT_PRESWEEP_POINTS
+from .indexpoints import GRID_PRESWEEP_POINTS
+from .leftout import written
 from .model import Cell, Library, OperatingPoint, Pin, Table
-from .offgrid import interpolate, interpolate1, midpoints
+from .offgrid import coincident, interpolate, interpolate1, unseen_points
 from .pincap import pin_arcs, point_capacitance
 from .runs import LibRunner
 from .sequential import Bench, Hint, measure_clk_to_q, measure_pin_caps, run_items, state_levels
@@ -59,7 +63,9 @@ ENTRY_TYPES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "
                "leakage")
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CHECK_TOLERANCE = TOLERANCE / 10       # the leakage check's convergence in gmin
-PIN_CHECK_FACTOR = 1.1                 # the pin-capacitance check's transition and load / the library's point
+PIN_CHECK_FACTOR = 1.1                 # the pin-capacitance check's transition and load / the library's point,
+PIN_CHECK_STEP = 0.03                  # or, where that is a seen point, the first of 1.13, 1.16, ... that is not
+PIN_CHECK_TRIES = 10
 WEIGHT_POINT, WEIGHT_SEARCH = 1.0, 15.0  # expected runs of an item, for balancing the tasks
 
 
@@ -71,9 +77,19 @@ def on_index(index: tuple[float, ...]) -> tuple[float, ...]:
     return tuple(index)
 
 
+def unseen_delay(index: tuple[float, ...]) -> tuple[float, ...]:
+    """A delay, transition or CLK->Q axis's check points (offgrid.unseen_points over its
+    GRID_PRESWEEP_POINTS pre-sweep)."""
+    return unseen_points(index, GRID_PRESWEEP_POINTS)
+
+
+def unseen_line(index: tuple[float, ...]) -> tuple[float, ...]:
+    """A pulse-width (or constraint) axis's check points (over its CONSTRAINT_PRESWEEP_POINTS line)."""
+    return unseen_points(index, CONSTRAINT_PRESWEEP_POINTS)
+
+
 def pairs(table: Table, at: Axis) -> list[tuple[float, float]]:
-    """(index_1 value, index_2 value) at every pair of the axes' checked points, index_1's outer
-    (at=midpoints: offgrid.offgrid_points)."""
+    """(index_1 value, index_2 value) at every pair of the axes' checked points, index_1's outer."""
     return [(a, b) for a in at(table.index_1) for b in at(table.index_2)]
 
 
@@ -131,7 +147,10 @@ def parse_when(when: str) -> dict[str, int]:
 
 
 def leakage_points(cell: Cell, got_w: list[float]) -> list[EntryPoint]:
-    """Each state's leakage and the cell's (their mean) against the check's values (W)."""
+    """Each state's leakage and the cell's (their mean) against the check's values (W); none for a
+    cell without leakage (left out, leftout.py)."""
+    if not cell.leakages and cell.cell_leakage_w is None:
+        return []
     out = [compare("leakage", cell.name, f"when {lk.when}", lk.power_w, g) for lk, g in zip(cell.leakages, got_w)]
     return out + [compare("leakage", cell.name, "cell_leakage_power", cell.cell_leakage_w, float(np.mean(got_w)))]
 
@@ -141,15 +160,23 @@ def _middle(table: Table) -> tuple[float, float]:
 
 
 def _pin_point(table: Table) -> tuple[float, float]:
-    """Where the pin-capacitance check runs (s, F): PIN_CHECK_FACTOR x the library's point (_middle)."""
+    """Where the pin-capacitance check runs (s, F): PIN_CHECK_FACTOR x the library's point (_middle),
+    the factor stepped by PIN_CHECK_STEP until neither coordinate is a seen point of its axis
+    (offgrid.coincident over the GRID_PRESWEEP_POINTS pre-sweep; the middle itself is one)."""
     s, c = _middle(table)
-    return PIN_CHECK_FACTOR * s, PIN_CHECK_FACTOR * c
+    for k in range(PIN_CHECK_TRIES):
+        f = PIN_CHECK_FACTOR + k * PIN_CHECK_STEP
+        if not coincident((f * s,), table.index_1, GRID_PRESWEEP_POINTS) + coincident((f * c,), table.index_2,
+                                                                                       GRID_PRESWEEP_POINTS):
+            return f * s, f * c
+    raise UtflipError(f"no unseen pin-capacitance check point near {s:.4g} s, {c:.4g} F")
 
 
 def combinational_points(kit: Kit, cell: Cell, op: OperatingPoint, cache_path: Path, jobs: int,
-                         at: Axis = midpoints) -> list[EntryPoint]:
-    """A gate's delay and transition tables at their off-grid points (at: the points of each axis),
-    its pin capacitances and leakage."""
+                         at: Axis | None = None) -> list[EntryPoint]:
+    """A gate's delay and transition tables at their check points (at: the points of each axis;
+    None: unseen_delay), its pin capacitances and leakage."""
+    at = at or unseen_delay
     net = read_cell(kit.cell_spice, cell.name)
     func = cell_function(net)
     w = CellWork(kit, Path(cache_path), cell.name, op, cell_layout(kit, net, op, cache_path))
@@ -161,7 +188,8 @@ def combinational_points(kit: Kit, cell: Cell, op: OperatingPoint, cache_path: P
         lines += [(arc, tuple((s, c) for c in at(t.index_2))) for s in at(t.index_1)]
     pin_lines = [(arc, (_pin_point(tm.tables["cell_rise"]),)) for _, tm, arc in timed]
     states = [parse_when(lk.when) for lk in cell.leakages]
-    got, (leak,) = run_lines(w, lines + pin_lines, jobs, [(_leak_task, (w, states, [None] * len(states)))])
+    got, leaks = run_lines(w, lines + pin_lines, jobs, [(_leak_task, (w, states, [None] * len(states)))] if states else [])
+    leak = leaks[0] if states else []
     by_arc: dict = {}
     for (arc, _), pts in zip(lines, got):
         by_arc.setdefault(arc, []).extend(pts)
@@ -184,9 +212,11 @@ def combinational_points(kit: Kit, cell: Cell, op: OperatingPoint, cache_path: P
 
 
 # -- the flop -----------------------------------------------------------------------------------
-def _flop_keys(cell: Cell, at: Axis = midpoints) -> tuple[list[tuple], float]:
+def _flop_keys(cell: Cell, at: Axis | None = None) -> tuple[list[tuple], float]:
     """The items of a flop's check (('q', s, c), ('c', s, c), ('s', ConstraintArc)) and Q's load (F)
-    in the constraint and pulse-width searches."""
+    in the constraint and pulse-width searches (at None: unseen_delay for CLK->Q, unseen_line for
+    the constraint and pulse tables)."""
+    at, line_at = (at, at) if at else (unseen_delay, unseen_line)
     pins = {p.name: p for p in cell.pins}
     clk_q = next(tm for tm in pins["Q"].timings if tm.timing_type == "rising_edge").tables["cell_rise"]
     load = _middle(clk_q)[1]
@@ -194,9 +224,9 @@ def _flop_keys(cell: Cell, at: Axis = midpoints) -> tuple[list[tuple], float]:
     for tm in pins["D"].timings:
         kind = tm.timing_type.split("_")[0]
         for table, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
-            keys += [("s", ConstraintArc(kind, edge, d, c, load)) for c, d in pairs(tm.tables[table], at)]
+            keys += [("s", ConstraintArc(kind, edge, d, c, load)) for c, d in pairs(tm.tables[table], line_at)]
     for level, t in (("high", pins["CLK"].min_pulse_width_high), ("low", pins["CLK"].min_pulse_width_low)):
-        keys += [("s", ConstraintArc(f"pulse_{level}", e, s, s, load)) for s in at(t.index_1)
+        keys += [("s", ConstraintArc(f"pulse_{level}", e, s, s, load)) for s in line_at(t.index_1)
                  for e in ("rise", "fall")]
     return keys, load
 
@@ -226,7 +256,8 @@ def _flop_item(bench: Bench, key: tuple, cell: Cell):
     return fn, (bench.kit, bench.cell, bench.op, key[1], key[2], bench.layout), WEIGHT_POINT
 
 
-def _flop_compare(cell: Cell, done: dict, load: float, at: Axis = midpoints) -> list[EntryPoint]:
+def _flop_compare(cell: Cell, done: dict, load: float, at: Axis | None = None) -> list[EntryPoint]:
+    line_at = at or unseen_line
     pins = {p.name: p for p in cell.pins}
     clk_q = next(tm for tm in pins["Q"].timings if tm.timing_type == "rising_edge").tables
     attrs = {"cell_rise": "rise_delay_s", "cell_fall": "fall_delay_s", "rise_transition": "rise_transition_s",
@@ -248,12 +279,12 @@ def _flop_compare(cell: Cell, done: dict, load: float, at: Axis = midpoints) -> 
     for tm in pins["D"].timings:
         kind = tm.timing_type.split("_")[0]
         for table, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
-            for c, d in pairs(tm.tables[table], at):
+            for c, d in pairs(tm.tables[table], line_at):
                 r = done["s", ConstraintArc(kind, edge, d, c, load)]
                 out.append(compare(f"{kind}_{edge}", cell.name, f"CLK {c * 1e9:.4g} ns, D {d * 1e9:.4g} ns",
                                    interpolate(tm.tables[table], c, d), r.value_s, min(c, d)))
     for level, t in (("high", pins["CLK"].min_pulse_width_high), ("low", pins["CLK"].min_pulse_width_low)):
-        for s in at(t.index_1):
+        for s in line_at(t.index_1):
             got = max(done["s", ConstraintArc(f"pulse_{level}", e, s, s, load)].value_s for e in ("rise", "fall"))
             out.append(compare(f"min_pulse_width_{level}", cell.name, f"CLK {s * 1e9:.4g} ns",
                                interpolate1(t, s), got, s))
@@ -274,17 +305,19 @@ def _flop_leak_task(runner: LibRunner, kit: Kit, name: str, op: OperatingPoint, 
 
 
 def flop_points(kit: Kit, cell: Cell, op: OperatingPoint, cache_path: Path, jobs: int,
-                at: Axis = midpoints) -> list[EntryPoint]:
-    """The flop's CLK->Q, constraint and pulse-width tables at their off-grid points (at: the
-    points of each axis), its pin capacitances and leakage, in one pool (sequential.run_items)."""
+                at: Axis | None = None) -> list[EntryPoint]:
+    """The flop's CLK->Q, constraint and pulse-width tables at their check points (at: the points
+    of each axis; None: the unseen ones, _flop_keys), its pin capacitances and leakage, in one pool
+    (sequential.run_items)."""
     net = read_cell(kit.cell_spice, cell.name)
     layout = cell_layout(kit, net, op, cache_path)
     bench, runner = Bench(kit, net, op, layout), LibRunner(kit, Path(cache_path))
     keys, load = _flop_keys(cell, at)
     whens = [lk.when for lk in cell.leakages]
-    got, (leak,) = run_items(runner, [_flop_item(bench, k, cell) for k in keys], jobs,
-                             [(_flop_leak_task, (kit, cell.name, op, whens, layout))],
-                             bench.where("check points off the grid"))
+    got, leaks = run_items(runner, [_flop_item(bench, k, cell) for k in keys], jobs,
+                           [(_flop_leak_task, (kit, cell.name, op, whens, layout))] if whens else [],
+                           bench.where("check points off the grid"))
+    leak = leaks[0] if whens else []
     return _flop_compare(cell, dict(zip(keys, got)), load, at) + leakage_points(cell, leak)
 
 
@@ -315,11 +348,13 @@ class EntrySummary:
                 and liberty_entry_ok(self.worst.err_pct))
 
 
-def expected_entries(cells: list[Cell]) -> list[tuple[str, str]]:
+def expected_entries(cells: list[Cell], netlist: str | None = None) -> list[tuple[str, str]]:
     """(entry type, cell) for every type each cell has: all of ENTRY_TYPES for a flop, the delay
-    and transition tables, pin capacitance and leakage for a gate."""
+    and transition tables, pin capacitance and leakage for a gate; with a netlist, those
+    leftout.py leaves out there removed (a type written but without a point still fails)."""
     gate = DELAY_TABLES + ("pin_capacitance", "leakage")
-    return [(e, c.name) for c in cells for e in (ENTRY_TYPES if c.ff is not None else gate)]
+    return [(e, c.name) for c in cells for e in (ENTRY_TYPES if c.ff is not None else gate)
+            if netlist is None or written(c.name, e, netlist)]
 
 
 def summarise(points: list[EntryPoint], expected: list[tuple[str, str]] | None = None) -> list[EntrySummary]:
@@ -333,6 +368,31 @@ def summarise(points: list[EntryPoint], expected: list[tuple[str, str]] | None =
             worst = max(pts, key=lambda p: (math.isnan(p.err_pct), p.err_pct), default=None)
             out.append(EntrySummary(entry, worst, len(pts), sum(math.isnan(p.err_pct) for p in pts), missing))
     return out
+
+
+def _axis_text(points: tuple[float, ...], scale: float, unit: str) -> str:
+    return ", ".join(f"{x * scale:.5g}" for x in points) + f" {unit}"
+
+
+def check_point_lines(lib: Library) -> list[str]:
+    """Markdown rows naming the check's points per cell and table (unseen_delay, unseen_line) and
+    each pin-capacitance point (_pin_point): the points the entry check ran at."""
+    rows = ["| cell | table | index_1 (input or CLK transition) | index_2 (load) |", "|---|---|---|---|"]
+    for cell in lib.cells:
+        for pin in cell.pins:
+            for tm in pin.timings:
+                t = tm.tables["cell_rise"]
+                arc = f"{tm.related_pin}->{pin.name} ({', '.join(tm.tables)})"
+                rows.append(f"| {cell.name} | {arc} | {_axis_text(unseen_delay(t.index_1), 1e9, 'ns')} | "
+                            f"{_axis_text(unseen_delay(t.index_2), 1e15, 'fF')} |")
+                s, c = _pin_point(t)
+                rows.append(f"| {cell.name} | pin capacitance (through {tm.related_pin}->{pin.name}) | {s * 1e9:.5g} ns | "
+                            f"{c * 1e15:.5g} fF |")
+            for level, t in (("high", pin.min_pulse_width_high), ("low", pin.min_pulse_width_low)):
+                if t is not None:
+                    rows.append(f"| {cell.name} | min_pulse_width_{level} | {_axis_text(unseen_line(t.index_1), 1e9, 'ns')}"
+                                " | - |")
+    return rows
 
 
 def value_text(entry: str, x: float) -> str:
@@ -355,7 +415,7 @@ def summary_line(name: str, s: EntrySummary) -> str:
 
 def entry_checks(kit: Kit, lib: Library, name: str, cache_path: Path, jobs: int) -> tuple[bool, list[EntrySummary]]:
     """Run every comparison; print one pass/FAIL line per entry type; (all passed, the summaries)."""
-    sums = summarise(entry_points(kit, lib, cache_path, jobs), expected_entries(lib.cells))
+    sums = summarise(entry_points(kit, lib, cache_path, jobs), expected_entries(list(lib.cells), lib.op.netlist))
     ok = bool(sums)
     if not sums:
         print(f"FAIL {name}: no entry compared", flush=True)

@@ -12,7 +12,9 @@ their mean and this project as the larger), operating points converged in gmin f
 the kit lists). The error of a point is ours against the kit's: |ours - kit| in % of |kit|,
 floored for a time value by a tenth of the point's input transition (gates.liberty_entry_err_pct
 with the kit as the reference). Per entry type the median and the worst over every cell and
-point; the gate is the median (gates.kit_median_ok: 10 % extracted, 25 % plain). A point without
+point; the gate is the median (gates.kit_median_ok: 10 % extracted, 25 % plain; the rising outputs
+on the extracted layout 20 %, the project's class bound with its measured reason in spec.py). Only
+what `utflip liberty` writes is compared (leftout.py: no left-out type or cell). A point without
 both values (missing or not finite: its error NaN) fails its entry type, and so does a type a kit
 cell has tables for but no point of (entries.expected_entries): never a point fewer.
 """
@@ -25,11 +27,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import spec
-from ..gates import kit_median_ok, liberty_entry_err_pct
+from ..gates import kit_median_bound_pct, kit_median_ok, liberty_entry_err_pct
 from ..kit import LIBRARY, Kit
 from . import readback
 from .entries import (ENTRY_TYPES, combinational_points, expected_entries, flop_points, is_capacitance_point, on_index,
                       value_text)
+from .leftout import written_cell
 from .model import Cell, OperatingPoint
 from .reader import Liberty
 
@@ -59,11 +62,18 @@ class KitPoint:
     err_pct: float
 
 
+def written_kit_cells(kit: Kit, names: list[str], netlist: str) -> list[Cell]:
+    """The kit's cells with only what `utflip liberty` writes on the netlist (leftout.written_cell:
+    no left-out entry type, no cell left out as a whole)."""
+    return [c for c in (written_cell(k, netlist) for k in kit_cells(kit, names)) if c is not None]
+
+
 def kit_points(kit: Kit, names: list[str], netlist: str, cache_path: Path, jobs: int) -> list[KitPoint]:
-    """Every table of the kit's cells at its own index points against our measurement there."""
+    """Every table the library writes of the kit's cells (written_kit_cells) at the kit's own index
+    points against our measurement there."""
     op = OperatingPoint(*spec.LIBERTY_KIT_POINT, netlist)
     out: list[KitPoint] = []
-    for cell in kit_cells(kit, names):
+    for cell in written_kit_cells(kit, names, netlist):
         fn = flop_points if cell.ff is not None else combinational_points
         for p in fn(kit, cell, op, Path(cache_path), jobs, at=on_index):
             if is_capacitance_point(p):  # the kit's `capacitance` is its rise and fall's mean
@@ -96,7 +106,7 @@ class KitSummary:
 
     @property
     def ok(self) -> bool:
-        return not self.unjudged and not self.missing and kit_median_ok(self.median_pct, self.netlist)
+        return not self.unjudged and not self.missing and kit_median_ok(self.median_pct, self.netlist, self.entry)
 
 
 def summarise_kit(points: list[KitPoint], netlist: str,
@@ -116,7 +126,7 @@ def summarise_kit(points: list[KitPoint], netlist: str,
 
 def kit_line(s: KitSummary) -> str:
     w = s.worst
-    bound = spec.LIBERTY_KIT_MEDIAN_MAX_PCT[s.netlist]
+    bound = kit_median_bound_pct(s.netlist, s.entry)
     gaps = ((f", {s.unjudged} without a value" if s.unjudged else "")
             + (f", no point for {', '.join(s.missing)}" if s.missing else ""))
     head = f"{'pass' if s.ok else 'FAIL'} kit {s.netlist}: {s.entry} median {s.median_pct:.2f} % (bound {bound:g} %), "
@@ -133,7 +143,9 @@ def kit_report_text(by_netlist: dict[str, list[KitSummary]]) -> str:
             f"The kit's `{spec.LIBERTY_KIT_LIBRARY}` read in place (nothing copied); our ngspice measurement at "
             "each of its index points; |ours - kit| in % of the kit's value (time values floored at a tenth of "
             "the point's input transition). Bound on the median: "
-            + ", ".join(f"{n} {spec.LIBERTY_KIT_MEDIAN_MAX_PCT[n]:g} %" for n in nets) + ".", "",
+            + ", ".join(f"{n} {spec.LIBERTY_KIT_MEDIAN_MAX_PCT[n]:g} %" for n in nets)
+            + (f" (rising outputs on the extracted layout {spec.LIBERTY_KIT_RISE_EXTRACTED_MAX_PCT:g} %, the "
+               "project's class bound: utflip/spec.py)" if "extracted" in nets else "") + ".", "",
             "| entry type | " + " | ".join(f"{n}: points | median % | worst % | worst at" for n in nets) + " |",
             "|---|" + "---:|---:|---:|---|" * len(nets)]
     by_entry = {n: {s.entry: s for s in sums} for n, sums in by_netlist.items()}
@@ -182,10 +194,9 @@ def run_kit_comparison(kit: Kit, names: list[str], netlists: list[str], cache_pa
     """Every entry type on every netlist: one line each, a last summary line; with report, the
     markdown section written there. True when every median is within its bound."""
     by_netlist, points = {}, {}
-    expected = expected_entries(kit_cells(kit, names))
     for n in netlists:
         points[n] = kit_points(kit, names, n, cache_path, jobs)
-        sums = summarise_kit(points[n], n, expected)
+        sums = summarise_kit(points[n], n, expected_entries(written_kit_cells(kit, names, n), n))
         by_netlist[n] = sums
         for s in sums:
             print(kit_line(s), flush=True)

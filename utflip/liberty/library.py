@@ -13,6 +13,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import spec
 from ..errors import UtflipError
 from ..kit import Kit
 from ..netlist import read_cell
@@ -21,15 +22,24 @@ from ..roles import known_cells
 from .combinational import characterise_combinational
 from .function import cell_function
 from .grid import fit_grid
+from .leftout import cell_left_out, check_cell_written
 from .model import Cell, Library, OperatingPoint
 from .sequential import characterise_dfxtp_full
 
 SEQUENTIAL = ("dfxtp_1",)  # register kinds with a Liberty characterisation
 
 
-def check_cells(kit: Kit, cells: list[str]) -> None:
-    """A one-line UtflipError for a cell that cannot be characterised (before any run)."""
+def default_cells(netlist: str) -> list[str]:
+    """The spine's cells (spec.LIBERTY_CELLS) but those left out as a whole on the netlist (leftout.py)."""
+    return [c for c in spec.LIBERTY_CELLS if cell_left_out(c, netlist) is None]
+
+
+def check_cells(kit: Kit, cells: list[str], netlist: str | None = None) -> None:
+    """A one-line UtflipError for a cell that cannot be characterised (before any run), or one
+    left out as a whole on the netlist (leftout.py)."""
     for name in cells:
+        if netlist is not None:
+            check_cell_written(name, netlist)
         if name in SEQUENTIAL:
             continue
         if name in known_cells():

@@ -139,7 +139,7 @@ class Cell:
     area_um2: float
     pins: tuple[Pin, ...]
     leakages: tuple[Leakage, ...]
-    cell_leakage_w: float
+    cell_leakage_w: float | None         # None (and no leakages): left out (leftout.py)
     ff: FlipFlop | None = None
     user_attributes: dict[str, float] = field(default_factory=dict)
 

@@ -1,7 +1,18 @@
-"""Points no table was built on, and the value a table gives there as OpenSTA computes it.
+"""Points no step of the flow saw, and the value a table gives there as OpenSTA computes it.
 
-offgrid_points: every pair of midpoints of a table, one per axis: the geometric mean of each two
-neighbouring index points (midpoints), so (n1 - 1) x (n2 - 1) points, all inside the table.
+The check points of an axis (unseen_points): one per segment of the index (the last one's too),
+0.35 or 0.65 of the way along it in log, whichever lies farther from every seen point (check_points). A point is seen (seen_on_axis) if it is
+an index point, a point of the axis's pre-sweep (the presweep_points geometric points from the
+first to the last index point that the index choice simulated: 17 for the delay, transition and
+CLK->Q tables, 5 for the pulse-width tables) or one of the SEGMENT_SAMPLES geometric samples inside
+an index segment at which the index choice scored its model (indexpoints._inside, fractions k/10);
+a check point within COINCIDE_STEP_FRACTION of a pre-sweep step (in log) of a seen point coincides
+with it, and unseen_points raises instead of returning it. Both fractions lie 0.05 of a segment
+from its samples (at 0.3, 0.4 and 0.6, 0.7) and, on a segment of n < 20 whole pre-sweep steps, at
+least 0.05 of a step from every pre-sweep point (0.35 n is no integer). The pulse tables' bend searches
+(dfxtp.pulse_bends: up to four per level, not in the file) are not among the seen points the
+check knows. midpoints (geometric means of neighbouring index points) remain for the glitch and
+grid code that names them; the entry check does not use them: half of them are pre-sweep points.
 interpolate (interpolate1): OpenSTA's lookup of a two-axis (one-axis) table (its Table2::findValue): on each axis the segment
 whose ends bracket the value (the first or last segment for a value outside the axis: linear
 extrapolation, nothing clamped), then bilinear interpolation on the axes' own linear scales
@@ -13,12 +24,58 @@ from __future__ import annotations
 import bisect
 import math
 
+import numpy as np
+
+from ..errors import UtflipError
 from .model import Table, Table1
+
+CHECK_FRACTIONS = (0.35, 0.65)   # a check point's place in its index segment (log of the axis): of these
+                                 # the one farther from every seen point
+COINCIDE_STEP_FRACTION = 0.01    # nearer a seen point than this fraction of a pre-sweep step (log): seen
 
 
 def midpoints(index: tuple[float, ...]) -> tuple[float, ...]:
     """Geometric means of neighbouring index points: points no table was built on."""
     return tuple(math.sqrt(a * b) for a, b in zip(index, index[1:]))
+
+
+def check_points(index: tuple[float, ...], presweep_points: int) -> tuple[float, ...]:
+    """One point per segment of the index: of CHECK_FRACTIONS of the way along it in log, the one
+    farther (in log) from every seen point of the axis (seen_on_axis)."""
+    seen = np.log(seen_on_axis(index, presweep_points))
+    step = math.log(index[-1] / index[0]) / (presweep_points - 1)
+    out = []
+    for a, b in zip(index, index[1:]):
+        cands = [a * (b / a) ** f for f in CHECK_FRACTIONS]
+        # distance in steps, to 1e-6 of a step (a tie goes to the smaller point)
+        out.append(max(cands, key=lambda x: (round(float(np.min(np.abs(seen - math.log(x)))) / step, 6), -x)))
+    return tuple(out)
+
+
+def seen_on_axis(index: tuple[float, ...], presweep_points: int) -> np.ndarray:
+    """The points of an axis the flow ran or scored before a check (module doc), sorted."""
+    from .indexpoints import _inside
+    from .presweep import log_points
+    ix = np.asarray(index, dtype=float)
+    parts = [ix, np.asarray(log_points(index[0], index[-1], presweep_points)), _inside(ix[:-1], ix[1:]).ravel()]
+    return np.sort(np.concatenate(parts))
+
+
+def coincident(points: tuple[float, ...], index: tuple[float, ...], presweep_points: int) -> list[float]:
+    """The points lying on a seen point of the axis (within COINCIDE_STEP_FRACTION of a pre-sweep step)."""
+    seen = np.log(seen_on_axis(index, presweep_points))
+    step = math.log(index[-1] / index[0]) / (presweep_points - 1)
+    return [x for x in points if np.min(np.abs(seen - math.log(x))) <= COINCIDE_STEP_FRACTION * step]
+
+
+def unseen_points(index: tuple[float, ...], presweep_points: int) -> tuple[float, ...]:
+    """The axis's check points (check_points), none of them seen (UtflipError where one is)."""
+    pts = check_points(index, presweep_points)
+    bad = coincident(pts, index, presweep_points)
+    if bad:
+        raise UtflipError(f"check points {', '.join(f'{x:.6g}' for x in bad)} lie on points the flow saw "
+                          f"(index {', '.join(f'{x:.6g}' for x in index)}, a {presweep_points}-point pre-sweep)")
+    return pts
 
 
 def offgrid_points(table: Table) -> list[tuple[float, float]]:

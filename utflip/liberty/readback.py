@@ -115,7 +115,12 @@ def read_cell(g: Group, templates: dict[str, Group], units: _Units, user_names: 
     user = {k: float(v[0][0]) for k, v in g.attrs.items() if k in user_names}
     return Cell(name[len(CELL_PREFIX):] if name.startswith(CELL_PREFIX) else name, float(g.attr("area")),
                 tuple(read_pin(p, templates, units) for p in g.subgroups("pin")), leak,
-                float(g.attr("cell_leakage_power")) * units.power_w, ff, user)
+                _leak_total(g, units), ff, user)
+
+
+def _leak_total(g: Group, units: _Units) -> float | None:
+    """cell_leakage_power (W), None where the cell has none (left out, leftout.py)."""
+    return float(g.attr("cell_leakage_power")) * units.power_w if "cell_leakage_power" in g.attrs else None
 
 
 def user_attributes(lib: Group, group_type: str = "cell") -> set[str]:

@@ -205,8 +205,9 @@ def _leakage_lines(lk: Leakage) -> list[str]:
 
 
 def cell_lines(cell: Cell, names: dict[tuple[str, str, int, int], str]) -> list[str]:
-    out = [f"cell ({q(cell.full_name)}) {{", f"{IND}area : {num(cell.area_um2)};",
-           f"{IND}cell_leakage_power : {num(cell.cell_leakage_w * NW_PER_W)};"]
+    out = [f"cell ({q(cell.full_name)}) {{", f"{IND}area : {num(cell.area_um2)};"]
+    if cell.cell_leakage_w is not None:     # None: left out (leftout.py)
+        out.append(f"{IND}cell_leakage_power : {num(cell.cell_leakage_w * NW_PER_W)};")
     out += [f"{IND}{k} : {num(v)};" for k, v in sorted(cell.user_attributes.items())]
     for lk in cell.leakages:
         out += [IND + ln for ln in _leakage_lines(lk)]

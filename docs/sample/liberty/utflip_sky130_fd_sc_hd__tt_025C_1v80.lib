@@ -39,12 +39,6 @@ library ("utflip_sky130_fd_sc_hd__tt_025C_1v80") {
         variable_1 : "related_pin_transition";
         index_1("1, 2, 3");
     }
-    lu_table_template ("vio_3_3_1") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3");
-        index_2("1, 2, 3");
-    }
     lu_table_template ("del_1_7_7") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
@@ -54,41 +48,8 @@ library ("utflip_sky130_fd_sc_hd__tt_025C_1v80") {
 
     cell ("sky130_fd_sc_hd__dfxtp_1") {
         area : 20.0192;
-        cell_leakage_power : 0.01526516;
         utflip_qcrit_min_0to1_fc : 33.75;
         utflip_qcrit_min_1to0_fc : 13.375;
-        leakage_power () {
-            value : 0.0165154;
-            when : "!CLK&!D&!Q";
-        }
-        leakage_power () {
-            value : 0.01244208;
-            when : "!CLK&!D&Q";
-        }
-        leakage_power () {
-            value : 0.01816528;
-            when : "!CLK&D&!Q";
-        }
-        leakage_power () {
-            value : 0.01393771;
-            when : "!CLK&D&Q";
-        }
-        leakage_power () {
-            value : 0.01236;
-            when : "CLK&!D&!Q";
-        }
-        leakage_power () {
-            value : 0.01012568;
-            when : "CLK&!D&Q";
-        }
-        leakage_power () {
-            value : 0.02048195;
-            when : "CLK&D&!Q";
-        }
-        leakage_power () {
-            value : 0.01809315;
-            when : "CLK&D&Q";
-        }
         ff ("IQ", "IQ_N") {
             clocked_on : "CLK";
             next_state : "D";
@@ -142,44 +103,6 @@ library ("utflip_sky130_fd_sc_hd__tt_025C_1v80") {
             fall_capacitance : 0.001544218;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            timing () {
-                related_pin : "CLK";
-                timing_type : "setup_rising";
-                violation_delay_degrade_pct : 10;
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.004039354, 0.1731332, 0.6059031");
-                    index_2("0.004039354, 0.1731332, 0.6059031");
-                    values("0.07008812, 0.1231876, 0.1953145", \
-                        "0.02277048, 0.07476229, 0.1401007", \
-                        "-0.006937685, 0.04271739, 0.1023471");
-                }
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.004039354, 0.1731332, 0.6059031");
-                    index_2("0.004039354, 0.1731332, 0.6059031");
-                    values("0.1137145, 0.1897593, 0.380603", \
-                        "0.06164211, 0.1368261, 0.3254508", \
-                        "-0.007278313, 0.06971313, 0.2528501");
-                }
-            }
-            timing () {
-                related_pin : "CLK";
-                timing_type : "hold_rising";
-                violation_delay_degrade_pct : 10;
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.004039354, 0.1731332, 0.6059031");
-                    index_2("0.004039354, 0.1731332, 0.6059031");
-                    values("-0.03152649, -0.08230022, -0.1375444", \
-                        "0.004396273, -0.04518135, -0.09748592", \
-                        "0.02993267, -0.01768046, -0.06912091");
-                }
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.004039354, 0.1731332, 0.6059031");
-                    index_2("0.004039354, 0.1731332, 0.6059031");
-                    values("-0.03695849, -0.1126852, -0.2794931", \
-                        "0.01117252, -0.06331236, -0.232113", \
-                        "0.07851551, 0.000291782, -0.169188");
-                }
-            }
         }
         pin ("Q") {
             direction : "output";
@@ -241,15 +164,6 @@ library ("utflip_sky130_fd_sc_hd__tt_025C_1v80") {
 
     cell ("sky130_fd_sc_hd__inv_1") {
         area : 3.7536;
-        cell_leakage_power : 0.001457984;
-        leakage_power () {
-            value : 0.0002049361;
-            when : "!A";
-        }
-        leakage_power () {
-            value : 0.002711031;
-            when : "A";
-        }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -339,15 +253,6 @@ library ("utflip_sky130_fd_sc_hd__tt_025C_1v80") {
 
     cell ("sky130_fd_sc_hd__buf_1") {
         area : 3.7536;
-        cell_leakage_power : 0.002756814;
-        leakage_power () {
-            value : 0.002756809;
-            when : "!A";
-        }
-        leakage_power () {
-            value : 0.00275682;
-            when : "A";
-        }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -437,23 +342,6 @@ library ("utflip_sky130_fd_sc_hd__tt_025C_1v80") {
 
     cell ("sky130_fd_sc_hd__nand2_1") {
         area : 3.7536;
-        cell_leakage_power : 0.001449916;
-        leakage_power () {
-            value : 1.757188e-05;
-            when : "!A&!B";
-        }
-        leakage_power () {
-            value : 0.0002048752;
-            when : "!A&B";
-        }
-        leakage_power () {
-            value : 0.0001570775;
-            when : "A&!B";
-        }
-        leakage_power () {
-            value : 0.005420138;
-            when : "A&B";
-        }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
