@@ -105,9 +105,9 @@ def test_liberty_reader_on_a_snippet():
         a = lib.arc("c", "Q", "CLK")
     assert lib.thresholds.slew_lower_pct == 20 and lib.thresholds.slew_upper_pct == 80
     assert a.timing_type == "rising_edge"
-    assert a.cell_rise.transitions_s == pytest.approx((1e-10, 2e-10))
-    assert a.cell_rise.loads_f == pytest.approx((1e-15, 2e-15, 3e-15))
-    assert a.cell_rise.at(1, 2) == pytest.approx(6e-9)
+    assert a.cell_rise.transitions_s == pytest.approx((1e-10, 2e-10), rel=1e-6, abs=0)
+    assert a.cell_rise.loads_f == pytest.approx((1e-15, 2e-15, 3e-15), rel=1e-6, abs=0)
+    assert a.cell_rise.at(1, 2) == pytest.approx(6e-9, rel=1e-6, abs=0)
     assert a.cell_fall.values_s == a.cell_rise.values_s  # transposed template read the same way
     assert len(parse(text).groups) == 1
 
@@ -157,7 +157,7 @@ def test_extracted_layout_clk_to_q_longer(kit, dfxtp, dfxtp_layout):
     a = dfxtp_layout.areas["X23"]
     shown = " ".join(process_session().command("show m.x23.msky130_fd_pr__nfet_01v8 : ad as pd ps"))
     values = [float(v) for v in re.findall(r"\b(?:ad|as|pd|ps)\s+(\S+)", shown)]
-    assert values == pytest.approx([a.ad_um2 * 1e-12, a.as_um2 * 1e-12, a.pd_um * 1e-6, a.ps_um * 1e-6])
+    assert values == pytest.approx([a.ad_um2 * 1e-12, a.as_um2 * 1e-12, a.pd_um * 1e-6, a.ps_um * 1e-6], rel=1e-6, abs=0)
     for p, e in zip(plain, ext):
         ratio = e.delay_s / p.delay_s
         print(f"Q {p.arc.output_edge}: plain {p.delay_s * 1e12:.1f} ps, extracted {e.delay_s * 1e12:.1f} ps "

@@ -34,14 +34,14 @@ def test_pulse_area_is_q(kit):
     deck = render_strike(kit, model.cell, model.roles, model.latches, _plan(5.0))
     (v1, amp, td1, tr, td2, tf), _ = _strike_alter(deck.text, "a_891_413#", "1to0", model)
     assert (v1, td1, td2) == (0.0, 82e-9, 82e-9)
-    assert tr == pytest.approx(50e-12) and tf == pytest.approx(164e-12)
+    assert tr == pytest.approx(50e-12, rel=1e-6, abs=0) and tf == pytest.approx(164e-12, rel=1e-6, abs=0)
     t = np.linspace(0, 5e-9, 200001)
     i = amp * (np.exp(-t / tf) - np.exp(-t / tr))
-    assert float(np.sum((i[1:] + i[:-1]) / 2 * np.diff(t))) == pytest.approx(5e-15, rel=1e-4)
+    assert float(np.sum((i[1:] + i[:-1]) / 2 * np.diff(t))) == pytest.approx(5e-15, rel=1e-4, abs=0)
     # the peak of the double exponential, where its derivative exp(-t/tr)/tr - exp(-t/tf)/tf is 0:
     # t* = ln(tf/tr) tr tf / (tf - tr)
     tpk = math.log(TAU_F_S / TAU_R_S) * TAU_R_S * TAU_F_S / (TAU_F_S - TAU_R_S)
-    assert t[np.argmax(i)] == pytest.approx(tpk, rel=1e-3)
+    assert t[np.argmax(i)] == pytest.approx(tpk, rel=1e-3, abs=0)
 
 
 def test_polarity(kit):

@@ -90,11 +90,11 @@ def test_missing_magic_is_one_line_error(kit, tmp_path, monkeypatch):
 
 def test_capacitance_values_read_with_units():
     """ext2spice writes capacitors in fF with an 'f' suffix ('0.12813f'), zero as a bare '0'."""
-    assert capacitance_f("0.12813f") == pytest.approx(0.12813e-15)
-    assert capacitance_f("4.2008f") == pytest.approx(4.2008e-15)
+    assert capacitance_f("0.12813f") == pytest.approx(0.12813e-15, rel=1e-6, abs=0)
+    assert capacitance_f("4.2008f") == pytest.approx(4.2008e-15, rel=1e-6, abs=0)
     assert capacitance_f("0") == 0.0
-    assert capacitance_f("3a") == pytest.approx(3e-18)
-    assert capacitance_f("1.5pF") == pytest.approx(1.5e-12)
+    assert capacitance_f("3a") == pytest.approx(3e-18, rel=1e-6, abs=0)
+    assert capacitance_f("1.5pF") == pytest.approx(1.5e-12, rel=1e-6, abs=0)
     with pytest.raises(UtflipError, match="cannot read capacitance"):
         capacitance_f("12x")
 
@@ -147,5 +147,5 @@ def test_well_and_substrate_nets_map_to_their_rails(kit, cache, tmp_path, monkey
     monkeypatch.setattr(extract_mod, "parasitic_spice", lambda *args: spice)
     caps = {(c.net_a, c.net_b): c.farads for c in extract_layout(kit, cell, cache).caps}
     assert not any(n.startswith("w_n") or n in ("VPB", "VNB", "VSUBS") for pair in caps for n in pair)
-    assert caps[("Q", "VGND")] == pytest.approx(before[("Q", "VGND")] + 0.05e-15)
-    assert caps[("Q", "VPWR")] == pytest.approx(before[("Q", "VPWR")] + 0.07e-15)
+    assert caps[("Q", "VGND")] == pytest.approx(before[("Q", "VGND")] + 0.05e-15, rel=1e-6, abs=0)
+    assert caps[("Q", "VPWR")] == pytest.approx(before[("Q", "VPWR")] + 0.07e-15, rel=1e-6, abs=0)

@@ -99,8 +99,8 @@ def test_timestep_halving_at_the_limit_fails():
     """'Under 1 %': strictly; a change of exactly the limit is not under it."""
     q = 100.0
     q_half = q + q * spec.TIMESTEP_HALVING_MAX
-    if gates.timestep_change(q, q_half) != spec.TIMESTEP_HALVING_MAX:
-        pytest.skip("the limit is not exact in binary here")
+    # 101 - 100 = 1 exactly and 1 / 100 rounds to the double of 0.01: the change is the limit itself
+    assert gates.timestep_change(q, q_half) == spec.TIMESTEP_HALVING_MAX
     assert not gates.timestep_ok(q, q_half)
 
 
@@ -240,7 +240,7 @@ def test_replay_row_band(monkeypatch, model, node, direction, true_over_table, b
     calls = []
 
     def fake_settle(engine, m, latch, corner, bit, start):
-        assert bit == 1 and start == pytest.approx(20e-9)  # the row's stored bit and write phase
+        assert bit == 1 and start == pytest.approx(20e-9, rel=1e-6, abs=0)  # the row's stored bit and write phase
         return State(corner, bit, Timing(start, start, 1e-9), {})
 
     def fake_strike(engine, m, latch, st, net, d, q, tmax_s):
@@ -396,7 +396,7 @@ def _run_probe(model, slave, bit=1, vdd=VDD, t_phase=10e-9, **kw):
 @pytest.mark.parametrize("bit", [0, 1])
 def test_probe_settled_baseline(model, slave, bit):
     levels, t_set, why = _run_probe(model, slave, bit)
-    assert why == "" and t_set == pytest.approx(0.5 * 10e-9)
+    assert why == "" and t_set == pytest.approx(0.5 * 10e-9, rel=1e-6, abs=0)
     assert levels[OUT_NODE] == (VDD if bit else 0.0)
 
 
@@ -436,7 +436,7 @@ def test_probe_storage_nodes_on_one_rail(model, slave):
 def test_probe_latch_settling_after_three_quarters_of_the_phase(model, slave):
     t_phase = 20e-9
     levels, t_set, why = _run_probe(model, slave, t_phase=t_phase, settle_frac=0.75 * IN)
-    assert t_set == pytest.approx(0.75 * IN * t_phase) and why == ""
+    assert t_set == pytest.approx(0.75 * IN * t_phase, rel=1e-6, abs=0) and why == ""
     _, t_set, why = _run_probe(model, slave, t_phase=t_phase, settle_frac=0.75 * OUT)
     assert t_set is None and "later than 3/4 of the phase" in why
 
@@ -471,11 +471,11 @@ def test_settle_state_band(model, slave, sign, factor, phase):
 
     eng = FakeEngine(run)
     st = settle(eng, model, slave, CORNER, 1)
-    assert st.timing.t_phase_s == pytest.approx(phase)
-    assert st.timing.t_wait_s == pytest.approx(phase)
+    assert st.timing.t_phase_s == pytest.approx(phase, rel=1e-6, abs=0)
+    assert st.timing.t_wait_s == pytest.approx(phase, rel=1e-6, abs=0)
     assert st.levels[STACK] == (v5 if factor < 1 else v10)
     assert [p.t_phase_s for p in eng.plans] == pytest.approx([phase, 2 * phase] if factor < 1
-                                                            else [5e-9, 10e-9, 20e-9])
+                                                            else [5e-9, 10e-9, 20e-9], rel=1e-6, abs=0)
 
 
 # -- search: no_state when the struck net sits at one level for both bits ----------------------------

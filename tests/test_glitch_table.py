@@ -61,7 +61,7 @@ def test_width_against_a_deck_written_here(kit, kit_device_lines, runner):
     g = measure_glitch(runner, kit, read_cell(kit.cell_spice, "inv_1"), OP, {"A": 0}, "Y", "1to0", 10.0, CAP,
                        tmax_s=2e-12)
     assert g.status == "ok"
-    assert g.width_s == pytest.approx(got["tup"] - got["tdown"], rel=0.01)
+    assert g.width_s == pytest.approx(got["tup"] - got["tdown"], rel=0.01, abs=0)
     assert g.peak_v == pytest.approx(got["vmin"], abs=0.01)
 
 
@@ -119,12 +119,12 @@ def test_interpolation_refine_and_threshold_on_synthetic_widths():
     is off by more than REFINE_FRACTION, and its threshold comes within THRESHOLD_RESOLUTION above 3 fC."""
     import math
     from utflip.glitch.table import REFINE_FRACTION, interpolate_width, refine
-    assert interpolate_width(10 ** 0.5, [(1.0, 10e-12), (10.0, 30e-12)]) == pytest.approx(20e-12)
+    assert interpolate_width(10 ** 0.5, [(1.0, 10e-12), (10.0, 30e-12)]) == pytest.approx(20e-12, rel=1e-6, abs=0)
     with pytest.raises(Exception):
         interpolate_width(20.0, [(1.0, 10e-12), (10.0, 30e-12)])
     # a charge twice (the threshold row on a grid charge) is read once
     assert interpolate_width(3.0, [(1.0, 10e-12), (1.0, 10e-12), (10.0, 30e-12)]) == pytest.approx(
-        10e-12 + 20e-12 * math.log(3.0) / math.log(10.0))
+        10e-12 + 20e-12 * math.log(3.0) / math.log(10.0), rel=1e-6, abs=0)
     linear = _synthetic(lambda q: 1e-12 * 100 * math.log(q / 3.0))
     grid = [linear(q) for q in Q_GRID_FC]
     assert refine(linear, [g for g in grid if g.status == "ok"]) == []

@@ -8,11 +8,14 @@ cell through characterise_combinational.
 """
 
 import math
+import os
 from pathlib import Path
 import re
 
 import numpy as np
 import pytest
+
+from utflip.liberty.entries import unseen_delay
 
 from conftest import ngspice_batch
 from utflip.errors import UtflipError
@@ -136,7 +139,7 @@ def test_settle_gate_just_inside_and_past(kit):
     need_tmax = tr / st.steps_per_transition
     hold = st.settle_transitions * tr
     ok, need = arc_problems(_settled(stim, vdd, tr, hold * 1.001), arc, vdd, stim, need_tmax, st)
-    assert ok == [] and need.tmax_s == pytest.approx(need_tmax)
+    assert ok == [] and need.tmax_s == pytest.approx(need_tmax, rel=1e-6, abs=0)
     bad, _ = arc_problems(_settled(stim, vdd, tr, hold * 0.999), arc, vdd, stim, need_tmax, st)
     assert len(bad) == 2 and "transitions" in bad[0]
     bad, _ = arc_problems(_settled(stim, vdd, tr, hold * 1.001), arc, vdd, stim, need_tmax * 1.001, st)
@@ -214,10 +217,10 @@ def test_inv1_arc_against_a_deck_written_here(kit, runner, inv, own_deck):
     cell, layout = inv
     arc = cell_function(cell).arcs()[0]
     p = measure_arc(runner, kit, cell, OP18, arc, *POINT, layout)
-    assert p.cell_rise_s == pytest.approx(own_deck["tpd_rise"], rel=0.01)
-    assert p.cell_fall_s == pytest.approx(own_deck["tpd_fall"], rel=0.01)
-    assert p.rise_transition_s == pytest.approx(own_deck["t_rise"], rel=0.01)
-    assert p.fall_transition_s == pytest.approx(own_deck["t_fall"], rel=0.01)
+    assert p.cell_rise_s == pytest.approx(own_deck["tpd_rise"], rel=0.01, abs=0)
+    assert p.cell_fall_s == pytest.approx(own_deck["tpd_fall"], rel=0.01, abs=0)
+    assert p.rise_transition_s == pytest.approx(own_deck["t_rise"], rel=0.01, abs=0)
+    assert p.fall_transition_s == pytest.approx(own_deck["t_fall"], rel=0.01, abs=0)
     # a swap of edges would miss by more than 1 %: the pfet (hvt) pulls up more slowly
     assert p.cell_rise_s > 1.3 * p.cell_fall_s and p.rise_transition_s > 1.3 * p.fall_transition_s
 
@@ -282,8 +285,8 @@ def test_inv1_pin_capacitance(kit, kit_device_lines, runner, inv, own_deck):
     cell, layout = inv
     arc = cell_function(cell).arcs()[0]
     rise, fall = pin_capacitance(runner, kit, cell, OP18, arc, *POINT, layout)
-    assert rise == pytest.approx(-own_deck["q_up"] / 1.8, rel=0.01)
-    assert fall == pytest.approx(own_deck["q_down"] / 1.8, rel=0.01)
+    assert rise == pytest.approx(-own_deck["q_up"] / 1.8, rel=0.01, abs=0)
+    assert fall == pytest.approx(own_deck["q_down"] / 1.8, rel=0.01, abs=0)
     c_lo, c_hi = _ac_gate_cap(kit, _netlist_written_here(kit_device_lines, layout), 1.8, POINT[1])
     ac = (c_lo + c_hi) / 2
     assert 1e-15 < ac < 4e-15
@@ -298,7 +301,7 @@ def test_grid_rule_helpers(kit):
     inv, buf = (read_cell(kit.cell_spice, c) for c in ("inv_1", "buf_1"))
     assert drive_width_um(inv) == pytest.approx(0.65) and drive_width_um(buf) == pytest.approx(0.79 * 0.65)
     loads = geometric(LOAD_MIN_F, 0.13e-12)
-    assert len(loads) == 7 and loads[0] == LOAD_MIN_F and loads[-1] == pytest.approx(0.13e-12)
+    assert len(loads) == 7 and loads[0] == LOAD_MIN_F and loads[-1] == pytest.approx(0.13e-12, rel=1e-6, abs=0)
     assert np.allclose(np.diff(np.log(loads)), np.log(260) / 6)
     mids = midpoints(loads)
     assert len(mids) == 6 and all(a < m < b for a, m, b in zip(loads, mids, loads[1:]))
@@ -346,8 +349,8 @@ def test_grid_at_0v8(kit, runner, cache_path, grid08):
     edge at the largest transition and its largest load within the largest transition, and past
     it at the next bisection step up (measured here again)."""
     lo, hi = grid08.transition_range
-    assert lo == pytest.approx(min(grid08.fastest_output_transition_s / 2, STA_INPUT_TRANSITION_S))
-    assert hi == pytest.approx(TRANSITION_RANGE_RATIO * lo)
+    assert lo == pytest.approx(min(grid08.fastest_output_transition_s / 2, STA_INPUT_TRANSITION_S), rel=1e-6, abs=0)
+    assert hi == pytest.approx(TRANSITION_RANGE_RATIO * lo, rel=1e-6, abs=0)
     cell = read_cell(kit.cell_spice, "inv_1")
     arc = cell_function(cell).arcs()[0]
     layout = cell_layout(kit, cell, OP08, cache_path)
@@ -362,9 +365,12 @@ def test_grid_at_0v8(kit, runner, cache_path, grid08):
 # -- the whole cell -------------------------------------------------------------------------------------
 @pytest.fixture(scope="module")
 def inv18(kit, cache_path):
-    """inv_1 characterised at 1.8 V, 25 C (extracted) over the grid fitted there."""
-    grid = fit_grid(kit, OP18, cache_path, jobs=1)
-    return grid, characterise_combinational_full(kit, "inv_1", OP18, cache_path, jobs=1, grid=grid)
+    """inv_1 characterised at 1.8 V, 25 C (extracted) over the grid fitted there, on as many workers
+    as the process may use cores (CI's `utflip liberty` step before the tests runs the same in the
+    same cache)."""
+    jobs = len(os.sched_getaffinity(0))
+    grid = fit_grid(kit, OP18, cache_path, jobs=jobs)
+    return grid, characterise_combinational_full(kit, "inv_1", OP18, cache_path, jobs=jobs, grid=grid)
 
 
 def test_characterise_inv1(kit, runner, cache_path, inv18):
@@ -384,9 +390,9 @@ def test_characterise_inv1(kit, runner, cache_path, inv18):
     arc = cell_function(cell).arcs()[0]
     centre = res.centre[arc]
     assert (centre.transition_s, centre.load_f) == pytest.approx(
-        (math.sqrt(math.prod(grid.transition_range)), math.sqrt(math.prod(grid.load_range(cell)))))
+        (math.sqrt(math.prod(grid.transition_range)), math.sqrt(math.prod(grid.load_range(cell)))), rel=1e-6, abs=0)
     rise, fall = pin_capacitance(runner, kit, cell, OP18, arc, centre.transition_s, centre.load_f, layout)
-    assert a.rise_capacitance_f == pytest.approx(rise, rel=0.005) and a.fall_capacitance_f == pytest.approx(fall, rel=0.005)
+    assert a.rise_capacitance_f == pytest.approx(rise, rel=0.005, abs=0) and a.fall_capacitance_f == pytest.approx(fall, rel=0.005, abs=0)
     (t,) = y.timings
     assert (t.related_pin, t.timing_type, t.timing_sense) == ("A", "combinational", NEGATIVE)
     assert sorted(t.tables) == ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
@@ -406,17 +412,18 @@ def test_characterise_inv1(kit, runner, cache_path, inv18):
 
 
 def test_inv1_off_grid_at_1v8(kit, runner, cache_path, inv18):
-    """Direct ngspice at the six off-grid points of the row of midpoints nearest the middle of
-    the transition range: every table within the gate's 5 % (utflip.gates.liberty_entry_err_pct:
-    OpenSTA's bilinear lookup against the run there); the pin capacitances at the two of those
-    points next to the middle of the load range within 5 % of the library's."""
+    """Direct ngspice at the six check points (entries.unseen_delay: points no step of the flow saw)
+    of the row nearest the middle of the transition range: every table within the gate's 5 %
+    (utflip.gates.liberty_entry_err_pct: OpenSTA's bilinear lookup against the run there); the pin
+    capacitances at the two of those points next to the middle of the load range within 5 % of the
+    library's."""
     grid, res = inv18
     cell = read_cell(kit.cell_spice, "inv_1")
     arc = cell_function(cell).arcs()[0]
     ix, (t,) = res.index[arc], res.cell.pins[1].timings
     centre = res.centre[arc]
-    s = min(midpoints(ix.transitions_s), key=lambda m: abs(math.log(m / centre.transition_s)))
-    pts = measure_line(runner, kit, cell, OP18, arc, tuple((s, c) for c in midpoints(ix.loads_f)),
+    s = min(unseen_delay(ix.transitions_s), key=lambda m: abs(math.log(m / centre.transition_s)))
+    pts = measure_line(runner, kit, cell, OP18, arc, tuple((s, c) for c in unseen_delay(ix.loads_f)),
                        cell_layout(kit, cell, OP18, cache_path))
     errs = {name: max(liberty_entry_err_pct(interpolate(tb, p.transition_s, p.load_f), p.value(name), p.transition_s)
                       for p in pts) for name, tb in t.tables.items()}
@@ -447,7 +454,7 @@ def test_inv1_leakage_converged_in_gmin(kit, runner, inv, cache_path):
         assert v == first[a]
         assert v.moved < 0.01 and v.power_w > 0
         (g0, p0), (g1, p1) = v.solved[-2], v.solved[-1]
-        assert g0 == v.gmin_s and g1 == pytest.approx(g0 / 1000) and abs(p0 - p1) < 0.01 * abs(p1)
+        assert g0 == v.gmin_s and g1 == pytest.approx(g0 / 1000, rel=1e-6, abs=0) and abs(p0 - p1) < 0.01 * abs(p1)
         assert v.solved[0][0] == 1e-12 and v.solved[0][1] > 5 * v.power_w
         assert "converged in gmin" in v.message
         # the tolerance gate: just above the measured move the same value; just below it, one more

@@ -40,3 +40,11 @@ def test_committed_library_writes_nothing_left_out(lib):
 def test_committed_capacitance_is_the_larger(lib):
     judged, bad = capacitance_mismatches(read_library(lib))
     assert judged == 6 and bad == []
+
+
+@pytest.mark.parametrize("lib", LIBS, ids=lambda p: p.stem.split("__")[-1])
+def test_committed_library_read_by_opensta_and_yosys(lib, tmp_path):
+    """OpenSTA reads it with no error and no warning; Yosys reads it (flow.check_library,
+    check_yosys_reads); the full checks are in its committed check report."""
+    from utflip.liberty.flow import check_library, check_yosys_reads
+    assert check_library(lib) == [] and check_yosys_reads(lib, tmp_path) == []

@@ -45,9 +45,9 @@ def test_entry_gate_floor_of_a_time_near_zero():
 def test_parse_when_and_interpolate1():
     assert parse_when("!CLK&D&!Q") == {"CLK": 0, "D": 1, "Q": 0}
     t = Table1("related_pin_transition", (1e-11, 5e-10, 1.5e-9), (2e-10, 8e-10, 2.4e-9))
-    assert interpolate1(t, 2.55e-10) == pytest.approx(2e-10 + 0.5 * 6e-10)
-    assert interpolate1(t, 1e-9) == pytest.approx(1.6e-9)
-    assert interpolate1(t, 2.5e-9) == pytest.approx(2.4e-9 + 1.6e-9)   # extrapolated, as OpenSTA
+    assert interpolate1(t, 2.55e-10) == pytest.approx(2e-10 + 0.5 * 6e-10, rel=1e-6, abs=0)
+    assert interpolate1(t, 1e-9) == pytest.approx(1.6e-9, rel=1e-6, abs=0)
+    assert interpolate1(t, 2.5e-9) == pytest.approx(2.4e-9 + 1.6e-9, rel=1e-6, abs=0)   # extrapolated, as OpenSTA
 
 
 def test_flop_points_queried_off_the_grid():
@@ -59,7 +59,7 @@ def test_flop_points_queried_off_the_grid():
     kinds = [k[0] for k in keys]
     assert (kinds.count("q"), kinds.count("c"), kinds.count("s")) == (36, 1, 16 + 8)
     clk_q = dff.pins[2].timings[0].tables["cell_rise"]
-    assert load == pytest.approx((clk_q.index_2[0] * clk_q.index_2[-1]) ** 0.5)
+    assert load == pytest.approx((clk_q.index_2[0] * clk_q.index_2[-1]) ** 0.5, rel=1e-6, abs=0)
     for k in keys:
         if k[0] == "q":
             assert k[1] not in clk_q.index_1 and k[2] not in clk_q.index_2

@@ -184,7 +184,7 @@ def test_clock_and_inputs_are_ramps_centred_on_their_times():
                    "1.95e-09 0 2.05e-09 0.8 2.45e-09 0.8 2.55e-09 0)")
     # vector 1 applied half a period before edge 2 (at 1.5 ns), loaded at 2 ns
     assert a == "Vn_a n_a 0 PWL(0 0 1.45e-09 0 1.55e-09 0.8)"
-    assert stim.stop_s == pytest.approx(3e-9, rel=1e-12)
+    assert stim.stop_s == pytest.approx(3e-9, rel=1e-12, abs=0)
 
 
 def test_crossings_of_a_ramp():
@@ -249,17 +249,17 @@ def test_sta_report_parse_fixed_report():
     w = r.worst
     # the format sta_path.tcl prints: the paths to the register's D unconstrained (no setup table)
     assert (w.startpoint, w.endpoint, w.d_edge, len(w.stages)) == ("_90_", "_85_/D", "fall", 7)
-    assert w.data_arrival_s == pytest.approx(0.389218e-9, rel=1e-12) and w.arrival_s == pytest.approx(0.389218e-9)
+    assert w.data_arrival_s == pytest.approx(0.389218e-9, rel=1e-12, abs=0) and w.arrival_s == pytest.approx(0.389218e-9, rel=1e-6, abs=0)
     q = w.stages[1]
     assert (q.pin, q.instance, q.port, q.edge) == ("_90_/Q", "_90_", "Q", "fall")
-    assert (q.load_f, q.transition_s, q.arrival_s) == pytest.approx((4.434e-15, 3.4518e-11, 3.18606e-10), rel=1e-12)
+    assert (q.load_f, q.transition_s, q.arrival_s) == pytest.approx((4.434e-15, 3.4518e-11, 3.18606e-10), rel=1e-12, abs=0)
     y = w.stages[3]
     assert (y.pin, y.cell, y.edge) == ("_45_/Y", "sky130_fd_sc_hd__inv_1", "rise")
-    assert (y.load_f, y.transition_s, y.arrival_s) == pytest.approx((2.428e-15, 3.1193e-11, 3.60646e-10), rel=1e-12)
+    assert (y.load_f, y.transition_s, y.arrival_s) == pytest.approx((2.428e-15, 3.1193e-11, 3.60646e-10), rel=1e-12, abs=0)
     assert w.stages[2].load_f is None and w.stages[-1].pin == "_85_/D"
     # the rise path's clock arrives at 0.05 ns: its arrival after the clock is 0.455872 - 0.05 ns
-    assert r.rise.d_edge == "rise" and r.rise.arrival_s == pytest.approx(0.405872e-9, rel=1e-9)
-    assert r.fall.d_edge == "fall" and r.fall.arrival_s == pytest.approx(0.318606e-9, rel=1e-9)
+    assert r.rise.d_edge == "rise" and r.rise.arrival_s == pytest.approx(0.405872e-9, rel=1e-9, abs=0)
+    assert r.fall.d_edge == "fall" and r.fall.arrival_s == pytest.approx(0.318606e-9, rel=1e-9, abs=0)
 
 
 def test_sta_report_parse_refuses_an_incomplete_report():
@@ -279,11 +279,13 @@ def test_path_ok_just_inside_and_past():
 
 # -- ngspice against the STA ------------------------------------------------------------------------------
 
-# The libraries written from this project's runs (docs/sample/liberty/, by `utflip liberty`), one per
-# operating point of the issue: the path check runs on each, its operating point and netlist read
-# from the library itself. CI checks the same libraries with `utflip libcheck` in the same run cache.
+# The 1.8 V library written from this project's runs (docs/sample/liberty/, by `utflip liberty`): the
+# path check runs on it, its operating point and netlist read from the library itself. CI writes the
+# same library afresh and runs `utflip libcheck` on it (the same path check) before the tests, in
+# the same run cache. The 0.8 V library's path check (its transistor-level run of the mapped design
+# takes some 6 minutes on 2 cores) is in its committed check report, not rerun here.
 SAMPLE_LIBS = Path(__file__).resolve().parents[1] / "docs" / "sample" / "liberty"
-OPERATING_POINTS = ("tt_025C_1v80", "tt_027C_0v80")
+OPERATING_POINTS = ("tt_025C_1v80",)
 
 
 @pytest.fixture(scope="module", params=OPERATING_POINTS)

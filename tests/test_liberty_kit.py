@@ -43,7 +43,7 @@ def test_kit_cells_read_in_place(kit):
     inv, dff = kit_cells(kit, ["inv_1", "dfxtp_1"])
     (t,) = inv.pins[1].timings
     assert t.timing_sense == "negative_unate" and len(t.tables["cell_fall"].index_1) == 7
-    assert t.tables["cell_fall"].index_1[0] == pytest.approx(0.01e-9) and t.tables["cell_fall"].index_1[-1] == pytest.approx(1.5e-9)
+    assert t.tables["cell_fall"].index_1[0] == pytest.approx(0.01e-9, rel=1e-6, abs=0) and t.tables["cell_fall"].index_1[-1] == pytest.approx(1.5e-9, rel=1e-6, abs=0)
     pins = {p.name: p for p in dff.pins}
     kinds = sorted(tm.timing_type for tm in pins["D"].timings)
     assert kinds == ["hold_rising", "setup_rising"]
@@ -59,7 +59,7 @@ def test_summaries_of_three_points():
     (s,) = summarise_kit(pts, "extracted")
     assert s.median_pct == 9.0 and s.worst.where == "c" and s.ok and s.points == 3
     (s2,) = summarise_kit(pts[1:], "extracted")
-    assert s2.median_pct == pytest.approx(19.5, abs=0) and not s2.ok
+    assert s2.median_pct == pytest.approx(19.5, rel=1e-6, abs=0) and not s2.ok
     text = kit_report_text({"extracted": [s], "plain": summarise_kit(pts, "plain")})
     assert "| cell_fall | 3 | 9.00 | 30.00 |" in text
     # the same three as cell_rise on the extracted layout: judged by the rising outputs' class bound

@@ -218,13 +218,13 @@ def test_a_check_point_on_a_scored_sample_is_refused(monkeypatch):
 
 @pytest.mark.parametrize("name", ["tt_025C_1v80", "tt_027C_0v80"])
 def test_committed_tables_are_checked_at_unseen_points(name):
-    """Every table of the committed libraries: its check points (entries.unseen_delay /
-    unseen_line) are neither index points nor pre-sweep points, at least 4 % of a pre-sweep step
-    (in log) from each, computed here from the pre-sweep's definition (17 or 5 geometric points
-    between the index's ends)."""
+    """Every table of the committed libraries: its check points (entries.unseen_delay,
+    unseen_clk_q, unseen_line) are neither index points nor pre-sweep points, at least 4 % of a
+    pre-sweep step (in log) from each, computed here from the pre-sweep's definition (17 geometric
+    points between the index's ends for a gate's tables, 9 for CLK->Q, 5 for a pulse width)."""
     import math
     from pathlib import Path
-    from utflip.liberty.entries import unseen_delay, unseen_line
+    from utflip.liberty.entries import unseen_clk_q, unseen_delay, unseen_line
     from utflip.liberty.readback import read_library
     lib = read_library(Path(__file__).resolve().parents[1] / "docs" / "sample" / "liberty"
                        / f"utflip_sky130_fd_sc_hd__{name}.lib")
@@ -232,8 +232,9 @@ def test_committed_tables_are_checked_at_unseen_points(name):
     for cell in lib.cells:
         for pin in cell.pins:
             for tm in pin.timings:
-                axes += [(t.index_1, 17, unseen_delay) for t in tm.tables.values()]
-                axes += [(t.index_2, 17, unseen_delay) for t in tm.tables.values()]
+                n, at = (9, unseen_clk_q) if cell.ff is not None else (17, unseen_delay)
+                axes += [(t.index_1, n, at) for t in tm.tables.values()]
+                axes += [(t.index_2, n, at) for t in tm.tables.values()]
             axes += [(t.index_1, 5, unseen_line) for t in (pin.min_pulse_width_high, pin.min_pulse_width_low) if t]
     assert len(axes) > 40
     for index, n, at in axes:

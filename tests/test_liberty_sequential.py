@@ -112,8 +112,8 @@ def test_clk_to_q_matches_capture(tran, runner, kit):
     """Both edges within 2 % of capture.py's ngspice run on the same conditions (measured: 0.03 %)."""
     rise, fall = map_runs(runner, _capture_work, [(kit,)], jobs=1)[0]
     got = tran["clk_q"]
-    assert got.rise_delay_s == pytest.approx(rise, rel=CLK_Q_BOUND)
-    assert got.fall_delay_s == pytest.approx(fall, rel=CLK_Q_BOUND)
+    assert got.rise_delay_s == pytest.approx(rise, rel=CLK_Q_BOUND, abs=0)
+    assert got.fall_delay_s == pytest.approx(fall, rel=CLK_Q_BOUND, abs=0)
     assert 0 < got.fall_transition_s < got.rise_transition_s < got.rise_delay_s  # Q's pfet is the weaker
 
 
@@ -133,7 +133,7 @@ def test_constraint_just_inside_and_just_past(tran, kind, edge):
     assert past.edge.delay_s is None or past.edge.delay_s > delay_bound_s(r.ref_delay_s) or \
         not past.edge.settled_after(OP.vdd_v)
     assert r.value_s - r.fail_s <= max(RESOLUTION_MIN_S, 1e-3 * r.ref_delay_s) + 1e-18
-    assert at.bound_s == pytest.approx((1 + CRITERION_PCT / 100) * r.ref_delay_s)
+    assert at.bound_s == pytest.approx((1 + CRITERION_PCT / 100) * r.ref_delay_s, rel=1e-6, abs=0)
 
 
 @pytest.mark.slow
@@ -199,7 +199,7 @@ def test_leakage_states_set_and_converged(runner, kit, cell):
         assert abs(s.got_v["Q"] - q * OP.vdd_v) < 0.01 * OP.vdd_v
         assert abs(s.got_v["a_891_413#"] - q * OP.vdd_v) < 0.01 * OP.vdd_v
         assert s.gmin_s < 1e-12 and 1e-13 < s.power_w < 1e-8
-    assert got[0].power_w != pytest.approx(got[1].power_w, rel=0.01)
+    assert got[0].power_w != pytest.approx(got[1].power_w, rel=0.01, abs=0)
 
 
 def test_level_gate_just_inside_and_past():
@@ -329,11 +329,11 @@ def test_pulse_bends_and_their_gates():
     def width(f):
         return lambda pts: {lv: f(x) for lv, x in pts.items()}
     got = pulse_bends(width(lambda s: 0.21e-9 + 0.2 * s), {"high": 0.21e-9}, rng)["high"]
-    assert got[0] == pytest.approx(0.12e-9) and len(got) > 1
-    assert got[-1] == pytest.approx(0.12e-9 / (1 - 0.2 * 0.6 / 1.05), rel=2 * PULSE_BEND_TOLERANCE)
-    assert pulse_bends(width(lambda s: 0.21e-9), {"low": 0.21e-9}, rng)["low"] == [pytest.approx(0.12e-9)]
+    assert got[0] == pytest.approx(0.12e-9, rel=1e-6, abs=0) and len(got) > 1
+    assert got[-1] == pytest.approx(0.12e-9 / (1 - 0.2 * 0.6 / 1.05), rel=2 * PULSE_BEND_TOLERANCE, abs=0)
+    assert pulse_bends(width(lambda s: 0.21e-9), {"low": 0.21e-9}, rng)["low"] == [pytest.approx(0.12e-9, rel=1e-6, abs=0)]
     inside = (0.1199e-9, 0.1201e-9)
-    assert pulse_bends(width(lambda s: 0.21e-9), {"low": 0.21e-9}, inside)["low"] == [pytest.approx(0.12e-9)]
+    assert pulse_bends(width(lambda s: 0.21e-9), {"low": 0.21e-9}, inside)["low"] == [pytest.approx(0.12e-9, rel=1e-6, abs=0)]
     for lo, hi in ((0.1201e-9, 0.6e-9), (4e-12, 0.1199e-9), (0.12e-9, 0.6e-9)):
         assert pulse_bends(width(lambda s: 0.21e-9), {"high": 0.21e-9}, (lo, hi))["high"] == []
 
@@ -346,4 +346,4 @@ def test_pulse_index_takes_the_bend():
     bend = 0.2e-9 / 1.75
     xs = [4e-12 * 150 ** (k / 4) for k in range(5)] + [bend]
     got = pulse_index({x: max(0.2e-9, 1.75 * x) for x in xs}, "high")
-    assert got == (xs[0], pytest.approx(bend), xs[4])
+    assert got == (xs[0], pytest.approx(bend, rel=1e-6, abs=0), xs[4])

@@ -44,23 +44,23 @@ def test_phase_taken_where_the_latch_no_longer_depends_on_it(monkeypatch):
     drift = {5e-9: 0.70, 10e-9: 0.60, 20e-9: 0.50, 40e-9: 0.40, 80e-9: 0.30, 160e-9: 0.29, 320e-9: 0.28}
     seen = _fake_probe(monkeypatch, lambda p: drift[round(p, 12)])
     st = settle(None, None, _latch(), CORNER, 1)
-    assert st.timing.t_phase_s == pytest.approx(80e-9)  # 0.30 V against 0.29 V at 160 ns
-    assert st.timing.t_wait_s == pytest.approx(80e-9)   # the strike one phase after the hold edge
+    assert st.timing.t_phase_s == pytest.approx(80e-9, rel=1e-6, abs=0)  # 0.30 V against 0.29 V at 160 ns
+    assert st.timing.t_wait_s == pytest.approx(80e-9, rel=1e-6, abs=0)   # the strike one phase after the hold edge
     assert st.levels["s"] == 0.30
-    assert seen == pytest.approx([5e-9, 10e-9, 20e-9, 40e-9, 80e-9, 160e-9])
+    assert seen == pytest.approx([5e-9, 10e-9, 20e-9, 40e-9, 80e-9, 160e-9], rel=1e-6, abs=0)
 
 
 def test_drift_within_the_band_takes_the_first_settled_phase(monkeypatch):
     step = 0.9 * STATE_BAND * VDD  # V per doubling, just inside the band
     _fake_probe(monkeypatch, lambda p: 0.5 - step * math.log2(p / 5e-9), settled_from_s=20e-9)
     st = settle(None, None, _latch(), CORNER, 1)
-    assert st.timing.t_phase_s == pytest.approx(20e-9)
+    assert st.timing.t_phase_s == pytest.approx(20e-9, rel=1e-6, abs=0)
 
 
 def test_another_latch_drifting_does_not_hold_the_struck_one(monkeypatch):
     _fake_probe(monkeypatch, lambda p: 0.2, other_v=lambda p: p * 1e6)  # x: 0.1 V per 100 ns
     st = settle(None, None, _latch(), CORNER, 0)
-    assert st.timing.t_phase_s == pytest.approx(5e-9)
+    assert st.timing.t_phase_s == pytest.approx(5e-9, rel=1e-6, abs=0)
 
 
 def test_never_phase_independent_is_unwritable_with_the_node(monkeypatch):
@@ -69,7 +69,7 @@ def test_never_phase_independent_is_unwritable_with_the_node(monkeypatch):
         settle(None, None, _latch(), CORNER, 1)
     assert "did not settle" in str(e.value) and "(s at " in str(e.value)
     assert "20.48 us" in str(e.value)
-    assert max(seen) == pytest.approx(40.96e-6)  # the longest phase, compared with twice it
+    assert max(seen) == pytest.approx(40.96e-6, rel=1e-6, abs=0)  # the longest phase, compared with twice it
 
 
 def test_never_settled_says_why_and_the_levels(monkeypatch):
@@ -77,14 +77,14 @@ def test_never_settled_says_why_and_the_levels(monkeypatch):
     with pytest.raises(Unwritable) as e:
         settle(None, None, _latch(), CORNER, 1)
     assert str(e.value).endswith("(at 20480 ns phases: a moving); at the longest phase a=0.700 V, b=0.000 V")
-    assert len(seen) == 13 and seen[-1] == pytest.approx(T_PHASE_MAX_S)  # 5 ns .. 20.48 us
+    assert len(seen) == 13 and seen[-1] == pytest.approx(T_PHASE_MAX_S, rel=1e-6, abs=0)  # 5 ns .. 20.48 us
 
 
 def test_settled_only_at_the_longest_phase_is_taken(monkeypatch):
     # just inside: settled from 20.48 us on, and phase-independent against 40.96 us
     _fake_probe(monkeypatch, lambda p: 0.2, settled_from_s=20.48e-6)
     st = settle(None, None, _latch(), CORNER, 1)
-    assert st.timing.t_phase_s == pytest.approx(20.48e-6)
+    assert st.timing.t_phase_s == pytest.approx(20.48e-6, rel=1e-6, abs=0)
 
 
 def test_settled_only_past_the_longest_phase_is_unwritable(monkeypatch):
@@ -92,7 +92,7 @@ def test_settled_only_past_the_longest_phase_is_unwritable(monkeypatch):
     seen = _fake_probe(monkeypatch, lambda p: 0.2, settled_from_s=40.96e-6)
     with pytest.raises(Unwritable):
         settle(None, None, _latch(), CORNER, 1)
-    assert max(seen) == pytest.approx(20.48e-6)
+    assert max(seen) == pytest.approx(20.48e-6, rel=1e-6, abs=0)
 
 
 def test_search_reports_unwritable_not_failed(monkeypatch, kit):

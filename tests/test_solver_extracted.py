@@ -23,7 +23,12 @@ from utflip.search import SearchSettings, search_qcrit
 from utflip.solver import Circuit, State, Tables, evaluate, transient
 from utflip.solver_engine import SolverEngine, _devtype, junction_extras
 
-needs_magic = pytest.mark.skipif(shutil.which("magic") is None, reason="magic not on PATH")
+
+
+def _need(what: str, present: bool) -> None:
+    """A tool the test needs (the README requires Magic and a C compiler): missing is a failure, never a skip."""
+    if not present:
+        pytest.fail(f"{what}: the README requires it; a test that cannot run fails")
 
 QCRIT_BOUND = 0.05  # solver vs ngspice on the extracted layout (measured 0.00-0.25 % at 0.1 % resolution)
 FF = 1e-15
@@ -54,7 +59,7 @@ def path(request, monkeypatch):
     if request.param == "numpy":
         monkeypatch.setattr(solver_mod, "kernel", lambda c, tb: None)
     elif solver_mod._lib() is None:
-        pytest.skip("no C compiler: the solver runs on numpy")
+        _need("a C compiler for the solver's kernel", False)
     return request.param
 
 
@@ -102,8 +107,7 @@ def test_rc_decay_after_the_step(path):
 def test_kernel_and_numpy_evaluate_alike_with_caps():
     """Charges and Jacobian of the linear capacitors: the C kernel equals the numpy code, and both
     are C (v_a - v_b) summed over each net's capacitors, written out in the asserts below."""
-    if solver_mod._lib() is None:
-        pytest.skip("no C compiler")
+    _need("a C compiler for the solver's kernel", solver_mod._lib() is not None)
     c = _cap_circuit(["x", "y", "gnd", "step"], 2, [("x", "step", 1 * FF), ("y", "x", 2 * FF)])
     tb = _no_tables()
     v = np.array([0.3, -0.2, 0.0, 1.0])
@@ -111,7 +115,7 @@ def test_kernel_and_numpy_evaluate_alike_with_caps():
     _, qk, _, dqk = solver_mod.kernel(c, tb).evaluate(v)
     assert q[0] == pytest.approx(1 * FF * (0.3 - 1.0) + 2 * FF * (0.3 + 0.2), rel=1e-12)
     assert q[1] == pytest.approx(2 * FF * (-0.2 - 0.3), rel=1e-12)
-    assert dq[0, 0] == pytest.approx(3 * FF) and dq[0, 1] == pytest.approx(-2 * FF) and dq[0, 3] == pytest.approx(-1 * FF)
+    assert dq[0, 0] == pytest.approx(3 * FF, rel=1e-6, abs=0) and dq[0, 1] == pytest.approx(-2 * FF, rel=1e-6, abs=0) and dq[0, 3] == pytest.approx(-1 * FF, rel=1e-6, abs=0)
     np.testing.assert_allclose(qk, q, rtol=1e-13, atol=1e-30)
     np.testing.assert_allclose(dqk, dq, rtol=1e-13, atol=1e-30)
 
@@ -136,12 +140,11 @@ def dfxtp(kit):
 @pytest.fixture(scope="module")
 def layout(kit, cache_path, dfxtp):
     if shutil.which("magic") is None:
-        pytest.skip("magic not on PATH")
+        _need("magic on PATH", False)
     from utflip.extract import extract_layout
     return extract_layout(kit, dfxtp.cell, cache_path.parent)
 
 
-@needs_magic
 def test_run_keys_apart_from_the_plain_netlist(kit, cache_path, dfxtp, layout):
     """Same plan, plain and extracted: different run-cache keys (and different table keys)."""
     from utflip.outcome import probe_plan
@@ -155,7 +158,6 @@ def test_run_keys_apart_from_the_plain_netlist(kit, cache_path, dfxtp, layout):
         ext.layout_of(other)
 
 
-@needs_magic
 def test_kernel_matches_numpy_on_the_extracted_cell(kit, cache_path, dfxtp, layout):
     """The C kernel's evaluation with the extracted layout's capacitors and junction differences
     equals solver.evaluate (numpy) to rounding, on random biases over and beyond the rails."""
@@ -166,7 +168,7 @@ def test_kernel_matches_numpy_on_the_extracted_cell(kit, cache_path, dfxtp, layo
     assert c.jx is not None and len(c.cap_f) > 40  # dfxtp_1: 50 capacitors with a free end
     k = solver_mod.kernel(c, tb)
     if k is None:
-        pytest.skip("no C compiler: the solver runs on numpy")
+        _need("a C compiler for the solver's kernel", False)
     rng = np.random.default_rng(5)
     for _ in range(30):
         v = rng.uniform(-0.9, 2.0, len(c.nets))
@@ -198,7 +200,6 @@ print i(vd) i(vs) {inst}[capbd]
 
 
 @pytest.mark.slow
-@needs_magic
 def test_extracted_device_against_ngspice(kit, cache_path, dfxtp, layout):
     """dfxtp_1's X0 (hvt PMOS, W 0.42, its own AD/AS/PD/PS) and X12 (special NMOS) at -50 C, off the
     table grid, a junction forward with the channel on and off: terminal currents within 1 % of
@@ -231,7 +232,6 @@ def test_extracted_device_against_ngspice(kit, cache_path, dfxtp, layout):
 
 
 @pytest.mark.slow
-@needs_magic
 @pytest.mark.parametrize("net,direction", [("a_891_413#", "1to0"), ("a_975_413#", "0to1")])
 def test_extracted_qcrit_solver_vs_ngspice(kit, cache_path, dfxtp, layout, net, direction):
     """dfxtp_1 on its extracted layout, 1.0 V, 27 C: solver within 5 % of ngspice (measured 0.00 %

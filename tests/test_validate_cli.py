@@ -120,9 +120,8 @@ def test_holdout_bound(tmp_path, direction, sign, factor, code, word):
 
 def test_holdout_exactly_at_bound_passes(tmp_path):
     n = 100.0
-    q = n + spec.HOLDOUT_MAX_PCT  # 100 * (q - n) / n == the bound, where that is exact in binary
-    if 100.0 * (q - n) / n != spec.HOLDOUT_MAX_PCT:
-        pytest.skip("the bound is not exact in binary at this ngspice value")
+    q = n + spec.HOLDOUT_MAX_PCT  # 100 * (105 - 100) / 100 = 5 exactly in binary: the bound itself
+    assert 100.0 * (q - n) / n == spec.HOLDOUT_MAX_PCT
     row = point("holdout", 0.0, None, n_fc=n)
     row["surrogate_qcrit_fC"] = repr(q)
     p = validate(write(tmp_path, base_rows() + [row]))

@@ -6,8 +6,11 @@ combinational cells were fitted to (the flop's inputs are driven by them); Q loa
 rule for a cell not fitted with them (LOAD_MIN_F to the fitted cells' smallest max load per um of
 drive width, times Q's drive width).
 Index points, chosen from pre-sweeps (presweep.py, indexpoints.py):
-- CLK->Q (index_1 CLK transition, index_2 Q load; 7 x 7): a grid pre-sweep of GRID_PRESWEEP_POINTS
-  geometric points per axis; 7 of its points per axis minimising the worst modelled error of
+- CLK->Q (index_1 CLK transition, index_2 Q load; 7 x 7): a grid pre-sweep of FLOP_PRESWEEP_POINTS
+  (9) geometric points per axis (every other point of the gates' 17: the CLK->Q tables are smooth,
+  the tables chosen from the 17 x 17 pre-sweep were within 0.35 % of direct ngspice at 1.8 V and
+  0.27 % at 0.8 V at points none of it saw, and its 289 runs were most of the flop's cost); 7 of its
+  points per axis minimising the worst modelled error of
   bilinear interpolation of the four tables (indexpoints.choose_grid), the tables the pre-sweep's
   own runs there.
 - setup_rising and hold_rising (index_1 CLK transition, index_2 D transition; 3 x 3, one pair of
@@ -50,7 +53,7 @@ from .combinational import cell_area_um2, cell_layout, check_layout
 from .constraints import CONSTRAINT_VARS, PULSE_MIN_RAMPS, Arc, ConstraintResult, search
 from .grid import fit_grid
 from .leftout import CONSTRAINT_ENTRIES, written
-from .indexpoints import GRID_PRESWEEP_POINTS, Choice, Line, Sweep2, choose_grid, choose_points
+from .indexpoints import Choice, Line, Sweep2, choose_grid, choose_points
 from .model import CONSTRAINT_POINTS, DELAY_POINTS, Table1, Cell as LibCell
 from .model import Leakage, OperatingPoint, Pin, Table, Timing
 from .presweep import SweepLine, choose_axes, log_points, plan
@@ -67,8 +70,9 @@ CLK_Q_TABLES = {"cell_rise": "rise_delay_s", "cell_fall": "fall_delay_s", "rise_
 LEVELS = ("high", "low")                # min_pulse_width_high and _low
 PULSE_BEND_STEPS = 4                    # steps of the pulse-width bend's fixed point at most
 PULSE_BEND_TOLERANCE = 0.01             # it stops when the bend moves less than this fraction
-WEIGHT_CLK_Q = 1.0                      # expected runs of an item, for balancing the tasks
-WEIGHT_SEARCH = 15.0
+FLOP_PRESWEEP_POINTS = 9                # geometric points per axis of the CLK->Q grid pre-sweep
+WEIGHT_CLK_Q = 1.0                      # expected cost of an item, for balancing the tasks (measured at
+WEIGHT_SEARCH = 1.5                     # 1.8 V: a CLK->Q point 2.4 s, a pulse-width search 3.5 s)
 
 
 @dataclass(frozen=True)
@@ -268,7 +272,7 @@ def dfxtp_tables(kit: Kit, op: OperatingPoint, cache_path: Path, ranges: DfxtpRa
     check_layout(op, layout)
     runner, bench = LibRunner(kit, Path(cache_path)), Bench(kit, cell, op, layout)
     load = ranges.constraint_load_f
-    n = GRID_PRESWEEP_POINTS
+    n = FLOP_PRESWEEP_POINTS
     q_grid = (log_points(*ranges.transition_range, n), log_points(*ranges.load_range, n))
     with_constraints = all(written(cell_name, e, op.netlist) for e in CONSTRAINT_ENTRIES)
     c_lines = plan(ranges.transition_range, ranges.transition_range, CONSTRAINT_PRESWEEP_POINTS,

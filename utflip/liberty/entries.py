@@ -49,7 +49,7 @@ from .constraints import Arc as ConstraintArc
 from .constraints import search
 from .function import cell_function
 from .leakage import TOLERANCE, leakage_at
-from .dfxtp import CONSTRAINT_PRESWEEP_POINTS
+from .dfxtp import CONSTRAINT_PRESWEEP_POINTS, FLOP_PRESWEEP_POINTS
 from .indexpoints import GRID_PRESWEEP_POINTS
 from .leftout import written
 from .model import Cell, Library, OperatingPoint, Pin, Table
@@ -81,6 +81,11 @@ def unseen_delay(index: tuple[float, ...]) -> tuple[float, ...]:
     """A delay, transition or CLK->Q axis's check points (offgrid.unseen_points over its
     GRID_PRESWEEP_POINTS pre-sweep)."""
     return unseen_points(index, GRID_PRESWEEP_POINTS)
+
+
+def unseen_clk_q(index: tuple[float, ...]) -> tuple[float, ...]:
+    """A CLK->Q axis's check points (over its FLOP_PRESWEEP_POINTS pre-sweep)."""
+    return unseen_points(index, FLOP_PRESWEEP_POINTS)
 
 
 def unseen_line(index: tuple[float, ...]) -> tuple[float, ...]:
@@ -214,9 +219,9 @@ def combinational_points(kit: Kit, cell: Cell, op: OperatingPoint, cache_path: P
 # -- the flop -----------------------------------------------------------------------------------
 def _flop_keys(cell: Cell, at: Axis | None = None) -> tuple[list[tuple], float]:
     """The items of a flop's check (('q', s, c), ('c', s, c), ('s', ConstraintArc)) and Q's load (F)
-    in the constraint and pulse-width searches (at None: unseen_delay for CLK->Q, unseen_line for
+    in the constraint and pulse-width searches (at None: unseen_clk_q for CLK->Q, unseen_line for
     the constraint and pulse tables)."""
-    at, line_at = (at, at) if at else (unseen_delay, unseen_line)
+    at, line_at = (at, at) if at else (unseen_clk_q, unseen_line)
     pins = {p.name: p for p in cell.pins}
     clk_q = next(tm for tm in pins["Q"].timings if tm.timing_type == "rising_edge").tables["cell_rise"]
     load = _middle(clk_q)[1]
@@ -383,8 +388,9 @@ def check_point_lines(lib: Library) -> list[str]:
             for tm in pin.timings:
                 t = tm.tables["cell_rise"]
                 arc = f"{tm.related_pin}->{pin.name} ({', '.join(tm.tables)})"
-                rows.append(f"| {cell.name} | {arc} | {_axis_text(unseen_delay(t.index_1), 1e9, 'ns')} | "
-                            f"{_axis_text(unseen_delay(t.index_2), 1e15, 'fF')} |")
+                at = unseen_clk_q if cell.ff is not None else unseen_delay
+                rows.append(f"| {cell.name} | {arc} | {_axis_text(at(t.index_1), 1e9, 'ns')} | "
+                            f"{_axis_text(at(t.index_2), 1e15, 'fF')} |")
                 s, c = _pin_point(t)
                 rows.append(f"| {cell.name} | pin capacitance (through {tm.related_pin}->{pin.name}) | {s * 1e9:.5g} ns | "
                             f"{c * 1e15:.5g} fF |")

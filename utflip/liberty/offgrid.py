@@ -3,8 +3,8 @@
 The check points of an axis (unseen_points): one per segment of the index (the last one's too),
 0.35 or 0.65 of the way along it in log, whichever lies farther from every seen point (check_points). A point is seen (seen_on_axis) if it is
 an index point, a point of the axis's pre-sweep (the presweep_points geometric points from the
-first to the last index point that the index choice simulated: 17 for the delay, transition and
-CLK->Q tables, 5 for the pulse-width tables) or one of the SEGMENT_SAMPLES geometric samples inside
+first to the last index point that the index choice simulated: 17 for the gates' delay and
+transition tables, 9 for CLK->Q, 5 for the pulse-width tables) or one of the SEGMENT_SAMPLES geometric samples inside
 an index segment at which the index choice scored its model (indexpoints._inside, fractions k/10);
 a check point within COINCIDE_STEP_FRACTION of a pre-sweep step (in log) of a seen point coincides
 with it, and unseen_points raises instead of returning it. Both fractions lie 0.05 of a segment

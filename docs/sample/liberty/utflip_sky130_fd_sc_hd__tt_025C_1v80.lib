@@ -115,48 +115,48 @@ library ("utflip_sky130_fd_sc_hd__tt_025C_1v80") {
                 timing_type : "rising_edge";
                 timing_sense : "non_unate";
                 cell_rise ("del_1_7_7") {
-                    index_1("0.004039354, 0.1265828, 0.1731332, 0.2368024, 0.3238857, 0.4429936, 0.6059031");
-                    index_2("0.0005, 0.001206002, 0.002908883, 0.007016238, 0.0169232, 0.03043695, 0.0547419");
-                    values("0.2694798, 0.2758004, 0.2897038, 0.3212127, 0.3956017, 0.495844, 0.6751613", \
-                        "0.314275, 0.3205974, 0.334503, 0.3660119, 0.440202, 0.5404407, 0.719834", \
-                        "0.3295171, 0.3358399, 0.3497458, 0.3812556, 0.4554447, 0.5556655, 0.735051", \
-                        "0.3473596, 0.3536829, 0.3675898, 0.3990982, 0.4732867, 0.5734922, 0.7528694", \
-                        "0.3677579, 0.3740821, 0.3879887, 0.4194962, 0.4936813, 0.5938385, 0.7731955", \
-                        "0.3904235, 0.3967533, 0.4106631, 0.4421699, 0.5163521, 0.6165093, 0.7958583", \
-                        "0.4152498, 0.421585, 0.4355053, 0.4670088, 0.5411863, 0.6413449, 0.8206679");
+                    index_1("0.004039354, 0.007556546, 0.01413627, 0.02644516, 0.1731332, 0.3238857, 0.6059031");
+                    index_2("0.0005, 0.001617363, 0.005231725, 0.009409438, 0.0169232, 0.03043695, 0.0547419");
+                    values("0.2694798, 0.2792801, 0.3076595, 0.339452, 0.3956017, 0.495844, 0.6751613", \
+                        "0.2707697, 0.2805701, 0.3089497, 0.3407371, 0.3968861, 0.4971373, 0.6764543", \
+                        "0.2731748, 0.2829753, 0.3113548, 0.3429495, 0.3992811, 0.4994387, 0.6788631", \
+                        "0.2776861, 0.2874863, 0.315867, 0.3474611, 0.4037763, 0.5039339, 0.6833597", \
+                        "0.3295171, 0.3393201, 0.3677019, 0.3992959, 0.4554447, 0.5556655, 0.735051", \
+                        "0.3677579, 0.3775626, 0.4059444, 0.4375364, 0.4936813, 0.5938385, 0.7731955", \
+                        "0.4152498, 0.4250719, 0.4534576, 0.4850472, 0.5411863, 0.6413449, 0.8206679");
                 }
                 cell_fall ("del_1_7_7") {
-                    index_1("0.004039354, 0.1265828, 0.1731332, 0.2368024, 0.3238857, 0.4429936, 0.6059031");
-                    index_2("0.0005, 0.001206002, 0.002908883, 0.007016238, 0.0169232, 0.03043695, 0.0547419");
-                    values("0.2848298, 0.2894868, 0.2987006, 0.3162865, 0.3513859, 0.3956339, 0.4738891", \
-                        "0.3287106, 0.3333723, 0.342588, 0.3601763, 0.3952608, 0.4395481, 0.5178133", \
-                        "0.3435016, 0.3481648, 0.3573808, 0.3749694, 0.4100541, 0.4543401, 0.5326094", \
-                        "0.360835, 0.3654996, 0.3747166, 0.3923049, 0.4273912, 0.471674, 0.5499462", \
-                        "0.3804349, 0.3850992, 0.394319, 0.4119093, 0.4469951, 0.4912794, 0.5695387", \
-                        "0.4021578, 0.4068243, 0.4160449, 0.4336371, 0.4687226, 0.5130076, 0.5912729", \
-                        "0.4259352, 0.4305995, 0.4398247, 0.4574199, 0.4925074, 0.5367918, 0.6150493");
+                    index_1("0.004039354, 0.007556546, 0.01413627, 0.02644516, 0.1731332, 0.3238857, 0.6059031");
+                    index_2("0.0005, 0.001617363, 0.005231725, 0.009409438, 0.0169232, 0.03043695, 0.0547419");
+                    values("0.2848298, 0.2919162, 0.3091139, 0.325301, 0.3513859, 0.3956339, 0.4738891", \
+                        "0.2861042, 0.2931919, 0.3103905, 0.3265762, 0.3526613, 0.3969205, 0.4751758", \
+                        "0.2884826, 0.2955702, 0.3127688, 0.328941, 0.3550407, 0.3993253, 0.4775666", \
+                        "0.2929213, 0.3000099, 0.3172093, 0.3333816, 0.3594793, 0.4037642, 0.4820132", \
+                        "0.3435016, 0.3505949, 0.3677966, 0.3839693, 0.4100541, 0.4543401, 0.5326094", \
+                        "0.3804349, 0.3875327, 0.4047359, 0.4209098, 0.4469951, 0.4912794, 0.5695387", \
+                        "0.4259352, 0.4330308, 0.4502446, 0.4664219, 0.4925074, 0.5367918, 0.6150493");
                 }
                 rise_transition ("del_1_7_7") {
-                    index_1("0.004039354, 0.1265828, 0.1731332, 0.2368024, 0.3238857, 0.4429936, 0.6059031");
-                    index_2("0.0005, 0.001206002, 0.002908883, 0.007016238, 0.0169232, 0.03043695, 0.0547419");
-                    values("0.02553992, 0.03212893, 0.04858379, 0.09026561, 0.1935096, 0.3350126, 0.5897395", \
-                        "0.02555044, 0.03214172, 0.0485904, 0.09027232, 0.1935209, 0.3350179, 0.5897466", \
-                        "0.02554946, 0.03214565, 0.04858942, 0.09027444, 0.1935219, 0.3350205, 0.5897419", \
-                        "0.02556464, 0.03214402, 0.04859914, 0.09027713, 0.1935212, 0.3350213, 0.5897475", \
-                        "0.02557267, 0.0321641, 0.04860613, 0.09028076, 0.1935221, 0.3350214, 0.5897478", \
-                        "0.02562736, 0.03219396, 0.04862691, 0.09029008, 0.1935245, 0.3350228, 0.5897467", \
-                        "0.0256418, 0.03219993, 0.0486512, 0.09030342, 0.1935251, 0.3350246, 0.5897494");
+                    index_1("0.004039354, 0.007556546, 0.01413627, 0.02644516, 0.1731332, 0.3238857, 0.6059031");
+                    index_2("0.0005, 0.001617363, 0.005231725, 0.009409438, 0.0169232, 0.03043695, 0.0547419");
+                    values("0.02553992, 0.03603458, 0.0719463, 0.1150685, 0.1935096, 0.3350126, 0.5897395", \
+                        "0.02554606, 0.03603327, 0.0719504, 0.1150706, 0.1935165, 0.3350121, 0.5897351", \
+                        "0.02554555, 0.0360314, 0.07195027, 0.1150701, 0.1935204, 0.3350178, 0.5897371", \
+                        "0.0255449, 0.03603735, 0.07195129, 0.1150706, 0.1935204, 0.3350204, 0.5897462", \
+                        "0.02554946, 0.03604657, 0.07195647, 0.1150723, 0.1935219, 0.3350205, 0.5897419", \
+                        "0.02557267, 0.03605599, 0.07196203, 0.1150792, 0.1935221, 0.3350214, 0.5897478", \
+                        "0.0256418, 0.03612255, 0.07198915, 0.1150928, 0.1935251, 0.3350246, 0.5897494");
                 }
                 fall_transition ("del_1_7_7") {
-                    index_1("0.004039354, 0.1265828, 0.1731332, 0.2368024, 0.3238857, 0.4429936, 0.6059031");
-                    index_2("0.0005, 0.001206002, 0.002908883, 0.007016238, 0.0169232, 0.03043695, 0.0547419");
-                    values("0.01823956, 0.02146651, 0.02859416, 0.04474536, 0.08348828, 0.1382009, 0.2393452", \
-                        "0.01824304, 0.02147544, 0.02860083, 0.04474815, 0.08348778, 0.1381977, 0.2393476", \
-                        "0.01825458, 0.02147467, 0.02860054, 0.04474898, 0.08348812, 0.1381981, 0.2393496", \
-                        "0.01825619, 0.02148708, 0.02861626, 0.04475341, 0.0834922, 0.1382014, 0.2393519", \
-                        "0.01827251, 0.02150311, 0.02862122, 0.04476217, 0.08349452, 0.1381981, 0.2393457", \
-                        "0.01828809, 0.02152312, 0.02864663, 0.04478059, 0.08350311, 0.1382017, 0.23935", \
-                        "0.01831346, 0.02151531, 0.02867602, 0.04479793, 0.0835155, 0.1382009, 0.2393499");
+                    index_1("0.004039354, 0.007556546, 0.01413627, 0.02644516, 0.1731332, 0.3238857, 0.6059031");
+                    index_2("0.0005, 0.001617363, 0.005231725, 0.009409438, 0.0169232, 0.03043695, 0.0547419");
+                    values("0.01823956, 0.02324136, 0.0378032, 0.0540242, 0.08348828, 0.1382009, 0.2393452", \
+                        "0.01823861, 0.02324414, 0.03779921, 0.05402378, 0.08348866, 0.1382021, 0.2393439", \
+                        "0.01824124, 0.02324335, 0.03780035, 0.05402117, 0.08348787, 0.1381953, 0.239346", \
+                        "0.01823854, 0.02324817, 0.03779986, 0.05402024, 0.08349017, 0.138196, 0.2393436", \
+                        "0.01825458, 0.0232583, 0.03780511, 0.05402129, 0.08348812, 0.1381981, 0.2393496", \
+                        "0.01827251, 0.02327533, 0.03783196, 0.05403124, 0.08349452, 0.1381981, 0.2393457", \
+                        "0.01831346, 0.02334344, 0.0378551, 0.05406569, 0.0835155, 0.1382009, 0.2393499");
                 }
             }
         }

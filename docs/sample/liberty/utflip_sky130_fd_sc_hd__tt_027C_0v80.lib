@@ -39,12 +39,6 @@ library ("utflip_sky130_fd_sc_hd__tt_027C_0v80") {
         variable_1 : "related_pin_transition";
         index_1("1, 2, 3");
     }
-    lu_table_template ("vio_3_3_1") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3");
-        index_2("1, 2, 3");
-    }
     lu_table_template ("del_1_7_7") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
@@ -54,41 +48,8 @@ library ("utflip_sky130_fd_sc_hd__tt_027C_0v80") {
 
     cell ("sky130_fd_sc_hd__dfxtp_1") {
         area : 20.0192;
-        cell_leakage_power : 8.940522e-05;
         utflip_qcrit_min_0to1_fc : 3.84375;
         utflip_qcrit_min_1to0_fc : 2.859375;
-        leakage_power () {
-            value : 6.821332e-05;
-            when : "!CLK&!D&!Q";
-        }
-        leakage_power () {
-            value : 8.826394e-05;
-            when : "!CLK&!D&Q";
-        }
-        leakage_power () {
-            value : 0.0001043205;
-            when : "!CLK&D&!Q";
-        }
-        leakage_power () {
-            value : 9.699307e-05;
-            when : "!CLK&D&Q";
-        }
-        leakage_power () {
-            value : 7.284815e-05;
-            when : "CLK&!D&!Q";
-        }
-        leakage_power () {
-            value : 0.0001143372;
-            when : "CLK&!D&Q";
-        }
-        leakage_power () {
-            value : 7.80551e-05;
-            when : "CLK&D&!Q";
-        }
-        leakage_power () {
-            value : 9.221044e-05;
-            when : "CLK&D&Q";
-        }
         ff ("IQ", "IQ_N") {
             clocked_on : "CLK";
             next_state : "D";
@@ -142,44 +103,6 @@ library ("utflip_sky130_fd_sc_hd__tt_027C_0v80") {
             fall_capacitance : 0.001283932;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            timing () {
-                related_pin : "CLK";
-                timing_type : "setup_rising";
-                violation_delay_degrade_pct : 10;
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.09263901, 1.134592, 13.89585");
-                    index_2("0.09263901, 3.970657, 13.89585");
-                    values("6.240406, 9.744646, 15.58917", \
-                        "5.437183, 10.14657, 14.78554", \
-                        "-2.427798, 0.2621313, 7.107831");
-                }
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.09263901, 1.134592, 13.89585");
-                    index_2("0.09263901, 3.970657, 13.89585");
-                    values("23.37101, 26.19623, 32.89236", \
-                        "22.56477, 25.50624, 32.19344", \
-                        "12.94651, 15.52246, 22.45836");
-                }
-            }
-            timing () {
-                related_pin : "CLK";
-                timing_type : "hold_rising";
-                violation_delay_degrade_pct : 10;
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.09263901, 1.134592, 13.89585");
-                    index_2("0.09263901, 3.970657, 13.89585");
-                    values("-0.7983846, -2.926478, -9.963388", \
-                        "0.2881405, -2.332628, -9.229715", \
-                        "6.805119, 4.129131, -2.231552");
-                }
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.09263901, 1.134592, 13.89585");
-                    index_2("0.09263901, 3.970657, 13.89585");
-                    values("-2.049537, -4.145549, -11.54704", \
-                        "-1.356818, -3.063119, -10.85115", \
-                        "5.412226, 2.822855, -3.997708");
-                }
-            }
         }
         pin ("Q") {
             direction : "output";
@@ -192,48 +115,48 @@ library ("utflip_sky130_fd_sc_hd__tt_027C_0v80") {
                 timing_type : "rising_edge";
                 timing_sense : "non_unate";
                 cell_rise ("del_1_7_7") {
-                    index_1("0.09263901, 0.1267067, 0.2370342, 5.430853, 7.428032, 10.15967, 13.89585");
-                    index_2("0.0005, 0.001005972, 0.001699409, 0.002410494, 0.003419118, 0.00484978, 0.008192833");
-                    values("22.18531, 22.64747, 23.27644, 23.91877, 24.85718, 26.14262, 29.14078", \
-                        "22.20758, 22.66977, 23.29893, 23.94117, 24.88543, 26.17088, 29.16869", \
-                        "22.28596, 22.74819, 23.37727, 24.01934, 24.92781, 26.24529, 29.24288", \
-                        "26.09251, 26.57495, 27.20396, 27.84638, 28.75469, 30.04014, 33.05273", \
-                        "27.54879, 28.01105, 28.64006, 29.29776, 30.20626, 31.49162, 34.48923", \
-                        "29.50845, 29.97962, 30.60881, 31.25099, 32.15949, 33.45409, 36.45164", \
-                        "32.1319, 32.5954, 33.22648, 33.87205, 34.78044, 36.07062, 39.07503");
+                    index_1("0.09263901, 0.3242028, 0.6064963, 1.134592, 2.122516, 3.970657, 13.89585");
+                    index_2("0.0005, 0.001005972, 0.002023961, 0.002870847, 0.004072096, 0.005775985, 0.008192833");
+                    values("22.18531, 22.64747, 23.56995, 24.33363, 25.44416, 26.97378, 29.14078", \
+                        "22.34618, 22.80842, 23.73097, 24.49459, 25.60969, 27.13926, 29.30615", \
+                        "22.54601, 23.00819, 23.9306, 24.69431, 25.80964, 27.33913, 29.50566", \
+                        "22.9289, 23.3913, 24.31383, 25.07753, 26.15789, 27.71945, 29.88609", \
+                        "23.66078, 24.12293, 25.04547, 25.80918, 26.88959, 28.44515, 30.61184", \
+                        "25.03848, 25.50067, 26.42331, 27.18701, 28.26745, 29.79699, 31.98242", \
+                        "32.1319, 32.5954, 33.52323, 34.28679, 35.37224, 36.9017, 39.07503");
                 }
                 cell_fall ("del_1_7_7") {
-                    index_1("0.09263901, 0.1267067, 0.2370342, 5.430853, 7.428032, 10.15967, 13.89585");
-                    index_2("0.0005, 0.001005972, 0.001699409, 0.002410494, 0.003419118, 0.00484978, 0.008192833");
-                    values("23.43975, 23.62313, 23.83021, 24.00788, 24.21461, 24.4656, 24.92371", \
-                        "23.46341, 23.64666, 23.85368, 24.03132, 24.24796, 24.49903, 24.95687", \
-                        "23.54505, 23.72841, 23.93549, 24.11325, 24.3262, 24.57403, 25.03386", \
-                        "27.03834, 27.22393, 27.43166, 27.60979, 27.82326, 28.07516, 28.54015", \
-                        "28.41457, 28.5983, 28.80566, 28.98645, 29.20004, 29.45203, 29.91177", \
-                        "30.30977, 30.49388, 30.70157, 30.87981, 31.09328, 31.34747, 31.80739", \
-                        "32.86959, 33.05357, 33.26166, 33.44039, 33.6539, 33.90714, 34.36853");
+                    index_1("0.09263901, 0.3242028, 0.6064963, 1.134592, 2.122516, 3.970657, 13.89585");
+                    index_2("0.0005, 0.001005972, 0.002023961, 0.002870847, 0.004072096, 0.005775985, 0.008192833");
+                    values("23.43975, 23.62313, 23.91481, 24.10979, 24.33582, 24.60666, 24.92371", \
+                        "23.60204, 23.78539, 24.07703, 24.27208, 24.50852, 24.77975, 25.09748", \
+                        "23.79554, 23.97893, 24.27066, 24.46573, 24.70081, 24.97353, 25.29163", \
+                        "24.14914, 24.33263, 24.62444, 24.81949, 25.05142, 25.32824, 25.64657", \
+                        "24.80602, 24.9896, 25.28158, 25.47667, 25.70867, 25.98633, 26.30465", \
+                        "26.04485, 26.22861, 26.52081, 26.71606, 26.94807, 27.22057, 27.54433", \
+                        "32.86959, 33.05357, 33.34704, 33.54256, 33.77612, 34.04885, 34.36853");
                 }
                 rise_transition ("del_1_7_7") {
-                    index_1("0.09263901, 0.1267067, 0.2370342, 5.430853, 7.428032, 10.15967, 13.89585");
-                    index_2("0.0005, 0.001005972, 0.001699409, 0.002410494, 0.003419118, 0.00484978, 0.008192833");
-                    values("2.758832, 3.421593, 4.337737, 5.28266, 6.627746, 8.541083, 13.0221", \
-                        "2.758868, 3.421631, 4.337762, 5.282657, 6.627749, 8.541104, 13.02211", \
-                        "2.75907, 3.421766, 4.337821, 5.282684, 6.627982, 8.541077, 13.02213", \
-                        "2.759224, 3.421934, 4.337794, 5.282569, 6.627876, 8.541169, 13.0221", \
-                        "2.75937, 3.421877, 4.337826, 5.282566, 6.627797, 8.541117, 13.02216", \
-                        "2.759414, 3.42201, 4.337819, 5.282605, 6.627872, 8.54111, 13.02214", \
-                        "2.759792, 3.421995, 4.33784, 5.282593, 6.627843, 8.541123, 13.02212");
+                    index_1("0.09263901, 0.3242028, 0.6064963, 1.134592, 2.122516, 3.970657, 13.89585");
+                    index_2("0.0005, 0.001005972, 0.002023961, 0.002870847, 0.004072096, 0.005775985, 0.008192833");
+                    values("2.758832, 3.421593, 4.768521, 5.896146, 7.50051, 9.781557, 13.0221", \
+                        "2.759111, 3.421773, 4.768554, 5.896166, 7.500506, 9.781524, 13.02211", \
+                        "2.759091, 3.421784, 4.768563, 5.896159, 7.500498, 9.781562, 13.02214", \
+                        "2.759164, 3.421783, 4.768544, 5.896148, 7.5007, 9.781536, 13.02212", \
+                        "2.759189, 3.421817, 4.768516, 5.896111, 7.500671, 9.781534, 13.02211", \
+                        "2.759435, 3.421877, 4.768517, 5.896088, 7.500638, 9.781682, 13.02208", \
+                        "2.759792, 3.421995, 4.768522, 5.89604, 7.500529, 9.781602, 13.02212");
                 }
                 fall_transition ("del_1_7_7") {
-                    index_1("0.09263901, 0.1267067, 0.2370342, 5.430853, 7.428032, 10.15967, 13.89585");
-                    index_2("0.0005, 0.001005972, 0.001699409, 0.002410494, 0.003419118, 0.00484978, 0.008192833");
-                    values("1.52133, 1.597508, 1.68222, 1.754313, 1.846911, 1.95586, 2.185404", \
-                        "1.52109, 1.597355, 1.682094, 1.754211, 1.847104, 1.955995, 2.185264", \
-                        "1.521379, 1.597556, 1.68228, 1.754451, 1.842103, 1.956405, 2.185635", \
-                        "1.522686, 1.601633, 1.686422, 1.758489, 1.846095, 1.955031, 2.186888", \
-                        "1.523916, 1.600207, 1.684844, 1.759584, 1.846908, 1.955835, 2.18498", \
-                        "1.52412, 1.601531, 1.686366, 1.758584, 1.845984, 1.956802, 2.185652", \
-                        "1.524993, 1.601375, 1.686547, 1.759353, 1.846754, 1.956422, 2.186672");
+                    index_1("0.09263901, 0.3242028, 0.6064963, 1.134592, 2.122516, 3.970657, 13.89585");
+                    index_2("0.0005, 0.001005972, 0.002023961, 0.002870847, 0.004072096, 0.005775985, 0.008192833");
+                    values("1.52133, 1.597508, 1.716572, 1.795883, 1.898198, 2.02162, 2.185404", \
+                        "1.521925, 1.598069, 1.716998, 1.796408, 1.898167, 2.021744, 2.185423", \
+                        "1.522081, 1.598274, 1.717266, 1.796569, 1.898638, 2.021956, 2.185268", \
+                        "1.522673, 1.598853, 1.717866, 1.797282, 1.894664, 2.022109, 2.185855", \
+                        "1.523294, 1.599631, 1.718581, 1.798002, 1.895361, 2.02264, 2.185831", \
+                        "1.52446, 1.60077, 1.719725, 1.799126, 1.896389, 2.020067, 2.186274", \
+                        "1.524993, 1.601375, 1.721465, 1.800813, 1.898638, 2.022073, 2.186672");
                 }
             }
         }
@@ -241,15 +164,6 @@ library ("utflip_sky130_fd_sc_hd__tt_027C_0v80") {
 
     cell ("sky130_fd_sc_hd__inv_1") {
         area : 3.7536;
-        cell_leakage_power : 1.941086e-05;
-        leakage_power () {
-            value : 3.641254e-05;
-            when : "!A";
-        }
-        leakage_power () {
-            value : 2.409184e-06;
-            when : "A";
-        }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -339,15 +253,6 @@ library ("utflip_sky130_fd_sc_hd__tt_027C_0v80") {
 
     cell ("sky130_fd_sc_hd__buf_1") {
         area : 3.7536;
-        cell_leakage_power : 2.367412e-05;
-        leakage_power () {
-            value : 2.366891e-05;
-            when : "!A";
-        }
-        leakage_power () {
-            value : 2.367932e-05;
-            when : "A";
-        }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -437,23 +342,6 @@ library ("utflip_sky130_fd_sc_hd__tt_027C_0v80") {
 
     cell ("sky130_fd_sc_hd__nand2_1") {
         area : 3.7536;
-        cell_leakage_power : 1.921562e-05;
-        leakage_power () {
-            value : 7.700438e-06;
-            when : "!A&!B";
-        }
-        leakage_power () {
-            value : 3.64108e-05;
-            when : "!A&B";
-        }
-        leakage_power () {
-            value : 2.904933e-05;
-            when : "A&!B";
-        }
-        leakage_power () {
-            value : 3.7019e-06;
-            when : "A&B";
-        }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";

@@ -21,8 +21,8 @@ sky130A kit under `$PDK_ROOT`):
 # the extracted layout)
 pip install -e . && utflip characterise --out results
 
-# the tests
-pip install -e '.[test]' && python3 -m pytest -q --durations=10
+# the tests (pytest over every test file, in two pytest processes side by side: tests/shards.py)
+pip install -e '.[test]' && python3 tests/shards.py -q --durations=10
 ```
 
 `utflip characterise --corner ss --out results` (or ff, sf, fs, ...) adds that corner's tables to
@@ -164,16 +164,21 @@ as the issues write it); every pass/fail bound is one function of `utflip/gates.
 
 ## CI
 
-`.ci/run` runs with an empty HOME and installs what is missing; on the extracted layout it writes a
-fixed ngspice sample afresh (dfxtp_1, every node and direction, 1.0 V, 27 C) and plays it back, runs
-the test command above in its own words (`UTFLIP_TEST_CACHE`/`UTFLIP_TEST_TABLE` point tests at the
-sample's runs), checks the committed Liberty libraries with `utflip libcheck --tools-only` (each
-input pin's `capacitance` against the larger of its rise and fall values among them; the tests then
-check every entry type of both against ngspice at every off-grid midpoint), plants the
-seven Liberty faults into the committed 0.8 V library (`utflip check --liberty --plant all`), writes
-the glitch sample afresh (inv_1 and nand2_1 at 1.0 V, 27 C, `utflip glitch --holdout`),
-validates the surrogate's holdout subset (dfxtp_1, 0.7-1.5 V, 27 and 125 C) and plants
-`utflip check`'s four faults; it prints each step's time and, last (also on failure), `UNMET.md`.
+`.ci/run` runs with an empty HOME and installs what is missing; every step shares one run cache, so a
+later step reuses an earlier one's runs. On the extracted layout it writes a fixed ngspice sample
+afresh (dfxtp_1, every node and direction, 1.0 V, 27 C) and plays it back; writes a Liberty library
+afresh from ngspice (`utflip liberty`: dfxtp_1, inv_1, buf_1, nand2_1 at tt 1.8 V, 25 C) and runs
+`utflip libcheck` on it (each input pin's `capacitance` against the larger of its rise and fall
+values, OpenSTA and Yosys, the STA path against ngspice, every entry type against direct ngspice at
+points no step of the flow saw); checks it and the committed libraries against the issues'
+independent references (`../shared/cases/c-liberty-afresh`, `c-setup-hold`, `c-pin-capacitance`);
+runs the kit gate (`utflip libkit`, both netlists); plants the Liberty faults into it as patches to a
+copy of the project (`faults/run.py liberty`); writes the glitch sample afresh (inv_1 and nand2_1 at
+1.0 V, 27 C, `utflip glitch --holdout`); validates the surrogate's holdout subset (dfxtp_1, 0.7-1.5 V,
+27 and 125 C); plants the four Qcrit faults into the fresh sample as patches (`faults/run.py
+qcrit`); runs the issues' other cases (`c-unjudged`, `c-words`, `c-planted-patches`); and last runs
+the test command above in its own words (`UTFLIP_TEST_CACHE`/`UTFLIP_TEST_TABLE` point the tests at
+those runs). It prints each step's time and, last (also on failure), `UNMET.md`.
 
 ## Code layout
 
