@@ -6,9 +6,10 @@ machine busy.
 The files are shared out by their measured durations (DURATIONS_S, seconds of a full run, from
 `python3 -m pytest --durations=0` at the commit named in DURATIONS_FROM): each file in turn, longest
 first, to the shard with the least so far (a file not in the table counts as DEFAULT_S). Every file
-runs whole in one shard (its module fixtures once). Each shard's output is printed when it ends,
-then one line per shard and `shards=<n> failed=<k>`; the exit status is non-zero when any shard's
-pytest is (a failure, an error, or no test collected: pytest's 5).
+runs whole in one shard (its module fixtures once). Each shard's output lines are printed as they
+come, prefixed with the shard's number ('[0] ', '[1] '), then one line per shard and
+`shards=<n> failed=<k>`; the exit status is non-zero when any shard's pytest is (a failure, an
+error, or no test collected: pytest's 5).
 
 usage: python3 tests/shards.py [PYTEST_ARGS...]   (extra arguments go to every shard's pytest)
 """
@@ -18,7 +19,7 @@ from __future__ import annotations
 import os
 import subprocess
 import sys
-import tempfile
+import threading
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -50,24 +51,26 @@ def share(files: list[str], n: int) -> list[list[str]]:
     return [sorted(s) for s in shards if s]
 
 
+def _relay(k: int, stream) -> None:
+    for line in iter(stream.readline, ""):
+        print(f"[{k}] {line}", end="", flush=True)
+
+
 def main(argv: list[str]) -> int:
     n = min(SHARDS_MAX, len(os.sched_getaffinity(0)))
     shards = share(test_files(), n)
-    procs = []
-    with tempfile.TemporaryDirectory(prefix="utflip-shards-") as tmp:
-        for k, files in enumerate(shards):
-            log = open(Path(tmp) / f"shard{k}.txt", "w+")
-            cmd = [sys.executable, "-m", "pytest", *argv, *(str(HERE / f) for f in files)]
-            print(f"shard {k}: {' '.join(files)}", flush=True)
-            procs.append((k, files, log, subprocess.Popen(cmd, cwd=HERE.parent, stdout=log, stderr=subprocess.STDOUT)))
-        bad = 0
-        for k, files, log, p in procs:
-            rc = p.wait()
-            log.seek(0)
-            print(f"\n== shard {k} (exit {rc}) ==\n{log.read()}", flush=True)
-            log.close()
-            bad += rc != 0
-    for k, files, _, p in procs:
+    procs, relays = [], []
+    for k, files in enumerate(shards):
+        cmd = [sys.executable, "-m", "pytest", *argv, *(str(HERE / f) for f in files)]
+        print(f"shard {k}: {' '.join(files)}", flush=True)
+        p = subprocess.Popen(cmd, cwd=HERE.parent, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        procs.append((k, files, p))
+        relays.append(threading.Thread(target=_relay, args=(k, p.stdout)))
+        relays[-1].start()
+    for r in relays:
+        r.join()
+    bad = sum(p.wait() != 0 for _, _, p in procs)
+    for k, files, p in procs:
         print(f"shard {k}: {len(files)} files, exit {p.returncode}")
     print(f"shards={len(procs)} failed={bad}")
     return 1 if bad else 0
