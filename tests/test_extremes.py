@@ -199,7 +199,8 @@ def test_glitch_holdout_worst_is_the_largest_error(flip):
     pts = _order([HoldoutPoint("inv_1", "small", 2.0, 100.0, 100.0 / (1 + lim / 200)),
                   HoldoutPoint("inv_1", "large", 3.0, 100.0, 100.0 / (1 + 2 * lim / 100))], flip)
     assert worst_point(pts).where == "large"
-    assert "at large 3 fC" in holdout_lines("inv_1", pts)[-1] and "ok=no" in holdout_lines("inv_1", pts)[-1]
+    line = holdout_lines("inv_1", pts, "left_out=0 mended=0 refine_rows=0 rounds=0", True)[-1]
+    assert "at large 3 fC" in line and "ok=no" in line
     assert not holdout_ok(pts) and holdout_ok([p for p in pts if p.where == "small"])
     assert not holdout_ok([])
 

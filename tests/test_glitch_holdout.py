@@ -21,6 +21,11 @@ def pt(table_ps: float, ngspice_ps: float, status: str = "ok", q: float = 5.0) -
     return HoldoutPoint("inv_1", "1.0 V 27.0 C A=0 1to0", q, table_ps, ngspice_ps, status)
 
 
+def lines(pts: list[HoldoutPoint]) -> list[str]:
+    """holdout_lines over points of strikes none of which was left out or mended."""
+    return holdout_lines("inv_1", pts, "left_out=0 mended=0 refine_rows=0 rounds=0", True)
+
+
 def clean() -> list[HoldoutPoint]:
     return [pt(W, W, q=3.0), pt(W * 1.01, W, q=4.0)]
 
@@ -28,7 +33,7 @@ def clean() -> list[HoldoutPoint]:
 def test_all_compared_within_the_gate_passes():
     pts = clean()
     assert holdout_ok(pts)
-    (line,) = holdout_lines("inv_1", pts)
+    (line,) = lines(pts)
     assert line.startswith("glitch_holdout cell=inv_1 points=2 below_floor=0 unjudged=0 ") and "ok=yes" in line
 
 
@@ -37,7 +42,7 @@ def test_all_compared_within_the_gate_passes():
 def test_worst_error_at_the_gate(factor, ok, sign):
     pts = clean() + [pt(W * (1 + sign * LIMIT * factor / 100), W)]
     assert holdout_ok(pts) is ok
-    assert ("ok=yes" if ok else "ok=no") in holdout_lines("inv_1", pts)[-1]
+    assert ("ok=yes" if ok else "ok=no") in lines(pts)[-1]
 
 
 @pytest.mark.parametrize("table_ps,status", [(W, "unrecovered"), (FLOOR * OUT, "no_glitch"),
@@ -50,7 +55,7 @@ def test_unjudged_midpoint_fails(table_ps, status):
     assert bad.kind == "unjudged"
     pts = clean() + [bad]
     assert not holdout_ok(pts)
-    first, last = holdout_lines("inv_1", pts)
+    first, last = lines(pts)
     assert first == (f"FAIL glitch_holdout cell=inv_1 unjudged at 1.0 V 27.0 C A=0 1to0 7 fC: table {table_ps:.4g} ps, "
                      f"ngspice {status}")
     assert "points=2 below_floor=0 unjudged=1 " in last and "ok=no" in last
@@ -67,7 +72,7 @@ def test_floor_each_side(table_ps, ngspice_ps, status, kind):
     pts = clean() + [p]
     if kind == "below_floor":
         assert holdout_ok(pts)
-        assert "points=2 below_floor=1 unjudged=0 " in holdout_lines("inv_1", pts)[-1]
+        assert "points=2 below_floor=1 unjudged=0 " in lines(pts)[-1]
     else:
         assert not holdout_ok(pts)  # a table 5x the width ngspice gives
 
@@ -75,4 +80,4 @@ def test_floor_each_side(table_ps, ngspice_ps, status, kind):
 def test_no_compared_point_fails():
     for pts in ([], [pt(FLOOR, FLOOR)]):
         assert not holdout_ok(pts)
-        assert holdout_lines("inv_1", pts)[-1].endswith("worst_err_pct=nan ok=no")
+        assert lines(pts)[-1].endswith("worst_err_pct=nan ok=no")

@@ -422,16 +422,17 @@ def cmd_glitch(args: argparse.Namespace) -> int:
         else:
             raise UtflipError(f"{cell} drives no register of the project's design: give --load-ff C (fF)")
         rows = glitch_table(kit, cell, ops, load, _cache(args), args.jobs)
-        path = write_table(rows, out / f"glitch_{cell}_{args.corner}.csv")
-        print(f"wrote {path} rows={len(rows)} load={load.text}", flush=True)
-        if args.holdout:
-            from .glitch.holdout import holdout, holdout_lines, holdout_ok
+        if args.holdout:  # checked (and mended) first: a strike that still misses is left out of the file
+            from .glitch.holdout import checked_rows, holdout
             from .liberty.function import cell_function
             from .netlist import read_cell
-            pts = holdout(kit, rows, {cell: cell_function(read_cell(kit.cell_spice, cell)).outputs[0]}, _cache(args),
-                          args.jobs)
-            print("\n".join(holdout_lines(cell, pts)), flush=True)
-            bad |= not holdout_ok(pts)
+            check = holdout(kit, cell, rows, cell_function(read_cell(kit.cell_spice, cell)).outputs[0], _cache(args),
+                            args.jobs)
+            print("\n".join(check.lines()), flush=True)
+            rows = checked_rows(rows, check)
+            bad |= not check.ok
+        path = write_table(rows, out / f"glitch_{cell}_{args.corner}.csv")
+        print(f"wrote {path} rows={len(rows)} load={load.text}", flush=True)
     return 1 if bad else 0
 
 
@@ -592,8 +593,10 @@ def build_parser() -> argparse.ArgumentParser:
     sp.add_argument("--load-ff", type=float, help="a capacitor (fF) as the load instead of the register pin the "
                                                    "cell drives in the project's design")
     sp.add_argument("--out", required=True, help="folder for glitch_<cell>_<corner>.csv")
-    sp.add_argument("--holdout", action="store_true", help="then read each table between its rows against direct "
-                                                          "ngspice (worst within 5 %% on widths above 20 ps)")
+    sp.add_argument("--holdout", action="store_true",
+                    help="before writing, read each table between its rows against direct ngspice (within 5 %% on "
+                         "widths above 20 ps), make the missed midpoints refine rows and check again (3 rounds at "
+                         "most), leave out each strike that still misses (exit 1); without it a table is unchecked")
     common(sp)
     sp.set_defaults(func=cmd_glitch)
 

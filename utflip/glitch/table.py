@@ -12,7 +12,9 @@ its geometric midpoint, where the holdout check of holdout.py runs), and where t
 the table there (linear in log Q between its neighbours, as interpolate_width reads it) is more
 than REFINE_FRACTION off, the probes become rows (status 'refine') and the parts are looked at
 again, REFINE_DEPTH levels at most. Each row: glitch width at half the supply (ps), peak excursion
-(V), status (measure.py), the transients it took.
+(V), status (measure.py), the transients it took. A table written so is unchecked: `utflip glitch
+--holdout` checks it (holdout.py), adds refine rows where the check missed, and leaves out what
+still misses before it writes the table.
 """
 
 from __future__ import annotations
@@ -128,13 +130,17 @@ def refine(at, glitching: list[Glitch]) -> list[Glitch]:
     return sorted(out, key=lambda g: g.q_fc)
 
 
+def measured_fields(g: Glitch, status: str) -> dict:
+    """A row's columns of one ngspice strike: charge, width, peak, status, source, transients."""
+    return {"q_fC": f"{g.q_fc:.6g}", "width_ps": f"{g.width_s * 1e12:.6g}", "peak_V": f"{g.peak_v:.6g}",
+            "status": status, "source": "ngspice", "n_transients": g.runs}
+
+
 def _row(s: Strike, kit_cell, load: Load, g: Glitch, status: str | None = None) -> dict:
     return {"cell": s.cell, "corner": s.op.process, "netlist": s.op.netlist, "vdd_V": f"{s.op.vdd_v:g}",
             "temp_C": f"{s.op.temp_c:g}", "inputs": s.inputs_text, "output_state": s.state, "direction": s.direction,
             "struck_devices": " ".join(struck_devices(kit_cell, s.output, s.direction)), "load": load.text,
-            "q_fC": f"{g.q_fc:.6g}", "width_ps": f"{g.width_s * 1e12:.6g}", "peak_V": f"{g.peak_v:.6g}",
-            "status": status or g.status, "source": "ngspice", "n_transients": g.runs,
-            "extrapolated": int(spec.extrapolated(s.op.temp_c))}
+            **measured_fields(g, status or g.status), "extrapolated": int(spec.extrapolated(s.op.temp_c))}
 
 
 def strike_rows(kit: Kit, cache_path: Path, s: Strike, load: Load, layout=None) -> list[dict]:

@@ -102,7 +102,7 @@ net and direction share one search:
 | `utflip libkit [CELL...] [--netlist extracted,plain] [--report FILE.md]` | our ngspice measurements at the kit's own index points of its tt_025C_1v80 tables (read in place, to compare only), per entry type: median and worst \|error\| per netlist (medians bounded: 10 % extracted, 25 % plain; a point without both values, or a type a kit cell has but no point of, fails that type), and per cell the median signed error; last `kit comparison netlists=<n> passed\|FAILED` |
 | `utflip check --liberty --plant FAULT\|all [--vdd 0.8] [--temp 27] [--lib FILE.lib]` | plants a fault into a Liberty library (rise and fall swapped, a unit off by 1000, inv_1's nfet length doubled, hold written as setup, positive_unate on inv_1, falling_edge on the flop, the flop keeper's length doubled) and shows the check of that arc catches it while the clean library passes; last `faults planted=<n> caught=<k>` |
 | `utflip drivers [NETLIST.v] [--synth]` | the cells driving the data, enable, reset, scan and gate pins of the seven register kinds in a netlist mapped onto sky130_fd_sc_hd (with `--synth` a design synthesised first by Yosys, `utflip/flow/synth_aon.ys`, the kit's Liberty read in place for mapping); without a netlist, the project's always-on design `tests/cases/aon_timer.v`; one line per driver with its counts by role, last `drivers register_pins=<n> combinational=<cells>` (the glitch tables' default set) |
-| `utflip glitch [CELL...] [--vdd 0.7:1.5:0.1] [--temp -50,0,27,125,200] [--corner tt] [--netlist extracted\|plain] [--load-ff C] --out DIR [--holdout]` | `DIR/glitch_<cell>_<corner>.csv`: for each input vector the output high struck 1to0 (its nfets' drains) and the output low 0to1 (its pfets'), with the Qcrit tables' pulse at 1-100 fC (log-spaced) and at the threshold charge (the output first reaches half the supply, bisected to 1 %): width at half the supply (ps), peak (V), status; the load the register pin the cell drives in the project's design (its transistor netlist) or `--load-ff` fF; the table refined above the threshold where it bends; default cells: `utflip drivers`' combinational drivers; `--holdout` then reads each table between its rows (linear in log Q) against direct ngspice at the geometric midpoints, `glitch_holdout cell=<c> points=<n> below_floor=<b> unjudged=<u> worst_err_pct=<w>` (<= 5 % on widths above 20 ps; a midpoint ngspice leaves unrecovered, or finds no glitch at where the table reads above 20 ps, is unjudged, named on a `FAIL` line and fails the cell) |
+| `utflip glitch [CELL...] [--vdd 0.7:1.5:0.1] [--temp -50,0,27,125,200] [--corner tt] [--netlist extracted\|plain] [--load-ff C] --out DIR [--holdout]` | `DIR/glitch_<cell>_<corner>.csv`: for each input vector the output high struck 1to0 (its nfets' drains) and the output low 0to1 (its pfets'), with the Qcrit tables' pulse at 1-100 fC (log-spaced) and at the threshold charge (the output first reaches half the supply, bisected to 1 %): width at half the supply (ps), peak (V), status; the load the register pin the cell drives in the project's design (its transistor netlist) or `--load-ff` fF; the table refined above the threshold where it bends; default cells: `utflip drivers`' combinational drivers. Without `--holdout` a table is unchecked; `--holdout` reads each table, before it is written, between its rows (linear in log Q) against direct ngspice at the geometric midpoints (<= 5 % on widths above 20 ps; a midpoint ngspice leaves unrecovered, or finds no glitch at where the table reads above 20 ps, is unjudged and misses); a strike whose midpoints miss has each missed midpoint's ngspice run made a `refine` row and the new midpoints between its rows checked again, 3 rounds at most (`holdout.MEND_ROUNDS`); a strike that still misses is left out of the file, all its rows, on a line `left out: cell=<c> vdd_V=<v> temp_C=<t> inputs=<i> direction=<d> worst_err_pct=<w> at <q> fC`; then `glitch_holdout cell=<c> points=<n> below_floor=<b> unjudged=<u> left_out=<l> mended=<m> refine_rows=<r> rounds=<k> worst_err_pct=<w> ok=yes\|no` over the strikes written; exit 1 when a strike was left out |
 | `utflip report DIR [--out DIR2] [--qs-ref-nfet FC --qs-ref-pfet FC --qs-ref-l-um UM]` | `DIR/report.md` (`report_plain.md` and `report_extracted.md` when DIR holds both netlists' tables, the second with the extracted/plain Qcrit ratio of every node at 0.7, 1.0 and 1.5 V, 27 C beside Magic's capacitance on it) with plots: first the smallest Qcrit per cell, corner and supply, where the cells are `unwritable` and where `censored`; then trends against the seed paper, the seed paper's Qs gate-length fits at 0.15 and 0.18 um and, with a reference Qs, upset probabilities |
 
 Common flags: `--jobs N` (worker processes, one ngspice each), `--cache FILE` (SQLite run cache,
