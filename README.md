@@ -141,7 +141,7 @@ clean clone into an empty cache. The log of every measurement is
 | against the kit's tt_025C_1v80 tables at its own index points, median \|err\| per entry type, extracted (<= 10 %) / plain (<= 25 %) | cell_rise 16.2 / 14.2 %, cell_fall 4.97 / 10.9 %, rise_transition 15.7 / 12.8 %, fall_transition 4.33 / 6.2 %, setup rise 14.3 / 40.9 %, setup fall 12.1 / 15.9 %, hold rise 10.7 / 41.5 %, hold fall 4.92 / 22.1 %, min_pulse_width 5.00 / 5.00 %, pin capacitance 4.98 / 23.5 %, leakage 71.6 / 73.7 % (UNMET.md U39, U40: the kit's pfets drive and leak more; [docs/sample/liberty/kit_comparison.md](docs/sample/liberty/kit_comparison.md)) | `utflip libkit --report FILE.md` | f160531 |
 | the four-cell library's ngspice runs against a brute force (every table entry one transient, every constraint bisected to 1 ps) (>= 10x) | 0.305 at 1.8 V (3617 transients, 60 operating points; 1121 brute), 0.323 at 0.8 V (4085, 72; 1342): the 17 x 17 pre-sweeps cost more than the entries (UNMET.md U41) | `python3 benchmarks/liberty_cost.py --jobs 3` (49 min) | f160531 |
 | the cells driving the registers of the project's always-on design (a wake-up timer of the seven register kinds, 66 cells after Yosys) | 46 register pins: 30 from input ports, the rest from xor2_1 (7), nor2_1 (2), xnor2_1 (2), and2_0, inv_1, mux2_1, nand2_1, o22ai_1 | `utflip drivers` | 5f414ce |
-| glitch widths: halving every step (< 1 %); the tables read between their rows against direct ngspice at the geometric midpoints, widths above 20 ps (<= 5 %) | 0.44 % worst over 61 widths (inv_1, nand2_1, 0.7, 1.0, 1.5 V, 27 C, both directions, 3.2-100 fC, extracted, dfxtp_1's D as load); at 1.0 V, 27 C inv_1 1.84 %, nand2_1 2.68 %; not met over the full grid: inv_1 17.6 % (1341 points), nand2_1 7.19 %, each next to the threshold (UNMET.md U14; [docs/sample/glitch/](docs/sample/glitch/)) | `utflip glitch CELL --holdout` | ff78f38 |
+| glitch widths: halving every step (< 1 %); the tables read between their rows against direct ngspice at the geometric midpoints, widths above 20 ps (<= 5 %), before `--holdout` writes them | 0.44 % worst over 61 widths (inv_1, nand2_1, 0.7, 1.0, 1.5 V, 27 C, both directions, 3.2-100 fC, extracted, dfxtp_1's D as load; ff78f38); with `--holdout` every run exited 0 with no strike left out: at 1.0 V, 27 C inv_1 1.84 % (33 points), nand2_1 2.68 % (69), nothing mended; inv_1 over the full tt grid 4.95 % (1352 points; 15 strikes first missed next to their thresholds, mended by 17 refine rows, 3 rounds at most; 27.3 min on 2 workers; [docs/sample/glitch/](docs/sample/glitch/)); nand2_1 at 0.7 and 1.5 V, -50, 27, 200 C 4.05 % (384 points; 3 strikes mended by 3 rows in one round; 15.9 min) | `utflip glitch inv_1 nand2_1 --vdd 1.0 --temp 27 --holdout`; `utflip glitch inv_1 --holdout --jobs 2`; `utflip glitch nand2_1 --vdd 0.7,1.5 --temp=-50,27,200 --holdout --jobs 2` | ff78f38; 79d13b5 |
 | timestep halving, dfxtp_1 at 1.0 V, 27 C, plain netlist (< 1 %) | at most 0.08 % ngspice, 0.07 % solver | `python3 -m pytest -q tests/test_timestep.py tests/test_solver.py -k halving` | 8573f4f |
 | `.ci/run` on a clean clone, 2 cores (<= 60 min) | 62.7 min pinned to 2 cores beside other runs on the other six (tests 45.6 min, of which the committed libraries' entry checks 19.3 min; Liberty faults 6.9 min); 52.6 min before the entry checks (da77b31); CI's own machine took 33 min at 4d1de02 | `taskset -c 0,1 bash .ci/run` | f160531 |
 
@@ -157,7 +157,7 @@ clean clone into an empty cache. The log of every measurement is
   report from the full extracted tt run above; `qcrit_dfxtp_1_tt_1v0_27C.csv`, an older ngspice
   sample on the plain netlist; `liberty/`, the two Liberty libraries, their check reports and the
   comparison with the kit's tt_025C_1v80 tables; `glitch/`, inv_1's glitch-width table over the
-  full tt grid.
+  full tt grid, checked by `--holdout`.
 
 Every value the issues fix is defined once, in `utflip/spec.py` (`tests/test_spec.py` holds each
 as the issues write it); every pass/fail bound is one function of `utflip/gates.py`.
