@@ -102,7 +102,7 @@ net and direction share one search:
 | `utflip libkit [CELL...] [--netlist extracted,plain] [--report FILE.md]` | our ngspice measurements at the kit's own index points of its tt_025C_1v80 tables (read in place, to compare only), per entry type: median and worst \|error\| per netlist (medians bounded: 10 % extracted, 25 % plain; a point without both values, or a type a kit cell has but no point of, fails that type), and per cell the median signed error; last `kit comparison netlists=<n> passed\|FAILED` |
 | `utflip check --liberty --plant FAULT\|all [--vdd 0.8] [--temp 27] [--lib FILE.lib]` | plants a fault into a Liberty library (rise and fall swapped, a unit off by 1000, inv_1's nfet length doubled, hold written as setup, positive_unate on inv_1, falling_edge on the flop, the flop keeper's length doubled) and shows the check of that arc catches it while the clean library passes; last `faults planted=<n> caught=<k>` |
 | `utflip drivers [NETLIST.v] [--synth]` | the cells driving the data, enable, reset, scan and gate pins of the seven register kinds in a netlist mapped onto sky130_fd_sc_hd (with `--synth` a design synthesised first by Yosys, `utflip/flow/synth_aon.ys`, the kit's Liberty read in place for mapping); without a netlist, the project's always-on design `tests/cases/aon_timer.v`; one line per driver with its counts by role, last `drivers register_pins=<n> combinational=<cells>` (the glitch tables' default set) |
-| `utflip glitch [CELL...] [--vdd 0.7:1.5:0.1] [--temp -50,0,27,125,200] [--corner tt] [--netlist extracted\|plain] [--load-ff C] --out DIR [--holdout]` | `DIR/glitch_<cell>_<corner>.csv`: for each input vector the output high struck 1to0 (its nfets' drains) and the output low 0to1 (its pfets'), with the Qcrit tables' pulse at 1-100 fC (log-spaced) and at the threshold charge (the output first reaches half the supply, bisected to 1 %): width at half the supply (ps), peak (V), status; the load the register pin the cell drives in the project's design (its transistor netlist) or `--load-ff` fF; the table refined above the threshold where it bends; default cells: `utflip drivers`' combinational drivers; `--holdout` then reads each table between its rows (linear in log Q) against direct ngspice at the geometric midpoints, `glitch_holdout cell=<c> points=<n> below_floor=<b> unjudged=<u> worst_err_pct=<w>` (<= 5 % on widths above 20 ps; a midpoint ngspice leaves unrecovered, or finds no glitch at where the table reads above 20 ps, is unjudged, named on a `FAIL` line and fails the cell) |
+| `utflip glitch [CELL...] [--vdd 0.7:1.5:0.1] [--temp -50,0,27,125,200] [--corner tt] [--netlist extracted\|plain] [--load-ff C] --out DIR [--holdout]` | `DIR/glitch_<cell>_<corner>.csv`: for each input vector the output high struck 1to0 (its nfets' drains) and the output low 0to1 (its pfets'), with the Qcrit tables' pulse at 1-100 fC (log-spaced) and at the threshold charge (the output first reaches half the supply, bisected to 1 %): width at half the supply (ps), peak (V), status; the load the register pin the cell drives in the project's design (its transistor netlist) or `--load-ff` fF; the table refined above the threshold where it bends; default cells: `utflip drivers`' combinational drivers. Without `--holdout` a table is unchecked; `--holdout` reads each table, before it is written, between its rows (linear in log Q) against direct ngspice at the geometric midpoints (<= 5 % on widths above 20 ps; a midpoint ngspice leaves unrecovered, or finds no glitch at where the table reads above 20 ps, is unjudged and misses); a strike whose midpoints miss has each missed midpoint's ngspice run made a `refine` row and the new midpoints between its rows checked again, 3 rounds at most (`holdout.MEND_ROUNDS`); a strike that still misses is left out of the file, all its rows, on a line `left out: cell=<c> vdd_V=<v> temp_C=<t> inputs=<i> direction=<d> worst_err_pct=<w> at <q> fC`; then `glitch_holdout cell=<c> points=<n> below_floor=<b> unjudged=<u> left_out=<l> mended=<m> refine_rows=<r> rounds=<k> worst_err_pct=<w> ok=yes\|no` over the strikes written; exit 1 when a strike was left out |
 | `utflip report DIR [--out DIR2] [--qs-ref-nfet FC --qs-ref-pfet FC --qs-ref-l-um UM]` | `DIR/report.md` (`report_plain.md` and `report_extracted.md` when DIR holds both netlists' tables, the second with the extracted/plain Qcrit ratio of every node at 0.7, 1.0 and 1.5 V, 27 C beside Magic's capacitance on it) with plots: first the smallest Qcrit per cell, corner and supply, where the cells are `unwritable` and where `censored`; then trends against the seed paper, the seed paper's Qs gate-length fits at 0.15 and 0.18 um and, with a reference Qs, upset probabilities |
 
 Common flags: `--jobs N` (worker processes, one ngspice each), `--cache FILE` (SQLite run cache,
@@ -141,7 +141,7 @@ clean clone into an empty cache. The log of every measurement is
 | against the kit's tt_025C_1v80 tables at its own index points, median \|err\| per entry type written, extracted (<= 10 %; the rising outputs <= 20 %, the project's class bound, measured reason in `utflip/spec.py`) / plain (<= 25 %) | cell_rise 16.2 / 12.9 %, cell_fall 4.97 / 7.19 %, rise_transition 15.7 / 12.6 %, fall_transition 4.33 / 5.73 %, min_pulse_width 5.00 / - %, pin capacitance 4.89 / 21.1 % (dfxtp_1 is left out on the plain netlist, UNMET.md U2; leakage left out, U39; [docs/sample/liberty/kit_comparison.md](docs/sample/liberty/kit_comparison.md)) | `utflip libkit --report FILE.md` (244 s on 2 cores) | 046875e |
 | the four-cell library's ngspice runs against a brute force (every table entry one transient, every constraint bisected to 1 ps) (>= 10x) | 0.305 at 1.8 V (3617 transients, 60 operating points; 1121 brute), 0.323 at 0.8 V (4085, 72; 1342): the 17 x 17 pre-sweeps cost more than the entries (UNMET.md U41) | `python3 benchmarks/liberty_cost.py --jobs 3` (49 min) | f160531 |
 | the cells driving the registers of the project's always-on design (a wake-up timer of the seven register kinds, 66 cells after Yosys) | 46 register pins: 30 from input ports, the rest from xor2_1 (7), nor2_1 (2), xnor2_1 (2), and2_0, inv_1, mux2_1, nand2_1, o22ai_1 | `utflip drivers` | 5f414ce |
-| glitch widths: halving every step (< 1 %); the tables read between their rows against direct ngspice at the geometric midpoints, widths above 20 ps (<= 5 %) | 0.44 % worst over 61 widths (inv_1, nand2_1, 0.7, 1.0, 1.5 V, 27 C, both directions, 3.2-100 fC, extracted, dfxtp_1's D as load); at 1.0 V, 27 C inv_1 1.84 %, nand2_1 2.68 %; not met over the full grid: inv_1 17.6 % (1341 points), nand2_1 7.19 %, each next to the threshold (UNMET.md U14; [docs/sample/glitch/](docs/sample/glitch/)) | `utflip glitch CELL --holdout` | ff78f38 |
+| glitch widths: halving every step (< 1 %); the tables read between their rows against direct ngspice at the geometric midpoints, widths above 20 ps (<= 5 %), before `--holdout` writes them | 0.44 % worst over 61 widths (inv_1, nand2_1, 0.7, 1.0, 1.5 V, 27 C, both directions, 3.2-100 fC, extracted, dfxtp_1's D as load; ff78f38); with `--holdout` every run exited 0 with no strike left out: at 1.0 V, 27 C inv_1 1.84 % (33 points), nand2_1 2.68 % (69), nothing mended; inv_1 over the full tt grid 4.95 % (1352 points; 15 strikes first missed next to their thresholds, mended by 17 refine rows, 3 rounds at most; 27.3 min on 2 workers; [docs/sample/glitch/](docs/sample/glitch/)); nand2_1 at 0.7 and 1.5 V, -50, 27, 200 C 4.05 % (384 points; 3 strikes mended by 3 rows in one round; 15.9 min) | `utflip glitch inv_1 nand2_1 --vdd 1.0 --temp 27 --holdout`; `utflip glitch inv_1 --holdout --jobs 2`; `utflip glitch nand2_1 --vdd 0.7,1.5 --temp=-50,27,200 --holdout --jobs 2` | ff78f38; 79d13b5 |
 | timestep halving, dfxtp_1 at 1.0 V, 27 C, plain netlist (< 1 %) | at most 0.08 % ngspice, 0.07 % solver | `python3 -m pytest -q tests/test_timestep.py tests/test_solver.py -k halving` | 8573f4f |
 | `.ci/run` on a clean clone, 2 cores (<= 60 min) | 62.7 min pinned to 2 cores beside other runs on the other six (tests 45.6 min, of which the committed libraries' entry checks 19.3 min; Liberty faults 6.9 min); 52.6 min before the entry checks (da77b31); CI's own machine took 33 min at 4d1de02 | `taskset -c 0,1 bash .ci/run` | f160531 |
 
@@ -157,7 +157,7 @@ clean clone into an empty cache. The log of every measurement is
   report from the full extracted tt run above; `qcrit_dfxtp_1_tt_1v0_27C.csv`, an older ngspice
   sample on the plain netlist; `liberty/`, the two Liberty libraries, their check reports and the
   comparison with the kit's tt_025C_1v80 tables; `glitch/`, inv_1's glitch-width table over the
-  full tt grid.
+  full tt grid, checked by `--holdout`.
 
 Every value the issues fix is defined once, in `utflip/spec.py` (`tests/test_spec.py` holds each
 as the issues write it); every pass/fail bound is one function of `utflip/gates.py`.
