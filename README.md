@@ -93,7 +93,7 @@ net and direction share one search:
 |---|---|
 | `utflip nodes CELL` | latches found in the kit netlist: storage nodes, hold condition, struck nets and their NMOS/PMOS drains |
 | `utflip qcrit CELL NODE --dir 1to0\|0to1 --vdd V --temp C [--corner tt] [--netlist plain\|extracted]` | one Qcrit search; last line `qcrit_fC=<v> status=<s> n_transients=<n>`; `--netlist extracted` (both engines) simulates the cell's layout as Magic extracts it (device areas and parasitic capacitors) instead of the kit's plain netlist |
-| `utflip characterise [CELL...] [--vdd 0.7:1.5:0.1] [--temp -50,0,27,125,200] [--corner tt] [--engine surrogate\|ngspice\|solver] [--netlist plain\|extracted] --out DIR` | tables `DIR/qcrit_<cell>_<corner>_<netlist>.csv`, progress on stderr (Magic's extractions first, one line each); with the surrogate (default) also `DIR/validation_<corner>_<netlist>.csv` and `DIR/run_summary_<corner>_<netlist>.json` |
+| `utflip characterise [CELL...] [--vdd 0.7:1.5:0.1] [--temp=-50,0,27,125,200] [--corner tt] [--engine surrogate\|ngspice\|solver] [--netlist plain\|extracted] --out DIR` | tables `DIR/qcrit_<cell>_<corner>_<netlist>.csv`, progress on stderr (Magic's extractions first, one line each); with the surrogate (default) also `DIR/validation_<corner>_<netlist>.csv` and `DIR/run_summary_<corner>_<netlist>.json` |
 | `utflip validate DIR [--corner tt] [--netlist N] [--max-holdout-err-pct 5] [--max-solver-err-pct 5] [--max-solver-median-pct 2]` | per cell: surrogate holdout errors and solver errors against ngspice (design, holdout and direct points bounded; refine points, chosen where the solver is off, printed beside), median, worst and where; `points=<n> compared=<c> agreed=<a> disagreed=<d>` counts every bounded row: compared (both engines have a Qcrit), agreed (neither has one and both give the same censored, no_state or unwritable), disagreed (any other pair: one has a Qcrit and the other not, different statuses, failed or non_monotonic in both), each disagreement named on a `FAIL` line (cell, node, direction, V, C, both answers); non-zero exit when a bound is exceeded, a bounded point disagrees or a cell has no compared point; the flags may only tighten the issues' bounds |
 | `utflip playback CSV... [--netlist N]` | replays every ok row at 0.95 and 1.05 Qcrit, each on the netlist it was made on (`--netlist` refuses rows of another); last line `playback rows=<n> failed=<k>`; non-zero exit when a row fails or when no row was replayed (`rows=0`: no ok row in the tables, the statuses read given on that line) |
 | `utflip check --plant FAULT\|all --table CSV [--netlist N]` | plants a fault (swapped directions, fC written as aC, reversed strike polarity, doubled keeper length) and shows the validation catches it; last line `faults planted=<n> caught=<k>` |
@@ -102,7 +102,7 @@ net and direction share one search:
 | `utflip libkit [CELL...] [--netlist extracted,plain] [--report FILE.md]` | our ngspice measurements at the kit's own index points of its tt_025C_1v80 tables (read in place, to compare only), per entry type: median and worst \|error\| per netlist (medians bounded: 10 % extracted, 25 % plain; a point without both values, or a type a kit cell has but no point of, fails that type), and per cell the median signed error; last `kit comparison netlists=<n> passed\|FAILED` |
 | `utflip check --liberty --plant FAULT\|all [--vdd 0.8] [--temp 27] [--lib FILE.lib]` | plants a fault into a Liberty library (rise and fall swapped, a unit off by 1000, inv_1's nfet length doubled, hold written as setup, positive_unate on inv_1, falling_edge on the flop, the flop keeper's length doubled) and shows the check of that arc catches it while the clean library passes; last `faults planted=<n> caught=<k>` |
 | `utflip drivers [NETLIST.v] [--synth]` | the cells driving the data, enable, reset, scan and gate pins of the seven register kinds in a netlist mapped onto sky130_fd_sc_hd (with `--synth` a design synthesised first by Yosys, `utflip/flow/synth_aon.ys`, the kit's Liberty read in place for mapping); without a netlist, the project's always-on design `tests/cases/aon_timer.v`; one line per driver with its counts by role, last `drivers register_pins=<n> combinational=<cells>` (the glitch tables' default set) |
-| `utflip glitch [CELL...] [--vdd 0.7:1.5:0.1] [--temp -50,0,27,125,200] [--corner tt] [--netlist extracted\|plain] [--load-ff C] --out DIR [--holdout]` | `DIR/glitch_<cell>_<corner>.csv`: for each input vector the output high struck 1to0 (its nfets' drains) and the output low 0to1 (its pfets'), with the Qcrit tables' pulse at 1-100 fC (log-spaced) and at the threshold charge (the output first reaches half the supply, bisected to 1 %): width at half the supply (ps), peak (V), status; the load the register pin the cell drives in the project's design (its transistor netlist) or `--load-ff` fF; the table refined above the threshold where it bends; default cells: `utflip drivers`' combinational drivers. Without `--holdout` a table is unchecked; `--holdout` reads each table, before it is written, between its rows (linear in log Q) against direct ngspice at the geometric midpoints (<= 5 % on widths above 20 ps; a midpoint ngspice leaves unrecovered, or finds no glitch at where the table reads above 20 ps, is unjudged and misses); a strike whose midpoints miss has each missed midpoint's ngspice run made a `refine` row and the new midpoints between its rows checked again, 3 rounds at most (`holdout.MEND_ROUNDS`); a strike that still misses is left out of the file, all its rows, on a line `left out: cell=<c> vdd_V=<v> temp_C=<t> inputs=<i> direction=<d> worst_err_pct=<w> at <q> fC`; then `glitch_holdout cell=<c> points=<n> below_floor=<b> unjudged=<u> left_out=<l> mended=<m> refine_rows=<r> rounds=<k> worst_err_pct=<w> ok=yes\|no` over the strikes written; exit 1 when a strike was left out |
+| `utflip glitch [CELL...] [--vdd 0.7:1.5:0.1] [--temp=-50,0,27,125,200] [--corner tt] [--netlist extracted\|plain] [--load-ff C] --out DIR [--holdout]` | `DIR/glitch_<cell>_<corner>.csv`: for each input vector the output high struck 1to0 (its nfets' drains) and the output low 0to1 (its pfets'), with the Qcrit tables' pulse at 1-100 fC (log-spaced) and at the threshold charge (the output first reaches half the supply, bisected to 1 %): width at half the supply (ps), peak (V), status; the load the register pin the cell drives in the project's design (its transistor netlist) or `--load-ff` fF; the table refined above the threshold where it bends; default cells: `utflip drivers`' combinational drivers. Without `--holdout` a table is unchecked; `--holdout` reads each table, before it is written, between its rows (linear in log Q) against direct ngspice at the geometric midpoints (<= 5 % on widths above 20 ps; a midpoint ngspice leaves unrecovered, or finds no glitch at where the table reads above 20 ps, is unjudged and misses); a strike whose midpoints miss has each missed midpoint's ngspice run made a `refine` row and the new midpoints between its rows checked again, 3 rounds at most (`holdout.MEND_ROUNDS`); a strike that still misses is left out of the file, all its rows, on a line `left out: cell=<c> vdd_V=<v> temp_C=<t> inputs=<i> direction=<d> worst_err_pct=<w> at <q> fC`; then `glitch_holdout cell=<c> points=<n> below_floor=<b> unjudged=<u> left_out=<l> mended=<m> refine_rows=<r> rounds=<k> worst_err_pct=<w> ok=yes\|no` over the strikes written; exit 1 when a strike was left out |
 | `utflip report DIR [--out DIR2] [--qs-ref-nfet FC --qs-ref-pfet FC --qs-ref-l-um UM]` | `DIR/report.md` (`report_plain.md` and `report_extracted.md` when DIR holds both netlists' tables, the second with the extracted/plain Qcrit ratio of every node at 0.7, 1.0 and 1.5 V, 27 C beside Magic's capacitance on it) with plots: first the smallest Qcrit per cell, corner and supply, where the cells are `unwritable` and where `censored`; then trends against the seed paper, the seed paper's Qs gate-length fits at 0.15 and 0.18 um and, with a reference Qs, upset probabilities |
 
 Common flags: `--jobs N` (worker processes, one ngspice each), `--cache FILE` (SQLite run cache,
