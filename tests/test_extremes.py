@@ -18,8 +18,7 @@ from utflip.liberty import constraints, dfxtp, grid
 from utflip.liberty.constraints import Arc as ConstraintArc
 from utflip.liberty.entries import _flop_compare, compare, summarise
 from utflip.liberty.kitcompare import KitPoint, summarise_kit
-from utflip.liberty.model import Library, Table
-from utflip.liberty.offgrid import interpolate
+from utflip.liberty.model import Table
 from utflip.model import Corner
 from utflip.search import QcritResult
 
@@ -144,51 +143,6 @@ def test_kit_summary_worst_is_the_largest_error(flip):
                  flip)
     (s,) = summarise_kit(pts, "extracted")
     assert s.worst.where == "a" and s.median_pct == 9.0
-
-
-def _shifted(lib: Library, factors: dict[str, float]) -> Library:
-    """The library with inv_1's output tables scaled by factors (table name -> factor)."""
-    inv = lib.cells[0]
-    y = inv.pins[1]
-    tm = y.timings[0]
-    tables = {n: Table(t.variable_1, t.variable_2, t.index_1, t.index_2,
-                       tuple(tuple(v * factors.get(n, 1.0) for v in row) for row in t.values))
-              for n, t in tm.tables.items()}
-    pins = (inv.pins[0], replace(y, timings=(replace(tm, tables=tables),)))
-    return replace(lib, cells=(replace(inv, pins=pins), *lib.cells[1:]))
-
-
-@BOTH
-def test_planted_fault_tables_judged_by_their_worst(flip):
-    """libfaults: table_worst is the largest error over the points; judge_inv reports the table
-    whose faulted error is largest; judge_sense judges the worst point."""
-    from utflip.liberty.libfaults import judge_inv, judge_sense, table_worst
-    clean = made_up_library()
-    tm = clean.cells[0].pins[1].timings[0].tables
-    pts = [(s, c, {n: interpolate(t, s, c) for n, t in tm.items()}) for s, c in ((1e-10, 2e-15), (1e-9, 2e-14))]
-    for k, (s, c, v) in enumerate(pts):
-        v["cell_rise"] *= (1.0, 1.2)[k]          # the second point 20 % off the table
-        v["cell_rise_after_input_rise"] = v["cell_rise"]
-    pts = _order(pts, flip)
-    assert table_worst(tm["cell_rise"], "cell_rise", pts) == pytest.approx(100 * 0.2 / 1.2)
-    big, small = ("cell_fall", "rise_transition") if flip else ("rise_transition", "cell_fall")
-    faulted = _shifted(clean, {big: 1.5, small: 1.2})
-    clean_pts = [(s, c, {n: interpolate(t, s, c) for n, t in tm.items()}) for s, c, _ in pts]
-    got = judge_inv("x", clean, faulted, clean_pts)
-    assert big in got.arc and got.clean_passed and got.faulted_failed
-    assert not judge_sense(clean, clean, pts).clean_passed
-
-
-@BOTH
-def test_planted_fault_path_error_is_the_worse_edge(flip, monkeypatch, tmp_path):
-    from utflip.liberty import flow, libfaults, pathsim
-    errs = _order([-8.0, 3.0], flip)
-    monkeypatch.setattr(flow, "map_design", lambda *a: SimpleNamespace(netlist=None))
-    monkeypatch.setattr(pathsim, "compare_path", lambda *a, **k: SimpleNamespace(
-        rise=SimpleNamespace(err_pct=errs[0]), fall=SimpleNamespace(err_pct=errs[1])))
-    h = SimpleNamespace(design=None, work=tmp_path, kit=None, cache_path=None,
-                        clean=SimpleNamespace(op=SimpleNamespace(netlist="extracted")))
-    assert libfaults.path_errors(h, tmp_path / "x.lib", "t")[0] == 8.0
 
 
 # -- judged and reported: glitch widths ------------------------------------------------------------

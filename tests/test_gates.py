@@ -1,20 +1,18 @@
 """Every pass/fail bound can fail: just inside passes, just outside fails, on each side.
 
 Fast (no ngspice, no Magic): the gates of utflip.gates called directly, and the code paths that
-use them (strike classification, settle probe, playback, fault verdicts, Qcrit search, CLI
-ranges) driven by fake engines (FakeEngine) and stand-ins for settle, strike, replay_row and
-search_qcrit that return the measurements each test sets (levels, slopes, outcomes, Qcrit placed
-just inside or just past a limit). Every limit is taken from
-utflip.spec (or the module constant that the code path reads), never typed here; the numbers
-themselves are pinned by tests/test_spec.py.
+use them (strike classification, settle probe, playback, Qcrit search, CLI ranges) driven by
+fake engines (FakeEngine) and stand-ins for settle, strike and replay_row that return the
+measurements each test sets (levels, slopes, outcomes, Qcrit placed just inside or just past a
+limit). Every limit is taken from utflip.spec (or the module constant that the code path reads),
+never typed here; the numbers themselves are pinned by tests/test_spec.py.
 """
 
 import math
-from types import SimpleNamespace
 
 import pytest
 
-from utflip import faults, gates, outcome, playback, search, spec
+from utflip import gates, outcome, playback, search, spec
 from utflip.cellmodel import latch_of, load_cell_model
 from utflip.cli import parse_temps, parse_vdd_grid
 from utflip.errors import UtflipError
@@ -23,7 +21,7 @@ from utflip.model import Corner, RunResult, Trace
 from utflip.outcome import (RAIL_BAND, SLOPE_LIMIT, STATE_BAND, Outcome, PointFailed, State, Timing,
                             _probe, _rail, settle, strike)
 from utflip.playback import Replay, replay_row
-from utflip.search import MIN_LEVEL_DIFFERENCE, QcritResult, SearchSettings, search_qcrit
+from utflip.search import MIN_LEVEL_DIFFERENCE, SearchSettings, search_qcrit
 from utflip.tables import Row
 
 IN = 1 - 1e-3   # relative: just inside a bound
@@ -201,7 +199,6 @@ def test_temperature_range():
 def test_playback_factors_are_the_spec():
     assert spec.PLAYBACK_FACTORS == (0.95, 1.05)
     assert (playback.LOW, playback.HIGH) == spec.PLAYBACK_FACTORS
-    assert faults.PLAYBACK_FACTORS == spec.PLAYBACK_FACTORS
 
 
 def _replay(node, direction, low, high):
@@ -524,87 +521,3 @@ def test_search_two_states_just_outside(monkeypatch, model, slave, net, directio
     want = max(v0, v1) if direction == "1to0" else min(v0, v1)
     assert set(struck) == {want}
     assert res.bit == (1 if (v1 == want) else 0)
-
-
-# -- the fault harness: clean run and caught ---------------------------------------------------------
-
-Q_CLEAN = 5.0
-
-
-def _verdict(monkeypatch, model, low, high, fresh_status="ok", fresh_q=Q_CLEAN):
-    row = _row(STORAGE, "1to0", Q_CLEAN)
-
-    def fake_replay(engine, m, r):
-        return Replay(r.cell, Corner(r.corner, r.vdd_V, r.temp_C), r.node, r.direction, r.qcrit_fC,
-                      low, high, 1)
-
-    def fake_search(engine, m, latch, net, direction, corner, settings):
-        assert latch.hold_text == row.hold_condition and net == row.node and direction == row.direction
-        return QcritResult(CELL, corner, latch.hold_text, net, direction, fresh_status,
-                           fresh_q if fresh_status == "ok" else None, message="fake")
-
-    monkeypatch.setattr(faults, "replay_row", fake_replay)
-    monkeypatch.setattr(faults, "search_qcrit", fake_search)
-    return faults._validate(None, model, row, SearchSettings())
-
-
-def _fault(caught=True):
-    return faults.FaultResult("unit_aC", STORAGE, "1to0", Q_CLEAN, "x", spec.FAULT_TOLERANCE, caught, "")
-
-
-@pytest.mark.parametrize("sign", [+1, -1], ids=["fresh-above", "fresh-below"])
-def test_clean_run_fresh_search_tolerance(monkeypatch, model, sign):
-    t = spec.FAULT_TOLERANCE
-    v = _verdict(monkeypatch, model, "none", "upset", fresh_q=Q_CLEAN * (1 + sign * t * IN))
-    assert v.clean and not v.search_bad and not v.playback_bad and not v.run_failed
-    r = faults.judged(_fault(True), v)
-    assert r.clean_passed and r.caught
-    # just outside: the clean run does not pass, so a fault planted beside it is not caught
-    v = _verdict(monkeypatch, model, "none", "upset", fresh_q=Q_CLEAN * (1 + sign * t * OUT))
-    assert v.search_bad and not v.playback_bad and not v.clean
-    r = faults.judged(_fault(True), v)
-    assert not r.clean_passed and not r.caught
-    assert "clean_run=FAIL" in r.line() and "caught=no" in r.line()
-
-
-def test_clean_run_with_playback_failing_does_not_pass(monkeypatch, model):
-    v = _verdict(monkeypatch, model, "upset", "upset", fresh_q=Q_CLEAN)
-    assert v.playback_bad and not v.clean
-    assert not faults.judged(_fault(True), v).caught
-
-
-def test_judged_keeps_an_uncaught_fault_uncaught(monkeypatch, model):
-    v = _verdict(monkeypatch, model, "none", "upset")
-    assert v.clean
-    r = faults.judged(_fault(False), v)
-    assert r.clean_passed and not r.caught
-
-
-@pytest.mark.parametrize("sign", [+1, -1])
-def test_faulted_row_caught_only_outside_tolerance(monkeypatch, model, sign):
-    t = spec.FAULT_TOLERANCE
-    v = _verdict(monkeypatch, model, "upset", "upset", fresh_q=Q_CLEAN * (1 + sign * t * OUT))
-    assert v.outside
-    v = _verdict(monkeypatch, model, "upset", "upset", fresh_q=Q_CLEAN * (1 + sign * t * IN))
-    assert not v.outside  # playback alone does not catch it
-    v = _verdict(monkeypatch, model, "none", "upset", fresh_q=Q_CLEAN * (1 + sign * t * OUT))
-    assert not v.outside  # nor the fresh search alone
-
-
-@pytest.mark.parametrize("low,fresh_status", [("none", "failed"), ("failed: ngspice aborted", "ok")])
-def test_failed_run_never_counts(monkeypatch, model, low, fresh_status):
-    high = "upset" if not low.startswith("failed") else low
-    v = _verdict(monkeypatch, model, low, high, fresh_status=fresh_status, fresh_q=Q_CLEAN * 10)
-    assert v.run_failed and v.seen == "failed"
-    assert not v.outside and not v.clean
-    r = faults.judged(_fault(True), v)
-    assert not r.caught and not r.clean_passed
-    # a Verdict constructed directly (both checks bad, run_failed set): failed runs with both checks
-    # bad are still not caught
-    assert not faults.Verdict(True, True, True, "failed", "").outside
-    assert not faults.Verdict(False, False, True, "failed", "").clean
-
-
-def test_censored_fresh_search_is_outside(monkeypatch, model):
-    v = _verdict(monkeypatch, model, "none", "none", fresh_status="censored")
-    assert v.search_bad and v.playback_bad and v.outside and not v.run_failed

@@ -122,9 +122,8 @@ def test_cli_defaults_read_the_spec():
 
 def test_checks_read_the_spec():
     """The modules that decide read the spec's objects, not copies."""
-    from utflip import faults, model, playback, search
+    from utflip import model, playback, search
     assert (playback.LOW, playback.HIGH) == spec.PLAYBACK_FACTORS
-    assert faults.TOLERANCE is spec.FAULT_TOLERANCE
     assert (model.TAU_R_S, model.TAU_F_S) == (spec.TAU_R_S, spec.TAU_F_S)
     s = search.SearchSettings()
     assert (s.resolution, s.q_max_fc, s.tmax_s) == (spec.RESOLUTION, spec.Q_MAX_FC, spec.TMAX_PS * 1e-12)
@@ -135,3 +134,12 @@ def test_checks_read_the_spec():
     assert outcome.T_PHASE_MAX_S == pytest.approx(20.48e-6, rel=1e-12, abs=0)
     assert outcome.T_PHASE_START_S == pytest.approx(5e-9, rel=1e-12, abs=0)
     assert Corner("tt", 1.0, 125.0).extrapolated is False and Corner("tt", 1.0, 125.1).extrapolated is True
+
+
+def test_fault_harness_reads_the_spec():
+    """The fault harness (faults/run.py, outside the package) judges with the spec's tolerance,
+    the object itself."""
+    from fault_harness import load
+    harness = load()
+    assert harness.TOLERANCE is spec.FAULT_TOLERANCE
+    assert harness.spec is spec

@@ -1,4 +1,5 @@
-"""The utflip command line: nodes, qcrit, characterise, playback, check, report."""
+"""The utflip command line: nodes, qcrit, characterise, validate, playback, liberty, libcheck, libkit,
+drivers, glitch, report."""
 
 from __future__ import annotations
 
@@ -11,7 +12,6 @@ from typing import TYPE_CHECKING
 from .cache import RunCache, default_cache_path
 from .cellmodel import latch_of, load_cell_model
 from .errors import UtflipError
-from .faults import FAULTS
 from .kit import find_kit
 from .model import DIRECTIONS, Corner
 from .roles import known_cells
@@ -206,63 +206,6 @@ def cmd_playback(args: argparse.Namespace) -> int:
     ok, line = verdict(rows, replays)
     print(line)
     return 0 if ok else 1
-
-
-def cmd_check(args: argparse.Namespace) -> int:
-    if args.liberty:
-        return _check_liberty(args)
-    if args.table is None:
-        raise UtflipError("check needs --table (a clean sample table), or --liberty")
-    if args.plant != "all" and args.plant not in FAULTS:
-        raise UtflipError(f"unknown fault {args.plant!r}: faults are {', '.join(FAULTS)} (or --liberty)")
-    from .characterise import layout_of
-    from .faults import plant
-    from .runner import Engine
-    from .search import SearchSettings
-    from .tables import read_rows
-    kit = find_kit()
-    rows = _rows_on(args.netlist, read_rows(Path(args.table)))
-    nets = {r.netlist for r in rows}
-    if len(nets) != 1:
-        raise UtflipError(f"{args.table}: rows of both netlists; check one netlist at a time")
-    faults = FAULTS if args.plant == "all" else (args.plant,)
-    tmax = {r.tmax_ps for r in rows}
-    if len(tmax) != 1:
-        raise UtflipError(f"{args.table}: rows with different tmax_ps; check one setting at a time")
-    settings = SearchSettings(resolution=args.resolution, tmax_s=tmax.pop() * 1e-12)
-    cache = _cache(args)
-    engine = Engine(kit, cache, layout=layout_of(kit, rows[0].cell, cache, nets.pop()))
-    caught = 0
-    for f in faults:
-        r = plant(f, engine, rows, settings)
-        caught += r.caught
-        print(r.line(), flush=True)
-    print(f"faults planted={len(faults)} caught={caught}")
-    return 0 if caught == len(faults) else 1
-
-
-def _check_liberty(args: argparse.Namespace) -> int:
-    """Planted faults in a Liberty library (utflip.liberty.libfaults): the library at the operating
-    point (--lib, else the committed sample of that point), one line per fault, a last summary."""
-    from .liberty.checks import DEFAULT_DESIGN
-    from .liberty.libfaults import FAULTS as LIB_FAULTS
-    from .liberty.libfaults import run_liberty_faults
-    from .liberty.model import OperatingPoint
-    faults = LIB_FAULTS if args.plant == "all" else (args.plant,)
-    if any(f not in LIB_FAULTS for f in faults):
-        raise UtflipError(f"unknown Liberty fault {args.plant!r}: faults are {', '.join(LIB_FAULTS)}")
-    op = OperatingPoint(args.corner, parse_vdd_grid(str(args.vdd))[0], parse_temps(str(args.temp))[0],
-                        args.netlist or spec.DEFAULT_NETLIST)
-    lib = Path(args.lib) if args.lib else Path(__file__).resolve().parents[1] / "docs" / "sample" / "liberty" / f"{op.library_name()}.lib"
-    if not lib.is_file():
-        raise UtflipError(f"no Liberty library {lib}: write one with 'utflip liberty' and give --lib")
-    from .liberty.readback import read_library
-    got = read_library(lib).op
-    if (got.process, got.vdd_v, got.temp_c, got.netlist) != (op.process, op.vdd_v, op.temp_c, op.netlist):
-        raise UtflipError(f"{lib.name} is at {got.name} ({got.netlist}), not {op.name} ({op.netlist})")
-    design = Path(args.design) if args.design else DEFAULT_DESIGN
-    planted, caught = run_liberty_faults(find_kit(), lib, faults, design, _cache(args), args.jobs)
-    return 0 if caught == planted else 1
 
 
 def _tighter(value: float, bound: float, flag: str) -> float:
@@ -514,22 +457,6 @@ def build_parser() -> argparse.ArgumentParser:
     netlist_opt(sp)
     common(sp)
     sp.set_defaults(func=cmd_characterise)
-
-    sp = sub.add_parser("check", help="plant a fault into a sample table and prove the validation catches it")
-    sp.add_argument("--plant", required=True, help=f"all, or a fault: {', '.join(FAULTS)}; with --liberty: "
-                                                   "swap_rise_fall, unit_1000, length_inv_1, hold_as_setup, "
-                                                   "sense_inv_1, clock_edge, length_keeper")
-    sp.add_argument("--table", help="clean sample table (CSV) to plant into")
-    sp.add_argument("--liberty", action="store_true", help="plant faults into a Liberty library instead")
-    sp.add_argument("--lib", help="with --liberty: the clean library (default: the committed sample at --vdd/--temp)")
-    sp.add_argument("--vdd", default="0.8", help="with --liberty: supply, V (0.8)")
-    sp.add_argument("--temp", default="27", help="with --liberty: temperature, C (27)")
-    sp.add_argument("--corner", default=spec.DEFAULT_CORNER, help="with --liberty: process corner")
-    sp.add_argument("--design", help="with --liberty: Verilog design of the path check (the project's)")
-    sp.add_argument("--resolution", type=float, default=spec.RESOLUTION, help="relative resolution of fresh searches")
-    netlist_opt(sp, guard=True)
-    common(sp)
-    sp.set_defaults(func=cmd_check)
 
     sp = sub.add_parser("validate", help="holdout and solver errors of a surrogate run against bounds")
     sp.add_argument("dir", help="output folder of 'utflip characterise --engine surrogate'")

@@ -8,7 +8,6 @@ hashes the deck text, so the two never share cached runs.
 
 from __future__ import annotations
 
-from collections.abc import Callable
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import TYPE_CHECKING
@@ -50,7 +49,6 @@ class Engine:
     cache_path: Path
     simulated: int = 0
     cached: int = 0
-    deck_filter: Callable[[Deck], Deck] | None = None  # planted deck faults (utflip check) only
     layout: LayoutParasitics | None = None
     _session: Session | None = field(default=None, repr=False)
     _cache: RunCache | None = field(default=None, repr=False)
@@ -61,8 +59,7 @@ class Engine:
         return "plain" if self.layout is None else "extracted"
 
     def deck(self, model: CellModel, plan: Plan) -> Deck:
-        deck = render_strike(self.kit, model.cell, model.roles, model.latches, plan, layout=self.layout)
-        return self.deck_filter(deck) if self.deck_filter else deck
+        return render_strike(self.kit, model.cell, model.roles, model.latches, plan, layout=self.layout)
 
     def key(self, deck: Deck) -> str:
         return deck_key(deck.text, ngspice_version(), models_digest(self.kit.model_lib), MEASURE_VERSION)

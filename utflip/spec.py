@@ -45,7 +45,7 @@ BRUTE_FORCE_STEPS = 16                   # issue 4: a 16-step bisection of every
 COST_WALL_MAX_MIN = 30.0                 # issue 4: full tt tables on COST_CORES cores, minutes
 COST_CORES = 8
 CLK_TO_Q_MEDIAN_MAX_PCT = {"extracted": 10.0, "plain": 25.0}  # issues 3 item 7 and 10 item 1
-FAULT_TOLERANCE = 0.05                   # relative: a planted fault is caught outside it
+FAULT_TOLERANCE = 0.05                   # relative: the fault harness (faults/) counts a value outside it as caught
 # -- Liberty (issue 13) -----------------------------------------------------------------------------
 LIBERTY_CELLS = ("dfxtp_1", "inv_1", "buf_1", "nand2_1")            # issue 13: the spine's four cells
 LIBERTY_OPERATING_POINTS = (("tt", 1.8, 25.0), ("tt", 0.8, 27.0))   # issue 13 item 3: (corner, V, C)

@@ -43,7 +43,7 @@ from __future__ import annotations
 import math
 import re
 from collections.abc import Callable
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -343,18 +343,10 @@ class CellWork:
     op: OperatingPoint
     layout: LayoutParasitics | None
     settings: ArcSettings = ArcSettings()
-    lengths_x: tuple[tuple[str, float], ...] = ()   # (device, factor on its L): a planted fault only
 
     def cell(self) -> Cell:
-        """The cell's netlist, with lengths_x applied."""
-        cell = read_cell(self.kit.cell_spice, self.cell_name)
-        if not self.lengths_x:
-            return cell
-        scale = dict(self.lengths_x)
-        missing = set(scale) - {d.name for d in cell.devices}
-        if missing:
-            raise UtflipError(f"{self.cell_name} has no device {', '.join(sorted(missing))}")
-        return replace(cell, devices=tuple(replace(d, l_um=d.l_um * scale.get(d.name, 1.0)) for d in cell.devices))
+        """The cell's netlist."""
+        return read_cell(self.kit.cell_spice, self.cell_name)
 
 
 def _lines_task(w: CellWork, lines: list[tuple[Arc, tuple[tuple[float, float], ...]]]) -> list[list[ArcPoint]]:

@@ -96,14 +96,22 @@ net and direction share one search:
 | `utflip characterise [CELL...] [--vdd 0.7:1.5:0.1] [--temp -50,0,27,125,200] [--corner tt] [--engine surrogate\|ngspice\|solver] [--netlist plain\|extracted] --out DIR` | tables `DIR/qcrit_<cell>_<corner>_<netlist>.csv`, progress on stderr (Magic's extractions first, one line each); with the surrogate (default) also `DIR/validation_<corner>_<netlist>.csv` and `DIR/run_summary_<corner>_<netlist>.json` |
 | `utflip validate DIR [--corner tt] [--netlist N] [--max-holdout-err-pct 5] [--max-solver-err-pct 5] [--max-solver-median-pct 2]` | per cell: surrogate holdout errors and solver errors against ngspice (design, holdout and direct points bounded; refine points, chosen where the solver is off, printed beside), median, worst and where; `points=<n> compared=<c> agreed=<a> disagreed=<d>` counts every bounded row: compared (both engines have a Qcrit), agreed (neither has one and both give the same censored, no_state or unwritable), disagreed (any other pair: one has a Qcrit and the other not, different statuses, failed or non_monotonic in both), each disagreement named on a `FAIL` line (cell, node, direction, V, C, both answers); non-zero exit when a bound is exceeded, a bounded point disagrees or a cell has no compared point; the flags may only tighten the issues' bounds |
 | `utflip playback CSV... [--netlist N]` | replays every ok row at 0.95 and 1.05 Qcrit, each on the netlist it was made on (`--netlist` refuses rows of another); last line `playback rows=<n> failed=<k>`; non-zero exit when a row fails or when no row was replayed (`rows=0`: no ok row in the tables, the statuses read given on that line) |
-| `utflip check --plant FAULT\|all --table CSV [--netlist N]` | plants a fault (swapped directions, fC written as aC, reversed strike polarity, doubled keeper length) and shows the validation catches it; last line `faults planted=<n> caught=<k>` |
 | `utflip liberty [CELL...] --vdd V --temp C [--corner tt] [--netlist extracted\|plain] --out DIR\|FILE.lib [--check]` | a Liberty library of the cells (default dfxtp_1, inv_1, buf_1, nand2_1; on the plain netlist the three gates) at one operating point from ngspice, named like the kit's (`utflip_sky130_fd_sc_hd__tt_027C_0v80.lib`): ns, pF, delays 50-50 %, slews 20-80 %, 7x7 delay tables over index points fitted to the point, min_pulse_width, pin capacitances, the smallest Qcrit per direction as `utflip_qcrit_min_1to0_fc`/`_0to1_fc`. Left out of every library, each named on stderr with its UNMET.md row (utflip/liberty/leftout.py), because its model misses an accuracy gate: dfxtp_1's setup and hold tables (U26), leakage (U39), dfxtp_1 on the plain netlist (U2) |
 | `utflip libcheck LIB... [--report FILE.md] [--tools-only]` | every input pin's `capacitance` equal to the larger of its `rise_capacitance` and `fall_capacitance` as read back from the file (also with `--tools-only`), OpenSTA reads each library (no error, no warning), Yosys maps `tests/cases/liberty_spine.v` onto it, STA's longest reg-to-reg arrival against ngspice on the mapped netlist (<= 10 %), and every entry type against direct ngspice at every off-grid midpoint (<= 5 %; pin capacitance: rise, fall, and `capacitance` against the larger of ngspice's rise and fall; a point without both values, or a type a cell has tables for but no point of, fails that type); one line per check, last `libcheck libraries=<n> passed\|FAILED` |
 | `utflip libkit [CELL...] [--netlist extracted,plain] [--report FILE.md]` | our ngspice measurements at the kit's own index points of its tt_025C_1v80 tables (read in place, to compare only), per entry type: median and worst \|error\| per netlist (medians bounded: 10 % extracted, 25 % plain; a point without both values, or a type a kit cell has but no point of, fails that type), and per cell the median signed error; last `kit comparison netlists=<n> passed\|FAILED` |
-| `utflip check --liberty --plant FAULT\|all [--vdd 0.8] [--temp 27] [--lib FILE.lib]` | plants a fault into a Liberty library (rise and fall swapped, a unit off by 1000, inv_1's nfet length doubled, hold written as setup, positive_unate on inv_1, falling_edge on the flop, the flop keeper's length doubled) and shows the check of that arc catches it while the clean library passes; last `faults planted=<n> caught=<k>` |
 | `utflip drivers [NETLIST.v] [--synth]` | the cells driving the data, enable, reset, scan and gate pins of the seven register kinds in a netlist mapped onto sky130_fd_sc_hd (with `--synth` a design synthesised first by Yosys, `utflip/flow/synth_aon.ys`, the kit's Liberty read in place for mapping); without a netlist, the project's always-on design `tests/cases/aon_timer.v`; one line per driver with its counts by role, last `drivers register_pins=<n> combinational=<cells>` (the glitch tables' default set) |
 | `utflip glitch [CELL...] [--vdd 0.7:1.5:0.1] [--temp -50,0,27,125,200] [--corner tt] [--netlist extracted\|plain] [--load-ff C] --out DIR [--holdout]` | `DIR/glitch_<cell>_<corner>.csv`: for each input vector the output high struck 1to0 (its nfets' drains) and the output low 0to1 (its pfets'), with the Qcrit tables' pulse at 1-100 fC (log-spaced) and at the threshold charge (the output first reaches half the supply, bisected to 1 %): width at half the supply (ps), peak (V), status; the load the register pin the cell drives in the project's design (its transistor netlist) or `--load-ff` fF; the table refined above the threshold where it bends; default cells: `utflip drivers`' combinational drivers; `--holdout` then reads each table between its rows (linear in log Q) against direct ngspice at the geometric midpoints, `glitch_holdout cell=<c> points=<n> below_floor=<b> unjudged=<u> worst_err_pct=<w>` (<= 5 % on widths above 20 ps; a midpoint ngspice leaves unrecovered, or finds no glitch at where the table reads above 20 ps, is unjudged, named on a `FAIL` line and fails the cell) |
 | `utflip report DIR [--out DIR2] [--qs-ref-nfet FC --qs-ref-pfet FC --qs-ref-l-um UM]` | `DIR/report.md` (`report_plain.md` and `report_extracted.md` when DIR holds both netlists' tables, the second with the extracted/plain Qcrit ratio of every node at 0.7, 1.0 and 1.5 V, 27 C beside Magic's capacitance on it) with plots: first the smallest Qcrit per cell, corner and supply, where the cells are `unwritable` and where `censored`; then trends against the seed paper, the seed paper's Qs gate-length fits at 0.15 and 0.18 um and, with a reference Qs, upset probabilities |
+
+The checks can fail, and a fixed list of faults shows it: `faults/` (outside the package) holds
+each fault as a patch, which `python3 faults/run.py qcrit --table CSV --cache FILE` and
+`python3 faults/run.py liberty --lib LIB --cache FILE` apply to a temporary copy of the project,
+run there and judge with the project's own checks on the fault's arc (faults/README.md). Qcrit:
+directions swapped and Qcrit written in aC by the table writer, the strike's polarity reversed and
+one keeper's length doubled in the decks. Liberty: rise and fall swapped, time values in ps under
+ns, positive_unate on inv_1, inv_1's nfet length doubled, falling_edge on the flop, the keeper of
+the flop's smallest 1to0 Qcrit with its length doubled, `capacitance` written as the smaller of
+rise and fall. Last line `faults planted=<n> caught=<k>`.
 
 Common flags: `--jobs N` (worker processes, one ngspice each), `--cache FILE` (SQLite run cache,
 default `~/.cache/utflip/runs.sqlite`), `--resolution 0.01` (relative bisection resolution),
@@ -169,11 +177,12 @@ fixed ngspice sample afresh (dfxtp_1, every node and direction, 1.0 V, 27 C) and
 the test command above in its own words (`UTFLIP_TEST_CACHE`/`UTFLIP_TEST_TABLE` point tests at the
 sample's runs), checks the committed Liberty libraries with `utflip libcheck --tools-only` (each
 input pin's `capacitance` against the larger of its rise and fall values among them; the tests then
-check every entry type of both against ngspice at every off-grid midpoint), plants the
-seven Liberty faults into the committed 0.8 V library (`utflip check --liberty --plant all`), writes
+check every entry type of both against ngspice at every off-grid midpoint), runs the Liberty faults
+of `faults/` on the 1.8 V library it writes (`python3 faults/run.py liberty`), writes
 the glitch sample afresh (inv_1 and nand2_1 at 1.0 V, 27 C, `utflip glitch --holdout`),
-validates the surrogate's holdout subset (dfxtp_1, 0.7-1.5 V, 27 and 125 C) and plants
-`utflip check`'s four faults; it prints each step's time and, last (also on failure), `UNMET.md`.
+validates the surrogate's holdout subset (dfxtp_1, 0.7-1.5 V, 27 and 125 C) and runs the Qcrit
+faults of `faults/` on its sample (`python3 faults/run.py qcrit`); it prints each step's time and,
+last (also on failure), `UNMET.md`.
 
 ## Code layout
 
@@ -189,7 +198,7 @@ validates the surrogate's holdout subset (dfxtp_1, 0.7-1.5 V, 27 and 125 C) and 
   points, fit), `surrogate_tables.py` (the staged run)
 - the solver: `devtables.py` (DC sweeps, `decks/dcsweep.sp`, `decks/dcjunction.sp`), `solver.py`
   (with its C kernel `solver_kernel.c`), `solver_engine.py`
-- checks and report: `playback.py`, `faults.py` (`utflip check`), `report.py`,
+- checks and report: `playback.py`, `report.py`,
   `answer_report.py` (the report's first sections), `validation_report.py`, `layout_report.py`,
   `probability.py` (the seed paper's Qs length fits); CLK-to-Q: `capture.py`,
   `decks/capture.sp`
@@ -198,7 +207,7 @@ validates the surrogate's holdout subset (dfxtp_1, 0.7-1.5 V, 27 and 125 C) and 
   `pincap.py`, `leakage.py`, `sequential.py`, `constraints.py`, `dfxtp.py`, `seu.py` (the cells),
   `writer.py`, `readback.py`, `library.py`, `flow.py` and `pathsim.py` (OpenSTA, Yosys, the path
   in ngspice; scripts in `utflip/flow/`), `entries.py`, `checks.py`, `check_report.py`,
-  `kitcompare.py` (against the kit's tables), `libfaults.py` (planted faults); decks `decks/lib*.sp`
+  `kitcompare.py` (against the kit's tables); decks `decks/lib*.sp`
 - glitch widths (`utflip/glitch/`): `drivers.py` (the cells that drive the registers;
   `utflip/flow/synth_aon.ys`), `deck.py` (`decks/glitch.sp`), `measure.py`, `table.py`, `holdout.py`
 - `benchmarks/`: `full_table.py` (the default run from a fresh run cache: wall time, transients
@@ -206,6 +215,8 @@ validates the surrogate's holdout subset (dfxtp_1, 0.7-1.5 V, 27 and 125 C) and 
   engines, their errors), `clk_to_q_vs_liberty.py` (CLK-to-Q of both engines on both netlists
   against the kit's Liberty, read in place), `extracted_vs_plain.py` (dfxtp_1's Qcrit on both
   netlists, ngspice), `liberty_cost.py` (the four-cell library's ngspice runs against a brute force)
+- `faults/`: the fault harness (`run.py`) and its patches (`qcrit/`, `liberty/`), outside the
+  package (faults/README.md)
 - `tests/` (pytest; `tests/cases/`: the tests' input files and `storage_nodes.json`, the expected
   latches of the seven cells, which `tests/test_storage_nodes.py` compares with `utflip/storage.py`'s
   discovery), `.ci/run`

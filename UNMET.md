@@ -29,3 +29,4 @@ built"), the command that measures it, and the commit of the measurement.
 | U39 | 14 | leakage_power and cell_leakage_power against the kit's tt_025C_1v80 tables at the kit's states | median \|err\| <= 10 % extracted, 25 % plain | left out of every library written, all four cells, every corner, both netlists (utflip/liberty/leftout.py): neither characterised nor written. Measured at f160531: median 71.6 % extracted (per cell buf_1 132.9 %, dfxtp_1 80.4 %, inv_1 72.7 %, nand2_1 31.6 %), 73.7 % plain: leakage through off pfets (inv_1 with A high: kit 10.46 pW, ours 2.71 pW converged in gmin, 5.95 pW at ngspice's default gmin) against off nfets (inv_1 with A low: 0.196 against 0.205 pW): the kit's pfets leak more than its netlist's pfet_01v8_hvt does here, on both netlists (against direct ngspice the leakage was within 0.42 %) | `utflip libkit` on a library with it | f160531 |
 | U40 | 14 | Liberty against the kit's tt_025C_1v80 per entry type at the kit's index points, plain netlist | median <= 25 % | met: cell_rise 14.2 %, cell_fall 10.9 %, rise_transition 12.8 %, fall_transition 6.2 %, setup_fall 15.9 %, hold_fall 22.1 %, min_pulse_width 5.00 / 5.00 %, pin capacitance 23.5 %; not met: setup_rise 40.9 %, hold_rise 41.5 %, leakage 73.7 %. Measured where: the plain netlist's missing layout capacitance (pin capacitance -19.6..-32.8 % per cell, dfxtp_1's D fall 0.97 fF against the kit's 1.68 fF; dfxtp_1's CLK->Q -28.4 / -37.9 %) on top of the pfet difference of U39 | `utflip libkit --netlist plain` | f160531 |
 | U41 | 14 | Liberty cost against a brute force (every entry simulated, constraints bisected to 1 ps) | >= 10x | 0.305 at 1.8 V (3617 transients and 60 operating points against 1121 runs; 22.5 min on 3 workers beside other runs), 0.323 at 0.8 V (4085 and 72 against 1342; 26.1 min): the library costs three times the brute force. The 17 x 17 pre-sweep per arc (1445 of the transients) that keeps every delay and transition entry within 5 % off the grid, the index-range fitting and the constraint pre-sweep lines cost more than the 49 entries per arc and the 48 bisections they replace | `python3 benchmarks/liberty_cost.py --jobs 3` | f160531 |
+| U42 | 14 | Liberty fault: hold written as setup (min for max) | caught | not plantable: setup and hold are left out of every library (U26) | `python3 faults/run.py liberty` | e922bb8 |

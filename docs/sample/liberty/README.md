@@ -38,8 +38,9 @@ extracted layout the falls, dfxtp_1's CLK->Q delays, hold_fall, the pulse widths
 capacitances lie within 10 % (medians); the single-stage pull-ups are 12-30 % slower than the
 kit's and the leakage through off pfets up to 3.9 times lower (UNMET.md U39, U40).
 
-The checks can fail: `utflip check --liberty --plant all` plants seven faults into a copy of the
-0.8 V library or of the netlist characterised (rise and fall swapped, ps under ns, inv_1's nfet
-length doubled, hold written as setup, positive_unate on inv_1, falling_edge on the flop, the
-keeper of the flop's smallest 1to0 Qcrit with its length doubled) and each is caught on its arc
-by the comparison a clean run passes there: `faults planted=7 caught=7`.
+The checks can fail: `python3 faults/run.py liberty` (faults/README.md) applies seven faults as
+patches to a temporary copy of the project (rise and fall swapped, ps under ns, positive_unate on
+inv_1, inv_1's nfet length doubled, falling_edge on the flop, the keeper of the flop's smallest
+1to0 Qcrit with its length doubled, `capacitance` written as the smaller of rise and fall), runs
+the faulted code there (a library, or for the keeper the one Qcrit search it needs) and judges its
+output on the fault's arc by the comparison a clean library passes there.
