@@ -145,7 +145,7 @@ clean clone into an empty cache. The log of every measurement is
 | the same on the plain netlist (<= 25 %) | 35.2 % ngspice, 35.3 % solver (not met: the plain netlists lack about 8 fF of layout capacitance per cell) | same | b27218b, again on 10c5d28 |
 | Liberty spine at tt 1.8 V, 25 C and tt 0.8 V, 27 C, extracted ([docs/sample/liberty/](docs/sample/liberty/)): OpenSTA reads it; Yosys maps the design; STA arrival at the capture D against ngspice, rise / fall (<= 10 %) | no error or warning; 13 dfxtp_1, 18 inv_1, 24 nand2_1; -4.68 / -4.59 % at 1.8 V, -8.60 / -8.62 % at 0.8 V | `utflip liberty --vdd V --temp C --out DIR && utflip libcheck DIR/*.lib --tools-only` | f160531 |
 | Liberty entry types against direct ngspice at every off-grid midpoint, worst per type, 1.8 V / 0.8 V (<= 5 %) | cell_rise 2.79 / 0.58 %, cell_fall 4.35 / 1.39 %, rise_transition 4.16 / 2.54 %, fall_transition 4.18 / 3.11 %, min_pulse_width high 0.99 / 3.30 %, low 2.61 / 0.12 %, pin capacitance 1.56 / 0.87 %, leakage 0.42 / 0.06 %; not met: setup rise 25.1 / 11.1 %, setup fall 20.5 / 1.07 %, hold rise 31.3 / 13.5 %, hold fall 23.9 / 20.5 % (3x3 tables over a 150x transition range, UNMET.md U26) | `utflip libcheck LIB --report FILE.md` | f160531 |
-| Liberty faults in the committed 0.8 V library, each caught on its arc while the clean library passes: rise/fall swapped, ps under ns, inv_1's nfet length doubled, hold as setup, positive_unate on inv_1, falling_edge on the flop, the flop keeper's length doubled | `faults planted=7 caught=7` (972 %, 1e5 %, 24 %, 123 % against 5 %; -61.6 % against 10 % on the STA path; 2.53 fC against 2.86 fC, 5 %) | `utflip check --liberty --plant all` | f160531 |
+| the fixed faults of `faults/`, each a patch applied to a copy of the project and judged on its arc by the clean code, the clean output passing: Qcrit on CI's 1.0 V sample (directions swapped, aC for fC, strike polarity reversed, a keeper's length doubled); Liberty on the 1.8 V library (rise/fall swapped, ps under ns, positive_unate on inv_1, inv_1's nfet length doubled, falling_edge on the flop, the keeper of the smallest 1to0 Qcrit doubled, `capacitance` as the smaller of rise and fall) | `faults planted=4 caught=4` (8.25 against 4.219 fC, 4188 against 4.188 fC, censored against 4.188 fC, 7.5 against 8.062 fC; 5 %), 33 s on 2 cores; `faults planted=7 caught=7` (238.5 %, 1.04e5 %, 96.1 %, 49.9 % against 5 %; -63.1 % against 10 % on the STA path; <= 11.88 against 13.38 fC, 5 %; 12.5 % against 5 % and the definition broken), 130 s ([faults/README.md](faults/README.md)) | `python3 faults/run.py qcrit --table CSV --cache FILE`; `python3 faults/run.py liberty --lib LIB --cache FILE` | 02e796f |
 | against the kit's tt_025C_1v80 tables at its own index points, median \|err\| per entry type, extracted (<= 10 %) / plain (<= 25 %) | cell_rise 16.2 / 14.2 %, cell_fall 4.97 / 10.9 %, rise_transition 15.7 / 12.8 %, fall_transition 4.33 / 6.2 %, setup rise 14.3 / 40.9 %, setup fall 12.1 / 15.9 %, hold rise 10.7 / 41.5 %, hold fall 4.92 / 22.1 %, min_pulse_width 5.00 / 5.00 %, pin capacitance 4.98 / 23.5 %, leakage 71.6 / 73.7 % (UNMET.md U39, U40: the kit's pfets drive and leak more; [docs/sample/liberty/kit_comparison.md](docs/sample/liberty/kit_comparison.md)) | `utflip libkit --report FILE.md` | f160531 |
 | the four-cell library's ngspice runs against a brute force (every table entry one transient, every constraint bisected to 1 ps) (>= 10x) | 0.305 at 1.8 V (3617 transients, 60 operating points; 1121 brute), 0.323 at 0.8 V (4085, 72; 1342): the 17 x 17 pre-sweeps cost more than the entries (UNMET.md U41) | `python3 benchmarks/liberty_cost.py --jobs 3` (49 min) | f160531 |
 | the cells driving the registers of the project's always-on design (a wake-up timer of the seven register kinds, 66 cells after Yosys) | 46 register pins: 30 from input ports, the rest from xor2_1 (7), nor2_1 (2), xnor2_1 (2), and2_0, inv_1, mux2_1, nand2_1, o22ai_1 | `utflip drivers` | 5f414ce |

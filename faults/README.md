@@ -81,4 +81,40 @@ Not plantable: issue 14's "hold written as setup" (min for max). dfxtp_1's setup
 left out of every library written (UNMET.md U26, `utflip/liberty/leftout.py`), so no library holds
 a setup table to write hold values into; UNMET.md U42 holds the row.
 
+Fast tests without ngspice: `tests/test_faults.py` (every patch's header, files, clean apply and
+effect in a copy; a patch that does not apply is an error; the keeper patches' devices; the Qcrit
+verdicts) and `tests/test_liberty_faults.py` (the Liberty judges), on made-up values on both sides
+of each tolerance and, where a worst is taken, in both orders.
+
 ## Measured
+
+At 02e796f, on CI's two inputs made afresh into one empty run cache on 2 cores (`taskset -c 4,5`,
+other runs on the machine's other cores): the sample (`utflip characterise dfxtp_1 --engine ngspice
+--vdd 1.0 --temp 27 --out DIR --cache FILE --jobs 2`, 48 s, then `utflip playback`, 13 s) and the
+library (`utflip liberty --vdd 1.8 --temp 25 --out DIR --cache FILE --jobs 2`, 838 s, the same file
+as docs/sample/liberty/'s, then `utflip libcheck LIB --cache FILE --jobs 2`, 139 s, passed).
+
+`python3 faults/run.py liberty --lib DIR/utflip_sky130_fd_sc_hd__tt_025C_1v80.lib --cache FILE
+--jobs 2`: 130 s, exit 0.
+
+```
+fault=swap_rise_fall arc=inv_1:A->Y:cell_fall clean=3.848% faulted=238.5% tolerance=5% clean_run=pass caught=yes  (worst over the entry check's points)  [11 s]
+fault=unit_1000 arc=inv_1:A->Y:rise_transition clean=3.879% faulted=1.038e+05% tolerance=5% clean_run=pass caught=yes  (worst over the entry check's points)  [9 s]
+fault=sense_inv_1 arc=inv_1:A->Y:cell_rise(positive_unate) clean=2.499% faulted=96.14% tolerance=5% clean_run=pass caught=yes  (clean negative_unate; worst over 36 check points)  [8 s]
+fault=length_inv_1 arc=inv_1:A->Y:fall_transition clean=3.782% faulted=49.94% tolerance=5% clean_run=pass caught=yes  (worst over the entry check's points)  [53 s]
+fault=clock_edge arc=dfxtp_1:CLK->Q:timing_type clean=-4.68%/-4.59% faulted=-63.1%/-63.1% tolerance=10% clean_run=pass caught=yes  (STA arrival at the capture D against ngspice, rise/fall)  [24 s]
+fault=length_keeper arc=dfxtp_1:utflip_qcrit_min_1to0_fc(keeper X22 of a_1017_47#) clean=13.38fC faulted=<=11.88fC tolerance=5% clean_run=pass caught=yes  (fresh search at the net 13.38fC)  [15 s]
+fault=capacitance_min arc=buf_1/A:capacitance clean=1.564%,definition_held faulted=12.46%,definition_broken tolerance=5% clean_run=pass caught=yes  (capacitance against ngspice's larger of rise and fall)  [9 s]
+faults planted=7 caught=7
+```
+
+`python3 faults/run.py qcrit --table DIR/qcrit_dfxtp_1_tt_extracted.csv --cache FILE --jobs 2`:
+33 s, exit 0.
+
+```
+fault=swap_directions arc=dfxtp_1:a_891_413#:1to0@1V,27C clean=4.219fC faulted=8.25fC tolerance=5% clean_run=pass caught=yes  (clean: playback 0.95x->none 1.05x->upset, fresh search 4.219fC; faulted: playback 0.95x->none 1.05x->none, fresh search 4.219fC)  [7 s]
+fault=unit_aC arc=dfxtp_1:a_1017_47#:1to0@1V,27C clean=4.188fC faulted=4188fC tolerance=5% clean_run=pass caught=yes  (clean: playback 0.95x->none 1.05x->upset, fresh search 4.188fC; faulted: playback 0.95x->upset 1.05x->upset, fresh search 4.188fC)  [2 s]
+fault=strike_polarity arc=dfxtp_1:a_1017_47#:1to0@1V,27C clean=4.188fC faulted=censored(>100fC) tolerance=5% clean_run=pass caught=yes  (clean: playback 0.95x->none 1.05x->upset, fresh search 4.188fC; faulted: playback 100fC->upset, fresh search 4.188fC)  [11 s]
+fault=keeper_length arc=dfxtp_1:a_466_413#:0to1@1V,27C clean=8.062fC faulted=7.5fC tolerance=5% clean_run=pass caught=yes  (clean: playback 0.95x->none 1.05x->upset, fresh search 8.062fC; faulted: playback 0.95x->none 1.05x->none, fresh search 8.062fC)  [12 s]
+faults planted=4 caught=4
+```
