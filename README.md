@@ -96,14 +96,22 @@ net and direction share one search:
 | `utflip characterise [CELL...] [--vdd 0.7:1.5:0.1] [--temp=-50,0,27,125,200] [--corner tt] [--engine surrogate\|ngspice\|solver] [--netlist plain\|extracted] --out DIR` | tables `DIR/qcrit_<cell>_<corner>_<netlist>.csv`, progress on stderr (Magic's extractions first, one line each); with the surrogate (default) also `DIR/validation_<corner>_<netlist>.csv` and `DIR/run_summary_<corner>_<netlist>.json` |
 | `utflip validate DIR [--corner tt] [--netlist N] [--max-holdout-err-pct 5] [--max-solver-err-pct 5] [--max-solver-median-pct 2]` | per cell: surrogate holdout errors and solver errors against ngspice (design, holdout and direct points bounded; refine points, chosen where the solver is off, printed beside), median, worst and where; `points=<n> compared=<c> agreed=<a> disagreed=<d>` counts every bounded row: compared (both engines have a Qcrit), agreed (neither has one and both give the same censored, no_state or unwritable), disagreed (any other pair: one has a Qcrit and the other not, different statuses, failed or non_monotonic in both), each disagreement named on a `FAIL` line (cell, node, direction, V, C, both answers); non-zero exit when a bound is exceeded, a bounded point disagrees or a cell has no compared point; the flags may only tighten the issues' bounds |
 | `utflip playback CSV... [--netlist N]` | replays every ok row at 0.95 and 1.05 Qcrit, each on the netlist it was made on (`--netlist` refuses rows of another); last line `playback rows=<n> failed=<k>`; non-zero exit when a row fails or when no row was replayed (`rows=0`: no ok row in the tables, the statuses read given on that line) |
-| `utflip check --plant FAULT\|all --table CSV [--netlist N]` | plants a fault (swapped directions, fC written as aC, reversed strike polarity, doubled keeper length) and shows the validation catches it; last line `faults planted=<n> caught=<k>` |
 | `utflip liberty [CELL...] --vdd V --temp C [--corner tt] [--netlist extracted\|plain] --out DIR\|FILE.lib [--check]` | a Liberty library of the cells (default dfxtp_1, inv_1, buf_1, nand2_1; on the plain netlist the three gates) at one operating point from ngspice, named like the kit's (`utflip_sky130_fd_sc_hd__tt_027C_0v80.lib`): ns, pF, delays 50-50 %, slews 20-80 %, 7x7 delay tables over index points fitted to the point, min_pulse_width, pin capacitances, the smallest Qcrit per direction as `utflip_qcrit_min_1to0_fc`/`_0to1_fc`. Left out of every library, each named on stderr with its UNMET.md row (utflip/liberty/leftout.py), because its model misses an accuracy gate: dfxtp_1's setup and hold tables (U26), leakage (U39), dfxtp_1 on the plain netlist (U2) |
 | `utflip libcheck LIB... [--report FILE.md] [--tools-only]` | every input pin's `capacitance` equal to the larger of its `rise_capacitance` and `fall_capacitance` as read back from the file (also with `--tools-only`), OpenSTA reads each library (no error, no warning), Yosys maps `tests/cases/liberty_spine.v` onto it, STA's longest reg-to-reg arrival against ngspice on the mapped netlist (<= 10 %), and every entry type against direct ngspice at every off-grid midpoint (<= 5 %; pin capacitance: rise, fall, and `capacitance` against the larger of ngspice's rise and fall; a point without both values, or a type a cell has tables for but no point of, fails that type); one line per check, last `libcheck libraries=<n> passed\|FAILED` |
 | `utflip libkit [CELL...] [--netlist extracted,plain] [--report FILE.md]` | our ngspice measurements at the kit's own index points of its tt_025C_1v80 tables (read in place, to compare only), per entry type: median and worst \|error\| per netlist (medians bounded: 10 % extracted, 25 % plain; a point without both values, or a type a kit cell has but no point of, fails that type), and per cell the median signed error; last `kit comparison netlists=<n> passed\|FAILED` |
-| `utflip check --liberty --plant FAULT\|all [--vdd 0.8] [--temp 27] [--lib FILE.lib]` | plants a fault into a Liberty library (rise and fall swapped, a unit off by 1000, inv_1's nfet length doubled, hold written as setup, positive_unate on inv_1, falling_edge on the flop, the flop keeper's length doubled) and shows the check of that arc catches it while the clean library passes; last `faults planted=<n> caught=<k>` |
 | `utflip drivers [NETLIST.v] [--synth]` | the cells driving the data, enable, reset, scan and gate pins of the seven register kinds in a netlist mapped onto sky130_fd_sc_hd (with `--synth` a design synthesised first by Yosys, `utflip/flow/synth_aon.ys`, the kit's Liberty read in place for mapping); without a netlist, the project's always-on design `tests/cases/aon_timer.v`; one line per driver with its counts by role, last `drivers register_pins=<n> combinational=<cells>` (the glitch tables' default set) |
 | `utflip glitch [CELL...] [--vdd 0.7:1.5:0.1] [--temp=-50,0,27,125,200] [--corner tt] [--netlist extracted\|plain] [--load-ff C] --out DIR [--holdout]` | `DIR/glitch_<cell>_<corner>.csv`: for each input vector the output high struck 1to0 (its nfets' drains) and the output low 0to1 (its pfets'), with the Qcrit tables' pulse at 1-100 fC (log-spaced) and at the threshold charge (the output first reaches half the supply, bisected to 1 %): width at half the supply (ps), peak (V), status; the load the register pin the cell drives in the project's design (its transistor netlist) or `--load-ff` fF; the table refined above the threshold where it bends; default cells: `utflip drivers`' combinational drivers. Without `--holdout` a table is unchecked; `--holdout` reads each table, before it is written, between its rows (linear in log Q) against direct ngspice at the geometric midpoints (<= 5 % on widths above 20 ps; a midpoint ngspice leaves unrecovered, or finds no glitch at where the table reads above 20 ps, is unjudged and misses); a strike whose midpoints miss has each missed midpoint's ngspice run made a `refine` row and the new midpoints between its rows checked again, 3 rounds at most (`holdout.MEND_ROUNDS`); a strike that still misses is left out of the file, all its rows, on a line `left out: cell=<c> vdd_V=<v> temp_C=<t> inputs=<i> direction=<d> worst_err_pct=<w> at <q> fC`; then `glitch_holdout cell=<c> points=<n> below_floor=<b> unjudged=<u> left_out=<l> mended=<m> refine_rows=<r> rounds=<k> worst_err_pct=<w> ok=yes\|no` over the strikes written; exit 1 when a strike was left out |
 | `utflip report DIR [--out DIR2] [--qs-ref-nfet FC --qs-ref-pfet FC --qs-ref-l-um UM]` | `DIR/report.md` (`report_plain.md` and `report_extracted.md` when DIR holds both netlists' tables, the second with the extracted/plain Qcrit ratio of every node at 0.7, 1.0 and 1.5 V, 27 C beside Magic's capacitance on it) with plots: first the smallest Qcrit per cell, corner and supply, where the cells are `unwritable` and where `censored`; then trends against the seed paper, the seed paper's Qs gate-length fits at 0.15 and 0.18 um and, with a reference Qs, upset probabilities |
+
+The checks can fail, and a fixed list of faults shows it: `faults/` (outside the package) holds
+each fault as a patch, which `python3 faults/run.py qcrit --table CSV --cache FILE` and
+`python3 faults/run.py liberty --lib LIB --cache FILE` apply to a temporary copy of the project,
+run there and judge with the project's own checks on the fault's arc (faults/README.md). Qcrit:
+directions swapped and Qcrit written in aC by the table writer, the strike's polarity reversed and
+one keeper's length doubled in the decks. Liberty: rise and fall swapped, time values in ps under
+ns, positive_unate on inv_1, inv_1's nfet length doubled, falling_edge on the flop, the keeper of
+the flop's smallest 1to0 Qcrit with its length doubled, `capacitance` written as the smaller of
+rise and fall. Last line `faults planted=<n> caught=<k>`.
 
 Common flags: `--jobs N` (worker processes, one ngspice each), `--cache FILE` (SQLite run cache,
 default `~/.cache/utflip/runs.sqlite`), `--resolution 0.01` (relative bisection resolution),
@@ -137,7 +145,7 @@ clean clone into an empty cache. The log of every measurement is
 | the same on the plain netlist (<= 25 %) | 35.2 % ngspice, 35.3 % solver (not met: the plain netlists lack about 8 fF of layout capacitance per cell) | same | b27218b, again on 10c5d28 |
 | Liberty spine at tt 1.8 V, 25 C and tt 0.8 V, 27 C, extracted ([docs/sample/liberty/](docs/sample/liberty/)): OpenSTA reads it; Yosys maps the design; STA arrival at the capture D against ngspice, rise / fall (<= 10 %) | no error or warning; 13 dfxtp_1, 18 inv_1, 24 nand2_1; -4.77 / -4.68 % at 1.8 V, -8.60 / -8.62 % at 0.8 V | `utflip liberty --vdd V --temp C --out DIR && utflip libcheck DIR/*.lib` | 046875e |
 | Liberty entry types written, against direct ngspice at points no step of the flow saw (0.35 or 0.65 of each index segment in log, none an index, pre-sweep or scored point), worst per type, 1.8 V / 0.8 V (<= 5 %) | cell_rise 2.50 / 0.41 %, cell_fall 3.85 / 1.23 %, rise_transition 3.88 / 2.24 %, fall_transition 3.78 / 2.83 %, min_pulse_width high 1.62 / 2.45 %, low 4.01 / 0.04 %, pin capacitance 1.56 / 0.87 % (dfxtp_1's CLK->Q within 0.66 % at 1.8 V); dfxtp_1's setup and hold tables and all leakage are left out of every library (their models miss: UNMET.md U26, U39) | `utflip libcheck LIB --report FILE.md` ([check reports](docs/sample/liberty/)) | 046875e |
-| Liberty faults in the committed 0.8 V library, each caught on its arc while the clean library passes: rise/fall swapped, ps under ns, inv_1's nfet length doubled, hold as setup, positive_unate on inv_1, falling_edge on the flop, the flop keeper's length doubled | `faults planted=7 caught=7` (972 %, 1e5 %, 24 %, 123 % against 5 %; -61.6 % against 10 % on the STA path; 2.53 fC against 2.86 fC, 5 %) | `utflip check --liberty --plant all` | f160531 |
+| the fixed faults of `faults/`, each a patch applied to a copy of the project and judged on its arc by the clean code, the clean output passing: Qcrit on CI's 1.0 V sample (directions swapped, aC for fC, strike polarity reversed, a keeper's length doubled); Liberty on the 1.8 V library (rise/fall swapped, ps under ns, positive_unate on inv_1, inv_1's nfet length doubled, falling_edge on the flop, the keeper of the smallest 1to0 Qcrit doubled, `capacitance` as the smaller of rise and fall) | `faults planted=4 caught=4` (8.25 against 4.219 fC, 4188 against 4.188 fC, censored against 4.188 fC, 7.5 against 8.062 fC; 5 %), 33 s on 2 cores; `faults planted=7 caught=7` (238.5 %, 1.04e5 %, 96.1 %, 49.9 % against 5 %; -63.1 % against 10 % on the STA path; <= 11.88 against 13.38 fC, 5 %; 12.5 % against 5 % and the definition broken), 130 s ([faults/README.md](faults/README.md)) | `python3 faults/run.py qcrit --table CSV --cache FILE`; `python3 faults/run.py liberty --lib LIB --cache FILE` | 02e796f |
 | against the kit's tt_025C_1v80 tables at its own index points, median \|err\| per entry type written, extracted (<= 10 %; the rising outputs <= 20 %, the project's class bound, measured reason in `utflip/spec.py`) / plain (<= 25 %) | cell_rise 16.2 / 12.9 %, cell_fall 4.97 / 7.19 %, rise_transition 15.7 / 12.6 %, fall_transition 4.33 / 5.73 %, min_pulse_width 5.00 / - %, pin capacitance 4.89 / 21.1 % (dfxtp_1 is left out on the plain netlist, UNMET.md U2; leakage left out, U39; [docs/sample/liberty/kit_comparison.md](docs/sample/liberty/kit_comparison.md)) | `utflip libkit --report FILE.md` (244 s on 2 cores) | 046875e |
 | the four-cell library's ngspice runs against a brute force (every table entry one transient, every constraint bisected to 1 ps) (>= 10x) | 0.305 at 1.8 V (3617 transients, 60 operating points; 1121 brute), 0.323 at 0.8 V (4085, 72; 1342): the 17 x 17 pre-sweeps cost more than the entries (UNMET.md U41) | `python3 benchmarks/liberty_cost.py --jobs 3` (49 min) | f160531 |
 | the cells driving the registers of the project's always-on design (a wake-up timer of the seven register kinds, 66 cells after Yosys) | 46 register pins: 30 from input ports, the rest from xor2_1 (7), nor2_1 (2), xnor2_1 (2), and2_0, inv_1, mux2_1, nand2_1, o22ai_1 | `utflip drivers` | 5f414ce |
@@ -194,7 +202,7 @@ those runs). It prints each step's time and, last (also on failure), `UNMET.md`.
   points, fit), `surrogate_tables.py` (the staged run)
 - the solver: `devtables.py` (DC sweeps, `decks/dcsweep.sp`, `decks/dcjunction.sp`), `solver.py`
   (with its C kernel `solver_kernel.c`), `solver_engine.py`
-- checks and report: `playback.py`, `faults.py` (`utflip check`), `report.py`,
+- checks and report: `playback.py`, `report.py`,
   `answer_report.py` (the report's first sections), `validation_report.py`, `layout_report.py`,
   `probability.py` (the seed paper's Qs length fits); CLK-to-Q: `capture.py`,
   `decks/capture.sp`
@@ -203,7 +211,7 @@ those runs). It prints each step's time and, last (also on failure), `UNMET.md`.
   `pincap.py`, `leakage.py`, `sequential.py`, `constraints.py`, `dfxtp.py`, `seu.py` (the cells),
   `writer.py`, `readback.py`, `library.py`, `flow.py` and `pathsim.py` (OpenSTA, Yosys, the path
   in ngspice; scripts in `utflip/flow/`), `entries.py`, `checks.py`, `check_report.py`,
-  `kitcompare.py` (against the kit's tables), `libfaults.py` (planted faults); decks `decks/lib*.sp`
+  `kitcompare.py` (against the kit's tables); decks `decks/lib*.sp`
 - glitch widths (`utflip/glitch/`): `drivers.py` (the cells that drive the registers;
   `utflip/flow/synth_aon.ys`), `deck.py` (`decks/glitch.sp`), `measure.py`, `table.py`, `holdout.py`
 - `benchmarks/`: `full_table.py` (the default run from a fresh run cache: wall time, transients
@@ -211,6 +219,8 @@ those runs). It prints each step's time and, last (also on failure), `UNMET.md`.
   engines, their errors), `clk_to_q_vs_liberty.py` (CLK-to-Q of both engines on both netlists
   against the kit's Liberty, read in place), `extracted_vs_plain.py` (dfxtp_1's Qcrit on both
   netlists, ngspice), `liberty_cost.py` (the four-cell library's ngspice runs against a brute force)
+- `faults/`: the fault harness (`run.py`) and its patches (`qcrit/`, `liberty/`), outside the
+  package (faults/README.md)
 - `tests/` (pytest; `tests/cases/`: the tests' input files and `storage_nodes.json`, the expected
   latches of the seven cells, which `tests/test_storage_nodes.py` compares with `utflip/storage.py`'s
   discovery), `.ci/run`

@@ -47,3 +47,10 @@ the extracted layout the falls, dfxtp_1's CLK->Q delays, the pulse widths and th
 lie within 10 % (medians); the single-stage pull-ups are 12-30 % slower than the kit's (per type
 16.2 % cell_rise, 15.7 % rise_transition: within the project's class bound of 20 % for the rising
 outputs on the extracted layout, whose measured reason is in utflip/spec.py).
+
+The checks can fail: `python3 faults/run.py liberty` (faults/README.md) applies seven faults as
+patches to a temporary copy of the project (rise and fall swapped, ps under ns, positive_unate on
+inv_1, inv_1's nfet length doubled, falling_edge on the flop, the keeper of the flop's smallest
+1to0 Qcrit with its length doubled, `capacitance` written as the smaller of rise and fall), runs
+the faulted code there (a library, or for the keeper the one Qcrit search it needs) and judges its
+output on the fault's arc by the comparison a clean library passes there.
