@@ -13,6 +13,21 @@ that does not hold the written bit within it is now `unwritable`, a measured out
 below such searches were written `failed` ([method.md, Statuses](method.md#statuses)). The method
 itself is in [method.md](method.md); figures not yet met are in [UNMET.md](../UNMET.md).
 
+## Liberty: left-out entries, unseen check points, the flop's 9 x 9 pre-sweep (046875e)
+
+Both libraries written again (`utflip liberty --vdd V --temp C --out DIR --jobs 2`) without what
+utflip/liberty/leftout.py leaves out (dfxtp_1's setup and hold tables, UNMET.md U26; every cell's
+leakage, U39), dfxtp_1's CLK->Q index points chosen on a 9 x 9 pre-sweep: the tables chosen on the
+earlier 17 x 17 one were within 0.35 % (1.8 V) and 0.27 % (0.8 V) of direct ngspice at unseen
+points, and its 289 runs took 690 s of the 870 s the four-cell library took from an empty cache on
+2 cores; with the 9 x 9 one, within 0.66 % at 1.8 V. `utflip libcheck LIB --report FILE.md --jobs
+2` now checks at points no step of the flow saw (the midpoints of the entries below were in part
+pre-sweep points, issue 32): worst per type at 1.8 V / 0.8 V cell_rise 2.50 / 0.41 %, cell_fall
+3.85 / 1.23 %, rise_transition 3.88 / 2.24 %, fall_transition 3.78 / 2.83 %, min_pulse_width high
+1.62 / 2.45 %, low 4.01 / 0.04 %, pin capacitance 1.56 / 0.87 %; STA arrival -4.77 / -4.68 % and
+-8.60 / -8.62 %. `utflip libkit --jobs 2` (the types written, both netlists): passes, 244 s on 2
+cores ([kit_comparison.md](sample/liberty/kit_comparison.md)).
+
 ## Liberty spine (issue 13)
 
 `utflip liberty --vdd V --temp C --out DIR` on the extracted layout, then `utflip libcheck LIB
