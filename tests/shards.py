@@ -31,7 +31,7 @@ DURATIONS_S = {
     "test_settle.py": 226.0, "test_solver.py": 178.0, "test_timestep.py": 160.0, "test_qcrit_ngspice.py": 151.0,
     "test_initial.py": 128.0, "test_liberty_sequential.py": 120.0, "test_extracted_qcrit.py": 119.0,
     "test_liberty_flow.py": 114.0, "test_capture.py": 111.0, "test_deck.py": 37.0, "test_validate_cli.py": 19.0,
-    "test_liberty_kit.py": 8.0, "test_answer_report.py": 7.0,
+    "test_liberty_kit.py": 8.0, "test_answer_report.py": 7.0, "test_clk_to_q_kit.py": 32.0,
 }
 
 
