@@ -141,7 +141,7 @@ clean clone into an empty cache. The log of every measurement is
 | ss, extracted, full grid: holdouts worst; solver median / worst; statuses; playback | 0.62 % (199); 0.42 % / 1.42 % (481), refine worst 4.23 %; 3017 ok, 152 censored, 5 no_state, 66 unwritable (six cells at 0.7 V, -50 C; dlclkp_1 works there), none failed; `playback rows=4162 failed=0` | `utflip characterise --corner ss --out DIR --jobs 8 && utflip validate DIR --corner ss && utflip playback DIR/qcrit_*_ss_extracted.csv` | e15b5d1 |
 | ff, extracted, full grid: holdouts worst; solver median / worst; statuses; playback | 0.63 % (214); 0.43 % / 2.58 % (563), refine worst 37 % (UNMET.md U3); 3218 ok, 22 censored, none failed; `playback rows=4388 failed=0` | the same with `--corner ff` | e15b5d1 |
 | solver CPU per Qcrit point against ngspice's (>= 100x) | 23.1 on the plain netlist (8 points, median err 0 %, worst 0.66 %); 17.2 on the extracted layout (8 points, worst err 0 %) | `python3 benchmarks/solver_vs_ngspice.py [--netlist extracted]` | 91f7c39; 68984e6 |
-| CLK-to-Q against the kit's tt_025C_1v80 Liberty, median \|err\| over 14 arcs, extracted layout (<= 10 %) | 5.9 % (-0.4 to +10.3 %) | `python3 benchmarks/clk_to_q_vs_liberty.py --jobs 2` (402 s) | b27218b, again on 10c5d28 |
+| CLK-to-Q against the kit's tt_025C_1v80 Liberty, median \|err\| over 14 arcs, extracted layout (<= 10 %) | 5.9 % (-0.4 to +10.3 %); 5.85 % (-0.4 to +10.3 %) in the tests, which CI runs (31 s on 2 cores) | `python3 benchmarks/clk_to_q_vs_liberty.py --jobs 2` (402 s); `python3 -m pytest -q tests/test_clk_to_q_kit.py` | b27218b, again on 10c5d28; 325b51e |
 | the same on the plain netlist (<= 25 %) | 35.2 % ngspice, 35.3 % solver (not met: the plain netlists lack about 8 fF of layout capacitance per cell) | same | b27218b, again on 10c5d28 |
 | Liberty spine at tt 1.8 V, 25 C and tt 0.8 V, 27 C, extracted ([docs/sample/liberty/](docs/sample/liberty/)): OpenSTA reads it; Yosys maps the design; STA arrival at the capture D against ngspice, rise / fall (<= 10 %) | no error or warning; 13 dfxtp_1, 18 inv_1, 24 nand2_1; -4.77 / -4.68 % at 1.8 V, -8.60 / -8.62 % at 0.8 V | `utflip liberty --vdd V --temp C --out DIR && utflip libcheck DIR/*.lib` | 046875e |
 | Liberty entry types written, against direct ngspice at points no step of the flow saw (0.35 or 0.65 of each index segment in log, none an index, pre-sweep or scored point), worst per type, 1.8 V / 0.8 V (<= 5 %) | cell_rise 2.50 / 0.41 %, cell_fall 3.85 / 1.23 %, rise_transition 3.88 / 2.24 %, fall_transition 3.78 / 2.83 %, min_pulse_width high 1.62 / 2.45 %, low 4.01 / 0.04 %, pin capacitance 1.56 / 0.87 % (dfxtp_1's CLK->Q within 0.66 % at 1.8 V); dfxtp_1's setup and hold tables and all leakage are left out of every library (their models miss: UNMET.md U26, U39) | `utflip libcheck LIB --report FILE.md` ([check reports](docs/sample/liberty/)) | 046875e |
