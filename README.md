@@ -210,8 +210,9 @@ those runs). It prints each step's time and, last (also on failure), `UNMET.md`.
   `presweep.py`, `indexpoints.py` (index ranges and points), `combinational.py`, `function.py`,
   `pincap.py`, `leakage.py`, `sequential.py`, `constraints.py`, `dfxtp.py`, `seu.py` (the cells),
   `writer.py`, `readback.py`, `library.py`, `flow.py` and `pathsim.py` (OpenSTA, Yosys, the path
-  in ngspice; scripts in `utflip/flow/`), `entries.py`, `checks.py`, `check_report.py`,
-  `kitcompare.py` (against the kit's tables); decks `decks/lib*.sp`
+  in ngspice; scripts in `utflip/flow/`), `offgrid.py` (the check's unseen points, OpenSTA's
+  lookup), `entries.py`, `checks.py`, `check_report.py`, `kitcompare.py` (against the kit's
+  tables), `leftout.py` (what no library writes, and why); decks `decks/lib*.sp`
 - glitch widths (`utflip/glitch/`): `drivers.py` (the cells that drive the registers;
   `utflip/flow/synth_aon.ys`), `deck.py` (`decks/glitch.sp`), `measure.py`, `table.py`, `holdout.py`
 - `benchmarks/`: `full_table.py` (the default run from a fresh run cache: wall time, transients
@@ -221,6 +222,7 @@ those runs). It prints each step's time and, last (also on failure), `UNMET.md`.
   netlists, ngspice), `liberty_cost.py` (the four-cell library's ngspice runs against a brute force)
 - `faults/`: the fault harness (`run.py`) and its patches (`qcrit/`, `liberty/`), outside the
   package (faults/README.md)
-- `tests/` (pytest; `tests/cases/`: the tests' input files and `storage_nodes.json`, the expected
-  latches of the seven cells, which `tests/test_storage_nodes.py` compares with `utflip/storage.py`'s
-  discovery), `.ci/run`
+- `tests/` (pytest, run by `tests/shards.py` in two processes; `tests/cases/`: the tests' input files
+  and `storage_nodes.json`, the expected latches of the seven cells, which
+  `tests/test_storage_nodes.py` compares with `utflip/storage.py`'s discovery; `tests/fixtures/`:
+  files from elsewhere), `.ci/run`
