@@ -151,7 +151,7 @@ clean clone into an empty cache. The log of every measurement is
 | the cells driving the registers of the project's always-on design (a wake-up timer of the seven register kinds, 66 cells after Yosys) | 46 register pins: 30 from input ports, the rest from xor2_1 (7), nor2_1 (2), xnor2_1 (2), and2_0, inv_1, mux2_1, nand2_1, o22ai_1 | `utflip drivers` | 5f414ce |
 | glitch widths: halving every step (< 1 %); the tables read between their rows against direct ngspice at the geometric midpoints, widths above 20 ps (<= 5 %), before `--holdout` writes them | 0.44 % worst over 61 widths (inv_1, nand2_1, 0.7, 1.0, 1.5 V, 27 C, both directions, 3.2-100 fC, extracted, dfxtp_1's D as load; ff78f38); with `--holdout` every run exited 0 with no strike left out: at 1.0 V, 27 C inv_1 1.84 % (33 points), nand2_1 2.68 % (69), nothing mended; inv_1 over the full tt grid 4.95 % (1352 points; 15 strikes first missed next to their thresholds, mended by 17 refine rows, 3 rounds at most; 27.3 min on 2 workers; [docs/sample/glitch/](docs/sample/glitch/)); nand2_1 at 0.7 and 1.5 V, -50, 27, 200 C 4.05 % (384 points; 3 strikes mended by 3 rows in one round; 15.9 min) | `utflip glitch inv_1 nand2_1 --vdd 1.0 --temp 27 --holdout`; `utflip glitch inv_1 --holdout --jobs 2`; `utflip glitch nand2_1 --vdd 0.7,1.5 --temp=-50,27,200 --holdout --jobs 2` | ff78f38; 79d13b5 |
 | timestep halving, dfxtp_1 at 1.0 V, 27 C, plain netlist (< 1 %) | at most 0.08 % ngspice, 0.07 % solver | `python3 -m pytest -q tests/test_timestep.py tests/test_solver.py -k halving` | 8573f4f |
-| `.ci/run` on a clean clone, 2 cores (<= 60 min) | 62.7 min pinned to 2 cores beside other runs on the other six (tests 45.6 min, of which the committed libraries' entry checks 19.3 min; Liberty faults 6.9 min); 52.6 min before the entry checks (da77b31); CI's own machine took 33 min at 4d1de02 | `taskset -c 0,1 bash .ci/run` | f160531 |
+| `.ci/run` on a clean clone, 2 cores (<= 60 min) | 48.4 min (`CI elapsed_s=2905 exit=0`) pinned to 2 cores with the other six busy with other ngspice runs (the sample 72 s, the Liberty library afresh 438 s, libcheck 218 s, the kit gate 300 s, the Liberty faults 137 s, the glitch sample 100 s, the surrogate subset 467 s, the Qcrit faults 37 s, the cases 2 s, the tests 1126 s in two processes: 400 and 319 passed); 40.4 min (`CI elapsed_s=2423`) with the other cores idle, at 061c7be | `taskset -c 0,1 bash .ci/run` | b897e92 |
 
 ## More
 
