@@ -1,17 +1,20 @@
-"""Every entry type of a written library against direct ngspice at points no table was built on.
+"""Every entry type of a written library against direct ngspice at points no step of the flow saw.
 
 The library is read back from its file (readback.py: the file's units, as OpenSTA reads them), so
-a wrong unit, a swapped edge or sense, or a table of the wrong kind shows here. Per entry type:
+a wrong unit, a swapped edge or sense, or a table of the wrong kind shows here. The points of an
+axis are its check points (offgrid.unseen_points over the axis's pre-sweep: one per index segment,
+none an index point, a pre-sweep point or a sample the index choice scored; unseen_delay,
+unseen_clk_q, unseen_line). Per entry type:
 
 - cell_rise, cell_fall, rise_transition, fall_transition (each combinational arc and CLK->Q):
-  OpenSTA's bilinear lookup (offgrid.interpolate) at every pair of midpoints of the table's own
-  index points (offgrid.offgrid_points: (n1 - 1) x (n2 - 1) points) against a transient there
-  (combinational.measure_line, sequential.measure_clk_to_q);
-- setup_rise, setup_fall, hold_rise, hold_fall: the constraint table's lookup at every pair of
-  its midpoints against a bracketed bisection there (constraints.search, its bracket grown out
-  from the library's value, search_from; Q loaded with the middle of the CLK->Q load range, as
-  when the tables were built);
-- min_pulse_width_high, min_pulse_width_low: the one-axis table's linear lookup at its midpoints
+  OpenSTA's bilinear lookup (offgrid.interpolate) at every pair of the table's check points
+  ((n1 - 1) x (n2 - 1) points) against a transient there (combinational.measure_line,
+  sequential.measure_clk_to_q);
+- setup_rise, setup_fall, hold_rise, hold_fall (where a library holds them; leftout.py leaves them
+  out of every library written here): the constraint table's lookup at every pair of its check
+  points against a bracketed bisection there (constraints.search, its bracket grown out from the
+  library's value, search_from; Q loaded with the middle of the CLK->Q load range);
+- min_pulse_width_high, min_pulse_width_low: the one-axis table's linear lookup at its check points
   against the searches there (the larger over capturing 1 and 0, as built);
 - pin_capacitance: each input's rise and fall capacitance (a scalar, measured at the geometric
   middle of the table's ranges) against the charge its source delivers in a transient at

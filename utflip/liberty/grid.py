@@ -22,7 +22,7 @@ loads end where its output transition, driven at 1.5 ns, reaches 1.5 ns: inv_1 1
   inside their tables then lies inside index_1). A cell not fitted with them (a flop's output)
   takes the smallest of the fitted cells' max_capacitance per um of drive width (drive_width_um:
   the smaller of the nfet width and the pfet width / PN_RATIO on the output) times its own.
-Midpoints (geometric means of neighbouring index points) are the off-grid check points.
+The entry check's points lie in the index segments away from every point the flow saw (offgrid.unseen_points).
 """
 
 from __future__ import annotations
@@ -39,7 +39,7 @@ from ..netlist import Cell, read_cell
 from .combinational import cell_layout, check_layout, measure_arc
 from .function import cell_function
 from .model import DELAY_POINTS, OperatingPoint
-from .offgrid import midpoints  # noqa: F401  (grid.midpoints: the off-grid check points)
+from .offgrid import midpoints  # noqa: F401  (grid.midpoints: geometric means of neighbouring index points)
 from .runs import LibRunner
 from .work import run_tasks
 

@@ -12,8 +12,8 @@ the straight lines a table draws.
 choose_points picks n points of the axis, both ends kept, among CANDIDATES_PER_STEP geometric
 candidates per pre-sweep step, minimising the worst error of linear interpolation between
 neighbouring chosen points: worst over every line, every table and SEGMENT_SAMPLES geometric
-points inside each segment (its geometric midpoint, the off-grid check point, among them), not
-only at the midpoints the check queries. The error is the gate's (utflip.gates.liberty_entry_err_pct):
+points inside each segment (at k/10 of it in log), not at one point only. The entry check then runs
+at points none of these is (offgrid.unseen_points: 0.35 or 0.65 of a segment). The error is the gate's (utflip.gates.liberty_entry_err_pct):
 |interpolated - value| in % of max(|value|, LIBERTY_ERR_FLOOR_FRACTION x the point's input
 transition) for time values. Minimax over segments by dynamic programming (exact over the
 candidates).
@@ -264,8 +264,8 @@ def choose_grid(sweep: Sweep2, n1: int, n2: int, rounds: int = GRID_ROUNDS) -> G
     """n1 and n2 of the sweep's own points per axis (both ends kept) minimising the worst error of
     bilinear interpolation over every table: each table's values modelled between the sweep's
     points by a bicubic spline in (log x1, log x2) through them, the error taken at
-    SEGMENT_SAMPLES geometric samples inside every segment of both axes (the off-grid check points
-    among them); the two axes chosen in turn (minimax over segments by dynamic programming, exact
+    SEGMENT_SAMPLES geometric samples inside every segment of both axes (the entry check keeps away
+    from them: offgrid.unseen_points); the two axes chosen in turn (minimax over segments by dynamic programming, exact
     for one axis with the other fixed), rounds times, from the points nearest equal ratios."""
     from scipy.interpolate import RectBivariateSpline
     x1, x2 = np.asarray(sweep.x1, dtype=float), np.asarray(sweep.x2, dtype=float)

@@ -17,8 +17,9 @@ worst corner for this: 10 segments against 20 moved the value by 0.3 %).
 The charge within the ramp depends on how far the output moves during it, so the values differ at
 other transitions and loads (inv_1, extracted, on the geometric grid of before: at 0.8 V 27 C
 1.74 / 1.61 fF (rise / fall) at its middle and 1.55 to 1.92 fF over the table's four corners; at
-1.8 V 25 C 2.22 / 2.07 fF and 1.93 to 2.42 fF); at the four midpoints around the point they stay
-close to it (measured by the off-grid check, see the project's notes).
+1.8 V 25 C 2.22 / 2.07 fF and 1.93 to 2.42 fF); at the entry check's pin point, 1.1 times the
+middle's transition and load, within 1.56 % at 1.8 V and 0.87 % at 0.8 V (docs/sample/liberty's
+check reports).
 """
 
 from __future__ import annotations
