@@ -479,7 +479,8 @@ def build_parser() -> argparse.ArgumentParser:
     common(sp)
     sp.set_defaults(func=cmd_playback)
     sp = sub.add_parser("liberty", help="a Liberty library of cells at one operating point, from ngspice")
-    sp.add_argument("cells", nargs="*", help=f"cells (default: {' '.join(spec.LIBERTY_CELLS)})")
+    sp.add_argument("cells", nargs="*", help=f"cells (default: {' '.join(spec.LIBERTY_CELLS)}; on the plain "
+                    "netlist without dfxtp_1, left out there: UNMET.md U2)")
     sp.add_argument("--vdd", required=True, help="supply, V")
     sp.add_argument("--temp", required=True, help="temperature, C")
     sp.add_argument("--corner", default=spec.DEFAULT_CORNER, help=f"process corner ({spec.DEFAULT_CORNER})")
