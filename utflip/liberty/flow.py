@@ -30,7 +30,8 @@ OUTPUT_LOAD_F = spec.STA_OUTPUT_LOAD_F
 # -- the mapping ---------------------------------------------------------------------------------
 MAPPED_CELLS = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1",
                 "sky130_fd_sc_hd__nand2_1")
-YOSYS_TMPDIR = "/tmp"           # Yosys's abc hangs where TMPDIR is long (and TERM unset or dumb)
+YOSYS_TMPDIR = "."              # Yosys's abc hangs where TMPDIR is long (and TERM unset or dumb): the run's
+                                # own work folder (its cwd), named as short as a path can be
 _PROBLEM = re.compile(r"\b(errors?|warnings?)\b", re.I)
 NS = 1e-9
 PF = 1e-12
