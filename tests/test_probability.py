@@ -1,6 +1,7 @@
 """utflip.probability against values computed in the comments beside each assert from the seed's
-fits and printed products (seed 000_59ccf4f2a90706e5.txt, lines 280-399): the products, sums and
-exponentials are written out there and their results asserted as literals."""
+fits and printed products (the DIL latch paper, Results and Discussion, Equations 2-15, lines
+280-399 of its OCR text): the products, sums and exponentials are written out there and their
+results asserted as literals."""
 
 from dataclasses import dataclass
 

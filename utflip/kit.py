@@ -55,7 +55,7 @@ def find_kit(environ: dict[str, str] | None = None) -> Kit:
     env = os.environ if environ is None else environ
     root = env.get("PDK_ROOT")
     if not root:
-        raise UtflipError("$PDK_ROOT is not set: point it at the folder holding sky130A (e.g. /opt/pdk)")
+        raise UtflipError("$PDK_ROOT is not set: point it at the folder holding sky130A")
     kit = Kit(Path(root) / PDK_NAME)
     for needed in (kit.cell_spice, kit.model_lib):
         if not needed.is_file():

@@ -1,7 +1,10 @@
 """Relative upset probability per struck drain, with Qs scaled to the gate length.
 
-Source: the seed paper, OCR text ../shared/seeds/000_59ccf4f2a90706e5.txt (cited below as
-"seed:LINE"). Its equations are garbled by the OCR; this module's reading of them is below.
+Source: the DIL latch paper (the reference documents' index: probability of soft error in a
+Differential Logic with Inverter Latch (C-element), under supply and temperature), Results and
+Discussion, collection charge and its gate-length fits (Equations 2-9) and probability (Equations
+10-15); "seed:LINE" below is a line of its OCR text, within the section whose line range the index
+gives. Its equations are garbled by the OCR; this module's reading of them is below.
 
 How Qs(L) is formed (Eqs. 2-3, seed:280-292)
 ---------------------------------------------
@@ -80,7 +83,7 @@ from numpy.polynomial import Polynomial
 
 from .errors import UtflipError
 
-SEED = "000_59ccf4f2a90706e5.txt"
+SEED = "the DIL latch paper"          # cited by title and section (the reference documents' index)
 DRAIN_TYPES = ("nfet", "pfet")
 L_BRANCH_UM = 0.35          # fV_P branch switch, seed:300/302 and seed:332
 
@@ -270,7 +273,8 @@ def fits_report(l_values_um: Sequence[float] = (0.15, 0.18)) -> str:
     ls = [_check_length(l) for l in l_values_um]
     rec = product_polynomials()
     printed = paper_product_coefficients()
-    lines = [f"# Qs gate-length fits ({SEED}:280-341, after Hazucha & Svensson 2000)", "",
+    lines = [f"# Qs gate-length fits ({SEED}, Results and Discussion, Equations 2-9, seed:280-341; after "
+             "Hazucha & Svensson 2000)", "",
              "Qs(L) = Qs_ref * fV(L) fD(L) / (fV(L_ref) fD(L_ref))  (Eqs. 2-3), L in um.", "",
              "## Fits (Eqs. 4-7)", "",
              "- fV_N = 0.16 L + 1.01  (seed:299)",

@@ -2,8 +2,10 @@
 
 Everything in the report is computed from the `qcrit_*.csv` tables (this project's own runs).
 Sections passed in by the caller (wall time, solver-error histograms, holdout errors) are copied
-verbatim.  The seed paper (shared/seeds/000_59ccf4f2a90706e5.txt, cited "seed:LINE") is
-only compared against, never required.
+verbatim.  The seed paper, the DIL latch paper (cited by title and section; "seed:LINE" is a line
+of its OCR text within the section whose line range the reference documents' index gives: Results
+and Discussion, 201-460; Abstract 1-14; Conclusion 461-472), is only compared against, never
+required.
 
 Units: supply V, temperature C, charge fC, area um^2, gate length um.
 """
@@ -19,11 +21,10 @@ from pathlib import Path
 from typing import Iterable, Sequence
 
 from .errors import UtflipError
-from .probability import fits_report
+from .probability import SEED, fits_report
 from .spec import MODEL_RANGE_C, TEMPS_C, extrapolated
 from .tables import Row, read_rows
 
-SEED = "000_59ccf4f2a90706e5.txt"
 T_MIN_C, T_MAX_C = MODEL_RANGE_C         # sky130 model range; outside it rows are extrapolated
 NOMINAL = (1.0, 27.0)                    # (V, C) point used for "top 3 struck points"
 PROB_COLUMNS = ("cell", "corner", "vdd_V", "temp_C", "node", "direction", "drain_device",
@@ -500,7 +501,8 @@ def write_report(table_dir: Path, out_path: Path | None = None,
     # 4. seed trends -------------------------------------------------------------------------
     add("## The seed paper's trends, compared (not required)")
     add("")
-    add(f"Seed: {SEED}. These are comparisons of this project's tables with the paper's "
+    add(f"Seed: {SEED} (Results and Discussion; Abstract; Conclusion). These are comparisons of this "
+        "project's tables with the paper's "
         "statements about its DIL C-element latch (180 nm); a difference is a finding, not an "
         "error.")
     add("")

@@ -325,7 +325,7 @@ Per cell (ngspice searches at design, holdout and direct points; transients simu
 
 ## The seed paper's trends, compared (not required)
 
-Seed: 000_59ccf4f2a90706e5.txt. These are comparisons of this project's tables with the paper's statements about its DIL C-element latch (180 nm); a difference is a finding, not an error.
+Seed: the DIL latch paper (Results and Discussion; Abstract; Conclusion). These are comparisons of this project's tables with the paper's statements about its DIL C-element latch (180 nm); a difference is a finding, not an error.
 
 ### (a) Qcrit rises with supply
 
@@ -406,7 +406,7 @@ Paper (seed:10-12, 266, 471-472): the NMOS drain is more sensitive to voltage an
 
 The probability columns are omitted: no reference Qs was given (it is an input, with its gate length; no value is assumed). The seed paper's gate-length fits, which scale a reference Qs to the cells' gate length, are printed below all the same.
 
-### Qs gate-length fits (000_59ccf4f2a90706e5.txt:280-341, after Hazucha & Svensson 2000)
+### Qs gate-length fits (the DIL latch paper, Results and Discussion, Equations 2-9, seed:280-341; after Hazucha & Svensson 2000)
 
 Qs(L) = Qs_ref * fV(L) fD(L) / (fV(L_ref) fD(L_ref))  (Eqs. 2-3), L in um.
 
