@@ -96,6 +96,12 @@ def unseen_line(index: tuple[float, ...]) -> tuple[float, ...]:
     return unseen_points(index, CONSTRAINT_PRESWEEP_POINTS)
 
 
+def delay_at(cell: Cell) -> Axis:
+    """The check points of a cell's delay and transition axes: a flop's CLK->Q over its own
+    pre-sweep (unseen_clk_q), a gate's over its own (unseen_delay)."""
+    return unseen_clk_q if cell.ff is not None else unseen_delay
+
+
 def pairs(table: Table, at: Axis) -> list[tuple[float, float]]:
     """(index_1 value, index_2 value) at every pair of the axes' checked points, index_1's outer."""
     return [(a, b) for a in at(table.index_1) for b in at(table.index_2)]
@@ -183,8 +189,8 @@ def _pin_point(table: Table) -> tuple[float, float]:
 def combinational_points(kit: Kit, cell: Cell, op: OperatingPoint, cache_path: Path, jobs: int,
                          at: Axis | None = None) -> list[EntryPoint]:
     """A gate's delay and transition tables at their check points (at: the points of each axis;
-    None: unseen_delay), its pin capacitances and leakage."""
-    at = at or unseen_delay
+    None: delay_at), its pin capacitances and leakage."""
+    at = at or delay_at(cell)
     net = read_cell(kit.cell_spice, cell.name)
     func = cell_function(net)
     w = CellWork(kit, Path(cache_path), cell.name, op, cell_layout(kit, net, op, cache_path))
@@ -222,9 +228,9 @@ def combinational_points(kit: Kit, cell: Cell, op: OperatingPoint, cache_path: P
 # -- the flop -----------------------------------------------------------------------------------
 def _flop_keys(cell: Cell, at: Axis | None = None) -> tuple[list[tuple], float]:
     """The items of a flop's check (('q', s, c), ('c', s, c), ('s', ConstraintArc)) and Q's load (F)
-    in the constraint and pulse-width searches (at None: unseen_clk_q for CLK->Q, unseen_line for
-    the constraint and pulse tables)."""
-    at, line_at = (at, at) if at else (unseen_clk_q, unseen_line)
+    in the constraint and pulse-width searches (at None: delay_at for CLK->Q, unseen_line for the
+    constraint and pulse tables)."""
+    at, line_at = (at, at) if at else (delay_at(cell), unseen_line)
     pins = {p.name: p for p in cell.pins}
     clk_q = next(tm for tm in pins["Q"].timings if tm.timing_type == "rising_edge").tables["cell_rise"]
     load = _middle(clk_q)[1]
@@ -391,7 +397,7 @@ def check_point_lines(lib: Library) -> list[str]:
             for tm in pin.timings:
                 t = tm.tables["cell_rise"]
                 arc = f"{tm.related_pin}->{pin.name} ({', '.join(tm.tables)})"
-                at = unseen_clk_q if cell.ff is not None else unseen_delay
+                at = delay_at(cell)
                 rows.append(f"| {cell.name} | {arc} | {_axis_text(at(t.index_1), 1e9, 'ns')} | "
                             f"{_axis_text(at(t.index_2), 1e15, 'fF')} |")
                 s, c = _pin_point(t)
