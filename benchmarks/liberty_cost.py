@@ -87,8 +87,8 @@ def brute_force(run, kit, op: OperatingPoint) -> int:
                         r = next(v for k, v in pts.items() if k[0] == "s" and k[1].kind == kind and k[1].d_edge == edge
                                  and k[1].clk_transition_s == c and k[1].d_transition_s == d)
                         n += bisection_runs(2.5 * r.phase_s)
-        for p in full.pulse_tables:
-            n += sum(bisection_runs(r.phase_s) for r in p.searches)
+        for p in full.pulse_tables:   # the brute force bisects both captured values at each point
+            n += sum(2 * bisection_runs(r.phase_s) for w in p.searches for r in w.searches[:1])
         searches = len(tasks_for(kit, [full.cell.name], [Corner(op.process, op.vdd_v, op.temp_c)]))
         n += SEU_BRUTE_STEPS * searches  # every struck net and direction
     return n

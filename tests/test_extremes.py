@@ -15,7 +15,6 @@ from test_liberty_writer import made_up_library
 from utflip import spec
 from utflip.gates import liberty_entry_err_pct, playback_ok
 from utflip.liberty import constraints, dfxtp, grid
-from utflip.liberty.constraints import Arc as ConstraintArc
 from utflip.liberty.entries import _flop_compare, compare, summarise
 from utflip.liberty.kitcompare import KitPoint, summarise_kit
 from utflip.liberty.model import Table
@@ -43,20 +42,28 @@ def test_seu_attribute_is_the_smallest_qcrit(flip):
 
 
 @BOTH
-def test_pulse_width_written_is_the_larger_capture(flip, monkeypatch):
-    """dfxtp._width (the written table), constraints.min_pulse_width and pulse_widths: the larger
-    over capturing 1 (rise) and 0 (fall)."""
-    w = _order([2e-10, 3e-10], flip)
-    vals = {("s", ConstraintArc("pulse_high", e, 1e-10, 1e-10, 1e-15)): SimpleNamespace(value_s=v)
-            for e, v in zip(("rise", "fall"), w)}
+@pytest.mark.parametrize("first", ["rise", "fall"])
+def test_pulse_width_written_is_the_larger_capture(flip, first, monkeypatch):
+    """constraints.pulse_width: the larger over capturing 1 (rise) and 0 (fall), whichever is
+    searched first (the hint's) and whichever is larger; dfxtp._width (the written table) and the
+    entry check read that width."""
+    w = dict(zip(("rise", "fall"), _order([2e-10, 3e-10], flip)))
+    searched = []
+
+    def search(runner, bench, arc, hint=None, step_s=None):
+        searched.append(arc.d_edge)
+        return SimpleNamespace(value_s=w[arc.d_edge], arc=arc)
+    monkeypatch.setattr(constraints, "search", search)
+    monkeypatch.setattr(constraints, "reference", lambda runner, bench, arc, hint=None: None)
+    monkeypatch.setattr(constraints, "trial", lambda runner, bench, arc, st, x: SimpleNamespace(
+        passed=x >= w[arc.d_edge], x_s=x))
+    hint = constraints.Hint(values={(constraints.PULSE_FIRST, "pulse_high"): first})
+    got = constraints.pulse_width(None, None, "high", 1e-10, 1e-15, hint=hint)
+    assert got.width_s == 3e-10
+    assert searched[0] == first and (len(searched) == 1) == (w[first] == 3e-10)
+    assert hint.values[constraints.PULSE_FIRST, "pulse_high"] == max(w, key=w.get)
+    vals = {("w", "high", 1e-10, 1e-15): got}
     assert dfxtp._width(vals, "high", 1e-10, 1e-15) == 3e-10
-    monkeypatch.setattr(constraints, "Bench", lambda *a: None)
-    monkeypatch.setattr(constraints, "search", lambda runner, bench, arc: SimpleNamespace(
-        value_s=w[arc.d_edge == "fall"]))
-    assert constraints.min_pulse_width(None, None, None, None, "low", 1e-10, 1e-15).width_s == 3e-10
-    monkeypatch.setattr(constraints, "map_runs", lambda runner, fn, args, jobs: [
-        SimpleNamespace(value_s=v) for v in (*w, *_order(w, True))])
-    assert [p.width_s for p in constraints.pulse_widths(None, None, 1e-10, 1e-15)] == [3e-10, 3e-10]
 
 
 @BOTH
@@ -120,9 +127,10 @@ def test_entry_summary_worst_is_the_largest_error(flip):
 
 
 @BOTH
-def test_flop_pulse_comparison_takes_the_larger_capture_and_the_smaller_floor(flip):
-    """_flop_compare: each min_pulse_width point against the larger of its two searches; each
-    constraint point floored by the smaller of its CLK and D transitions."""
+def test_flop_pulse_comparison_takes_the_width_and_the_smaller_floor(flip):
+    """_flop_compare: each min_pulse_width point against its width (the larger capture,
+    constraints.pulse_width, tested above); each constraint point floored by the smaller of its
+    CLK and D transitions."""
     dff = made_up_library().cells[-1]
     done, load = _flop_done(dff, (1.8e-15, 1.7e-15, 1.6e-15, 1.7e-15), tuple(_order([2e-10, 5e-10], flip)))
     pts = _flop_compare(dff, done, load)

@@ -147,15 +147,17 @@ def test_gate_entry_points_include_capacitance(monkeypatch, tmp_path, rise_f, fa
 
 def _flop_done(dff: Cell, caps: tuple[float, float, float, float], widths: tuple[float, float]) -> tuple[dict, float]:
     """Made-up results for every key of the flop's check: pin capacitances (CLK rise, fall, D rise,
-    fall), each pulse search by captured value (rise, fall) and constraints of 1 ns."""
+    fall), each pulse width the larger of the two captured values' widths (rise, fall: what
+    constraints.pulse_width gives, test_extremes.py) and constraints of 1 ns."""
     keys, load = _flop_keys(dff)
     q = SimpleNamespace(rise_delay_s=1e-10, fall_delay_s=1e-10, rise_transition_s=1e-10, fall_transition_s=1e-10)
     c = SimpleNamespace(clk_rise_f=caps[0], clk_fall_f=caps[1], d_rise_f=caps[2], d_fall_f=caps[3])
     done = {}
     for k in keys:
         if k[0] == "s":
-            v = widths[k[1].d_edge == "fall"] if k[1].kind.startswith("pulse_") else 1e-9
-            done[k] = SimpleNamespace(value_s=v)
+            done[k] = SimpleNamespace(value_s=1e-9)
+        elif k[0] == "w":
+            done[k] = SimpleNamespace(width_s=max(widths))
         else:
             done[k] = q if k[0] == "q" else c
     return done, load

@@ -52,12 +52,12 @@ def test_parse_when_and_interpolate1():
 
 def test_flop_points_queried_off_the_grid():
     """dfxtp_1 of a library: every CLK->Q midpoint pair (6 x 6), one pin-capacitance point, each
-    constraint table's midpoint pairs (2 x 2 x 4) and each pulse table's midpoints (2 x 2 levels x 2
-    values captured); none on an index point."""
+    constraint table's midpoint pairs (2 x 2 x 4) and each pulse table's check points (2 x 2
+    levels, each one width of both captured values); none on an index point."""
     dff = made_up_library().cells[-1]
     keys, load = _flop_keys(dff)
     kinds = [k[0] for k in keys]
-    assert (kinds.count("q"), kinds.count("c"), kinds.count("s")) == (36, 1, 16 + 8)
+    assert (kinds.count("q"), kinds.count("c"), kinds.count("s"), kinds.count("w")) == (36, 1, 16, 4)
     clk_q = dff.pins[2].timings[0].tables["cell_rise"]
     assert load == pytest.approx((clk_q.index_2[0] * clk_q.index_2[-1]) ** 0.5, rel=1e-6, abs=0)
     for k in keys:

@@ -216,6 +216,52 @@ def test_a_check_point_on_a_scored_sample_is_refused(monkeypatch):
         offgrid.unseen_points(index, 17)
 
 
+def _refined_index():
+    """A pulse-width index as pulseindex.refine builds it over a 5-point pre-sweep (1 ps to 150 ps,
+    steps of 150**(1/4)): from the pre-sweep's points 0, 2, 4, segments split at log-midpoints down
+    to a sixteenth of a step near the first quarter-step point."""
+    lo, hi = 1e-12, 150e-12
+    at = lambda u: lo * (hi / lo) ** (u / 4)   # u in pre-sweep steps  # noqa: E731
+    return tuple(at(u) for u in (0, 1, 1.125, 1.1875, 1.25, 1.5, 2, 4)), at
+
+
+def test_refined_axis_check_points_and_their_own_segment():
+    """On a refined axis the seen points are the index, the pre-sweep and each segment's
+    log-midpoint (no scored samples); the check points lie at 0.35 or 0.65 of each segment, 0.15 of
+    it from its midpoint, even on a sixteenth of a step, where the step-relative rule of the other
+    axes would call them seen. A point within 1 % of its own segment from the midpoint is seen, one
+    at 2 % is not; on the coarse segment the step's 1 % bounds it."""
+    from utflip.liberty import offgrid
+    index, at = _refined_index()
+    pts = offgrid.unseen_points(index, 5, refined=True)
+    assert len(pts) == len(index) - 1
+    for (a, b), x in zip(zip(index, index[1:]), pts):
+        f = math.log(x / a) / math.log(b / a)
+        assert f == pytest.approx(0.35, abs=1e-9) or f == pytest.approx(0.65, abs=1e-9)
+    # the step-relative rule alone refuses the sixteenth-of-a-step segment's check points
+    assert offgrid.coincident(pts, index, 5, refined=False)
+    a, b = index[2], index[3]          # a sixteenth of a step
+    mid, seg = math.sqrt(a * b), math.log(b / a)
+    assert offgrid.coincident((mid * math.exp(0.0099 * seg),), index, 5, refined=True)
+    assert not offgrid.coincident((mid * math.exp(0.02 * seg),), index, 5, refined=True)
+    a, b = index[6], index[7]          # two steps: the step's 1 % is the smaller
+    mid, step = math.sqrt(a * b), math.log(150) / 4
+    assert offgrid.coincident((mid * math.exp(0.0099 * step),), index, 5, refined=True)
+    assert not offgrid.coincident((mid * math.exp(0.011 * step),), index, 5, refined=True)
+
+
+def test_refined_axis_seen_points_are_its_midpoints_not_scored_samples():
+    """seen_on_axis on a refined axis: index, pre-sweep, one log-midpoint per segment."""
+    from utflip.liberty import offgrid
+    index, at = _refined_index()
+    seen = offgrid.seen_on_axis(index, 5, refined=True)
+    mids = [math.sqrt(a * b) for a, b in zip(index, index[1:])]
+    want = sorted({*index, *(at(u) for u in range(5)), *mids})
+    assert len(seen) == len(index) + 5 + len(mids)
+    for x in want:
+        assert np.min(np.abs(np.log(seen) - math.log(x))) < 1e-12
+
+
 @pytest.mark.parametrize("name", ["tt_025C_1v80", "tt_027C_0v80"])
 def test_committed_tables_are_checked_at_unseen_points(name):
     """Every table of the committed libraries: its check points (entries.unseen_delay,

@@ -78,9 +78,10 @@ def _tran_work(runner, kit, cell, op) -> dict:
     high, low = pulse_widths(runner, Bench(kit, cell, op), POINT_TRANSITION_S, POINT_LOAD_F, jobs=0)
     for pw in (high, low):
         out[pw.level] = pw
-        for r in pw.searches:
-            out[pw.level, r.arc.d_edge] = (constraint_trial(runner, kit, cell, op, r.arc, r.value_s),
-                                           constraint_trial(runner, kit, cell, op, r.arc, r.value_s - PAST_S))
+        for e in ("rise", "fall"):
+            arc = Arc(f"pulse_{pw.level}", e, POINT_TRANSITION_S, POINT_TRANSITION_S, POINT_LOAD_F)
+            out[pw.level, e] = (constraint_trial(runner, kit, cell, op, arc, pw.width_s),
+                                constraint_trial(runner, kit, cell, op, arc, pw.width_s - PAST_S))
     return out
 
 
@@ -162,12 +163,17 @@ def test_setup_hold_signs_as_liberty(tran):
 @pytest.mark.parametrize("level", ["high", "low"])
 def test_min_pulse_width_just_inside_and_just_past(tran, level):
     """Measured at 20 ps, 8 fF: high 98.9 ps (capturing 1; 54.5 ps capturing 0), low 126.6 ps
-    (capturing 0; 93.9 ps capturing 1)."""
+    (capturing 0; 93.9 ps capturing 1). The width is the smallest both captured values pass: both
+    pass at it, and the value whose width it is fails just past it (PAST_S shorter); the other
+    value was tried once there (other_trial) or searched."""
     pw = tran[level]
     assert pw.width_s == max(r.value_s for r in pw.searches)
+    larger = max(pw.searches, key=lambda r: r.value_s).arc.d_edge
     for edge in ("rise", "fall"):
         at, past = tran[level, edge]
-        assert at.passed and not past.passed
+        assert at.passed and (edge != larger or not past.passed)
+    assert (pw.other_trial is not None) == (len(pw.searches) == 1)
+    assert pw.other_trial is None or (pw.other_trial.passed and pw.other_trial.x_s == pw.width_s)
 
 
 # -- leakage -----------------------------------------------------------------------------------
@@ -315,35 +321,3 @@ def test_seu_minimum_matches_sample(kit, cache_path):
         assert m.attribute == ATTRIBUTE.format(direction=d)
 
 
-def test_pulse_bends_and_their_gates():
-    """The way to the bend of a pulse-width table, where the flop's own width f(s) meets the
-    ramp-bound width PULSE_MIN_RAMPS x s / 0.6 (1.75 s): from 0.21 ns at the smallest transition,
-    with f(s) = 0.21 ns + 0.2 s, the fixed point of s = 0.6 f(s) / 1.05 is 0.12 / (1 - 0.2 x 0.6 / 1.05)
-    = 0.1355 ns, reached within PULSE_BEND_TOLERANCE; a flat f gives 0.12 ns in one step; a first
-    bend at or just past either end of the range gives none."""
-    from utflip.liberty.constraints import PULSE_MIN_RAMPS
-    from utflip.liberty.dfxtp import PULSE_BEND_TOLERANCE, pulse_bends
-    assert PULSE_MIN_RAMPS == 1.05
-    rng = (4e-12, 0.6e-9)
-
-    def width(f):
-        return lambda pts: {lv: f(x) for lv, x in pts.items()}
-    got = pulse_bends(width(lambda s: 0.21e-9 + 0.2 * s), {"high": 0.21e-9}, rng)["high"]
-    assert got[0] == pytest.approx(0.12e-9, rel=1e-6, abs=0) and len(got) > 1
-    assert got[-1] == pytest.approx(0.12e-9 / (1 - 0.2 * 0.6 / 1.05), rel=2 * PULSE_BEND_TOLERANCE, abs=0)
-    assert pulse_bends(width(lambda s: 0.21e-9), {"low": 0.21e-9}, rng)["low"] == [pytest.approx(0.12e-9, rel=1e-6, abs=0)]
-    inside = (0.1199e-9, 0.1201e-9)
-    assert pulse_bends(width(lambda s: 0.21e-9), {"low": 0.21e-9}, inside)["low"] == [pytest.approx(0.12e-9, rel=1e-6, abs=0)]
-    for lo, hi in ((0.1201e-9, 0.6e-9), (4e-12, 0.1199e-9), (0.12e-9, 0.6e-9)):
-        assert pulse_bends(width(lambda s: 0.21e-9), {"high": 0.21e-9}, (lo, hi))["high"] == []
-
-
-def test_pulse_index_takes_the_bend():
-    """A width flat at 0.2 ns up to a bend at 0.2 ns / 1.75 and 1.75 s beyond, measured at five
-    geometric points from 4 ps to 0.6 ns and at the bend: the middle point is the bend (each
-    segment then straight: no interpolation error), not a line point."""
-    from utflip.liberty.dfxtp import pulse_index
-    bend = 0.2e-9 / 1.75
-    xs = [4e-12 * 150 ** (k / 4) for k in range(5)] + [bend]
-    got = pulse_index({x: max(0.2e-9, 1.75 * x) for x in xs}, "high")
-    assert got == (xs[0], pytest.approx(bend, rel=1e-6, abs=0), xs[4])

@@ -15,8 +15,10 @@ UNSEEN_TEXT = ("The check points: in every segment of a table's index, 0.35 or 0
                "whichever lies farther from the points the flow saw before the check (utflip/liberty/offgrid.py): "
                "none is an index point, a point of the axis's pre-sweep (17 geometric points over the gates' delay "
                "and transition axes, 9 over the CLK->Q axes, 5 over the pulse-width axis) or one of the samples at which the index "
-               "choice scored its model in the chosen segments (within 1 % of a pre-sweep step of one: refused); "
-               "the pulse-width bend searches are not in the file and not among them. The pin capacitances at "
+               "choice scored its model in the chosen segments, or on the pulse-width axis (built by measuring) "
+               "the log-midpoint of each segment, which the refinement measured (within 1 % of a pre-sweep step, "
+               "on the pulse-width axis of the segment where that is shorter, of one: refused). "
+               "The pin capacitances at "
                "1.1 (or 1.13, 1.16, ...) times the middle of the ranges, the first such point not seen.")
 
 

@@ -230,13 +230,14 @@ def _classic_bracket(at: Callable[[float], Trial], arc: Arc, phase_s: float) -> 
 
 
 def _hinted_bracket(at: Callable[[float], Trial], arc: Arc, phase_s: float, centre_s: float,
-                    res_s: float) -> tuple[Trial, Trial, int]:
+                    res_s: float, step_s: float | None = None) -> tuple[Trial, Trial, int]:
     """(failing end, passing end, runs) from a trial at the hint's value: outward from it in steps
-    HINT_STEP_RES x the resolution, growing HINT_GROWTH times per trial, until the other kind of
-    result or the stimulus's end (the reference offset: passes; the farthest failing offset)."""
+    of step_s (default HINT_STEP_RES x the resolution), growing HINT_GROWTH times per trial, until
+    the other kind of result or the stimulus's end (the reference offset: passes; the farthest
+    failing offset)."""
     far, top = _fail_start(arc, phase_s)[1], reference_x(arc, phase_s)
     x = min(max(centre_s, far), top)
-    first, runs, d = at(x), 1, HINT_STEP_RES * res_s
+    first, runs, d = at(x), 1, max(HINT_STEP_RES * res_s, step_s or 0.0)
     other = first
     while other.passed == first.passed:
         nxt = max(far, x - d) if first.passed else min(top, x + d)
@@ -249,10 +250,12 @@ def _hinted_bracket(at: Callable[[float], Trial], arc: Arc, phase_s: float, cent
     return lo, hi, runs
 
 
-def search(runner: LibRunner, bench: Bench, arc: Arc, hint: Hint | None = None) -> ConstraintResult:
+def search(runner: LibRunner, bench: Bench, arc: Arc, hint: Hint | None = None,
+           step_s: float | None = None) -> ConstraintResult:
     """The smallest passing offset or width of one arc, bracketed and bisected (module doc). hint:
     where the reference's settling allowance search starts, and the value a search of the same
-    kind and edge found last (the bracket grows out from it); updated with this search's."""
+    kind and edge found last (the bracket grows out from it, its first step step_s where given);
+    updated with this search's."""
     st = reference(runner, bench, arc, hint)
     res = max(RESOLUTION_MIN_S, RESOLUTION_REL * st.ref.delay_s)
 
@@ -260,7 +263,7 @@ def search(runner: LibRunner, bench: Bench, arc: Arc, hint: Hint | None = None) 
         return trial(runner, bench, arc, st, x)
     last = None if hint is None else hint.values.get((arc.kind, arc.d_edge))
     lo, hi, runs = (_classic_bracket(at, arc, st.phase_s) if last is None
-                    else _hinted_bracket(at, arc, st.phase_s, last, res))
+                    else _hinted_bracket(at, arc, st.phase_s, last, res, step_s))
     runs += 1  # the reference
     if lo.passed and arc.kind.startswith("pulse"):  # the shortest pulse the ramps allow captures
         return _found(hint, ConstraintResult(arc, lo.x_s, math.nan, st.ref.delay_s, lo.edge.delay_s, st.phase_s, runs))
@@ -274,6 +277,16 @@ def search(runner: LibRunner, bench: Bench, arc: Arc, hint: Hint | None = None) 
         runs += 1
         hi, lo = (t, lo) if t.passed else (hi, t)
     return _found(hint, ConstraintResult(arc, hi.x_s, lo.x_s, st.ref.delay_s, hi.edge.delay_s, st.phase_s, runs))
+
+
+def search_from(runner: LibRunner, bench: Bench, arc: Arc, start_s: float, hint: Hint | None = None,
+                step_s: float | None = None) -> ConstraintResult:
+    """search with its bracket grown out from start_s (a table's value there, or a neighbour's
+    width; its first step step_s where given): the same bracketed bisection to the same
+    resolution, in fewer trials where start_s is close."""
+    hint = Hint() if hint is None else hint
+    hint.values[arc.kind, arc.d_edge] = start_s
+    return search(runner, bench, arc, hint, step_s)
 
 
 def _found(hint: Hint | None, r: ConstraintResult) -> ConstraintResult:
@@ -302,31 +315,60 @@ def constraint_trial(runner: LibRunner, kit: Kit, cell: NetCell, op: OperatingPo
 
 @dataclass(frozen=True)
 class PulseWidth:
-    """Minimum pulse width (s) of one CLK level ('high'/'low') with the searches of both captured values."""
+    """Minimum pulse width (s) of one CLK level ('high'/'low') at one CLK transition: the larger
+    over capturing 1 and 0. searches: the bracketed searches made (the value captured first, and
+    the other where it failed at the first's width); other_trial: the other value's one trial at
+    width_s where it passed there (its own width no larger), else None."""
 
     level: str
     width_s: float
     searches: tuple[ConstraintResult, ...]
+    other_trial: Trial | None = None
+
+
+PULSE_FIRST = "pulse_first"   # a Hint.values key: per level kind, the captured value's edge searched first
+PULSE_START_STEP = 0.01       # a pulse width's bracket from a start: first step this fraction of the start
+
+
+def pulse_width(runner: LibRunner, bench: Bench, level: str, clk_transition_s: float, load_f: float,
+                start_s: float | None = None, hint: Hint | None = None) -> PulseWidth:
+    """The shortest CLK pulse (level 'high' or 'low', 50 %-50 %, s) that still captures with the
+    delay criterion, the larger over capturing 1 and 0 (module doc); D ramps with the CLK's
+    transition. One value is searched (search, or search_from start_s: first the one whose width
+    was the larger at the task's last point, hint); the other is tried once at that width: a pass
+    there makes that width the larger (the smallest width both pass: the first fails one
+    resolution below it), a fail has the other searched from there (search_from). start_s: the
+    expected width, where the first bracket starts; a bracket from a start steps out by
+    PULSE_START_STEP of it first (the start is a table's lookup, a few % off)."""
+    kind = f"pulse_{level}"
+    first = "rise" if hint is None else hint.values.get((PULSE_FIRST, kind), "rise")
+    other = "fall" if first == "rise" else "rise"
+    arcs = {e: Arc(kind, e, clk_transition_s, clk_transition_s, load_f) for e in (first, other)}
+    r1 = (search(runner, bench, arcs[first], hint) if start_s is None
+          else search_from(runner, bench, arcs[first], start_s, hint, PULSE_START_STEP * start_s))
+    t = trial(runner, bench, arcs[other], reference(runner, bench, arcs[other], hint), r1.value_s)
+    if t.passed:
+        return PulseWidth(level, r1.value_s, (r1,), t)
+    r2 = search_from(runner, bench, arcs[other], r1.value_s, hint, PULSE_START_STEP * r1.value_s)
+    if hint is not None:
+        hint.values[PULSE_FIRST, kind] = other if r2.value_s > r1.value_s else first
+    return PulseWidth(level, max(r1.value_s, r2.value_s), (r1, r2))
 
 
 def min_pulse_width(runner: LibRunner, kit: Kit, cell: NetCell, op: OperatingPoint, level: str,
                     clk_transition_s: float, load_f: float, layout: LayoutParasitics | None = None) -> PulseWidth:
-    """The shortest CLK pulse (level 'high' or 'low', 50 %-50 %, s) that still captures with the
-    delay criterion, the larger over capturing 1 and 0 (module doc); D ramps with the CLK's transition."""
-    bench = Bench(kit, cell, op, layout)
-    got = tuple(search(runner, bench, Arc(f"pulse_{level}", e, clk_transition_s, clk_transition_s, load_f))
-                for e in ("rise", "fall"))
-    return PulseWidth(level, max(r.value_s for r in got), got)
+    """pulse_width of the cell at one operating point."""
+    return pulse_width(runner, Bench(kit, cell, op, layout), level, clk_transition_s, load_f)
+
+
+def _pulse_task(runner: LibRunner, bench: Bench, level: str, clk_transition_s: float, load_f: float) -> PulseWidth:
+    return pulse_width(runner, bench, level, clk_transition_s, load_f)
 
 
 def pulse_widths(runner: LibRunner, bench: Bench, clk_transition_s: float, load_f: float,
                  jobs: int = 1) -> tuple[PulseWidth, PulseWidth]:
-    """(high, low) minimum pulse widths, the four searches shared among jobs processes."""
-    arcs = [Arc(f"pulse_{lv}", e, clk_transition_s, clk_transition_s, load_f)
-            for lv in ("high", "low") for e in ("rise", "fall")]
-    got = map_runs(runner, search, [(bench, a) for a in arcs], jobs)
-    return tuple(PulseWidth(lv, max(r.value_s for r in got[2 * k:2 * k + 2]), tuple(got[2 * k:2 * k + 2]))
-                 for k, lv in enumerate(("high", "low")))
+    """(high, low) minimum pulse widths (pulse_width), the two levels shared among jobs processes."""
+    return tuple(map_runs(runner, _pulse_task, [(bench, lv, clk_transition_s, load_f) for lv in ("high", "low")], jobs))
 
 
 def _point(runner: LibRunner, bench: Bench, arc: Arc) -> float:

@@ -17,29 +17,25 @@ Index points, chosen from pre-sweeps (presweep.py, indexpoints.py):
   axes for the four tables): lines along each axis at the other's low and high end,
   CONSTRAINT_PRESWEEP_POINTS points each, the middle point of each axis chosen among the lines' own
   points (so eight of a table's nine points are pre-sweep points: one search more per table).
-- min_pulse_width high and low (1-D over CLK transition): three points per level, the ends of the
-  range and the bend between them: the width is the flop's own limit at fast CLK transitions and
-  the shortest pulse the ramps allow at slow ones (constraints.PULSE_MIN_RAMPS ramps, a straight
-  line through zero), and at 0.8 V the flop's own width grows by 70 % over the range. Searched at
-  the CONSTRAINT_PRESWEEP_POINTS points of the CLK axis and on the way to the bend where the two
-  widths meet (pulse_bends: a fixed point from the width at the smallest transition); the middle
-  point chosen among all of them (pulse_index), so that a bend between two line points is a
-  candidate. Written as the
-  kit writes them: one-axis tables of three points over the CLK transition in a min_pulse_width
-  timing group (the Pin's min_pulse_width_high/low; pulse_table).
+- min_pulse_width high and low (1-D over CLK transition; pulseindex.py): measured at the
+  PULSE_PRESWEEP_POINTS geometric points of the CLK range (each a constraints.pulse_width: the
+  larger over capturing 1 and 0), then the table refined from the pre-sweep's ends and middle:
+  segments split at their log-midpoints until the table's straight lines are within
+  pulseindex.PULSE_REFINE_PCT of every width measured inside them (up to PULSE_MAX_POINTS points,
+  so a table may hold more than the kit's three). Written as the kit writes them otherwise:
+  one-axis tables over the CLK transition in a min_pulse_width timing group (the Pin's
+  min_pulse_width_high/low; pulse_table).
 Pin capacitances at the geometric centre of the CLK transition and Q load ranges (the grid
 pre-sweep's centre point), from the CLK->Q run there (sequential.measure_pin_caps).
 
 The work, all on the flop's one transient circuit but the leakage states (each an operating-point
 circuit of its own), runs in two pools (sequential.run_items): first the pre-sweeps, the
-pin-capacitance run, the pulse widths at the smallest transition and the leakage states; then, with
-the index points chosen, the table points not yet measured.
+pin-capacitance run, the pulse-width pre-sweep and the leakage states; then the pulse-width
+refinement's rounds; then, with the index points chosen, the table points not yet measured.
 """
 
 from __future__ import annotations
 
-import math
-from collections.abc import Callable
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -50,10 +46,11 @@ from ..kit import Kit
 from ..netlist import Cell as NetCell
 from ..netlist import read_cell
 from .combinational import cell_area_um2, cell_layout, check_layout
-from .constraints import CONSTRAINT_VARS, PULSE_MIN_RAMPS, Arc, ConstraintResult, search
+from .constraints import CONSTRAINT_VARS, Arc, ConstraintResult, PulseWidth, pulse_width, search
 from .grid import fit_grid
 from .leftout import CONSTRAINT_ENTRIES, written
-from .indexpoints import Choice, Line, Sweep2, choose_grid, choose_points
+from .indexpoints import Choice, Sweep2, choose_grid
+from .pulseindex import PulseIndex, check_pulse_index, refine
 from .model import CONSTRAINT_POINTS, DELAY_POINTS, Table1, Cell as LibCell
 from .model import Leakage, OperatingPoint, Pin, Table, Timing
 from .presweep import SweepLine, choose_axes, log_points, plan
@@ -63,16 +60,17 @@ from .sequential import (DELAY_VARS, FLIP_FLOP, Q_FUNCTION, Bench, PinCaps, Sequ
                          run_items)
 
 CONSTRAINT_PRESWEEP_POINTS = 5          # points of a constraint pre-sweep line
+PULSE_PRESWEEP_POINTS = 5               # geometric pulse-width points over the CLK range (odd: the
+                                        # refinement starts from every other one, pulseindex.refine)
 CONSTRAINT_FRACTIONS = (0.0, 1.0)       # its lines run at the other axis's low and high end
 CONSTRAINT_TABLES = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"))
 CLK_Q_TABLES = {"cell_rise": "rise_delay_s", "cell_fall": "fall_delay_s", "rise_transition": "rise_transition_s",
                 "fall_transition": "fall_transition_s"}
 LEVELS = ("high", "low")                # min_pulse_width_high and _low
-PULSE_BEND_STEPS = 4                    # steps of the pulse-width bend's fixed point at most
-PULSE_BEND_TOLERANCE = 0.01             # it stops when the bend moves less than this fraction
 FLOP_PRESWEEP_POINTS = 9                # geometric points per axis of the CLK->Q grid pre-sweep
 WEIGHT_CLK_Q = 1.0                      # expected cost of an item, for balancing the tasks (measured at
 WEIGHT_SEARCH = 1.5                     # 1.8 V: a CLK->Q point 2.4 s, a pulse-width search 3.5 s)
+WEIGHT_PULSE = 2.0                      # a pulse width: one search, the other value's reference and trial
 
 
 @dataclass(frozen=True)
@@ -107,7 +105,8 @@ class PulseTable:
     level: str
     transitions_s: tuple[float, ...]
     widths_s: tuple[float, ...]
-    searches: tuple[ConstraintResult, ...]
+    searches: tuple[PulseWidth, ...]
+    index: PulseIndex
 
 
 def _constraint_arcs(lines: list[SweepLine], load_f: float) -> list[Arc]:
@@ -115,55 +114,14 @@ def _constraint_arcs(lines: list[SweepLine], load_f: float) -> list[Arc]:
     return [Arc(k, e, d, c, load_f) for k, e in CONSTRAINT_TABLES for c, d in pts]
 
 
-def _pulse_arcs(level: str, transitions_s: tuple[float, ...], load_f: float) -> list[Arc]:
-    return [Arc(f"pulse_{level}", e, s, s, load_f) for s in transitions_s for e in ("rise", "fall")]
+def _pulse_keys(level: str, transitions_s: tuple[float, ...], load_f: float) -> list[tuple]:
+    """The measure_points keys of a level's widths at the transitions (s): ('w', level, s, load)."""
+    return [("w", level, s, load_f) for s in transitions_s]
 
 
 def _width(vals: dict, level: str, s: float, load_f: float) -> float:
-    """A level's width at CLK transition s (s): the larger over capturing 1 and 0."""
-    return max(vals["s", a].value_s for a in _pulse_arcs(level, (s,), load_f))
-
-
-def pulse_bend_next_s(width_s: float) -> float:
-    """The CLK transition (s) at which the ramp-bound width (PULSE_MIN_RAMPS ramps of s / 0.6)
-    equals width_s."""
-    from .decks import SLEW_FRACTION
-    return width_s * SLEW_FRACTION / PULSE_MIN_RAMPS
-
-
-def pulse_bends(width_at: Callable[[dict[str, float]], dict[str, float]], w_lo: dict[str, float],
-                transition_range: tuple[float, float]) -> dict[str, list[float]]:
-    """Per level, the CLK transitions (s) measured on the way to the bend, where the flop's own
-    width meets the ramp-bound width: the fixed point of b -> pulse_bend_next_s(width at b), from
-    the width at the smallest transition, PULSE_BEND_STEPS steps at most, stopping when b moves
-    less than PULSE_BEND_TOLERANCE or leaves the range (none where the first b lies outside it:
-    the width bound by the flop, or by the ramps, over all of the range). width_at(points)
-    measures the widths at {level: point}."""
-    lo, hi = transition_range
-    seen: dict[str, list[float]] = {lv: [] for lv in w_lo}
-    b = {lv: pulse_bend_next_s(w) for lv, w in w_lo.items()}
-    live = {lv for lv, x in b.items() if lo < x < hi}
-    for _ in range(PULSE_BEND_STEPS):
-        if not live:
-            break
-        w = width_at({lv: b[lv] for lv in sorted(live)})
-        for lv in sorted(live):
-            seen[lv].append(b[lv])
-            nxt = pulse_bend_next_s(w[lv])
-            if abs(nxt / b[lv] - 1) <= PULSE_BEND_TOLERANCE or not lo < nxt < hi:
-                live.discard(lv)
-            else:
-                b[lv] = nxt
-    return seen
-
-
-def pulse_index(widths: dict[float, float], level: str) -> tuple[float, ...]:
-    """A level's three points among the measured transitions (s -> width, s): both ends and the
-    middle that minimises the modelled worst error of linear interpolation (indexpoints.choose_points
-    on the measured points, a monotone cubic in log s through them, floored by the transition)."""
-    xs = tuple(sorted(widths))
-    line = Line(xs, {level: tuple(widths[x] for x in xs)}, xs, f"min_pulse_width_{level}")
-    return choose_points([line], CONSTRAINT_POINTS, per_step=1).points
+    """A level's width at CLK transition s (s): the larger over capturing 1 and 0 (constraints.pulse_width)."""
+    return vals["w", level, s, load_f].width_s
 
 
 def _floor_min(clk_s: float, d_s: float) -> float:
@@ -191,12 +149,12 @@ def _constraint_timings(index: tuple[tuple[float, ...], tuple[float, ...]], vals
                  for k in ("setup", "hold"))
 
 
-def _pulse_tables(index: dict[str, tuple[float, ...]], vals: dict, load_f: float) -> tuple[PulseTable, PulseTable]:
+def _pulse_tables(index: dict[str, PulseIndex], vals: dict, load_f: float) -> tuple[PulseTable, PulseTable]:
     out = []
     for lv in ("high", "low"):
-        pts = index[lv]
+        pts = index[lv].points
         out.append(PulseTable(lv, pts, tuple(_width(vals, lv, s, load_f) for s in pts),
-                              tuple(vals["s", a] for a in _pulse_arcs(lv, pts, load_f))))
+                              tuple(vals[k] for k in _pulse_keys(lv, pts, load_f)), index[lv]))
     return tuple(out)
 
 
@@ -221,22 +179,27 @@ def _check_q_transitions(bench: Bench, tables: dict[str, Table], ranges: DfxtpRa
                                           f"range's end {ranges.transition_range[1]:.4g} s"))
 
 
-def _item(bench: Bench, key: tuple):
+def _item(bench: Bench, key: tuple, start_s: float | None = None):
     """The run_items item of a key: ('q', s, c) a CLK->Q point (measure_clk_to_q), ('c', s, c) the
-    pin capacitances there (measure_pin_caps), ('s', arc) a constraint or pulse-width search."""
+    pin capacitances there (measure_pin_caps), ('s', arc) a constraint search, ('w', level, s,
+    load) a pulse width (constraints.pulse_width, its first bracket from start_s where given)."""
     b = bench
     if key[0] == "s":
         return search, (b, key[1]), WEIGHT_SEARCH
+    if key[0] == "w":
+        return pulse_width, (b, *key[1:], start_s), WEIGHT_PULSE
     fn = measure_clk_to_q if key[0] == "q" else measure_pin_caps
     return fn, (b.kit, b.cell, b.op, key[1], key[2], b.layout), WEIGHT_CLK_Q
 
 
 def measure_points(runner: LibRunner, bench: Bench, done: dict, keys: list[tuple], jobs: int,
-                   extra: list = ()) -> list:
-    """Measure the keys (_item: ('q', s, c), ('c', s, c), ('s', constraints.Arc)) not yet in done,
-    in one pool (sequential.run_items), and store them in done; the extra calls' results."""
+                   extra: list = (), starts: dict | None = None) -> list:
+    """Measure the keys (_item: ('q', s, c), ('c', s, c), ('s', constraints.Arc), ('w', level, s,
+    load)) not yet in done, in one pool (sequential.run_items), and store them in done; the extra
+    calls' results. starts: a width key's expected value (s), where its first bracket starts."""
     todo = [k for k in dict.fromkeys(keys) if k not in done]
-    got, more = run_items(runner, [_item(bench, k) for k in todo], jobs, list(extra), bench.where(f"{len(todo)} runs and searches"))
+    items = [_item(bench, k, (starts or {}).get(k)) for k in todo]
+    got, more = run_items(runner, items, jobs, list(extra), bench.where(f"{len(todo)} runs and searches"))
     done.update(zip(todo, got))
     return more
 
@@ -277,12 +240,11 @@ def dfxtp_tables(kit: Kit, op: OperatingPoint, cache_path: Path, ranges: DfxtpRa
     with_constraints = all(written(cell_name, e, op.netlist) for e in CONSTRAINT_ENTRIES)
     c_lines = plan(ranges.transition_range, ranges.transition_range, CONSTRAINT_PRESWEEP_POINTS,
                    CONSTRAINT_FRACTIONS) if with_constraints else []
-    lo = ranges.transition_range[:1]
-    pulse_s = log_points(*ranges.transition_range, CONSTRAINT_PRESWEEP_POINTS)
+    pulse_s = log_points(*ranges.transition_range, PULSE_PRESWEEP_POINTS)
     done: dict = {}
     groups = flop_state_groups(kit, cell) if written(cell_name, "leakage", op.netlist) else []
     keys = _phase_keys([(s, c) for s in q_grid[0] for c in q_grid[1]],
-                       _constraint_arcs(c_lines, load) + [a for lv in LEVELS for a in _pulse_arcs(lv, pulse_s, load)])
+                       _constraint_arcs(c_lines, load)) + [k for lv in LEVELS for k in _pulse_keys(lv, pulse_s, load)]
     more = measure_points(runner, bench, done, keys + [("c", *ranges.centre)], jobs,
                 [(_states_task, (kit, cell, op, g, layout)) for g in groups])
     by_state = {s: v for g, vals in zip(groups, more) for s, v in zip(g, vals)}
@@ -294,15 +256,16 @@ def dfxtp_tables(kit: Kit, op: OperatingPoint, cache_path: Path, ranges: DfxtpRa
     q_index = (q_choice[0].points, q_choice[1].points)
     c_index = (c_choice[0].points, c_choice[1].points) if c_choice else ((), ())
 
-    def widths_at(points: dict[str, float]) -> dict[str, float]:
-        keys = [("s", a) for lv, x in points.items() for a in _pulse_arcs(lv, (x,), load)]
-        measure_points(runner, bench, done, keys, jobs)
-        return {lv: _width(done, lv, x, load) for lv, x in points.items()}
-    bends = pulse_bends(widths_at, {lv: _width(done, lv, lo[0], load) for lv in LEVELS}, ranges.transition_range)
-    p_index = {lv: pulse_index({x: _width(done, lv, x, load) for x in (*pulse_s, *bends[lv])}, lv) for lv in LEVELS}
+    def widths_at(points: dict[str, dict[float, float]]) -> dict[str, dict[float, float]]:
+        starts = {("w", lv, x, load): w for lv, xs in points.items() for x, w in xs.items()}
+        measure_points(runner, bench, done, list(starts), jobs, starts=starts)
+        return {lv: {x: _width(done, lv, x, load) for x in xs} for lv, xs in points.items()}
+    widths = {lv: {x: _width(done, lv, x, load) for x in pulse_s} for lv in LEVELS}
+    p_index = refine({lv: pulse_s[::2] for lv in LEVELS}, widths, widths_at)
+    for lv in LEVELS:
+        check_pulse_index(p_index[lv], bench.where(f"min_pulse_width_{lv}"))
     measure_points(runner, bench, done, [("s", Arc(k, e, d, c, load)) for k, e in CONSTRAINT_TABLES
-                                         for c in c_index[0] for d in c_index[1]]
-                   + [("s", a) for lv, pts in p_index.items() for a in _pulse_arcs(lv, pts, load)], jobs)
+                                         for c in c_index[0] for d in c_index[1]], jobs)
     q_tables = _clk_q_tables(q_index, done)
     _check_q_transitions(bench, q_tables, ranges)
     setup, hold = _constraint_timings(c_index, done, load) if with_constraints else (None, None)

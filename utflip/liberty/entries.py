@@ -4,7 +4,7 @@ The library is read back from its file (readback.py: the file's units, as OpenST
 a wrong unit, a swapped edge or sense, or a table of the wrong kind shows here. The points of an
 axis are its check points (offgrid.unseen_points over the axis's pre-sweep: one per index segment,
 none an index point, a pre-sweep point or a sample the index choice scored; unseen_delay,
-unseen_clk_q, unseen_line). Per entry type:
+unseen_clk_q, unseen_line, unseen_pulse). Per entry type:
 
 - cell_rise, cell_fall, rise_transition, fall_transition (each combinational arc and CLK->Q):
   OpenSTA's bilinear lookup (offgrid.interpolate) at every pair of the table's check points
@@ -13,9 +13,10 @@ unseen_clk_q, unseen_line). Per entry type:
 - setup_rise, setup_fall, hold_rise, hold_fall (where a library holds them; leftout.py leaves them
   out of every library written here): the constraint table's lookup at every pair of its check
   points against a bracketed bisection there (constraints.search, its bracket grown out from the
-  library's value, search_from; Q loaded with the middle of the CLK->Q load range);
+  library's value, constraints.search_from; Q loaded with the middle of the CLK->Q load range);
 - min_pulse_width_high, min_pulse_width_low: the one-axis table's linear lookup at its check points
-  against the searches there (the larger over capturing 1 and 0, as built);
+  against the width there (constraints.pulse_width: the larger over capturing 1 and 0, as built;
+  its first bracket grown out from the library's value);
 - pin_capacitance: each input's rise and fall capacitance (a scalar, measured at the geometric
   middle of the table's ranges) against the charge its source delivers in a transient at
   PIN_CHECK_FACTOR times that transition and load, a point no run of the library used (an arc
@@ -49,17 +50,17 @@ from ..kit import Kit
 from ..netlist import read_cell
 from .combinational import CellWork, cell_layout, run_lines
 from .constraints import Arc as ConstraintArc
-from .constraints import search
+from .constraints import pulse_width, search_from
 from .function import cell_function
 from .leakage import TOLERANCE, leakage_at
-from .dfxtp import CONSTRAINT_PRESWEEP_POINTS, FLOP_PRESWEEP_POINTS
+from .dfxtp import CONSTRAINT_PRESWEEP_POINTS, FLOP_PRESWEEP_POINTS, PULSE_PRESWEEP_POINTS
 from .indexpoints import GRID_PRESWEEP_POINTS
 from .leftout import written
-from .model import Cell, Library, OperatingPoint, Pin, Table
+from .model import Cell, Library, OperatingPoint, Pin, Table, Table1
 from .offgrid import coincident, interpolate, interpolate1, unseen_points
 from .pincap import pin_arcs, point_capacitance
 from .runs import LibRunner
-from .sequential import Bench, Hint, measure_clk_to_q, measure_pin_caps, run_items, state_levels
+from .sequential import Bench, measure_clk_to_q, measure_pin_caps, run_items, state_levels
 
 ENTRY_TYPES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "setup_rise", "setup_fall",
                "hold_rise", "hold_fall", "min_pulse_width_high", "min_pulse_width_low", "pin_capacitance",
@@ -92,8 +93,14 @@ def unseen_clk_q(index: tuple[float, ...]) -> tuple[float, ...]:
 
 
 def unseen_line(index: tuple[float, ...]) -> tuple[float, ...]:
-    """A pulse-width (or constraint) axis's check points (over its CONSTRAINT_PRESWEEP_POINTS line)."""
+    """A constraint axis's check points (over its CONSTRAINT_PRESWEEP_POINTS line)."""
     return unseen_points(index, CONSTRAINT_PRESWEEP_POINTS)
+
+
+def unseen_pulse(index: tuple[float, ...]) -> tuple[float, ...]:
+    """A pulse-width axis's check points (over its PULSE_PRESWEEP_POINTS pre-sweep, a refined axis:
+    offgrid.seen_on_axis)."""
+    return unseen_points(index, PULSE_PRESWEEP_POINTS, refined=True)
 
 
 def delay_at(cell: Cell) -> Axis:
@@ -227,10 +234,10 @@ def combinational_points(kit: Kit, cell: Cell, op: OperatingPoint, cache_path: P
 
 # -- the flop -----------------------------------------------------------------------------------
 def _flop_keys(cell: Cell, at: Axis | None = None) -> tuple[list[tuple], float]:
-    """The items of a flop's check (('q', s, c), ('c', s, c), ('s', ConstraintArc)) and Q's load (F)
-    in the constraint and pulse-width searches (at None: delay_at for CLK->Q, unseen_line for the
-    constraint and pulse tables)."""
-    at, line_at = (at, at) if at else (delay_at(cell), unseen_line)
+    """The items of a flop's check (('q', s, c), ('c', s, c), ('s', ConstraintArc), ('w', level, s,
+    load)) and Q's load (F) in the constraint and pulse-width searches (at None: delay_at for CLK->Q,
+    unseen_line for the constraint tables, unseen_pulse for the pulse-width tables)."""
+    at, line_at, pulse_at = (at, at, at) if at else (delay_at(cell), unseen_line, unseen_pulse)
     pins = {p.name: p for p in cell.pins}
     clk_q = next(tm for tm in pins["Q"].timings if tm.timing_type == "rising_edge").tables["cell_rise"]
     load = _middle(clk_q)[1]
@@ -240,32 +247,28 @@ def _flop_keys(cell: Cell, at: Axis | None = None) -> tuple[list[tuple], float]:
         for table, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
             keys += [("s", ConstraintArc(kind, edge, d, c, load)) for c, d in pairs(tm.tables[table], line_at)]
     for level, t in (("high", pins["CLK"].min_pulse_width_high), ("low", pins["CLK"].min_pulse_width_low)):
-        keys += [("s", ConstraintArc(f"pulse_{level}", e, s, s, load)) for s in line_at(t.index_1)
-                 for e in ("rise", "fall")]
+        keys += [("w", level, s, load) for s in pulse_at(t.index_1)]
     return keys, load
 
 
+def pulse_table(cell: Cell, level: str) -> Table1:
+    """The flop's min_pulse_width table of a CLK level ('high'/'low')."""
+    pin = next(p for p in cell.pins if p.name == "CLK")
+    return pin.min_pulse_width_high if level == "high" else pin.min_pulse_width_low
+
+
 def library_value(cell: Cell, arc: ConstraintArc) -> float:
-    """The library's value (s) for a constraint or pulse-width search: its table's lookup there."""
+    """The library's value (s) for a constraint search: its table's lookup there."""
     pins = {p.name: p for p in cell.pins}
-    if arc.kind.startswith("pulse_"):
-        t = pins["CLK"].min_pulse_width_high if arc.kind == "pulse_high" else pins["CLK"].min_pulse_width_low
-        return interpolate1(t, arc.clk_transition_s)
     tm = next(t for t in pins["D"].timings if t.timing_type == f"{arc.kind}_rising")
     return interpolate(tm.tables[f"{arc.d_edge}_constraint"], arc.clk_transition_s, arc.d_transition_s)
-
-
-def search_from(runner: LibRunner, bench: Bench, arc: ConstraintArc, start_s: float, hint: Hint | None = None):
-    """constraints.search with its bracket grown out from start_s (the library's value): the same
-    bracketed bisection to the same resolution, in fewer trials where the library is close."""
-    hint = Hint() if hint is None else hint
-    hint.values[arc.kind, arc.d_edge] = start_s
-    return search(runner, bench, arc, hint)
 
 
 def _flop_item(bench: Bench, key: tuple, cell: Cell):
     if key[0] == "s":
         return search_from, (bench, key[1], library_value(cell, key[1])), WEIGHT_SEARCH
+    if key[0] == "w":
+        return pulse_width, (bench, *key[1:], interpolate1(pulse_table(cell, key[1]), key[2])), WEIGHT_SEARCH
     fn = measure_clk_to_q if key[0] == "q" else measure_pin_caps
     return fn, (bench.kit, bench.cell, bench.op, key[1], key[2], bench.layout), WEIGHT_POINT
 
@@ -298,8 +301,8 @@ def _flop_compare(cell: Cell, done: dict, load: float, at: Axis | None = None) -
                 out.append(compare(f"{kind}_{edge}", cell.name, f"CLK {c * 1e9:.4g} ns, D {d * 1e9:.4g} ns",
                                    interpolate(tm.tables[table], c, d), r.value_s, min(c, d)))
     for level, t in (("high", pins["CLK"].min_pulse_width_high), ("low", pins["CLK"].min_pulse_width_low)):
-        for s in line_at(t.index_1):
-            got = max(done["s", ConstraintArc(f"pulse_{level}", e, s, s, load)].value_s for e in ("rise", "fall"))
+        for s in (at or unseen_pulse)(t.index_1):
+            got = done["w", level, s, load].width_s
             out.append(compare(f"min_pulse_width_{level}", cell.name, f"CLK {s * 1e9:.4g} ns",
                                interpolate1(t, s), got, s))
     return out
@@ -389,7 +392,7 @@ def _axis_text(points: tuple[float, ...], scale: float, unit: str) -> str:
 
 
 def check_point_lines(lib: Library) -> list[str]:
-    """Markdown rows naming the check's points per cell and table (unseen_delay, unseen_line) and
+    """Markdown rows naming the check's points per cell and table (unseen_delay, unseen_pulse) and
     each pin-capacitance point (_pin_point): the points the entry check ran at."""
     rows = ["| cell | table | index_1 (input or CLK transition) | index_2 (load) |", "|---|---|---|---|"]
     for cell in lib.cells:
@@ -405,7 +408,7 @@ def check_point_lines(lib: Library) -> list[str]:
                             f"{c * 1e15:.5g} fF |")
             for level, t in (("high", pin.min_pulse_width_high), ("low", pin.min_pulse_width_low)):
                 if t is not None:
-                    rows.append(f"| {cell.name} | min_pulse_width_{level} | {_axis_text(unseen_line(t.index_1), 1e9, 'ns')}"
+                    rows.append(f"| {cell.name} | min_pulse_width_{level} | {_axis_text(unseen_pulse(t.index_1), 1e9, 'ns')}"
                                 " | - |")
     return rows
 

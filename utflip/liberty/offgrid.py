@@ -9,9 +9,13 @@ an index segment at which the index choice scored its model (indexpoints._inside
 a check point within COINCIDE_STEP_FRACTION of a pre-sweep step (in log) of a seen point coincides
 with it, and unseen_points raises instead of returning it. Both fractions lie 0.05 of a segment
 from its samples (at 0.3, 0.4 and 0.6, 0.7) and, on a segment of n < 20 whole pre-sweep steps, at
-least 0.05 of a step from every pre-sweep point (0.35 n is no integer). The pulse tables' bend searches
-(dfxtp.pulse_bends: up to four per level, not in the file) are not among the seen points the
-check knows. midpoints (geometric means of neighbouring index points) remain for the glitch and
+least 0.05 of a step from every pre-sweep point (0.35 n is no integer). A refined axis (the pulse-width tables, pulseindex.refine: built by measuring, no
+model scored) has no scored samples; its seen points are the index, the pre-sweep and the
+log-midpoint of each segment (the refinement measured each, but where it stopped at its count
+limit), and there a point coincides
+within COINCIDE_STEP_FRACTION of its own segment where that is shorter than a pre-sweep step (a
+refined segment may be a sixteenth of one): the check points lie 0.15 of the segment from its
+midpoint. midpoints (geometric means of neighbouring index points) remain for the glitch and
 grid code that names them; the entry check does not use them: half of them are pre-sweep points.
 interpolate (interpolate1): OpenSTA's lookup of a two-axis (one-axis) table (its Table2::findValue): on each axis the segment
 whose ends bracket the value (the first or last segment for a value outside the axis: linear
@@ -39,10 +43,10 @@ def midpoints(index: tuple[float, ...]) -> tuple[float, ...]:
     return tuple(math.sqrt(a * b) for a, b in zip(index, index[1:]))
 
 
-def check_points(index: tuple[float, ...], presweep_points: int) -> tuple[float, ...]:
+def check_points(index: tuple[float, ...], presweep_points: int, refined: bool = False) -> tuple[float, ...]:
     """One point per segment of the index: of CHECK_FRACTIONS of the way along it in log, the one
     farther (in log) from every seen point of the axis (seen_on_axis)."""
-    seen = np.log(seen_on_axis(index, presweep_points))
+    seen = np.log(seen_on_axis(index, presweep_points, refined))
     step = math.log(index[-1] / index[0]) / (presweep_points - 1)
     out = []
     for a, b in zip(index, index[1:]):
@@ -52,26 +56,41 @@ def check_points(index: tuple[float, ...], presweep_points: int) -> tuple[float,
     return tuple(out)
 
 
-def seen_on_axis(index: tuple[float, ...], presweep_points: int) -> np.ndarray:
-    """The points of an axis the flow ran or scored before a check (module doc), sorted."""
+def seen_on_axis(index: tuple[float, ...], presweep_points: int, refined: bool = False) -> np.ndarray:
+    """The points of an axis the flow ran or scored before a check (module doc), sorted: the index
+    and the pre-sweep, and the samples the index choice scored in each segment, or on a refined
+    axis (the pulse-width tables, pulseindex.refine) the log-midpoint of each segment, measured."""
     from .indexpoints import _inside
     from .presweep import log_points
     ix = np.asarray(index, dtype=float)
-    parts = [ix, np.asarray(log_points(index[0], index[-1], presweep_points)), _inside(ix[:-1], ix[1:]).ravel()]
+    inside = np.sqrt(ix[:-1] * ix[1:]) if refined else _inside(ix[:-1], ix[1:]).ravel()
+    parts = [ix, np.asarray(log_points(index[0], index[-1], presweep_points)), inside]
     return np.sort(np.concatenate(parts))
 
 
-def coincident(points: tuple[float, ...], index: tuple[float, ...], presweep_points: int) -> list[float]:
-    """The points lying on a seen point of the axis (within COINCIDE_STEP_FRACTION of a pre-sweep step)."""
-    seen = np.log(seen_on_axis(index, presweep_points))
+def _coincide_log(index: tuple[float, ...], presweep_points: int, x: float, refined: bool) -> float:
+    """How near (in log) a point x of the axis may come to a seen point before it is that point:
+    COINCIDE_STEP_FRACTION of a pre-sweep step, on a refined axis of x's own segment where that is
+    shorter (its segments may be a sixteenth of a step)."""
     step = math.log(index[-1] / index[0]) / (presweep_points - 1)
-    return [x for x in points if np.min(np.abs(seen - math.log(x))) <= COINCIDE_STEP_FRACTION * step]
+    if not refined:
+        return COINCIDE_STEP_FRACTION * step
+    k, _ = axis_segment(index, x)
+    return COINCIDE_STEP_FRACTION * min(step, math.log(index[k + 1] / index[k]))
 
 
-def unseen_points(index: tuple[float, ...], presweep_points: int) -> tuple[float, ...]:
+def coincident(points: tuple[float, ...], index: tuple[float, ...], presweep_points: int,
+               refined: bool = False) -> list[float]:
+    """The points lying on a seen point of the axis (within _coincide_log of it)."""
+    seen = np.log(seen_on_axis(index, presweep_points, refined))
+    return [x for x in points
+            if np.min(np.abs(seen - math.log(x))) <= _coincide_log(index, presweep_points, x, refined)]
+
+
+def unseen_points(index: tuple[float, ...], presweep_points: int, refined: bool = False) -> tuple[float, ...]:
     """The axis's check points (check_points), none of them seen (UtflipError where one is)."""
-    pts = check_points(index, presweep_points)
-    bad = coincident(pts, index, presweep_points)
+    pts = check_points(index, presweep_points, refined)
+    bad = coincident(pts, index, presweep_points, refined)
     if bad:
         raise UtflipError(f"check points {', '.join(f'{x:.6g}' for x in bad)} lie on points the flow saw "
                           f"(index {', '.join(f'{x:.6g}' for x in index)}, a {presweep_points}-point pre-sweep)")
