@@ -35,9 +35,13 @@ library ("utflip_sky130_fd_sc_hd__tt_025C_1v80") {
     voltage_map("VNB", 0);
     voltage_map("VPB", 1.8);
     voltage_map("VPWR", 1.8);
-    lu_table_template ("constraint_3_0_1") {
+    lu_table_template ("constraint_7_0_1") {
         variable_1 : "related_pin_transition";
-        index_1("1, 2, 3");
+        index_1("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("constraint_6_0_1") {
+        variable_1 : "related_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6");
     }
     lu_table_template ("del_1_7_7") {
         variable_1 : "input_net_transition";
@@ -85,13 +89,13 @@ library ("utflip_sky130_fd_sc_hd__tt_025C_1v80") {
             timing () {
                 related_pin : "CLK";
                 timing_type : "min_pulse_width";
-                rise_constraint ("constraint_3_0_1") {
-                    index_1("0.004039354, 0.1035159, 0.6059031");
-                    values("0.1655648, 0.181477, 1.06033");
+                rise_constraint ("constraint_7_0_1") {
+                    index_1("0.004039354, 0.04947178, 0.09254841, 0.108236, 0.1265828, 0.1731332, 0.6059031");
+                    values("0.1655648, 0.1697618, 0.1782091, 0.189413, 0.2215199, 0.3029831, 1.06033");
                 }
-                fall_constraint ("constraint_3_0_1") {
-                    index_1("0.004039354, 0.155444, 0.6059031");
-                    values("0.2338095, 0.2858711, 1.06033");
+                fall_constraint ("constraint_6_0_1") {
+                    index_1("0.004039354, 0.04947178, 0.09254841, 0.1265828, 0.1731332, 0.6059031");
+                    values("0.233843, 0.2390513, 0.2522026, 0.2680909, 0.3029831, 1.06033");
                 }
             }
         }

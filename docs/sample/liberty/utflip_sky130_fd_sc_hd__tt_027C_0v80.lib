@@ -35,6 +35,10 @@ library ("utflip_sky130_fd_sc_hd__tt_027C_0v80") {
     voltage_map("VNB", 0);
     voltage_map("VPB", 0.8);
     voltage_map("VPWR", 0.8);
+    lu_table_template ("constraint_5_0_1") {
+        variable_1 : "related_pin_transition";
+        index_1("1, 2, 3, 4, 5");
+    }
     lu_table_template ("constraint_3_0_1") {
         variable_1 : "related_pin_transition";
         index_1("1, 2, 3");
@@ -85,13 +89,13 @@ library ("utflip_sky130_fd_sc_hd__tt_027C_0v80") {
             timing () {
                 related_pin : "CLK";
                 timing_type : "min_pulse_width";
-                rise_constraint ("constraint_3_0_1") {
-                    index_1("0.09263901, 3.970657, 13.89585");
-                    values("15.02682, 16.1163, 26.43765");
+                rise_constraint ("constraint_5_0_1") {
+                    index_1("0.09263901, 1.134592, 3.970657, 7.428032, 13.89585");
+                    values("15.02682, 14.79818, 16.1163, 19.07104, 26.43765");
                 }
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.09263901, 1.134592, 13.89585");
-                    values("33.98947, 33.928, 34.31426");
+                    values("33.98264, 33.93321, 34.31948");
                 }
             }
         }

@@ -96,7 +96,7 @@ net and direction share one search:
 | `utflip characterise [CELL...] [--vdd 0.7:1.5:0.1] [--temp=-50,0,27,125,200] [--corner tt] [--engine surrogate\|ngspice\|solver] [--netlist plain\|extracted] --out DIR` | tables `DIR/qcrit_<cell>_<corner>_<netlist>.csv`, progress on stderr (Magic's extractions first, one line each); with the surrogate (default) also `DIR/validation_<corner>_<netlist>.csv` and `DIR/run_summary_<corner>_<netlist>.json` |
 | `utflip validate DIR [--corner tt] [--netlist N] [--max-holdout-err-pct 5] [--max-solver-err-pct 5] [--max-solver-median-pct 2]` | per cell: surrogate holdout errors and solver errors against ngspice (design, holdout and direct points bounded; refine points, chosen where the solver is off, printed beside), median, worst and where; `points=<n> compared=<c> agreed=<a> disagreed=<d>` counts every bounded row: compared (both engines have a Qcrit), agreed (neither has one and both give the same censored, no_state or unwritable), disagreed (any other pair: one has a Qcrit and the other not, different statuses, failed or non_monotonic in both), each disagreement named on a `FAIL` line (cell, node, direction, V, C, both answers); non-zero exit when a bound is exceeded, a bounded point disagrees or a cell has no compared point; the flags may only tighten the issues' bounds |
 | `utflip playback CSV... [--netlist N]` | replays every ok row at 0.95 and 1.05 Qcrit, each on the netlist it was made on (`--netlist` refuses rows of another); last line `playback rows=<n> failed=<k>`; non-zero exit when a row fails or when no row was replayed (`rows=0`: no ok row in the tables, the statuses read given on that line) |
-| `utflip liberty [CELL...] --vdd V --temp C [--corner tt] [--netlist extracted\|plain] --out DIR\|FILE.lib [--check]` | a Liberty library of the cells (default dfxtp_1, inv_1, buf_1, nand2_1; on the plain netlist the three gates) at one operating point from ngspice, named like the kit's (`utflip_sky130_fd_sc_hd__tt_027C_0v80.lib`): ns, pF, delays 50-50 %, slews 20-80 %, 7x7 delay tables over index points fitted to the point, min_pulse_width, pin capacitances, the smallest Qcrit per direction as `utflip_qcrit_min_1to0_fc`/`_0to1_fc`. Left out of every library, each named on stderr with its UNMET.md row (utflip/liberty/leftout.py), because its model misses an accuracy gate: dfxtp_1's setup and hold tables (U26), leakage (U39), dfxtp_1 on the plain netlist (U2) |
+| `utflip liberty [CELL...] --vdd V --temp C [--corner tt] [--netlist extracted\|plain] --out DIR\|FILE.lib [--check]` | a Liberty library of the cells (default dfxtp_1, inv_1, buf_1, nand2_1; on the plain netlist the three gates) at one operating point from ngspice, named like the kit's (`utflip_sky130_fd_sc_hd__tt_027C_0v80.lib`): ns, pF, delays 50-50 %, slews 20-80 %, 7x7 delay tables over index points fitted to the point, min_pulse_width over the CLK transition (each point the larger width over capturing 1 and 0; from the ends and middle of a five-point pre-sweep, segments split at their log-midpoints until the table's straight lines are within 2 % of every width measured inside them, 13 points at most; a table still over 5 % there, or unjudged, stops the command with nothing written: utflip/liberty/pulseindex.py), pin capacitances, the smallest Qcrit per direction as `utflip_qcrit_min_1to0_fc`/`_0to1_fc`. Left out of every library, each named on stderr with its UNMET.md row (utflip/liberty/leftout.py), because its model misses an accuracy gate: dfxtp_1's setup and hold tables (U26), leakage (U39), dfxtp_1 on the plain netlist (U2) |
 | `utflip libcheck LIB... [--report FILE.md] [--tools-only]` | every input pin's `capacitance` equal to the larger of its `rise_capacitance` and `fall_capacitance` as read back from the file (also with `--tools-only`), OpenSTA reads each library (no error, no warning), Yosys maps `tests/cases/liberty_spine.v` onto it, STA's longest reg-to-reg arrival against ngspice on the mapped netlist (<= 10 %), and every entry type written against direct ngspice at points no step of the flow saw (in each index segment 0.35 or 0.65 of the way in log, none an index point, a pre-sweep point or a sample the index choice scored; the report lists them) (<= 5 %; pin capacitance: rise, fall, and `capacitance` against the larger of ngspice's rise and fall; a point without both values, or a type a cell has tables for but no point of, fails that type); one line per check, last `libcheck libraries=<n> passed\|FAILED` |
 | `utflip libkit [CELL...] [--netlist extracted,plain] [--report FILE.md]` | our ngspice measurements at the kit's own index points of its tt_025C_1v80 tables (read in place, to compare only), per entry type: median and worst \|error\| per netlist (medians bounded: 10 % extracted, 25 % plain; a point without both values, or a type a kit cell has but no point of, fails that type), and per cell the median signed error; last `kit comparison netlists=<n> passed\|FAILED` |
 | `utflip drivers [NETLIST.v] [--synth]` | the cells driving the data, enable, reset, scan and gate pins of the seven register kinds in a netlist mapped onto sky130_fd_sc_hd (with `--synth` a design synthesised first by Yosys, `utflip/flow/synth_aon.ys`, the kit's Liberty read in place for mapping); without a netlist, the project's always-on design `tests/cases/aon_timer.v`; one line per driver with its counts by role, last `drivers register_pins=<n> combinational=<cells>` (the glitch tables' default set) |
@@ -144,7 +144,8 @@ clean clone into an empty cache. The log of every measurement is
 | CLK-to-Q against the kit's tt_025C_1v80 Liberty, median \|err\| over 14 arcs, extracted layout (<= 10 %) | 5.9 % (-0.4 to +10.3 %); 5.85 % (-0.4 to +10.3 %) in the tests, which CI runs (31 s on 2 cores) | `python3 benchmarks/clk_to_q_vs_liberty.py --jobs 2` (402 s); `python3 -m pytest -q tests/test_clk_to_q_kit.py` | b27218b, again on 10c5d28; 325b51e |
 | the same on the plain netlist (<= 25 %) | 35.2 % ngspice, 35.3 % solver (not met: the plain netlists lack about 8 fF of layout capacitance per cell) | same | b27218b, again on 10c5d28 |
 | Liberty spine at tt 1.8 V, 25 C and tt 0.8 V, 27 C, extracted ([docs/sample/liberty/](docs/sample/liberty/)): OpenSTA reads it; Yosys maps the design; STA arrival at the capture D against ngspice, rise / fall (<= 10 %) | no error or warning; 13 dfxtp_1, 18 inv_1, 24 nand2_1; -4.77 / -4.68 % at 1.8 V, -8.60 / -8.62 % at 0.8 V | `utflip liberty --vdd V --temp C --out DIR && utflip libcheck DIR/*.lib` | 046875e |
-| Liberty entry types written, against direct ngspice at points no step of the flow saw (0.35 or 0.65 of each index segment in log, none an index, pre-sweep or scored point), worst per type, 1.8 V / 0.8 V (<= 5 %) | cell_rise 2.50 / 0.41 %, cell_fall 3.85 / 1.23 %, rise_transition 3.88 / 2.24 %, fall_transition 3.78 / 2.83 %, min_pulse_width high 1.62 / 2.45 %, low 4.01 / 0.04 %, pin capacitance 1.56 / 0.87 % (dfxtp_1's CLK->Q within 0.66 % at 1.8 V); dfxtp_1's setup and hold tables and all leakage are left out of every library (their models miss: UNMET.md U26, U39) | `utflip libcheck LIB --report FILE.md` ([check reports](docs/sample/liberty/)) | 046875e |
+| Liberty entry types written, against direct ngspice at points no step of the flow saw (0.35 or 0.65 of each index segment in log, none an index, pre-sweep or scored point), worst per type, 1.8 V / 0.8 V (<= 5 %) | cell_rise 2.50 / 0.41 %, cell_fall 3.85 / 1.23 %, rise_transition 3.88 / 2.24 %, fall_transition 3.78 / 2.83 %, pin capacitance 1.56 / 0.87 % (dfxtp_1's CLK->Q within 0.66 % at 1.8 V), at 046875e; min_pulse_width high 1.20 / 1.30 %, low 0.88 / 0.01 % (tables refined by measuring, issue 39; the other types' tables unchanged), at 248aa15; dfxtp_1's setup and hold tables and all leakage are left out of every library (their models miss: UNMET.md U26, U39) | `utflip libcheck LIB --report FILE.md` ([check reports](docs/sample/liberty/)) | 046875e, 248aa15 |
+| dfxtp_1's min_pulse_width at 1.0 V and 1.2 V, 27 C (where three-point tables missed by up to 9.5 %, issue 39) against an independent ngspice deck's widths at five CLK transitions between index points (<= 5 %) | +0.07, +0.16 % (1.0 V, high); +0.16, +0.71 % (1.2 V, low), -0.47 % (1.2 V, high); the tables 7 and 6 points at 1.0 V, 8 and 8 at 1.2 V | `utflip liberty dfxtp_1 --vdd V --temp 27 --out DIR`, then `python3 ../shared/cases/c-pulse-width/check.py UNMET.md DIR/*.lib` (in CI) | 248aa15 |
 | the fixed faults of `faults/`, each a patch applied to a copy of the project and judged on its arc by the clean code, the clean output passing: Qcrit on CI's 1.0 V sample (directions swapped, aC for fC, strike polarity reversed, a keeper's length doubled); Liberty on the 1.8 V library (rise/fall swapped, ps under ns, positive_unate on inv_1, inv_1's nfet length doubled, falling_edge on the flop, the keeper of the smallest 1to0 Qcrit doubled, `capacitance` as the smaller of rise and fall) | `faults planted=4 caught=4` (8.25 against 4.219 fC, 4188 against 4.188 fC, censored against 4.188 fC, 7.5 against 8.062 fC; 5 %), 33 s on 2 cores; `faults planted=7 caught=7` (238.5 %, 1.04e5 %, 96.1 %, 49.9 % against 5 %; -63.1 % against 10 % on the STA path; <= 11.88 against 13.38 fC, 5 %; 12.5 % against 5 % and the definition broken), 130 s ([faults/README.md](faults/README.md)) | `python3 faults/run.py qcrit --table CSV --cache FILE`; `python3 faults/run.py liberty --lib LIB --cache FILE` | 02e796f |
 | against the kit's tt_025C_1v80 tables at its own index points, median \|err\| per entry type written, extracted (<= 10 %; the rising outputs <= 20 %, the project's class bound, measured reason in `utflip/spec.py`) / plain (<= 25 %) | cell_rise 16.2 / 12.9 %, cell_fall 4.97 / 7.19 %, rise_transition 15.7 / 12.6 %, fall_transition 4.33 / 5.73 %, min_pulse_width 5.00 / - %, pin capacitance 4.89 / 21.1 % (dfxtp_1 is left out on the plain netlist, UNMET.md U2; leakage left out, U39; [docs/sample/liberty/kit_comparison.md](docs/sample/liberty/kit_comparison.md)) | `utflip libkit --report FILE.md` (244 s on 2 cores) | 046875e |
 | the four-cell library's ngspice runs against a brute force (every table entry one transient, every constraint bisected to 1 ps) (>= 10x) | 0.305 at 1.8 V (3617 transients, 60 operating points; 1121 brute), 0.323 at 0.8 V (4085, 72; 1342): the 17 x 17 pre-sweeps cost more than the entries (UNMET.md U41) | `python3 benchmarks/liberty_cost.py --jobs 3` (49 min) | f160531 |
@@ -180,7 +181,8 @@ afresh from ngspice (`utflip liberty`: dfxtp_1, inv_1, buf_1, nand2_1 at tt 1.8 
 values, OpenSTA and Yosys, the STA path against ngspice, every entry type against direct ngspice at
 points no step of the flow saw); checks it and the committed libraries against the issues'
 independent references (`../shared/cases/c-liberty-afresh`, `c-setup-hold`, `c-pin-capacitance`);
-runs the kit gate (`utflip libkit`, both netlists); plants the Liberty faults into it as patches to a
+writes dfxtp_1 afresh at tt 1.0 V and 1.2 V, 27 C (`utflip liberty dfxtp_1`, the two side by side)
+and checks its min_pulse_width tables against `c-pulse-width`'s independent widths; runs the kit gate (`utflip libkit`, both netlists); plants the Liberty faults into it as patches to a
 copy of the project (`faults/run.py liberty`); writes the glitch sample afresh (inv_1 and nand2_1 at
 1.0 V, 27 C, `utflip glitch --holdout`); validates the surrogate's holdout subset (dfxtp_1, 0.7-1.5 V,
 27 and 125 C); plants the four Qcrit faults into the fresh sample as patches (`faults/run.py
@@ -208,7 +210,8 @@ those runs). It prints each step's time and, last (also on failure), `UNMET.md`.
   `decks/capture.sp`
 - Liberty (`utflip/liberty/`): `reader.py` (the kit's, read in place to compare), `grid.py`,
   `presweep.py`, `indexpoints.py` (index ranges and points), `combinational.py`, `function.py`,
-  `pincap.py`, `leakage.py`, `sequential.py`, `constraints.py`, `dfxtp.py`, `seu.py` (the cells),
+  `pincap.py`, `leakage.py`, `sequential.py`, `constraints.py`, `dfxtp.py`, `pulseindex.py` (the
+  pulse-width tables' points), `seu.py` (the cells),
   `writer.py`, `readback.py`, `library.py`, `flow.py` and `pathsim.py` (OpenSTA, Yosys, the path
   in ngspice; scripts in `utflip/flow/`), `offgrid.py` (the check's unseen points, OpenSTA's
   lookup), `entries.py`, `checks.py`, `check_report.py`, `kitcompare.py` (against the kit's

@@ -13,6 +13,31 @@ that does not hold the written bit within it is now `unwritable`, a measured out
 below such searches were written `failed` ([method.md, Statuses](method.md#statuses)). The method
 itself is in [method.md](method.md); figures not yet met are in [UNMET.md](../UNMET.md).
 
+## Liberty: pulse-width tables built by measuring (issue 39, 248aa15)
+
+At a66ea03 `utflip liberty --vdd V --temp 27` wrote three-point min_pulse_width tables (both ends
+and a middle point chosen on a monotone cubic through a five-point pre-sweep and the bend's
+searches) that `utflip libcheck` failed at 1.0 V (high 7.00 %) and 1.2 V (low 6.19 %), and
+`../shared/cases/c-pulse-width/check.py` at all five of its points (+5.99 to +9.51 %). The cubic
+through the five pre-sweep points had put its own worst error at 3.4-5.3 % for 3-5 points, where the
+widths measured later between them missed by up to 12.5 % (dfxtp_1, 1.0 V, the high pulse): the
+width is flat at fast CLK transitions, curves upward, and bends onto the ramp bound, and five points
+over the 150x range do not show where. The tables are now built by measuring (pulseindex.refine:
+segments split at their log-midpoints until every width measured inside is within 2 %), each width
+the larger over capturing 1 and 0 with the smaller one tried once at the larger's width
+(constraints.pulse_width) instead of searched. Measured with the code of 248aa15:
+- the case at 1.0 V and 1.2 V (`utflip liberty dfxtp_1 --vdd V --temp 27 --jobs 2`, an empty cache,
+  pinned to 2 cores: 9.1 min at 1.0 V and 8.3 min at 1.2 V, each with its Qcrit minima): +0.07,
+  +0.16 % (1.0 V high), +0.16, +0.71 % (1.2 V low), -0.47 % (1.2 V high); tables of 7 and 6 points
+  at 1.0 V, 8 and 8 at 1.2 V;
+- `utflip libcheck` on the four-cell libraries at 1.8 V and 0.8 V (docs/sample/liberty/): pulse
+  width high 1.20 / 1.30 %, low 0.88 / 0.01 % at points no step saw (6, 5, 4 and 2 points); every
+  other table of those libraries is the same as at 046875e, byte for byte;
+- at 1.0 V and 1.2 V with an intermediate version of the refinement (three points from the model
+  first, then the same splitting): `utflip libcheck` passed both four-cell libraries, the pulse
+  widths within 1.42 / 0.79 % (1.0 V) and 1.59 / 1.62 % (1.2 V), every other type within 3.02 %,
+  STA -7.71 / -7.52 % and -7.13 / -6.92 %.
+
 ## Liberty: left-out entries, unseen check points, the flop's 9 x 9 pre-sweep (046875e)
 
 Both libraries written again (`utflip liberty --vdd V --temp C --out DIR --jobs 2`) without what

@@ -1,13 +1,14 @@
 # Liberty spine: dfxtp_1, inv_1, buf_1, nand2_1 at two operating points
 
 Written by this project's ngspice runs on Magic's extracted layout (nothing taken from the kit's
-Liberty, which stops at 1.28 V), by the code at 046875e:
+Liberty, which stops at 1.28 V); the libraries and check reports by the code at 248aa15 (the
+pulse-width tables built by measuring, pulseindex.py), the kit comparison at 046875e:
 
 | file | command | made in |
 |---|---|---|
-| `utflip_sky130_fd_sc_hd__tt_027C_0v80.lib` | `utflip liberty --vdd 0.8 --temp 27 --out DIR --jobs 2` | 20.1 min into a cache without 0.8 V runs, 2 workers beside other runs (with the flop's 17 x 17 CLK->Q pre-sweep of e922bb8; written again at 046875e from those runs in 24 s) |
-| `utflip_sky130_fd_sc_hd__tt_025C_1v80.lib` | `utflip liberty --vdd 1.8 --temp 25 --out DIR --jobs 2` | 14.5 min into an empty cache on 2 cores at e922bb8 (the flop's 289 CLK->Q pre-sweep runs most of it); at 046875e from the cache in 17 s |
-| `check_report_tt_027C_0v80.md`, `check_report_tt_025C_1v80.md` | `utflip libcheck LIB --report FILE.md --jobs 2` | 046875e; 2.3 min at 1.8 V on 2 cores, 6.0 min at 0.8 V |
+| `utflip_sky130_fd_sc_hd__tt_027C_0v80.lib` | `utflip liberty --vdd 0.8 --temp 27 --out DIR --jobs 2` | 9.5 min into an empty cache, pinned to 2 cores beside other runs |
+| `utflip_sky130_fd_sc_hd__tt_025C_1v80.lib` | `utflip liberty --vdd 1.8 --temp 25 --out DIR --jobs 2` | 7.0 min into an empty cache, pinned to 2 cores beside other runs |
+| `check_report_tt_027C_0v80.md`, `check_report_tt_025C_1v80.md` | `utflip libcheck LIB --report FILE.md --jobs 2` | 2.8 min at 1.8 V on 2 cores, 6.2 min at 0.8 V |
 | `kit_comparison.md` | `utflip libkit --report FILE.md --jobs 2` | 046875e; 4.1 min on 2 cores |
 
 Index ranges fitted to each point as the kit fits its own (grid.py): input transitions from half the
@@ -17,8 +18,11 @@ driven at the largest transition, is as slow as that transition (its max_capacit
 8.85 fF at 0.8 V, 55.9 fF at 1.8 V; the kit's inv_1 at 1.8 V 181 fF over 0.01-1.5 ns). 7 index
 points per axis chosen per arc among a grid pre-sweep (17 x 17 for the gates, 9 x 9 for dfxtp_1's
 CLK->Q; every pair run; a bicubic model between its points, the worst bilinear error minimised over
-both axes in turn), the tables the pre-sweep's own runs; min_pulse_width over the CLK transition
-with its middle point at the bend where the flop's own width meets the width the CLK ramps allow;
+both axes in turn), the tables the pre-sweep's own runs; min_pulse_width over the CLK transition,
+each point the larger width over capturing 1 and 0, built by measuring: from the ends and middle of
+a five-point pre-sweep, segments split at their log-midpoints until the table's straight lines are
+within 2 % of every width measured inside them (1.8 V: 7 points high, 6 low; 0.8 V: 5 high, 3
+low; three points chosen on a model missed direct ngspice by up to 9.5 % at 1.0 V, issue 39);
 the smallest Qcrit per direction of dfxtp_1 at the point as `utflip_qcrit_min_1to0_fc` and
 `utflip_qcrit_min_0to1_fc` (fC).
 
@@ -37,9 +41,10 @@ capture D of the longest reg-to-reg path is within 4.8 % (1.8 V) and 8.6 % (0.8 
 the mapped netlist (bound 10 %). Against direct ngspice at points no step of the flow saw (in every
 index segment 0.35 or 0.65 of the way in log, whichever lies farther from the points the flow saw;
 none an index point, a pre-sweep point or a sample the index choice scored its model at; the reports
-list them), every entry type written meets the 5 % bound: worst 4.01 % at 1.8 V (the low pulse
-width), 2.83 % at 0.8 V. The pulse widths' bend searches are not in the file and not among the
-points the check keeps away from.
+list them; on the pulse-width axis the segments' log-midpoints, which the refinement measured, are
+among the points kept away from), every entry type written meets the 5 % bound: worst 3.88 % at
+1.8 V (rise_transition; the pulse widths 1.20 % high, 0.88 % low), 2.83 % at 0.8 V (the pulse widths
+1.30 %, 0.01 %).
 
 `kit_comparison.md` (`utflip libkit --report FILE.md`): our ngspice measurements at the kit's own
 index points of its tt_025C_1v80 tables, per entry type written and per cell, on both netlists. On

@@ -21,18 +21,18 @@ Worst |error| per entry type (bound 5 %; time values referred to no less than 0.
 | cell_fall | 180 | 3.85 | inv_1 | A->Y at 0.09401 ns, 1.65 fF | 0.03725 ns | 0.03874 ns | pass |
 | rise_transition | 180 | 3.88 | inv_1 | A->Y at 0.03674 ns, 0.6814 fF | 0.02355 ns | 0.02267 ns | pass |
 | fall_transition | 180 | 3.78 | inv_1 | A->Y at 0.09401 ns, 12.99 fF | 0.06759 ns | 0.06512 ns | pass |
-| min_pulse_width_high | 2 | 1.62 | dfxtp_1 | CLK 0.03326 ns | 0.1702 ns | 0.1675 ns | pass |
-| min_pulse_width_low | 2 | 4.01 | dfxtp_1 | CLK 0.04332 ns | 0.2473 ns | 0.2378 ns | pass |
+| min_pulse_width_high | 6 | 1.20 | dfxtp_1 | CLK 0.09776 ns | 0.1819 ns | 0.1798 ns | pass |
+| min_pulse_width_low | 5 | 0.88 | dfxtp_1 | CLK 0.1412 ns | 0.2791 ns | 0.2766 ns | pass |
 | pin_capacitance | 18 | 1.56 | buf_1 | A (through A->X at 0.05442 ns, 5.19 fF) rise | 2.068 fF | 2.101 fF | pass |
 
 ### utflip_sky130_fd_sc_hd__tt_025C_1v80.lib: where the entries were checked
 
-The check points: in every segment of a table's index, 0.35 or 0.65 of the way along it in log, whichever lies farther from the points the flow saw before the check (utflip/liberty/offgrid.py): none is an index point, a point of the axis's pre-sweep (17 geometric points over the gates' delay and transition axes, 9 over the CLK->Q axes, 5 over the pulse-width axis) or one of the samples at which the index choice scored its model in the chosen segments (within 1 % of a pre-sweep step of one: refused); the pulse-width bend searches are not in the file and not among them. The pin capacitances at 1.1 (or 1.13, 1.16, ...) times the middle of the ranges, the first such point not seen.
+The check points: in every segment of a table's index, 0.35 or 0.65 of the way along it in log, whichever lies farther from the points the flow saw before the check (utflip/liberty/offgrid.py): none is an index point, a point of the axis's pre-sweep (17 geometric points over the gates' delay and transition axes, 9 over the CLK->Q axes, 5 over the pulse-width axis) or one of the samples at which the index choice scored its model in the chosen segments, or on the pulse-width axis (built by measuring) the log-midpoint of each segment, which the refinement measured (within 1 % of a pre-sweep step, on the pulse-width axis of the segment where that is shorter, of one: refused). The pin capacitances at 1.1 (or 1.13, 1.16, ...) times the middle of the ranges, the first such point not seen.
 
 | cell | table | index_1 (input or CLK transition) | index_2 (load) |
 |---|---|---|---|
-| dfxtp_1 | min_pulse_width_high | 0.033263, 0.19213 ns | - |
-| dfxtp_1 | min_pulse_width_low | 0.043324, 0.25024 ns | - |
+| dfxtp_1 | min_pulse_width_high | 0.009708, 0.061597, 0.097762, 0.11433, 0.14125, 0.2684 ns | - |
+| dfxtp_1 | min_pulse_width_low | 0.009708, 0.061597, 0.10327, 0.14125, 0.2684 ns | - |
 | dfxtp_1 | CLK->Q (cell_rise, cell_fall, rise_transition, fall_transition) | 0.0050294, 0.0094087, 0.017601, 0.051046, 0.21557, 0.40327 ns | 0.75407, 2.4392, 6.4249, 11.555, 20.783, 37.379 fF |
 | dfxtp_1 | pin capacitance (through CLK->Q) | 0.054419 ns | 5.7549 fF |
 | inv_1 | A->Y (cell_rise, cell_fall, rise_transition, fall_transition) | 0.0062621, 0.017601, 0.036741, 0.094009, 0.21557, 0.40327 ns | 0.68136, 1.6497, 3.6027, 6.496, 12.986, 31.441 fF |

@@ -21,17 +21,17 @@ Worst |error| per entry type (bound 5 %; time values referred to no less than 0.
 | cell_fall | 180 | 1.23 | nand2_1 | A->Y at 9.249 ns, 2.921 fF | 6.541 ns | 6.623 ns | pass |
 | rise_transition | 180 | 2.24 | inv_1 | A->Y at 9.249 ns, 0.5324 fF | 2.794 ns | 2.733 ns | pass |
 | fall_transition | 180 | 2.83 | inv_1 | A->Y at 2.643 ns, 2.854 fF | 0.5225 ns | 0.5081 ns | pass |
-| min_pulse_width_high | 2 | 2.45 | dfxtp_1 | CLK 6.156 ns | 18.39 ns | 17.95 ns | pass |
-| min_pulse_width_low | 2 | 0.04 | dfxtp_1 | CLK 2.727 ns | 33.98 ns | 33.99 ns | pass |
+| min_pulse_width_high | 4 | 1.30 | dfxtp_1 | CLK 1.759 ns | 15.09 ns | 14.9 ns | pass |
+| min_pulse_width_low | 2 | 0.01 | dfxtp_1 | CLK 0.2226 ns | 33.98 ns | 33.98 ns | pass |
 | pin_capacitance | 18 | 0.87 | buf_1 | A (through A->X at 1.248 ns, 2.323 fF) rise | 1.517 fF | 1.53 fF | pass |
 
 ### utflip_sky130_fd_sc_hd__tt_027C_0v80.lib: where the entries were checked
 
-The check points: in every segment of a table's index, 0.35 or 0.65 of the way along it in log, whichever lies farther from the points the flow saw before the check (utflip/liberty/offgrid.py): none is an index point, a point of the axis's pre-sweep (17 geometric points over the gates' delay and transition axes, 9 over the CLK->Q axes, 5 over the pulse-width axis) or one of the samples at which the index choice scored its model in the chosen segments (within 1 % of a pre-sweep step of one: refused); the pulse-width bend searches are not in the file and not among them. The pin capacitances at 1.1 (or 1.13, 1.16, ...) times the middle of the ranges, the first such point not seen.
+The check points: in every segment of a table's index, 0.35 or 0.65 of the way along it in log, whichever lies farther from the points the flow saw before the check (utflip/liberty/offgrid.py): none is an index point, a point of the axis's pre-sweep (17 geometric points over the gates' delay and transition axes, 9 over the CLK->Q axes, 5 over the pulse-width axis) or one of the samples at which the index choice scored its model in the chosen segments, or on the pulse-width axis (built by measuring) the log-midpoint of each segment, which the refinement measured (within 1 % of a pre-sweep step, on the pulse-width axis of the segment where that is shorter, of one: refused). The pin capacitances at 1.1 (or 1.13, 1.16, ...) times the middle of the ranges, the first such point not seen.
 
 | cell | table | index_1 (input or CLK transition) | index_2 (load) |
 |---|---|---|---|
-| dfxtp_1 | min_pulse_width_high | 0.34516, 6.1556 ns | - |
+| dfxtp_1 | min_pulse_width_high | 0.22264, 1.7589, 4.9439, 9.2486 ns | - |
 | dfxtp_1 | min_pulse_width_low | 0.22264, 2.7268 ns | - |
 | dfxtp_1 | CLK->Q (cell_rise, cell_fall, rise_transition, fall_transition) | 0.14362, 0.40366, 0.75515, 1.4127, 2.6427, 6.1556 ns | 0.63861, 1.2848, 2.2874, 3.2445, 4.602, 6.5277 fF |
 | dfxtp_1 | pin capacitance (through CLK->Q) | 1.2481 ns | 2.2264 fF |
