@@ -1,17 +1,21 @@
 """Surrogate fit and point choice against literal expectations (the 9 x 5 grid's four corners and
 centre, neighbours on it, dfxtp_1's holdouts as the committed sample lists them) and planes the fit
-must recover; and the hinted search on a model latch."""
+must recover; the outlier bound on both sides of the median; fits with no inlier (NoInlier, never
+a NaN correction) and a staged run that leaves such a node to ngspice; and the hinted search on a
+model latch."""
 
 import math
 
+import numpy as np
 import pytest
 
 from utflip import search as search_mod
 from utflip.errors import UtflipError
 from utflip.model import Corner
 from utflip.outcome import Outcome, State, Timing, Undecided
-from utflip.search import Hint, SearchSettings, search_qcrit
-from utflip.surrogate import design_points, fit_correction, holdout_points, neighbours
+from utflip.search import Hint, QcritResult, SearchSettings, search_qcrit
+from utflip.surrogate import (OUTLIER_LOG, Correction, NoInlier, design_points, fit_correction, holdout_points,
+                              neighbours)
 
 VDDS = [round(0.7 + 0.1 * k, 1) for k in range(9)]
 TEMPS = [-50.0, 0.0, 27.0, 125.0, 200.0]
@@ -78,6 +82,170 @@ def test_fit_leaves_out_an_outlier():
     assert c.outliers == ((0.7, -50.0),) and c.n_points == 4
     assert c.factor(1.1, 27.0) == pytest.approx(1.01, rel=1e-12)
     assert c.factor(0.8, 0.0) == pytest.approx(1.01, rel=1e-12)
+
+
+def _at_log_ratios(ratios, where=None):
+    """Fit points [(V, C, q_ngspice, q_solver)] with log(q_ngspice/q_solver) = each ratio (solver 5 fC)."""
+    where = where or (design_points(VDDS, TEMPS) + [(0.9, 0.0), (1.3, 125.0), (0.8, 27.0)])
+    return [(v, t, 5.0 * math.exp(r), 5.0) for (v, t), r in zip(where, ratios)]
+
+
+ISSUE_FITS = [  # the issue's two inputs: two points; four in two groups more than 2 x OUTLIER_LOG apart
+    [(0.7, 27.0, 1.0, 1.0), (1.5, 27.0, 2.2, 1.0)],
+    _at_log_ratios([0.0, 0.01, 0.405, 0.419]),
+]
+
+
+@pytest.mark.parametrize("pts", ISSUE_FITS)
+@pytest.mark.parametrize("order", [1, -1])
+def test_fit_with_no_inlier_is_no_correction(pts, order):
+    """Design points but none within OUTLIER_LOG of their median: NoInlier with the points and
+    their log ratios, never a Correction (no NaN a), in either order."""
+    pts = pts[::order]
+    fit = fit_correction(pts, VDDS, TEMPS)
+    assert isinstance(fit, NoInlier) and not isinstance(fit, Correction)
+    assert fit.points == tuple((v, t) for v, t, _, _ in pts)
+    assert fit.log_ratios == pytest.approx([math.log(n / s) for _, _, n, s in pts], abs=1e-12)
+    assert all(math.isfinite(r) for r in fit.log_ratios)
+    assert f"no inlier among {len(pts)} design point(s)" in fit.describe() and "left to ngspice" in fit.describe()
+
+
+@pytest.mark.parametrize("ratios", [[0.0, 0.01, 0.405, 0.419], [0.419, 0.405, 0.01, 0.0],
+                                    [0.0, -0.01, -0.405, -0.419], [0.0, 0.0, 0.0, 0.1, 0.1, 0.1],
+                                    [0.1, 0.1, 0.0, 0.0, 0.1, 0.0]])
+def test_bimodal_ratios_of_equal_counts_have_no_inlier(ratios):
+    """Two equal groups more than 2 x OUTLIER_LOG apart, unequal spreads, either order or sign."""
+    assert isinstance(fit_correction(_at_log_ratios(ratios), VDDS, TEMPS), NoInlier)
+
+
+@pytest.mark.parametrize("ratios, lone", [([0.4, 0.0, 0.005, 0.01], 0), ([0.0, 0.005, 0.01, 0.4], 3),
+                                          ([0.0, 0.4, 0.395, 0.39], 0), ([0.39, 0.395, 0.4, 0.0], 3)])
+def test_bimodal_ratios_of_unequal_counts_keep_the_larger_group(ratios, lone):
+    """One point against three, the lone one above or below, first or last: the three are the
+    inliers, the lone one the outlier; the correction is finite."""
+    pts = _at_log_ratios(ratios)
+    c = fit_correction(pts, VDDS, TEMPS)
+    assert isinstance(c, Correction) and c.n_points == 3 and c.outliers == (pts[lone][:2],)
+    assert all(math.isfinite(x) for x in (c.a, c.b, c.c))
+
+
+def test_no_inlier_exactly_when_the_two_middle_ratios_are_far_apart():
+    """Over 2000 random sets of 1-8 log ratios (two clusters of random spread and offset): no
+    inlier exactly when the count is even and its two middle ratios lie more than 2 x OUTLIER_LOG
+    apart; every other fit is a finite Correction over the points within OUTLIER_LOG of the median."""
+    rng = np.random.default_rng(40)
+    where = [(v, t) for v in VDDS for t in TEMPS]
+    seen = {True: 0, False: 0}
+    for _ in range(2000):
+        n = int(rng.integers(1, 9))
+        r = rng.choice([0.0, rng.uniform(-0.3, 0.3)], size=n) + rng.uniform(-0.05, 0.05, size=n)
+        fit = fit_correction(_at_log_ratios(list(r), where), VDDS, TEMPS)
+        m = np.sort(r)
+        none = n % 2 == 0 and m[n // 2] - m[n // 2 - 1] > 2 * OUTLIER_LOG
+        seen[none] += 1
+        assert isinstance(fit, NoInlier if none else Correction)
+        if not none:
+            assert fit.n_points == int(np.sum(np.abs(r - np.median(r)) <= OUTLIER_LOG)) >= 1
+            assert all(math.isfinite(x) for x in (fit.a, fit.b, fit.c))
+    assert min(seen.values()) > 100  # both outcomes drawn often
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("scale, kept", [(1 - 1e-6, True), (1 + 1e-6, False)])
+def test_outlier_bound_just_inside_and_just_past(sign, scale, kept):
+    """A point OUTLIER_LOG (1 -+ 1e-6) above or below the median of four equal ratios is kept just
+    inside and left out just past; the bound is OUTLIER_LOG itself."""
+    assert OUTLIER_LOG == 0.03
+    pts = _at_log_ratios([0.01, 0.01, 0.01, 0.01, 0.01 + sign * scale * OUTLIER_LOG])
+    c = fit_correction(pts, VDDS, TEMPS)
+    assert isinstance(c, Correction)
+    assert (c.n_points, c.outliers) == ((5, ()) if kept else (4, (pts[4][:2],)))
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, 0.0, -1.0])
+def test_fit_refuses_a_qcrit_not_finite_and_positive(bad):
+    pts = _at_log_ratios([0.0, 0.0, 0.0])
+    pts[1] = (pts[1][0], pts[1][1], bad, 5.0)
+    with pytest.raises(UtflipError, match="c1 n 1to0"):
+        fit_correction(pts, VDDS, TEMPS, node="c1 n 1to0")
+
+
+def test_fit_raises_on_a_correction_not_finite(monkeypatch):
+    """A least-squares answer that is not finite is an error naming the node, never a factor."""
+    monkeypatch.setattr(np.linalg, "lstsq", lambda *a, **k: (np.array([math.nan, 0.0, 0.0]), None, 3, None))
+    with pytest.raises(UtflipError, match="c1 n 1to0.*not a finite correction"):
+        fit_correction(_at_log_ratios([0.0] * 5), VDDS, TEMPS, node="c1 n 1to0")
+
+
+# -- a staged surrogate run on fake engines: a node with no inlier goes to ngspice --------------------
+
+RUN_VDDS = [round(0.7 + 0.1 * k, 1) for k in range(9)]
+RUN_TEMPS = [27.0, 125.0]  # CI's subset grid: design points the four corners and (1.1 V, 125 C)
+
+
+def _fake_qcrit(engine, task):
+    """(status, Qcrit fC) of the fake engines. Solver: 2 fC, censored at (1.1 V, 125 C) on net
+    'split'. ngspice: on 'split' 2 fC below 1.1 V and 4.4 fC above (two groups 0.79 apart in log),
+    censored at (1.1 V, 125 C); on 'fine' the solver's value x 1.01."""
+    v, t = task.corner.vdd_v, task.corner.temp_c
+    if task.net == "split" and (v, t) == (1.1, 125.0):
+        return "censored", None
+    if engine == "solver":
+        return "ok", 2.0
+    if task.net == "split":
+        return "ok", 2.0 if v < 1.1 else 4.4
+    return "ok", 2.02
+
+
+def _fake_run(monkeypatch):
+    from utflip import surrogate_tables as st
+    from utflip.characterise import Task
+    hints = []
+
+    def tasks_for(kit, cells, corners):
+        return [Task(c, k, n, "1to0") for c in cells for k in corners for n in ("split", "fine")]
+
+    def run_searches(kit, tasks, settings, cache_path, jobs, progress=True, engine="ngspice", netlist="plain"):
+        out = []
+        for t in tasks:
+            if engine == "ngspice":
+                hints.append(t.hint)
+            status, q = _fake_qcrit(engine, t)
+            out.append(QcritResult(t.cell, t.corner, "CLK=0", t.net, t.direction, status, q,
+                                   None if q is None else q * 0.0025, t_phase_s=5e-9, t_phases_s=(5e-9, 5e-9),
+                                   n_transients=3, n_simulated=3, source=engine))
+        return out
+
+    monkeypatch.setattr(st, "tasks_for", tasks_for)
+    monkeypatch.setattr(st, "run_searches", run_searches)
+    run = st.characterise_surrogate(None, ["c1"], "tt", RUN_VDDS, RUN_TEMPS, SearchSettings(), None, 1)
+    return run, hints
+
+
+def test_staged_run_leaves_a_node_with_no_inlier_to_ngspice(monkeypatch, capsys):
+    run, hints = _fake_run(monkeypatch)
+    err = capsys.readouterr().err
+    n_grid = len(RUN_VDDS) * len(RUN_TEMPS)
+    split = [r for r in run.results if r.net == "split"]
+    fine = [r for r in run.results if r.net == "fine"]
+    assert isinstance(run.corrections[("c1", "tt", "split", "1to0")], NoInlier)
+    assert isinstance(run.corrections[("c1", "tt", "fine", "1to0")], Correction)
+    # every row of the split node is ngspice's; no row of it comes from a correction
+    assert len(split) == n_grid and all(r.source == "ngspice" for r in split)
+    roles = sorted(c.role for c in run.checks if c.ngspice.net == "split")
+    assert roles == ["design"] * 5 + ["direct"] * (n_grid - 5)
+    assert all(c.surrogate_fc is None for c in run.checks if c.ngspice.net == "split")
+    # the other node: 5 design, 3 holdout, the rest solver x correction
+    assert sorted(r.source for r in fine) == ["ngspice"] * 8 + ["surrogate"] * (n_grid - 8)
+    assert sum(c.role == "holdout" for c in run.checks) == 3
+    # no charge that is not finite and positive in a hint or a table
+    assert all(h is None or h.qcrit_fc is None or (math.isfinite(h.qcrit_fc) and h.qcrit_fc > 0) for h in hints)
+    assert all(r.qcrit_fc is None or (math.isfinite(r.qcrit_fc) and r.qcrit_fc > 0) for r in run.results)
+    # the progress line names the node, its design points and their log ratios
+    line = next(ln for ln in err.splitlines() if "no inlier" in ln)
+    assert "c1 split 1to0 (tt)" in line and "no inlier among 4 design point(s)" in line
+    assert "+0.0000 at 0.7V/27C" in line and f"{math.log(2.2):+.4f} at 1.5V/125C" in line
+    assert f"its {n_grid - 5} other grid points are searched by ngspice (direct)" in line
 
 
 class _Latch:

@@ -19,12 +19,18 @@ A strike that leaves the latch metastable and undecided lies within a hair of Qc
 steps to q(1 +- d), d = max(resolution/3, UNDECIDED_STEP), around it instead of failing the point;
 where that band is wider than the resolution asked (a fine solver search), the result keeps the
 band's bracket and says so in its message.
+
+Every strike charge is finite and positive (anything else is a defect and raises UtflipError); a
+Hint refuses a Qcrit that is not, and a search never strikes such a hinted Qcrit. One search
+strikes at most MAX_STRIKES times: reaching that count ends it 'failed', naming the count.
 """
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 
+from .errors import UtflipError
 from .model import Corner
 from . import spec
 from .ngspice import NgspiceRunError
@@ -39,6 +45,21 @@ MIN_LEVEL_DIFFERENCE = 0.1  # fraction of the supply between the net's levels fo
 CONFIRM_FACTOR = 1.5  # an extra strike above Qcrit checks that upsets stay upsets
 UNDECIDED_STEP = 1 / 300  # smallest relative step around an undecided (metastable) strike
 NEAR_HINT = 0.1       # strikes within this fraction of a hinted Qcrit run the longest window at once
+# Strikes of one search (undecided ones and the strikes around them included). Chosen from counts:
+# the Qcrit searches of the committed sample tables (docs/sample) took at most 27 transients,
+# settling included; the model latch of tests/test_search_bounds.py (threshold 0.005-150 fC,
+# resolution 1e-9 to 0.49, no hint, a censored one, hints 1e-4x to 1e4x the threshold or at
+# 1e-6, 0.01 and 99.9 fC) needs at most 74 strikes (resolution 1e-9, a 1e-6 fC hint). 200 is
+# over twice that; doubling from 2 fC to the float limit alone would take about 1000.
+MAX_STRIKES = 200
+
+
+def _positive(q: float) -> bool:
+    """q is a finite number above zero."""
+    try:
+        return math.isfinite(q) and q > 0
+    except TypeError:
+        return False
 
 
 @dataclass(frozen=True)
@@ -84,15 +105,27 @@ class Hint:
     t_phase_s: float | None = None
     t_phases_s: tuple[float, float] | None = None
 
+    def __post_init__(self) -> None:
+        if self.qcrit_fc is not None and not _positive(self.qcrit_fc):
+            raise UtflipError(f"hint Qcrit {self.qcrit_fc!r} fC: a hint's Qcrit must be finite and positive")
+
     @staticmethod
     def of(r: "QcritResult", factor: float = 1.0) -> "Hint":
         """r's result as a hint: the middle of its bracket (times factor: a correction to this
         engine). A table's Qcrit is the bracket's upper end, on average half a resolution above
         the threshold; a search centred there would strike its lower end at the threshold itself
-        and need a third strike about every other time."""
+        and need a third strike about every other time. A factor that is not finite and positive
+        raises UtflipError (so does a Qcrit that comes out so)."""
+        where = f"{r.cell} {r.net} {r.direction} {r.corner.vdd_v:g}V {r.corner.temp_c:g}C"
+        if not _positive(factor):
+            raise UtflipError(f"hint factor {factor!r} for {where}: a factor must be finite and positive")
         q = None
         if r.status == "ok" and r.qcrit_fc is not None:
             q = (r.qcrit_fc - 0.5 * (r.resolution_fc or 0.0)) * factor
+            if not _positive(q):
+                raise UtflipError(f"hint Qcrit {q!r} fC for {where} (Qcrit {r.qcrit_fc!r} fC, resolution "
+                                  f"{r.resolution_fc!r} fC, factor {factor!r}): a hint's Qcrit must be finite "
+                                  f"and positive")
         return Hint(r.status, q, r.t_phase_s, r.t_phases_s)
 
     def start_phase_s(self, bit: int) -> float:
@@ -109,14 +142,26 @@ def _choose_state(states: list[State], net: str, direction: str) -> State:
 
 
 class _Bracket:
-    """lo: largest charge (fC) without upset (0: none yet); hi: smallest with an upset (None: none)."""
+    """lo: largest charge (fC) without upset (0: none yet); hi: smallest with an upset (None: none);
+    strikes: the strikes made, at most MAX_STRIKES."""
 
     def __init__(self, classify, res: QcritResult, resolution: float) -> None:
         self.classify, self.res, self.r = classify, res, resolution
         self.lo, self.hi = 0.0, None
         self.band: tuple[float, float] | None = None  # the strikes around the last undecided one
+        self.strikes = 0
 
     def _one(self, q: float) -> None:
+        """One strike at q fC: a charge that is not finite and positive raises UtflipError; a
+        strike past MAX_STRIKES fails the point (PointFailed, naming the count)."""
+        if not _positive(q):
+            raise UtflipError(f"strike at {q!r} fC: a strike charge must be finite and positive")
+        if self.strikes >= MAX_STRIKES:
+            hi = "none" if self.hi is None else f"{self.hi:.4g} fC"
+            raise PointFailed(f"search stopped after {MAX_STRIKES} strikes (MAX_STRIKES), before a bracket "
+                              f"to the resolution: largest charge without upset {self.lo:.4g} fC, "
+                              f"smallest with one {hi}")
+        self.strikes += 1
         o: Outcome = self.classify(q)
         self.res.tested.append((q, o.kind))
         self.res.metastable_runs += o.metastable
@@ -145,11 +190,85 @@ class _Bracket:
                 and self.lo >= self.band[0] * (1 - 1e-12) and self.hi <= self.band[1] * (1 + 1e-12))
 
 
+def _from_hint(b: _Bracket, hint_q: float, settings: SearchSettings, res: QcritResult) -> bool:
+    """Bracket around a hinted Qcrit (fC, finite and positive): strikes just above and below it,
+    then steps growing from one resolution. False when the search ended here (res says how)."""
+    q_max = settings.q_max_fc
+    w = settings.resolution / 2
+    b.test(min(hint_q * (1 + w), q_max))
+    if b.hi is not None:
+        b.test(hint_q * (1 - w))
+    step = 2 * w  # a hit on the first step leaves a bracket of exactly the resolution
+    while b.hi is None:  # the hint was low: step up, growing the step
+        if b.lo >= q_max:
+            res.status = "censored"
+            res.message = f"no upset up to {q_max:g} fC"
+            return False
+        b.test(min(b.lo * (1 + step), q_max))
+        step *= 2
+    while b.lo == 0.0:  # the hint was high: step down
+        q = b.hi / (1 + step)
+        if q < Q_MIN_FC:
+            res.message = f"upset even at {b.hi:.3g} fC"
+            return False
+        b.test(q)
+        step *= 2
+    return True
+
+
+def _from_scratch(b: _Bracket, q_max_fc: float, res: QcritResult) -> bool:
+    """Bracket from Q_START_FC: halving after an upset, doubling without one. False when the
+    search ended here (res says how)."""
+    b.test(Q_START_FC)
+    while b.lo == 0.0 and b.hi is not None:
+        q = b.hi / 2
+        if q < Q_MIN_FC:
+            res.message = f"upset even at {b.hi:.3g} fC"
+            return False
+        b.test(q)
+    while b.hi is None:
+        if b.lo >= q_max_fc:
+            res.status = "censored"
+            res.message = f"no upset up to {q_max_fc:g} fC"
+            return False
+        b.test(min(b.lo * 2, q_max_fc))
+    return True
+
+
+def _finish(b: _Bracket, settings: SearchSettings, res: QcritResult, confirm: bool) -> None:
+    """Bisect the bracket to the resolution (or the band of an undecided strike), strike
+    CONFIRM_FACTOR x Qcrit when confirm, and set res: 'ok' or 'non_monotonic'."""
+    while b.hi - b.lo > settings.resolution * b.hi and not b.inside_band():
+        b.test(0.5 * (b.lo + b.hi))
+    if b.hi - b.lo > settings.resolution * b.hi:
+        res.message = (f"metastable within {b.band[0]:.4g}-{b.band[1]:.4g} fC: resolution "
+                       f"{(b.hi - b.lo) / b.hi:.2%}, not the {settings.resolution:.2%} asked")
+    hi, lo = b.hi, b.lo
+    q_confirm = min(CONFIRM_FACTOR * hi, settings.q_max_fc)
+    if confirm and q_confirm > hi:
+        b.test(q_confirm)
+        if res.tested[-1][1] != "upset":
+            res.status = "non_monotonic"
+            res.message = f"upset at {hi:.4g} fC but none at {q_confirm:.4g} fC"
+            return
+    ups = [q for q, k in res.tested if k == "upset"]
+    downs = [q for q, k in res.tested if k not in ("upset", "undecided")]
+    if ups and downs and max(downs) > min(ups):
+        res.status = "non_monotonic"
+        res.message = f"upset at {min(ups):.4g} fC but none at {max(downs):.4g} fC"
+        return
+    res.status, res.qcrit_fc, res.resolution_fc = "ok", hi, hi - lo
+
+
 def search_qcrit(engine: Engine, model: CellModel, latch: Latch, net: str, direction: str,
                  corner: Corner, settings: SearchSettings = SearchSettings(),
                  hint: Hint | None = None) -> QcritResult:
+    """Qcrit of net in direction at corner (see the module's docstring). A hint with status 'ok'
+    but no finite, positive Qcrit gives its phases only: its charge is never struck."""
     res = QcritResult(model.cell.name, corner, latch.hold_text, net, direction, "failed")
     start, start_sim = engine.simulated + engine.cached, engine.simulated
+    hint_q = (hint.qcrit_fc if hint is not None and hint.status == "ok" and _positive(hint.qcrit_fc)
+              else None)
     try:
         states = [settle(engine, model, latch, corner, b,
                          hint.start_phase_s(b) if hint is not None else T_PHASE_START_S) for b in (0, 1)]
@@ -166,76 +285,23 @@ def search_qcrit(engine: Engine, model: CellModel, latch: Latch, net: str, direc
             return res
 
         def classify(q: float) -> Outcome:
-            near = (hint is not None and hint.status == "ok"
-                    and abs(q - hint.qcrit_fc) <= NEAR_HINT * hint.qcrit_fc)
+            near = hint_q is not None and abs(q - hint_q) <= NEAR_HINT * hint_q
             return strike(engine, model, latch, st, net, direction, q, settings.tmax_s,
                           POST_WINDOWS[-1:] if near else POST_WINDOWS)
 
         b = _Bracket(classify, res, settings.resolution)
         q_max = settings.q_max_fc
-        hinted = hint is not None and hint.status in ("ok", "censored")
-        if hinted and hint.status == "censored":
+        hinted = hint_q is not None
+        if hint is not None and hint.status == "censored":
             b.test(q_max)
             if b.hi is None:
                 res.status = "censored"
                 res.message = (f"no upset at {q_max:g} fC (the hint's engine saw none up to {q_max:g} fC)")
                 return res
-            hinted = False  # the hint was wrong: search from scratch below the upset
-        if hinted and hint.status == "ok":
-            w = settings.resolution / 2
-            q_up = min(hint.qcrit_fc * (1 + w), q_max)
-            b.test(q_up)
-            if b.hi is not None:
-                b.test(hint.qcrit_fc * (1 - w))
-            step = 2 * w  # a hit on the first step leaves a bracket of exactly the resolution
-            while b.hi is None:  # the hint was low: step up, growing the step
-                if b.lo >= q_max:
-                    res.status = "censored"
-                    res.message = f"no upset up to {q_max:g} fC"
-                    return res
-                b.test(min(b.lo * (1 + step), q_max))
-                step *= 2
-            while b.lo == 0.0:  # the hint was high: step down
-                q = b.hi / (1 + step)
-                if q < Q_MIN_FC:
-                    res.message = f"upset even at {b.hi:.3g} fC"
-                    return res
-                b.test(q)
-                step *= 2
-        elif not hinted:
-            b.test(Q_START_FC)
-            while b.lo == 0.0 and b.hi is not None:
-                q = b.hi / 2
-                if q < Q_MIN_FC:
-                    res.message = f"upset even at {b.hi:.3g} fC"
-                    return res
-                b.test(q)
-            while b.hi is None:
-                if b.lo >= q_max:
-                    res.status = "censored"
-                    res.message = f"no upset up to {q_max:g} fC"
-                    return res
-                b.test(min(b.lo * 2, q_max))
-        while b.hi - b.lo > settings.resolution * b.hi and not b.inside_band():
-            b.test(0.5 * (b.lo + b.hi))
-        if b.hi - b.lo > settings.resolution * b.hi:
-            res.message = (f"metastable within {b.band[0]:.4g}-{b.band[1]:.4g} fC: resolution "
-                           f"{(b.hi - b.lo) / b.hi:.2%}, not the {settings.resolution:.2%} asked")
-        hi, lo = b.hi, b.lo
-        confirm = min(CONFIRM_FACTOR * hi, q_max)
-        if confirm > hi and not hinted:
-            b.test(confirm)
-            if res.tested[-1][1] != "upset":
-                res.status = "non_monotonic"
-                res.message = f"upset at {hi:.4g} fC but none at {confirm:.4g} fC"
-                return res
-        ups = [q for q, k in res.tested if k == "upset"]
-        downs = [q for q, k in res.tested if k not in ("upset", "undecided")]
-        if ups and downs and max(downs) > min(ups):
-            res.status = "non_monotonic"
-            res.message = f"upset at {min(ups):.4g} fC but none at {max(downs):.4g} fC"
+            # the hint was wrong: search from scratch below the upset
+        if not (_from_hint(b, hint_q, settings, res) if hinted else _from_scratch(b, q_max, res)):
             return res
-        res.status, res.qcrit_fc, res.resolution_fc = "ok", hi, hi - lo
+        _finish(b, settings, res, confirm=not hinted)
         return res
     except Unwritable as e:  # the cell does not hold the written bit here: measured, not failed
         res.status = "unwritable"

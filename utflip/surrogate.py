@@ -10,6 +10,11 @@ both engines found a Qcrit. The fit is robust: design points whose r lies more t
 from the median r are outliers (the solver is off there: floating stack nodes at -50 C, say); they
 are left out of the fit (the plane needs three inliers, else a is the inliers' median) and their
 grid neighbourhood is measured directly by ngspice instead of filled (surrogate_tables).
+Where design points exist but none is an inlier (an even number of them whose two middle log
+ratios lie more than 2 x OUTLIER_LOG apart: two points, or two groups, say) there is no
+correction: the fit says so (NoInlier) and the node's whole grid is left to ngspice. A fit never
+returns a correction that is not finite: non-finite input or a non-finite a, b or c raises
+UtflipError naming the node.
 Holdout points, never used in the fit, measure its error against direct ngspice searches.
 
 Units: V, C, fC.
@@ -129,22 +134,44 @@ class Correction:
         return out
 
 
+@dataclass(frozen=True)
+class NoInlier:
+    """Design points with both engines' Qcrit, none within OUTLIER_LOG of their median log ratio:
+    no correction; the node is left to ngspice.
+
+    points: the design points (V, C); log_ratios: log(q_ngspice / q_solver) at each."""
+
+    points: tuple[Point, ...]
+    log_ratios: tuple[float, ...]
+
+    def describe(self) -> str:
+        return (f"no inlier among {len(self.points)} design point(s): log(q_ngspice/q_solver) "
+                + ", ".join(f"{r:+.4f} at {v:g}V/{t:g}C" for (v, t), r in zip(self.points, self.log_ratios))
+                + f", none within {OUTLIER_LOG:g} of their median: no correction, left to ngspice")
+
+
 def fit_correction(points: list[tuple[float, float, float, float]], vdds_v: list[float],
-                   temps_c: list[float]) -> Correction | None:
+                   temps_c: list[float], node: str = "") -> Correction | NoInlier | None:
     """Fit log(q_ngspice / q_solver) over (V, C) points [(vdd_V, temp_C, q_ngspice_fC, q_solver_fC)].
 
     Outliers (more than OUTLIER_LOG from the median log ratio) are left out; three or more inliers
-    give the plane a + b x + c y (least squares), fewer the inliers' median a; no point: None.
+    give the plane a + b x + c y (least squares), fewer the inliers' median a; no point: None;
+    points but no inlier: NoInlier. A Qcrit that is not finite and positive, or a fitted a, b or c
+    that is not finite, raises UtflipError naming node (cell, net, direction: the caller's words).
     """
     v_mid, v_half = (max(vdds_v) + min(vdds_v)) / 2, max((max(vdds_v) - min(vdds_v)) / 2, 1e-9)
     t_mid, t_half = (max(temps_c) + min(temps_c)) / 2, max((max(temps_c) - min(temps_c)) / 2, 1e-9)
     if not points:
         return None
     p = np.array(points, dtype=float)
-    if np.any(p[:, 2:] <= 0):
-        raise UtflipError("surrogate fit needs positive Qcrit values")
-    r = np.log(p[:, 2] / p[:, 3])
+    with np.errstate(all="ignore"):
+        r = np.log(p[:, 2] / p[:, 3])
+    if not np.all(np.isfinite(p)) or np.any(p[:, 2:] <= 0) or not np.all(np.isfinite(r)):
+        raise UtflipError(f"surrogate fit{' of ' + node if node else ''} needs finite points and finite, "
+                          f"positive Qcrit values with a finite log ratio")
     keep = np.abs(r - np.median(r)) <= OUTLIER_LOG
+    if not keep.any():
+        return NoInlier(tuple((float(v), float(t)) for v, t in p[:, :2]), tuple(float(x) for x in r))
     outliers = tuple((float(v), float(t)) for v, t in p[~keep, :2])
     p, r = p[keep], r[keep]
     x = (p[:, 0] - v_mid) / v_half
@@ -155,4 +182,7 @@ def fit_correction(points: list[tuple[float, float, float, float]], vdds_v: list
         (a, b, c), *_ = np.linalg.lstsq(A, r, rcond=None)
     else:
         a = float(np.median(r))
+    if not all(np.isfinite((a, b, c))):
+        raise UtflipError(f"surrogate fit{' of ' + node if node else ''}: a={a!r}, b={b!r}, c={c!r} "
+                          f"is not a finite correction")
     return Correction(float(a), float(b), float(c), len(p), v_mid, v_half, t_mid, t_half, outliers)

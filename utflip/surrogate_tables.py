@@ -6,13 +6,16 @@ Steps, for the cells and grid of one `utflip characterise --engine surrogate` ru
    bracket and phase length);
 2. ngspice searches, started from the solver's results (search.Hint), at the design points
    (surrogate.design_points, the same for every net of a cell); per cell, net and direction,
-   surrogate.fit_correction on those where both engines found a Qcrit (robust: outliers left out);
-3. ngspice where the solver is not to be trusted ('refine': the grid neighbours of design points
-   where it is off, its Qcrit points next to points where it found none; grown while it stays
-   off) and wherever it found no Qcrit ('direct'). The table's other grid points get
-   q_solver * correction (source 'surrogate'); where no design point has both values the
-   solver's value stays, labelled 'solver'; a point the solver finds censored stays censored,
-   with source 'solver', unless ngspice measured it;
+   surrogate.fit_correction on those where both engines found a Qcrit (robust: outliers left out;
+   where no design point is an inlier there is no correction, surrogate.NoInlier);
+3. ngspice at every grid point of a node (cell, net, direction) with no inlier ('direct': no
+   row of that node comes from a correction, and it has no holdout; the progress line names the
+   node, its design points and their log ratios); ngspice where the solver is not to be trusted
+   ('refine': the grid neighbours of design points where it is off, its Qcrit points next to
+   points where it found none; grown while it stays off) and wherever it found no Qcrit
+   ('direct'). The table's other grid points get q_solver * correction (source 'surrogate');
+   where no design point has both values the solver's value stays, labelled 'solver'; a point
+   the solver finds censored stays censored, with source 'solver', unless ngspice measured it;
 4. ngspice at three holdout points per net and direction (surrogate.holdout_points) outside the
    measured points: the correction's prediction against ngspice's own search, where the table
    uses the surrogate.
@@ -32,11 +35,12 @@ from pathlib import Path
 import numpy as np
 
 from .characterise import run_searches, tasks_for
+from .errors import UtflipError
 from .kit import Kit
 from .model import Corner
 from .search import Hint, QcritResult, SearchSettings
 from .spec import BRUTE_FORCE_STEPS
-from .surrogate import (OUTLIER_LOG, Correction, design_points, fit_correction, holdout_points,
+from .surrogate import (OUTLIER_LOG, Correction, NoInlier, design_points, fit_correction, holdout_points,
                         neighbours)
 
 VALIDATION_COLUMNS = ("cell", "corner", "netlist", "vdd_V", "temp_C", "node", "direction", "role",
@@ -76,7 +80,7 @@ class SurrogateRun:
 
     results: list[QcritResult]
     checks: list[Check]
-    corrections: dict[tuple, Correction | None]
+    corrections: dict[tuple, Correction | NoInlier | None]
     wall_s: float
     ngspice_transients: int        # simulated afresh by ngspice in this run
     ngspice_cached: int            # taken from the run cache
@@ -119,6 +123,11 @@ def _vt(k: tuple) -> tuple[float, float]:
     return (k[1].vdd_v, k[1].temp_c)
 
 
+def _node(fk: tuple) -> str:
+    """A fit key (cell, process, net, direction) in words."""
+    return f"{fk[0]} {fk[2]} {fk[3]} ({fk[1]})"
+
+
 def characterise_surrogate(kit: Kit, cells: list[str], process: str, vdds_v: list[float],
                            temps_c: list[float], settings: SearchSettings, cache_path: Path,
                            jobs: int, progress: bool = True, netlist: str = "plain") -> SurrogateRun:
@@ -126,7 +135,8 @@ def characterise_surrogate(kit: Kit, cells: list[str], process: str, vdds_v: lis
     simulating the same netlist ('plain' or 'extracted').
 
     Stages: (1) the solver at every grid point; (2) ngspice at the design points, started from
-    the solver's results; fits; (3) ngspice where the solver is not to be trusted ('refine': the
+    the solver's results; fits; (3) ngspice at every grid point of a node whose fit has no inlier
+    ('direct'), and where the solver is not to be trusted ('refine': the
     neighbours of design points where it is off, its Qcrit points next to points where it found
     none; grown up to MAX_REFINE_ROUNDS times from refine points where it is still off by more
     than surrogate.OUTLIER_LOG) and where it found no Qcrit ('direct'): the table takes ngspice's
@@ -178,17 +188,21 @@ def characterise_surrogate(kit: Kit, cells: list[str], process: str, vdds_v: lis
         role[k] = "design"
     measure(stage2, {k: solver_hint(k) for k in stage2}, "surrogate stage 2 (design)")
 
-    corrections: dict[tuple, Correction | None] = {}
+    corrections: dict[tuple, Correction | NoInlier | None] = {}
     for fk, ks in keys_of.items():
         pts = [(*_vt(k), ng_by_key[k].qcrit_fc, by_key[k].qcrit_fc) for k in ks
                if role.get(k) == "design" and ng_by_key[k].status == by_key[k].status == "ok"]
-        corrections[fk] = fit_correction(pts, vdds_v, temps_c)
+        corrections[fk] = fit_correction(pts, vdds_v, temps_c, node=_node(fk))
 
     def predicted(k: tuple) -> float | None:
         corr, s = corrections[_fk(k)], by_key[k]
-        if corr is None or s.status != "ok":
+        if not isinstance(corr, Correction) or s.status != "ok":
             return None
-        return s.qcrit_fc * corr.factor(*_vt(k))
+        q = s.qcrit_fc * corr.factor(*_vt(k))
+        if not (np.isfinite(q) and q > 0):
+            raise UtflipError(f"surrogate {_node(_fk(k))} at {k[1].vdd_v:g}V {k[1].temp_c:g}C: solver "
+                              f"{s.qcrit_fc!r} fC x correction gives {q!r} fC, not a finite, positive Qcrit")
+        return q
 
     def local_hint(k: tuple) -> Hint | None:
         """The solver's value times ngspice/solver at the nearest measured point (a refine point
@@ -206,6 +220,14 @@ def characterise_surrogate(kit: Kit, cells: list[str], process: str, vdds_v: lis
             if best is None or d < best[0]:
                 best = (d, n.qcrit_fc / sm.qcrit_fc)
         return Hint.of(s, best[1] if best else 1.0)
+
+    def direct_hint(k: tuple) -> Hint | None:
+        """Where the solver has a Qcrit, local_hint; where it has none, its phases start
+        ngspice's settling (a search from 5 ns probed up to ten phases per bit)."""
+        f = by_key[k]
+        if f.status in ("ok", "censored"):
+            return local_hint(k)
+        return Hint(f.status, None, f.t_phase_s, f.t_phases_s) if f.t_phases_s is not None else None
 
     def off(k: tuple) -> bool:
         """A measured point where the solver is not to be trusted: the engines' statuses differ,
@@ -225,6 +247,14 @@ def characterise_surrogate(kit: Kit, cells: list[str], process: str, vdds_v: lis
     grow: list[tuple] = []
     hints: dict[tuple, Hint | None] = {}
     for fk, ks in keys_of.items():
+        if isinstance(corrections[fk], NoInlier):  # no correction: every point from ngspice
+            left = [k for k in ks if k not in role]
+            say(f"surrogate: {_node(fk)}: {corrections[fk].describe()}: its {len(left)} other grid "
+                f"points are searched by ngspice (direct), no holdout")
+            for k in left:
+                role[k], hints[k] = "direct", direct_hint(k)
+                grow.append(k)
+            continue
         region: set = set()
         for k in ks:
             if role.get(k) == "design" and off(k):
@@ -240,12 +270,7 @@ def characterise_surrogate(kit: Kit, cells: list[str], process: str, vdds_v: lis
                 grow.append(k)
         for k in ks:
             if k not in role and by_key[k].status in ("no_state", "unwritable", "failed", "non_monotonic"):
-                role[k] = "direct"
-                # no Qcrit to start from, but where the solver settled, its phases start
-                # ngspice's settling (a search from 5 ns probed up to ten phases per bit)
-                f = by_key[k]
-                hints[k] = (Hint(f.status, None, f.t_phase_s, f.t_phases_s)
-                            if f.t_phases_s is not None else None)
+                role[k], hints[k] = "direct", direct_hint(k)  # no Qcrit to start from: the solver's phases
                 grow.append(k)
     for rnd in range(MAX_REFINE_ROUNDS + 1):
         if not grow:

@@ -40,7 +40,10 @@ In the `--out` folder, per process corner and netlist (`<netlist>`: `extracted` 
   measured, with columns `cell, corner, netlist, vdd_V, temp_C, node, direction, role` (design,
   holdout, refine, direct), `ngspice_status, ngspice_qcrit_fC, ngspice_resolution_fC,
   solver_status, solver_qcrit_fC, surrogate_qcrit_fC, solver_err_pct, surrogate_err_pct`
-  (signed, % of ngspice) and `correction` (the fitted factor);
+  (signed, % of ngspice) and `correction` (the fitted factor, or `no inlier among <n> design
+  point(s): ...` with each design point's log(q_ngspice/q_solver) where none lies within 3 % of
+  their median: that node, direction and corner has no correction, ngspice searches its whole
+  grid, role `direct`, and it has no holdout);
 - `run_summary_<corner>_<netlist>.json` (surrogate engine): `netlist`, `wall_s`, `ngspice_transients`
   (simulated afresh), `ngspice_cached`, `solver_transients`, `brute_force_transients` (16 x the
   grid searches), `grid_searches`, `statuses` (searches per status), `unwritable` (cell, corner,
@@ -84,7 +87,7 @@ net and direction share one search:
 | `censored` | no upset up to Q_max (`--qmax`, 100 fC): no number |
 | `no_state` | the net sits at the same level for both stored bits: no high or low state to strike in that direction (message: both levels); not a failure |
 | `unwritable` | the latch does not hold the written bit within 20.48 us write phases: where the cell stops working, a measured outcome (message: the levels at the longest phase); in the surrogate run these rows are ngspice's |
-| `failed` | ngspice aborted a run or ended it early, or a strike was left undecided (message: the reason): the only status that makes `utflip characterise` exit 1 |
+| `failed` | ngspice aborted a run or ended it early, a strike was left undecided, or the search reached 200 strikes without a bracket to the resolution (`MAX_STRIKES`, `utflip/search.py`); the message gives the reason. The only status that makes `utflip characterise` exit 1 |
 | `non_monotonic` | an upset at some charge but none at a larger one |
 
 ## Commands

@@ -152,7 +152,12 @@ number. A strike left undecided (metastable) is replaced by strikes at q(1 +- re
 band's bracket and says so in its message. A search given a hint (another engine's result)
 starts with strikes just above and below it, and from its phase length, and skips the 1.5x
 strike (the hint's search made it, and `utflip playback` strikes every row again); the result is
-still a bracket verified by this engine's own runs, to the same resolution.
+still a bracket verified by this engine's own runs, to the same resolution. A hint's Qcrit and
+its correction factor must be finite and positive (else an error), and so must every charge
+struck. One search strikes at most 200 times (`MAX_STRIKES`): a search that reaches it is
+`failed`, its message naming the count; the model latch of `tests/test_search_bounds.py` needs
+at most 74 strikes over thresholds of 0.005-150 fC, resolutions of 1e-9 to 0.49 and hints 1e-4x
+to 1e4x off or at 1e-6 fC.
 
 ## Statuses
 
@@ -162,7 +167,7 @@ still a bracket verified by this engine's own runs, to the same resolution.
 | `censored` | no upset up to Q_max (100 fC): no number |
 | `no_state` | the net sits at the same level (within 10 % of the supply) for both stored bits: no high or low state to strike in that direction; the message gives both levels. Counted and reported, not a failure |
 | `unwritable` | the latch does not hold the written bit within 20.48 us phases: a measured outcome, where the cell stops working, not a failed run. The message gives why and the levels of the storage nodes and the output at the longest phase. In the surrogate run a solver `unwritable` is searched again by ngspice, so the table's unwritable rows are ngspice's |
-| `failed` | ngspice aborted a run or ended it early, a strike was left undecided, the stored value at the strike differed from the settled probe's, or the cell upset even below 0.01 fC; the message gives the reason. The only status that makes `utflip characterise` (and `utflip qcrit`) exit 1 |
+| `failed` | ngspice aborted a run or ended it early, a strike was left undecided, the stored value at the strike differed from the settled probe's, the cell upset even below 0.01 fC, or the search reached 200 strikes (`MAX_STRIKES`) without a bracket to the resolution; the message gives the reason. The only status that makes `utflip characterise` (and `utflip qcrit`) exit 1 |
 | `non_monotonic` | an upset at some charge but none at a larger one (the 1.5x strike, or any strike of the search) |
 
 ## ngspice and the cache
@@ -217,7 +222,12 @@ neither term is evaluated.
    grid's four corners and its centre, shared by all its nodes). Per node and direction the
    correction log(q_ngspice/q_solver) = a + b V' + c T' (V', T' the grid-normalised supply and
    temperature) is fitted robustly: design points more than 3 % from the median are outliers,
-   left out of the fit (fewer than three inliers: a alone, their median).
+   left out of the fit (fewer than three inliers: a alone, their median). Where no design point
+   is an inlier (an even number of design points whose two middle ratios lie more than twice that apart) there is no
+   correction: the progress line names the node, its design points and their log ratios, and
+   ngspice searches every other grid point of that node (`direct`), so no row of it comes from
+   a correction and it has no holdout. A fit whose a, b or c is not finite is an error naming
+   the node.
 3. ngspice at the grid neighbours of outlier design points (`refine`: the solver is off there, so
    the table takes ngspice's value; grown, up to five rounds, while it stays off), at the solver's
    Qcrit points next to points where it found none (the edge of a censored region moves with
