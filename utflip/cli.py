@@ -493,7 +493,9 @@ def build_parser() -> argparse.ArgumentParser:
     sp = sub.add_parser("libcheck", help="check written Liberty libraries: OpenSTA, Yosys, STA path and every "
                                          "entry type against direct ngspice")
     sp.add_argument("lib", nargs="+", help="Liberty files written by 'utflip liberty'")
-    sp.add_argument("--design", help="Verilog design to map and time (default: the project's tests/cases design)")
+    sp.add_argument("--design", help="Verilog design to map and time (default: chosen from each library's cells: "
+                    "tests/cases/liberty_spine.v on a library with a flip-flop, tests/cases/liberty_comb.v, "
+                    "with the path check not run, on one without)")
     sp.add_argument("--tools-only", action="store_true", help="OpenSTA, Yosys, the path check and the capacitance "
                     "definition only (no entry checks)")
     sp.add_argument("--report", help="also write the check report (markdown) to this file")

@@ -1,7 +1,9 @@
 """The check report of written libraries (markdown): the tool checks' lines (OpenSTA, Yosys, the STA
 path against ngspice) and, per library, one row per entry type with its worst error against direct
 ngspice at points no step of the flow saw, where it is and the bound (utflip.spec.LIBERTY_ENTRY_MAX_PCT),
-then the check points themselves (entries.check_point_lines)."""
+then the check points themselves (entries.check_point_lines). A check that does not apply to a library
+(the STA path check on a library with no flip-flop) has a line starting NOT_RUN, which the report
+counts and says is no pass."""
 
 from __future__ import annotations
 
@@ -9,6 +11,8 @@ from pathlib import Path
 
 from .. import spec
 from .entries import EntrySummary, value_text
+
+NOT_RUN = "not run"   # the first words of a check's line when the check does not apply to the library
 
 
 UNSEEN_TEXT = ("The check points: in every segment of a table's index, 0.35 or 0.65 of the way along it in log, "
@@ -20,13 +24,29 @@ UNSEEN_TEXT = ("The check points: in every segment of a table's index, 0.35 or 0
                "1.1 (or 1.13, 1.16, ...) times the middle of the ranges, the first such point not seen.")
 
 
+def not_run_count(tool_lines: list[str]) -> int:
+    """How many checks were not run (their lines start with NOT_RUN)."""
+    return sum(1 for ln in tool_lines if ln.startswith(NOT_RUN + " "))
+
+
+def not_run_text(tool_lines: list[str]) -> list[str]:
+    """A paragraph on the checks that were not run, none if all ran."""
+    n = not_run_count(tool_lines)
+    if not n:
+        return []
+    return [f"{n} check{'s' if n > 1 else ''} not run: each `{NOT_RUN}` line above names a check that does not "
+            "apply to its library and why. Such a check is no pass: nothing was measured for it.", ""]
+
+
 def check_report_text(tool_lines: list[str], sums: dict[str, list[EntrySummary]], last: str,
                       points: dict[str, list[str]] | None = None) -> str:
     out = ["# Liberty check report", "",
            "Made by `utflip libcheck LIB... --report FILE.md`. Tool checks (OpenSTA reads the library with no "
-           "error and no warning, Yosys reads and maps the project's design, the STA arrival at the capture D "
-           f"against a transistor-level ngspice run of the mapped netlist, bound {spec.PATH_ARRIVAL_MAX_PCT:g} %):",
-           "", "```", *tool_lines, "```", ""]
+           "error and no warning, Yosys reads it and maps a design onto it: tests/cases/liberty_spine.v on a "
+           "library with a flip-flop, tests/cases/liberty_comb.v on one without, or the one given with --design; "
+           "the STA arrival at the capture D against a transistor-level ngspice run of the mapped netlist, bound "
+           f"{spec.PATH_ARRIVAL_MAX_PCT:g} %, on a library with a flip-flop):",
+           "", "```", *tool_lines, "```", "", *not_run_text(tool_lines)]
     for name, rows in sums.items():
         out += [f"## {name}: every entry type against direct ngspice at points no step of the flow saw", "",
                 f"Worst |error| per entry type (bound {spec.LIBERTY_ENTRY_MAX_PCT:g} %; time values referred to no "

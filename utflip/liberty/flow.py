@@ -1,9 +1,10 @@
 """The tool checks of a written library, run by Python on the committed scripts of utflip/flow/:
-OpenSTA reads it (read_lib.tcl), Yosys reads it (read_lib.ys) and maps a design onto its four cells
-(map.ys), OpenSTA times the mapped design (sta_path.tcl). Each script's logic lives in its file;
-Python only points it at the files (environment variables for OpenSTA, fixed file names in a work
-folder for Yosys) and reads the logs and reports back. Also a text check of the library's
-conventions that the tools do not all enforce (lint_library).
+OpenSTA reads it (read_lib.tcl), Yosys reads it (read_lib.ys) and maps a design onto its cells
+(map.ys; the design picked from the library's cells by designs.py), OpenSTA times the mapped design
+(sta_path.tcl). Each script's logic lives in its file; Python only points it at the files
+(environment variables for OpenSTA, fixed file names in a work folder for Yosys) and reads the logs
+and reports back. Also a text check of the library's conventions that the tools do not all enforce
+(lint_library).
 
 Times in s and capacitances in F in Python; the scripts take ns and pF.
 """
@@ -169,13 +170,17 @@ def other_cells(counts: dict[str, int]) -> list[str]:
 
 def map_design(lib_path: Path, design: Path, out_dir: Path) -> Mapped:
     """Map the Verilog design onto the library's four cells (map.ys in out_dir). UtflipError when
-    Yosys fails or any other cell appears."""
+    Yosys fails (its check -assert -mapped among them), warns (a logic loop, an undriven wire, an
+    inferred latch) or any other cell appears."""
     work = _workdir(out_dir, {"cells.lib": Path(lib_path), "design.v": Path(design)})
     for stale in ("mapped.v", "stat.json"):
         (work / stale).unlink(missing_ok=True)
     rc, log = run_yosys("map.ys", work)
     if rc != 0 or not (work / "mapped.v").is_file():
         raise UtflipError(f"yosys map.ys failed (exit {rc}): {' | '.join(log.strip().splitlines()[-3:])}")
+    warned = log_problems(log, "Yosys")
+    if warned:
+        raise UtflipError(f"yosys map.ys warned: {' | '.join(warned[:3])}")
     stat = json.loads((work / "stat.json").read_text())
     modules = stat.get("modules", {})
     if len(modules) != 1:

@@ -97,7 +97,7 @@ net and direction share one search:
 | `utflip validate DIR [--corner tt] [--netlist N] [--max-holdout-err-pct 5] [--max-solver-err-pct 5] [--max-solver-median-pct 2]` | per cell: surrogate holdout errors and solver errors against ngspice (design, holdout and direct points bounded; refine points, chosen where the solver is off, printed beside), median, worst and where; `points=<n> compared=<c> agreed=<a> disagreed=<d>` counts every bounded row: compared (both engines have a Qcrit), agreed (neither has one and both give the same censored, no_state or unwritable), disagreed (any other pair: one has a Qcrit and the other not, different statuses, failed or non_monotonic in both), each disagreement named on a `FAIL` line (cell, node, direction, V, C, both answers); non-zero exit when a bound is exceeded, a bounded point disagrees or a cell has no compared point; the flags may only tighten the issues' bounds |
 | `utflip playback CSV... [--netlist N]` | replays every ok row at 0.95 and 1.05 Qcrit, each on the netlist it was made on (`--netlist` refuses rows of another); last line `playback rows=<n> failed=<k>`; non-zero exit when a row fails or when no row was replayed (`rows=0`: no ok row in the tables, the statuses read given on that line) |
 | `utflip liberty [CELL...] --vdd V --temp C [--corner tt] [--netlist extracted\|plain] --out DIR\|FILE.lib [--check]` | a Liberty library of the cells (default dfxtp_1, inv_1, buf_1, nand2_1; on the plain netlist the three gates) at one operating point from ngspice, named like the kit's (`utflip_sky130_fd_sc_hd__tt_027C_0v80.lib`): ns, pF, delays 50-50 %, slews 20-80 %, 7x7 delay tables over index points fitted to the point, min_pulse_width, pin capacitances, the smallest Qcrit per direction as `utflip_qcrit_min_1to0_fc`/`_0to1_fc`. Left out of every library, each named on stderr with its UNMET.md row (utflip/liberty/leftout.py), because its model misses an accuracy gate: dfxtp_1's setup and hold tables (U26), leakage (U39), dfxtp_1 on the plain netlist (U2) |
-| `utflip libcheck LIB... [--report FILE.md] [--tools-only]` | every input pin's `capacitance` equal to the larger of its `rise_capacitance` and `fall_capacitance` as read back from the file (also with `--tools-only`), OpenSTA reads each library (no error, no warning), Yosys maps `tests/cases/liberty_spine.v` onto it, STA's longest reg-to-reg arrival against ngspice on the mapped netlist (<= 10 %), and every entry type written against direct ngspice at points no step of the flow saw (in each index segment 0.35 or 0.65 of the way in log, none an index point, a pre-sweep point or a sample the index choice scored; the report lists them) (<= 5 %; pin capacitance: rise, fall, and `capacitance` against the larger of ngspice's rise and fall; a point without both values, or a type a cell has tables for but no point of, fails that type); one line per check, last `libcheck libraries=<n> passed\|FAILED` |
+| `utflip libcheck LIB... [--report FILE.md] [--tools-only]` | every input pin's `capacitance` equal to the larger of its `rise_capacitance` and `fall_capacitance` as read back from the file (also with `--tools-only`), OpenSTA reads each library (no error, no warning), Yosys maps a design onto it, chosen from the library's cells (`tests/cases/liberty_spine.v` on a library with a flip-flop, an `ff` group; on one without, such as every plain-netlist library, the combinational `tests/cases/liberty_comb.v`; the mapped netlist passes `check -assert -mapped` with no Yosys warning and uses at least one cell, all of them the library's: a library no design maps onto fails), STA's longest reg-to-reg arrival against ngspice on the mapped netlist (<= 10 %; on a library with no flip-flop there is no register, so its line says `not run` and why: no pass, counted on the last line and in the report), and every entry type written against direct ngspice at points no step of the flow saw (in each index segment 0.35 or 0.65 of the way in log, none an index point, a pre-sweep point or a sample the index choice scored; the report lists them) (<= 5 %; pin capacitance: rise, fall, and `capacitance` against the larger of ngspice's rise and fall; a point without both values, or a type a cell has tables for but no point of, fails that type); one line per check, last `libcheck libraries=<n> passed\|FAILED` (with `; <k> check(s) not run` when any was not) |
 | `utflip libkit [CELL...] [--netlist extracted,plain] [--report FILE.md]` | our ngspice measurements at the kit's own index points of its tt_025C_1v80 tables (read in place, to compare only), per entry type: median and worst \|error\| per netlist (medians bounded: 10 % extracted, 25 % plain; a point without both values, or a type a kit cell has but no point of, fails that type), and per cell the median signed error; last `kit comparison netlists=<n> passed\|FAILED` |
 | `utflip drivers [NETLIST.v] [--synth]` | the cells driving the data, enable, reset, scan and gate pins of the seven register kinds in a netlist mapped onto sky130_fd_sc_hd (with `--synth` a design synthesised first by Yosys, `utflip/flow/synth_aon.ys`, the kit's Liberty read in place for mapping); without a netlist, the project's always-on design `tests/cases/aon_timer.v`; one line per driver with its counts by role, last `drivers register_pins=<n> combinational=<cells>` (the glitch tables' default set) |
 | `utflip glitch [CELL...] [--vdd 0.7:1.5:0.1] [--temp=-50,0,27,125,200] [--corner tt] [--netlist extracted\|plain] [--load-ff C] --out DIR [--holdout]` | `DIR/glitch_<cell>_<corner>.csv`: for each input vector the output high struck 1to0 (its nfets' drains) and the output low 0to1 (its pfets'), with the Qcrit tables' pulse at 1-100 fC (log-spaced) and at the threshold charge (the output first reaches half the supply, bisected to 1 %): width at half the supply (ps), peak (V), status; the load the register pin the cell drives in the project's design (its transistor netlist) or `--load-ff` fF; the table refined above the threshold where it bends; default cells: `utflip drivers`' combinational drivers. Without `--holdout` a table is unchecked; `--holdout` reads each table, before it is written, between its rows (linear in log Q) against direct ngspice at the geometric midpoints (<= 5 % on widths above 20 ps; a midpoint ngspice leaves unrecovered, or finds no glitch at where the table reads above 20 ps, is unjudged and misses); a strike whose midpoints miss has each missed midpoint's ngspice run made a `refine` row and the new midpoints between its rows checked again, 3 rounds at most (`holdout.MEND_ROUNDS`); a strike that still misses is left out of the file, all its rows, on a line `left out: cell=<c> vdd_V=<v> temp_C=<t> inputs=<i> direction=<d> worst_err_pct=<w> at <q> fC`; then `glitch_holdout cell=<c> points=<n> below_floor=<b> unjudged=<u> left_out=<l> mended=<m> refine_rows=<r> rounds=<k> worst_err_pct=<w> ok=yes\|no` over the strikes written; exit 1 when a strike was left out |
@@ -184,7 +184,9 @@ runs the kit gate (`utflip libkit`, both netlists); plants the Liberty faults in
 copy of the project (`faults/run.py liberty`); writes the glitch sample afresh (inv_1 and nand2_1 at
 1.0 V, 27 C, `utflip glitch --holdout`); validates the surrogate's holdout subset (dfxtp_1, 0.7-1.5 V,
 27 and 125 C); plants the four Qcrit faults into the fresh sample as patches (`faults/run.py
-qcrit`); runs the issues' other cases (`c-unjudged`, `c-words`, `c-planted-patches`); and last runs
+qcrit`); runs the issues' other cases (`c-unjudged`, `c-words`, `c-planted-patches`, and `c-plain-libcheck`:
+`utflip libcheck --tools-only` passes a plain-netlist library, which holds no flip-flop, mapping the
+combinational design with the path check not run, and fails a garbled copy of it); and last runs
 the test command above in its own words (`UTFLIP_TEST_CACHE`/`UTFLIP_TEST_TABLE` point the tests at
 those runs). It prints each step's time and, last (also on failure), `UNMET.md`.
 
@@ -211,7 +213,8 @@ those runs). It prints each step's time and, last (also on failure), `UNMET.md`.
   `pincap.py`, `leakage.py`, `sequential.py`, `constraints.py`, `dfxtp.py`, `seu.py` (the cells),
   `writer.py`, `readback.py`, `library.py`, `flow.py` and `pathsim.py` (OpenSTA, Yosys, the path
   in ngspice; scripts in `utflip/flow/`), `offgrid.py` (the check's unseen points, OpenSTA's
-  lookup), `entries.py`, `checks.py`, `check_report.py`, `kitcompare.py` (against the kit's
+  lookup), `entries.py`, `checks.py`, `designs.py` (the design libcheck maps, chosen from the
+  library's cells), `check_report.py`, `kitcompare.py` (against the kit's
   tables), `leftout.py` (what no library writes, and why); decks `decks/lib*.sp`
 - glitch widths (`utflip/glitch/`): `drivers.py` (the cells that drive the registers;
   `utflip/flow/synth_aon.ys`), `deck.py` (`decks/glitch.sp`), `measure.py`, `table.py`, `holdout.py`
