@@ -265,12 +265,14 @@ def test_refined_axis_seen_points_are_its_midpoints_not_scored_samples():
 @pytest.mark.parametrize("name", ["tt_025C_1v80", "tt_027C_0v80"])
 def test_committed_tables_are_checked_at_unseen_points(name):
     """Every table of the committed libraries: its check points (entries.unseen_delay,
-    unseen_clk_q, unseen_line) are neither index points nor pre-sweep points, at least 4 % of a
+    unseen_clk_q, unseen_pulse) are neither index points nor pre-sweep points, at least 4 % of a
     pre-sweep step (in log) from each, computed here from the pre-sweep's definition (17 geometric
-    points between the index's ends for a gate's tables, 9 for CLK->Q, 5 for a pulse width)."""
+    points between the index's ends for a gate's tables, 9 for CLK->Q, 5 for a pulse width); a
+    pulse width's (a refined axis) also away from each segment's log-midpoint, which the refinement
+    measured, by 4 % of its own segment where that is shorter than a step."""
     import math
     from pathlib import Path
-    from utflip.liberty.entries import unseen_clk_q, unseen_delay, unseen_line
+    from utflip.liberty.entries import unseen_clk_q, unseen_delay, unseen_pulse
     from utflip.liberty.readback import read_library
     lib = read_library(Path(__file__).resolve().parents[1] / "docs" / "sample" / "liberty"
                        / f"utflip_sky130_fd_sc_hd__{name}.lib")
@@ -279,14 +281,17 @@ def test_committed_tables_are_checked_at_unseen_points(name):
         for pin in cell.pins:
             for tm in pin.timings:
                 n, at = (9, unseen_clk_q) if cell.ff is not None else (17, unseen_delay)
-                axes += [(t.index_1, n, at) for t in tm.tables.values()]
-                axes += [(t.index_2, n, at) for t in tm.tables.values()]
-            axes += [(t.index_1, 5, unseen_line) for t in (pin.min_pulse_width_high, pin.min_pulse_width_low) if t]
-    assert len(axes) > 40
-    for index, n, at in axes:
+                axes += [(t.index_1, n, at, False) for t in tm.tables.values()]
+                axes += [(t.index_2, n, at, False) for t in tm.tables.values()]
+            axes += [(t.index_1, 5, unseen_pulse, True) for t in (pin.min_pulse_width_high, pin.min_pulse_width_low) if t]
+    assert len(axes) > 40 and sum(r for *_, r in axes) == 2
+    for index, n, at, refined in axes:
         pts = at(index)
         assert len(pts) == len(index) - 1
         step = math.log(index[-1] / index[0]) / (n - 1)
         seen = list(index) + [index[0] * (index[-1] / index[0]) ** (k / (n - 1)) for k in range(n)]
-        for x in pts:
-            assert min(abs(math.log(x / s)) for s in seen) >= 0.04 * step
+        if refined:
+            seen += [math.sqrt(a * b) for a, b in zip(index, index[1:])]
+        for (a, b), x in zip(zip(index, index[1:]), pts):
+            near = 0.04 * (min(step, math.log(b / a)) if refined else step)
+            assert min(abs(math.log(x / s)) for s in seen) >= near
