@@ -100,7 +100,7 @@ net and direction share one search:
 | `utflip validate DIR [--corner tt] [--netlist N] [--max-holdout-err-pct 5] [--max-solver-err-pct 5] [--max-solver-median-pct 2]` | per cell: surrogate holdout errors and solver errors against ngspice (design, holdout and direct points bounded; refine points, chosen where the solver is off, printed beside), median, worst and where; `points=<n> compared=<c> agreed=<a> disagreed=<d>` counts every bounded row: compared (both engines have a Qcrit), agreed (neither has one and both give the same censored, no_state or unwritable), disagreed (any other pair: one has a Qcrit and the other not, different statuses, failed or non_monotonic in both), each disagreement named on a `FAIL` line (cell, node, direction, V, C, both answers); non-zero exit when a bound is exceeded, a bounded point disagrees or a cell has no compared point; the flags may only tighten the issues' bounds |
 | `utflip playback CSV... [--netlist N]` | replays every ok row at 0.95 and 1.05 Qcrit, each on the netlist it was made on (`--netlist` refuses rows of another); last line `playback rows=<n> failed=<k>`; non-zero exit when a row fails or when no row was replayed (`rows=0`: no ok row in the tables, the statuses read given on that line) |
 | `utflip liberty [CELL...] --vdd V --temp C [--corner tt] [--netlist extracted\|plain] --out DIR\|FILE.lib [--check]` | a Liberty library of the cells (default dfxtp_1, inv_1, buf_1, nand2_1; on the plain netlist the three gates) at one operating point from ngspice, named like the kit's (`utflip_sky130_fd_sc_hd__tt_027C_0v80.lib`): ns, pF, delays 50-50 %, slews 20-80 %, 7x7 delay tables over index points fitted to the point, min_pulse_width over the CLK transition (each point the larger width over capturing 1 and 0; from the ends and middle of a five-point pre-sweep, segments split at their log-midpoints until the table's straight lines are within 2 % of every width measured inside them, 13 points at most; a table still over 5 % there, or unjudged, stops the command with nothing written: utflip/liberty/pulseindex.py), pin capacitances, the smallest Qcrit per direction as `utflip_qcrit_min_1to0_fc`/`_0to1_fc`. Left out of every library, each named on stderr with its UNMET.md row (utflip/liberty/leftout.py), because its model misses an accuracy gate: dfxtp_1's setup and hold tables (U26), leakage (U39), dfxtp_1 on the plain netlist (U2) |
-| `utflip libcheck LIB... [--report FILE.md] [--tools-only]` | every input pin's `capacitance` equal to the larger of its `rise_capacitance` and `fall_capacitance` as read back from the file (also with `--tools-only`), OpenSTA reads each library (no error, no warning), Yosys maps a design onto it, chosen from the library's cells (`tests/cases/liberty_spine.v` on a library with a flip-flop, an `ff` group; on one without, such as every plain-netlist library, the combinational `tests/cases/liberty_comb.v`; the mapped netlist passes `check -assert -mapped` with no Yosys warning and uses at least one cell, all of them the library's: a library no design maps onto fails), STA's longest reg-to-reg arrival against ngspice on the mapped netlist (<= 10 %; on a library with no flip-flop there is no register, so its line says `not run` and why: no pass, counted on the last line and in the report), and every entry type written against direct ngspice at points no step of the flow saw (in each index segment 0.35 or 0.65 of the way in log, none an index point, a pre-sweep point or a sample the index choice scored; the report lists them) (<= 5 %; pin capacitance: rise, fall, and `capacitance` against the larger of ngspice's rise and fall; a point without both values, or a type a cell has tables for but no point of, fails that type); one line per check, last `libcheck libraries=<n> passed\|FAILED` (with `; <k> check(s) not run` when any was not) |
+| `utflip libcheck LIB... [--report FILE.md] [--tools-only]` | every input pin's `capacitance` equal to the larger of its `rise_capacitance` and `fall_capacitance` as read back from the file (also with `--tools-only`), OpenSTA reads each library (no error, no warning), Yosys maps a design onto it, chosen from the library's cells (`tests/cases/liberty_spine.v` on a library with a flip-flop, an `ff` group; on one without, such as every plain-netlist library, the combinational `tests/cases/liberty_comb.v`; the mapped netlist passes `check -assert -mapped` with no Yosys warning and uses at least one cell, all of them the library's: a library no design maps onto fails, among them any of fewer than three gate types, which Yosys's ABC refuses: UNMET.md U43), STA's longest reg-to-reg arrival against ngspice on the mapped netlist (<= 10 %; on a library with no flip-flop there is no register, so its line says `not run` and why: no pass, counted on the last line and in the report), and every entry type written against direct ngspice at points no step of the flow saw (in each index segment 0.35 or 0.65 of the way in log, none an index point, a pre-sweep point or a sample the index choice scored; the report lists them) (<= 5 %; pin capacitance: rise, fall, and `capacitance` against the larger of ngspice's rise and fall; a point without both values, or a type a cell has tables for but no point of, fails that type); one line per check, last `libcheck libraries=<n> passed\|FAILED` (with `; <k> check(s) not run` when any was not) |
 | `utflip libkit [CELL...] [--netlist extracted,plain] [--report FILE.md]` | our ngspice measurements at the kit's own index points of its tt_025C_1v80 tables (read in place, to compare only), per entry type: median and worst \|error\| per netlist (medians bounded: 10 % extracted, 25 % plain; a point without both values, or a type a kit cell has but no point of, fails that type), and per cell the median signed error; last `kit comparison netlists=<n> passed\|FAILED` |
 | `utflip drivers [NETLIST.v] [--synth]` | the cells driving the data, enable, reset, scan and gate pins of the seven register kinds in a netlist mapped onto sky130_fd_sc_hd (with `--synth` a design synthesised first by Yosys, `utflip/flow/synth_aon.ys`, the kit's Liberty read in place for mapping); without a netlist, the project's always-on design `tests/cases/aon_timer.v`; one line per driver with its counts by role, last `drivers register_pins=<n> combinational=<cells>` (the glitch tables' default set) |
 | `utflip glitch [CELL...] [--vdd 0.7:1.5:0.1] [--temp=-50,0,27,125,200] [--corner tt] [--netlist extracted\|plain] [--load-ff C] --out DIR [--holdout]` | `DIR/glitch_<cell>_<corner>.csv`: for each input vector the output high struck 1to0 (its nfets' drains) and the output low 0to1 (its pfets'), with the Qcrit tables' pulse at 1-100 fC (log-spaced) and at the threshold charge (the output first reaches half the supply, bisected to 1 %): width at half the supply (ps), peak (V), status; the load the register pin the cell drives in the project's design (its transistor netlist) or `--load-ff` fF; the table refined above the threshold where it bends; default cells: `utflip drivers`' combinational drivers. Without `--holdout` a table is unchecked; `--holdout` reads each table, before it is written, between its rows (linear in log Q) against direct ngspice at the geometric midpoints (<= 5 % on widths above 20 ps; a midpoint ngspice leaves unrecovered, or finds no glitch at where the table reads above 20 ps, is unjudged and misses); a strike whose midpoints miss has each missed midpoint's ngspice run made a `refine` row and the new midpoints between its rows checked again, 3 rounds at most (`holdout.MEND_ROUNDS`); a strike that still misses is left out of the file, all its rows, on a line `left out: cell=<c> vdd_V=<v> temp_C=<t> inputs=<i> direction=<d> worst_err_pct=<w> at <q> fC`; then `glitch_holdout cell=<c> points=<n> below_floor=<b> unjudged=<u> left_out=<l> mended=<m> refine_rows=<r> rounds=<k> worst_err_pct=<w> ok=yes\|no` over the strikes written; exit 1 when a strike was left out |
@@ -155,7 +155,7 @@ clean clone into an empty cache. The log of every measurement is
 | the cells driving the registers of the project's always-on design (a wake-up timer of the seven register kinds, 66 cells after Yosys) | 46 register pins: 30 from input ports, the rest from xor2_1 (7), nor2_1 (2), xnor2_1 (2), and2_0, inv_1, mux2_1, nand2_1, o22ai_1 | `utflip drivers` | 5f414ce |
 | glitch widths: halving every step (< 1 %); the tables read between their rows against direct ngspice at the geometric midpoints, widths above 20 ps (<= 5 %), before `--holdout` writes them | 0.44 % worst over 61 widths (inv_1, nand2_1, 0.7, 1.0, 1.5 V, 27 C, both directions, 3.2-100 fC, extracted, dfxtp_1's D as load; ff78f38); with `--holdout` every run exited 0 with no strike left out: at 1.0 V, 27 C inv_1 1.84 % (33 points), nand2_1 2.68 % (69), nothing mended; inv_1 over the full tt grid 4.95 % (1352 points; 15 strikes first missed next to their thresholds, mended by 17 refine rows, 3 rounds at most; 27.3 min on 2 workers; [docs/sample/glitch/](docs/sample/glitch/)); nand2_1 at 0.7 and 1.5 V, -50, 27, 200 C 4.05 % (384 points; 3 strikes mended by 3 rows in one round; 15.9 min) | `utflip glitch inv_1 nand2_1 --vdd 1.0 --temp 27 --holdout`; `utflip glitch inv_1 --holdout --jobs 2`; `utflip glitch nand2_1 --vdd 0.7,1.5 --temp=-50,27,200 --holdout --jobs 2` | ff78f38; 79d13b5 |
 | timestep halving, dfxtp_1 at 1.0 V, 27 C, plain netlist (< 1 %) | at most 0.08 % ngspice, 0.07 % solver | `python3 -m pytest -q tests/test_timestep.py tests/test_solver.py -k halving` | 8573f4f |
-| `.ci/run` on a clean clone, 2 cores (<= 60 min) | 48.4 min (`CI elapsed_s=2905 exit=0`) pinned to 2 cores with the other six busy with other ngspice runs (the sample 72 s, the Liberty library afresh 438 s, libcheck 218 s, the kit gate 300 s, the Liberty faults 137 s, the glitch sample 100 s, the surrogate subset 467 s, the Qcrit faults 37 s, the cases 2 s, the tests 1126 s in two processes: 400 and 319 passed); 40.4 min (`CI elapsed_s=2423`) with the other cores idle, at 061c7be | `taskset -c 0,1 bash .ci/run` | b897e92 |
+| `.ci/run` on a clean clone, 2 cores (<= 60 min) | 50.3 min (`CI elapsed_s=3018 exit=0`) pinned to 2 cores, the machine's other cores running the test suite and then another ngspice run for its first 30 min (the sample 62 s, the Liberty library afresh 396 s, libcheck 160 s, dfxtp_1 afresh at 1.0 V and 1.2 V side by side with c-pulse-width 821 s, the kit gate 210 s, the Liberty faults 95 s, the glitch sample 78 s, the surrogate subset 349 s, the Qcrit faults 31 s, the cases 3 s, the tests 809 s in two processes: 529 and 269 passed); at a66ea03, before the 1.0 V and 1.2 V libraries, 43.7 min (`CI elapsed_s=2621`) the same way | `taskset -c 4,5 bash .ci/run` | f3ecf30 |
 
 ## More
 

@@ -28,3 +28,4 @@ built"), the command that measures it, and the commit of the measurement.
 | U39 | 14 | leakage_power and cell_leakage_power against the kit's tt_025C_1v80 tables at the kit's states | median \|err\| <= 10 % extracted, 25 % plain | left out of every library written, all four cells, every corner, both netlists (utflip/liberty/leftout.py): neither characterised nor written. Measured at f160531: median 71.6 % extracted (per cell buf_1 132.9 %, dfxtp_1 80.4 %, inv_1 72.7 %, nand2_1 31.6 %), 73.7 % plain: leakage through off pfets (inv_1 with A high: kit 10.46 pW, ours 2.71 pW converged in gmin, 5.95 pW at ngspice's default gmin) against off nfets (inv_1 with A low: 0.196 against 0.205 pW): the kit's pfets leak more than its netlist's pfet_01v8_hvt does here, on both netlists (against direct ngspice the leakage was within 0.42 %) | `utflip libkit` on a library with it | f160531 |
 | U41 | 14 | Liberty cost against a brute force (every entry simulated, constraints bisected to 1 ps) | >= 10x | 0.305 at 1.8 V (3617 transients and 60 operating points against 1121 runs; 22.5 min on 3 workers beside other runs), 0.323 at 0.8 V (4085 and 72 against 1342; 26.1 min): the library costs three times the brute force. The 17 x 17 pre-sweep per arc (1445 of the transients) that keeps every delay and transition entry within 5 % off the grid, the index-range fitting and the constraint pre-sweep lines cost more than the 49 entries per arc and the 48 bisections they replace | `python3 benchmarks/liberty_cost.py --jobs 3` | f160531 |
 | U42 | 14 | Liberty fault: hold written as setup (min for max) | caught | not plantable: setup and hold are left out of every library (U26) | `python3 faults/run.py liberty` | e922bb8 |
+| U43 | 41 | Yosys maps a small design onto any cell library written: a library of fewer than three gate types (`utflip liberty inv_1 nand2_1`, or any one or two of the gates) | maps | fails, never passes: Yosys's ABC refuses a library of two gate types ("Library with only 2 cell classes cannot be used"), so `utflip libcheck` fails the Yosys step of such a library (tests/test_liberty_design_choice.py: buf_1 alone, inv_1 and nand2_1, dfxtp_1 and buf_1; the plain library's inv_1 and nand2_1 alone: `FAIL ...: Yosys maps liberty_comb.v (no flip-flop in the library): yosys map.ys failed (exit 1)`); libraries holding all three gates map (the plain library, the four-cell library) | `utflip libcheck LIB --tools-only` | f3ecf30 |
