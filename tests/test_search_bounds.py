@@ -1,7 +1,7 @@
 """search_qcrit is bounded: a Hint refuses a Qcrit or factor that is not finite and positive, a
 search never strikes a charge that is not, and one search strikes at most search.MAX_STRIKES
-times, ending 'failed' with the count in its message. A model latch (settle and strike replaced,
-no ngspice) stands in for the engine; the strike counts of clean model searches over a spread of
+times, ending 'failed' with the count in its message. A model latch (test_surrogate._model_search: settle
+and strike replaced, no ngspice) stands in for the engine; the strike counts of clean model searches over a spread of
 thresholds, resolutions and hints stay well below the limit.
 """
 
@@ -11,44 +11,14 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+from test_surrogate import _model_search
 from utflip import search as search_mod
 from utflip.errors import UtflipError
 from utflip.model import Corner
-from utflip.outcome import Outcome, State, Timing
-from utflip.search import MAX_STRIKES, Hint, QcritResult, SearchSettings, _Bracket, search_qcrit
+from utflip.search import MAX_STRIKES, Hint, QcritResult, SearchSettings, _Bracket
 
 CORNER = Corner("tt", 1.0, 27.0)
 BAD_Q = [math.nan, math.inf, -math.inf, 0.0, -1.0]
-
-
-class _Latch:
-    hold_text = "CLK=0"
-
-
-class _Model:
-    class cell:
-        name = "model"
-
-
-class _Engine:
-    simulated = 0
-    cached = 0
-
-
-def _run(monkeypatch, upset, hint=None, settings=SearchSettings()):
-    """search_qcrit on a latch whose strike at q fC upsets when upset(q); the charges struck."""
-    calls = []
-
-    def fake_settle(engine, model, latch, corner, bit, start=None):
-        return State(corner, bit, Timing(5e-9, 1e-9, 0.5e-9), {"n": 1.0 if bit else 0.0})
-
-    def fake_strike(engine, model, latch, st, net, direction, q, tmax_s, windows=None):
-        calls.append(q)
-        return Outcome("upset" if upset(q) else "none", 0.0)
-
-    monkeypatch.setattr(search_mod, "settle", fake_settle)
-    monkeypatch.setattr(search_mod, "strike", fake_strike)
-    return search_qcrit(_Engine(), _Model(), _Latch(), "n", "1to0", CORNER, settings, hint), calls
 
 
 @pytest.mark.parametrize("q", BAD_Q)
@@ -87,7 +57,7 @@ def test_search_never_strikes_a_bad_hinted_qcrit(monkeypatch, q):
     """A hint object whose 'ok' Qcrit is not finite and positive (past Hint's own check) gives its
     phases only: the search runs from scratch, every charge finite and positive, and brackets."""
     hint = SimpleNamespace(status="ok", qcrit_fc=q, start_phase_s=lambda bit: 5e-9)
-    r, calls = _run(monkeypatch, lambda x: x >= 3.3, hint)
+    r, calls = _model_search(monkeypatch, 3.3, hint)
     assert r.status == "ok" and r.qcrit_fc - r.resolution_fc < 3.3 <= r.qcrit_fc
     assert calls and all(math.isfinite(x) and x > 0 for x in calls)
     assert calls[0] == search_mod.Q_START_FC
@@ -96,21 +66,21 @@ def test_search_never_strikes_a_bad_hinted_qcrit(monkeypatch, q):
 def test_a_latch_that_never_upsets_ends_failed_at_the_strike_limit(monkeypatch):
     """Doubling from 2 fC towards q_max = 1e300 fC takes about 1000 strikes: the search stops at
     MAX_STRIKES, 'failed', naming the count."""
-    r, calls = _run(monkeypatch, lambda x: False, settings=SearchSettings(q_max_fc=1e300))
+    r, calls = _model_search(monkeypatch, math.inf, settings=SearchSettings(q_max_fc=1e300))
     assert r.status == "failed" and len(calls) == MAX_STRIKES
     assert f"after {MAX_STRIKES} strikes" in r.message and r.qcrit_fc is None
 
 
 def test_a_bisection_that_cannot_close_ends_failed_at_the_strike_limit(monkeypatch):
     """Resolution 0: the bisection would go on between two adjacent floats for ever."""
-    r, calls = _run(monkeypatch, lambda x: x >= 3.3, Hint("ok", 3.2, 5e-9), SearchSettings(resolution=0.0))
+    r, calls = _model_search(monkeypatch, 3.3, Hint("ok", 3.2, 5e-9), settings=SearchSettings(resolution=0.0))
     assert r.status == "failed" and len(calls) == MAX_STRIKES
     assert f"after {MAX_STRIKES} strikes" in r.message
 
 
 def test_a_latch_that_never_upsets_is_censored_at_q_max(monkeypatch):
     """The default q_max: censored well before the limit, as before."""
-    r, calls = _run(monkeypatch, lambda x: False, Hint("ok", 0.02, 5e-9))
+    r, calls = _model_search(monkeypatch, math.inf, Hint("ok", 0.02, 5e-9))
     assert r.status == "censored" and len(calls) < MAX_STRIKES
     assert max(calls) == SearchSettings().q_max_fc
 
@@ -131,7 +101,7 @@ def test_clean_model_searches_stay_well_below_the_strike_limit(monkeypatch):
             hints = ([None, Hint("censored", None, 5e-9)] + [Hint("ok", qc * f, 5e-9) for f in HINT_FACTORS]
                      + [Hint("ok", h, 5e-9) for h in HINTS_FC])
             for h in hints:
-                r, calls = _run(monkeypatch, lambda x: x >= qc, h, settings)
+                r, calls = _model_search(monkeypatch, qc, h, settings=settings)
                 assert r.status in ("ok", "censored", "failed") and "strikes" not in r.message
                 if r.status == "ok":
                     assert r.qcrit_fc - r.resolution_fc < qc <= r.qcrit_fc

@@ -361,14 +361,10 @@ def min_pulse_width(runner: LibRunner, kit: Kit, cell: NetCell, op: OperatingPoi
     return pulse_width(runner, Bench(kit, cell, op, layout), level, clk_transition_s, load_f)
 
 
-def _pulse_task(runner: LibRunner, bench: Bench, level: str, clk_transition_s: float, load_f: float) -> PulseWidth:
-    return pulse_width(runner, bench, level, clk_transition_s, load_f)
-
-
 def pulse_widths(runner: LibRunner, bench: Bench, clk_transition_s: float, load_f: float,
                  jobs: int = 1) -> tuple[PulseWidth, PulseWidth]:
     """(high, low) minimum pulse widths (pulse_width), the two levels shared among jobs processes."""
-    return tuple(map_runs(runner, _pulse_task, [(bench, lv, clk_transition_s, load_f) for lv in ("high", "low")], jobs))
+    return tuple(map_runs(runner, pulse_width, [(bench, lv, clk_transition_s, load_f) for lv in ("high", "low")], jobs))
 
 
 def _point(runner: LibRunner, bench: Bench, arc: Arc) -> float:

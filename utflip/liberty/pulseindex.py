@@ -62,15 +62,20 @@ def segment_mid(a: float, b: float, widths: Widths) -> float:
     return next((x for x in widths if abs(x / m - 1) <= SAME_REL), m)
 
 
+def lookup(a: float, b: float, widths: Widths, x: float) -> float:
+    """The table's value at x in its segment [a, b]: the straight line between the widths there
+    (offgrid.interpolate1 inside one segment)."""
+    return widths[a] + (x - a) / (b - a) * (widths[b] - widths[a])
+
+
 def segment_miss(a: float, b: float, widths: Widths) -> tuple[float, float]:
     """(worst miss %, where s) of the straight line between the widths at a and b against every
     width measured strictly inside (a, b) (the gate's error, floored by the transition; a width
     that is not finite, here or at an end, misses by inf); (-inf, NaN) where none is."""
-    wa, wb = widths[a], widths[b]
     worst = (-math.inf, math.nan)
     for x, w in sorted(widths.items()):
         if a < x < b:
-            e = liberty_entry_err_pct(wa + (x - a) / (b - a) * (wb - wa), w, x)
+            e = liberty_entry_err_pct(lookup(a, b, widths, x), w, x)
             worst = max(worst, (e if math.isfinite(e) else math.inf, x))
     return worst
 
@@ -93,7 +98,7 @@ def refine(index: dict[str, tuple[float, ...]], widths: dict[str, Widths],
     ix = {lv: tuple(sorted(p)) for lv, p in index.items()}
     live = set(ix)
     while live:
-        need = {lv: {m: widths[lv][a] + (m - a) / (b - a) * (widths[lv][b] - widths[lv][a])
+        need = {lv: {m: lookup(a, b, widths[lv], m)
                      for a, b in zip(ix[lv], ix[lv][1:]) if (m := segment_mid(a, b, widths[lv])) not in widths[lv]}
                 for lv in sorted(live)}
         todo = {lv: xs for lv, xs in need.items() if xs}
